@@ -1,0 +1,404 @@
+# ------------------------------------------------------------------------------
+# lane.py           PRBS7 lane and loopback decks on transistors
+# ------------------------------------------------------------------------------
+"""Command benches `lane` and `loopback` of the sign-off configuration.
+
+Run from the project's root with the SIGNOFF_* variables set, as
+`python3 benches/lane.py lane` or `python3 benches/lane.py loopback`.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import codemap  # noqa: E402
+import kitcells  # noqa: E402
+import txmeas  # noqa: E402
+
+ROOT = os.getcwd()
+
+# ------------------------------------------------------------------------------
+# Lane timing
+# ------------------------------------------------------------------------------
+
+UI = 62.5e-12
+PERIOD = 4 * UI                  # 4 GHz phases
+WORD = 8 * UI                    # one ck2g cycle carries eight bits
+FIRST_EDGE = 100e-12             # first rising edge of ck0 at the source
+RESET_RELEASE = 0.6e-9
+DATA_START = 1.5e-9 + FIRST_EDGE + PERIOD / 2
+WORDS = 20
+PREAMBLE = 24
+COMPARED = 127
+EDGE = 15e-12
+MAX_STEP = 1e-12
+
+# The DC operating point of the latch-rich deck does not converge, so the
+# transient starts from zero with the supplies ramped up before the clocks.
+SUPPLY_RAMP = 80e-12
+
+# Serial position p of a word leaves from d[SERIAL_ORDER[p]]: lane 3 goes
+# first because its main flop is clocked on ck90, ahead of W0.
+SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
+
+# ------------------------------------------------------------------------------
+# Fixed codes until the logic finds them
+# ------------------------------------------------------------------------------
+# Pre 2 units and post 12 half-units sit near the best eye of the channel's
+# pulse response at typical; code 23 is the impedance trim code for 50 ohm at
+# typical. The logic will search and calibrate these at every corner.
+
+TYPICAL_CODES = {
+    "pre":      2,
+    "post":     12,
+    "swing":    0,
+    "zcode_pu": 23,
+    "zcode_pd": 23,
+}
+
+# ------------------------------------------------------------------------------
+# Bench cells
+# ------------------------------------------------------------------------------
+
+KIT_CELLS = ["DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+CLOCK_DRIVER = "INVx3_ASAP7_75t_R"
+DATA_DRIVER = "INVx1_ASAP7_75t_R"
+
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+SAMPLER_PHASES = ["cks0", "cks90", "cks180", "cks270"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(reason):
+    print(f"lane bench failed: {reason}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    env = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        value = os.environ.get(key)
+        if not value:
+            raise BenchError(f"{key} is not set")
+        env[key] = value
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[key]):
+            raise BenchError(f"{key} names a missing file: {env[key]}")
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    return env
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def word_bits(bits):
+    """Launch-flop values of each word: d[j] of word w."""
+    words = []
+    for w in range(len(bits) // 8):
+        d = [0] * 8
+        for position, index in enumerate(SERIAL_ORDER):
+            d[index] = int(bits[8 * w + position])
+        words.append(d)
+    return words
+
+
+def pwl(levels, start, step, vdd, initial=0):
+    """PWL points of a bit stream: level k holds from start + k*step."""
+    points = [(0.0, initial * vdd)]
+    previous = initial
+    for k, level in enumerate(levels):
+        t = start + k * step
+        if level != previous:
+            points.append((t, previous * vdd))
+            points.append((t + EDGE, level * vdd))
+            previous = level
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+def static_level(name, value, vdd):
+    return f"V{name} {name}_src 0 {value * vdd:.4f}\nR{name} {name}_src {name} 1k\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(env, mode, bits, codes):
+    vdd = env["vdd"]
+    run = env["SIGNOFF_DIR"]
+    lines = [f"kurbel-tx {mode} deck",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(ROOT, 'circuits', 'tx_top.sp')}",
+             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             f".include {os.path.join(run, 'kitcells.sp')}",
+             ""]
+
+    # supplies, ramped because the deck starts from zero (uic)
+    lines += [f"Vip vdd_ip 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+              f"Vbench vdd_bench 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+              ""]
+
+    # clock phases through kit inverters
+    for k, name in enumerate(PHASES + SAMPLER_PHASES):
+        delay = FIRST_EDGE + (k % 4) * UI + (UI / 2 if k >= 4 else 0.0)
+        low = PERIOD / 2 - 10e-12
+        lines.append(f"V{name} {name}_src 0 PULSE({vdd} 0 {delay:.4e} 10p 10p {low:.4e} {PERIOD:.4e})")
+        lines.append(f"R{name} {name}_src {name}_in 50")
+        lines.append(kitcells.instance(name, CLOCK_DRIVER, {"A": f"{name}_in", "Y": name,
+                                                             "VDD": "vdd_bench", "VSS": "0"}))
+    lines.append("")
+
+    # reset, released well after the phases run
+    lines.append(f"Vrst rst_src 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 10e-12:.4e} 0)")
+    lines.append("Rrst rst_src rst_in 50")
+    lines.append(kitcells.instance("rst", DATA_DRIVER, {"A": "rst_in", "Y": "rst_n",
+                                                         "VDD": "vdd_bench", "VSS": "0"}))
+    lines.append("")
+
+    # launch flops of the word, standing in for the logic's output registers
+    words = word_bits(bits)
+    for j in range(8):
+        levels = [word[j] for word in words]
+        lines.append(f"Vd{j} d{j}_src 0 PWL({pwl(levels, DATA_START, WORD, vdd)})")
+        lines.append(f"Rd{j} d{j}_src d{j}_in 100")
+        lines.append(kitcells.instance(f"din{j}", DATA_DRIVER, {"A": f"d{j}_in", "Y": f"d{j}_flop",
+                                                                 "VDD": "vdd_bench", "VSS": "0"}))
+        lines.append(kitcells.instance(f"dff{j}", FLOP, {"CLK": "ck2g", "D": f"d{j}_flop",
+                                                         "QN": f"d{j}", "VDD": "vdd_bench",
+                                                         "VSS": "0"}))
+    lines.append("")
+
+    # loopback capture flops on ck2g, standing in for the logic's input registers
+    for j in range(8):
+        lines.append(kitcells.instance(f"lbff{j}", FLOP, {"CLK": "ck2g", "D": f"lb{j}",
+                                                          "QN": f"lbq{j}", "VDD": "vdd_bench",
+                                                          "VSS": "0"}))
+    lines.append("")
+
+    # static controls
+    drv_en, lb_en = (1, 0) if mode == "lane" else (0, 1)
+    select = codemap.select_bits(codes["pre"], codes["post"], codes["swing"])
+    for index, level in enumerate(select):
+        lines.append(static_level(f"sel{index}", level, vdd).rstrip())
+    for bit in range(6):
+        lines.append(static_level(f"zcode_pu{bit}", (codes["zcode_pu"] >> bit) & 1, vdd).rstrip())
+        lines.append(static_level(f"zcode_pd{bit}", (codes["zcode_pd"] >> bit) & 1, vdd).rstrip())
+    lines.append(static_level("drv_en", drv_en, vdd).rstrip())
+    lines.append(static_level("lb_en", lb_en, vdd).rstrip())
+    lines.append(f"Vref vref_src 0 {vdd / 2:.4f}")
+    lines.append("Rref vref_src vref 1k")
+    lines.append("Cref vref 0 100f")
+    lines.append("")
+
+    # slice
+    ports = (" ".join(f"d{j}" for j in range(8)) + " " + " ".join(PHASES + SAMPLER_PHASES)
+             + " rst_n " + " ".join(f"sel{i}" for i in range(24)) + " drv_en lb_en "
+             + " ".join(f"zcode_pu{i}" for i in range(6)) + " "
+             + " ".join(f"zcode_pd{i}" for i in range(6))
+             + " vref padp padn ck2g " + " ".join(f"lb{j}" for j in range(8)) + " vdd_ip 0")
+    lines.append(f"Xtop {ports} tx_top")
+    lines.append("")
+
+    # pads, channel and far-end termination
+    lines += ["Xpadp padp pad_esd",
+              "Xpadn padn pad_esd",
+              "Xchannel padp padn farp farn channel",
+              "Xfarp farp pad_esd",
+              "Xfarn farn pad_esd",
+              "Xterm farp farn far_term",
+              ""]
+
+    stop = DATA_START + WORDS * WORD + 1.9e-9
+    saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
+    saved += [f"v(lbq{j})" for j in range(8)]
+    lines.append(".save " + " ".join(saved))
+    lines.append(".options klu")
+    lines.append(f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic")
+    lines.append(".control")
+    lines.append("run")
+    lines.append("set numdgt=15")
+    lines.append("wrdata far.txt v(farp) v(farn)")
+    lines.append("wrdata supply.txt i(Vip)")
+    lines.append("wrdata ck2g.txt v(ck2g)")
+    lines.append("wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8)))
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", stop
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def simulate(env, text):
+    run = env["SIGNOFF_DIR"]
+    with open(os.path.join(run, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    with open(os.path.join(run, "kitcells.sp"), "w") as handle:
+        handle.write(kitcells.extract(KIT_CELLS))
+    path = os.path.join(run, "lane.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(run, "ngspice.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(os.path.join(run, "ngspice.log")) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see ngspice.log")
+    for marker in ("aborted", "Error", "error:", "doAnalyses", "Timestep too small"):
+        if marker in text:
+            line = next(l for l in text.splitlines() if marker in l)
+            raise BenchError(f"ngspice reported '{line.strip()}'")
+    return cpu
+
+
+def instance_count(paths):
+    """Leaf elements of tx_top, counting an element with m once."""
+    bodies = {}
+    current = None
+    for path in paths:
+        with open(path) as handle:
+            joined = handle.read().replace("\n+", " ")
+        for line in joined.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1]
+                bodies[current] = []
+            elif head.startswith(".ends"):
+                current = None
+            elif current is not None and not head.startswith("."):
+                bodies[current].append(words)
+
+    def count(name, stack=()):
+        if name not in bodies:
+            raise BenchError(f"subcircuit {name} is not defined")
+        if name in stack:
+            raise BenchError(f"subcircuit {name} calls itself")
+        total = 0
+        for words in bodies[name]:
+            if words[0][0] in "Xx":
+                cell = [w for w in words[1:] if "=" not in w][-1]
+                total += count(cell, stack + (name,))
+            else:
+                total += 1
+        return total
+
+    return count("tx_top")
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+def compare_stream(sent, received):
+    """Errors over the compared bits, after the preamble, at the found alignment."""
+    if len(received) < 64 + 8:
+        raise BenchError(f"only {len(received)} bits received")
+    middle = len(received) // 2 - 32
+    shift, _, polarity = txmeas.align(sent, received[middle:middle + 64], len(sent) - 64)
+    if polarity < 0:
+        raise BenchError("the received stream is inverted against the sent one")
+    offset = shift - middle          # received[i] carries sent[i + offset]
+    first = max(PREAMBLE, offset)
+    if first + COMPARED > len(sent) or first - offset + COMPARED > len(received):
+        raise BenchError(f"alignment {offset} leaves no {COMPARED} bits after the preamble")
+    reference = sent[first:first + COMPARED]
+    got = received[first - offset:first - offset + COMPARED]
+    return txmeas.count_errors(reference, got), first, offset
+
+
+def analyse_lane(env, sent, stop):
+    run = env["SIGNOFF_DIR"]
+    t, (vp, vn) = txmeas.read_wrdata(os.path.join(run, "far.txt"), 2)
+    v = vp - vn
+
+    # bit phase from the data crossings
+    settled = t > DATA_START + 3e-9
+    crossings = [c for c, _ in txmeas.crossings(t[settled], v[settled], 0.0)]
+    if len(crossings) < 20:
+        raise BenchError(f"far end shows {len(crossings)} crossings; the lane is not switching")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * np.array(crossings) / UI))) / (2 * np.pi)
+    first_centre = (np.floor(DATA_START / UI) + phase % 1.0 + 0.5) * UI
+    count = int((stop - first_centre - UI) / UI)
+    received = txmeas.slice_bits(t, v, first_centre, UI, count)
+    errors, first, offset = compare_stream(sent, received)
+
+    start = first_centre - UI / 2 + (first - offset) * UI
+    reference = sent[first:first + COMPARED]
+    height, _ = txmeas.eye_height(t, v, start, UI, reference)
+
+    t_sup, (i_sup,) = txmeas.read_wrdata(os.path.join(run, "supply.txt"), 1)
+    t_end = start + COMPARED * UI
+    energy = txmeas.energy_per_bit(t_sup, -i_sup, env["vdd"], start, t_end, COMPARED)
+    return {"prbs_bits": COMPARED, "prbs_errors": errors, "far_eye_mv": height * 1e3,
+            "energy_pj_bit": energy * 1e12, "alignment_bits": offset}
+
+
+def analyse_loopback(env, sent):
+    run = env["SIGNOFF_DIR"]
+    t, (ck,) = txmeas.read_wrdata(os.path.join(run, "ck2g.txt"), 1)
+    edges = [c for c, d in txmeas.crossings(t, ck, env["vdd"] / 2) if d > 0 and c > DATA_START]
+    if len(edges) < 10:
+        raise BenchError(f"ck2g shows {len(edges)} rising edges after the data start")
+    t_lb, flops = txmeas.read_wrdata(os.path.join(run, "lb.txt"), 8)
+    received = []
+    for edge in edges[:-1]:
+        levels = [txmeas.sample(t_lb, q, [edge + 150e-12])[0] for q in flops]
+        received += [0 if level > env["vdd"] / 2 else 1 for level in levels]
+    received = np.array(received, dtype=np.uint8)
+    errors, first, offset = compare_stream(sent, received)
+    return {"prbs_bits": COMPARED, "prbs_errors": errors, "alignment_bits": offset}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("lane", "loopback"):
+        fail("usage: lane.py lane|loopback")
+    mode = argv[1]
+    try:
+        env = environment()
+        sent = txmeas.prbs7(WORDS * 8)
+        with open(os.path.join(env["SIGNOFF_DIR"], "stimulus.txt"), "w") as handle:
+            handle.write("".join(str(b) for b in sent) + "\n")
+        text, stop = deck(env, mode, sent, TYPICAL_CODES)
+        cpu = simulate(env, text)
+        if mode == "lane":
+            figures = analyse_lane(env, sent, stop)
+        else:
+            figures = analyse_loopback(env, sent)
+        figures["instances"] = instance_count([env["SIGNOFF_NETLIST"],
+                                               os.path.join(ROOT, "circuits", "tx_top.sp")])
+        figures["cpu_s_per_bit"] = cpu / (stop / UI)
+    except (BenchError, txmeas.MeasureError, kitcells.KitError, ValueError, OSError) as error:
+        fail(str(error))
+    except subprocess.TimeoutExpired:
+        fail("ngspice ran past its time-out")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

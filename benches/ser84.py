@@ -1,0 +1,643 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ser84.py          tx_ser84 and tx_mux41 timing testbench
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT_NETLIST = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
+OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+SER84 = ROOT / "circuits" / "tx_ser84.sp"
+MUX41 = ROOT / "circuits" / "tx_mux41.sp"
+
+# ==============================================================================
+# Corners and timing
+# ==============================================================================
+CORNERS = {
+    #       card          vdd    temp  rscale cscale
+    "tt": ("7nm_TT.pm",   0.700,   25,  1.0,   1.0),
+    "ss": ("7nm_SS.pm",   0.665,  125,  1.2,   1.2),
+    "ff": ("7nm_FF.pm",   0.735,  -40,  0.8,   0.8),
+}
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+CK2G_PERIOD = 2 * PERIOD
+SOURCE_EDGE = 20e-12
+SOURCE_R = 100
+FIRST_EDGE = 100e-12
+RESET_RELEASE = 300e-12
+CK2G_DELAY = 75e-12
+WORDS = 17
+TSTOP = 10.1e-9
+SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
+NGSPICE_TIMEOUT = 5400
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R", "INVx5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+
+DEVICE_4FIN = "l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ==============================================================================
+# Kit cells
+# ==============================================================================
+def extract_kit_cells(names, path):
+    """Copy the named kit cells and their parasitic helpers, devices renamed to N."""
+    if not KIT_NETLIST.is_file():
+        raise BenchError(f"kit netlist missing: {KIT_NETLIST}")
+    wanted = set(names)
+    out, keep = [], False
+    for line in KIT_NETLIST.read_text().splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt":
+            name = head[1]
+            keep = name in wanted or name.split("%")[0][3:] in wanted and name.startswith("PM_")
+        if keep:
+            if re.match(r"^M\w*\s", line):
+                # the OSDI card takes nfin and has no W parameter
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            out.append(line)
+            if head and head[0].lower() == ".ends":
+                keep = False
+    text = "\n".join(out) + "\n"
+    for name in names:
+        if f".subckt {name} " not in text:
+            raise BenchError(f"kit cell not found: {name}")
+    path.write_text(text)
+
+
+# ==============================================================================
+# Stimulus
+# ==============================================================================
+def prbs7(count, seed=0x7F):
+    state, bits = seed, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def serial_stream(words):
+    """Bits in the order they must leave the main cursor."""
+    return [word[index] for word in words for index in SERIAL_ORDER]
+
+
+def make_words(count):
+    bits = prbs7(127)
+    stream = [bits[n % 127] for n in range(8 * count)]
+    words = []
+    for w in range(count):
+        word = [0] * 8
+        for slot, index in enumerate(SERIAL_ORDER):
+            word[index] = stream[8 * w + slot]
+        words.append(word)
+    return words
+
+
+def pwl_levels(levels, times, vdd, edge=SOURCE_EDGE):
+    points = [(0.0, levels[0] * vdd)]
+    for level, t in zip(levels[1:], times):
+        points.append((t, points[-1][1]))
+        points.append((t + edge, level * vdd))
+    return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
+
+
+def clock_source(name, node, delay, vdd, invert):
+    """Pulse source for a kit inverter, so the inverter output has the wanted phase."""
+    high, low = (vdd, 0.0) if invert else (0.0, vdd)
+    width = PERIOD / 2 - SOURCE_EDGE
+    return (f"{name} {node} vss PULSE({high:.4f} {low:.4f} {delay:.4e} {SOURCE_EDGE:.1e} "
+            f"{SOURCE_EDGE:.1e} {width:.4e} {PERIOD:.4e})")
+
+
+def header(title, corner, wl):
+    # The latches make the operating point fail to converge, so every deck
+    # ramps the supply from zero with uic and starts its clocks after the ramp.
+    card, vdd, temp, rscale, cscale = CORNERS[corner]
+    return "\n".join([
+        title,
+        f".param vdd={vdd} rscale={rscale} cscale={cscale} wl={wl}",
+        f".temp {temp}",
+        f".include {PDK / 'models' / 'ngspice' / card}",
+        ".include kit_cells.sp",
+        f".include {SER84}",
+        f".include {MUX41}",
+        "Vdd vdd 0 PWL(0 0 30p {vdd})",
+        "Vss vss 0 0",
+    ])
+
+
+# ==============================================================================
+# Slice deck
+# ==============================================================================
+SLICE_VECTORS = (
+    ["ck0", "ck90", "ck180", "ck270", "ck2g", "main", "mainb", "pre", "preb", "post", "postb"]
+    + [f"d{i}" for i in range(8)]
+    + [f"xser.cb{p}" for p in (0, 90, 180, 270)]
+    + [f"xmain.w{k}" for k in range(4)]
+    + ["xser.ck2gn", "xser.align2d"]
+    + [f"xser.lane{j}" for j in range(4)]
+    + [f"xser.align{j}" for j in range(4)]
+    + [f"lane_{c}{j}" for c in ("pre", "main", "post") for j in range(4)]
+)
+
+
+def slice_deck(corner, wl, words):
+    vdd = CORNERS[corner][1]
+    lines = [header(f"* tx_ser84 slice, corner {corner}, wl {wl}", corner, wl), ""]
+
+    lines.append("* clock phases")
+    # ck180 and ck270 start high, so every flop sees complementary clocks at the operating point
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        lines.append(clock_source(f"Vs{name}", f"s{name}", FIRST_EDGE + (k % 2) * UI, vdd, invert=k < 2))
+        lines.append(f"Rs{name} s{name} i{name} {SOURCE_R}")
+        lines.append(f"Xi{name} vss vdd i{name} {name} INVx5_ASAP7_75t_R")
+
+    lines.append("* reset, released in the low half of ck0")
+    lines.append(f"Vsrst srst vss {pwl_levels([1, 0], [RESET_RELEASE], vdd)}")
+    lines.append(f"Rsrst srst irst {SOURCE_R}")
+    lines.append("Xirst vss vdd irst rst_n INVx1_ASAP7_75t_R")
+
+    # the first ck2g rise follows the second ck0 edge after release
+    first_rise = FIRST_EDGE + PERIOD * (int((RESET_RELEASE - FIRST_EDGE) / PERIOD) + 2)
+    change_times = [first_rise + CK2G_DELAY + w * CK2G_PERIOD - PERIOD for w in range(1, len(words))]
+    lines.append("* logic output registers")
+    for i in range(8):
+        levels = [word[i] for word in words]
+        lines.append(f"Vsd{i} sd{i} vss {pwl_levels(levels, change_times, vdd)}")
+        lines.append(f"Rsd{i} sd{i} id{i} {SOURCE_R}")
+        lines.append(f"Xid{i} vss vdd id{i} dd{i} INVx1_ASAP7_75t_R")
+        lines.append(f"Xreg{i} vss vdd ck2g dd{i} d{i} DFFHQNx1_ASAP7_75t_R")
+    lines.append("* logic input registers and tx_lbdes clock input")
+    for i in range(8):
+        lines.append(f"Xin{i} vss vdd ck2g vss qin{i} DFFHQNx1_ASAP7_75t_R")
+    lines.append("Clbdes ck2g vss 1f")
+
+    lines.append("* serializer and cursor muxes")
+    lines.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n "
+                 "lane_pre0 lane_pre1 lane_pre2 lane_pre3 lane_main0 lane_main1 lane_main2 lane_main3 "
+                 "lane_post0 lane_post1 lane_post2 lane_post3 ck2g vdd vss tx_ser84")
+    lines.append("Xmain lane_main0 lane_main1 lane_main2 lane_main3 ck0 ck90 ck180 ck270 main mainb vdd vss tx_mux41")
+    lines.append("Xpre lane_pre1 lane_pre2 lane_pre3 lane_pre0 ck0 ck90 ck180 ck270 pre preb vdd vss tx_mux41")
+    lines.append("Xpost lane_post3 lane_post0 lane_post1 lane_post2 ck0 ck90 ck180 ck270 post postb vdd vss tx_mux41")
+
+    lines.append("* pre-driver input stage on every mux output")
+    for net in ("main", "mainb", "pre", "preb", "post", "postb"):
+        lines.append(f"Nld{net} ld{net} {net} vss vss nmos_rvt {DEVICE_4FIN}")
+        lines.append(f"Nlp{net} ld{net} {net} vdd vdd pmos_rvt {DEVICE_4FIN}")
+        lines.append(f"Cld{net} ld{net} vss 1f")
+
+    vectors = " ".join(f"v({name})" for name in SLICE_VECTORS)
+    lines += [
+        f".save {vectors}",
+        f".tran 0.5p {TSTOP:.4e} 0 1p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "run",
+        f"wrdata slice.txt {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", first_rise
+
+
+# ==============================================================================
+# Flop sweep deck
+# ==============================================================================
+SWEEP_OFFSETS = [-60e-12] + [x * 1e-12 for x in range(-40, 26, 2)]
+SWEEP_GROUP = 9
+SWEEP_EDGE = FIRST_EDGE + PERIOD
+SWEEP_STOP = SWEEP_EDGE + 220e-12
+
+
+def sweep_cases():
+    return [(polarity, offset) for polarity in (1, 0) for offset in SWEEP_OFFSETS]
+
+
+def sweep_deck(corner, wl):
+    vdd = CORNERS[corner][1]
+    lines = [header(f"* tx_ser84_dff setup and hold sweep, corner {corner}, wl {wl}", corner, wl), ""]
+    lines.append(clock_source("Vsck", "sck", FIRST_EDGE, vdd, invert=True))
+    lines.append(clock_source("Vsckn", "sckn", FIRST_EDGE, vdd, invert=False))
+    lines.append(f"Rsck sck ick {SOURCE_R}")
+    lines.append(f"Rsckn sckn ickn {SOURCE_R}")
+    lines.append("Xick vss vdd ick bck INVx3_ASAP7_75t_R")
+    lines.append("Xickn vss vdd ickn bckn INVx3_ASAP7_75t_R")
+
+    cases = sweep_cases()
+    for group in range((len(cases) + SWEEP_GROUP - 1) // SWEEP_GROUP):
+        lines.append(f"Xgck{group} bck gck{group} vdd vss tx_ser84_phase")
+        lines.append(f"Xgckn{group} bckn gckn{group} vdd vss tx_ser84_phase")
+    for n, (polarity, offset) in enumerate(cases):
+        group = n // SWEEP_GROUP
+        # source drives an inverter, so it carries the complement of D
+        change = SWEEP_EDGE + offset
+        lines.append(f"Vsd{n} sd{n} vss {pwl_levels([polarity, 1 - polarity], [change], vdd)}")
+        lines.append(f"Rsd{n} sd{n} id{n} {SOURCE_R}")
+        lines.append(f"Xid{n} vss vdd id{n} fd{n} INVx1_ASAP7_75t_R")
+        lines.append(f"Xf{n} fd{n} fq{n} gck{group} gckn{group} vdd vss tx_ser84_dff")
+        lines.append(f"Cfq{n} fq{n} vss 0.5f")
+
+    vectors = " ".join(f"v(gck{n // SWEEP_GROUP}) v(fd{n}) v(fq{n})" for n in range(len(cases)))
+    lines += [
+        f".save {vectors}",
+        f".tran 0.25p {SWEEP_STOP:.4e} 0 0.5p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "run",
+        f"wrdata sweep.txt {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Running
+# ==============================================================================
+def run_ngspice(folder, deck_name, text, output):
+    (folder / deck_name).write_text(text)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    log = folder / (deck_name + ".log")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out after {NGSPICE_TIMEOUT} s on {deck_name}")
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error}")
+    log_text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck_name}, see {log}")
+    for pattern in ("aborted", "Error", "error:", "doAnalyses", "Timestep too small"):
+        if pattern in log_text:
+            raise BenchError(f"ngspice reported '{pattern}' on {deck_name}, see {log}")
+    if not (folder / output).is_file():
+        raise BenchError(f"ngspice wrote no {output}, see {log}")
+    return read_waves(folder / output)
+
+
+def read_waves(path):
+    rows = path.read_text().split("\n")
+    names = rows[0].split()
+    columns = [[] for _ in names]
+    for row in rows[1:]:
+        fields = row.split()
+        if len(fields) != len(names):
+            continue
+        for column, field in zip(columns, fields):
+            column.append(float(field))
+    waves = {}
+    time_column = columns[0]
+    for name, column in zip(names[1:], columns[1:]):
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        waves[key] = column
+    if len(time_column) < 10:
+        raise BenchError(f"{path} holds no waveform")
+    return time_column, waves
+
+
+# ==============================================================================
+# Measurements
+# ==============================================================================
+def crossings(t, v, level, direction=0):
+    """Times where v crosses level, linearly interpolated; direction +1 rise, -1 fall."""
+    found = []
+    for n in range(1, len(t)):
+        a, b = v[n - 1] - level, v[n] - level
+        if a < 0 <= b and direction >= 0 or a >= 0 > b and direction <= 0:
+            found.append(t[n - 1] + (t[n] - t[n - 1]) * a / (a - b))
+    return found
+
+
+def value_at(t, v, when):
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[lo]
+    return v[lo] + (v[hi] - v[lo]) * (when - t[lo]) / (t[hi] - t[lo])
+
+
+def window_slacks(clock_edges, data_edges, period):
+    """Smallest time from a data edge to the next clock edge, and from a clock edge to the next data edge."""
+    setup, hold = None, None
+    for edge in clock_edges:
+        before = [edge - d for d in data_edges if 0 <= edge - d < period]
+        after = [d - edge for d in data_edges if 0 < d - edge < period]
+        if before:
+            setup = min(before) if setup is None else min(setup, min(before))
+        if after:
+            hold = min(after) if hold is None else min(hold, min(after))
+    return setup, hold
+
+
+def setup_time(results):
+    """Earliest-first sweep of (data - clock, passed); setup is the latest passing arrival."""
+    latest = None
+    for offset, passed in sorted(results):
+        if not passed:
+            break
+        latest = offset
+    return None if latest is None else -latest
+
+
+def hold_time(results):
+    """Latest-first sweep of (data - clock, passed); hold is the earliest passing change."""
+    earliest = None
+    for offset, passed in sorted(results, reverse=True):
+        if not passed:
+            break
+        earliest = offset
+    return earliest
+
+
+def skew_spread(edge_lists, start):
+    """Worst spread of edges k UI apart, per 4 GHz cycle, after start."""
+    worst = 0.0
+    base = [e for e in edge_lists[0] if e > start]
+    for edge in base[:-1]:
+        offsets = [edge]
+        for k, edges in enumerate(edge_lists[1:], start=1):
+            near = [e - k * UI for e in edges if abs(e - k * UI - edge) < UI / 2]
+            if not near:
+                raise BenchError("buffered phase edge missing")
+            offsets.append(near[0])
+        worst = max(worst, max(offsets) - min(offsets))
+    return worst
+
+
+def rise_time(t, v, vdd, start):
+    """Worst 20 to 80 percent rise time after start."""
+    worst = None
+    for high in crossings(t, v, 0.8 * vdd, +1):
+        lows = [low for low in crossings(t, v, 0.2 * vdd, +1) if start < low < high]
+        if lows:
+            worst = high - lows[-1] if worst is None else max(worst, high - lows[-1])
+    return worst
+
+
+def sample_bits(t, v, times, vdd):
+    return [1 if value_at(t, v, when) > vdd / 2 else 0 for when in times]
+
+
+def find_alignment(observed, words, span):
+    """First offset at which every slot of the observed stream matches one d index for all words."""
+    for offset in range(span):
+        order = []
+        for slot in range(8):
+            match = [i for i in range(8)
+                     if all(observed[offset + 8 * w + slot] == words[w][i] for w in range(len(words))
+                            if offset + 8 * w + slot < len(observed))]
+            if len(match) != 1:
+                break
+            order.append(match[0])
+        if len(order) == 8:
+            return offset, order
+    return None, None
+
+
+# ==============================================================================
+# Analysis
+# ==============================================================================
+def analyse_sweep(t, waves, vdd):
+    outcome = {}
+    cases = sweep_cases()
+    for n, (polarity, offset) in enumerate(cases):
+        clock = crossings(t, waves[f"gck{n // SWEEP_GROUP}"], vdd / 2, +1)
+        edge = [c for c in clock if abs(c - SWEEP_EDGE) < UI]
+        data = crossings(t, waves[f"fd{n}"], vdd / 2, +1 if polarity else -1)
+        if not edge or not data:
+            raise BenchError(f"sweep flop {n} has no clock or data edge")
+        measured = data[0] - edge[0]
+        q = waves[f"fq{n}"]
+        turned = crossings(t, q, vdd / 2, +1 if polarity else -1)
+        turned = [c for c in turned if c > edge[0] - UI / 2]
+        old = 1 - polarity
+        after = [value for when, value in zip(t, q) if when > edge[0]]
+        glitch = max(abs(value - old * vdd) for value in after)
+        outcome[n] = (polarity, measured, turned[0] - edge[0] if turned else None, glitch)
+
+    ck_to_q = {p: outcome[n][2] for n, (p, offset) in enumerate(cases) if offset == SWEEP_OFFSETS[0]}
+    if None in ck_to_q.values():
+        raise BenchError("reference flop did not capture")
+    setup_times, hold_times = [], []
+    for polarity in (1, 0):
+        captured, held = [], []
+        for n, (p, offset) in enumerate(cases):
+            if p != polarity or offset == SWEEP_OFFSETS[0]:
+                continue
+            _, measured, delay, glitch = outcome[n]
+            captured.append((measured, delay is not None and delay <= 1.1 * ck_to_q[polarity]))
+            held.append((measured, delay is None and glitch < 0.1 * vdd))
+        setup, hold = setup_time(captured), hold_time(held)
+        if setup is None or hold is None:
+            raise BenchError("flop sweep found no setup or hold boundary")
+        setup_times.append(setup)
+        hold_times.append(hold)
+    return max(setup_times), max(hold_times), max(ck_to_q.values())
+
+
+def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
+    figures = {}
+    half = vdd / 2
+    ck2g_rise = crossings(t, waves["ck2g"], half, +1)
+    launch = [e for e in ck2g_rise if abs(e - first_rise) < PERIOD / 2 + CK2G_DELAY]
+    if not launch:
+        raise BenchError("no ck2g edge near the expected first rise")
+    launch = launch[0]
+    settled = launch + CK2G_PERIOD
+
+    # phase skew, serializer buffers and main mux window decode
+    skew = skew_spread([[e for e in crossings(t, waves[f"xser.cb{p}"], half, +1)] for p in (0, 90, 180, 270)],
+                       settled)
+    skew = max(skew, skew_spread([crossings(t, waves[f"xmain.w{k}"], half, +1) for k in range(4)], settled))
+    figures["phase_skew_ps"] = skew
+    figures["ck2g_rise_ps"] = rise_time(t, waves["ck2g"], vdd, settled)
+    figures["ck0_rise_ps"] = rise_time(t, waves["ck0"], vdd, settled)
+
+    # capture on the falling edge of ck2g
+    capture_clock = [e for e in crossings(t, waves["xser.ck2gn"], half, +1) if e > launch]
+    worst_setup, worst_hold = None, None
+    for i in range(8):
+        s, h = window_slacks(capture_clock, crossings(t, waves[f"d{i}"], half), CK2G_PERIOD)
+        worst_setup = s if worst_setup is None or (s is not None and s < worst_setup) else worst_setup
+        worst_hold = h if worst_hold is None or (h is not None and h < worst_hold) else worst_hold
+    if worst_setup is None or worst_hold is None:
+        raise BenchError("capture rank saw no data edges")
+    figures["capture_setup_ps"] = worst_setup - setup
+    figures["capture_hold_ps"] = worst_hold - hold
+
+    # alignment rank
+    paths = [(f"xser.lane{j}", "xser.cb270") for j in range(4)]
+    figures["align_setup_ps"], figures["align_hold_ps"] = path_margins(t, waves, paths, settled, half,
+                                                                        setup, hold)
+
+    # cursor chains
+    paths = []
+    for j in range(4):
+        source = "xser.align2d" if j == 2 else f"xser.align{j}"
+        paths.append((source, f"xser.cb{90 * ((j + 1) % 4)}"))
+        paths.append((f"lane_pre{j}", f"xser.cb{90 * ((j + 2) % 4)}"))
+        paths.append((f"lane_main{j}", f"xser.cb{90 * ((j + 3) % 4)}"))
+    figures["chain_setup_ps"], figures["chain_hold_ps"] = path_margins(t, waves, paths, settled, half,
+                                                                        setup, hold)
+    figures["chain_ck_to_q_ps"] = chain_clock_to_output(t, waves, settled, half)
+
+    # windows and mux delay
+    window_start = []
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        window_start += [(e, k) for e in crossings(t, waves[name], half, +1) if e > launch]
+    window_start.sort()
+    delay = mux_delay(t, waves, window_start, half)
+    figures["mux_ck_to_out_ps"] = delay
+
+    # bit order at the window centres
+    centres = [start + UI / 2 + delay for start, _ in window_start if start + UI / 2 + delay < t[-1]]
+    main = sample_bits(t, waves["main"], centres, vdd)
+    mainb = sample_bits(t, waves["mainb"], centres, vdd)
+    pre = sample_bits(t, waves["pre"], centres, vdd)
+    post = sample_bits(t, waves["post"], centres, vdd)
+    offset, order = find_alignment(main, words, 24)
+    stream = serial_stream(words)
+    if offset is None:
+        figures["order_errors"] = len(stream)
+        figures["pre_errors"] = len(stream)
+        figures["post_errors"] = len(stream)
+        return figures, None, None
+    count = min(len(stream), len(main) - offset)
+    if count < 127:
+        raise BenchError(f"only {count} bits reached the main mux")
+    figures["order_errors"] = sum(main[offset + n] != stream[n] for n in range(count))
+    figures["complement_errors"] = sum(mainb[offset + n] == main[offset + n] for n in range(count))
+    figures["pre_errors"] = sum(pre[offset + n] != stream[n + 1] for n in range(count - 1))
+    figures["post_errors"] = sum(post[offset + n] != stream[n - 1] for n in range(1, count))
+    figures["bits_checked"] = count
+    figures["latency_ps"] = window_start[offset][0] - launch
+    return figures, order, window_start[offset][1]
+
+
+def path_margins(t, waves, paths, start, half, setup, hold):
+    worst_setup, worst_hold = None, None
+    for data, clock in paths:
+        edges = [e for e in crossings(t, waves[clock], half, +1) if e > start]
+        s, h = window_slacks(edges, [d for d in crossings(t, waves[data], half) if d > start - PERIOD],
+                             PERIOD)
+        if s is None or h is None:
+            raise BenchError(f"no data edges on {data}")
+        worst_setup = s if worst_setup is None else min(worst_setup, s)
+        worst_hold = h if worst_hold is None else min(worst_hold, h)
+    return worst_setup - setup, worst_hold - hold
+
+
+def chain_clock_to_output(t, waves, start, half):
+    worst = 0.0
+    for j in range(4):
+        for stage, phase in (("pre", j + 1), ("main", j + 2), ("post", j + 3)):
+            edges = [e for e in crossings(t, waves[f"xser.cb{90 * (phase % 4)}"], half, +1) if e > start]
+            for output in crossings(t, waves[f"lane_{stage}{j}"], half):
+                if output > start:
+                    prior = [output - e for e in edges if 0 < output - e < PERIOD]
+                    if prior:
+                        worst = max(worst, min(prior))
+    return worst
+
+
+def mux_delay(t, waves, window_start, half):
+    starts = [s for s, _ in window_start]
+    worst = None
+    for name in ("main", "mainb", "pre", "preb", "post", "postb"):
+        for edge in crossings(t, waves[name], half):
+            prior = [edge - s for s in starts if 0 < edge - s < UI]
+            if prior and edge > starts[0] + PERIOD:
+                worst = min(prior) if worst is None else max(worst, min(prior))
+    if worst is None:
+        raise BenchError("no mux output edges")
+    return worst
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--wl", type=float, default=1)
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args()
+    wl = int(args.wl) if float(args.wl).is_integer() else args.wl
+    vdd = CORNERS[args.corner][1]
+    folder = Path(args.dir or f"/tmp/ser/{args.corner}_wl{wl}")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        card = PDK / "models" / "ngspice" / CORNERS[args.corner][0]
+        for path in (SER84, MUX41, OSDI, card):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        extract_kit_cells(KIT_CELLS, folder / "kit_cells.sp")
+        words = make_words(WORDS)
+
+        t, waves = run_ngspice(folder, "sweep.cir", sweep_deck(args.corner, wl), "sweep.txt")
+        setup, hold, ck_to_q = analyse_sweep(t, waves, vdd)
+
+        deck, first_rise = slice_deck(args.corner, wl, words)
+        t, waves = run_ngspice(folder, "slice.cir", deck, "slice.txt")
+        figures, order, first_window = analyse_slice(t, waves, vdd, words, first_rise, setup, hold)
+    except BenchError as error:
+        print(f"ser84: {error}")
+        return 1
+
+    cpu = os.times()
+    print(f"corner = {args.corner}")
+    print(f"wl = {wl}")
+    print(f"flop_setup_ps = {setup * 1e12:.2f}")
+    print(f"flop_hold_ps = {hold * 1e12:.2f}")
+    print(f"flop_ck_to_q_ps = {ck_to_q * 1e12:.2f}")
+    for name, value in figures.items():
+        if value is None:
+            continue
+        if name.endswith("_ps"):
+            print(f"{name} = {value * 1e12:.2f}")
+        else:
+            print(f"{name} = {value}")
+    if order:
+        print("serial_order = " + " ".join(f"d{i}" for i in order))
+        print(f"first_window = W{first_window}")
+    print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
+
+    required = ["order_errors", "pre_errors", "post_errors", "align_setup_ps", "align_hold_ps",
+                "chain_setup_ps", "chain_hold_ps", "capture_setup_ps", "capture_hold_ps",
+                "phase_skew_ps", "mux_ck_to_out_ps", "latency_ps", "ck2g_rise_ps"]
+    missing = [name for name in required if figures.get(name) is None]
+    if missing:
+        print(f"ser84: measure missing: {', '.join(missing)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+* ------------------------------------------------------------------------------
+* tx_top.sp         kurbel-tx slice, leaf blocks wired
+* ------------------------------------------------------------------------------
+* Included by the lane decks, never listed as a cell. The pre mux window Wk
+* carries lane k+1 and the post mux lane k-1, so their inputs are rotated here.
+
+.subckt tx_top
++ d0 d1 d2 d3 d4 d5 d6 d7
++ ck0 ck90 ck180 ck270 cks0 cks90 cks180 cks270 rst_n
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
++ drv_en lb_en
++ zcode_pu0 zcode_pu1 zcode_pu2 zcode_pu3 zcode_pu4 zcode_pu5
++ zcode_pd0 zcode_pd1 zcode_pd2 zcode_pd3 zcode_pd4 zcode_pd5
++ vref padp padn ck2g
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7
++ vdd vss
+
+* ------------------------------------------------------------------------------
+* 8:4 serializer and cursor chains
+* ------------------------------------------------------------------------------
+Xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n
++ lane_pre0 lane_pre1 lane_pre2 lane_pre3
++ lane_main0 lane_main1 lane_main2 lane_main3
++ lane_post0 lane_post1 lane_post2 lane_post3
++ ck2g vdd vss tx_ser84
+
+* ------------------------------------------------------------------------------
+* 4:1 muxes
+* ------------------------------------------------------------------------------
+Xmain lane_main0 lane_main1 lane_main2 lane_main3 ck0 ck90 ck180 ck270 main mainb vdd vss tx_mux41
+Xpre  lane_pre1  lane_pre2  lane_pre3  lane_pre0  ck0 ck90 ck180 ck270 pre  preb  vdd vss tx_mux41
+Xpost lane_post3 lane_post0 lane_post1 lane_post2 ck0 ck90 ck180 ck270 post postb vdd vss tx_mux41
+
+* ------------------------------------------------------------------------------
+* Pre-driver and SST driver
+* ------------------------------------------------------------------------------
+Xpredrv pre preb main mainb post postb
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
++ drv_en lb_en lb_tap
++ gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11
++ vdd vss tx_predrv
+
+Xsst gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11
++ zcode_pu0 zcode_pu1 zcode_pu2 zcode_pu3 zcode_pu4 zcode_pu5
++ zcode_pd0 zcode_pd1 zcode_pd2 zcode_pd3 zcode_pd4 zcode_pd5
++ padp padn vdd vss tx_sst
+
+* ------------------------------------------------------------------------------
+* Loopback return
+* ------------------------------------------------------------------------------
+Xlbbuf lb_tap lb_en lb_route vdd vss tx_lbbuf
+
+Xsamp0 lb_route vref cks0   lb_en q0 ckd0 vdd vss tx_lbsamp
+Xsamp1 lb_route vref cks90  lb_en q1 ckd1 vdd vss tx_lbsamp
+Xsamp2 lb_route vref cks180 lb_en q2 ckd2 vdd vss tx_lbsamp
+Xsamp3 lb_route vref cks270 lb_en q3 ckd3 vdd vss tx_lbsamp
+
+Xlbdes q0 q1 q2 q3 ckd0 ckd1 ckd2 ckd3 rst_n ck2g
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 vdd vss tx_lbdes
+
+.ends tx_top

@@ -1,0 +1,173 @@
+# ------------------------------------------------------------------------------
+# test_channel.py   channel bench and response function tests
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "channel.py"
+sys.path.insert(0, str(BENCH.parent))
+import channel  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+UI = 62.5e-12
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def signoff_env(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(f"* tt corner\n"
+                      f".include {PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm\n"
+                      f".temp 25\n"
+                      f".param vdd=0.7 rscale=1.0 cscale=1.0 wl=1\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("* no IP cells\n")
+    env = dict(os.environ)
+    env.update(SIGNOFF_DIR=str(tmp_path / "run"),
+               SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(netlist))
+    return env
+
+
+def run_bench(env, *args):
+    return subprocess.run([sys.executable, str(BENCH), *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def known_channel(tmp_path, name, body):
+    """A stand-in channel with the real pad_esd and far_term around it."""
+    path = tmp_path / f"{name}.sp"
+    path.write_text(f".include {channel.CHANNEL_FILE}\n"
+                    f".subckt {name} inp inn outp outn\n{body}\n.ends {name}\n")
+    return path
+
+
+TLINE = ("Tp inp 0 outp 0 z0=50 td=500p\n"
+         "Tn inn 0 outn 0 z0=50 td=500p")
+
+# Matched T attenuator of exactly 6.0 dB in 50 ohm
+GAIN = 10 ** (6.0 / 20)
+SERIES = 50 * (GAIN - 1) / (GAIN + 1)
+SHUNT = 2 * 50 * GAIN / (GAIN ** 2 - 1)
+ATTENUATOR = "\n".join(f"R1{side} in{side} m{side} {SERIES:.6f}\n"
+                       f"R2{side} m{side} 0 {SHUNT:.6f}\n"
+                       f"R3{side} m{side} out{side} {SERIES:.6f}" for side in "pn")
+
+
+# ------------------------------------------------------------------------------
+# Pulse response against the FFT of S21
+# ------------------------------------------------------------------------------
+# The transient pulse is a trapezoid with edges of dt, so its spectrum is the
+# product of two sinc functions. The AC sources are +1 and -1 V, so the
+# transfer to the differential far-end voltage from the 1 V source is S21/2.
+
+def test_pulse_response_matches_ifft_of_s21(tmp_path):
+    dt = 0.5e-12
+    span = 4e-9
+    t, v = channel.pulse_response(UI, dt, span, pads=True, folder=tmp_path / "tran")
+
+    period = 16e-9
+    df = 1 / period
+    freqs = np.arange(1, int(round(100e9 / df)) + 1) * df
+    response = channel.s21(freqs, pads=True, folder=tmp_path / "ac")
+    response_dc = channel.s21([1e3], pads=True, folder=tmp_path / "dc")
+
+    points = int(round(period / dt))
+    grid = np.arange(points // 2 + 1) * df
+    transfer = np.zeros(grid.size, dtype=complex)
+    transfer[0] = response_dc[0].real / 2
+    transfer[1:freqs.size + 1] = response / 2
+    pulse = UI * np.sinc(grid * UI) * np.sinc(grid * dt) * np.exp(-1j * np.pi * grid * (UI + dt))
+    v_fft = np.fft.irfft(transfer * pulse, points)[:t.size] * points * df
+
+    peak = v.max()
+    assert v_fft.max() == pytest.approx(peak, rel=0.03)
+    assert abs(t[v.argmax()] - t[v_fft.argmax()]) <= 2e-12
+    assert np.abs(v - v_fft).max() <= 0.01 * peak
+
+    # sanity of the stimulus: a lossy channel passes well under half the pulse
+    assert 0.05 < peak < 0.5
+
+
+# ------------------------------------------------------------------------------
+# Loss figures with a known answer
+# ------------------------------------------------------------------------------
+
+def test_lossless_line_reads_zero_loss(tmp_path, signoff_env):
+    path = known_channel(tmp_path, "known_line", TLINE)
+    values = figures(run_bench(signoff_env, "--channel", str(path), "--subckt", "known_line"))
+    for name in ("loss_db", "loss_db_1g", "loss_db_4g", "loss_db_16g"):
+        assert values[name] == pytest.approx(0.0, abs=0.05), name
+    assert values["delay_ps"] == pytest.approx(500.0, abs=1.0)
+
+    response = channel.s21([1e9, 8e9], folder=tmp_path / "ac", channel_file=path,
+                           subckt="known_line")
+    assert np.abs(response) == pytest.approx(1.0, abs=0.006)
+
+
+def test_six_db_attenuator_reads_six_db(tmp_path, signoff_env):
+    path = known_channel(tmp_path, "known_pad", ATTENUATOR)
+    values = figures(run_bench(signoff_env, "--channel", str(path), "--subckt", "known_pad"))
+    for name in ("loss_db", "loss_db_1g", "loss_db_4g", "loss_db_16g"):
+        assert values[name] == pytest.approx(6.0, abs=0.05), name
+
+    response = channel.s21([8e9], folder=tmp_path / "ac", channel_file=path,
+                           subckt="known_pad")
+    assert abs(response[0]) == pytest.approx(1 / GAIN, rel=0.006)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stderr.strip().count("\n") == 0, result.stderr
+    assert not re.search(r"^\w+ = ", result.stdout, re.MULTILINE)
+
+
+def test_missing_channel_file_fails(tmp_path, signoff_env):
+    assert_fails(run_bench(signoff_env, "--channel", str(tmp_path / "absent.sp")))
+
+
+def test_unknown_subcircuit_fails(tmp_path, signoff_env):
+    path = known_channel(tmp_path, "broken", "Xp inp outp no_such_cell\nRn inn outn 1")
+    assert_fails(run_bench(signoff_env, "--channel", str(path), "--subckt", "broken"))
+
+
+def test_malformed_element_fails(tmp_path, signoff_env):
+    # ngspice drops this resistor with a warning and would still simulate
+    path = known_channel(tmp_path, "broken", "Rp inp outp\nRn inn outn 1")
+    assert_fails(run_bench(signoff_env, "--channel", str(path), "--subckt", "broken"))
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_missing_signoff_file_fails(tmp_path, signoff_env, variable):
+    signoff_env[variable] = str(tmp_path / "absent.sp")
+    assert_fails(run_bench(signoff_env))
+
+
+def test_unset_signoff_file_fails(signoff_env):
+    del signoff_env["SIGNOFF_HEADER"]
+    assert_fails(run_bench(signoff_env))
