@@ -36,7 +36,9 @@ WORDS = 20
 PREAMBLE = 24
 COMPARED = 127
 EDGE = 15e-12
-MAX_STEP = 1e-12
+# A 2.5 ps limit gave the eye and energy of a 1 ps limit within 0.3% at
+# typical in half the CPU time (design notes, section 2.5).
+MAX_STEP = 2.5e-12
 
 # The DC operating point of the latch-rich deck does not converge, so the
 # transient starts from zero with the supplies ramped up before the clocks.
@@ -49,15 +51,16 @@ SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 # ------------------------------------------------------------------------------
 # Fixed codes until the logic finds them
 # ------------------------------------------------------------------------------
-# Pre 2 units and post 12 half-units sit near the best eye of the channel's
-# pulse response at typical; code 23 is the impedance trim code for 50 ohm at
-# typical. The logic will search and calibrate these at every corner.
+# Pre 1 unit and post 20 half-units give the largest PRBS7 eye of a linear
+# estimate from the channel's pulse response with pads, and codes 25 and 23
+# give 50 ohm pulling up and down in the driver bench, both at typical. The
+# logic will search and calibrate these at every corner.
 
 TYPICAL_CODES = {
-    "pre":      2,
-    "post":     12,
+    "pre":      1,
+    "post":     20,
     "swing":    0,
-    "zcode_pu": 23,
+    "zcode_pu": 25,
     "zcode_pd": 23,
 }
 
@@ -69,6 +72,17 @@ KIT_CELLS = ["DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CLOCK_DRIVER = "INVx3_ASAP7_75t_R"
 DATA_DRIVER = "INVx1_ASAP7_75t_R"
+
+# Loopback timing probes: the sampler data pin, each comparator's firing
+# clock (the pmos StrongARM fires on the falling edge of ckf), the sampler
+# outputs, the tx_lbdes re-latch (c3) and group (c1) clocks, and the word.
+LOOPBACK_PROBES = (["v(xtop.lb_route)", "v(ck2g)"]
+                   + [f"v(xtop.xsamp{k}.ckf)" for k in range(4)]
+                   + [f"v(xtop.q{k})" for k in range(4)]
+                   + ["v(xtop.xlbdes.c3)", "v(xtop.xlbdes.c1)"]
+                   + [f"v(lb{j})" for j in range(8)])
+FIRE = -1
+RELATCH_CLOCK = {0: 0, 1: 0, 2: 1, 3: 1}          # q0, q1 on c3; q2, q3 on c1
 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 SAMPLER_PHASES = ["cks0", "cks90", "cks180", "cks270"]
@@ -222,6 +236,8 @@ def deck(env, mode, bits, codes):
     stop = DATA_START + WORDS * WORD + 1.9e-9
     saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
     saved += [f"v(lbq{j})" for j in range(8)]
+    if mode == "loopback":
+        saved += LOOPBACK_PROBES
     lines.append(".save " + " ".join(saved))
     lines.append(".options klu")
     lines.append(f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic")
@@ -232,6 +248,8 @@ def deck(env, mode, bits, codes):
     lines.append("wrdata supply.txt i(Vip)")
     lines.append("wrdata ck2g.txt v(ck2g)")
     lines.append("wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8)))
+    if mode == "loopback":
+        lines.append("wrdata lbtiming.txt " + " ".join(LOOPBACK_PROBES))
     lines.append("quit")
     lines.append(".endc")
     lines.append(".end")
@@ -367,7 +385,46 @@ def analyse_loopback(env, sent):
         received += [0 if level > env["vdd"] / 2 else 1 for level in levels]
     received = np.array(received, dtype=np.uint8)
     errors, first, offset = compare_stream(sent, received)
-    return {"prbs_bits": COMPARED, "prbs_errors": errors, "alignment_bits": offset}
+    figures = {"prbs_bits": COMPARED, "prbs_errors": errors, "alignment_bits": offset}
+    figures.update(loopback_timing(env))
+    return figures
+
+
+def loopback_timing(env):
+    """Sampling offset, tx_lbdes re-latch margins and word margins."""
+    half = env["vdd"] / 2
+    t, waves = txmeas.read_wrdata(os.path.join(env["SIGNOFF_DIR"], "lbtiming.txt"),
+                                  len(LOOPBACK_PROBES))
+    route, ck2g = waves[0], waves[1]
+    firing, outputs = waves[2:6], waves[6:10]
+    relatch, words = waves[10:12], waves[12:20]
+    settled = DATA_START + 1e-9
+
+    def edges(wave, direction=0):
+        found = [c for c, d in txmeas.crossings(t, wave, half)
+                 if c > settled and (direction == 0 or d == direction)]
+        return np.array(found)
+
+    data = edges(route)
+    offsets = [txmeas.sample_offset(data, edges(firing[k], FIRE), UI) for k in range(4)]
+    worst = max(offsets, key=abs)
+
+    setups, holds = [], []
+    for k in range(4):
+        setup, hold = txmeas.timing_window(edges(outputs[k]), edges(relatch[RELATCH_CLOCK[k]], +1))
+        setups.append(setup)
+        holds.append(hold)
+
+    word_setups, word_holds = [], []
+    clock = edges(ck2g, +1)
+    for k in range(8):
+        setup, hold = txmeas.timing_window(edges(words[k]), clock)
+        word_setups.append(setup)
+        word_holds.append(hold)
+
+    return {"sample_offset_ui": worst,
+            "lbdes_setup_ps": min(setups) * 1e12, "lbdes_hold_ps": min(holds) * 1e12,
+            "word_setup_ps": min(word_setups) * 1e12, "word_hold_ps": min(word_holds) * 1e12}
 
 
 # ------------------------------------------------------------------------------

@@ -19,6 +19,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import kitcells  # noqa: E402
+import txmeas  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = os.path.join(PDK, "asap7", "models", "osdi", "bsimcmg.osdi")
@@ -49,8 +50,8 @@ TIMEOUT   = 1800
 FIRE      = -1           # the pmos StrongARM fires on the falling ckf
 
 BLOCKS   = ("tx_lbbuf", "tx_lbsamp", "tx_lbdes")
-KIT      = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "AND2x2_ASAP7_75t_R",
-            "DFFHQNx1_ASAP7_75t_R")
+UPSTREAM = ("tx_mux41", "tx_ser84")
+KIT      = ("INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
 
 class BenchError(Exception):
@@ -142,23 +143,6 @@ Cw4 lb_tap  vss {0.15f*wl*cscale}
 .ends lbpath_predrv
 """
 
-# Used only while circuits/tx_mux41.sp is absent: one always-open branch on a
-# serial stream, with three idle branches on the node, at the mux sizes.
-MUX_STANDIN = """
-.subckt lbpath_mux din out vdd vss
-Nn1 x  vdd n1  vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Nn2 n1 din vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Np1 x  vss p1  vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n
-Np2 p1 din vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n
-Nnd x  vss vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n m=3
-Npd x  vdd vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n m=3
-Nno out x vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Npo out x vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
-Cw1 x   vss {0.15f*wl*cscale}
-Cw2 out vss {0.15f*wl*cscale}
-.ends lbpath_mux
-"""
-
 PROBES = (["lb_en", "ck2g", "lbin", "lb_tap"]
           + [f"q{k}" for k in range(4)] + [f"ckd{k}" for k in range(4)]
           + [f"xs{k}.ckf" for k in range(4)] + ["xdes.c1", "xdes.c3"]
@@ -180,22 +164,19 @@ def clock(name, net, rise, vdd):
                              f"{PERIOD * 1e12:.0f}p)")
 
 
-def have(block):
-    return os.path.isfile(os.path.join(ROOT, "circuits", block + ".sp"))
-
-
-def deck(corner, wl, en_at, bits, data_file):
+def deck(corner, wl, en_at, bits, data_file, signoff=None):
     card, vdd, temp, rscale, cscale = CORNERS[corner]
-    text = [f"* lbpath {corner} wl={wl} lb_en at {en_at * 1e12:.0f} ps",
-            f".include {os.path.join(MODELS, card)}",
-            f".param vdd={vdd} rscale={rscale} cscale={cscale} wl={wl}",
-            f".temp {temp}",
-            ".include kitcells.sp"]
-    for block in BLOCKS + tuple(b for b in ("tx_mux41", "tx_ser84") if have(b)):
-        text.append(f".include {os.path.join(ROOT, 'circuits', block + '.sp')}")
+    text = [f"* lbpath {corner} wl={wl} lb_en at {en_at * 1e12:.0f} ps"]
+    if signoff:
+        text += [f".include {signoff['header']}", f".include {signoff['netlist']}"]
+    else:
+        text += [f".include {os.path.join(MODELS, card)}",
+                 f".param vdd={vdd} rscale={rscale} cscale={cscale} wl={wl}",
+                 f".temp {temp}"]
+        for block in BLOCKS + UPSTREAM:
+            text.append(f".include {os.path.join(ROOT, 'circuits', block + '.sp')}")
+    text.append(".include kitcells.sp")
     text.append(PREDRV_STANDIN)
-    if not have("tx_mux41"):
-        text.append(MUX_STANDIN)
 
     # the supply ramps from zero because the latch loops give no DC solution
     text.append("Vdd vdd 0 pwl(0 0 50p {vdd})\nVss vss 0 0\n")
@@ -210,35 +191,21 @@ def deck(corner, wl, en_at, bits, data_file):
     text.append(source("en", "lb_en", step_pwl(en_at, vdd, True)))
     text.append("Vvref vref_src 0 {vdd/2}\nRvref vref_src vref 1k\nCvref vref 0 100f\n")
 
-    if have("tx_mux41"):
-        # lane k changes two UI before its window opens
-        text.append("* lane data, bit 4n+k of the stream on lane k")
-        for k in range(4):
-            lane = []
-            for n in range(len(bits) // 4):
-                lane += [bits[4 * n + k]] * 4
-            start = T0 + k * UI - 2 * UI
-            wave = pwl_bits(lane[:len(bits)], start, vdd, True)
-            text.append(source(f"lane{k}", f"lane{k}", f"pwl({wave})"))
-        text.append("Xmux lane0 lane1 lane2 lane3 ck0 ck90 ck180 ck270 main mainb vdd vss tx_mux41")
-    else:
-        text.append("* serial data, bit j in window W(j mod 4)")
-        text.append(source("din", "din", f"pwl({pwl_bits(bits, T0, vdd, True)})"))
-        text.append("Xmux din main vdd vss lbpath_mux")
-        text.append("Vmainb mainb 0 0")
+    # lane k changes two UI before its window opens
+    text.append("* lane data, bit 4n+k of the stream on lane k")
+    for k in range(4):
+        lane = []
+        for n in range(len(bits) // 4):
+            lane += [bits[4 * n + k]] * 4
+        start = T0 + k * UI - 2 * UI
+        wave = pwl_bits(lane[:len(bits)], start, vdd, True)
+        text.append(source(f"lane{k}", f"lane{k}", f"pwl({wave})"))
+    text.append("Xmux lane0 lane1 lane2 lane3 ck0 ck90 ck180 ck270 main mainb vdd vss tx_mux41")
 
-    if have("tx_ser84"):
-        text.append("* ck2g from the serializer, data inputs idle")
-        text.append("Xser vss vss vss vss vss vss vss vss ck0 ck90 ck180 ck270 rst_n\n"
-                    "+ pre0 pre1 pre2 pre3 main0 main1 main2 main3 post0 post1 post2 post3\n"
-                    "+ ck2g vdd vss tx_ser84\n")
-    else:
-        text.append("* ck2g stand-in: ck0 divided by two, reset released on ck0")
-        text.append(kit("Xrsy", "DFFHQNx1_ASAP7_75t_R", CLK="ck0", D="rst_n", QN="rsync_b"))
-        text.append(kit("Xrsi", "INVx1_ASAP7_75t_R", A="rsync_b", Y="rsync"))
-        text.append(kit("Xdiv", "DFFHQNx1_ASAP7_75t_R", CLK="ck0", D="div_d", QN="div_qn"))
-        text.append(kit("Xdan", "AND2x2_ASAP7_75t_R", A="rsync", B="div_qn", Y="div_d"))
-        text.append(kit("Xdck", "INVx2_ASAP7_75t_R", A="div_qn", Y="ck2g") + "\n")
+    text.append("* ck2g from the serializer, data inputs idle")
+    text.append("Xser vss vss vss vss vss vss vss vss ck0 ck90 ck180 ck270 rst_n\n"
+                "+ pre0 pre1 pre2 pre3 main0 main1 main2 main3 post0 post1 post2 post3\n"
+                "+ ck2g vdd vss tx_ser84\n")
 
     text.append("* loopback path")
     text.append("Xpre main mainb lb_en lb_tap vdd vss lbpath_predrv\n"
@@ -303,7 +270,7 @@ def count_instances():
 # Run
 # ------------------------------------------------------------------------------
 
-def start(folder, corner, wl, en_at, bits, tag):
+def start(folder, corner, wl, en_at, bits, tag, signoff=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
@@ -311,7 +278,7 @@ def start(folder, corner, wl, en_at, bits, tag):
     if os.path.exists(os.path.join(folder, data)):
         os.remove(os.path.join(folder, data))
     with open(os.path.join(folder, f"lbpath_{tag}.sp"), "w") as handle:
-        handle.write(deck(corner, wl, en_at, bits, data))
+        handle.write(deck(corner, wl, en_at, bits, data, signoff))
     log = open(os.path.join(folder, f"lbpath_{tag}.log"), "w")
     proc = subprocess.Popen(["ngspice", "-b", f"lbpath_{tag}.sp"], cwd=folder,
                             stdout=log, stderr=subprocess.STDOUT)
@@ -379,19 +346,10 @@ def crossings(time_axis, wave, level, direction=0):
 
 def window(data_edges, clock_edges):
     """Worst setup (clock after data) and hold (data after clock)."""
-    if len(data_edges) == 0 or len(clock_edges) < 2:
-        raise BenchError("too few edges for a timing window")
-    setup, hold = [], []
-    for t in data_edges:
-        later = clock_edges[clock_edges > t]
-        earlier = clock_edges[clock_edges <= t]
-        if len(later):
-            setup.append(later[0] - t)
-        if len(earlier):
-            hold.append(t - earlier[-1])
-    if not setup or not hold:
-        raise BenchError("data edges outside the clocked span")
-    return min(setup), min(hold)
+    try:
+        return txmeas.timing_window(data_edges, clock_edges)
+    except txmeas.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure(waves, vdd, bits):
@@ -413,17 +371,10 @@ def measure(waves, vdd, bits):
         clocks = clocks[(clocks > settled) & (clocks < t[-1] - UI)]
         if len(clocks) < 8:
             raise BenchError(f"sampler {k} clock has too few edges")
-        opening, closing = [], []
-        for edge in clocks:
-            before = data[(data > edge - UI) & (data <= edge)]
-            after = data[(data > edge) & (data < edge + UI)]
-            if len(before):
-                opening.append(before[-1] - edge)
-            if len(after):
-                closing.append(after[0] - edge)
-        if not opening or not closing:
-            raise BenchError(f"no data edges around sampler {k}")
-        offset = -(max(opening) + min(closing)) / 2 / UI
+        try:
+            offset = txmeas.sample_offset(data, clocks, UI)
+        except txmeas.MeasureError as error:
+            raise BenchError(f"sampler {k}: {error}") from None
         result[f"sample_offset_ui_{k}"] = offset
         worst = max(worst, abs(offset))
     result["sample_offset_ui"] = worst
@@ -483,11 +434,25 @@ def main():
     parser.add_argument("--dir", default=None, help="run folder")
     args = parser.parse_args()
 
+    # as a command bench of the sign-off run, the corner and cells come from it
+    signoff = None
+    if "SIGNOFF_DIR" in os.environ:
+        signoff = {"header": os.environ.get("SIGNOFF_HEADER", ""),
+                   "netlist": os.environ.get("SIGNOFF_NETLIST", "")}
+        for key, path in signoff.items():
+            if not os.path.isfile(path):
+                raise BenchError(f"SIGNOFF_{key.upper()} names a missing file: {path!r}")
+        args.corner = os.environ.get("SIGNOFF_CORNER", "")
+        if args.corner not in CORNERS:
+            raise BenchError(f"unknown SIGNOFF_CORNER {args.corner!r}")
+        args.wl = int(float(os.environ.get("SIGNOFF_WL", "1")))
+        args.dir = os.environ["SIGNOFF_DIR"]
+
     folder = args.dir or f"/tmp/lb/lbpath_{args.corner}_wl{args.wl}"
     vdd = CORNERS[args.corner][1]
     bits = prbs7(int(TSTOP / UI) + 2)
 
-    for block in BLOCKS:
+    for block in BLOCKS + UPSTREAM:
         path = os.path.join(ROOT, "circuits", block + ".sp")
         if not os.path.isfile(path):
             raise BenchError(f"block file missing: {path}")
@@ -500,7 +465,7 @@ def main():
         handle.write(cells)
     runs = []
     for number, en_at in enumerate(EN_STARTS, 1):
-        proc, log = start(folder, args.corner, args.wl, en_at, bits, str(number))
+        proc, log = start(folder, args.corner, args.wl, en_at, bits, str(number), signoff)
         runs.append((number, proc, log))
     cpu = {}
     try:
@@ -529,10 +494,11 @@ def main():
                 worst[key] = result[key]
 
     print(f"# corner {args.corner}, wl {args.wl}, run folder {folder}")
-    wired = [b for b in ("tx_mux41", "tx_ser84") if have(b)]
-    print(f"# upstream blocks wired: {', '.join(wired) or 'none, stand-ins only'}")
+    print("# upstream blocks wired: tx_mux41, tx_ser84, and a pre-driver stand-in")
     for key, value in figures.items():
         print(f"{key} = {value}")
+    print(f"start_bits = {min(figures[f'lb_bits_{n}'] for n, _, _ in runs)}")
+    print(f"start_errors = {sum(figures[f'lb_errors_{n}'] for n, _, _ in runs)}")
     for key in ("sample_offset_ui", "lbdes_setup_ps", "lbdes_hold_ps",
                 "word_setup_ps", "word_hold_ps"):
         print(f"{key} = {worst[key]:.4g}")

@@ -359,3 +359,50 @@ def first_crossing(t, v, level, after, rising=True):
             return time
     edge = "rising" if rising else "falling"
     raise MeasureError(f"no {edge} crossing of {level:.6g} after {after:.6g} s")
+
+
+# ------------------------------------------------------------------------------
+# Timing windows
+# ------------------------------------------------------------------------------
+
+def timing_window(data_edges, clock_edges):
+    """Worst setup (clock edge after a data edge) and hold (data edge after
+    the clock edge before it) over all data edges, in seconds."""
+    data = np.asarray(data_edges, dtype=float)
+    clocks = np.sort(np.asarray(clock_edges, dtype=float))
+    if len(data) == 0 or len(clocks) < 2:
+        raise MeasureError("too few edges for a timing window")
+    setups, holds = [], []
+    for edge in data:
+        later = clocks[clocks > edge]
+        earlier = clocks[clocks <= edge]
+        if len(later):
+            setups.append(later[0] - edge)
+        if len(earlier):
+            holds.append(edge - earlier[-1])
+    if not setups or not holds:
+        raise MeasureError("data edges lie outside the clocked span")
+    return min(setups), min(holds)
+
+
+def sample_offset(data_edges, clock_edges, ui):
+    """Sampling instant against the eye centre, in UI, positive when late.
+
+    For every clock edge the nearest data edge before it and after it (within
+    one UI) are found. The eye centre is half-way between the latest edge
+    before and the earliest edge after over all clock edges."""
+    data = np.sort(np.asarray(data_edges, dtype=float))
+    clocks = np.asarray(clock_edges, dtype=float)
+    if len(clocks) == 0 or len(data) < 2:
+        raise MeasureError("too few edges for a sampling offset")
+    opening, closing = [], []
+    for edge in clocks:
+        before = data[(data > edge - ui) & (data <= edge)]
+        after = data[(data > edge) & (data < edge + ui)]
+        if len(before):
+            opening.append(before[-1] - edge)
+        if len(after):
+            closing.append(after[0] - edge)
+    if not opening or not closing:
+        raise MeasureError("no data edges around the sampling clock")
+    return -(max(opening) + min(closing)) / 2 / ui

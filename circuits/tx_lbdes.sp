@@ -5,32 +5,34 @@
 * ------------------------------------------------------------------------------
 * Flip-flop with asynchronous clear
 * ------------------------------------------------------------------------------
+* SLVT throughout, because with RVT the re-latched bit reached the word flops
+* after the next ckd1 edge at ss with doubled wire load.
 
 .subckt tx_lbdes_dff d ck ckb rstn rst q vdd vss
 
 * master, open while ck is low
-Nn1    m      ckb    d      vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: minimum pass gate
-Np1    m      ck     d      vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Nn1a   mb     m      n1     vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: drives the slave pass gate only
-Nn1b   n1     rstn   vss    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Np1a   mb     m      vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Np1b   mb     rstn   vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Nnk1c  m      ck     k1n    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: keeper
-Nnk1d  k1n    mb     vss    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Npk1c  m      ckb    k1p    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Npk1d  k1p    mb     vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nn1    m      ckb    d      vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: minimum pass gate
+Np1    m      ck     d      vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nn1a   mb     m      n1     vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: drives the slave pass gate only
+Nn1b   n1     rstn   vss    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Np1a   mb     m      vdd    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Np1b   mb     rstn   vdd    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nnk1c  m      ck     k1n    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: keeper
+Nnk1d  k1n    mb     vss    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Npk1c  m      ckb    k1p    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Npk1d  k1p    mb     vdd    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
 
 * slave, open while ck is high
-Nn2    s      ck     mb     vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Np2    s      ckb    mb     vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Nno1   q      s      vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2n/3p: NOR output drives the next stage
-Nno2   q      rst    vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Npo1   o1     s      vdd    vdd  pmos_rvt   l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n
-Npo2   q      rst    o1     vdd  pmos_rvt   l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n
-Nnk2c  s      ckb    k2n    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Nnk2d  k2n    q      vss    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Npk2c  s      ck     k2p    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Npk2d  k2p    q      vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nn2    s      ck     mb     vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Np2    s      ckb    mb     vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nno1   q      s      vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2n/3p: NOR output drives the next stage
+Nno2   q      rst    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Npo1   o1     s      vdd    vdd  pmos_slvt  l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n
+Npo2   q      rst    o1     vdd  pmos_slvt  l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n
+Nnk2c  s      ckb    k2n    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nnk2d  k2n    q      vss    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Npk2c  s      ck     k2p    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Npk2d  k2p    q      vdd    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
 
 * wire load, none inside series stacks
 Cw_m        m        vss  {0.15f*wl*cscale}
@@ -45,10 +47,10 @@ Cw_q        q        vss  {0.15f*wl*cscale}
 * ------------------------------------------------------------------------------
 
 .subckt tx_lbdes_mux new old ld ldb y vdd vss
-Nn1    y      ld     new    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: pass gates into a flop input
-Np1    y      ldb    new    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Nn2    y      ldb    old    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
-Np2    y      ld     old    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nn1    y      ld     new    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: pass gates into a flop input
+Np1    y      ldb    new    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nn2    y      ldb    old    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Np2    y      ld     old    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
 Cw_y        y        vss  {0.15f*wl*cscale}
 
 .ends tx_lbdes_mux
@@ -65,34 +67,35 @@ Cw_y        y        vss  {0.15f*wl*cscale}
 + lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 vdd vss
 
 * reset
-Nnr1   rst    rst_n  vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: fans out to 15 flops
-Npr1   rst    rst_n  vdd    vdd  pmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnr2   rstn   rst    vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Npr2   rstn   rst    vdd    vdd  pmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnr1   rst    rst_n  vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: fans out to 15 flops
+Npr1   rst    rst_n  vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnr2   rstn   rst    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Npr2   rstn   rst    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 
 * clocks
-Nnc3a  c3b    ckd3   vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: three flops on ckd3
-Npc3a  c3b    ckd3   vdd    vdd  pmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnc3b  c3     c3b    vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Npc3b  c3     c3b    vdd    vdd  pmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnc1a  c1b    ckd1   vss    vss  nmos_rvt   l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: twelve flops on ckd1
-Npc1a  c1b    ckd1   vdd    vdd  pmos_rvt   l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
-Nnc1b  c1     c1b    vss    vss  nmos_rvt   l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
-Npc1b  c1     c1b    vdd    vdd  pmos_rvt   l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
+Nnc3a  c3b    ckd3   vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: three flops on ckd3
+Npc3a  c3b    ckd3   vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnc3b  c3     c3b    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Npc3b  c3     c3b    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnc1a  c1b    ckd1   vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: twelve flops on ckd1
+Npc1a  c1b    ckd1   vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
+Nnc1b  c1     c1b    vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
+Npc1b  c1     c1b    vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 
 * re-latch samplers 0 and 1 on ckd3
 Xr0 q0 c3 c3b rstn rst q0r vdd vss tx_lbdes_dff
 Xr1 q1 c3 c3b rstn rst q1r vdd vss tx_lbdes_dff
 
 * ck2g level sampled on ckd3
-* The replica puts ckd1 within 10 ps of a ck2g edge at ss, so ck2g is sampled
-* on ckd3 instead, which stays clear of both edges at every corner. The word
-* is loaded on the ckd1 edge that follows a high sample, 125 ps later.
+* In the lbpath testbench (schematic) the buffered ckd1 came within 38 ps of a
+* ck2g edge at ss with wl 2, while the buffered ckd3 stayed 61 ps clear at tt
+* and 80 ps at ss. ck2g is therefore sampled on ckd3, and the word is loaded
+* on the ckd1 edge that follows a high sample, 125 ps later.
 Xph ck2g c3 c3b rstn rst ph vdd vss tx_lbdes_dff
-Nnl1   ldb    ph     vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: eight load selects
-Npl1   ldb    ph     vdd    vdd  pmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnl2   ld     ldb    vss    vss  nmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Npl2   ld     ldb    vdd    vdd  pmos_rvt   l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnl1   ldb    ph     vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: eight load selects
+Npl1   ldb    ph     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnl2   ld     ldb    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Npl2   ld     ldb    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 
 * previous group
 Xp0 q0r  c1 c1b rstn rst p0 vdd vss tx_lbdes_dff

@@ -133,10 +133,14 @@ written.
        the sampler clocks one 4 GHz cycle later, the 500 ps word window moves
        by 250 ps and the ck2g edge lands on the word change.
      - Blocks the specification
-     - tx_lbdes samples ck2g on the delayed cks90 and steers the two 4-bit
-       groups from that retimed level, so the word changes at a fixed point
-       relative to ck2g whenever loopback starts.
-     - Loopback block bench runs two lb_en starts one 4 GHz cycle apart.
+     - tx_lbdes samples ck2g on the delayed cks270 and loads the word on the
+       next delayed cks90 only after ck2g was sampled high, so the word
+       changes at a fixed point relative to ck2g whenever loopback starts.
+       The delayed cks90 came within 38 ps of a ck2g edge at ss with doubled
+       wire load, while the delayed cks270 stayed at least 61 ps clear.
+     - The project's own rows loopback_start_bits and loopback_start_errors
+       run the loopback path twice, with lb_en starts one 4 GHz cycle apart,
+       at every corner (bench lbstart, pre-driver stand-in).
    * - C2
      - An eight-unit replica of a 50 Ω pad is 50 x 33/8 = 206.25 Ω, so an
        Rref of 200 Ω centres the pad on 48.5 Ω. With the 10 mV comparator

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import txmeas  # noqa: E402
 from txmeas import (MeasureError, align, best_phase, count_errors, crossings,  # noqa: E402
                     energy_per_bit, eye_height, first_crossing, prbs7, read_wrdata,
                     sample, slice_bits)
@@ -453,3 +454,53 @@ def test_first_crossing_direction():
         first_crossing(t, v, 0.5, 1.6e-9, rising=True)
     with pytest.raises(MeasureError):
         first_crossing(t, v, 1.5, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Timing windows
+# ------------------------------------------------------------------------------
+
+def test_timing_window_known_margins():
+    clocks = [0.0, 100.0, 200.0, 300.0]
+    data = [30.0, 180.0, 250.0]
+    setup, hold = txmeas.timing_window(data, clocks)
+    assert setup == pytest.approx(20.0)
+    assert hold == pytest.approx(30.0)
+
+
+def test_timing_window_order_of_edges():
+    clocks = [0.0, 100.0, 200.0]
+    assert txmeas.timing_window([90.0, 10.0], clocks) == txmeas.timing_window([10.0, 90.0], clocks)
+    assert txmeas.timing_window([90.0, 10.0], clocks) == (pytest.approx(10.0), pytest.approx(10.0))
+
+
+def test_timing_window_needs_edges():
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.timing_window([], [0.0, 1.0])
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.timing_window([0.5], [1.0])
+
+
+def test_sample_offset_centre_late_and_early():
+    ui = 62.5
+    data = [k * ui for k in range(10)]
+    centred = [k * ui + ui / 2 for k in range(1, 8)]
+    late = [k * ui + ui / 2 + 12.5 for k in range(1, 8)]
+    early = [k * ui + ui / 2 - 6.25 for k in range(1, 8)]
+    assert txmeas.sample_offset(data, centred, ui) == pytest.approx(0.0, abs=1e-12)
+    assert txmeas.sample_offset(data, late, ui) == pytest.approx(0.2)
+    assert txmeas.sample_offset(data, early, ui) == pytest.approx(-0.1)
+
+
+def test_sample_offset_takes_worst_edges():
+    ui = 62.5
+    data = [0.0, 62.5, 130.0, 187.5]
+    clocks = [31.25, 93.75]
+    # latest opening -31.25 (at 93.75 from 62.5), earliest closing 31.25 (from 31.25 to 62.5)
+    assert txmeas.sample_offset(data, clocks, ui) == pytest.approx(0.0)
+    assert txmeas.sample_offset(data, clocks[::-1], ui) == pytest.approx(0.0)
+
+
+def test_sample_offset_needs_edges():
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.sample_offset([0.0, 62.5], [500.0], 62.5)
