@@ -38,16 +38,16 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards), from the run named beside it. A lane run compares 127 PRBS7 bits after a 24-bit preamble, which shows the lane working and proves no low error rate. Tap and impedance codes are fixed typical values (pre 1 unit, post 20 half-units, full swing, zcode 25 pulling up and 23 pulling down) until the logic finds them.
 
-The lane and loopback figures are given below for each corner. The runs are the `lane` and `loopback` benches of `signoff/kurbel_tx.toml` with a maximum time step of 1 ps, each simulating 214 UI (13.4 ns) and comparing 127 bits.
+The lane and loopback figures are given below for each corner. They come from one whole sign-off run (`make check`), whose `lane` and `loopback` benches each simulate 214 UI (13.4 ns) with a maximum time step of 2.5 ps and compare 127 bits.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Lane PRBS7 errors, 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI (mV) | 105.6 | 80.9 | 74.7 | 129.4 | at least 40 at ss |
-| Energy (pJ/bit), IP supply | 0.337 | 0.267 | 0.273 | 0.442 | at most 0.6 at tt |
+| Far-end eye over 0.40 UI (mV) | 105.4 | 80.5 | 74.7 | 129.0 | at least 40 at ss |
+| Energy (pJ/bit), IP supply | 0.337 | 0.267 | 0.273 | 0.443 | at most 0.6 at tt |
 | Loopback PRBS7 errors, driver off, 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Loopback sampling offset (UI) | -0.209 | -0.204 | -0.169 | -0.182 | within 0.2 (budget) |
-| tx_lbdes re-latch setup / hold (ps) | 91 / 86 | 73 / 100 | 37 / 112 | 101 / 78 | at least 10 (budget) |
+| Loopback sampling offset (UI) | -0.210 | -0.204 | -0.169 | -0.181 | within 0.2 (budget) |
+| tx_lbdes re-latch setup / hold (ps) | 91 / 86 | 73 / 100 | 37 / 112 | 101 / 79 | at least 10 (budget) |
 
 The far-end eye rows are met with the fixed typical codes, not with taps chosen by the model, because the model and its FIR search are not built yet. The sampling offset misses its 0.2 UI budget at tt and ss and is listed in `signoff/pending`.
 
@@ -65,7 +65,7 @@ The block benches gave the figures below (schematic). `benches/channel.py` gave 
 | 50 Ω codes pull-up / pull-down | 25 / 23 tt, 53 / 39 ss, 9 / 9 ff | driver |
 | Loopback starts, errors | 0 in 168 bits at each corner | lbpath at tt, ss and ff |
 
-The lane deck holds 3,701 instances of the IP (an instance with m counted once, wire-load capacitors included) and took 9.9 CPU seconds a simulated bit at typical with a maximum time step of 1 ps (`lane` bench at tt, on a machine running other decks beside it). A limit of 2.5 ps gave the same errors and alignment, eyes within 0.5% and energies within 0.2% at every corner in 5.2 to 5.7 CPU seconds a bit, so the decks now use 2.5 ps (design notes, sections 2.5 and 2.6). The deck's cost is set by the number of BSIM-CMG devices, at about 9 us per device and Newton iteration.
+The lane deck holds 3,701 instances of the IP (an instance with m counted once, wire-load capacitors included) and took 9.9 CPU seconds a simulated bit at typical with a maximum time step of 1 ps (`lane` bench at tt, on a machine running other decks beside it). A limit of 2.5 ps gave the same errors and alignment, eyes within 0.5% and energies within 0.2% at every corner, so the decks now use 2.5 ps (design notes, sections 2.5 and 2.6), at 4.9 to 5.6 CPU seconds a bit in the sign-off run. That whole run took 31 minutes on 8 cores, where the machine runs up to eight decks side by side, and a machine with fewer cores will take longer in proportion. The deck's cost is set by the number of BSIM-CMG devices, at about 9 us per device and Newton iteration.
 
 What is not met or not built yet is listed in `signoff/pending`, and `make check` prints that list.
 
