@@ -136,8 +136,9 @@ written.
      - tx_lbdes samples ck2g on the delayed cks270 and loads the word on the
        next delayed cks90 only after ck2g was sampled high, so the word
        changes at a fixed point relative to ck2g whenever loopback starts.
-       The delayed cks90 came within 38 ps of a ck2g edge at ss with doubled
-       wire load, while the delayed cks270 stayed at least 61 ps clear.
+       In the loopback block bench (schematic) the delayed cks90 came within
+       38 ps of a ck2g edge at ss with doubled wire load, while the delayed
+       cks270 stayed at least 61 ps clear.
      - The project's own rows loopback_start_bits and loopback_start_errors
        run the loopback path twice, with lb_en starts one 4 GHz cycle apart,
        at every corner (bench lbstart, pre-driver stand-in).

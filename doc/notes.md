@@ -91,3 +91,17 @@ The sampler clock arrived 17 ps late at tt while it entered its replica of the m
 ### 5.4 ck2g sampled on the wrong phase
 
 The word toggle was first retimed from ck2g on the delayed cks90, which came within 38 ps of a ck2g edge at ss with doubled wire load, because the replica delay is about 137 ps at tt and 174 ps at ss and ck2g rises 56 to 80 ps after ck0. It is now retimed on the delayed cks270.
+
+## 6 Channel bench
+
+### 6.1 A malformed element is dropped quietly
+
+ngspice discards a resistor line without a value with only a warning, and the run still exits 0 with plausible numbers. The channel bench treats "ignored" and "not a valid" in the log as failures, and a test plants such a line.
+
+### 6.2 A two-point sweep returns one point
+
+`.ac lin 2 f1 f2` returned a single frequency. `s21()` checks that the frequencies it gets back are the ones it asked for, and sweeps a two-point request one point at a time.
+
+### 6.3 Delay from a coarse phase sweep
+
+The phase delay read wrong from a sweep in 1 GHz steps because the phase moved by more than half a cycle between points. The bench sweeps in 0.1 GHz steps, about 0.05 cycle a step at the 500 ps delay.
