@@ -7,25 +7,19 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL_FILE = ROOT / "channel" / "channel.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = ("set num_threads=1\n"
-             f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+PLOT_FILE = ROOT / "doc" / "channel_loss.png"
 TIMEOUT_S = 300
-
-# Log lines that mean ngspice did not do what the deck asked. ngspice can abort
-# and still exit with 0, and it drops a malformed element line with no more than
-# a warning, so the log is read as well as the exit code.
-FAILURE = re.compile(r"error|abort|fatal|failed|cannot|can't find|unknown subckt"
-                     r"|ignored|not a valid", re.IGNORECASE)
 
 # Bench sweep and reported figures. delay_ps is the phase delay at 8 GHz, the
 # Nyquist frequency, where the cursors of the pulse response are set.
@@ -37,6 +31,11 @@ REPORTED = [("loss_db",       "loss_bare", 8e9),
             ("loss_db_16g",   "loss_bare", 16e9),
             ("loss_db_pads",  "loss_pads", 8e9),
             ("delay_ps",      "delay_bare", 8e9)]
+
+# Image impedance of one lossy section, reported over the band 1 to 8 GHz
+SECTION = "channel_section"
+BAND_HZ = np.linspace(1e9, 8e9, 29)
+PLOT_HZ = np.arange(1, int(round(SWEEP_STOP_HZ / SWEEP_STEP_HZ)) + 1) * SWEEP_STEP_HZ
 
 
 class SimulationError(RuntimeError):
@@ -51,30 +50,13 @@ def run_ngspice(deck, folder, name):
     """Write deck into folder, run ngspice once and return (log, CPU seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spicerun.write_spiceinit(str(folder))
+    (folder / f"{name}.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out after {TIMEOUT_S} s on {deck_path}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log_path.write_text(result.stdout)
-
-    reported = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
-    reported.sort(key=lambda line: "error" not in line.lower())
-    if result.returncode != 0:
-        reason = f" ({reported[0]})" if reported else ""
-        raise SimulationError(f"ngspice exited with {result.returncode}{reason}, see {log_path}")
-    if reported:
-        raise SimulationError(f"ngspice reported '{reported[0]}', see {log_path}")
-    return result.stdout, cpu_s
+        cpu_s = spicerun.run(str(folder), f"{name}.sp", TIMEOUT_S)
+    except spicerun.SpiceError as error:
+        raise SimulationError(f"{error} (run folder {folder})") from None
+    return (folder / f"{name}.log").read_text(errors="replace"), cpu_s
 
 
 def read_columns(path, count):
@@ -129,7 +111,7 @@ def deck_head(title, channel_file, includes=()):
     return lines
 
 
-def ac_commands(freqs_hz, vector):
+def ac_commands(freqs_hz, vector, output="s21.txt"):
     """Sweep commands for the given frequencies, one sweep when they are evenly spaced."""
     freqs = np.asarray(freqs_hz, dtype=float)
     if freqs.ndim != 1 or freqs.size == 0 or np.any(freqs <= 0):
@@ -144,7 +126,7 @@ def ac_commands(freqs_hz, vector):
     for sweep in sweeps:
         commands += [sweep,
                      f"let sdd = {vector}",
-                     "wrdata s21.txt sdd"]
+                     f"wrdata {output} sdd"]
     return commands
 
 
@@ -177,39 +159,104 @@ def s21(freqs_hz, pads=False, folder=None, channel_file=CHANNEL_FILE, subckt="ch
             holder.cleanup()
 
 
-def pulse_response(ui_s, dt_s, span_s, pads=True, folder=None,
-                   channel_file=CHANNEL_FILE, subckt="channel"):
-    """Differential far-end response (t, v) to a 1 V differential pulse one UI wide.
+def far_end_transient(vertices, dt_s, span_s, pads=True, folder=None,
+                      channel_file=CHANNEL_FILE, subckt="channel", name="tran"):
+    """Differential far-end voltage (t, v) for a differential source of PWL vertices.
 
-    The pulse starts at t = 0 with linear edges of dt_s, so its 50% points are
-    dt_s/2 and ui_s + dt_s/2. The source is 2 x 50 ohm and the load far_term.
-    Samples are on t = 0, dt_s, 2 dt_s, ... up to span_s.
+    The source is 2 x 50 ohm with the differential EMF given by vertices, and
+    the load far_term. Samples are on t = 0, dt_s, 2 dt_s, ... up to span_s.
     """
-    if not (0 < dt_s < ui_s < span_s):
-        raise ValueError("need 0 < dt_s < ui_s < span_s")
+    if not (0 < dt_s < span_s):
+        raise ValueError("need 0 < dt_s < span_s")
     folder, holder = work_folder(folder)
     try:
-        (folder / "pulse.txt").unlink(missing_ok=True)
-        vertices = [(0, 0), (dt_s, 1), (ui_s, 1), (ui_s + dt_s, 0)]
+        (folder / f"{name}.txt").unlink(missing_ok=True)
 
         def pwl(sign):
             points = " ".join(f"{t:.6g} {0.5 * sign * v:.6g}" for t, v in vertices)
             return f"pwl({points})"
 
-        deck = deck_head("channel pulse response", channel_file)
+        deck = deck_head(f"channel {name} response", channel_file)
         deck += port_circuit("x", pwl(1), pwl(-1), pads, subckt)
         deck += [".control",
                  f"tran {dt_s:.6g} {span_s:.6g} 0 {dt_s:.6g}",
                  "let vdiff = v(outp_x) - v(outn_x)",
-                 "wrdata pulse.txt vdiff",
+                 f"wrdata {name}.txt vdiff",
                  ".endc", ".end", ""]
-        run_ngspice("\n".join(deck), folder, "pulse")
+        run_ngspice("\n".join(deck), folder, name)
 
-        data = read_columns(folder / "pulse.txt", 2)
+        data = read_columns(folder / f"{name}.txt", 2)
         if data[-1, 0] < span_s * (1 - 1e-6):
             raise SimulationError("the transient stopped before the end of the span")
         t = np.arange(int(round(span_s / dt_s)) + 1) * dt_s
         return t, np.interp(t, data[:, 0], data[:, 1])
+    finally:
+        if holder is not None:
+            holder.cleanup()
+
+
+def pulse_response(ui_s, dt_s, span_s, pads=True, folder=None,
+                   channel_file=CHANNEL_FILE, subckt="channel"):
+    """Differential far-end response (t, v) to a 1 V differential pulse one UI wide.
+
+    The pulse starts at t = 0 with linear edges of dt_s, so its 50% points are
+    dt_s/2 and ui_s + dt_s/2.
+    """
+    if not (0 < dt_s < ui_s < span_s):
+        raise ValueError("need 0 < dt_s < ui_s < span_s")
+    vertices = [(0, 0), (dt_s, 1), (ui_s, 1), (ui_s + dt_s, 0)]
+    return far_end_transient(vertices, dt_s, span_s, pads, folder, channel_file, subckt,
+                             "pulse")
+
+
+def step_response(folder, dt_s, span_s, pads=True, channel_file=CHANNEL_FILE,
+                  subckt="channel"):
+    """Differential far-end response (t, v) to a 1 V differential step.
+
+    The step rises linearly from t = 0 to dt_s behind 2 x 50 ohm, the source
+    impedance of the calibrated driver, into pads, channel, pads and far_term
+    as the lane deck places them. A driver of EMF e volts differential gives
+    e times this response.
+    """
+    vertices = [(0, 0), (dt_s, 1)]
+    return far_end_transient(vertices, dt_s, span_s, pads, folder, channel_file, subckt,
+                             "step")
+
+
+def image_impedance(freqs_hz, folder=None, channel_file=CHANNEL_FILE, subckt=SECTION):
+    """Complex image impedance of a symmetric two-port subcircuit (a b).
+
+    The input impedance is taken at a with b open and with b shorted, and
+    the image impedance is the root of their product.
+    """
+    folder, holder = work_folder(folder)
+    try:
+        deck = deck_head("channel section image impedance", channel_file)
+        # 1 A into each port; the teraohm legs give a section without a DC
+        # path to ground an operating point and move the result by 1e-10
+        deck += ["Iopen  0 ao dc 0 ac 1",
+                 "Rholdo ao 0 1t",
+                 f"Xopen  ao bo {subckt}",
+                 "Ishort 0 as dc 0 ac 1",
+                 "Rholds as 0 1t",
+                 f"Xshort as 0  {subckt}"]
+        deck += [".control", "set appendwrite"]
+        deck += ac_commands(freqs_hz, "v(ao)", "zopen.txt")
+        deck += ac_commands(freqs_hz, "v(as)", "zshort.txt")
+        deck += [".endc", ".end", ""]
+        for name in ("zopen.txt", "zshort.txt"):
+            (folder / name).unlink(missing_ok=True)
+        run_ngspice("\n".join(deck), folder, "zimage")
+
+        freqs = np.asarray(freqs_hz, dtype=float)
+        values = []
+        for name in ("zopen.txt", "zshort.txt"):
+            data = read_columns(folder / name, 3)
+            if data.shape[0] != freqs.size or not np.allclose(data[:, 0], freqs, rtol=1e-6):
+                raise SimulationError("ngspice returned other frequencies than those asked for")
+            values.append(data[:, 1] + 1j * data[:, 2])
+        image = np.sqrt(values[0] * values[1])
+        return np.where(image.real < 0, -image, image)
     finally:
         if holder is not None:
             holder.cleanup()
@@ -253,7 +300,7 @@ def read_measures(log):
     return values
 
 
-def plot_loss(data, path):
+def plot_loss(data, freqs_hz, image, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -263,7 +310,8 @@ def plot_loss(data, path):
     loss_pads = data[:, 3]
     at_8g = np.argmin(np.abs(freq_ghz - 8.0))
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, (axes, lower) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
     axes.plot(freq_ghz, loss_bare, label="trace and connector")
     axes.plot(freq_ghz, loss_pads, label="with 200 fF pads at both ends")
     axes.axvline(8.0, color="grey", linestyle=":", linewidth=1)
@@ -272,12 +320,21 @@ def plot_loss(data, path):
                   xytext=(8, -12), textcoords="offset points", fontsize=8)
     axes.set_xlim(0, SWEEP_STOP_HZ / 1e9)
     axes.set_ylim(bottom=0)
-    axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Differential insertion loss (dB)")
-    axes.set_title("Channel insertion loss, schematic (benches/channel.py --plot)",
-                   fontsize=9)
+    axes.set_title("Channel, schematic (benches/channel.py --plot)", fontsize=9)
     axes.grid(True, linewidth=0.5, alpha=0.5)
     axes.legend(fontsize=8, loc="upper left")
+
+    lower.plot(np.asarray(freqs_hz) / 1e9, np.abs(image), color="C2",
+               label="image impedance of one lossy section")
+    lower.axhspan(47.5, 52.5, xmin=1 / 20, xmax=8 / 20, color="grey", alpha=0.2,
+                  label="50 ohm +-5%, 1 to 8 GHz")
+    lower.set_ylim(40, 70)
+    lower.set_xlabel("Frequency (GHz)")
+    lower.set_ylabel("|Z| (ohm)")
+    lower.grid(True, linewidth=0.5, alpha=0.5)
+    lower.legend(fontsize=8, loc="upper right")
+
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
@@ -301,9 +358,11 @@ def signoff_includes(required):
 
 def main():
     parser = argparse.ArgumentParser(description="Differential insertion loss of the channel.")
-    parser.add_argument("--plot", metavar="PATH", help="also write a PNG of the loss")
+    parser.add_argument("--plot", metavar="PATH", nargs="?", const=str(PLOT_FILE),
+                        help=f"also write a PNG of the loss (default {PLOT_FILE.relative_to(ROOT)})")
     parser.add_argument("--channel", default=str(CHANNEL_FILE), help="channel netlist")
     parser.add_argument("--subckt", default="channel", help="channel subcircuit name")
+    parser.add_argument("--section", default=SECTION, help="lossy section subcircuit name")
     args = parser.parse_args()
 
     # A run by hand keeps its folder in /tmp so that the deck and log can be read
@@ -316,18 +375,25 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "loss.txt").unlink(missing_ok=True)
 
-        log, cpu_s = run_ngspice(bench_deck(args.channel, args.subckt, includes),
-                                 folder, "channel")
+        log, _ = run_ngspice(bench_deck(args.channel, args.subckt, includes), folder, "channel")
         values = read_measures(log)
         data = read_columns(folder / "loss.txt", 4)
+
+        image = np.abs(image_impedance(BAND_HZ, folder / "section", args.channel, args.section))
+        values["zimage_min_ohm"] = image.min()
+        values["zimage_max_ohm"] = image.max()
         if args.plot:
-            plot_loss(data, args.plot)
+            image_plot = image_impedance(PLOT_HZ, folder / "section_plot", args.channel,
+                                         args.section)
+            plot_loss(data, PLOT_HZ, image_plot, args.plot)
     except (SimulationError, OSError, ValueError) as error:
         sys.exit(f"channel: {error}")
 
+    # every ngspice run of the bench, the plot's sweep included
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu_s:.3g}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.3g}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# kitcells.py       ASAP7 kit cells for bench stand-ins
+# kitcells.py       ASAP7 kit cells and corners for benches
 # ------------------------------------------------------------------------------
 """Kit standard cells that stand in for the logic's registers and for the
 bench drivers. The schematic (CDL) view is used, with the project's junction
@@ -7,10 +7,10 @@ geometry added to every device, so a stand-in is simulated exactly like the
 IP's own hand-written devices."""
 
 import os
-import re
 
-KIT_NETLIST = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                           "asap7", "netlist", "asap7sc7p5t_28_R.cdl")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_NETLIST = os.path.join(PDK_ROOT, "asap7", "netlist", "asap7sc7p5t_28_R.cdl")
+MODEL_FOLDER = os.path.join(PDK_ROOT, "asap7", "models", "ngspice")
 
 # junction geometry per fin, as in the IP netlists
 AREA_PER_FIN = 7.29e-16
@@ -96,3 +96,83 @@ def instance(name, cell, connections, path=KIT_NETLIST):
     if missing or len(connections) != len(order):
         raise KitError(f"{name}: ports of {cell} are {order}, got {sorted(connections)}")
     return f"X{name} " + " ".join(connections[port] for port in order) + f" {cell}"
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+CORNERS = {
+    #       process  vdd    temp  rscale cscale
+    "tt": ("tt",     0.700,   25,  1.0,   1.0),
+    "ss": ("ss",     0.665,  125,  1.2,   1.2),
+    "ff": ("ff",     0.735,  -40,  0.8,   0.8),
+}
+
+VALUES = ("PROCESS", "VDD", "TEMP", "RSCALE", "CSCALE", "WL")
+FILES = ("DIR", "HEADER", "NETLIST")
+
+
+def _number(environ, key):
+    text = environ.get(f"SIGNOFF_{key}", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"SIGNOFF_{key} is not a number: {text!r}") from None
+
+
+def bench_corner(corner="tt", wl=1.0, environ=None):
+    """Corner of a block bench, with the header lines of its decks.
+
+    Run by sign-off (SIGNOFF_DIR set), every SIGNOFF_* value and file it
+    names must be given, and the decks include its header and netlist. Run by
+    hand with SIGNOFF_PROCESS to SIGNOFF_WL set, those six values are used as
+    they are, so a crossed corner needs no edit. Otherwise the named corner of
+    CORNERS is used with wire load wl.
+    """
+    environ = os.environ if environ is None else environ
+    given = [key for key in VALUES if environ.get(f"SIGNOFF_{key}")]
+    signoff = bool(environ.get("SIGNOFF_DIR"))
+
+    if signoff or given:
+        needed = VALUES + (FILES if signoff else ())
+        missing = [f"SIGNOFF_{key}" for key in needed if not environ.get(f"SIGNOFF_{key}")]
+        if missing:
+            raise KitError(f"{', '.join(missing)} not set")
+        process = environ["SIGNOFF_PROCESS"].lower()
+        values = {"name": environ.get("SIGNOFF_CORNER") or process, "process": process}
+        for key in VALUES[1:]:
+            values[key.lower()] = _number(environ, key)
+    else:
+        if corner not in CORNERS:
+            raise KitError(f"unknown corner {corner!r}, use one of {sorted(CORNERS)}")
+        process, vdd, temp, rscale, cscale = CORNERS[corner]
+        values = {"name": corner, "process": process, "vdd": vdd, "temp": temp,
+                  "rscale": rscale, "cscale": cscale, "wl": float(wl)}
+
+    if values["process"] not in CARDS:
+        raise KitError(f"unknown process {values['process']!r}, use one of {sorted(CARDS)}")
+    if values["vdd"] <= 0 or values["wl"] < 0 or values["rscale"] <= 0 or values["cscale"] <= 0:
+        raise KitError(f"corner values out of range: {values}")
+
+    if signoff:
+        for key in ("HEADER", "NETLIST"):
+            if not os.path.isfile(environ[f"SIGNOFF_{key}"]):
+                raise KitError(f"SIGNOFF_{key} names a missing file: {environ[f'SIGNOFF_{key}']}")
+        values["header"] = [f".include {environ['SIGNOFF_HEADER']}",
+                            f".include {environ['SIGNOFF_NETLIST']}"]
+        values["netlist"] = environ["SIGNOFF_NETLIST"]
+        values["dir"] = environ["SIGNOFF_DIR"]
+    else:
+        card = os.path.join(MODEL_FOLDER, CARDS[values["process"]])
+        if not os.path.isfile(card):
+            raise KitError(f"model card not found: {card}")
+        values["header"] = [f".include {card}",
+                            f".temp {values['temp']:g}",
+                            f".param vdd={values['vdd']:g} rscale={values['rscale']:g} "
+                            f"cscale={values['cscale']:g} wl={values['wl']:g}"]
+        values["netlist"] = None
+        values["dir"] = None
+    return values

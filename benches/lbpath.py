@@ -1,56 +1,63 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# lbpath.py         loopback return path block testbench
+# lbpath.py         loopback return path and loopback start testbench
 # ------------------------------------------------------------------------------
-"""PRBS7 through tx_lbbuf, four tx_lbsamp and tx_lbdes, captured on ck2g.
+"""PRBS7 from the main mux through the pre-driver tap, tx_lbbuf, four
+tx_lbsamp and tx_lbdes, captured on ck2g, for two lb_en starts one 4 GHz
+cycle apart.
 
 Usage: python3 benches/lbpath.py [--corner tt|ss|ff] [--wl 1|2] [--dir DIR]
 """
 
 import argparse
 import os
-import subprocess
 import sys
-import time
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+import codemap  # noqa: E402
 import kitcells  # noqa: E402
+import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-OSDI = os.path.join(PDK, "asap7", "models", "osdi", "bsimcmg.osdi")
-MODELS = os.path.join(PDK, "asap7", "models", "ngspice")
-
 # ------------------------------------------------------------------------------
-# Corners and timing
+# Timing
 # ------------------------------------------------------------------------------
-
-CORNERS = {
-    #        card          vdd    temp  rscale cscale
-    "tt": ("7nm_TT.pm", 0.700,   25,   1.0,   1.0),
-    "ff": ("7nm_FF.pm", 0.735,  -40,   0.8,   0.8),
-    "ss": ("7nm_SS.pm", 0.665,  125,   1.2,   1.2),
-}
 
 UI        = 62.5e-12
 PERIOD    = 4 * UI
+WORD      = 8 * UI
 T0        = 200e-12      # first ck0 source edge
 EDGE      = 15e-12
 RST_OFF   = 390e-12      # rst_n released clear of both ck0 edges
-EN_STARTS = (1030e-12, 1030e-12 + PERIOD)
-SETTLE    = 1.5e-9       # lb_en to the first timed edge
-COMPARE   = 2.0e-9       # lb_en to the first compared word
-TSTOP     = 8.6e-9
-STEP      = "1p"
+EN_STARTS = (900e-12, 900e-12 + PERIOD)
+# The logic's checker ignores its first two 32-bit words at lb after lb_en
+# rises. The bench leaves out only three ck2g words, because the first bit of
+# the third one can enter its mux window 27 ps after lb_en, before the route
+# enable has opened (152 to 215 ps at tt).
+IGNORED   = 3            # ck2g words left out after lb_en
+COMPARED  = 8            # words compared after each start
+CAPTURE   = 150e-12      # ck2g edge to the sampled capture flop output
+
+# ck2g rises about 120 ps after the later start at tt, so both starts compare
+# the words of the same ck2g edges. The run stops after the last of them; a
+# corner whose ck2g comes more than EDGE_WAIT late fails with too few words.
+EDGE_WAIT = 250e-12
+TSTOP     = EN_STARTS[-1] + EDGE_WAIT + (IGNORED + COMPARED - 1) * WORD + CAPTURE + 50e-12
+MAX_STEP  = 2.5e-12
 TIMEOUT   = 1800
 FIRE      = -1           # the pmos StrongARM fires on the falling ckf
+LATENCY   = range(0, 96) # bits from the mux input lanes to the captured word
+
+# Codes of the select trees that load main_d; the driver is off.
+SELECT = codemap.select_bits(1, 20, 0)
 
 BLOCKS   = ("tx_lbbuf", "tx_lbsamp", "tx_lbdes")
-UPSTREAM = ("tx_mux41", "tx_ser84")
+UPSTREAM = ("tx_predrv", "tx_mux41", "tx_ser84")
+CLOCKS   = "tx_ckbuf"
 KIT      = ("INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
 
@@ -58,42 +65,45 @@ class BenchError(Exception):
     pass
 
 
-KIT_PORTS = {}
+# ------------------------------------------------------------------------------
+# Netlist helpers
+# ------------------------------------------------------------------------------
 
-
-def kit_ports(text):
-    """Port order of each extracted kit cell, which differs between views."""
-    for line in text.splitlines():
+def subckt_ports(path, name):
+    """Port names of subcircuit name in the netlist at path, or None."""
+    with open(path) as handle:
+        joined = handle.read().replace("\n+", " ")
+    for line in joined.splitlines():
         words = line.split()
-        if words and words[0].lower() == ".subckt":
-            KIT_PORTS[words[1]] = [w.upper() for w in words[2:] if "=" not in w]
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [w for w in words[2:] if "=" not in w]
+    return None
 
 
-def kit(name, cell, **pins):
-    pins.setdefault("VDD", "vdd")
-    pins.setdefault("VSS", "vss")
-    if cell not in KIT_PORTS:
-        raise BenchError(f"kit cell {cell} was not extracted")
-    try:
-        nets = [pins[port] for port in KIT_PORTS[cell]]
-    except KeyError as missing:
-        raise BenchError(f"kit cell {cell} has an unconnected pin {missing}")
-    return f"{name} {' '.join(nets)} {cell}"
+def top_uses(cell, top=os.path.join(ROOT, "circuits", "tx_top.sp")):
+    """True when tx_top places cell, so the bench places it the same way."""
+    if not os.path.isfile(top):
+        raise BenchError(f"missing {top}")
+    with open(top) as handle:
+        joined = handle.read().replace("\n+", " ")
+    for line in joined.splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if words and words[0][:1] in "Xx" and words[-1] == cell:
+            return True
+    return False
+
+
+def by_name(name, ports, nets):
+    """Instance line that connects every port to the net of the same name."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"{name}: no net for ports {missing}")
+    return f"{name} " + " ".join(nets[port] for port in ports)
 
 
 # ------------------------------------------------------------------------------
-# Pattern
+# Stimulus
 # ------------------------------------------------------------------------------
-
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | new) & 0x7F
-    return bits
-
 
 def pwl_bits(bits, start, vdd, invert):
     """PWL text for an NRZ stream whose bit j starts at start + j*UI."""
@@ -107,7 +117,7 @@ def pwl_bits(bits, start, vdd, invert):
             edge = start + j * UI
             points.append((edge - EDGE / 2, level[j - 1]))
             points.append((edge + EDGE / 2, level[j]))
-    points.append((TSTOP, level[-1]))
+    points.append((TSTOP, points[-1][1]))
     return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
 
 
@@ -118,42 +128,13 @@ def step_pwl(at, vdd, rising):
             f"{(at + EDGE / 2) * 1e12:.3f}p {after})")
 
 
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-PREDRV_STANDIN = """
-* Pre-driver main first stage and tap NAND2 with the sizes of tx_predrv. Its
-* twelve select gates are idle, as with the driver off, and load main_i.
-.subckt lbpath_predrv main mainb lb_en lb_tap vdd vss
-Nnm  main_i main  vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Npm  main_i main  vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Nnb  mainb_i mainb vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Npb  mainb_i mainb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Nns  main_i vss   vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n m=12
-Nps  main_i vdd   vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n m=12
-Nna  lb_tap main_i tm  vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnc  tm     lb_en vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Npa  lb_tap main_i vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Npc  lb_tap lb_en vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Cw1 main_i  vss {0.15f*wl*cscale}
-Cw2 mainb_i vss {0.15f*wl*cscale}
-Cw3 tm      vss {0.15f*wl*cscale}
-Cw4 lb_tap  vss {0.15f*wl*cscale}
-.ends lbpath_predrv
-"""
-
-PROBES = (["lb_en", "ck2g", "lbin", "lb_tap"]
-          + [f"q{k}" for k in range(4)] + [f"ckd{k}" for k in range(4)]
-          + [f"xs{k}.ckf" for k in range(4)] + ["xdes.c1", "xdes.c3"]
-          + [f"lb{k}" for k in range(8)] + [f"qn{k}" for k in range(8)])
-
-
 def source(name, net, wave):
     """Bench source through 100 ohm into a kit inverter that drives `net`."""
     return (f"V{name} {name}_src 0 {wave}\n"
             f"R{name} {name}_src {name}_in 100\n"
-            + kit(f"X{name}", "INVx2_ASAP7_75t_R", A=f"{name}_in", Y=net) + "\n")
+            + kitcells.instance(name, "INVx2_ASAP7_75t_R",
+                                {"A": f"{name}_in", "Y": net, "VDD": "vdd", "VSS": "vss"})
+            + "\n")
 
 
 def clock(name, net, rise, vdd):
@@ -164,69 +145,114 @@ def clock(name, net, rise, vdd):
                              f"{PERIOD * 1e12:.0f}p)")
 
 
-def deck(corner, wl, en_at, bits, data_file, signoff=None):
-    card, vdd, temp, rscale, cscale = CORNERS[corner]
-    text = [f"* lbpath {corner} wl={wl} lb_en at {en_at * 1e12:.0f} ps"]
-    if signoff:
-        text += [f".include {signoff['header']}", f".include {signoff['netlist']}"]
-    else:
-        text += [f".include {os.path.join(MODELS, card)}",
-                 f".param vdd={vdd} rscale={rscale} cscale={cscale} wl={wl}",
-                 f".temp {temp}"]
-        for block in BLOCKS + UPSTREAM:
-            text.append(f".include {os.path.join(ROOT, 'circuits', block + '.sp')}")
+def lane_bits(bits, lane):
+    """Lane k holds bit 4n+k for one 4 GHz cycle, two UI before its window."""
+    levels = []
+    for n in range(len(bits) // 4):
+        levels += [bits[4 * n + lane]] * 4
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+PROBES = (["lb_en", "ck2g", "lbin", "lb_tap"]
+          + [f"q{k}" for k in range(4)] + [f"ckd{k}" for k in range(4)]
+          + [f"xs{k}.ckf" for k in range(4)] + ["xdes.c1", "xdes.c3"]
+          + [f"lb{k}" for k in range(8)] + [f"qn{k}" for k in range(8)])
+
+# q0 and q1 are re-latched on the delayed cks270 (c3), q2 and q3 taken on c1
+RELATCH = {0: "xdes.c3", 1: "xdes.c3", 2: "xdes.c1", 3: "xdes.c1"}
+
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+SAMPLER_PHASES = ("cks0", "cks90", "cks180", "cks270")
+
+
+def deck(corner, en_at, bits, data_file, ckbuf_ports=None):
+    vdd = corner["vdd"]
+    text = [f"* lbpath {corner['name']} wl={corner['wl']:g} lb_en at {en_at * 1e12:.0f} ps"]
+    text += corner["header"]
+    if corner["netlist"] is None:
+        blocks = BLOCKS + UPSTREAM + ((CLOCKS,) if ckbuf_ports else ())
+        text += [f".include {os.path.join(ROOT, 'circuits', block + '.sp')}" for block in blocks]
     text.append(".include kitcells.sp")
-    text.append(PREDRV_STANDIN)
 
     # the supply ramps from zero because the latch loops give no DC solution
     text.append("Vdd vdd 0 pwl(0 0 50p {vdd})\nVss vss 0 0\n")
-    text.append("* clocks")
-    for k in range(4):
-        text.append(clock(f"ck{k * 90}", f"ck{k * 90}", T0 + k * UI, vdd))
-    for k in range(4):
-        text.append(clock(f"cks{k * 90}", f"cks{k * 90}", T0 + k * UI + UI / 2, vdd))
+
+    text.append("* clock phases")
+    for k, name in enumerate(PHASES):
+        text.append(clock(name, name, T0 + k * UI, vdd))
+    for k, name in enumerate(SAMPLER_PHASES):
+        text.append(clock(name, name, T0 + k * UI + UI / 2, vdd))
+    if ckbuf_ports:
+        nets = {port: port for port in ckbuf_ports}
+        text.append(by_name("Xckbuf", ckbuf_ports, nets) + f" {CLOCKS}\n")
+        mux_phases = " ".join(f"ckb{p}" for p in (0, 90, 180, 270))
+        sampler_phases = [f"cksb{p}" for p in (0, 90, 180, 270)]
+    else:
+        mux_phases = " ".join(PHASES)
+        sampler_phases = list(SAMPLER_PHASES)
 
     text.append("* controls")
     text.append(source("rst", "rst_n", step_pwl(RST_OFF, vdd, True)))
     text.append(source("en", "lb_en", step_pwl(en_at, vdd, True)))
-    text.append("Vvref vref_src 0 {vdd/2}\nRvref vref_src vref 1k\nCvref vref 0 100f\n")
+    text.append("Vvref vref_src 0 {vdd/2}\nRvref vref_src vref 1k\nCvref vref 0 100f")
+    for index, level in enumerate(SELECT):
+        text.append(f"Vsel{index} sel{index}_src 0 {level * vdd:.4f}\n"
+                    f"Rsel{index} sel{index}_src sel{index} 1k")
+    text.append("Vdrv drv_en_src 0 0\nRdrv drv_en_src drv_en 1k\n")
 
-    # lane k changes two UI before its window opens
-    text.append("* lane data, bit 4n+k of the stream on lane k")
+    # the nets that tx_top takes as inputs carry their wire load there
+    loaded = (list(PHASES) + list(SAMPLER_PHASES) + ["rst_n", "lb_en", "drv_en", "vref"]
+              + [f"sel{index}" for index in range(len(SELECT))] + [f"lane{k}" for k in range(4)])
+    text.append("* wire load of the bench-driven nets")
+    text += [f"Cw_{net} {net} vss {{0.15f*wl*cscale}}" for net in loaded]
+    text.append("")
+
+    text.append("* main mux lanes, bit 4n+k of the stream on lane k")
     for k in range(4):
-        lane = []
-        for n in range(len(bits) // 4):
-            lane += [bits[4 * n + k]] * 4
         start = T0 + k * UI - 2 * UI
-        wave = pwl_bits(lane[:len(bits)], start, vdd, True)
+        wave = pwl_bits(lane_bits(bits, k), start, vdd, True)
         text.append(source(f"lane{k}", f"lane{k}", f"pwl({wave})"))
-    text.append("Xmux lane0 lane1 lane2 lane3 ck0 ck90 ck180 ck270 main mainb vdd vss tx_mux41")
 
-    text.append("* ck2g from the serializer, data inputs idle")
-    text.append("Xser vss vss vss vss vss vss vss vss ck0 ck90 ck180 ck270 rst_n\n"
-                "+ pre0 pre1 pre2 pre3 main0 main1 main2 main3 post0 post1 post2 post3\n"
-                "+ ck2g vdd vss tx_ser84\n")
+    # tx_ser84 gives ck2g and, with its data idle, the static pre and post lanes
+    text.append("* serializer and muxes wired as in tx_top")
+    text.append(f"Xser vss vss vss vss vss vss vss vss {mux_phases} rst_n\n"
+                "+ lane_pre0 lane_pre1 lane_pre2 lane_pre3 main0 main1 main2 main3\n"
+                "+ lane_post0 lane_post1 lane_post2 lane_post3 ck2g vdd vss tx_ser84")
+    text.append(f"Xmain lane0 lane1 lane2 lane3 {mux_phases} main mainb vdd vss tx_mux41")
+    text.append(f"Xpre  lane_pre1 lane_pre2 lane_pre3 lane_pre0 {mux_phases} pre preb vdd vss tx_mux41")
+    text.append(f"Xpost lane_post3 lane_post0 lane_post1 lane_post2 {mux_phases} post postb vdd vss "
+                "tx_mux41\n")
 
-    text.append("* loopback path")
-    text.append("Xpre main mainb lb_en lb_tap vdd vss lbpath_predrv\n"
-                "Xbuf lb_tap lb_en lbin vdd vss tx_lbbuf")
+    text.append("* pre-driver with the driver off, and the loopback path")
+    text.append("Xpredrv pre preb main mainb post postb\n"
+                "+ " + " ".join(f"sel{i}" for i in range(24)) + "\n"
+                "+ drv_en lb_en lb_tap\n"
+                "+ " + " ".join(f"gp{i}" for i in range(12)) + "\n"
+                "+ " + " ".join(f"gn{i}" for i in range(12)) + "\n"
+                "+ vdd vss tx_predrv")
+    text.append("Xbuf lb_tap lb_en lbin vdd vss tx_lbbuf")
     for k in range(4):
-        text.append(f"Xs{k} lbin vref cks{k * 90} lb_en q{k} ckd{k} vdd vss tx_lbsamp")
+        text.append(f"Xs{k} lbin vref {sampler_phases[k]} lb_en q{k} ckd{k} vdd vss tx_lbsamp")
     text.append("Xdes q0 q1 q2 q3 ckd0 ckd1 ckd2 ckd3 rst_n ck2g\n"
                 "+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 vdd vss tx_lbdes\n")
 
-    text.append("* word capture on ck2g")
+    text.append("* word capture on ck2g, standing in for the logic's input registers")
     for k in range(8):
-        text.append(kit(f"Xcap{k}", "DFFHQNx1_ASAP7_75t_R", CLK="ck2g", D=f"lb{k}", QN=f"qn{k}"))
+        text.append(kitcells.instance(f"cap{k}", "DFFHQNx1_ASAP7_75t_R",
+                                      {"CLK": "ck2g", "D": f"lb{k}", "QN": f"qn{k}",
+                                       "VDD": "vdd", "VSS": "vss"}))
 
     vectors = " ".join(f"v({p})" for p in PROBES)
     text.append(f"""
+.save {vectors}
+.options klu
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-option klu
-tran {STEP} {TSTOP * 1e9:.3f}n 0 {STEP}
+set numdgt=15
+tran 0.5p {TSTOP * 1e9:.4f}n 0 {MAX_STEP * 1e12:.1f}p
 wrdata {data_file} {vectors}
 quit
 .endc
@@ -236,29 +262,31 @@ quit
 
 
 def count_instances():
-    """Devices, R and C of the three blocks, flattened, m counted once."""
+    """Devices, R and C of the three loopback blocks, flattened, m counted once."""
     subckts = {}
     for block in BLOCKS:
         name = None
         with open(os.path.join(ROOT, "circuits", block + ".sp")) as handle:
-            for line in handle:
-                words = line.split()
-                if not words or words[0].startswith(("*", "+")):
-                    continue
-                if words[0].lower() == ".subckt":
-                    name = words[1]
-                    subckts[name] = []
-                elif words[0].lower() == ".ends":
-                    name = None
-                elif name is not None:
-                    subckts[name].append(words)
+            joined = handle.read().replace("\n+", " ")
+        for line in joined.splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                subckts[name] = []
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name is not None:
+                subckts[name].append(words)
 
     def flat(name):
+        if name not in subckts:
+            raise BenchError(f"subcircuit {name} is not defined")
         total = 0
         for words in subckts[name]:
             if words[0][0] in "Xx":
-                cells = [w for w in words if "=" not in w and w != "$"]
-                total += flat(words[words.index("$") - 1] if "$" in words else cells[-1])
+                total += flat([w for w in words if "=" not in w][-1])
             elif words[0][0] in "NnRrCc":
                 total += 1
         return total
@@ -267,107 +295,136 @@ def count_instances():
 
 
 # ------------------------------------------------------------------------------
-# Run
+# Waveforms
 # ------------------------------------------------------------------------------
 
-def start(folder, corner, wl, en_at, bits, tag, signoff=None):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
-    data = f"wave_{tag}.txt"
-    if os.path.exists(os.path.join(folder, data)):
-        os.remove(os.path.join(folder, data))
-    with open(os.path.join(folder, f"lbpath_{tag}.sp"), "w") as handle:
-        handle.write(deck(corner, wl, en_at, bits, data, signoff))
-    log = open(os.path.join(folder, f"lbpath_{tag}.log"), "w")
-    proc = subprocess.Popen(["ngspice", "-b", f"lbpath_{tag}.sp"], cwd=folder,
-                            stdout=log, stderr=subprocess.STDOUT)
-    return proc, log
-
-
-def finish(folder, proc, log, tag):
-    began = time.time()
-    while True:
-        pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
-        if pid:
-            proc.reaped = True
-            break
-        if time.time() - began > TIMEOUT:
-            proc.kill()
-            os.wait4(proc.pid, 0)
-            proc.reaped = True
-            raise BenchError(f"ngspice run {tag} timed out after {TIMEOUT} s")
-        time.sleep(0.5)
-    log.close()
-    code = os.waitstatus_to_exitcode(status)
-    with open(os.path.join(folder, f"lbpath_{tag}.log")) as handle:
-        text = handle.read()
-    if code != 0:
-        raise BenchError(f"ngspice run {tag} exited with {code}")
-    for word in ("aborted", "Error", "doAnalyses: TRAN"):
-        if word in text:
-            raise BenchError(f"ngspice run {tag} log reports '{word}'")
-    return usage.ru_utime + usage.ru_stime
-
-
 def load(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"waveform file missing: {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[0] < 100:
+    t, columns = txmeas.read_wrdata(path, len(PROBES))
+    if t.size < 100:
         raise BenchError(f"waveform file too short: {path}")
-    waves = {}
-    for probe in PROBES:
-        key = f"v({probe})"
-        if key not in header:
-            raise BenchError(f"vector {key} missing from {path}")
-        waves[probe] = table[:, header.index(key)]
-    waves["time"] = table[:, 0]
+    waves = dict(zip(PROBES, columns))
+    waves["time"] = t
     return waves
 
 
+def edges(t, wave, level, direction=0):
+    """Crossing times of level as an array, in one direction or both."""
+    return np.array([time for time, sense in txmeas.crossings(t, wave, level)
+                     if direction == 0 or sense == direction])
+
+
 # ------------------------------------------------------------------------------
-# Measures
+# Word check
 # ------------------------------------------------------------------------------
 
-def crossings(time_axis, wave, level, direction=0):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
-    t0, t1 = time_axis[index], time_axis[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+def captured_words(waves, vdd, lb_en_at, ignored=IGNORED, least=COMPARED):
+    """Words taken on ck2g after lb_en rises, the first `ignored` left out.
 
+    Returns (slots, words, unknown): the ck2g slot of each word (edge time
+    over one UI from T0, rounded), an (n, 8) array of lb0..lb7 and the count
+    of capture outputs that sat between 20 and 80% of vdd.
+    """
+    t = waves["time"]
+    clock = edges(t, waves["ck2g"], vdd / 2, +1)
+    clock = clock[(clock > lb_en_at) & (clock + CAPTURE < t[-1])]
+    clock = clock[ignored:]
+    if len(clock) < least:
+        raise BenchError(f"only {len(clock)} ck2g edges to compare after lb_en")
+    words, unknown = [], 0
+    for edge in clock:
+        levels = np.array([txmeas.sample(t, waves[f"qn{k}"], [edge + CAPTURE])[0]
+                           for k in range(8)])
+        unknown += int(np.count_nonzero((levels > 0.2 * vdd) & (levels < 0.8 * vdd)))
+        words.append((levels < vdd / 2).astype(np.uint8))
+    slots = np.rint((clock - T0) / UI).astype(int)
+    return slots, np.array(words), unknown
+
+
+def word_errors(bits, slots, words, latency):
+    """Bit errors of the words against the stream at one latency in bits.
+
+    The word taken in ck2g slot s holds stream bits s - latency to
+    s - latency + 7, lb0 first.
+    """
+    bits = np.asarray(bits)
+    errors = 0
+    for slot, word in zip(slots, words):
+        first = slot - latency
+        if first < 0 or first + 8 > bits.size:
+            return None
+        errors += int(np.count_nonzero(bits[first:first + 8] != word))
+    return errors
+
+
+def best_latency(bits, slots, words):
+    """Latency with the fewest errors, and those errors; ties go to the smallest."""
+    found = [(word_errors(bits, slots, words, latency), latency) for latency in LATENCY]
+    found = [(errors, latency) for errors, latency in found if errors is not None]
+    if not found:
+        raise BenchError("no latency fits the captured words into the stream")
+    errors, latency = min(found)
+    return latency, errors
+
+
+def first_good_bit(bits, slots, words, latency):
+    """Stream index of the first bit after which every captured bit is right."""
+    first = slots[0] - latency
+    good = first
+    for slot, word in zip(slots, words):
+        start = slot - latency
+        wrong = np.flatnonzero(np.asarray(bits[start:start + 8]) != word)
+        if wrong.size:
+            good = start + int(wrong[-1]) + 1
+    return good
+
+
+def check_starts(bits, starts):
+    """Compare every start at the latency of the first one.
+
+    starts holds (slots, words, unknown) for each start. A start whose own best
+    latency differs from the first start's has slipped, and its errors are
+    counted at the first start's latency all the same.
+    """
+    reference, _ = best_latency(bits, starts[0][0], starts[0][1])
+    figures = {"start_slips": 0, "start_errors": 0}
+    compared = []
+    for number, (slots, words, unknown) in enumerate(starts, 1):
+        latency, _ = best_latency(bits, slots, words)
+        errors = word_errors(bits, slots, words, reference)
+        if errors is None:
+            raise BenchError(f"start {number} has words outside the stream")
+        figures[f"latency_bits_{number}"] = latency
+        figures[f"lb_bits_{number}"] = 8 * len(words)
+        figures[f"lb_errors_{number}"] = errors + unknown
+        figures["start_slips"] += int(latency != reference)
+        figures["start_errors"] += errors + unknown
+        compared.append(8 * len(words))
+    figures["start_bits"] = min(compared)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Timing measures
+# ------------------------------------------------------------------------------
 
 def window(data_edges, clock_edges):
-    """Worst setup (clock after data) and hold (data after clock)."""
     try:
         return txmeas.timing_window(data_edges, clock_edges)
     except txmeas.MeasureError as error:
         raise BenchError(str(error)) from None
 
 
-def measure(waves, vdd, bits):
+def timing(waves, vdd, settled):
+    """Sampling offset, tx_lbdes re-latch and word margins after settled."""
     t = waves["time"]
     half = vdd / 2
-    en_edges = crossings(t, waves["lb_en"], half, +1)
-    if len(en_edges) != 1:
-        raise BenchError("lb_en edge not found")
-    settled = en_edges[0] + SETTLE
-    compared = en_edges[0] + COMPARE
     result = {}
 
-    # sampling instant against the eye centre at the sampler input
-    data = crossings(t, waves["lbin"], half)
+    data = edges(t, waves["lbin"], half)
     data = data[data > settled - UI]
-    worst = 0.0
+    offsets = []
     for k in range(4):
-        clocks = crossings(t, waves[f"xs{k}.ckf"], half, FIRE)
+        clocks = edges(t, waves[f"xs{k}.ckf"], half, FIRE)
         clocks = clocks[(clocks > settled) & (clocks < t[-1] - UI)]
         if len(clocks) < 8:
             raise BenchError(f"sampler {k} clock has too few edges")
@@ -376,146 +433,140 @@ def measure(waves, vdd, bits):
         except txmeas.MeasureError as error:
             raise BenchError(f"sampler {k}: {error}") from None
         result[f"sample_offset_ui_{k}"] = offset
-        worst = max(worst, abs(offset))
-    result["sample_offset_ui"] = worst
+        offsets.append(offset)
+    result["sample_offset_ui"] = max(offsets, key=abs)
 
-    # sampler outputs into the re-latch and group flops
-    clock_of = {0: "xdes.c3", 1: "xdes.c3", 2: "xdes.c1", 3: "xdes.c1"}
     setups, holds = [], []
     for k in range(4):
-        edges = crossings(t, waves[f"q{k}"], half)
-        edges = edges[edges > settled]
-        clocks = crossings(t, waves[clock_of[k]], half, +1)
-        setup, hold = window(edges, clocks[clocks > settled - PERIOD])
+        found = edges(t, waves[f"q{k}"], half)
+        clocks = edges(t, waves[RELATCH[k]], half, +1)
+        setup, hold = window(found[found > settled], clocks[clocks > settled - PERIOD])
         setups.append(setup)
         holds.append(hold)
     result["lbdes_setup_ps"] = min(setups) * 1e12
     result["lbdes_hold_ps"] = min(holds) * 1e12
 
-    # word against the capturing ck2g edge
-    ck2g = crossings(t, waves["ck2g"], half, +1)
+    ck2g = edges(t, waves["ck2g"], half, +1)
     setups, holds = [], []
     for k in range(8):
-        edges = crossings(t, waves[f"lb{k}"], half)
-        edges = edges[edges > settled]
-        setup, hold = window(edges, ck2g[ck2g > settled - 2 * PERIOD])
+        found = edges(t, waves[f"lb{k}"], half)
+        setup, hold = window(found[found > settled], ck2g[ck2g > settled - WORD])
         setups.append(setup)
         holds.append(hold)
     result["word_setup_ps"] = min(setups) * 1e12
     result["word_hold_ps"] = min(holds) * 1e12
-
-    # captured words, lb0 first
-    stream, unknown = [], 0
-    for edge in ck2g[(ck2g > compared) & (ck2g < t[-1] - 200e-12)]:
-        at = np.searchsorted(t, edge + 150e-12)
-        for k in range(8):
-            level = waves[f"qn{k}"][at]
-            if 0.2 * vdd < level < 0.8 * vdd:
-                unknown += 1
-            stream.append(0 if level > half else 1)
-    if len(stream) < 64:
-        raise BenchError(f"only {len(stream)} bits captured")
-    period = bits[:127]
-    errors = min(sum(b != period[(offset + i) % 127] for i, b in enumerate(stream))
-                 for offset in range(127))
-    result["lb_bits"] = len(stream)
-    result["lb_errors"] = errors + unknown
     return result
+
+
+def worst_timing(results):
+    """Worst of each timing figure over the starts."""
+    worst = {}
+    for key in results[0]:
+        values = [result[key] for result in results]
+        if key.startswith("sample_offset"):
+            worst[key] = max(values, key=abs)
+        else:
+            worst[key] = min(values)
+    return worst
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
+def run(corner, folder, use_ckbuf):
+    bits = txmeas.prbs7(int(TSTOP / UI) + 8)
+
+    ckbuf_ports = None
+    if use_ckbuf:
+        source_file = corner["netlist"] or os.path.join(ROOT, "circuits", CLOCKS + ".sp")
+        if not os.path.isfile(source_file):
+            raise BenchError(f"missing {source_file}")
+        ckbuf_ports = subckt_ports(source_file, CLOCKS)
+        if ckbuf_ports is None:
+            raise BenchError(f"{CLOCKS} is placed in tx_top but not defined in {source_file}")
+    for block in BLOCKS + UPSTREAM:
+        if corner["netlist"] is None:
+            path = os.path.join(ROOT, "circuits", block + ".sp")
+        else:
+            path = corner["netlist"]
+        if subckt_ports(path, block) is None:
+            raise BenchError(f"{block} is not defined in {path}")
+
+    os.makedirs(folder, exist_ok=True)
+    spicerun.write_spiceinit(folder)
+    with open(os.path.join(folder, "kitcells.sp"), "w") as handle:
+        handle.write(kitcells.extract(KIT))
+
+    # one start at a time, each from a cold supply
+    starts, timings, enables, cpu = [], [], [], []
+    for number, en_at in enumerate(EN_STARTS, 1):
+        data = f"wave_{number}.txt"
+        if os.path.exists(os.path.join(folder, data)):
+            os.remove(os.path.join(folder, data))
+        with open(os.path.join(folder, f"lbpath_{number}.sp"), "w") as handle:
+            handle.write(deck(corner, en_at, bits, data, ckbuf_ports))
+        try:
+            cpu.append(spicerun.run(folder, f"lbpath_{number}.sp", TIMEOUT))
+        except spicerun.SpiceError as error:
+            raise BenchError(f"start {number}: {error}") from None
+
+        waves = load(os.path.join(folder, data))
+        lb_en = edges(waves["time"], waves["lb_en"], corner["vdd"] / 2, +1)
+        if len(lb_en) != 1:
+            raise BenchError(f"start {number}: lb_en rises {len(lb_en)} times")
+        slots, words, unknown = captured_words(waves, corner["vdd"], lb_en[0])
+        starts.append((slots, words, unknown))
+        every = captured_words(waves, corner["vdd"], lb_en[0], ignored=0)
+        enables.append((lb_en[0], every[0], every[1]))
+        timings.append(timing(waves, corner["vdd"], lb_en[0] + (IGNORED + 1) * WORD))
+
+    figures = check_starts(bits, starts)
+
+    # lb_en to the bench window of the first bit from which every captured bit
+    # is right, ignored words included; a diagnostic for the checker's ignore
+    for number, (lb_en_at, slots, words) in enumerate(enables, 1):
+        good = first_good_bit(bits, slots, words, figures["latency_bits_1"])
+        figures[f"settle_ps_{number}"] = (T0 + good * UI - lb_en_at) * 1e12
+    figures.update(worst_timing(timings))
+    figures.update({f"instances_{block}": count
+                    for block, count in count_instances().items()})
+    for number, seconds in enumerate(cpu, 1):
+        figures[f"cpu_s_{number}"] = seconds
+    figures["cpu_s"] = sum(cpu)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--wl", type=int, choices=(1, 2), default=1)
-    parser.add_argument("--dir", default=None, help="run folder")
+    parser.add_argument("--corner", default="tt", help="tt, ss or ff when run by hand")
+    parser.add_argument("--wl", type=float, default=1.0)
+    parser.add_argument("--dir", default=None, help="run folder when run by hand")
+    parser.add_argument("--ckbuf", choices=("auto", "yes", "no"), default="auto",
+                        help="place tx_ckbuf in front of the phases (auto: as tx_top does)")
     args = parser.parse_args()
 
-    # as a command bench of the sign-off run, the corner and cells come from it
-    signoff = None
-    if "SIGNOFF_DIR" in os.environ:
-        signoff = {"header": os.environ.get("SIGNOFF_HEADER", ""),
-                   "netlist": os.environ.get("SIGNOFF_NETLIST", "")}
-        for key, path in signoff.items():
-            if not os.path.isfile(path):
-                raise BenchError(f"SIGNOFF_{key.upper()} names a missing file: {path!r}")
-        args.corner = os.environ.get("SIGNOFF_CORNER", "")
-        if args.corner not in CORNERS:
-            raise BenchError(f"unknown SIGNOFF_CORNER {args.corner!r}")
-        args.wl = int(float(os.environ.get("SIGNOFF_WL", "1")))
-        args.dir = os.environ["SIGNOFF_DIR"]
+    corner = kitcells.bench_corner(args.corner, args.wl)
+    folder = corner["dir"] or args.dir or os.path.join(
+        ROOT, "build", "lbpath", f"{corner['name']}_wl{corner['wl']:g}")
+    use_ckbuf = top_uses(CLOCKS) if args.ckbuf == "auto" else args.ckbuf == "yes"
 
-    folder = args.dir or f"/tmp/lb/lbpath_{args.corner}_wl{args.wl}"
-    vdd = CORNERS[args.corner][1]
-    bits = prbs7(int(TSTOP / UI) + 2)
+    figures = run(corner, folder, use_ckbuf)
 
-    for block in BLOCKS + UPSTREAM:
-        path = os.path.join(ROOT, "circuits", block + ".sp")
-        if not os.path.isfile(path):
-            raise BenchError(f"block file missing: {path}")
-
-    # both starts run at once, one thread each
-    os.makedirs(folder, exist_ok=True)
-    cells = kitcells.extract(KIT)
-    kit_ports(cells)
-    with open(os.path.join(folder, "kitcells.sp"), "w") as handle:
-        handle.write(cells)
-    runs = []
-    for number, en_at in enumerate(EN_STARTS, 1):
-        proc, log = start(folder, args.corner, args.wl, en_at, bits, str(number), signoff)
-        runs.append((number, proc, log))
-    cpu = {}
-    try:
-        for number, proc, log in runs:
-            cpu[number] = finish(folder, proc, log, str(number))
-    finally:
-        # a failed run must not leave the other one behind
-        for number, proc, log in runs:
-            if not getattr(proc, "reaped", False):
-                proc.kill()
-                os.wait4(proc.pid, 0)
-
-    figures = {}
-    worst = {}
-    for number, _, _ in runs:
-        result = measure(load(os.path.join(folder, f"wave_{number}.txt")), vdd, bits)
-        figures[f"lb_bits_{number}"] = result["lb_bits"]
-        figures[f"lb_errors_{number}"] = result["lb_errors"]
-        for key in ("sample_offset_ui", "lbdes_setup_ps", "lbdes_hold_ps",
-                    "word_setup_ps", "word_hold_ps"):
-            pick = max if key == "sample_offset_ui" else min
-            worst[key] = pick(worst.get(key, result[key]), result[key])
-        for k in range(4):
-            key = f"sample_offset_ui_{k}"
-            if abs(result[key]) >= abs(worst.get(key, 0.0)):
-                worst[key] = result[key]
-
-    print(f"# corner {args.corner}, wl {args.wl}, run folder {folder}")
-    print("# upstream blocks wired: tx_mux41, tx_ser84, and a pre-driver stand-in")
+    print(f"# corner {corner['name']} ({corner['process']}, {corner['vdd']:g} V, "
+          f"{corner['temp']:g} C, wl {corner['wl']:g}), run folder {folder}")
+    print("# phases through " + ("tx_ckbuf" if use_ckbuf else "bench kit inverters only")
+          + "; tx_ser84, three tx_mux41 and tx_predrv with the driver off")
     for key, value in figures.items():
-        print(f"{key} = {value}")
-    print(f"start_bits = {min(figures[f'lb_bits_{n}'] for n, _, _ in runs)}")
-    print(f"start_errors = {sum(figures[f'lb_errors_{n}'] for n, _, _ in runs)}")
-    for key in ("sample_offset_ui", "lbdes_setup_ps", "lbdes_hold_ps",
-                "word_setup_ps", "word_hold_ps"):
-        print(f"{key} = {worst[key]:.4g}")
-    for k in range(4):
-        print(f"sample_offset_ui_{k} = {worst[f'sample_offset_ui_{k}']:.4g}")
-    for block, count in count_instances().items():
-        print(f"instances_{block} = {count}")
-    for number in cpu:
-        print(f"cpu_s_{number} = {cpu[number]:.1f}")
+        if isinstance(value, (int, np.integer)):
+            print(f"{key} = {int(value)}")
+        else:
+            print(f"{key} = {value:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, kitcells.KitError, OSError, ValueError) as error:
-        print(f"lbpath failed: {error}")
-        sys.exit(1)
-    except Exception as error:  # noqa: BLE001
-        print(f"lbpath failed: {type(error).__name__}: {error}")
+    except (BenchError, kitcells.KitError, txmeas.MeasureError, OSError, ValueError) as error:
+        print(f"lbpath failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,29 +3,20 @@
 # ser84.py          tx_ser84 and tx_mux41 timing testbench
 # ------------------------------------------------------------------------------
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-KIT_NETLIST = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
-OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+sys.path.insert(0, str(ROOT / "benches"))
+import kitcells  # noqa: E402
+import spicerun  # noqa: E402
+
 SER84 = ROOT / "circuits" / "tx_ser84.sp"
 MUX41 = ROOT / "circuits" / "tx_mux41.sp"
 
 # ==============================================================================
-# Corners and timing
+# Timing
 # ==============================================================================
-CORNERS = {
-    #       card          vdd    temp  rscale cscale
-    "tt": ("7nm_TT.pm",   0.700,   25,  1.0,   1.0),
-    "ss": ("7nm_SS.pm",   0.665,  125,  1.2,   1.2),
-    "ff": ("7nm_FF.pm",   0.735,  -40,  0.8,   0.8),
-}
-
 UI = 62.5e-12
 PERIOD = 4 * UI
 CK2G_PERIOD = 2 * PERIOD
@@ -38,6 +29,10 @@ WORDS = 17
 TSTOP = 10.1e-9
 SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 NGSPICE_TIMEOUT = 5400
+
+# A 2.5 ps limit gave every margin of a 1 ps limit within 0.5 ps at tt for
+# 38% less CPU; ss and ff were not compared.
+SLICE_STEP = 2.5e-12
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R", "INVx5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 
 DEVICE_4FIN = "l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n"
@@ -50,29 +45,14 @@ class BenchError(Exception):
 # ==============================================================================
 # Kit cells
 # ==============================================================================
-def extract_kit_cells(names, path):
-    """Copy the named kit cells and their parasitic helpers, devices renamed to N."""
-    if not KIT_NETLIST.is_file():
-        raise BenchError(f"kit netlist missing: {KIT_NETLIST}")
-    wanted = set(names)
-    out, keep = [], False
-    for line in KIT_NETLIST.read_text().splitlines():
-        head = line.split()
-        if head and head[0].lower() == ".subckt":
-            name = head[1]
-            keep = name in wanted or name.split("%")[0][3:] in wanted and name.startswith("PM_")
-        if keep:
-            if re.match(r"^M\w*\s", line):
-                # the OSDI card takes nfin and has no W parameter
-                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
-            out.append(line)
-            if head and head[0].lower() == ".ends":
-                keep = False
-    text = "\n".join(out) + "\n"
-    for name in names:
-        if f".subckt {name} " not in text:
-            raise BenchError(f"kit cell not found: {name}")
-    path.write_text(text)
+def kit(name, cell, **pins):
+    """Kit cell instance connected by pin name."""
+    pins.setdefault("VDD", "vdd")
+    pins.setdefault("VSS", "vss")
+    try:
+        return kitcells.instance(name, cell, pins)
+    except kitcells.KitError as error:
+        raise BenchError(str(error)) from None
 
 
 # ==============================================================================
@@ -120,21 +100,16 @@ def clock_source(name, node, delay, vdd, invert):
             f"{SOURCE_EDGE:.1e} {width:.4e} {PERIOD:.4e})")
 
 
-def header(title, corner, wl):
+def header(title, corner):
     # The latches make the operating point fail to converge, so every deck
     # ramps the supply from zero with uic and starts its clocks after the ramp.
-    card, vdd, temp, rscale, cscale = CORNERS[corner]
-    return "\n".join([
-        title,
-        f".param vdd={vdd} rscale={rscale} cscale={cscale} wl={wl}",
-        f".temp {temp}",
-        f".include {PDK / 'models' / 'ngspice' / card}",
-        ".include kit_cells.sp",
-        f".include {SER84}",
-        f".include {MUX41}",
-        "Vdd vdd 0 PWL(0 0 30p {vdd})",
-        "Vss vss 0 0",
-    ])
+    lines = [title] + corner["header"]
+    if corner["netlist"] is None:
+        lines += [f".include {SER84}", f".include {MUX41}"]
+    lines += [".include kit_cells.sp",
+              "Vdd vdd 0 PWL(0 0 30p {vdd})",
+              "Vss vss 0 0"]
+    return "\n".join(lines)
 
 
 # ==============================================================================
@@ -152,21 +127,22 @@ SLICE_VECTORS = (
 )
 
 
-def slice_deck(corner, wl, words):
-    vdd = CORNERS[corner][1]
-    lines = [header(f"* tx_ser84 slice, corner {corner}, wl {wl}", corner, wl), ""]
+def slice_deck(corner, words):
+    vdd = corner["vdd"]
+    title = f"* tx_ser84 slice, corner {corner['name']}, wl {corner['wl']:g}"
+    lines = [header(title, corner), ""]
 
     lines.append("* clock phases")
     # ck180 and ck270 start high, so every flop sees complementary clocks at the operating point
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         lines.append(clock_source(f"Vs{name}", f"s{name}", FIRST_EDGE + (k % 2) * UI, vdd, invert=k < 2))
         lines.append(f"Rs{name} s{name} i{name} {SOURCE_R}")
-        lines.append(f"Xi{name} vss vdd i{name} {name} INVx5_ASAP7_75t_R")
+        lines.append(kit(f"i{name}", "INVx5_ASAP7_75t_R", A=f"i{name}", Y=name))
 
     lines.append("* reset, released in the low half of ck0")
     lines.append(f"Vsrst srst vss {pwl_levels([1, 0], [RESET_RELEASE], vdd)}")
     lines.append(f"Rsrst srst irst {SOURCE_R}")
-    lines.append("Xirst vss vdd irst rst_n INVx1_ASAP7_75t_R")
+    lines.append(kit("irst", "INVx1_ASAP7_75t_R", A="irst", Y="rst_n"))
 
     # the first ck2g rise follows the second ck0 edge after release
     first_rise = FIRST_EDGE + PERIOD * (int((RESET_RELEASE - FIRST_EDGE) / PERIOD) + 2)
@@ -176,11 +152,11 @@ def slice_deck(corner, wl, words):
         levels = [word[i] for word in words]
         lines.append(f"Vsd{i} sd{i} vss {pwl_levels(levels, change_times, vdd)}")
         lines.append(f"Rsd{i} sd{i} id{i} {SOURCE_R}")
-        lines.append(f"Xid{i} vss vdd id{i} dd{i} INVx1_ASAP7_75t_R")
-        lines.append(f"Xreg{i} vss vdd ck2g dd{i} d{i} DFFHQNx1_ASAP7_75t_R")
+        lines.append(kit(f"id{i}", "INVx1_ASAP7_75t_R", A=f"id{i}", Y=f"dd{i}"))
+        lines.append(kit(f"reg{i}", "DFFHQNx1_ASAP7_75t_R", CLK="ck2g", D=f"dd{i}", QN=f"d{i}"))
     lines.append("* logic input registers and tx_lbdes clock input")
     for i in range(8):
-        lines.append(f"Xin{i} vss vdd ck2g vss qin{i} DFFHQNx1_ASAP7_75t_R")
+        lines.append(kit(f"in{i}", "DFFHQNx1_ASAP7_75t_R", CLK="ck2g", D="vss", QN=f"qin{i}"))
     lines.append("Clbdes ck2g vss 1f")
 
     lines.append("* serializer and cursor muxes")
@@ -200,7 +176,7 @@ def slice_deck(corner, wl, words):
     vectors = " ".join(f"v({name})" for name in SLICE_VECTORS)
     lines += [
         f".save {vectors}",
-        f".tran 0.5p {TSTOP:.4e} 0 1p uic",
+        f".tran 0.5p {TSTOP:.4e} 0 {SLICE_STEP:.2e} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -227,15 +203,16 @@ def sweep_cases():
     return [(polarity, offset) for polarity in (1, 0) for offset in SWEEP_OFFSETS]
 
 
-def sweep_deck(corner, wl):
-    vdd = CORNERS[corner][1]
-    lines = [header(f"* tx_ser84_dff setup and hold sweep, corner {corner}, wl {wl}", corner, wl), ""]
+def sweep_deck(corner):
+    vdd = corner["vdd"]
+    title = f"* tx_ser84_dff setup and hold sweep, corner {corner['name']}, wl {corner['wl']:g}"
+    lines = [header(title, corner), ""]
     lines.append(clock_source("Vsck", "sck", FIRST_EDGE, vdd, invert=True))
     lines.append(clock_source("Vsckn", "sckn", FIRST_EDGE, vdd, invert=False))
     lines.append(f"Rsck sck ick {SOURCE_R}")
     lines.append(f"Rsckn sckn ickn {SOURCE_R}")
-    lines.append("Xick vss vdd ick bck INVx3_ASAP7_75t_R")
-    lines.append("Xickn vss vdd ickn bckn INVx3_ASAP7_75t_R")
+    lines.append(kit("ick", "INVx3_ASAP7_75t_R", A="ick", Y="bck"))
+    lines.append(kit("ickn", "INVx3_ASAP7_75t_R", A="ickn", Y="bckn"))
 
     cases = sweep_cases()
     for group in range((len(cases) + SWEEP_GROUP - 1) // SWEEP_GROUP):
@@ -247,7 +224,7 @@ def sweep_deck(corner, wl):
         change = SWEEP_EDGE + offset
         lines.append(f"Vsd{n} sd{n} vss {pwl_levels([polarity, 1 - polarity], [change], vdd)}")
         lines.append(f"Rsd{n} sd{n} id{n} {SOURCE_R}")
-        lines.append(f"Xid{n} vss vdd id{n} fd{n} INVx1_ASAP7_75t_R")
+        lines.append(kit(f"id{n}", "INVx1_ASAP7_75t_R", A=f"id{n}", Y=f"fd{n}"))
         lines.append(f"Xf{n} fd{n} fq{n} gck{group} gckn{group} vdd vss tx_ser84_dff")
         lines.append(f"Cfq{n} fq{n} vss 0.5f")
 
@@ -273,39 +250,37 @@ def sweep_deck(corner, wl):
 # ==============================================================================
 def run_ngspice(folder, deck_name, text, output):
     (folder / deck_name).write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    log = folder / (deck_name + ".log")
+    (folder / output).unlink(missing_ok=True)
+    spicerun.write_spiceinit(str(folder))
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out after {NGSPICE_TIMEOUT} s on {deck_name}")
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}")
-    log_text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck_name}, see {log}")
-    for pattern in ("aborted", "Error", "error:", "doAnalyses", "Timestep too small"):
-        if pattern in log_text:
-            raise BenchError(f"ngspice reported '{pattern}' on {deck_name}, see {log}")
+        cpu = spicerun.run(str(folder), deck_name, NGSPICE_TIMEOUT, log_name=deck_name + ".log")
+    except spicerun.SpiceError as error:
+        raise BenchError(f"{deck_name}: {error}") from None
     if not (folder / output).is_file():
-        raise BenchError(f"ngspice wrote no {output}, see {log}")
-    return read_waves(folder / output)
+        raise BenchError(f"ngspice wrote no {output}, see {folder / (deck_name + '.log')}")
+    t, waves = read_waves(folder / output)
+    return t, waves, cpu
 
 
 def read_waves(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     rows = path.read_text().split("\n")
     names = rows[0].split()
     columns = [[] for _ in names]
-    for row in rows[1:]:
+    for number, row in enumerate(rows[1:], start=2):
         fields = row.split()
-        if len(fields) != len(names):
+        if not fields:
             continue
-        for column, field in zip(columns, fields):
-            column.append(float(field))
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: field that is not a number") from None
+        for column, value in zip(columns, values):
+            column.append(value)
     waves = {}
-    time_column = columns[0]
+    time_column = columns[0] if columns else []
     for name, column in zip(names[1:], columns[1:]):
         key = name.lower()
         if key.startswith("v(") and key.endswith(")"):
@@ -584,36 +559,37 @@ def mux_delay(t, waves, window_start, half):
 # ==============================================================================
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", default="tt", help="tt, ss or ff when run by hand")
     parser.add_argument("--wl", type=float, default=1)
-    parser.add_argument("--dir", default=None)
+    parser.add_argument("--dir", default=None, help="run folder when run by hand")
     args = parser.parse_args()
-    wl = int(args.wl) if float(args.wl).is_integer() else args.wl
-    vdd = CORNERS[args.corner][1]
-    folder = Path(args.dir or f"/tmp/ser/{args.corner}_wl{wl}")
-    folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        card = PDK / "models" / "ngspice" / CORNERS[args.corner][0]
-        for path in (SER84, MUX41, OSDI, card):
-            if not path.is_file():
-                raise BenchError(f"missing {path}")
-        extract_kit_cells(KIT_CELLS, folder / "kit_cells.sp")
+        corner = kitcells.bench_corner(args.corner, args.wl)
+        vdd = corner["vdd"]
+        folder = Path(corner["dir"] or args.dir or
+                      ROOT / "build" / "ser84" / f"{corner['name']}_wl{corner['wl']:g}")
+        folder.mkdir(parents=True, exist_ok=True)
+        if corner["netlist"] is None:
+            for path in (SER84, MUX41):
+                if not path.is_file():
+                    raise BenchError(f"missing {path}")
+        (folder / "kit_cells.sp").write_text(kitcells.extract(KIT_CELLS))
         words = make_words(WORDS)
 
-        t, waves = run_ngspice(folder, "sweep.cir", sweep_deck(args.corner, wl), "sweep.txt")
+        t, waves, cpu_sweep = run_ngspice(folder, "sweep.cir", sweep_deck(corner), "sweep.txt")
         setup, hold, ck_to_q = analyse_sweep(t, waves, vdd)
 
-        deck, first_rise = slice_deck(args.corner, wl, words)
-        t, waves = run_ngspice(folder, "slice.cir", deck, "slice.txt")
+        deck, first_rise = slice_deck(corner, words)
+        t, waves, cpu_slice = run_ngspice(folder, "slice.cir", deck, "slice.txt")
         figures, order, first_window = analyse_slice(t, waves, vdd, words, first_rise, setup, hold)
-    except BenchError as error:
-        print(f"ser84: {error}")
+    except (BenchError, kitcells.KitError, OSError) as error:
+        print(f"ser84: {error}", file=sys.stderr)
         return 1
 
-    cpu = os.times()
-    print(f"corner = {args.corner}")
-    print(f"wl = {wl}")
+    print(f"# corner {corner['name']} ({corner['process']}, {vdd:g} V, {corner['temp']:g} C, "
+          f"rscale {corner['rscale']:g}, cscale {corner['cscale']:g}), run folder {folder}")
+    print(f"wl = {corner['wl']:g}")
     print(f"flop_setup_ps = {setup * 1e12:.2f}")
     print(f"flop_hold_ps = {hold * 1e12:.2f}")
     print(f"flop_ck_to_q_ps = {ck_to_q * 1e12:.2f}")
@@ -625,16 +601,16 @@ def main():
         else:
             print(f"{name} = {value}")
     if order:
-        print("serial_order = " + " ".join(f"d{i}" for i in order))
-        print(f"first_window = W{first_window}")
-    print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
+        print("# serial order " + " ".join(f"d{i}" for i in order) + f", first window W{first_window}")
+    print(f"cpu_s_sweep = {cpu_sweep:.1f}")
+    print(f"cpu_s_slice = {cpu_slice:.1f}")
 
     required = ["order_errors", "pre_errors", "post_errors", "align_setup_ps", "align_hold_ps",
                 "chain_setup_ps", "chain_hold_ps", "capture_setup_ps", "capture_hold_ps",
                 "phase_skew_ps", "mux_ck_to_out_ps", "latency_ps", "ck2g_rise_ps"]
     missing = [name for name in required if figures.get(name) is None]
     if missing:
-        print(f"ser84: measure missing: {', '.join(missing)}")
+        print(f"ser84: measure missing: {', '.join(missing)}", file=sys.stderr)
         return 1
     return 0
 

@@ -58,6 +58,18 @@ def _trace(t, v):
     return t, v
 
 
+def _times(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must hold numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be 1-D, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return array
+
+
 def _bits(bits, name):
     array = np.asarray(bits)
     if array.ndim != 1:
@@ -368,8 +380,8 @@ def first_crossing(t, v, level, after, rising=True):
 def timing_window(data_edges, clock_edges):
     """Worst setup (clock edge after a data edge) and hold (data edge after
     the clock edge before it) over all data edges, in seconds."""
-    data = np.asarray(data_edges, dtype=float)
-    clocks = np.sort(np.asarray(clock_edges, dtype=float))
+    data = _times(data_edges, "data edges")
+    clocks = np.sort(_times(clock_edges, "clock edges"))
     if len(data) == 0 or len(clocks) < 2:
         raise MeasureError("too few edges for a timing window")
     setups, holds = [], []
@@ -391,8 +403,9 @@ def sample_offset(data_edges, clock_edges, ui):
     For every clock edge the nearest data edge before it and after it (within
     one UI) are found. The eye centre is half-way between the latest edge
     before and the earliest edge after over all clock edges."""
-    data = np.sort(np.asarray(data_edges, dtype=float))
-    clocks = np.asarray(clock_edges, dtype=float)
+    data = np.sort(_times(data_edges, "data edges"))
+    clocks = _times(clock_edges, "clock edges")
+    ui = _positive(ui, "ui")
     if len(clocks) == 0 or len(data) < 2:
         raise MeasureError("too few edges for a sampling offset")
     opening, closing = [], []

@@ -10,36 +10,40 @@
 * Five sections hold 50 ps of the trace and all of its loss. Each series arm
 * carries the skin branches and each half shunt arm the dielectric branches,
 * so neighbouring sections merge into full shunt arms.
+* The dielectric branches add up to more shunt capacitance than Ca below 10 GHz,
+* so the series arm is 1.19 times and the shunt arm 1/1.19 times a plain 50 ohm
+* split. That puts the image impedance at 48 to 52 ohm from 1 to 8 GHz and
+* leaves the loss and delay of each section as they were.
 
 .subckt channel_section a b
 
 * series arm
-Lext     a    s1    0.5n       $ 50 ohm with 0.2 pF, 10 ps a section
-Rdc      s1   s2    0.3        $ 1.5 ohm of copper over five sections
-Rskin1   s2   s3    2.5        $ skin branch, corner 0.50 GHz
-Lskin1   s2   s3    0.8n
-Rskin2   s3   s4    5.5        $ skin branch, corner 2.5 GHz
-Lskin2   s3   s4    0.35n
-Rskin3   s4   b     12         $ skin branch, corner 12.7 GHz
-Lskin3   s4   b     0.15n
+Lext     a    s1    0.595n     $ 1.19 x 0.5 nH, 10 ps a section with Ca
+Rdc      s1   s2    0.36       $ 1.8 ohm of copper over five sections
+Rskin1   s2   s3    3.0        $ skin branch, corner 0.50 GHz
+Lskin1   s2   s3    0.95n
+Rskin2   s3   s4    6.5        $ skin branch, corner 2.5 GHz
+Lskin2   s3   s4    0.42n
+Rskin3   s4   b     14.3       $ skin branch, corner 12.6 GHz
+Lskin3   s4   b     0.18n
 
 * half shunt arm at a
-Ca       a    0     0.1p       $ half of 0.2 pF
-Rdiel1a  a    d1a   1800       $ dielectric branch, corner 1.0 GHz
-Cdiel1a  d1a  0     90f        $ equal C with R in steps of 5 keeps G near f
-Rdiel2a  a    d2a   360        $ corner 4.9 GHz
-Cdiel2a  d2a  0     90f
-Rdiel3a  a    d3a   70         $ corner 25 GHz
-Cdiel3a  d3a  0     90f
+Ca       a    0     84f        $ half of 0.168 pF
+Rdiel1a  a    d1a   2140       $ dielectric branch, corner 0.98 GHz
+Cdiel1a  d1a  0     76f        $ equal C with R in steps of 5 keeps G near f
+Rdiel2a  a    d2a   430        $ corner 4.9 GHz
+Cdiel2a  d2a  0     76f
+Rdiel3a  a    d3a   83         $ corner 25 GHz
+Cdiel3a  d3a  0     76f
 
 * half shunt arm at b
-Cb       b    0     0.1p
-Rdiel1b  b    d1b   1800
-Cdiel1b  d1b  0     90f
-Rdiel2b  b    d2b   360
-Cdiel2b  d2b  0     90f
-Rdiel3b  b    d3b   70
-Cdiel3b  d3b  0     90f
+Cb       b    0     84f
+Rdiel1b  b    d1b   2140
+Cdiel1b  d1b  0     76f
+Rdiel2b  b    d2b   430
+Cdiel2b  d2b  0     76f
+Rdiel3b  b    d3b   83
+Cdiel3b  d3b  0     76f
 
 .ends channel_section
 

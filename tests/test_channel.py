@@ -17,6 +17,7 @@ sys.path.insert(0, str(BENCH.parent))
 import channel  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SECTIONS = ROOT / "tests" / "cases" / "channel_sections.sp"
 UI = 62.5e-12
 
 
@@ -111,6 +112,79 @@ def test_pulse_response_matches_ifft_of_s21(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+# A step and the same step one UI later make the pulse, and the settled level
+# is the divider of 2 x 50 ohm source, 2 x 1.8 ohm of copper and 100 ohm load.
+
+def test_step_response_settles_and_makes_the_pulse(tmp_path):
+    dt = 0.5e-12
+    span = 4e-9
+    t, step = channel.step_response(tmp_path / "step", dt, span)
+    _, pulse = channel.pulse_response(UI, dt, span, folder=tmp_path / "pulse")
+
+    assert t[1] - t[0] == pytest.approx(dt)
+    assert step[-1] == pytest.approx(100 / (100 + 100 + 2 * 5 * 0.36), rel=0.005)
+    assert np.abs(step[t < 0.4e-9]).max() < 1e-3
+
+    shift = int(round(UI / dt))
+    built = step.copy()
+    built[shift:] -= step[:-shift]
+    assert np.abs(built - pulse).max() <= 0.002 * pulse.max()
+
+    half = t[np.argmax(step > step[-1] / 2)]
+    assert 0.45e-9 < half < 0.65e-9
+
+
+def test_step_response_of_a_lossless_line(tmp_path):
+    path = known_channel(tmp_path, "known_line", TLINE)
+    t, step = channel.step_response(tmp_path / "step", 1e-12, 2e-9, pads=False,
+                                    channel_file=path, subckt="known_line")
+    assert step[-1] == pytest.approx(0.5, abs=0.002)
+    half = t[np.argmax(step > 0.25)]
+    assert half == pytest.approx(500.5e-12, abs=1.5e-12)
+
+
+def test_step_response_bad_span_fails(tmp_path):
+    with pytest.raises(ValueError):
+        channel.step_response(tmp_path, 1e-12, 0.5e-12)
+
+
+# ------------------------------------------------------------------------------
+# Image impedance
+# ------------------------------------------------------------------------------
+
+BAND = np.array([1e9, 2e9, 4e9, 6e9, 8e9])
+
+
+def test_image_impedance_of_lc_section(tmp_path):
+    omega = 2 * np.pi * BAND
+    expected = 50 / np.sqrt(1 - omega ** 2 * 0.5e-9 * 0.2e-12 / 4)
+    image = channel.image_impedance(BAND, tmp_path, SECTIONS, "known_lc")
+    assert image.real == pytest.approx(expected, rel=0.002)
+    assert np.abs(image.imag).max() < 0.1
+    assert abs(image[-1]) == pytest.approx(51.66, abs=0.02)
+
+
+@pytest.mark.parametrize("subckt, ohms", [("known_t50", 50.0), ("known_t100", 100.0)])
+def test_image_impedance_of_attenuator(tmp_path, subckt, ohms):
+    image = channel.image_impedance([1e9, 8e9], tmp_path, SECTIONS, subckt)
+    assert image.real == pytest.approx([ohms, ohms], rel=1e-4)
+
+
+def test_channel_section_is_fifty_ohm_in_band(tmp_path):
+    band = np.linspace(1e9, 8e9, 15)
+    image = np.abs(channel.image_impedance(band, tmp_path))
+    assert image.min() >= 47.5
+    assert image.max() <= 52.5
+
+
+def test_image_impedance_of_unknown_section_fails(tmp_path):
+    with pytest.raises(channel.SimulationError):
+        channel.image_impedance(BAND, tmp_path, SECTIONS, "no_such_section")
+
+
+# ------------------------------------------------------------------------------
 # Loss figures with a known answer
 # ------------------------------------------------------------------------------
 
@@ -135,6 +209,14 @@ def test_six_db_attenuator_reads_six_db(tmp_path, signoff_env):
     response = channel.s21([8e9], folder=tmp_path / "ac", channel_file=path,
                            subckt="known_pad")
     assert abs(response[0]) == pytest.approx(1 / GAIN, rel=0.006)
+
+
+def test_channel_bench_figures(signoff_env):
+    values = figures(run_bench(signoff_env))
+    assert 13.5 <= values["loss_db"] <= 14.5
+    assert values["loss_db_pads"] > values["loss_db"]
+    assert 47.5 <= values["zimage_min_ohm"] <= values["zimage_max_ohm"] <= 52.5
+    assert values["delay_ps"] == pytest.approx(500, abs=25)
 
 
 # ------------------------------------------------------------------------------

@@ -504,3 +504,45 @@ def test_sample_offset_takes_worst_edges():
 def test_sample_offset_needs_edges():
     with pytest.raises(txmeas.MeasureError):
         txmeas.sample_offset([0.0, 62.5], [500.0], 62.5)
+
+
+def test_timing_window_worst_from_different_edges_in_both_orders():
+    # setup is worst at the second data edge, hold at the third
+    clocks = [0.0, 100.0, 200.0, 300.0]
+    data = [50.0, 185.0, 206.0]
+    for order in (data, data[::-1]):
+        setup, hold = txmeas.timing_window(order, clocks[::-1])
+        assert setup == pytest.approx(15.0)
+        assert hold == pytest.approx(6.0)
+
+
+def test_timing_window_edge_on_the_clock_is_zero_hold():
+    setup, hold = txmeas.timing_window([100.0], [0.0, 100.0, 200.0])
+    assert hold == pytest.approx(0.0)
+    assert setup == pytest.approx(100.0)
+
+
+def test_sample_offset_with_jittered_edges():
+    # the opening edge at 67.5 is 5 late and the closing edge at 122 is 3
+    # early, so the eye centre is 94.75 and the clock at 93.75 is 1/62.5 UI early
+    ui = 62.5
+    data = [0.0, 67.5, 122.0, 187.5, 250.0, 312.5]
+    clocks = [93.75, 218.75, 281.25]
+    assert txmeas.sample_offset(data, clocks, ui) == pytest.approx(-1.0 / ui)
+    assert txmeas.sample_offset(data[::-1], clocks[::-1], ui) == pytest.approx(-1.0 / ui)
+
+
+@pytest.mark.parametrize("data, clocks, ui", [(["a", 62.5], [31.0], 62.5),
+                                              ([0.0, float("nan")], [31.0], 62.5),
+                                              ([0.0, 62.5], [31.0], 0.0),
+                                              ([0.0, 62.5], [31.0], -62.5)])
+def test_sample_offset_garbled_input_fails(data, clocks, ui):
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.sample_offset(data, clocks, ui)
+
+
+@pytest.mark.parametrize("data, clocks", [(["x"], [0.0, 1.0]), ([0.5], [0.0, float("inf")]),
+                                          ([[0.5]], [0.0, 1.0])])
+def test_timing_window_garbled_input_fails(data, clocks):
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.timing_window(data, clocks)

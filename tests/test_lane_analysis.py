@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------------------
+# test_lane_analysis.py  lane and loopback figures from synthetic waveforms
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "cases"))
+
+import lane  # noqa: E402
+import lane_synthetic as synthetic  # noqa: E402
+import txmeas  # noqa: E402
+
+UI = lane.UI
+VDD = 0.7
+SENT = txmeas.prbs7(lane.WORDS * 8)
+
+
+def environment(folder):
+    return {"SIGNOFF_DIR": str(folder), "vdd": VDD, "driver_on": 0}
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+# Far-end levels are 60 mV times the bit plus -15 mV times the bit before, so
+# the inner eye is 2 x (60 - 15) = 90 mV over a flat top wider than 0.40 UI.
+# Bit k reaches the far end at DATA_START + (latency + 0.45 + k) UI, and the
+# bench draws 5 mA from the IP supply throughout.
+
+MAIN = 0.060
+POST = -0.015
+SUPPLY_A = 5e-3
+
+
+def lane_case(folder, latency, sent_at_far_end=SENT):
+    stop = lane.DATA_START + (lane.WORDS * 8 + lane.TAIL_UI["lane"]) * UI
+    first_bit_at = lane.DATA_START + (latency + 0.45) * UI
+    t, v = synthetic.far_end(sent_at_far_end, first_bit_at, UI, MAIN, POST, 20e-12, stop)
+    synthetic.write_wrdata(folder / "far.txt", t, [v / 2, -v / 2])
+    synthetic.write_wrdata(folder / "supply.txt", t, [np.full(t.size, -SUPPLY_A)])
+    return stop
+
+
+@pytest.mark.parametrize("latency", [10, 13])
+def test_lane_known_latency_and_eye(tmp_path, latency):
+    stop = lane_case(tmp_path, latency)
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_bits"] == 127
+    assert figures["alignment_bits"] == -latency
+    assert figures["far_eye_mv"] == pytest.approx(2 * (MAIN + POST) * 1e3, abs=0.05)
+    assert figures["energy_pj_bit"] == pytest.approx(VDD * SUPPLY_A * UI * 1e12, rel=1e-4)
+
+
+def test_lane_planted_bit_error(tmp_path):
+    received = SENT.copy()
+    received[60] ^= 1
+    stop = lane_case(tmp_path, 10, received)
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+    assert figures["prbs_errors"] == 1
+    assert figures["alignment_bits"] == -10
+    # the flipped one arrives as a zero after a zero, level -45 mV, which is
+    # also the highest zero, so the eye closes to exactly nothing
+    assert figures["far_eye_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_lane_missing_far_end_fails(tmp_path):
+    stop = lane_case(tmp_path, 10)
+    (tmp_path / "far.txt").unlink()
+    with pytest.raises(txmeas.MeasureError):
+        lane.analyse_lane(environment(tmp_path), SENT, stop)
+
+
+def test_lane_silent_far_end_fails(tmp_path):
+    stop = lane_case(tmp_path, 10)
+    t = synthetic.grid(stop)
+    synthetic.write_wrdata(tmp_path / "far.txt", t, [np.zeros(t.size), np.zeros(t.size)])
+    with pytest.raises(lane.BenchError):
+        lane.analyse_lane(environment(tmp_path), SENT, stop)
+
+
+# ------------------------------------------------------------------------------
+# Loopback
+# ------------------------------------------------------------------------------
+# ck2g rises 100 ps after DATA_START and every word after. The capture flops
+# (QN) change 40 ps after each edge. The route carries the stream from
+# DATA_START, and sampler k fires (ckf falls) at its bit centre plus
+# FIRING[k]. Sampler outputs change a fixed time before their re-latch clock,
+# and each word bit a fixed time before ck2g.
+
+LOOPBACK_STOP = 13.5e-9
+CK2G_FIRST = lane.DATA_START + 100e-12
+LATENCY = 16
+RELATCH_AT = (lane.DATA_START + 300e-12, lane.DATA_START + 425e-12)       # c3, c1
+WORD_SETUP = (100e-12, 100e-12, 70e-12, 100e-12, 100e-12, 450e-12, 100e-12, 100e-12)
+PADS = (0.36, 0.34)
+LOOPBACK_SUPPLY_A = 7e-3
+
+
+def loopback_case(folder, firing, output_setup, flips=()):
+    t = synthetic.grid(LOOPBACK_STOP)
+    ck2g = synthetic.periodic(t, CK2G_FIRST, lane.WORD, VDD)
+
+    # capture flops
+    count = int((LOOPBACK_STOP - CK2G_FIRST) / lane.WORD) + 1
+    words = synthetic.words_stream(SENT, LATENCY, count)
+    for word, bit in flips:
+        words[word, bit] ^= 1
+    changes = [CK2G_FIRST + n * lane.WORD + 40e-12 for n in range(count)]
+    flops = [synthetic.stepped(t, changes, [VDD] + [VDD * (1 - b) for b in words[:, j]], 10e-12)
+             for j in range(8)]
+    synthetic.write_wrdata(folder / "ck2g.txt", t, [ck2g])
+    synthetic.write_wrdata(folder / "lb.txt", t, flops)
+
+    # route and sampler clocks
+    bits = list(SENT)
+    route = synthetic.stepped(t, [lane.DATA_START + k * UI for k in range(len(bits))],
+                              [0.0] + [VDD * b for b in bits], 10e-12)
+    firing_waves = []
+    for k in range(4):
+        fall = lane.DATA_START + (k + 0.5) * UI + firing[k]
+        firing_waves.append(synthetic.periodic(t, fall - lane.PERIOD / 2, lane.PERIOD, VDD))
+
+    # sampler outputs toggle each cycle ahead of their re-latch clock
+    relatch = [synthetic.periodic(t, start, lane.PERIOD, VDD) for start in RELATCH_AT]
+    outputs = []
+    for k in range(4):
+        clock = RELATCH_AT[lane.RELATCH_CLOCK[k]]
+        toggles = np.arange(clock - output_setup[k], LOOPBACK_STOP, lane.PERIOD)
+        outputs.append(synthetic.stepped(t, list(toggles),
+                                         [VDD * (n % 2) for n in range(len(toggles) + 1)], 10e-12))
+
+    # word bits toggle each word ahead of ck2g
+    word_waves = []
+    for j in range(8):
+        toggles = np.arange(CK2G_FIRST - WORD_SETUP[j], LOOPBACK_STOP, lane.WORD)
+        word_waves.append(synthetic.stepped(t, list(toggles),
+                                            [VDD * (n % 2) for n in range(len(toggles) + 1)], 10e-12))
+
+    columns = [route, ck2g] + firing_waves + outputs + relatch + word_waves
+    assert len(columns) == len(lane.LOOPBACK_PROBES)
+    synthetic.write_wrdata(folder / "lbtiming.txt", t, columns)
+    synthetic.write_wrdata(folder / "pads.txt", t, [np.full(t.size, PADS[0]), np.full(t.size, PADS[1])])
+    synthetic.write_wrdata(folder / "supply.txt", t, [np.full(t.size, -LOOPBACK_SUPPLY_A)])
+
+
+# Worst sampling offset and worst re-latch margins in both orders: the largest
+# offset is early in one case and late in the other, and the smallest setup and
+# hold sit on different samplers.
+CASES = {
+    "early": ((3e-12, -7e-12, 5e-12, -2e-12), (60e-12, 200e-12, 90e-12, 30e-12),
+              -7 / 62.5, 30.0, 50.0),
+    "late":  ((-3e-12, 2e-12, 7e-12, -5e-12), (220e-12, 80e-12, 40e-12, 150e-12),
+              7 / 62.5, 40.0, 30.0),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_loopback_known_figures(tmp_path, case):
+    firing, output_setup, offset, setup_ps, hold_ps = CASES[case]
+    loopback_case(tmp_path, firing, output_setup)
+    figures = lane.analyse_loopback(environment(tmp_path), SENT)
+    assert figures["prbs_errors"] == 0
+    assert figures["alignment_bits"] == -LATENCY
+    assert figures["sample_offset_ui"] == pytest.approx(offset, abs=2e-4)
+    assert figures["lbdes_setup_ps"] == pytest.approx(setup_ps, abs=0.01)
+    assert figures["lbdes_hold_ps"] == pytest.approx(hold_ps, abs=0.01)
+    assert figures["word_setup_ps"] == pytest.approx(70.0, abs=0.01)
+    assert figures["word_hold_ps"] == pytest.approx(50.0, abs=0.01)
+    assert figures["pad_p_v"] == pytest.approx(PADS[0])
+    assert figures["pad_n_v"] == pytest.approx(PADS[1])
+    assert figures["pad_diff_mv"] == pytest.approx(20.0)
+    assert figures["supply_ma"] == pytest.approx(7.0)
+
+
+def test_loopback_timing_alone(tmp_path):
+    firing, output_setup, offset, setup_ps, hold_ps = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup)
+    figures = lane.loopback_timing(environment(tmp_path))
+    assert figures["sample_offset_ui"] == pytest.approx(offset, abs=2e-4)
+    assert (figures["lbdes_setup_ps"], figures["lbdes_hold_ps"]) == (
+        pytest.approx(setup_ps, abs=0.01), pytest.approx(hold_ps, abs=0.01))
+
+
+def test_loopback_planted_bit_error(tmp_path):
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup, flips=[(10, 3)])
+    figures = lane.analyse_loopback(environment(tmp_path), SENT)
+    assert figures["prbs_errors"] == 1
+
+
+def test_loopback_garbled_timing_file_fails(tmp_path):
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup)
+    path = tmp_path / "lbtiming.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = " ".join(lines[100].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(txmeas.MeasureError):
+        lane.loopback_timing(environment(tmp_path))

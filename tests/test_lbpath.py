@@ -1,0 +1,299 @@
+# ------------------------------------------------------------------------------
+# test_lbpath.py    loopback start word check and bench corner
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import kitcells  # noqa: E402
+import lbpath  # noqa: E402
+import txmeas  # noqa: E402
+
+UI = lbpath.UI
+WORD = lbpath.WORD
+VDD = 0.7
+BITS = txmeas.prbs7(200)
+
+
+# ------------------------------------------------------------------------------
+# Synthetic capture
+# ------------------------------------------------------------------------------
+# ck2g rises at T0 + 8 n UI + 70 ps. The capture flop output (QN, so the
+# inverted word) changes 40 ps after each edge and holds the word taken there.
+
+CK2G_DELAY = 70e-12
+CLOCK_TO_Q = 40e-12
+START = lbpath.T0 + 5 * WORD
+
+
+def capture_waves(latency, lb_en_at, words=20, flips=(), shift_after=None, mid_rail=()):
+    """Waves of ck2g and qn0..qn7 for a path of the given latency in bits.
+
+    flips holds (word, bit) pairs to invert, shift_after moves every word from
+    that index on by one bit, and mid_rail holds (word, bit) pairs left at VDD/2.
+    """
+    step = 1e-12
+    stop = lbpath.T0 + (words + 1) * WORD
+    t = np.arange(0.0, stop, step)
+    ck2g = np.zeros_like(t)
+    qn = np.full((8, t.size), VDD)
+    for n in range(words):
+        edge = lbpath.T0 + n * WORD + CK2G_DELAY
+        ck2g[(t >= edge) & (t < edge + WORD / 2)] = VDD
+        slot = int(round((edge - lbpath.T0) / UI))
+        first = slot - latency + (1 if shift_after is not None and n >= shift_after else 0)
+        word = BITS[first:first + 8].copy() if first >= 0 else np.zeros(8, dtype=np.uint8)
+        for word_index, bit in flips:
+            if word_index == n:
+                word[bit] ^= 1
+        held = (t >= edge + CLOCK_TO_Q) & (t < edge + WORD + CLOCK_TO_Q)
+        for k in range(8):
+            level = VDD / 2 if (n, k) in mid_rail else (0.0 if word[k] else VDD)
+            qn[k, held] = level
+    waves = {"time": t, "ck2g": ck2g}
+    for k in range(8):
+        waves[f"qn{k}"] = qn[k]
+    return waves
+
+
+def capture(latency, lb_en_at, **kwargs):
+    waves = capture_waves(latency, lb_en_at, **kwargs)
+    return lbpath.captured_words(waves, VDD, lb_en_at)
+
+
+# ------------------------------------------------------------------------------
+# Captured words
+# ------------------------------------------------------------------------------
+
+def test_captured_words_skip_the_ignored_words():
+    lb_en_at = START
+    slots, words, unknown = capture(24, lb_en_at)
+    # edges at word 5 onward follow lb_en, and the first IGNORED of them are left out
+    first_edge = lbpath.T0 + (5 + lbpath.IGNORED) * WORD + CK2G_DELAY
+    assert slots[0] == int(round((first_edge - lbpath.T0) / UI))
+    assert np.all(np.diff(slots) == 8)
+    assert unknown == 0
+    assert words.shape[1] == 8
+    first = slots[0] - 24
+    assert list(words[0]) == list(BITS[first:first + 8])
+
+
+def test_captured_words_count_mid_rail_outputs():
+    _, _, unknown = capture(24, START, mid_rail=[(8, 3), (9, 0)])
+    assert unknown == 2
+
+
+def test_captured_words_too_few_fail():
+    with pytest.raises(lbpath.BenchError):
+        capture(24, lbpath.T0 + 12 * WORD)
+
+
+# ------------------------------------------------------------------------------
+# Latency and start check
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("latency", [17, 24, 40])
+def test_best_latency_known(latency):
+    slots, words, _ = capture(latency, START)
+    assert lbpath.best_latency(BITS, slots, words) == (latency, 0)
+
+
+def test_word_errors_counts_flipped_bits():
+    slots, words, _ = capture(24, START, flips=[(8, 0), (12, 7), (12, 6)])
+    assert lbpath.word_errors(BITS, slots, words, 24) == 3
+    assert lbpath.best_latency(BITS, slots, words) == (24, 3)
+
+
+def test_word_errors_outside_the_stream():
+    slots, words, _ = capture(24, START)
+    assert lbpath.word_errors(BITS, slots, words, 200) is None
+    assert lbpath.word_errors(BITS[:100], slots, words, 24) is None
+
+
+def test_clean_starts_pass():
+    first = capture(24, START)
+    second = capture(24, START + lbpath.PERIOD)
+    figures = lbpath.check_starts(BITS, [first, second])
+    assert figures["start_slips"] == 0
+    assert figures["start_errors"] == 0
+    assert figures["latency_bits_1"] == figures["latency_bits_2"] == 24
+    assert figures["start_bits"] == 8 * min(len(first[1]), len(second[1]))
+    assert figures["start_bits"] >= 64
+
+
+@pytest.mark.parametrize("late", [1, 2])
+def test_one_bit_slip_between_starts_fails(late):
+    # each start alone is error-free at its own best latency
+    starts = [capture(24, START), capture(24, START + lbpath.PERIOD)]
+    starts[late - 1] = capture(23, START + (late - 1) * lbpath.PERIOD)
+    figures = lbpath.check_starts(BITS, starts)
+    assert figures["start_slips"] == 1
+    assert figures["start_errors"] > 8
+    # start 1 sets the latency, so the other start carries the errors
+    assert figures["lb_errors_1"] == 0
+    assert figures["lb_errors_2"] > 8
+
+
+def test_slip_inside_a_start_counts_errors():
+    first = capture(24, START)
+    # the slip moves only the last compared word of the second start
+    last = 5 + lbpath.IGNORED + lbpath.COMPARED - 1
+    second = capture(24, START + lbpath.PERIOD, shift_after=last)
+    figures = lbpath.check_starts(BITS, [first, second])
+    assert figures["start_slips"] == 0
+    assert figures["lb_errors_2"] > 0
+
+
+def test_unknown_outputs_count_as_errors():
+    first = capture(24, START, mid_rail=[(9, 2)])
+    second = capture(24, START + lbpath.PERIOD)
+    figures = lbpath.check_starts(BITS, [first, second])
+    assert figures["lb_errors_1"] >= 1
+    assert figures["start_errors"] >= 1
+
+
+# ------------------------------------------------------------------------------
+# Timing worst
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_timing_in_both_orders(order):
+    results = [{"sample_offset_ui": -0.12, "lbdes_setup_ps": 30.0, "lbdes_hold_ps": 80.0},
+               {"sample_offset_ui": 0.08, "lbdes_setup_ps": 45.0, "lbdes_hold_ps": 20.0}]
+    if order:
+        results.reverse()
+    worst = lbpath.worst_timing(results)
+    assert worst == {"sample_offset_ui": -0.12, "lbdes_setup_ps": 30.0, "lbdes_hold_ps": 20.0}
+
+
+# ------------------------------------------------------------------------------
+# Deck and netlist helpers
+# ------------------------------------------------------------------------------
+
+def test_pwl_bits_edges():
+    text = lbpath.pwl_bits([1, 1, 0, 1], 100e-12, VDD, invert=False)
+    values = [float(word.rstrip("p")) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == pytest.approx(VDD)
+    # the first change is at bit 2, centred on 100 ps + 2 UI
+    centre = (100e-12 + 2 * UI) * 1e12
+    assert times[1] == pytest.approx(centre - lbpath.EDGE * 1e12 / 2)
+    assert times[2] == pytest.approx(centre + lbpath.EDGE * 1e12 / 2)
+    assert levels[1] == pytest.approx(VDD) and levels[2] == 0.0
+    assert all(b >= a for a, b in zip(times, times[1:]))
+
+
+def test_lane_bits_hold_one_cycle():
+    assert lbpath.lane_bits([1, 0, 0, 1, 0, 1, 1, 0], 0) == [1, 1, 1, 1, 0, 0, 0, 0]
+    assert lbpath.lane_bits([1, 0, 0, 1, 0, 1, 1, 0], 3) == [1, 1, 1, 1, 0, 0, 0, 0]
+    assert lbpath.lane_bits([1, 0, 0, 1, 0, 1, 1, 0], 1) == [0, 0, 0, 0, 1, 1, 1, 1]
+
+
+def test_top_uses_reads_placed_cells(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt tx_top a b\nXck a\n+ b vdd vss tx_ckbuf\nXm a b tx_mux41 m=1\n.ends\n")
+    assert lbpath.top_uses("tx_ckbuf", str(top))
+    assert lbpath.top_uses("tx_mux41", str(top))
+    assert not lbpath.top_uses("tx_lbdes", str(top))
+    with pytest.raises(lbpath.BenchError):
+        lbpath.top_uses("tx_ckbuf", str(tmp_path / "absent.sp"))
+
+
+def test_subckt_ports_and_by_name(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt cell a b\n+ c vdd vss\nN1 a b vss vss nmos_rvt\n.ends\n")
+    ports = lbpath.subckt_ports(str(netlist), "cell")
+    assert ports == ["a", "b", "c", "vdd", "vss"]
+    assert lbpath.subckt_ports(str(netlist), "other") is None
+    nets = {port: f"n_{port}" for port in ports}
+    assert lbpath.by_name("X1", ports, nets) == "X1 n_a n_b n_c n_vdd n_vss"
+    del nets["c"]
+    with pytest.raises(lbpath.BenchError):
+        lbpath.by_name("X1", ports, nets)
+
+
+# ------------------------------------------------------------------------------
+# Bench corner
+# ------------------------------------------------------------------------------
+
+CROSSED = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.735", "SIGNOFF_TEMP": "-40",
+           "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_WL": "2"}
+
+
+def test_corner_by_name():
+    corner = kitcells.bench_corner("ff", 2)
+    assert (corner["process"], corner["vdd"], corner["temp"]) == ("ff", 0.735, -40)
+    assert corner["wl"] == 2.0
+    assert any("7nm_FF.pm" in line for line in corner["header"])
+    assert corner["netlist"] is None
+
+
+def test_crossed_corner_from_environment():
+    corner = kitcells.bench_corner("tt", 1, environ=dict(CROSSED))
+    assert corner["process"] == "ss"
+    assert corner["vdd"] == 0.735 and corner["temp"] == -40
+    assert corner["wl"] == 2.0 and corner["cscale"] == 1.2
+    assert any("7nm_SS.pm" in line for line in corner["header"])
+    assert ".param vdd=0.735 rscale=1.2 cscale=1.2 wl=2" in corner["header"]
+    assert ".temp -40" in corner["header"]
+
+
+@pytest.mark.parametrize("missing", sorted(CROSSED))
+def test_partial_environment_fails(missing):
+    environ = dict(CROSSED)
+    del environ[missing]
+    with pytest.raises(kitcells.KitError, match=missing):
+        kitcells.bench_corner(environ=environ)
+
+
+def test_signoff_run_needs_every_value(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    environ = dict(CROSSED, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                   SIGNOFF_NETLIST=str(netlist))
+    corner = kitcells.bench_corner(environ=environ)
+    assert corner["header"] == [f".include {header}", f".include {netlist}"]
+    assert corner["dir"] == str(tmp_path)
+    for key in ("SIGNOFF_VDD", "SIGNOFF_WL", "SIGNOFF_HEADER"):
+        broken = dict(environ)
+        del broken[key]
+        with pytest.raises(kitcells.KitError, match=key):
+            kitcells.bench_corner(environ=broken)
+    broken = dict(environ, SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
+    with pytest.raises(kitcells.KitError):
+        kitcells.bench_corner(environ=broken)
+
+
+@pytest.mark.parametrize("key, value", [("SIGNOFF_VDD", "0.7V"), ("SIGNOFF_PROCESS", "nokit"),
+                                        ("SIGNOFF_WL", "-1")])
+def test_garbled_environment_fails(key, value):
+    with pytest.raises(kitcells.KitError):
+        kitcells.bench_corner(environ=dict(CROSSED, **{key: value}))
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(kitcells.KitError):
+        kitcells.bench_corner("nokit", 1, environ={})
+
+
+# ------------------------------------------------------------------------------
+# Settling after lb_en
+# ------------------------------------------------------------------------------
+
+def test_first_good_bit_after_the_last_error():
+    slots, words, _ = capture(24, START, flips=[(7, 5), (8, 2)])
+    # word 8 holds stream bits from its slot minus the latency
+    slot_8 = int(round((lbpath.T0 + 8 * WORD + CK2G_DELAY - lbpath.T0) / UI))
+    assert lbpath.first_good_bit(BITS, slots, words, 24) == slot_8 - 24 + 3
+
+
+def test_first_good_bit_without_errors_is_the_first_bit():
+    slots, words, _ = capture(24, START)
+    assert lbpath.first_good_bit(BITS, slots, words, 24) == slots[0] - 24
