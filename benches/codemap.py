@@ -8,7 +8,7 @@ import sys
 # Groups
 # ------------------------------------------------------------------------------
 HALF_UNITS = (16, 12, 8, 8, 4, 4, 4, 4, 2, 2, 1, 1)
-IDLE_HIGH  = tuple(group % 2 == 0 for group in range(12))
+IDLE_HIGH  = tuple(group in (0, 2, 4, 6, 10) for group in range(12))
 TOTAL_HALF = sum(HALF_UNITS)
 SWING_IDLE = (0, 4, 8, 16)
 
