@@ -66,9 +66,16 @@ Cw_y        y        vss  {0.15f*wl*cscale}
 .subckt tx_lbdes q0 q1 q2 q3 ckd0 ckd1 ckd2 ckd3 rst_n ck2g
 + lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 vdd vss
 
-* reset
-Nnr1   rst    rst_n  vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: fans out to 15 flops
-Npr1   rst    rst_n  vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+* reset synchroniser on ckd1
+* rst_n clears both flops at once, and its release reaches the other flops two
+* ckd1 edges later. The sampler clocks run only while lb_en is high, so after a
+* reset with loopback off the deserializer stays cleared until they start.
+Nnr0   rsta   rst_n  vss    vss  nmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin: two synchroniser flops
+Npr0   rsta   rst_n  vdd    vdd  pmos_slvt  l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Xy1 vdd  c1 c1b rst_n rsta sync1 vdd vss tx_lbdes_dff
+Xy2 sync1 c1 c1b rst_n rsta sync2 vdd vss tx_lbdes_dff
+Nnr1   rst    sync2  vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: fans out to 15 flops
+Npr1   rst    sync2  vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Nnr2   rstn   rst    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Npr2   rstn   rst    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 
@@ -77,7 +84,7 @@ Nnc3a  c3b    ckd3   vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.
 Npc3a  c3b    ckd3   vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Nnc3b  c3     c3b    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Npc3b  c3     c3b    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnc1a  c1b    ckd1   vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: twelve flops on ckd1
+Nnc1a  c1b    ckd1   vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: fourteen flops on ckd1
 Npc1a  c1b    ckd1   vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Nnc1b  c1     c1b    vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Npc1b  c1     c1b    vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
@@ -122,6 +129,7 @@ Xm7 q3   lb7 ld ldb d7 vdd vss tx_lbdes_mux
 Xw7 d7   c1 c1b rstn rst lb7 vdd vss tx_lbdes_dff
 
 * wire load
+Cw_rsta     rsta     vss  {0.15f*wl*cscale}
 Cw_rst      rst      vss  {0.15f*wl*cscale}
 Cw_rstn     rstn     vss  {0.15f*wl*cscale}
 Cw_c3b      c3b      vss  {0.15f*wl*cscale}

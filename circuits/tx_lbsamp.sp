@@ -26,50 +26,65 @@ Nnm    mo     x      vss    vss  nmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.
 Npm    mo     x      vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 
 * ------------------------------------------------------------------------------
-* Replica of the pre-driver first stage and tap
+* Replica of the pre-driver main first stage, its fan-out buffer and tap
 * ------------------------------------------------------------------------------
+* The first stage drives the main fan-out buffer of tx_predrv, whose output
+* swings against its gates, so the buffer is copied with a load on fo that
+* gives the edge of main_d with the driver off (10 ps at tt). That load is the
+* diffusion of the twelve select trees and the gates behind the trees that
+* pass main at the lane codes.
 Nnp    pd     mo     vss    vss  nmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n  $ 4 fins: pre-driver first stage
 Npp    pd     mo     vdd    vdd  pmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Nnsl   pd     vss    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n m=12  $ twelve idle select gates
-Npsl   pd     vdd    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n m=12
+Nnf    fo     pd     vss    vss  nmos_slvt  l=20n nfin=33 asej=2.406e-14 adej=2.406e-14 psej=1782n pdej=1782n  $ 33n/35p: main fan-out buffer
+Npf    fo     pd     vdd    vdd  pmos_slvt  l=20n nfin=35 asej=2.552e-14 adej=2.552e-14 psej=1890n pdej=1890n
+Nnfd   fo     vss    vss    vss  nmos_slvt  l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2592n pdej=2592n  $ 48 fins: select-tree diffusion
+Npfd   fo     vdd    vdd    vdd  pmos_slvt  l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2592n pdej=2592n
+Nnfg   vss    fo     vss    vss  nmos_slvt  l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5184n pdej=5184n  $ 96 fins: gates behind the trees
+Npfg   vdd    fo     vdd    vdd  pmos_slvt  l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5184n pdej=5184n
 Nnta   tap    pd     tmid   vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: tap NAND2
 Nntb   tmid   en     vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Npta   tap    pd     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Nptb   tap    en     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 
 * ------------------------------------------------------------------------------
-* Replica of the route
+* Replica of the route, 70 um of the 100 um
 * ------------------------------------------------------------------------------
+* The StrongARM decides on the data some picoseconds after ckf falls (its
+* aperture offset, 11.7 ps at tt, 18.7 ps at ss with wl 2 and 8.7 ps at ff in
+* benches/aperture.py). The replica route is therefore shorter than the data
+* route, with 0.7 of its R and C in each section, so that ckf leads by about
+* that much. The wire delay left out follows rscale, cscale and the repeater
+* speed as the aperture does (13.5, 22 and 8 ps at those corners).
 Nnga   a0     tap    gmid   vss  nmos_slvt  l=20n nfin=8  asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n  $ 8n/6p: as the tx_lbbuf enable gate
 Nngb   gmid   en     vss    vss  nmos_slvt  l=20n nfin=8  asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n
 Npga   a0     tap    vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Npgb   a0     en     vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 
 * section 1
-Cs1a   a0       vss  {2.15f*cscale}
-Rs1    a0       w1       {808*rscale}
-Cs1b   w1       vss  {2.15f*cscale}
+Cs1a   a0       vss  {1.505f*cscale}
+Rs1    a0       w1       {565.6*rscale}
+Cs1b   w1       vss  {1.505f*cscale}
 Nnr1   a1     w1     vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6n/7p: as in tx_lbbuf
 Npr1   a1     w1     vdd    vdd  pmos_slvt  l=20n nfin=7  asej=5.103e-15 adej=5.103e-15 psej=378n pdej=378n
 
 * section 2
-Cs2a   a1       vss  {2.15f*cscale}
-Rs2    a1       w2       {808*rscale}
-Cs2b   w2       vss  {2.15f*cscale}
+Cs2a   a1       vss  {1.505f*cscale}
+Rs2    a1       w2       {565.6*rscale}
+Cs2b   w2       vss  {1.505f*cscale}
 Nnr2   a2     w2     vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Npr2   a2     w2     vdd    vdd  pmos_slvt  l=20n nfin=7  asej=5.103e-15 adej=5.103e-15 psej=378n pdej=378n
 
 * section 3
-Cs3a   a2       vss  {2.15f*cscale}
-Rs3    a2       w3       {808*rscale}
-Cs3b   w3       vss  {2.15f*cscale}
+Cs3a   a2       vss  {1.505f*cscale}
+Rs3    a2       w3       {565.6*rscale}
+Cs3b   w3       vss  {1.505f*cscale}
 Nnr3   a3     w3     vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Npr3   a3     w3     vdd    vdd  pmos_slvt  l=20n nfin=7  asej=5.103e-15 adej=5.103e-15 psej=378n pdej=378n
 
 * section 4
-Cs4a   a3       vss  {2.15f*cscale}
-Rs4    a3       w4       {808*rscale}
-Cs4b   w4       vss  {2.15f*cscale}
+Cs4a   a3       vss  {1.505f*cscale}
+Rs4    a3       w4       {565.6*rscale}
+Cs4b   w4       vss  {1.505f*cscale}
 Nnb1   b4     w4     vss    vss  nmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n  $ 4n/5p: as in tx_lbbuf
 Npb1   b4     w4     vdd    vdd  pmos_slvt  l=20n nfin=5  asej=3.645e-15 adej=3.645e-15 psej=270n pdej=270n
 Nnb2   ckf    b4     vss    vss  nmos_slvt  l=20n nfin=8  asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n  $ 8n/9p: as in tx_lbbuf, comparator clock load is near four input pairs
@@ -124,6 +139,7 @@ Cw_winb     winb     vss  {0.15f*wl*cscale}
 Cw_x        x        vss  {0.15f*wl*cscale}
 Cw_mo       mo       vss  {0.15f*wl*cscale}
 Cw_pd       pd       vss  {0.15f*wl*cscale}
+Cw_fo       fo       vss  {0.15f*wl*cscale}
 Cw_tap      tap      vss  {0.15f*wl*cscale}
 Cw_a0       a0       vss  {0.15f*wl*cscale}
 Cw_w1       w1       vss  {0.15f*wl*cscale}

@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------
-* tx_mux41.sp       quarter-rate 4:1 mux with phase buffers
+* tx_mux41.sp       quarter-rate 4:1 mux with window decode
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
 * Window decode, win high and winb low from the ck(k) rise to the ck(k+1) rise
 * ==============================================================================
-* The decode is the phase buffer. Its series devices set the window start and its
+* The decode takes the buffered phases of tx_ckbuf, which copies it as the load
+* of the sampler phases. Its series devices set the window start and its
 * parallel devices end the window, so adjacent windows break before they make.
 .subckt tx_mux41_window ck_k ck_k1 ck_k2 ck_k3 win winb vdd vss
 * win = NOR(ck(k+1), ck(k+2))

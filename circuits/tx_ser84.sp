@@ -101,8 +101,8 @@ Cs  s  vss {0.15f*wl*cscale}
 * Phase buffer
 * ==============================================================================
 .subckt tx_ser84_phase ck y vdd vss
-Nn1 mid ck vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n $ 3 fins: light load on the bench phase
-Np1 mid ck vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n $ 3 fins: light load on the bench phase
+Nn1 mid ck vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n $ 3 fins: light load on the tx_ckbuf phase, which copies it
+Np1 mid ck vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n $ 3 fins: light load on the tx_ckbuf phase, which copies it
 Nn2 y mid vss vss nmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=540n pdej=540n $ 10 fins: about ten flop clocks per phase
 Np2 y mid vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=540n pdej=540n $ 10 fins: about ten flop clocks per phase
 
