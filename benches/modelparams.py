@@ -1,0 +1,734 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# modelparams.py    lane model parameters from block simulations
+# ------------------------------------------------------------------------------
+"""Writes the lane model's parameter file of one corner.
+
+Every number comes from an ngspice run of the project's blocks made here,
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST when sign-off runs it, or at a
+corner of kitcells.CORNERS (or the SIGNOFF_* values given) when run by hand:
+
+    python3 benches/modelparams.py --corner tt --dir build/model/params_tt
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import calib  # noqa: E402
+import channel  # noqa: E402
+import codemap  # noqa: E402
+import kitcells  # noqa: E402
+import spicerun  # noqa: E402
+import txmeas  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+DT = 2.5e-12                    # model tick
+STEP_SPAN = 3e-9                # channel step response kept by the model
+CODES = 64
+RREF = 206.25
+SOURCE_OHM = 100.0              # differential source of the channel step
+DECK_TIMEOUT = 900
+
+# bench stand-ins, as in the lane deck
+CLOCK_DRIVER = "INVx3_ASAP7_75t_R"
+DATA_DRIVER = "INVx1_ASAP7_75t_R"
+KIT_CELLS = [CLOCK_DRIVER, DATA_DRIVER]
+FIRST_EDGE = 100e-12
+SUPPLY_RAMP = 80e-12
+EDGE = 15e-12
+MAX_STEP = 2.5e-12
+
+CIRCUITS = ["tx_ckbuf", "tx_ser84", "tx_mux41", "tx_predrv", "tx_sst", "tx_lbbuf",
+            "tx_lbsamp", "tx_sacmp"]
+
+
+class ParamsError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner and decks
+# ------------------------------------------------------------------------------
+
+def corner(folder, name="tt", wl=1.0, environ=None):
+    """Corner values with the header and netlist files of every deck.
+
+    Run by sign-off, these are $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand,
+    a header for the corner and a netlist of the circuits are written into
+    folder. The corner's values follow the header in each deck, so a crossed
+    corner needs no header of its own.
+    """
+    try:
+        values = kitcells.bench_corner(name, wl, environ)
+    except kitcells.KitError as error:
+        raise ParamsError(str(error)) from None
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    if values["netlist"] is None:
+        header = os.path.join(folder, "header.spice")
+        netlist = os.path.join(folder, "cells.spice")
+        with open(header, "w") as handle:
+            handle.write("\n".join([f"* {values['name']}"] + values["header"]) + "\n")
+        with open(netlist, "w") as handle:
+            for cell in CIRCUITS:
+                path = os.path.join(ROOT, "circuits", f"{cell}.sp")
+                if not os.path.isfile(path):
+                    raise ParamsError(f"missing circuits/{cell}.sp")
+                with open(path) as source:
+                    handle.write(source.read() + "\n")
+    else:
+        header = (environ or os.environ)["SIGNOFF_HEADER"]
+        netlist = values["netlist"]
+    values["header_path"] = header
+    values["netlist_path"] = netlist
+    values["include"] = [f".include {header}", f".include {netlist}",
+                         f".temp {values['temp']:g}",
+                         f".param vdd={values['vdd']:g} rscale={values['rscale']:g} "
+                         f"cscale={values['cscale']:g} wl={values['wl']:g}"]
+    return values
+
+
+def junction(fins):
+    area = fins * 7.29e-16
+    return f"asej={area:.4g} adej={area:.4g} psej={fins * 54}n pdej={fins * 54}n"
+
+
+def stand_in_inverter():
+    """4-fin SLVT inverter, the size of the pre-driver's first stage."""
+    return [".subckt mp_inv a y vdd vss",
+            f"Np y a vdd vdd pmos_slvt l=20n nfin=4 {junction(4)}",
+            f"Nn y a vss vss nmos_slvt l=20n nfin=4 {junction(4)}",
+            ".ends mp_inv"]
+
+
+def deck_head(values, title):
+    return [f"* {title}"] + values["include"] + [".options klu", ""]
+
+
+def simulate(folder, name, lines):
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    spicerun.write_spiceinit(folder)
+    with open(os.path.join(folder, "kitcells.sp"), "w") as handle:
+        handle.write(kitcells.extract(KIT_CELLS))
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    try:
+        return spicerun.run(folder, f"{name}.sp", DECK_TIMEOUT)
+    except spicerun.SpiceError as error:
+        raise ParamsError(f"{name}: {error}") from None
+
+
+def phases(vdd, names, shift=0.0):
+    """Bench phases through 50 ohm into kit inverters, rising k UI apart."""
+    lines = []
+    for k, name in enumerate(names):
+        delay = FIRST_EDGE + k * UI + shift
+        low = PERIOD / 2 - 10e-12
+        lines.append(f"V{name} {name}_src 0 PULSE({vdd} 0 {delay:.4e} 10p 10p {low:.4e} {PERIOD:.4e})")
+        lines.append(f"R{name} {name}_src {name}_in 50")
+        lines.append(kitcells.instance(name, CLOCK_DRIVER, {"A": f"{name}_in", "Y": name,
+                                                             "VDD": "vdd", "VSS": "0"}))
+    return lines
+
+
+def bit_source(name, bits, start, vdd, invert=True):
+    """A bit per UI at the output of a kit inverter (its complement with invert False)."""
+    points = [(0.0, vdd * (bits[0] if invert else 1 - bits[0]))]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = start + k * UI - EDGE / 2
+            points.append((t, vdd * (bits[k - 1] if invert else 1 - bits[k - 1])))
+            points.append((t + EDGE, vdd * (bits[k] if invert else 1 - bits[k])))
+    wave = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    return [f"V{name} {name}_src 0 PWL({wave})",
+            f"R{name} {name}_src {name}_in 100",
+            kitcells.instance(name, DATA_DRIVER, {"A": f"{name}_in", "Y": name,
+                                                   "VDD": "vdd", "VSS": "0"})]
+
+
+def static(name, level, vdd):
+    return [f"V{name} {name} 0 {level * vdd:.4f}"]
+
+
+def edges(t, v, level, after, direction=0):
+    return np.array([time for time, sign in txmeas.crossings(t, v, level)
+                     if time > after and (direction == 0 or sign == direction)])
+
+
+def paired_delay(starts, ends, limit):
+    """Mean delay from each start edge to the first end edge within limit."""
+    delays = []
+    for start in starts:
+        later = ends[(ends > start) & (ends < start + limit)]
+        if later.size:
+            delays.append(later[0] - start)
+    if not delays:
+        raise ParamsError("no edge pairs to take a delay from")
+    return float(np.mean(delays))
+
+
+# ------------------------------------------------------------------------------
+# Driver conductance per code
+# ------------------------------------------------------------------------------
+
+PROBE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
+
+
+def driver_tables(values, folder):
+    """Conductance of a whole pad pulling up and down at VDD/2, per code.
+
+    padp pulls up and padn pulls down through every group, each pad held at
+    VDD/2. With the pad voltage held, every trim leg carries its own current,
+    so the table is built from code 0 and the six single-bit codes, and code
+    63 checks the sum. Returns (pull-up S[64], pull-down S[64], CPU s).
+    """
+    vdd = values["vdd"]
+    lines = deck_head(values, "driver conductance per code")
+    lines += [f"Vdd vdd 0 {vdd:.4f}"]
+    # a bus carries the complement of its pad level
+    lines += ["Vgp gpall 0 0", f"Vgn gnall 0 {vdd:.4f}"]
+    for bit in range(6):
+        lines.append(f"Vpu{bit} zcode_pu{bit} 0 0")
+        lines.append(f"Vpd{bit} zcode_pd{bit} 0 0")
+    buses = " ".join(["gpall"] * 12 + ["gnall"] * 12)
+    codes = " ".join(f"zcode_pu{bit}" for bit in range(6)) + " " + \
+        " ".join(f"zcode_pd{bit}" for bit in range(6))
+    lines += [f"Xsst {buses} {codes} padp padn vdd 0 tx_sst",
+              f"Vfp padp 0 {vdd / 2:.4f}",
+              f"Vfn padn 0 {vdd / 2:.4f}",
+              ".control"]
+    for code in PROBE_CODES:
+        for bit in range(6):
+            level = vdd * ((code >> bit) & 1)
+            lines.append(f"alter vpu{bit} dc = {level:.4f}")
+            lines.append(f"alter vpd{bit} dc = {level:.4f}")
+        lines += ["op",
+                  "let up = vfp#branch",
+                  "let down = vfn#branch",
+                  f"echo ZOUT {code} $&up $&down"]
+    lines += ["quit", ".endc", ".end"]
+    cpu = simulate(folder, "zout", lines)
+    with open(os.path.join(os.path.abspath(folder), "zout.log"), errors="replace") as handle:
+        found = {}
+        for line in handle:
+            words = line.split()
+            if words[:1] == ["ZOUT"]:
+                try:
+                    found[int(words[1])] = (float(words[2]), float(words[3]))
+                except (IndexError, ValueError):
+                    raise ParamsError(f"unreadable line in zout.log: {line.strip()}") from None
+    if sorted(found) != sorted(PROBE_CODES):
+        raise ParamsError(f"zout.log holds codes {sorted(found)}, expected {PROBE_CODES}")
+
+    # current into the forcing source is positive, so the pull-up pushes it
+    # in and the pull-down draws it out
+    measured = {code: (up / (vdd / 2), -down / (vdd / 2)) for code, (up, down) in found.items()}
+    tables = []
+    for side in range(2):
+        base = measured[0][side]
+        legs = [measured[1 << bit][side] - base for bit in range(6)]
+        table = np.array([base + sum(legs[bit] for bit in range(6) if (code >> bit) & 1)
+                          for code in range(CODES)])
+        if abs(table[63] - measured[63][side]) > 0.005 * measured[63][side]:
+            raise ParamsError(f"code 63 gives {measured[63][side]:.5g} S, the legs add to "
+                              f"{table[63]:.5g} S")
+        if np.any(table <= 0) or np.any(np.diff(table) <= 0):
+            raise ParamsError("driver conductance does not rise with the code")
+        tables.append(table)
+    return tables[0], tables[1], cpu
+
+
+def nearest_code(table, target):
+    return int(np.argmin(np.abs(1.0 / table - target)))
+
+
+# ------------------------------------------------------------------------------
+# Pre-driver and driver edge
+# ------------------------------------------------------------------------------
+
+DRIVER_BITS = [0] * 6 + [1] * 6 + [0] * 6 + [1, 0, 0, 1, 1, 0]
+DRIVER_RISE = 6
+DRIVER_FALL = 12
+EDGE_LEAD = 20e-12              # edge table starts this long before the 50% crossing
+EDGE_SAMPLES = 64
+DRIVER_START = 300e-12
+EDGE_PROBES = (["v(main)", "v(padp)", "v(padn)", "v(lb_tap)", "v(lb_route)"]
+               + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)])
+
+
+def driver_edges(values, folder, code_pu, code_pd):
+    """Edge and delays of the pre-driver and driver at one code pair.
+
+    The driver loads 50 ohm to VDD/2 on each pad without the pad capacitance,
+    which the channel's step response holds. lb_tap drives tx_lbbuf and the
+    four samplers' inputs, as in tx_top.
+    """
+    folder = os.path.abspath(folder)
+    vdd = values["vdd"]
+    lines = deck_head(values, "pre-driver and driver edges")
+    lines += stand_in_inverter()
+    lines += [f".include {os.path.join(folder, 'kitcells.sp')}",
+              f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {vdd:.4f})"]
+
+    # mux output stand-ins, each driven through a kit inverter
+    for name, bits in (("main", DRIVER_BITS), ("mainb", [1 - b for b in DRIVER_BITS]),
+                       ("pre", [0] * len(DRIVER_BITS)), ("preb", [1] * len(DRIVER_BITS)),
+                       ("post", [0] * len(DRIVER_BITS)), ("postb", [1] * len(DRIVER_BITS))):
+        lines += bit_source(f"s{name}", bits, DRIVER_START, vdd)
+        lines.append(f"X{name} s{name} {name} vdd 0 mp_inv")
+
+    select = codemap.select_bits(0, 0, 0)
+    for index, bit in enumerate(select):
+        lines += static(f"sel{index}", bit, vdd)
+    for bit in range(6):
+        lines += static(f"zcode_pu{bit}", (code_pu >> bit) & 1, vdd)
+        lines += static(f"zcode_pd{bit}", (code_pd >> bit) & 1, vdd)
+    lines += static("drv_en", 1, vdd) + static("lb_en", 1, vdd) + static("vref", 0.5, vdd)
+
+    sel = " ".join(f"sel{i}" for i in range(24))
+    gp = " ".join(f"gp{g}" for g in range(12))
+    gn = " ".join(f"gn{g}" for g in range(12))
+    zpu = " ".join(f"zcode_pu{i}" for i in range(6))
+    zpd = " ".join(f"zcode_pd{i}" for i in range(6))
+    lines += [f"Xpre pre preb main mainb post postb {sel} drv_en lb_en lb_tap {gp} {gn} vdd 0 tx_predrv",
+              f"Xsst {gp} {gn} {zpu} {zpd} padp padn vdd 0 tx_sst",
+              "Xlbbuf lb_tap lb_en lb_route vdd 0 tx_lbbuf"]
+    for k in range(4):
+        lines.append(f"Xsamp{k} lb_route vref 0 0 q{k} ckd{k} vdd 0 tx_lbsamp")
+    stop = DRIVER_START + len(DRIVER_BITS) * UI
+    lines += [f"Vmid mid 0 {vdd / 2:.4f}",
+              "Rtp padp mid 50",
+              "Rtn padn mid 50",
+              ".save " + " ".join(EDGE_PROBES),
+              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
+              ".control", "run", "set numdgt=15",
+              "wrdata edges.txt " + " ".join(EDGE_PROBES),
+              "quit", ".endc", ".end"]
+    cpu = simulate(folder, "edges", lines)
+    try:
+        t, waves = txmeas.read_wrdata(os.path.join(folder, "edges.txt"), len(EDGE_PROBES))
+    except txmeas.MeasureError as error:
+        raise ParamsError(str(error)) from None
+    return analyse_edges(t, waves, vdd), cpu
+
+
+def analyse_edges(t, waves, vdd):
+    """Edge, bus delays and loopback tap delays from the waves of EDGE_PROBES.
+
+    bus_delay_s[side][group][direction] runs from the main crossing to the bus
+    crossing of each group (side 0 padp, 1 padn; direction 0 when the group
+    pulls its pad up, 1 when down). A bus carries the complement of its pad.
+    drv_delay_s runs from the unit-weighted mean bus crossing to the pad.
+    """
+    main, padp, padn, tap, route = waves[:5]
+    buses = [waves[5:17], waves[17:29]]
+
+    half = vdd / 2
+    settled = DRIVER_START + 2 * UI
+    rise_at = DRIVER_START + DRIVER_RISE * UI
+    fall_at = DRIVER_START + DRIVER_FALL * UI
+    low = float(np.mean(padp[(t > rise_at - 3 * UI) & (t < rise_at - 0.5 * UI)]))
+    high = float(np.mean(padp[(t > fall_at - 3 * UI) & (t < fall_at - 0.5 * UI)]))
+    if high - low < 0.1 * vdd:
+        raise ParamsError(f"padp swings only {1e3 * (high - low):.1f} mV")
+
+    def cross(wave, level, after, direction):
+        found = edges(t, wave, level, after, direction)
+        if not found.size:
+            raise ParamsError("an expected edge is missing from the driver run")
+        return found[0]
+
+    rise = (cross(padp, low + 0.8 * (high - low), rise_at - UI, +1)
+            - cross(padp, low + 0.2 * (high - low), rise_at - UI, +1))
+    fall = (cross(padp, low + 0.2 * (high - low), fall_at - UI, -1)
+            - cross(padp, low + 0.8 * (high - low), fall_at - UI, -1))
+
+    # Whole edges, as the share of the transition done, because a pad edge
+    # settles more slowly than its 20 to 80% time says and an isolated bit
+    # does not reach its level.
+    low_after = float(np.mean(padp[(t > fall_at + 3 * UI) & (t < fall_at + 5.5 * UI)]))
+    middle = (low + high) / 2
+    offsets = np.arange(EDGE_SAMPLES) * DT - EDGE_LEAD
+    rise_50 = cross(padp, middle, rise_at - UI, +1)
+    fall_50 = cross(padp, (high + low_after) / 2, fall_at - UI, -1)
+    edge_rise = (np.interp(rise_50 + offsets, t, padp) - low) / (high - low)
+    edge_fall = (high - np.interp(fall_50 + offsets, t, padp)) / (high - low_after)
+    for name, table in (("rising", edge_rise), ("falling", edge_fall)):
+        if table[0] > 0.1 or table[-1] < 0.9:
+            raise ParamsError(f"the {name} pad edge runs from {table[0]:.2f} to {table[-1]:.2f} "
+                              "of its step over the table")
+
+    # main rising pulls padp up and padn down
+    main_up = edges(t, main, half, settled, +1)
+    main_down = edges(t, main, half, settled, -1)
+    bus_delay = np.zeros((2, 12, 2))
+    for side in range(2):
+        for group in range(12):
+            bus = buses[side][group]
+            pulls_up = main_up if side == 0 else main_down
+            pulls_down = main_down if side == 0 else main_up
+            bus_delay[side, group, 0] = paired_delay(pulls_up, edges(t, bus, half, settled, -1),
+                                                     2 * UI)
+            bus_delay[side, group, 1] = paired_delay(pulls_down, edges(t, bus, half, settled, +1),
+                                                     2 * UI)
+
+    weights = np.array([codemap.HALF_UNITS[group] for group in range(12)], dtype=float)
+    mean_bus = float(np.sum(bus_delay.mean(axis=2) * weights) / (2 * weights.sum()))
+    main_edges = edges(t, main, half, settled)
+    pad_delay = np.mean([paired_delay(main_edges, edges(t, pad, middle, settled), 2 * UI)
+                         for pad in (padp, padn)])
+    tap_edges = edges(t, tap, half, settled)
+    return {"drv_rise_s": rise, "drv_fall_s": fall, "drv_edge_rise": edge_rise,
+            "drv_edge_fall": edge_fall, "predrv_delay_s": mean_bus,
+            "bus_delay_s": bus_delay, "drv_delay_s": float(pad_delay - mean_bus),
+            "lbtap_delay_s": paired_delay(main_edges, tap_edges, 2 * UI),
+            "lbbuf_delay_s": paired_delay(tap_edges, edges(t, route, half, settled), 4 * UI),
+            "pad_low_v": low, "pad_high_v": high}
+
+
+# ------------------------------------------------------------------------------
+# Clock buffer, mux and sampler timing
+# ------------------------------------------------------------------------------
+
+CLOCK_PERIODS = 8
+
+
+def lane_source(name, levels, first_change, vdd):
+    """One lane bit per 4 GHz period from a kit inverter, changing at first_change + p PERIOD."""
+    points = [(0.0, vdd * (1 - levels[0]))]
+    for period in range(1, len(levels)):
+        if levels[period] != levels[period - 1]:
+            t = first_change + period * PERIOD - EDGE / 2
+            points += [(t, vdd * (1 - levels[period - 1])), (t + EDGE, vdd * (1 - levels[period]))]
+    wave = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    return [f"V{name} {name}_src 0 PWL({wave})",
+            f"R{name} {name}_src {name}_in 100",
+            kitcells.instance(name, DATA_DRIVER, {"A": f"{name}_in", "Y": name,
+                                                   "VDD": "vdd", "VSS": "0"})]
+
+
+def clock_timing(values, folder):
+    """tx_ckbuf delay, tx_mux41 clock to output and the sampler's clock path.
+
+    The bench phases drive tx_ckbuf, which drives three muxes and tx_ser84's
+    phase inputs as in the slice. The lanes carry PRBS7 and change two UI
+    before their window, as the cursor flops do, so the main mux shows rising
+    and falling edges in every window. A stand-in tap drives tx_lbbuf with
+    11110000, so that each sampler sees its bit alternate, and the four
+    samplers take it on the buffered sampler phases.
+    """
+    folder = os.path.abspath(folder)
+    vdd = values["vdd"]
+    ck = ["ck0", "ck90", "ck180", "ck270"]
+    cks = ["cks0", "cks90", "cks180", "cks270"]
+    lines = deck_head(values, "clock buffer, mux and sampler timing")
+    lines += stand_in_inverter()
+    lines += [f".include {os.path.join(folder, 'kitcells.sp')}",
+              f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {vdd:.4f})"]
+    lines += phases(vdd, ck) + phases(vdd, cks, UI / 2)
+    lines += static("lb_en", 1, vdd) + static("vref", 0.5, vdd)
+    # this stretch of PRBS7 rises and falls in every window after the first period
+    stream = txmeas.prbs7(30 + 4 * CLOCK_PERIODS)[30:]
+    for lane in range(4):
+        levels = [int(stream[4 * period + lane]) for period in range(CLOCK_PERIODS)]
+        lines += lane_source(f"lane{lane}", levels, FIRST_EDGE + (lane - 2) * UI, vdd)
+    lines.append("Xckbuf ck0 ck90 ck180 ck270 cks0 cks90 cks180 cks270 lb_en "
+                 "ckb0 ckb90 ckb180 ckb270 cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf")
+    # tx_ser84's phase inputs, as copied by tx_ckbuf onto the cks phases
+    for k in range(4):
+        lines.append(f"Xserin{k} ckb{90 * k} vdd 0 tx_ckbuf_serin")
+    for name in ("main", "pre", "post"):
+        lines.append(f"X{name} lane0 lane1 lane2 lane3 ckb0 ckb90 ckb180 ckb270 "
+                     f"{name} {name}b vdd 0 tx_mux41")
+        lines.append(f"X{name}l {name} {name}_load vdd 0 mp_inv")
+        lines.append(f"X{name}bl {name}b {name}b_load vdd 0 mp_inv")
+
+    # loopback route with a pattern that each sampler sees alternate
+    count = 4 * CLOCK_PERIODS
+    pattern = [(k // 4) % 2 for k in range(count)]
+    lines += bit_source("tap", pattern, FIRST_EDGE + PERIOD, vdd, invert=False)
+    lines.append("Xtapi tap lb_tap vdd 0 mp_inv")
+    lines.append("Xlbbuf lb_tap lb_en lb_route vdd 0 tx_lbbuf")
+    for k in range(4):
+        lines.append(f"Xsamp{k} lb_route vref cksb{90 * k} lb_en q{k} ckd{k} vdd 0 tx_lbsamp")
+    stop = FIRST_EDGE + count * UI
+    probes = ["v(ck0)", "v(ckb0)", "v(ckb90)", "v(ckb180)", "v(ckb270)", "v(main)",
+              "v(cksb0)", "v(xsamp0.ckf)", "v(q0)", "v(ckd0)"]
+    lines += [".save " + " ".join(probes),
+              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
+              ".control", "run", "set numdgt=15",
+              "wrdata clocks.txt " + " ".join(probes),
+              "quit", ".endc", ".end"]
+    cpu = simulate(folder, "clocks", lines)
+    try:
+        t, waves = txmeas.read_wrdata(os.path.join(folder, "clocks.txt"), len(probes))
+    except txmeas.MeasureError as error:
+        raise ParamsError(str(error)) from None
+    return analyse_clocks(t, waves, vdd), cpu
+
+
+def analyse_clocks(t, waves, vdd):
+    ck0, ckb0, ckb90, ckb180, ckb270, main, cksb0, ckf, q0, ckd0 = waves
+
+    half = vdd / 2
+    settled = FIRST_EDGE + PERIOD
+    ckbuf = paired_delay(edges(t, ck0, half, settled, +1), edges(t, ckb0, half, settled, +1), UI)
+    mux = window_delays(t, (ckb0, ckb90, ckb180, ckb270), main, half, settled)
+    fires = edges(t, ckf, half, settled, -1)
+    replica = paired_delay(edges(t, cksb0, half, settled, +1), fires, 4 * PERIOD)
+    decision = paired_delay(fires, edges(t, q0, half, settled), UI)
+    delayed = paired_delay(fires, edges(t, ckd0, half, settled, +1), 2 * UI)
+    return {"ckbuf_delay_s": ckbuf, "mux_delay_s": float(np.mean(mux)), "mux_window_s": mux,
+            "lbsamp_replica_s": replica,
+            "lbsamp_clk_q_s": decision, "lbsamp_ckd_s": delayed}
+
+
+def window_delays(t, windows, out, half, settled):
+    """Delay of out after the start of its window, [window][0 rising, 1 falling]."""
+    starts = [edges(t, wave, half, settled, +1) for wave in windows]
+    delays = [[[], []] for _ in windows]
+    for time, direction in txmeas.crossings(t, out, half):
+        if time <= settled:
+            continue
+        latest = [(start[start < time].max() if np.any(start < time) else -np.inf)
+                  for start in starts]
+        window = int(np.argmax(latest))
+        if time - latest[window] < UI:
+            delays[window][0 if direction > 0 else 1].append(time - latest[window])
+    for window in range(len(windows)):
+        for side in range(2):
+            if not delays[window][side]:
+                raise ParamsError(f"no {'rising' if side == 0 else 'falling'} mux edge in "
+                                  f"window {window}")
+    return np.array([[np.mean(side) for side in window] for window in delays])
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def channel_step(folder):
+    """Far-end response to a 1 V differential step behind 2 x 50 ohm, on the tick."""
+    t, v = channel.step_response(folder, DT, STEP_SPAN)
+    if not np.allclose(np.diff(t), DT, rtol=1e-6):
+        raise ParamsError("channel step is not on the model tick")
+    # the last nanosecond must be near its end value, or the span is too short
+    tail = v[t > STEP_SPAN - 1e-9]
+    if np.ptp(tail) > 0.02 * abs(v[-1]):
+        raise ParamsError(f"channel step still moves by {1e3 * np.ptp(tail):.1f} mV in its "
+                          "last nanosecond")
+    return v
+
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+
+def comparator(values, folder):
+    """Untrimmed offset, trim step and clock-to-output of the nominal tx_sacmp.
+
+    The threshold is found by bisection at trim codes 24, 32 and 40, one deck
+    a step, with no mismatch, on the decks of benches/calib.py.
+    """
+    env = {"SIGNOFF_HEADER": values["header_path"], "SIGNOFF_NETLIST": values["netlist_path"],
+           "vdd": values["vdd"], "temp": values["temp"], "rscale": values["rscale"],
+           "cscale": values["cscale"], "wl": values["wl"]}
+    trims = [24, 32, 40]
+    cpu = [0.0]
+    runs = [0]
+
+    def decide(levels):
+        runs[0] += 1
+        comparators = [{"trim": trim, "dv": level} for trim, level in zip(trims, levels)]
+        try:
+            bits, spent = calib.run_decisions(env, folder, f"threshold{runs[0]}", comparators, 1)
+        except calib.CalibError as error:
+            raise ParamsError(f"comparator: {error}") from None
+        cpu[0] += spent
+        return [int(row[0]) for row in bits]
+
+    try:
+        thresholds, outside = calib.threshold_search(decide, len(trims), -0.08, 0.08, 0.25e-3)
+    except calib.CalibError as error:
+        raise ParamsError(f"comparator: {error}") from None
+    if np.any(outside):
+        raise ParamsError(f"comparator: a threshold lies outside +-80 mV at trims {trims}")
+    offset = float(thresholds[1])
+    step = float((thresholds[2] - thresholds[0]) / (trims[2] - trims[0]))
+
+    # clock to output on a rising decision after a falling one, retried at a
+    # smaller step on a Newton failure as benches/calib.py does
+    half = values["vdd"] / 2
+    os.makedirs(folder, exist_ok=True)
+    spicerun.write_spiceinit(folder)
+    for max_step in calib.MAX_STEPS:
+        text, reads = calib.comparator_deck(env, [{"trim": 32, "dv": [0.02, -0.02, 0.02]}], 3,
+                                            max_step)
+        text = text.replace("echo DECISIONS DONE", "set numdgt=15\nwrdata delay.txt v(clk0) v(out0)"
+                            "\necho DECISIONS DONE")
+        with open(os.path.join(folder, "delay.sp"), "w") as handle:
+            handle.write(text)
+        try:
+            cpu[0] += spicerun.run(folder, "delay.sp", DECK_TIMEOUT)
+            break
+        except spicerun.SpiceError as error:
+            numeric = any(word in str(error).lower() for word in calib.NEWTON_FAILURES)
+            if not numeric or max_step == calib.MAX_STEPS[-1]:
+                raise ParamsError(f"comparator delay: {error}") from None
+    try:
+        t, (clock, out) = txmeas.read_wrdata(os.path.join(folder, "delay.txt"), 2)
+    except txmeas.MeasureError as error:
+        raise ParamsError(f"comparator delay: {error}") from None
+    # out is low at the second read and rises for the third decision
+    rises = edges(t, out, half, reads[1], +1)
+    if not rises.size or rises[0] > reads[2]:
+        raise ParamsError("comparator delay: out did not rise for the third decision")
+    out_at = rises[0]
+    clocks = edges(t, clock, half, 0.0, +1)
+    if not np.any(clocks < out_at):
+        raise ParamsError("comparator delay: no clock edge before the decision")
+    clock_at = clocks[clocks < out_at][-1]
+    delay = out_at - clock_at
+    if not 0 < delay < calib.PERIOD / 2:
+        raise ParamsError(f"comparator clock to output {delay * 1e12:.1f} ps out of range")
+    return {"cmp_offset_v": offset, "cmp_trim_step_v": step, "cmp_delay_s": delay,
+            "cmp_thresholds_v": dict(zip(trims, (float(value) for value in thresholds)))}, cpu[0]
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def table_line(name, numbers):
+    return f"{name} " + " ".join(f"{value:.6e}" for value in numbers)
+
+
+def measure(values, folder):
+    """Run every block deck at the corner; return the measured values."""
+    measured = {}
+    cpu = 0.0
+
+    pull_up, pull_down, spent = driver_tables(values, os.path.join(folder, "zout"))
+    cpu += spent
+    code_pu, code_pd = nearest_code(pull_up, 50.0), nearest_code(pull_down, 50.0)
+    edge, spent = driver_edges(values, os.path.join(folder, "edges"), code_pu, code_pd)
+    cpu += spent
+    clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
+    cpu += spent
+    step = channel_step(os.path.join(folder, "channel"))
+    cmp, spent = comparator(values, os.path.join(folder, "comparator"))
+    cpu += spent
+
+    measured.update(edge)
+    measured.update(clocks)
+    measured.update(cmp)
+    measured.update({"drv_pu_g": pull_up, "drv_pd_g": pull_down, "chan_step_v": step,
+                     "code_pu_50": code_pu, "code_pd_50": code_pd, "cpu_s": cpu})
+    return measured
+
+
+def format_params(values, measured):
+    """Text of the parameter file."""
+    buses = np.asarray(measured["bus_delay_s"], dtype=float)
+    windows = np.asarray(measured["mux_window_s"], dtype=float)
+    if buses.shape != (2, 12, 2) or windows.shape != (4, 2):
+        raise ParamsError(f"delay tables of shape {buses.shape} and {windows.shape}")
+
+    lines = [
+        "# Lane model parameters, written by benches/modelparams.py from block",
+        f"# simulations at {values['name']} ({values['process']}, {values['vdd']:g} V, "
+        f"{values['temp']:g} C, rscale {values['rscale']:g}, cscale {values['cscale']:g}, "
+        f"wl {values['wl']:g}).",
+        "# The replica tables are 8/33 of the driver's pad tables, because no replica",
+        "# extraction exists yet, and the comparator is the nominal tx_sacmp.",
+        "",
+        f"vdd               {values['vdd']:g}",
+        f"rref_ohm          {RREF:g}",
+        "",
+        table_line("zrep_pu_g", measured["drv_pu_g"] * 8 / 33),
+        table_line("zrep_pd_g", measured["drv_pd_g"] * 8 / 33),
+        f"cmp_offset_v      {measured['cmp_offset_v']:.6e}",
+        f"cmp_trim_step_v   {measured['cmp_trim_step_v']:.6e}",
+        f"cmp_delay_s       {measured['cmp_delay_s']:.6e}",
+        "",
+        f"ckbuf_delay_s     {measured['ckbuf_delay_s']:.6e}",
+        table_line("mux_delay_s", windows.reshape(-1)),
+        table_line("predrv_delay_s", buses.reshape(-1)),
+        f"drv_delay_s       {measured['drv_delay_s']:.6e}",
+        f"drv_edge_dt_s     {DT:.6e}",
+        f"drv_edge_lead_s   {EDGE_LEAD:.6e}",
+        table_line("drv_edge_rise", measured["drv_edge_rise"]),
+        table_line("drv_edge_fall", measured["drv_edge_fall"]),
+        table_line("drv_pu_g", measured["drv_pu_g"]),
+        table_line("drv_pd_g", measured["drv_pd_g"]),
+        "",
+        f"chan_dt_s         {DT:.6e}",
+        f"chan_source_ohm   {SOURCE_OHM:g}",
+        table_line("chan_step_v", measured["chan_step_v"]),
+        "",
+        f"lbtap_delay_s     {measured['lbtap_delay_s']:.6e}",
+        f"lbbuf_delay_s     {measured['lbbuf_delay_s']:.6e}",
+        f"lbsamp_replica_s  {measured['lbsamp_replica_s']:.6e}",
+        f"lbsamp_clk_q_s    {measured['lbsamp_clk_q_s']:.6e}",
+        f"lbsamp_ckd_s      {measured['lbsamp_ckd_s']:.6e}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_params(folder, name="tt", wl=1.0, environ=None):
+    """Measure every block at the corner and write model_params.txt into folder.
+
+    Returns (path, figures): figures holds the CPU seconds of the decks and
+    a few measured values for the bench's printout.
+    """
+    values = corner(folder, name, wl, environ)
+    measured = measure(values, folder)
+    path = os.path.join(os.path.abspath(folder), "model_params.txt")
+    with open(path, "w") as handle:
+        handle.write(format_params(values, measured))
+    figures = {
+        "params_cpu_s": measured["cpu_s"],
+        "driver_code_pu_50": measured["code_pu_50"],
+        "driver_code_pd_50": measured["code_pd_50"],
+        "driver_rise_ps": measured["drv_rise_s"] * 1e12,
+        "driver_fall_ps": measured["drv_fall_s"] * 1e12,
+        "predrv_delay_ps": measured["predrv_delay_s"] * 1e12,
+        "predrv_spread_ps": float(np.ptp(measured["bus_delay_s"])) * 1e12,
+        "mux_spread_ps": float(np.ptp(measured["mux_window_s"])) * 1e12,
+        "mux_delay_ps": measured["mux_delay_s"] * 1e12,
+        "cmp_offset_mv": measured["cmp_offset_v"] * 1e3,
+        "cmp_trim_step_mv": measured["cmp_trim_step_v"] * 1e3,
+        "channel_dc_gain": float(measured["chan_step_v"][-1]),
+    }
+    return path, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the lane model parameters of a corner.")
+    parser.add_argument("--corner", default="tt", choices=sorted(kitcells.CORNERS))
+    parser.add_argument("--wl", type=float, default=1.0)
+    parser.add_argument("--dir", required=True, help="run folder")
+    args = parser.parse_args(argv)
+    try:
+        path, figures = write_params(args.dir, args.corner, args.wl)
+    except (ParamsError, channel.SimulationError, kitcells.KitError, OSError,
+            ValueError) as error:
+        print(f"modelparams: {error}", file=sys.stderr)
+        return 1
+    print(f"params = {path}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

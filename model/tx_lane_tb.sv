@@ -1,0 +1,422 @@
+// -----------------------------------------------------------------------------
+// tx_lane_tb.sv       lane model testbench with the logic
+// -----------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+module tx_lane_tb;
+
+  import tx_lane_pkg::*;
+
+  // ---------------------------------------------------------------------------
+  // Bench timing
+  // ---------------------------------------------------------------------------
+  localparam int     PERIOD_TICKS  = 4 * SAMPLES_PER_UI;        // 4 GHz phases
+  localparam int     PHASE_OFFSET  = 40;                        // first ck0 rise, ticks
+  localparam int     SAMPLER_SHIFT = SAMPLES_PER_UI / 2;        // cks after ck, 12 of 12.5 ticks
+  localparam longint RESET_TICKS   = 800;                       // 2 ns
+  localparam real    WORD_PS       = 32.0 * UI_S * 1.0e12;      // one clk_word cycle
+  localparam int     RECORD_UI     = 140;                       // 127 compared bits and margin
+
+  logic   tick = 1'b0;
+  longint now  = 0;
+  logic [3:0] ck  = 4'd0;
+  logic [3:0] cks = 4'd0;
+  logic   rst_n = 1'b0;
+
+  always #(DT_PS / 2.0) tick = !tick;
+
+  always @(posedge tick) begin
+    now <= now + 1;
+    // each phase starts with its first rising edge
+    for (int k = 0; k < 4; k++) begin
+      longint phase_start;
+      longint sampler_start;
+      phase_start   = PHASE_OFFSET + k * SAMPLES_PER_UI;
+      sampler_start = phase_start + SAMPLER_SHIFT;
+      ck[k]  <= now >= phase_start && ((now - phase_start) % PERIOD_TICKS) < PERIOD_TICKS / 2;
+      cks[k] <= now >= sampler_start && ((now - sampler_start) % PERIOD_TICKS) < PERIOD_TICKS / 2;
+    end
+    if (now == RESET_TICKS) rst_n <= 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Logic
+  // ---------------------------------------------------------------------------
+  logic        ck2g;
+  logic        clk_word;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = 8'd0;
+  logic [31:0] pwdata = 32'd0;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+  logic [31:0] tx_word = 32'd0;
+  logic [7:0]  d8;
+  logic [7:0]  lb;
+  logic        cmp;
+  logic        cmp_clk;
+  logic [5:0]  trim;
+  logic [1:0]  zsel;
+  logic [5:0]  zcode_pu, zcode_pd;
+  logic [23:0] sel;
+  logic        drv_en, lb_en;
+
+  tx_logic logic_core (
+    .clk2g(ck2g), .rst_n(rst_n), .clk_word(clk_word),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .tx_word(tx_word), .d8(d8), .lb(lb), .cmp(cmp), .cmp_clk(cmp_clk), .trim(trim),
+    .zsel(zsel), .zcode_pu(zcode_pu), .zcode_pd(zcode_pd), .sel(sel),
+    .drv_en(drv_en), .lb_en(lb_en)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Calibration
+  // ---------------------------------------------------------------------------
+  real inp, inn;
+
+  tx_zrep  replica    (.zcode_pu(zcode_pu), .zcode_pd(zcode_pd), .zsel(zsel), .inp(inp), .inn(inn));
+  tx_sacmp comparator (.inp(inp), .inn(inn), .clk(cmp_clk), .trim(trim), .out(cmp));
+
+  // ---------------------------------------------------------------------------
+  // Data path
+  // ---------------------------------------------------------------------------
+  logic [3:0] ckb, cksb;
+  logic [3:0] lane_pre, lane_main, lane_post;
+  logic       pre, main, post;
+  real        pre_at, main_at, post_at;
+  logic [11:0] up_p, up_n;
+  real        up_p_at [12], up_n_at [12];
+  logic       lb_tap, lb_route;
+  real        lb_tap_at;
+  logic [3:0] q, ckd;
+  real        voc_p, voc_n, r_p, r_n;
+  real        v_far, cursor_s;
+
+  tx_ckbuf clocks (.tick(tick), .ck(ck), .cks(cks), .lb_en(lb_en), .ckb(ckb), .cksb(cksb));
+
+  tx_ser84 serializer (
+    .d(d8), .ck0(ckb[0]), .ck90(ckb[1]), .ck180(ckb[2]), .ck270(ckb[3]), .rst_n(rst_n),
+    .lane_pre(lane_pre), .lane_main(lane_main), .lane_post(lane_post), .ck2g(ck2g)
+  );
+
+  // the pre mux window Wk carries lane k+1 and the post mux lane k-1
+  tx_mux41 mux_main (.tick(tick), .q(lane_main), .ckb(ckb), .out(main), .out_at(main_at));
+  tx_mux41 mux_pre  (.tick(tick), .q({lane_pre[0], lane_pre[3:1]}), .ckb(ckb), .out(pre),
+                     .out_at(pre_at));
+  tx_mux41 mux_post (.tick(tick), .q({lane_post[2:0], lane_post[3]}), .ckb(ckb), .out(post),
+                     .out_at(post_at));
+
+  tx_predrv predriver (
+    .tick(tick), .pre(pre), .pre_at(pre_at), .main(main), .main_at(main_at), .post(post),
+    .post_at(post_at), .sel(sel), .drv_en(drv_en), .lb_en(lb_en), .up_p(up_p), .up_n(up_n),
+    .up_p_at(up_p_at), .up_n_at(up_n_at), .lb_tap(lb_tap), .lb_tap_at(lb_tap_at)
+  );
+
+  tx_sst driver (
+    .tick(tick), .up_p(up_p), .up_n(up_n), .up_p_at(up_p_at), .up_n_at(up_n_at),
+    .zcode_pu(zcode_pu), .zcode_pd(zcode_pd), .voc_p(voc_p), .voc_n(voc_n), .r_p(r_p), .r_n(r_n)
+  );
+
+  channel line (
+    .tick(tick), .voc_p(voc_p), .voc_n(voc_n), .r_p(r_p), .r_n(r_n), .v_far(v_far),
+    .cursor_s(cursor_s)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Loopback return
+  // ---------------------------------------------------------------------------
+  tx_lbbuf route (.tick(tick), .in(lb_tap), .in_at(lb_tap_at), .en(lb_en), .out(lb_route));
+
+  for (genvar k = 0; k < 4; k++) begin : samplers
+    tx_lbsamp sampler (.tick(tick), .in(lb_route), .ck(cksb[k]), .en(lb_en), .q(q[k]), .ckd(ckd[k]));
+  end
+
+  tx_lbdes deserializer (.q(q), .ckd(ckd), .rst_n(rst_n), .ck2g(ck2g), .lb(lb));
+
+  // ---------------------------------------------------------------------------
+  // Far end
+  // ---------------------------------------------------------------------------
+  int   slice_phase = 0;
+  logic record = 1'b0;
+
+  tx_farend far (.tick(tick), .now(now), .slice_phase(slice_phase), .v_far(v_far), .record(record));
+
+  // Latency from a ck(k) rise at the bench to the peak of the bit at the far
+  // end: the clock buffer in ticks, one tick for the mux to see its window,
+  // the mean mux, bus and driver delays, one tick for the driver and channel
+  // outputs, and the channel's pulse peak.
+  function automatic real mean_of(string name);
+    real total;
+    total = 0.0;
+    for (int i = 0; i < tx_params::size(name); i++) total += tx_params::get_at(name, i);
+    return total / tx_params::size(name);
+  endfunction
+
+  initial begin
+    real latency;
+    #(DT_PS);
+    latency = PHASE_OFFSET + ticks(tx_params::get("ckbuf_delay_s")) + 2.0
+              + (mean_of("mux_delay_s") + mean_of("predrv_delay_s") + tx_params::get("drv_delay_s")
+                 + cursor_s) / DT_S;
+    slice_phase = int'(latency) % SAMPLES_PER_UI;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Register access
+  // ---------------------------------------------------------------------------
+  localparam logic [7:0] CTRL = 8'h00, TAPS = 8'h04, ZCODE = 8'h08, TRIM = 8'h0C,
+                         STATUS = 8'h10, ERRORS = 8'h14, BITS = 8'h18, SEL = 8'h1C;
+  localparam logic [3:0] STATE_DATA = 4'd7, STATE_FAILED = 4'd8;
+
+  task automatic apb_write(logic [7:0] address, logic [31:0] data);
+    @(posedge clk_word);
+    psel    <= 1'b1;
+    pwrite  <= 1'b1;
+    paddr   <= address;
+    pwdata  <= data;
+    @(posedge clk_word);
+    penable <= 1'b1;
+    @(posedge clk_word);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  task automatic apb_read(logic [7:0] address, output logic [31:0] data);
+    @(posedge clk_word);
+    psel    <= 1'b1;
+    pwrite  <= 1'b0;
+    paddr   <= address;
+    @(posedge clk_word);
+    penable <= 1'b1;
+    @(posedge clk_word);
+    data     = prdata;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  task automatic words(int count);
+    repeat (count) @(posedge clk_word);
+  endtask
+
+  function automatic logic [31:0] ctrl_word(logic start, logic [1:0] mode, logic [1:0] prbs,
+                                            logic idle, logic check, logic clear);
+    return {24'd0, clear, check, idle, prbs, mode, start};
+  endfunction
+
+  function automatic logic [31:0] taps_word(int pre_units, int post_half, int swing);
+    return {14'd0, 2'(swing), 3'd0, 5'(post_half), 5'd0, 3'(pre_units)};
+  endfunction
+
+  task automatic result(string name, real value);
+    $display("result %s = %.6g", name, value);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequences
+  // ---------------------------------------------------------------------------
+  string task_name;
+  string eye_path;
+  int    pre_units, post_half, swing;
+  int    forced_pu, forced_pd;      // -1 lets the logic calibrate
+  real   released_at;
+
+  task automatic bring_up();
+    logic [31:0] status;
+    int          polls;
+    // the word-clock reset is released through two flops after rst_n
+    words(4);
+    apb_write(TAPS, taps_word(pre_units, post_half, swing));
+    apb_read(TAPS, status);
+    assert (status == taps_word(pre_units, post_half, swing))
+      else $fatal(1, "tx_lane_tb: TAPS reads %h after writing %h", status,
+                  taps_word(pre_units, post_half, swing));
+    if (forced_pu >= 0)
+      apb_write(ZCODE, {15'd0, 1'b1, 2'd0, 6'(forced_pd), 2'd0, 6'(forced_pu)});
+    apb_write(CTRL, ctrl_word(1'b1, 2'd0, 2'd1, 1'b0, 1'b0, 1'b0));
+    polls = 0;
+    do begin
+      words(16);
+      apb_read(STATUS, status);
+      polls++;
+    end while (status[3:0] != STATE_DATA && status[3:0] != STATE_FAILED && polls < 2000);
+    result("state", real'(status[3:0]));
+    result("status_code", real'(status[11:8]));
+    result("taps_invalid", real'(status[12]));
+    if (status[3:0] != STATE_DATA)
+      $fatal(1, "tx_lane_tb: bring-up ended in state %0d with status %0d", status[3:0],
+             status[11:8]);
+    result("zcode_pu", real'(zcode_pu));
+    result("zcode_pd", real'(zcode_pd));
+    result("trim", real'(trim));
+  endtask
+
+  // first error-free far-end word after arming, bounded by a count of words
+  task automatic wait_clean(int limit, output real end_ps);
+    int waited;
+    waited = 0;
+    while (!far.found && waited < limit) begin
+      words(1);
+      waited++;
+    end
+    if (!far.found)
+      $fatal(1, "tx_lane_tb: no error-free far-end word within %0d word clocks", limit);
+    end_ps = far.found_at;
+  endtask
+
+  task automatic record_block(string name);
+    far.begin_block(name);
+    @(posedge tick);
+    record <= 1'b1;
+    repeat (RECORD_UI * SAMPLES_PER_UI) @(posedge tick);
+    record <= 1'b0;
+    @(posedge tick);
+    far.end_block();
+  endtask
+
+  task automatic fir_search();
+    logic [31:0] status;
+    int          settings;
+    settings = 0;
+    for (int p = 0; p < 8; p++)
+      for (int h = 0; h < 32; h++) begin
+        if (66 - 2 * p - h <= h) continue;
+        apb_write(TAPS, taps_word(p, h, 0));
+        apb_read(STATUS, status);
+        if (status[12]) continue;
+        words(3);
+        record_block($sformatf("pre%0d_post%0d_swing0", p, h));
+        settings++;
+      end
+    result("search_settings", real'(settings));
+  endtask
+
+  // margin scan: swing and post at the pre of the plusargs
+  task automatic margin_scan();
+    logic [31:0] status;
+    int          settings;
+    settings = 0;
+    for (int w = 0; w < 4; w++)
+      for (int h = 0; h < 32; h++) begin
+        apb_write(TAPS, taps_word(pre_units, h, w));
+        apb_read(STATUS, status);
+        if (status[12]) continue;
+        words(3);
+        record_block($sformatf("pre%0d_post%0d_swing%0d", pre_units, h, w));
+        settings++;
+      end
+    result("scan_settings", real'(settings));
+  endtask
+
+  task automatic final_checks();
+    logic [31:0] value;
+    logic [31:0] errors, bits, status;
+    real         end_ps;
+    real         wake_at;
+
+    // eye at the chosen taps
+    words(4);
+    record_block($sformatf("pre%0d_post%0d_swing%0d", pre_units, post_half, swing));
+
+    // pulse response, one 1 in three zero words
+    apb_write(CTRL, ctrl_word(1'b0, 2'd0, 2'd0, 1'b0, 1'b0, 1'b0));
+    tx_word = 32'd0;
+    words(8);
+    fork
+      begin
+        @(posedge clk_word) tx_word <= 32'd1;
+        @(posedge clk_word) tx_word <= 32'd0;
+      end
+      record_block("pulse");
+    join
+
+    // wake from idle, codes kept
+    apb_write(CTRL, ctrl_word(1'b0, 2'd0, 2'd1, 1'b0, 1'b0, 1'b0));
+    words(8);
+    apb_write(CTRL, ctrl_word(1'b0, 2'd0, 2'd1, 1'b1, 1'b0, 1'b0));
+    words(32);
+    assert (!drv_en) else $error("tx_lane_tb: drv_en still high in idle");
+    apb_read(ZCODE, value);
+    result("idle_zcode_pu", real'(value[5:0]));
+    result("idle_zcode_pd", real'(value[13:8]));
+    // the write takes effect at the clk_word edge that ends its access phase
+    @(posedge clk_word);
+    psel <= 1'b1; pwrite <= 1'b1; paddr <= CTRL;
+    pwdata <= ctrl_word(1'b0, 2'd0, 2'd1, 1'b0, 1'b0, 1'b0);
+    @(posedge clk_word);
+    penable <= 1'b1;
+    @(posedge clk_word);
+    wake_at = $realtime;
+    far.arm();
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+    wait_clean(200, end_ps);
+    result("wake_cycles", $ceil((end_ps - wake_at) / WORD_PS));
+
+    // near loopback, driver off
+    apb_write(CTRL, ctrl_word(1'b0, 2'd1, 2'd1, 1'b0, 1'b1, 1'b0));
+    words(16);
+    apb_write(CTRL, ctrl_word(1'b0, 2'd1, 2'd1, 1'b0, 1'b1, 1'b1));
+    words(64);
+    apb_read(STATUS, status);
+    apb_read(ERRORS, errors);
+    apb_read(BITS, bits);
+    assert (!drv_en) else $error("tx_lane_tb: driver on in near loopback with the driver off");
+    result("loopback_locked", real'(status[13]));
+    result("loopback_errors", real'(errors));
+    result("loopback_bits", real'(bits));
+
+    // digital loopback
+    apb_write(CTRL, ctrl_word(1'b0, 2'd3, 2'd1, 1'b0, 1'b1, 1'b0));
+    words(16);
+    apb_write(CTRL, ctrl_word(1'b0, 2'd3, 2'd1, 1'b0, 1'b1, 1'b1));
+    words(64);
+    apb_read(STATUS, status);
+    apb_read(ERRORS, errors);
+    apb_read(BITS, bits);
+    result("digital_locked", real'(status[13]));
+    result("digital_errors", real'(errors));
+    result("digital_bits", real'(bits));
+  endtask
+
+  initial begin
+    real end_ps;
+    if (!$value$plusargs("task=%s", task_name)) task_name = "final";
+    if (!$value$plusargs("eye=%s", eye_path)) eye_path = "eye.txt";
+    if (!$value$plusargs("pre=%d", pre_units)) pre_units = 0;
+    if (!$value$plusargs("post=%d", post_half)) post_half = 0;
+    if (!$value$plusargs("swing=%d", swing)) swing = 0;
+    if (!$value$plusargs("zcode_pu=%d", forced_pu)) forced_pu = -1;
+    if (!$value$plusargs("zcode_pd=%d", forced_pd)) forced_pd = -1;
+    assert ((forced_pu < 0 && forced_pd < 0) || (forced_pu >= 0 && forced_pu < 64
+                                                   && forced_pd >= 0 && forced_pd < 64))
+      else $fatal(1, "tx_lane_tb: +zcode_pu=%0d and +zcode_pd=%0d must both be codes",
+                  forced_pu, forced_pd);
+    if (task_name != "search" && task_name != "final" && task_name != "scan")
+      $fatal(1, "tx_lane_tb: +task=%s is not search, scan or final", task_name);
+    assert (pre_units >= 0 && pre_units <= 7 && post_half >= 0 && post_half <= 31
+            && swing >= 0 && swing <= 3)
+      else $fatal(1, "tx_lane_tb: taps pre %0d post %0d swing %0d out of range", pre_units,
+                  post_half, swing);
+    far.open_file(eye_path);
+
+    wait (rst_n);
+    released_at = $realtime;
+    far.arm();
+    bring_up();
+    wait_clean(5000, end_ps);
+    result("bringup_us", (end_ps - released_at) * 1.0e-6);
+    result("slice_phase", real'(slice_phase));
+
+    case (task_name)
+      "search": fir_search();
+      "scan":   margin_scan();
+      default:  final_checks();
+    endcase
+
+    far.close_file();
+    result("far_bits", real'(far.bits));
+    result("sim_us", $realtime * 1.0e-6);
+    $finish;
+  end
+
+endmodule

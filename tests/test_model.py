@@ -1,0 +1,339 @@
+# ------------------------------------------------------------------------------
+# test_model.py     parameter reader, eye, search and error-rate estimate
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import codemap  # noqa: E402
+import model  # noqa: E402
+import txmeas  # noqa: E402
+from model import ModelError  # noqa: E402
+
+UI = 62.5e-12
+DT = 2.5e-12
+
+
+# ------------------------------------------------------------------------------
+# tx_params, read by the SystemVerilog models
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def probe(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH")
+    binary = tmp_path_factory.mktemp("probe") / "probe"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "tx_params.sv"),
+                    str(CASES / "model_params_probe.sv")], check=True)
+    return binary
+
+
+def read_param(probe, case, name):
+    result = subprocess.run(["vvp", "-n", str(probe), f"+params={CASES / case}", f"+name={name}"],
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_params_known_values(probe):
+    status, text = read_param(probe, "model_params_good.txt", "table")
+    assert status == 0
+    words = [line.split() for line in text.splitlines() if line.startswith("value")][0]
+    assert words[1:3] == ["table", "3"]
+    assert float(words[3]) == pytest.approx(1e-3)
+    assert float(words[4]) == pytest.approx(32.5)
+
+
+@pytest.mark.parametrize("name, value", [("vdd", 0.7), ("delay_s", 0.5e-12), ("small", 5.0)])
+def test_params_single_values(probe, name, value):
+    status, text = read_param(probe, "model_params_good.txt", name)
+    assert status == 0
+    words = [line.split() for line in text.splitlines() if line.startswith("value")][0]
+    assert float(words[3]) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("case, name, message", [
+    ("model_params_good.txt", "missing", "has no parameter missing"),
+    ("model_params_garbled.txt", "vdd", "'1.5x' is not a number"),
+    ("model_params_two_points.txt", "vdd", "'1.2.3' is not a number"),
+    ("model_params_no_value.txt", "vdd", "name without value"),
+    ("model_params_twice.txt", "vdd", "given twice"),
+    ("model_params_absent.txt", "vdd", "cannot open"),
+])
+def test_params_failures(probe, case, name, message):
+    status, text = read_param(probe, case, name)
+    assert status != 0
+    assert "FATAL" in text and message in text
+
+
+# ------------------------------------------------------------------------------
+# Eye file and eye
+# ------------------------------------------------------------------------------
+
+def nrz(bits, amplitude, edge, start, dt=DT, ui=UI):
+    """Samples every dt of +-amplitude bits with linear edges of width edge
+    centred on the bit boundaries; bit k starts at start + k ui."""
+    levels = amplitude * (2.0 * np.asarray(bits, dtype=float) - 1.0)
+    t = np.arange(0.0, start + len(bits) * ui, dt)
+    slot = np.clip(np.floor((t - start) / ui).astype(int), 0, len(bits) - 1)
+    v = levels[slot].copy()
+    for k in range(1, len(bits)):
+        if levels[k] == levels[k - 1]:
+            continue
+        boundary = start + k * ui
+        near = np.abs(t - boundary) < edge / 2
+        v[near] = levels[k - 1] + (levels[k] - levels[k - 1]) * ((t[near] - boundary) / edge + 0.5)
+    return t, v
+
+
+def write_blocks(path, blocks):
+    with open(path, "w") as handle:
+        for name, (t, v) in blocks.items():
+            handle.write(f"block {name} {t[0]:.9e} {t[1] - t[0]:.9e}\n")
+            handle.writelines(f"{value:.6e}\n" for value in v)
+            handle.write(f"end {len(v)}\n")
+
+
+def test_blocks_round_trip(tmp_path):
+    bits = txmeas.prbs7(160)
+    t, v = nrz(bits, 0.1, 20e-12, 100e-12)
+    write_blocks(tmp_path / "eye.txt", {"pre1_post19_swing0": (t, v)})
+    blocks = model.read_blocks(tmp_path / "eye.txt")
+    t_read, v_read = blocks["pre1_post19_swing0"]
+    assert np.allclose(t_read, t, atol=1e-18)
+    assert np.allclose(v_read, v, atol=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("block a 0 2.5e-12\n0.1\n0.2\n", "no end line"),
+    ("block a 0 2.5e-12\n0.1\n0.2\nend 3\n", "wrong count"),
+    ("block a 0 2.5e-12\n0.1\nx\nend 2\n", "not a number"),
+    ("block a 0 -2.5e-12\n0.1\n0.2\nend 2\n", "not positive"),
+    ("0.1\n", "expected 'block"),
+    ("block a 0 2.5e-12\n0.1\n0.2\nend 2\nblock a 0 2.5e-12\n0.1\n0.2\nend 2\n", "twice"),
+    ("", "no blocks"),
+])
+def test_blocks_garbled(tmp_path, text, message):
+    (tmp_path / "eye.txt").write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.read_blocks(tmp_path / "eye.txt")
+
+
+def test_blocks_missing_file(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        model.read_blocks(tmp_path / "absent.txt")
+
+
+def test_far_eye_hand_computed():
+    # Edges of 0.8 UI leave the level at 0.75 of full swing at 0.2 UI either
+    # side of the bit centre, so the inner opening over 0.40 UI is 1.5 A.
+    amplitude = 0.1
+    bits = txmeas.prbs7(200)[37:]
+    t, v = nrz(bits, amplitude, 0.8 * UI, 101.3e-12)
+    eye = model.far_eye(t, v)
+    assert eye["height_v"] == pytest.approx(1.5 * amplitude, rel=0.02)
+    assert eye["errors"] == 0
+    assert eye["centre_ui"] == pytest.approx(0.5, abs=0.03)
+
+
+def test_far_eye_sharp_edges_full_swing():
+    amplitude = 0.2
+    bits = txmeas.prbs7(200)[5:]
+    t, v = nrz(bits, amplitude, 0.2 * UI, 77.0e-12)
+    assert model.far_eye(t, v)["height_v"] == pytest.approx(2 * amplitude, rel=0.01)
+
+
+def test_far_eye_inverted_fails():
+    bits = txmeas.prbs7(200)
+    t, v = nrz(bits, 0.1, 0.2 * UI, 90e-12)
+    with pytest.raises(ModelError, match="inverted"):
+        model.far_eye(t, -v)
+
+
+def test_far_eye_too_short_fails():
+    bits = txmeas.prbs7(100)
+    t, v = nrz(bits, 0.1, 0.2 * UI, 90e-12)
+    with pytest.raises(ModelError, match="fewer than"):
+        model.far_eye(t, v)
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def test_best_setting_both_orders():
+    low, high = (0, 4, 0), (1, 19, 0)
+    assert model.best_setting({low: 0.05, high: 0.11}) == high
+    assert model.best_setting({low: 0.11, high: 0.05}) == low
+
+
+def test_best_setting_tie_goes_to_lower_pre():
+    assert model.best_setting({(2, 3, 0): 0.1, (1, 9, 0): 0.1}) == (1, 9, 0)
+
+
+def test_best_setting_all_closed_fails():
+    with pytest.raises(ModelError):
+        model.best_setting({(0, 0, 0): -math.inf})
+
+
+def test_search_settings_are_applied_ones():
+    settings = model.search_settings()
+    assert len(settings) == 235
+    assert (7, 25, 0) in settings and (7, 26, 0) not in settings
+    assert all(swing == 0 for _, _, swing in settings)
+
+
+# ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+
+def test_parse_results():
+    figures = model.parse_results("result zcode_pu = 25\nresult bringup_us = 1.87\n- $finish\n")
+    assert figures == {"zcode_pu": 25.0, "bringup_us": 1.87}
+
+
+@pytest.mark.parametrize("text", [
+    "result zcode_pu = 25\n[100] %Error: tx_ckbuf.sv:58: Assertion failed\n",
+    "[0] %Fatal: tx_params.sv:89: cannot open x\n",
+    "result zcode_pu = twenty\n",
+    "result zcode_pu 25\n",
+])
+def test_parse_results_failures(text):
+    with pytest.raises(ModelError):
+        model.parse_results(text)
+
+
+# ------------------------------------------------------------------------------
+# Error-rate estimate
+# ------------------------------------------------------------------------------
+
+def flat_pulse(height, cursors=(), width_ui=1.0, span_ui=12):
+    """A pulse of flat cursors: height at UI 2 and cursors[k] at UI 3 + k, each
+    held over width_ui around its centre, so the slope is zero where it is read."""
+    t = np.arange(0.0, span_ui * UI, DT)
+    p = np.zeros_like(t)
+    for index, level in enumerate((height,) + tuple(cursors)):
+        centre = (2 + index + 0.5) * UI
+        p[np.abs(t - centre) < width_ui * UI / 2] = level
+    return t, p
+
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def test_ber_single_cursor_gaussian():
+    t, p = flat_pulse(0.010)
+    rate, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
+    assert rate == pytest.approx(math.log10(q_function(5.0)), abs=0.01)
+
+
+def test_ber_sigma_factor_two_shows():
+    t, p = flat_pulse(0.010)
+    narrow, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
+    wide, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=2e-3)
+    assert wide == pytest.approx(math.log10(q_function(2.5)), abs=0.01)
+    assert wide - narrow > 4.0
+
+
+def test_ber_post_cursor_averages_both_patterns():
+    t, p = flat_pulse(0.010, cursors=(0.004,))
+    rate, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
+    expected = 0.5 * (q_function(0.007 / 1e-3) + q_function(0.003 / 1e-3))
+    assert rate == pytest.approx(math.log10(expected), abs=0.01)
+
+
+def test_total_sigma_quadrature():
+    # slopes of 3 and 4 mV/ps give an rms slope of 5 mV/ps
+    assert model.total_sigma(0.0, 1e-12, [3e9, 4e9]) == pytest.approx(5e-3)
+    assert model.total_sigma(12e-3, 1e-12, [3e9, 4e9]) == pytest.approx(13e-3)
+    assert model.total_sigma(1e-3, 0.0, [3e9, 4e9]) == pytest.approx(1e-3)
+
+
+def test_ber_jitter_makes_it_worse():
+    # a raised cosine three UI wide has sloped neighbours at the peak
+    t = np.arange(0.0, 12 * UI, DT)
+    peak = 5 * UI
+    p = np.where(np.abs(t - peak) < 1.5 * UI, 0.005 * (1 + np.cos(np.pi * (t - peak) / (1.5 * UI))), 0.0)
+    quiet, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
+    jittery, _ = model.ber_estimate(t, p, jitter_s=10e-12, noise_v=1e-3)
+    assert jittery > quiet + 0.3
+
+
+def test_ber_bad_input_fails():
+    t, p = flat_pulse(0.010)
+    with pytest.raises(ModelError):
+        model.ber_estimate(t, -p)
+    with pytest.raises(ModelError):
+        model.ber_estimate(t[::3][:-1], p[::3])
+    with pytest.raises(ModelError):
+        model.ber_estimate(t, p, noise_v=0.0)
+
+
+def test_log10_q_tail():
+    for x in (1.0, 5.0, 20.0, 29.9):
+        assert model.log10_q(np.array([x]))[0] == pytest.approx(math.log10(q_function(x)),
+                                                                abs=1e-3)
+    # the two branches meet at 30, where log10 Q falls by 13 a unit
+    near = model.log10_q(np.array([29.9999, 30.0001]))
+    assert abs(near[0] - near[1]) < 0.005
+
+
+def test_isi_distribution_two_cursors():
+    values, probabilities = model.isi_distribution([0.002, 0.001], 1e-4)
+    assert np.allclose(sorted(values), [-0.003, -0.001, 0.001, 0.003])
+    assert np.allclose(probabilities, 0.25)
+
+
+def test_pulse_from_block_needs_settled_start():
+    t = np.arange(0.0, 400 * DT, DT)
+    v = np.full_like(t, -0.3)
+    v[200:210] = 0.1
+    _, pulse = model.pulse_from_block(t, v)
+    assert pulse[0] == pytest.approx(0.0) and pulse[205] == pytest.approx(0.4)
+    v[10] = 0.0
+    with pytest.raises(ModelError, match="not settled"):
+        model.pulse_from_block(t, v)
+
+
+# ------------------------------------------------------------------------------
+# Margin scan map
+# ------------------------------------------------------------------------------
+
+def test_scan_map_marks():
+    cells = {(swing, post): 0.05 for swing in range(4) for post in range(32)}
+    cells[(0, 0)] = 0.039
+    cells[(1, 5)] = -math.inf
+    cells[(3, 31)] = None
+    rows = model.scan_map(cells).splitlines()
+    assert rows[1].split()[1] == "F" + "P" * 31
+    assert rows[2].split()[1][5] == "F"
+    assert rows[4].split()[1][31] == "-"
+    assert rows[0].index("31") + 1 == rows[1].index("F") + 31
+
+
+# ------------------------------------------------------------------------------
+# Driver groups of the model against the code map
+# ------------------------------------------------------------------------------
+
+def test_model_groups_match_codemap():
+    text = (ROOT / "model" / "tx_lane_pkg.sv").read_text()
+    idle = re.search(r"IDLE_HIGH\s*=\s*12'b([01_]+)", text).group(1).replace("_", "")
+    assert [bit == "1" for bit in reversed(idle)] == list(codemap.IDLE_HIGH)
+    cases = dict()
+    for groups, value in re.findall(r"^\s*([\d, ]+|default):\s*return (\d+);", text, re.MULTILINE):
+        for group in groups.split(","):
+            cases[group.strip()] = int(value)
+    half = [cases.get(str(group), cases["default"]) for group in range(12)]
+    assert half == list(codemap.HALF_UNITS)
+    assert f"TOTAL_HALF = {codemap.TOTAL_HALF};" in text

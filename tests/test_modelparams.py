@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------------------
+# test_modelparams.py   measures and file of the model parameters
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import modelparams  # noqa: E402
+from modelparams import ParamsError  # noqa: E402
+
+UI = 62.5e-12
+VDD = 0.7
+
+
+def bits_wave(t, bits, start, delay, low, high, width):
+    """Levels per UI from start + delay with linear edges of full width `width`."""
+    v = np.full_like(t, low if bits[0] == 0 else high)
+    for k in range(len(bits)):
+        level = high if bits[k] else low
+        previous = (high if bits[k - 1] else low) if k else level
+        boundary = start + delay + k * UI
+        v[t >= boundary + width / 2] = level
+        ramp = np.abs(t - boundary) < width / 2
+        v[ramp] = previous + (level - previous) * ((t[ramp] - boundary) / width + 0.5)
+    return v
+
+
+# ------------------------------------------------------------------------------
+# Delays and edges
+# ------------------------------------------------------------------------------
+
+def test_paired_delay_known():
+    starts = np.array([1e-10, 2e-10, 3e-10])
+    assert modelparams.paired_delay(starts, starts + 17e-12, UI) == pytest.approx(17e-12)
+
+
+def test_paired_delay_takes_first_later_edge():
+    starts = np.array([1e-10])
+    ends = np.array([0.9e-10, 1.2e-10, 1.4e-10])
+    assert modelparams.paired_delay(starts, ends, UI) == pytest.approx(20e-12)
+
+
+def test_paired_delay_none_fails():
+    with pytest.raises(ParamsError):
+        modelparams.paired_delay(np.array([1e-10]), np.array([0.5e-10]), UI)
+
+
+def synthetic_edges(width=20e-12, bus=40e-12, skew=3e-12, drive=12e-12, tap=20e-12,
+                    route=55e-12):
+    """Waves in the order of EDGE_PROBES. Every bus follows main after bus, and
+    padn's buses lag padp's by skew; each pad follows the mean of its buses."""
+    start = modelparams.DRIVER_START
+    bits = modelparams.DRIVER_BITS
+    inverse = [1 - b for b in bits]
+    t = np.arange(0.0, start + (len(bits) + 3) * UI, 0.25e-12)
+    main = bits_wave(t, bits, start, 0.0, 0.0, VDD, 10e-12)
+    padp = bits_wave(t, bits, start, bus + drive, 0.175, 0.525, width)
+    padn = bits_wave(t, inverse, start, bus + skew + drive, 0.175, 0.525, width)
+    lb_tap = bits_wave(t, bits, start, tap, 0.0, VDD, 10e-12)
+    lb_route = bits_wave(t, inverse, start, tap + route, 0.0, VDD, 10e-12)
+    # a bus carries the complement of its pad
+    buses_p = [bits_wave(t, inverse, start, bus, 0.0, VDD, 10e-12) for _ in range(12)]
+    buses_n = [bits_wave(t, bits, start, bus + skew, 0.0, VDD, 10e-12) for _ in range(12)]
+    return t, [main, padp, padn, lb_tap, lb_route] + buses_p + buses_n
+
+
+def test_analyse_edges_known_answer():
+    t, waves = synthetic_edges()
+    found = modelparams.analyse_edges(t, waves, VDD)
+    # a linear edge spends 0.6 of its width between 20 and 80%
+    assert found["drv_rise_s"] == pytest.approx(12e-12, abs=0.3e-12)
+    assert found["drv_fall_s"] == pytest.approx(12e-12, abs=0.3e-12)
+    assert found["bus_delay_s"][0] == pytest.approx(np.full((12, 2), 40e-12), abs=0.3e-12)
+    assert found["bus_delay_s"][1] == pytest.approx(np.full((12, 2), 43e-12), abs=0.3e-12)
+    assert found["predrv_delay_s"] == pytest.approx(41.5e-12, abs=0.3e-12)
+    assert found["drv_delay_s"] == pytest.approx(12e-12, abs=0.3e-12)
+    assert found["lbtap_delay_s"] == pytest.approx(20e-12, abs=0.3e-12)
+    assert found["lbbuf_delay_s"] == pytest.approx(55e-12, abs=0.3e-12)
+
+
+def test_analyse_edges_tables_follow_the_pad():
+    # a straight edge of 20 ps is half done at its crossing and whole 10 ps later
+    t, waves = synthetic_edges()
+    found = modelparams.analyse_edges(t, waves, VDD)
+    offsets = np.arange(modelparams.EDGE_SAMPLES) * modelparams.DT - modelparams.EDGE_LEAD
+    expected = np.clip(0.5 + offsets / 20e-12, 0.0, 1.0)
+    assert found["drv_edge_rise"] == pytest.approx(expected, abs=0.02)
+    assert found["drv_edge_fall"] == pytest.approx(expected, abs=0.02)
+
+
+def test_analyse_edges_slow_tail_is_kept():
+    # padp rises 80% in 12 ps and the last 20% over 100 ps more
+    t, waves = synthetic_edges()
+    start, bits = modelparams.DRIVER_START, modelparams.DRIVER_BITS
+    rise_50 = start + modelparams.DRIVER_RISE * UI + 52e-12
+    fall_at = start + modelparams.DRIVER_FALL * UI
+    slow = 0.175 + 0.35 * np.clip(0.8 * (t - rise_50 + 6e-12) / 12e-12, 0, 0.8)
+    slow += 0.35 * 0.2 * np.clip((t - rise_50 - 6e-12) / 100e-12, 0, 1)
+    waves[1] = np.where((t > rise_50 - UI) & (t < fall_at), slow, waves[1])
+    found = modelparams.analyse_edges(t, waves, VDD)
+    table = found["drv_edge_rise"]
+    index = int(round((modelparams.EDGE_LEAD + 56e-12) / modelparams.DT))
+    # the table counts from the crossing at 0.35 V, 1.5 ps after rise_50
+    assert table[index] == pytest.approx(0.8 + 0.2 * (index * 2.5 - 20 + 1.5 - 6) / 100, abs=0.02)
+    assert found["drv_rise_s"] == pytest.approx(0.6 * 12e-12 / 0.8, abs=0.5e-12)
+
+
+def test_analyse_edges_direction_of_one_bus():
+    # group 3 of padp pulls up 5 ps later than it pulls down
+    t, waves = synthetic_edges()
+    start, bits = modelparams.DRIVER_START, modelparams.DRIVER_BITS
+    inverse = [1 - b for b in bits]
+    early = bits_wave(t, inverse, start, 40e-12, 0.0, VDD, 10e-12)
+    late = bits_wave(t, inverse, start, 45e-12, 0.0, VDD, 10e-12)
+    # the higher of the two falls late and rises early, and a falling bus pulls its pad up
+    waves[5 + 3] = np.maximum(early, late)
+    found = modelparams.analyse_edges(t, waves, VDD)
+    assert found["bus_delay_s"][0, 3, 0] == pytest.approx(45e-12, abs=0.3e-12)
+    assert found["bus_delay_s"][0, 3, 1] == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_analyse_edges_unequal_edges_not_swapped():
+    # padp falls with an edge twice as wide as its rise
+    t, waves = synthetic_edges()
+    start, bits = modelparams.DRIVER_START, modelparams.DRIVER_BITS
+    fast = bits_wave(t, bits, start, 52e-12, 0.175, 0.525, 20e-12)
+    slow = bits_wave(t, bits, start, 52e-12, 0.175, 0.525, 40e-12)
+    fall_at = start + modelparams.DRIVER_FALL * UI
+    waves[1] = np.where(t < fall_at - UI / 2, fast, slow)
+    found = modelparams.analyse_edges(t, waves, VDD)
+    assert found["drv_rise_s"] == pytest.approx(12e-12, abs=0.3e-12)
+    assert found["drv_fall_s"] == pytest.approx(24e-12, abs=0.3e-12)
+
+
+def test_analyse_edges_inverted_pad_fails():
+    t, waves = synthetic_edges()
+    waves[1] = 0.7 - waves[1]
+    with pytest.raises(ParamsError, match="swings"):
+        modelparams.analyse_edges(t, waves, VDD)
+
+
+def test_nearest_code():
+    table = 1.0 / np.array([80.0, 60.0, 51.0, 49.5, 40.0])
+    assert modelparams.nearest_code(table, 50.0) == 3
+    assert modelparams.nearest_code(table[::-1], 50.0) == 1
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def measured_values(**changes):
+    values = {"drv_rise_s": 5e-12, "drv_fall_s": 4e-12, "predrv_delay_s": 44e-12,
+              "drv_edge_rise": np.linspace(0.0, 1.0, 64), "drv_edge_fall": np.linspace(0.0, 1.0, 64),
+              "bus_delay_s": 44e-12 + 1e-12 * np.arange(48).reshape(2, 12, 2),
+              "drv_delay_s": -3.5e-12, "lbtap_delay_s": 20e-12, "lbbuf_delay_s": 55e-12,
+              "ckbuf_delay_s": 16e-12, "mux_delay_s": 17.5e-12,
+              "mux_window_s": 17e-12 + 0.5e-12 * np.arange(8).reshape(4, 2),
+              "lbsamp_replica_s": 108e-12, "lbsamp_clk_q_s": 42e-12, "lbsamp_ckd_s": 3.4e-12,
+              "cmp_offset_v": 3e-3, "cmp_trim_step_v": 2e-3, "cmp_delay_s": 40e-12,
+              "drv_pu_g": np.linspace(0.013, 0.031, 64), "drv_pd_g": np.linspace(0.013, 0.032, 64),
+              "chan_step_v": np.linspace(0.0, 0.49, 1201)}
+    values.update(changes)
+    return values
+
+
+CORNER = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0,
+          "wl": 1.0}
+
+
+def parse(text):
+    table = {}
+    for line in text.splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            table[words[0]] = [float(word) for word in words[1:]]
+    return table
+
+
+def test_format_params_delay_layout():
+    # predrv_delay_s[(12 s + g) * 2 + d], mux_delay_s[2 k + d]
+    table = parse(modelparams.format_params(CORNER, measured_values()))
+    assert len(table["predrv_delay_s"]) == 48
+    assert table["predrv_delay_s"][(12 * 1 + 5) * 2 + 1] == pytest.approx(44e-12 + 35e-12)
+    assert table["mux_delay_s"][2 * 3 + 0] == pytest.approx(17e-12 + 3e-12)
+    assert table["drv_delay_s"] == [pytest.approx(-3.5e-12)]
+    assert len(table["drv_edge_rise"]) == 64 and table["drv_edge_lead_s"] == [pytest.approx(20e-12)]
+
+
+def test_format_params_wrong_table_shape_fails():
+    with pytest.raises(ParamsError):
+        modelparams.format_params(CORNER, measured_values(mux_window_s=np.zeros(4)))
+
+
+def test_format_params_tables():
+    table = parse(modelparams.format_params(CORNER, measured_values()))
+    assert len(table["drv_pu_g"]) == 64 and len(table["zrep_pu_g"]) == 64
+    assert table["zrep_pd_g"][63] == pytest.approx(0.032 * 8 / 33, rel=1e-5)
+    assert len(table["chan_step_v"]) == 1201
+    assert table["rref_ohm"] == [206.25]
+
+
+def test_format_params_missing_value_fails():
+    values = measured_values()
+    del values["cmp_delay_s"]
+    with pytest.raises(KeyError):
+        modelparams.format_params(CORNER, values)
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+def test_corner_crossed_values(tmp_path):
+    environ = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.735", "SIGNOFF_TEMP": "-40",
+               "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_WL": "2"}
+    values = modelparams.corner(tmp_path, "tt", 1.0, environ)
+    assert (values["process"], values["vdd"], values["temp"], values["wl"]) == ("ss", 0.735, -40, 2)
+    assert ".temp -40" in values["include"]
+    header = Path(values["header_path"]).read_text()
+    assert "7nm_SS.pm" in header
+
+
+def test_corner_missing_value_fails(tmp_path):
+    with pytest.raises(ParamsError, match="SIGNOFF_TEMP"):
+        modelparams.corner(tmp_path, "tt", 1.0, {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.7",
+                                                 "SIGNOFF_RSCALE": "1", "SIGNOFF_CSCALE": "1",
+                                                 "SIGNOFF_WL": "1"})
