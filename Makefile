@@ -9,14 +9,21 @@ MODE    ?= near
 DRIVER  ?= off
 CORNERS := tt ss ff
 
-.PHONY: lane loopback ser84 driver channel test check pending help
+.PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver \
+        margin-scan wireload2x datasheet test check signoff-run pending corner-ok mode-ok
 
 help:
-	@echo "make lane [CORNER=tt|ss|ff]            PRBS7 lane through the channel (transistors)"
-	@echo "make loopback MODE=near DRIVER=off     near-end serial loopback, driver off (transistors)"
+	@echo "make lane [CORNER=tt|ss|ff]             PRBS7 lane through the channel with the logic's codes (transistors)"
+	@echo "make loopback MODE=near DRIVER=off|on   near-end serial loopback (transistors)"
+	@echo "make loopback MODE=digital              digital loopback inside the logic (Verilator)"
+	@echo "make model [CORNER=...]                 bring-up, calibration, FIR search and wake on the model"
+	@echo "make wake [CORNER=...]                  wake from idle on the model, in word clocks"
+	@echo "make zcomp [CORNER=...]                 comparator offset after trim, 16 mismatch seeds"
+	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
+	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
-	@echo "make test                              unit tests"
-	@echo "make check                             unit tests, whole sign-off run, pending list"
+	@echo "make test                               unit tests"
+	@echo "make check                              unit tests, whole sign-off run, pending list, CPU total"
 
 # ------------------------------------------------------------------------------
 # Argument checks
@@ -27,13 +34,10 @@ corner-ok:
 	  *) echo "unknown CORNER '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 
 mode-ok:
-	@case "$(MODE)" in \
-	  near) ;; \
-	  digital) echo "MODE=digital runs inside the logic, which is not built yet (see signoff/pending)"; exit 2;; \
+	@case "$(MODE)" in near|digital) ;; \
 	  *) echo "unknown MODE '$(MODE)': use near or digital"; exit 2;; esac
-	@case "$(DRIVER)" in \
-	  off) ;; \
-	  *) echo "unknown DRIVER '$(DRIVER)': near-end loopback runs with DRIVER=off"; exit 2;; esac
+	@case "$(DRIVER)" in on|off) ;; \
+	  *) echo "unknown DRIVER '$(DRIVER)': use off or on"; exit 2;; esac
 
 # ------------------------------------------------------------------------------
 # Benches at one corner
@@ -43,7 +47,29 @@ lane: corner-ok
 	signoff sim $(CONFIG) lane --corner $(CORNER) --at wl=1
 
 loopback: corner-ok mode-ok
-	signoff sim $(CONFIG) loopback --corner $(CORNER) --at wl=1
+ifeq ($(MODE),digital)
+	$(PYTHON) benches/logic.py --case digital_loopback --dir build/logic/digital
+else
+	LOOPBACK_DRIVER=$(DRIVER) signoff sim $(CONFIG) loopback --corner $(CORNER) --at wl=1
+endif
+
+model: corner-ok
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+wake: corner-ok
+	signoff sim $(CONFIG) model --corner $(CORNER) | grep -E "wake|codes|status|error" 
+
+zcomp: corner-ok
+	signoff sim $(CONFIG) zcomp --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
+
+budget:
+	$(PYTHON) benches/budget.py
 
 channel:
 	signoff sim $(CONFIG) channel --corner tt
@@ -54,6 +80,9 @@ ser84: corner-ok
 driver: corner-ok
 	$(PYTHON) benches/driver.py --corner $(CORNER) --wl $(or $(WL),1)
 
+margin-scan wireload2x datasheet:
+	@echo "make $@ is not built yet (see signoff/pending)"; exit 2
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -61,7 +90,10 @@ driver: corner-ok
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check:
+	@$(PYTHON) benches/cputime.py $(MAKE) --no-print-directory signoff-run
+
+signoff-run: test
 	signoff run $(CONFIG); status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

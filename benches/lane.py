@@ -1,23 +1,27 @@
 # ------------------------------------------------------------------------------
-# lane.py           PRBS7 lane and loopback decks on transistors
+# lane.py           model step, lane and loopback decks
 # ------------------------------------------------------------------------------
-"""Command benches `lane` and `loopback` of the sign-off configuration.
+"""Command benches `model`, `lane` and `loopback` of the sign-off configuration.
 
 Run from the project's root with the SIGNOFF_* variables set, as
-`python3 benches/lane.py lane` or `python3 benches/lane.py loopback`.
+`python3 benches/lane.py model|lane|loopback`.
 """
 
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import aperture  # noqa: E402
+import channel  # noqa: E402
 import codemap  # noqa: E402
+import driver  # noqa: E402
 import kitcells  # noqa: E402
+import model  # noqa: E402
+import modelparams  # noqa: E402
+import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
 ROOT = os.getcwd()
@@ -30,15 +34,20 @@ UI = 62.5e-12
 PERIOD = 4 * UI                  # 4 GHz phases
 WORD = 8 * UI                    # one ck2g cycle carries eight bits
 FIRST_EDGE = 100e-12             # first rising edge of ck0 at the source
-RESET_RELEASE = 0.6e-9
-DATA_START = 1.5e-9 + FIRST_EDGE + PERIOD / 2
-WORDS = 20
+RESET_RELEASE = 0.35e-9
+DATA_START = 0.85e-9 + FIRST_EDGE + PERIOD / 2
 PREAMBLE = 24
 COMPARED = 127
+WORDS = -(-(PREAMBLE + COMPARED) // 8)
 EDGE = 15e-12
 # A 2.5 ps limit gave the eye and energy of a 1 ps limit within 0.3% at
 # typical in half the CPU time (design notes, section 2.5).
 MAX_STEP = 2.5e-12
+DECK_TIMEOUT = 3600
+
+# The deck stops once the last compared bit has crossed the pipeline and the
+# channel (lane) or come back as a loopback word on ck2g (loopback).
+TAIL_UI = {"lane": 30, "loopback": 48}
 
 # The DC operating point of the latch-rich deck does not converge, so the
 # transient starts from zero with the supplies ramped up before the clocks.
@@ -49,20 +58,24 @@ SUPPLY_RAMP = 80e-12
 SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 
 # ------------------------------------------------------------------------------
-# Fixed codes until the logic finds them
+# Loopback codes
 # ------------------------------------------------------------------------------
-# Pre 1 unit and post 20 half-units give the largest PRBS7 eye of a linear
-# estimate from the channel's pulse response with pads, and codes 25 and 23
-# give 50 ohm pulling up and down in the driver bench, both at typical. The
-# logic will search and calibrate these at every corner.
+# The loopback decks run with the driver off and take no model step, so every
+# group idles and the taps do not reach the pad. The impedance codes are the
+# driver bench's 50 ohm codes at typical; at other corners they only set how
+# hard the idle sets hold both pads at VDD/2.
 
-TYPICAL_CODES = {
-    "pre":      1,
-    "post":     20,
+LOOPBACK_CODES = {
+    "pre":      0,
+    "post":     0,
     "swing":    0,
     "zcode_pu": 25,
     "zcode_pd": 23,
 }
+
+# Fixed bench elements, printed by the model bench with its figures
+RREF_OHM = 206.25
+TERMINATION_OHM = 50.0
 
 # ------------------------------------------------------------------------------
 # Bench cells
@@ -108,6 +121,10 @@ def environment():
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key} names a missing file: {env[key]}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    driver = os.environ.get("LOOPBACK_DRIVER", "off")
+    if driver not in ("on", "off"):
+        raise BenchError(f"LOOPBACK_DRIVER must be on or off, got '{driver}'")
+    env["driver_on"] = int(driver == "on")
     return env
 
 
@@ -201,7 +218,7 @@ def deck(env, mode, bits, codes):
     lines.append("")
 
     # static controls
-    drv_en, lb_en = (1, 0) if mode == "lane" else (0, 1)
+    drv_en, lb_en = (1, 0) if mode == "lane" else (int(env.get("driver_on", 0)), 1)
     select = codemap.select_bits(codes["pre"], codes["post"], codes["swing"])
     for index, level in enumerate(select):
         lines.append(static_level(f"sel{index}", level, vdd).rstrip())
@@ -233,7 +250,7 @@ def deck(env, mode, bits, codes):
               "Xterm farp farn far_term",
               ""]
 
-    stop = DATA_START + WORDS * WORD + 1.9e-9
+    stop = DATA_START + (WORDS * 8 + TAIL_UI[mode]) * UI
     saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
     saved += [f"v(lbq{j})" for j in range(8)]
     if mode == "loopback":
@@ -250,6 +267,7 @@ def deck(env, mode, bits, codes):
     lines.append("wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8)))
     if mode == "loopback":
         lines.append("wrdata lbtiming.txt " + " ".join(LOOPBACK_PROBES))
+        lines.append("wrdata pads.txt v(padp) v(padn)")
     lines.append("quit")
     lines.append(".endc")
     lines.append(".end")
@@ -262,29 +280,12 @@ def deck(env, mode, bits, codes):
 
 def simulate(env, text):
     run = env["SIGNOFF_DIR"]
-    with open(os.path.join(run, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    spicerun.write_spiceinit(run)
     with open(os.path.join(run, "kitcells.sp"), "w") as handle:
         handle.write(kitcells.extract(KIT_CELLS))
-    path = os.path.join(run, "lane.sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(run, "lane.sp"), "w") as handle:
         handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(run, "ngspice.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=3600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(os.path.join(run, "ngspice.log")) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see ngspice.log")
-    for marker in ("aborted", "Error", "error:", "doAnalyses", "Timestep too small"):
-        if marker in text:
-            line = next(l for l in text.splitlines() if marker in l)
-            raise BenchError(f"ngspice reported '{line.strip()}'")
-    return cpu
+    return spicerun.run(run, "lane.sp", DECK_TIMEOUT, log_name="ngspice.log")
 
 
 def instance_count(paths):
@@ -385,9 +386,46 @@ def analyse_loopback(env, sent):
         received += [0 if level > env["vdd"] / 2 else 1 for level in levels]
     received = np.array(received, dtype=np.uint8)
     errors, first, offset = compare_stream(sent, received)
-    figures = {"prbs_bits": COMPARED, "prbs_errors": errors, "alignment_bits": offset}
+    figures = {"prbs_bits": COMPARED, "prbs_errors": errors, "alignment_bits": offset,
+               "driver_on": env["driver_on"]}
     figures.update(loopback_timing(env))
+    figures.update(loopback_levels(env, edges[0], edges[-1]))
     return figures
+
+
+def with_aperture(figures, aperture_s):
+    """Sampling offset from the clock offset and the sampler's aperture.
+
+    The loopback timing takes the sampler's falling ckf as the sampling
+    instant, while the StrongARM decides one aperture later, which its own
+    block bench measures at the same corner.
+    """
+    figures = dict(figures)
+    figures["clock_offset_ui"] = figures.pop("sample_offset_ui")
+    figures["aperture_ps"] = aperture_s * 1e12
+    figures["sample_offset_ui"] = figures["clock_offset_ui"] + aperture_s / UI
+    return figures
+
+
+def time_average(t, v, t0, t1):
+    """Mean of a waveform over [t0, t1], weighting each sample by its step."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise BenchError(f"average over {t0:.4g} to {t1:.4g} s lies outside the data")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t1 - t0))
+
+
+def loopback_levels(env, t0, t1):
+    """Pad levels and IP supply current over [t0, t1] in near loopback."""
+    run = env["SIGNOFF_DIR"]
+    t, (vp, vn) = txmeas.read_wrdata(os.path.join(run, "pads.txt"), 2)
+    t_sup, (i_sup,) = txmeas.read_wrdata(os.path.join(run, "supply.txt"), 1)
+    return {"pad_p_v": time_average(t, vp, t0, t1),
+            "pad_n_v": time_average(t, vn, t0, t1),
+            "pad_diff_mv": time_average(t, vp - vn, t0, t1) * 1e3,
+            "supply_ma": time_average(t_sup, -i_sup, t0, t1) * 1e3}
 
 
 def loopback_timing(env):
@@ -428,33 +466,129 @@ def loopback_timing(env):
 
 
 # ------------------------------------------------------------------------------
+# Model step
+# ------------------------------------------------------------------------------
+
+def model_step(env):
+    """Block runs, model parameters, and the logic on the model at this corner.
+
+    Returns the model's figures (codes chosen by the logic and the FIR search
+    among them) and the CPU seconds spent.
+    """
+    folder = os.path.join(env["SIGNOFF_DIR"], "model")
+    params, params_figures = modelparams.write_params(folder, environ=os.environ)
+    binary, build_cpu = model.build(folder)
+    figures = model.run_model(folder, params, binary)
+    figures.pop("samples")
+    figures.pop("eyes")
+    figures.update(params_figures)
+    figures["build_cpu_s"] = build_cpu
+    cpu = params_figures["params_cpu_s"] + build_cpu + figures["model_cpu_s"]
+    return figures, cpu
+
+
+def model_codes(figures):
+    return {name: int(figures[name]) for name in ("pre", "post", "swing", "zcode_pu", "zcode_pd")}
+
+
+def driver_at_codes(env, codes):
+    """Zout, de-emphasis and return loss of the transistor driver at the codes."""
+    folder = os.path.join(env["SIGNOFF_DIR"], "driver")
+    os.makedirs(folder, exist_ok=True)
+    measured = driver.zout_and_deemphasis(env, folder, codes["pre"], codes["post"],
+                                          codes["swing"], codes["zcode_pu"], codes["zcode_pd"])
+    loss = driver.return_loss_db(env, os.path.join(folder, "ac"), codes["zcode_pu"],
+                                 codes["zcode_pd"])
+    zout = [measured[f"zout_{pad}_{side}_ohm"] for pad in ("padp", "padn")
+            for side in ("up", "down")]
+    slopes = [measured[f"slope_{pad}_{side}_ohm"] for pad in ("padp", "padn")
+              for side in ("up", "down")]
+    figures = {
+        "zout_ohm": zout,
+        "zout_slope_ohm": slopes,
+        "deemph_range_db": measured["deemph_range_db"],
+        "deemph_step_db": measured["deemph_step_db"],
+        "deemph_db": measured["deemph_db"],
+        "idle_diff_mv": measured["idle_diff_v"] * 1e3,
+        "idle_current_ma": measured["idle_current_a"] * 1e3,
+        "return_loss_db": loss["return_loss_db"],
+    }
+    return figures, measured["cpu_s"] + loss["cpu_s"]
+
+
+def eye_agreement_pct(model_mv, transistor_mv):
+    """Model against transistor far-eye height, in percent of the transistor's."""
+    if transistor_mv <= 0:
+        raise BenchError(f"the transistor far eye is closed ({transistor_mv:.1f} mV), "
+                         "so no agreement can be taken")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100.0
+
+
+def print_figures(figures):
+    """One line a value; a list prints every value under its name."""
+    for name, value in figures.items():
+        for item in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {item:.6g}")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("lane", "loopback"):
-        fail("usage: lane.py lane|loopback")
+    if len(argv) != 2 or argv[1] not in ("model", "lane", "loopback"):
+        fail("usage: lane.py model|lane|loopback")
     mode = argv[1]
+    figures = {}
     try:
         env = environment()
+        cpu = 0.0
+        if mode in ("model", "lane"):
+            model_figures, model_cpu = model_step(env)
+            codes = model_codes(model_figures)
+            cpu += model_cpu
+        else:
+            codes = dict(LOOPBACK_CODES)
+
+        if mode == "model":
+            figures.update(model_figures)
+            driver_figures, driver_cpu = driver_at_codes(env, codes)
+            figures.update(driver_figures)
+            figures["rref_ohm"] = RREF_OHM
+            figures["termination_ohm"] = TERMINATION_OHM
+            figures["cpu_s"] = cpu + driver_cpu
+            print_figures(figures)
+            return
+
         sent = txmeas.prbs7(WORDS * 8)
         with open(os.path.join(env["SIGNOFF_DIR"], "stimulus.txt"), "w") as handle:
             handle.write("".join(str(b) for b in sent) + "\n")
-        text, stop = deck(env, mode, sent, TYPICAL_CODES)
-        cpu = simulate(env, text)
+        text, stop = deck(env, mode, sent, codes)
+        deck_cpu = simulate(env, text)
+        cpu += deck_cpu
         if mode == "lane":
             figures = analyse_lane(env, sent, stop)
+            figures["model_far_eye_mv"] = model_figures["far_eye_mv"]
+            figures["eye_agree_pct"] = eye_agreement_pct(model_figures["far_eye_mv"],
+                                                         figures["far_eye_mv"])
         else:
             figures = analyse_loopback(env, sent)
+            mean, _, _, aperture_cpu = aperture.aperture_offset_s(
+                env, os.path.join(env["SIGNOFF_DIR"], "aperture"))
+            figures = with_aperture(figures, mean)
+            cpu += aperture_cpu
+        for name in ("pre", "post", "swing", "zcode_pu", "zcode_pd"):
+            figures[name] = codes[name]
         figures["instances"] = instance_count([env["SIGNOFF_NETLIST"],
                                                os.path.join(ROOT, "circuits", "tx_top.sp")])
-        figures["cpu_s_per_bit"] = cpu / (stop / UI)
-    except (BenchError, txmeas.MeasureError, kitcells.KitError, ValueError, OSError) as error:
+        figures["simulated_ui"] = stop / UI
+        figures["cpu_s"] = cpu
+        figures["cpu_s_per_bit"] = deck_cpu / (stop / UI)
+    except (BenchError, aperture.BenchError, spicerun.SpiceError, txmeas.MeasureError,
+            kitcells.KitError, modelparams.ParamsError, model.ModelError, driver.DriverError,
+            channel.SimulationError, ValueError, OSError) as error:
         fail(str(error))
-    except subprocess.TimeoutExpired:
-        fail("ngspice ran past its time-out")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ EDGE = 15e-12
 MAX_STEP = 2.5e-12
 
 CIRCUITS = ["tx_ckbuf", "tx_ser84", "tx_mux41", "tx_predrv", "tx_sst", "tx_lbbuf",
-            "tx_lbsamp", "tx_sacmp"]
+            "tx_lbsamp", "tx_zrep", "tx_sacmp"]
 
 
 class ParamsError(Exception):
@@ -533,75 +533,36 @@ def channel_step(folder):
 # Calibration
 # ------------------------------------------------------------------------------
 
-def comparator(values, folder):
-    """Untrimmed offset, trim step and clock-to-output of the nominal tx_sacmp.
+def calibration(values, folder):
+    """Replica tables and comparator figures from the decks of benches/calib.py.
 
-    The threshold is found by bisection at trim codes 24, 32 and 40, one deck
-    a step, with no mismatch, on the decks of benches/calib.py.
+    The replica conductances are measured on tx_zrep itself at VDD/2, and the
+    comparator's offset, trim step and clock to output on tx_sacmp without
+    mismatch.
     """
-    env = {"SIGNOFF_HEADER": values["header_path"], "SIGNOFF_NETLIST": values["netlist_path"],
-           "vdd": values["vdd"], "temp": values["temp"], "rscale": values["rscale"],
-           "cscale": values["cscale"], "wl": values["wl"]}
-    trims = [24, 32, 40]
-    cpu = [0.0]
-    runs = [0]
-
-    def decide(levels):
-        runs[0] += 1
-        comparators = [{"trim": trim, "dv": level} for trim, level in zip(trims, levels)]
-        try:
-            bits, spent = calib.run_decisions(env, folder, f"threshold{runs[0]}", comparators, 1)
-        except calib.CalibError as error:
-            raise ParamsError(f"comparator: {error}") from None
-        cpu[0] += spent
-        return [int(row[0]) for row in bits]
-
-    try:
-        thresholds, outside = calib.threshold_search(decide, len(trims), -0.08, 0.08, 0.25e-3)
-    except calib.CalibError as error:
-        raise ParamsError(f"comparator: {error}") from None
-    if np.any(outside):
-        raise ParamsError(f"comparator: a threshold lies outside +-80 mV at trims {trims}")
-    offset = float(thresholds[1])
-    step = float((thresholds[2] - thresholds[0]) / (trims[2] - trims[0]))
-
-    # clock to output on a rising decision after a falling one, retried at a
-    # smaller step on a Newton failure as benches/calib.py does
-    half = values["vdd"] / 2
+    settings = {
+        "SIGNOFF_DIR": os.path.abspath(folder),
+        "SIGNOFF_HEADER": values["header_path"],
+        "SIGNOFF_NETLIST": values["netlist_path"],
+        "SIGNOFF_PROCESS": values["process"],
+        "SIGNOFF_VDD": f"{values['vdd']:g}",
+        "SIGNOFF_TEMP": f"{values['temp']:g}",
+        "SIGNOFF_SEED": "1",
+        "SIGNOFF_RSCALE": f"{values['rscale']:g}",
+        "SIGNOFF_CSCALE": f"{values['cscale']:g}",
+        "SIGNOFF_WL": f"{values['wl']:g}",
+    }
     os.makedirs(folder, exist_ok=True)
-    spicerun.write_spiceinit(folder)
-    for max_step in calib.MAX_STEPS:
-        text, reads = calib.comparator_deck(env, [{"trim": 32, "dv": [0.02, -0.02, 0.02]}], 3,
-                                            max_step)
-        text = text.replace("echo DECISIONS DONE", "set numdgt=15\nwrdata delay.txt v(clk0) v(out0)"
-                            "\necho DECISIONS DONE")
-        with open(os.path.join(folder, "delay.sp"), "w") as handle:
-            handle.write(text)
-        try:
-            cpu[0] += spicerun.run(folder, "delay.sp", DECK_TIMEOUT)
-            break
-        except spicerun.SpiceError as error:
-            numeric = any(word in str(error).lower() for word in calib.NEWTON_FAILURES)
-            if not numeric or max_step == calib.MAX_STEPS[-1]:
-                raise ParamsError(f"comparator delay: {error}") from None
+    before = calib.cpu_seconds()
     try:
-        t, (clock, out) = txmeas.read_wrdata(os.path.join(folder, "delay.txt"), 2)
-    except txmeas.MeasureError as error:
-        raise ParamsError(f"comparator delay: {error}") from None
-    # out is low at the second read and rises for the third decision
-    rises = edges(t, out, half, reads[1], +1)
-    if not rises.size or rises[0] > reads[2]:
-        raise ParamsError("comparator delay: out did not rise for the third decision")
-    out_at = rises[0]
-    clocks = edges(t, clock, half, 0.0, +1)
-    if not np.any(clocks < out_at):
-        raise ParamsError("comparator delay: no clock edge before the decision")
-    clock_at = clocks[clocks < out_at][-1]
-    delay = out_at - clock_at
-    if not 0 < delay < calib.PERIOD / 2:
-        raise ParamsError(f"comparator clock to output {delay * 1e12:.1f} ps out of range")
-    return {"cmp_offset_v": offset, "cmp_trim_step_v": step, "cmp_delay_s": delay,
-            "cmp_thresholds_v": dict(zip(trims, (float(value) for value in thresholds)))}, cpu[0]
+        measured = calib.model_parameters(folder, settings)
+    except (calib.CalibError, spicerun.SpiceError, txmeas.MeasureError) as error:
+        raise ParamsError(f"calibration blocks: {error}") from None
+    return {"zrep_pu_g": np.asarray(measured["zrep_pu_g"], dtype=float),
+            "zrep_pd_g": np.asarray(measured["zrep_pd_g"], dtype=float),
+            "cmp_offset_v": measured["cmp_offset_v"],
+            "cmp_trim_step_v": measured["cmp_trim_step_v"],
+            "cmp_delay_s": measured["cmp_delay_s"]}, calib.cpu_seconds() - before
 
 
 # ------------------------------------------------------------------------------
@@ -625,7 +586,7 @@ def measure(values, folder):
     clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
     cpu += spent
     step = channel_step(os.path.join(folder, "channel"))
-    cmp, spent = comparator(values, os.path.join(folder, "comparator"))
+    cmp, spent = calibration(values, os.path.join(folder, "calibration"))
     cpu += spent
 
     measured.update(edge)
@@ -648,14 +609,14 @@ def format_params(values, measured):
         f"# simulations at {values['name']} ({values['process']}, {values['vdd']:g} V, "
         f"{values['temp']:g} C, rscale {values['rscale']:g}, cscale {values['cscale']:g}, "
         f"wl {values['wl']:g}).",
-        "# The replica tables are 8/33 of the driver's pad tables, because no replica",
-        "# extraction exists yet, and the comparator is the nominal tx_sacmp.",
+        "# The replica tables are tx_zrep's own, and the comparator is tx_sacmp",
+        "# without mismatch.",
         "",
         f"vdd               {values['vdd']:g}",
         f"rref_ohm          {RREF:g}",
         "",
-        table_line("zrep_pu_g", measured["drv_pu_g"] * 8 / 33),
-        table_line("zrep_pd_g", measured["drv_pd_g"] * 8 / 33),
+        table_line("zrep_pu_g", measured["zrep_pu_g"]),
+        table_line("zrep_pd_g", measured["zrep_pd_g"]),
         f"cmp_offset_v      {measured['cmp_offset_v']:.6e}",
         f"cmp_trim_step_v   {measured['cmp_trim_step_v']:.6e}",
         f"cmp_delay_s       {measured['cmp_delay_s']:.6e}",

@@ -112,3 +112,97 @@ def test_instance_count_missing_cell(tmp_path):
     netlist.write_text(".subckt tx_top a b\nX1 a b nowhere\n.ends\n")
     with pytest.raises(lane.BenchError):
         lane.instance_count([str(netlist)])
+
+
+# ------------------------------------------------------------------------------
+# Loopback levels
+# ------------------------------------------------------------------------------
+
+
+def test_time_average_weights_uneven_steps():
+    # 0 V for 1 ns then 1 V for 3 ns, sampled unevenly: the mean is 0.75 V
+    t = np.array([0.0, 0.2e-9, 1.0e-9, 1.0001e-9, 1.5e-9, 4.0e-9])
+    v = np.array([0.0, 0.0, 0.0, 1.0, 1.0, 1.0])
+    assert lane.time_average(t, v, 0.0, 4.0e-9) == pytest.approx(0.75, abs=1e-3)
+    assert lane.time_average(t, v, 1.0001e-9, 4.0e-9) == pytest.approx(1.0)
+
+
+def test_time_average_sign_kept():
+    t = np.linspace(0, 1e-9, 11)
+    assert lane.time_average(t, -0.35 * np.ones(11), 0.1e-9, 0.9e-9) == pytest.approx(-0.35)
+
+
+def test_time_average_outside_data_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(lane.BenchError):
+        lane.time_average(t, np.ones(11), 0.5e-9, 2e-9)
+    with pytest.raises(lane.BenchError):
+        lane.time_average(t, np.ones(11), 0.6e-9, 0.5e-9)
+
+
+def test_loopback_levels_from_files(tmp_path):
+    t = np.linspace(0, 10e-9, 1001)
+    with open(tmp_path / "pads.txt", "w") as handle:
+        for time in t:
+            handle.write(f" {time:.6e}  0.3600 {time:.6e}  0.3400\n")
+    with open(tmp_path / "supply.txt", "w") as handle:
+        for time in t:
+            handle.write(f" {time:.6e}  -7.0e-3\n")
+    levels = lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
+    assert levels["pad_p_v"] == pytest.approx(0.36)
+    assert levels["pad_n_v"] == pytest.approx(0.34)
+    assert levels["pad_diff_mv"] == pytest.approx(20.0)
+    assert levels["supply_ma"] == pytest.approx(7.0)
+
+
+def test_loopback_levels_missing_file_fails(tmp_path):
+    with pytest.raises((txmeas.MeasureError, OSError)):
+        lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
+
+
+def test_aperture_moves_the_sampling_instant_late():
+    figures = lane.with_aperture({"sample_offset_ui": -0.1645, "prbs_errors": 0}, 11.73e-12)
+    assert figures["clock_offset_ui"] == pytest.approx(-0.1645)
+    assert figures["sample_offset_ui"] == pytest.approx(-0.1645 + 0.18768, abs=1e-4)
+    assert figures["aperture_ps"] == pytest.approx(11.73)
+    assert figures["prbs_errors"] == 0
+
+
+def test_aperture_needs_the_clock_offset():
+    with pytest.raises(KeyError):
+        lane.with_aperture({"prbs_errors": 0}, 11.73e-12)
+
+
+# ------------------------------------------------------------------------------
+# Model step glue
+# ------------------------------------------------------------------------------
+
+
+def test_eye_agreement_known_answer():
+    assert lane.eye_agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.eye_agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    # taken against the transistor eye, so the two orders differ
+    assert lane.eye_agreement_pct(100.0, 80.0) == pytest.approx(25.0)
+    assert lane.eye_agreement_pct(80.0, 100.0) == pytest.approx(20.0)
+
+
+def test_eye_agreement_closed_transistor_eye_fails():
+    with pytest.raises(lane.BenchError):
+        lane.eye_agreement_pct(50.0, -3.0)
+    with pytest.raises(lane.BenchError):
+        lane.eye_agreement_pct(50.0, 0.0)
+
+
+def test_model_codes_taken_from_figures():
+    figures = {"pre": 1.0, "post": 21.0, "swing": 0.0, "zcode_pu": 25.0, "zcode_pd": 24.0,
+               "far_eye_mv": 106.5}
+    assert lane.model_codes(figures) == {"pre": 1, "post": 21, "swing": 0,
+                                         "zcode_pu": 25, "zcode_pd": 24}
+    with pytest.raises(KeyError):
+        lane.model_codes({"pre": 1})
+
+
+def test_print_figures_repeats_a_list(capsys):
+    lane.print_figures({"zout_ohm": [49.8, 50.25], "pre": 1})
+    assert capsys.readouterr().out.splitlines() == ["zout_ohm = 49.8", "zout_ohm = 50.25",
+                                                    "pre = 1"]

@@ -165,6 +165,7 @@ def measured_values(**changes):
               "lbsamp_replica_s": 108e-12, "lbsamp_clk_q_s": 42e-12, "lbsamp_ckd_s": 3.4e-12,
               "cmp_offset_v": 3e-3, "cmp_trim_step_v": 2e-3, "cmp_delay_s": 40e-12,
               "drv_pu_g": np.linspace(0.013, 0.031, 64), "drv_pd_g": np.linspace(0.013, 0.032, 64),
+              "zrep_pu_g": np.linspace(0.0031, 0.0075, 64), "zrep_pd_g": np.linspace(0.0032, 0.0078, 64),
               "chan_step_v": np.linspace(0.0, 0.49, 1201)}
     values.update(changes)
     return values
@@ -201,7 +202,9 @@ def test_format_params_wrong_table_shape_fails():
 def test_format_params_tables():
     table = parse(modelparams.format_params(CORNER, measured_values()))
     assert len(table["drv_pu_g"]) == 64 and len(table["zrep_pu_g"]) == 64
-    assert table["zrep_pd_g"][63] == pytest.approx(0.032 * 8 / 33, rel=1e-5)
+    # the replica tables are tx_zrep's own, never scaled from the driver's
+    assert table["zrep_pd_g"][63] == pytest.approx(0.0078, rel=1e-5)
+    assert table["zrep_pu_g"][0] == pytest.approx(0.0031, rel=1e-5)
     assert len(table["chan_step_v"]) == 1201
     assert table["rref_ohm"] == [206.25]
 

@@ -1,0 +1,879 @@
+# ------------------------------------------------------------------------------
+# calib.py          comparator and replica decks for impedance calibration
+# ------------------------------------------------------------------------------
+import os
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import spicerun  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Calibration constants
+# ------------------------------------------------------------------------------
+RREF        = 206.25             # ohm, eight units of a 50 ohm pad
+TRIM_BITS   = 6
+TRIM_START  = 32
+VOTES       = 3
+CODES       = 64
+
+# Decisions come faster than the logic's cmp_clk, to save CPU time, with
+# 450 ps to decide and 250 ps to precharge.
+PERIOD      = 700e-12
+EVALUATE    = 450e-12
+FIRST_RISE  = 0.2e-9
+EDGE        = 20e-12
+
+# The first decision after the start from zero reads several mV off, because
+# the integration nodes and the trim cells are not yet fully precharged, so
+# every deck opens with a warm-up decision whose answer is dropped.
+WARMUP      = 1
+
+# Inputs and trim codes change just after the clock falls, as the logic's do.
+CHANGE_LEAD = PERIOD - EVALUATE - EDGE
+
+# bench sources
+INPUT_R     = 1e3                # select switch and node, seen from the comparator
+INPUT_C     = 5e-15
+STATIC_R    = 1e3                # logic flop driving a static code
+
+# The latches have no preferred state, so the operating point only converges
+# through gmin stepping. Transients start from zero with the supply ramped.
+SUPPLY_RAMP = 150e-12
+DECK_TIMEOUT = 600
+
+# BSIM-CMG has no voltage limiting, and now and then a 10 ps step into a
+# decision sends Newton so far off that a device's internal node loses its
+# conductance (singular matrix) or no smaller step converges (timestep too
+# small). Such a deck is run again with the next smaller limit.
+MAX_STEPS   = (10e-12, 5e-12, 2.5e-12)
+NEWTON_FAILURES = ("timestep too small", "singular matrix")
+
+# Every matched pair of the StrongARM gets a threshold offset of SIGMA_PAIR
+# between its two devices, half on each side.
+SIGMA_PAIR  = 10e-3
+PAIRS       = [("nin1", "nin2"), ("nlt1", "nlt2"), ("nlp1", "nlp2"),
+               ("npx1", "npx2"), ("npd1", "npd2")]
+
+
+class CalibError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Run environment
+# ------------------------------------------------------------------------------
+def environment(source=None):
+    """SIGNOFF_* settings of the run (os.environ unless a mapping is given)."""
+    source = os.environ if source is None else source
+    env = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS",
+                "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "SIGNOFF_RSCALE",
+                "SIGNOFF_CSCALE", "SIGNOFF_WL"):
+        value = source.get(key)
+        if value is None or (not value.strip() and key != "SIGNOFF_SEED"):
+            raise CalibError(f"{key} is not set")
+        env[key] = value.strip()
+
+    # A run without samples sets SIGNOFF_SEED empty, and its header then
+    # seeds with 1, so the mismatch draws take 1 as well.
+    if not env["SIGNOFF_SEED"]:
+        env["SIGNOFF_SEED"] = "1"
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[key]):
+            raise CalibError(f"{key} names a missing file: {env[key]}")
+    try:
+        for key in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_WL"):
+            env[key.split("_", 1)[1].lower()] = float(env[key])
+        env["seed"] = int(env["SIGNOFF_SEED"])
+    except ValueError as error:
+        raise CalibError(f"unreadable SIGNOFF setting: {error}")
+    process = env["SIGNOFF_PROCESS"].lower()
+    with open(env["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    if not re.search(rf"7nm_{process}\.pm", header, re.IGNORECASE):
+        raise CalibError(f"the header does not load the {process} model card")
+    os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
+    env["source"] = source
+    return env
+
+
+def preamble(env, title):
+    """Title, header and netlist, then the run's own supply, temperature and scales.
+
+    The values from the environment follow the header, so a crossed corner
+    (for example ss at -40 C) runs without a header of its own."""
+    return [title,
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            f".temp {env['temp']:g}",
+            f".param vdd={env['vdd']:g} rscale={env['rscale']:g} cscale={env['cscale']:g} wl={env['wl']:g}",
+            ".options klu rshunt=1e12",
+            ""]
+
+
+def junction(fins):
+    area = fins * 7.29e-16
+    return f"asej={area:.4g} adej={area:.4g} psej={fins * 54}n pdej={fins * 54}n"
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+def pair_offsets(seed, index, pairs=len(PAIRS), sigma=SIGMA_PAIR):
+    """Threshold offset of each matched pair for mismatch sample index of a run seed."""
+    generator = np.random.default_rng([int(seed), int(index)])
+    return sigma * generator.standard_normal(pairs)
+
+
+def mismatch_lines(instance, offsets):
+    """alter lines that split each pair's offset between its two devices."""
+    lines = []
+    for (first, second), offset in zip(PAIRS, offsets):
+        lines.append(f"alter @n.{instance}.{first}[delvtrand] = {offset / 2:.6e}")
+        lines.append(f"alter @n.{instance}.{second}[delvtrand] = {-offset / 2:.6e}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Comparator deck
+# ------------------------------------------------------------------------------
+def decision_time(index):
+    """Rising clock edge of decision index, counted after the warm-up."""
+    return FIRST_RISE + (index + WARMUP) * PERIOD
+
+
+def comparator_deck(env, comparators, decisions, max_step=MAX_STEPS[0]):
+    """Deck of independent tx_sacmp instances clocked together.
+
+    comparators is a list of dicts with 'trim' (0..63), 'dv' (V, inp above inn,
+    a number or one value per decision) and optional 'offsets' (V per pair).
+    Returns the deck text and the times at which out is read."""
+    vdd = env["vdd"]
+    vref = vdd / 2
+    slots = decisions + WARMUP
+    stop = FIRST_RISE + slots * PERIOD
+    lines = preamble(env, "* tx_sacmp decisions")
+    lines += [
+        ".subckt calib_inv a y vdd vss",
+        f"Np y a vdd vdd pmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Nn y a vss vss nmos_slvt l=20n nfin=4 {junction(4)}",
+        ".ends calib_inv",
+        ".subckt calib_load a vdd vss",
+        f"Np y a vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
+        f"Nn y a vss vss nmos_rvt l=20n nfin=2 {junction(2)}",
+        ".ends calib_load",
+        "",
+        f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+        "Vss vss 0 0",
+        f"Vref vref_src 0 {vref:.6f}",
+    ]
+
+    # The clock source is inverted because each comparator has its own
+    # inverter stand-in for the logic's clock driver.
+    high = EVALUATE - EDGE
+    lines.append(f"Vclk clk_src 0 PULSE({vdd:.4f} 0 {FIRST_RISE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
+                 f"{high:.4e} {PERIOD:.4e})")
+    lines.append("Rclk clk_src clk_in 50")
+
+    reads = [decision_time(i) + 0.9 * PERIOD for i in range(decisions)]
+    for k, comp in enumerate(comparators):
+        trims = list(comp["trim"]) if np.ndim(comp["trim"]) else [comp["trim"]] * decisions
+        if len(trims) != decisions or any(not 0 <= int(code) < CODES for code in trims):
+            raise CalibError(f"trim codes {comp['trim']} do not fit {decisions} decisions")
+        dv = comp["dv"]
+        steps = list(dv) if np.ndim(dv) else [dv] * decisions
+        if len(steps) != decisions:
+            raise CalibError("one input step per decision is needed")
+        trims = [trims[0]] * WARMUP + trims
+        steps = [steps[0]] * WARMUP + steps
+        lines.append(f"* comparator {k}")
+        points = [(0.0, vref + steps[0])]
+        for i in range(1, slots):
+            change = FIRST_RISE + i * PERIOD - CHANGE_LEAD
+            points += [(change, vref + steps[i - 1]), (change + EDGE, vref + steps[i])]
+        lines.append(f"Vp{k} inp_src{k} 0 PWL(" + " ".join(f"{t:.4e} {v:.7f}" for t, v in points) + ")")
+        lines.append(f"Rp{k} inp_src{k} inp{k} {INPUT_R:g}")
+        lines.append(f"Cp{k} inp{k} 0 {INPUT_C:g}")
+        lines.append(f"Rn{k} vref_src inn{k} {INPUT_R:g}")
+        lines.append(f"Cn{k} inn{k} 0 {INPUT_C:g}")
+        for bit in range(TRIM_BITS):
+            levels = code_pwl([int(code) for code in trims], bit, vdd, FIRST_RISE - CHANGE_LEAD, PERIOD)
+            lines.append(f"Vt{k}_{bit} trim_src{k}_{bit} 0 PWL({levels})")
+            lines.append(f"Rt{k}_{bit} trim_src{k}_{bit} trim{k}_{bit} {STATIC_R:g}")
+        lines.append(f"Xck{k} clk_in clk{k} vdd vss calib_inv")
+        trims = " ".join(f"trim{k}_{bit}" for bit in range(TRIM_BITS))
+        lines.append(f"Xc{k} inp{k} inn{k} clk{k} {trims} out{k} vdd vss tx_sacmp")
+        lines.append(f"Xl{k} out{k} vdd vss calib_load")
+
+    lines += ["", f".tran 1p {stop:.4e} 0 {max_step:.2e} uic",
+              ".save " + " ".join(f"v(out{k})" for k in range(len(comparators))) + " v(clk0)",
+              ".control"]
+    for k, comp in enumerate(comparators):
+        if comp.get("offsets") is not None:
+            lines += mismatch_lines(f"xc{k}", comp["offsets"])
+    lines.append("run")
+    for k in range(len(comparators)):
+        for i, t in enumerate(reads):
+            lines.append(f"meas tran o{k}_{i} find v(out{k}) at={t:.4e}")
+    lines += ["echo DECISIONS DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", reads
+
+
+VALUE = re.compile(r"^\s*o(\d+)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def read_decisions(text, comparators, decisions, vdd):
+    """Decision bits [comparator][decision] from the meas lines of a log."""
+    if "DECISIONS DONE" not in text:
+        raise CalibError("the decision run stopped early")
+    levels = np.full((comparators, decisions), np.nan)
+    for match in VALUE.finditer(text):
+        k, i = int(match.group(1)), int(match.group(2))
+        if k >= comparators or i >= decisions:
+            raise CalibError(f"unexpected decision o{k}_{i}")
+        try:
+            levels[k, i] = float(match.group(3))
+        except ValueError:
+            raise CalibError(f"unreadable decision o{k}_{i} = {match.group(3)}")
+    if np.isnan(levels).any():
+        raise CalibError("a decision is missing from the log")
+    low, high = levels < 0.2 * vdd, levels > 0.8 * vdd
+    if not (low | high).all():
+        raise CalibError("an output sat between the rails when it was read")
+    return high.astype(int)
+
+
+def simulate(folder, name, deck_for, steps, paused=False):
+    """Write deck_for(max_step) and run it, again with the next smaller step
+    limit after a Newton failure (the failed log is kept); returns the log."""
+    os.makedirs(folder, exist_ok=True)
+    spicerun.write_spiceinit(folder)
+    log = os.path.join(folder, f"{name}.log")
+    for max_step in steps:
+        with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+            handle.write(deck_for(max_step))
+        try:
+            if paused:
+                run_paused(folder, f"{name}.sp")
+            else:
+                spicerun.run(folder, f"{name}.sp", DECK_TIMEOUT)
+        except spicerun.SpiceError as error:
+            numeric = any(word in str(error).lower() for word in NEWTON_FAILURES)
+            if not numeric or max_step == steps[-1]:
+                raise
+            simulate.retries += 1
+            os.replace(log, os.path.join(folder, f"{name}_{max_step * 1e12:g}ps.log"))
+            continue
+        with open(log, errors="replace") as handle:
+            return handle.read()
+
+
+simulate.retries = 0
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_decisions(env, folder, name, comparators, decisions):
+    """Simulate the decisions; returns bits [comparator][decision] and the
+    CPU seconds of the runs, retries included."""
+    start = cpu_seconds()
+    log = simulate(folder, name, lambda step: comparator_deck(env, comparators, decisions, step)[0], MAX_STEPS)
+    return read_decisions(log, len(comparators), decisions, env["vdd"]), cpu_seconds() - start
+
+
+# ------------------------------------------------------------------------------
+# Logic's algorithms
+# ------------------------------------------------------------------------------
+def majority(votes):
+    votes = list(votes)
+    if len(votes) != VOTES or any(vote not in (0, 1) for vote in votes):
+        raise CalibError(f"a trim step needs {VOTES} decisions of 0 or 1, got {votes}")
+    return int(sum(votes) * 2 > len(votes))
+
+
+TRIM_OK, NO_ANSWER, TRIM_END = "ok", "no answer", "trim end"
+
+
+def logic_trim(decide_ends, decide_votes, count):
+    """Offset trim of count comparators, as the logic's sequencer runs it.
+
+    decide_ends() returns, for each comparator, one decision at trim 0 and one
+    at trim 63, and decide_votes(codes) VOTES decisions at the given codes,
+    both inputs at vref. Equal answers at the ends stop the trim (no answer,
+    code 63). Otherwise the search starts at 32, MSB first, and keeps a bit
+    while its majority equals the answer at trim 0, so it ends on the last
+    code on the trim-0 side of the threshold. A result of 0 or 63 is a trim
+    end. Returns the codes and a status for each comparator."""
+    ends = decide_ends()
+    if len(ends) != count:
+        raise CalibError("an end decision set is missing comparators")
+    low_end = []
+    for pair in ends:
+        if len(pair) != 2 or any(bit not in (0, 1) for bit in pair):
+            raise CalibError(f"end decisions must be two bits, got {pair}")
+        low_end.append(pair[0])
+    status = [TRIM_OK if pair[0] != pair[1] else NO_ANSWER for pair in ends]
+    codes = [0] * count
+    for bit in reversed(range(TRIM_BITS)):
+        trial = [code | (1 << bit) for code in codes]
+        votes = decide_votes(trial)
+        if len(votes) != count:
+            raise CalibError("a decision set is missing comparators")
+        codes = [tried if majority(vote) == low else code
+                 for code, tried, vote, low in zip(codes, trial, votes, low_end)]
+    for k in range(count):
+        if status[k] == NO_ANSWER:
+            codes[k] = CODES - 1
+        elif codes[k] in (0, CODES - 1):
+            status[k] = TRIM_END
+    return codes, status
+
+
+def threshold_search(decide, count, low, high, resolution):
+    """Input-referred threshold of count comparators by bisection.
+
+    decide(levels) returns one decision per comparator with inp - inn at the
+    given level. low and high are numbers or one per comparator, and the
+    narrowest bracket is halved down to resolution, the others as often. The
+    threshold is where out changes from 0 to 1. Returns the
+    thresholds and a flag per comparator that is set when the search ended
+    at an end of the bracket, where the threshold may lie outside it."""
+    low = np.broadcast_to(np.asarray(low, dtype=float), (count,)).copy()
+    high = np.broadcast_to(np.asarray(high, dtype=float), (count,)).copy()
+    if (high <= low).any():
+        raise CalibError("a search bracket is empty")
+    lows, highs = low.copy(), high.copy()
+    steps = int(np.ceil(np.log2(np.min(high - low) / resolution)))
+    for _ in range(steps):
+        middle = (lows + highs) / 2
+        bits = decide(list(middle))
+        if len(bits) != count:
+            raise CalibError("a decision set is missing comparators")
+        for k in range(count):
+            if bits[k] not in (0, 1):
+                raise CalibError(f"decision {bits[k]} is not 0 or 1")
+            if bits[k]:
+                highs[k] = middle[k]
+            else:
+                lows[k] = middle[k]
+    outside = (lows <= low) | (highs >= high)
+    return (lows + highs) / 2, outside
+
+
+def pullup_search(node_above, last=CODES - 1):
+    """Pull-up calibration: the first code whose decision is 1, or None at the end."""
+    for code in range(last + 1):
+        if node_above(code):
+            return code
+    return None
+
+
+def pulldown_search(node_above, last=CODES - 1):
+    """Pull-down calibration: the first code whose decision is 0, or None at the end."""
+    for code in range(last + 1):
+        if not node_above(code):
+            return code
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Replica sweep
+# ------------------------------------------------------------------------------
+def code_pwl(codes, bit, vdd, start, hold):
+    """PWL points that hold bit of each code in turn for hold seconds."""
+    points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
+    for index in range(1, len(codes)):
+        before, after = (codes[index - 1] >> bit) & 1, (codes[index] >> bit) & 1
+        if before != after:
+            change = start + index * hold
+            points += [(change, vdd * before), (change + EDGE, vdd * after)]
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+# The operating point of BSIM-CMG decks only converges through gmin stepping,
+# which reports a singular matrix, so the sweeps are quasi-static transients
+# from zero that step the code every REPLICA_HOLD.
+REPLICA_START = 0.3e-9
+REPLICA_HOLD  = 0.3e-9
+REPLICA_STEPS = (25e-12, 10e-12, 5e-12)
+REPLICA_AVERAGE = 50e-12
+
+# A change of zsel drives pu_g, and with it 928 gate fins, through the
+# decode, so each sweep first holds its first code for REPLICA_LEAD holds.
+REPLICA_LEAD  = 3
+
+
+def replica_halves(mode, code_pu=None):
+    """(label, zsel, pull-up codes, pull-down codes) of each sweep in a deck."""
+    codes, zeros = list(range(CODES)), [0] * CODES
+    if mode == "currents":
+        return [("pu", 0, codes, zeros), ("pd", 3, zeros, codes)]
+    if mode == "pullup":
+        return [("0", 0, codes, zeros)]
+    if mode == "pulldown":
+        if code_pu is None or not 0 <= int(code_pu) < CODES:
+            raise CalibError(f"the pull-down sweep needs a pull-up code, got {code_pu}")
+        return [("1", 1, [int(code_pu)] * CODES, codes)]
+    raise CalibError(f"unknown replica sweep {mode}")
+
+
+def replica_deck(env, mode, code_pu=None, max_step=REPLICA_STEPS[0]):
+    """Code sweep of tx_zrep with tx_sacmp on its inputs.
+
+    In mode currents the zq pin is forced to VDD/2. Copy one pulls up at
+    zsel 0 and, with its switch gates high in park (zsel 3), pulls down
+    through the same legs as the pull-down half, so the measures give both
+    replica currents i(vzq). In modes pullup and pulldown the zq pin carries
+    Rref and the measures give v(zq), v(mid), v(inp) and v(inn) of the
+    logic's pull-up search (zsel 0) or pull-down search (zsel 1, the
+    pull-up half at code_pu)."""
+    vdd = env["vdd"]
+    halves = replica_halves(mode, code_pu)
+    held = lambda values: [values[0]] * REPLICA_LEAD + list(values)
+    pu_codes = [code for half in halves for code in held(half[2])]
+    pd_codes = [code for half in halves for code in held(half[3])]
+    selects = [half[1] for half in halves for _ in range(REPLICA_LEAD + CODES)]
+    stop = REPLICA_START + len(selects) * REPLICA_HOLD
+    lines = preamble(env, "* tx_zrep code sweep")
+    lines += [f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", "Vss vss 0 0",
+              f"Vref vref_src 0 {vdd / 2:.6f}", "Rref_src vref_src vref 1k", "Cvref vref 0 100f"]
+    if mode == "currents":
+        lines.append(f"Vzq zq 0 {vdd / 2:.6f}")
+    else:
+        lines.append(f"Rref zq 0 {RREF}")
+    for bit in range(TRIM_BITS):
+        lines.append(f"Vpu{bit} zpu_src{bit} 0 PWL({code_pwl(pu_codes, bit, vdd, REPLICA_START, REPLICA_HOLD)})")
+        lines.append(f"Rpu{bit} zpu_src{bit} zcode_pu{bit} {STATIC_R:g}")
+        lines.append(f"Vpd{bit} zpd_src{bit} 0 PWL({code_pwl(pd_codes, bit, vdd, REPLICA_START, REPLICA_HOLD)})")
+        lines.append(f"Rpd{bit} zpd_src{bit} zcode_pd{bit} {STATIC_R:g}")
+        lines.append(f"Vtr{bit} trim{bit} 0 {vdd * ((TRIM_START >> bit) & 1):.4f}")
+    for bit, name in ((0, "zsel0"), (1, "zsel1")):
+        lines.append(f"V{name} {name}_src 0 PWL({code_pwl(selects, bit, vdd, REPLICA_START, REPLICA_HOLD)})")
+        lines.append(f"R{name} {name}_src {name} {STATIC_R:g}")
+    lines.append("Vclk clk 0 0")
+    zpu = " ".join(f"zcode_pu{bit}" for bit in range(TRIM_BITS))
+    zpd = " ".join(f"zcode_pd{bit}" for bit in range(TRIM_BITS))
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+    lines += [f"Xrep {zpu} {zpd} zsel0 zsel1 zq vref inp inn vdd vss tx_zrep",
+              f"Xcmp inp inn clk {trims} out vdd vss tx_sacmp",
+              "", ".options klu",
+              f".tran 1p {stop:.4e} 0 {max_step:.2e} uic",
+              ".control", "run"]
+    for index, (label, _, _, _) in enumerate(halves):
+        for code in range(CODES):
+            end = REPLICA_START + (index * (REPLICA_LEAD + CODES) + REPLICA_LEAD + code + 1) * REPLICA_HOLD
+            window = f"from={end - REPLICA_AVERAGE:.4e} to={end:.4e}"
+            if mode == "currents":
+                lines.append(f"meas tran r_{label}_{code} avg i(vzq) {window}")
+            else:
+                for probe in ("zq", "xrep.mid", "inp", "inn"):
+                    lines.append(f"meas tran n_{label}_{code}_{probe.split('.')[-1]} avg v({probe}) {window}")
+    lines += ["echo REPLICA DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_replica(env, folder, mode, code_pu=None):
+    """Replica sweep of one mode; see replica_deck and parse_replica."""
+    name = mode if code_pu is None else f"{mode}{int(code_pu)}"
+    log = simulate(folder, name, lambda step: replica_deck(env, mode, code_pu, step), REPLICA_STEPS)
+    return parse_replica(log, [half[0] for half in replica_halves(mode, code_pu)], mode == "currents")
+
+
+REPLICA_VALUE = re.compile(r"^\s*([rn])_(\w+?)_(\d+)(?:_(\w+))?\s*=\s*(\S+)", re.MULTILINE)
+NODE_PROBES = ("zq", "mid", "inp", "inn")
+
+
+def parse_replica(text, sides, currents):
+    """Tables of a replica sweep log; every code of every side must be there.
+
+    Currents give {'pu': [i], 'pd': [i]}; nodes give {'0': [[v(zq), v(mid),
+    v(inp), v(inn)] per code], '1': [...]}."""
+    if "REPLICA DONE" not in text:
+        raise CalibError("the replica sweep stopped early")
+    found = {}
+    for kind, side, code, probe, value in REPLICA_VALUE.findall(text):
+        if (kind == "r") != currents:
+            raise CalibError(f"unexpected replica measure {kind}_{side}_{code}")
+        try:
+            found[(side, int(code), probe)] = float(value)
+        except ValueError:
+            raise CalibError(f"unreadable replica measure {kind}_{side}_{code} = {value}")
+    probes = ("",) if currents else NODE_PROBES
+    table = {}
+    for side in sides:
+        rows = []
+        for code in range(CODES):
+            row = []
+            for probe in probes:
+                if (side, code, probe) not in found:
+                    raise CalibError(f"replica sweep {side} is missing code {code} {probe}".rstrip())
+                row.append(found[(side, code, probe)])
+            rows.append(row[0] if currents else row)
+        table[side] = rows
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+DELAY_INPUT = 10e-3
+DELAY_STEPS = (2.5e-12, 1e-12)
+STEP_CODES  = (24, 32, 40)
+STEP_SPAN   = 48e-3
+
+
+DELAY_VALUE = re.compile(r"^\s*delay(\d+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def comparator_delay(env, folder):
+    """Mean delay from clk at VDD/2 to out at VDD/2 for +-10 mV decisions."""
+    vdd = env["vdd"]
+    steps = [DELAY_INPUT, -DELAY_INPUT, DELAY_INPUT, -DELAY_INPUT]
+    measures = []
+    for index in range(1, len(steps)):
+        start = decision_time(index) - PERIOD / 4
+        measures.append(f"meas tran delay{index} trig v(clk0) val={vdd / 2:.4f} rise=1 td={start:.4e} "
+                        f"targ v(out0) val={vdd / 2:.4f} cross=1 td={start:.4e}")
+
+    def deck_for(max_step):
+        text, _ = comparator_deck(env, [{"trim": TRIM_START, "dv": steps}], len(steps), max_step)
+        return text.replace("echo DECISIONS DONE", "\n".join(measures) + "\necho DECISIONS DONE")
+
+    log = simulate(folder, "delay", deck_for, DELAY_STEPS)
+    bits = read_decisions(log, 1, len(steps), vdd)
+    if list(bits[0]) != [1, 0, 1, 0]:
+        raise CalibError(f"the delay decisions came out {list(bits[0])}")
+    return parse_delays(log, len(steps) - 1)
+
+
+def parse_delays(text, count):
+    found = {int(index): value for index, value in DELAY_VALUE.findall(text)}
+    if sorted(found) != list(range(1, count + 1)):
+        raise CalibError("a delay measure is missing")
+    try:
+        delays = [float(found[index]) for index in range(1, count + 1)]
+    except ValueError:
+        raise CalibError("unreadable delay measure")
+    if any(not 0 < delay < EVALUATE for delay in delays):
+        raise CalibError(f"delay outside the evaluate phase: {delays}")
+    return float(np.mean(delays))
+
+
+def model_parameters(folder, settings=None):
+    """Replica tables and comparator figures of one corner for the model.
+
+    settings maps the SIGNOFF_* names (os.environ when None); folder is where
+    the decks run. Returns zrep_pu_g and zrep_pd_g (64 conductances in S of
+    the 8-unit pull-up and pull-down replica at a node voltage of VDD/2,
+    index = code), cmp_trim_step_v (signed, see run_step), cmp_offset_v (the
+    threshold at code 32 without mismatch), cmp_delay_s, rref_ohm and vdd."""
+    env = environment(settings)
+    vdd = env["vdd"]
+    currents = run_replica(env, folder, "currents")
+    pull_up = [current / (vdd / 2) for current in currents["pu"]]
+    pull_down = [-current / (vdd / 2) for current in currents["pd"]]
+    step, offset = run_step(env, folder)
+    if min(pull_up) <= 0 or min(pull_down) <= 0:
+        raise CalibError("a replica conductance is not positive")
+    return {"zrep_pu_g": pull_up, "zrep_pd_g": pull_down,
+            "cmp_trim_step_v": step, "cmp_offset_v": offset,
+            "cmp_delay_s": comparator_delay(env, folder),
+            "rref_ohm": RREF, "vdd": vdd}
+
+
+# ------------------------------------------------------------------------------
+# Trim run
+# ------------------------------------------------------------------------------
+# One transient takes every sample through the logic's sequence with the
+# decisions back to back, as the logic clocks them, and ngspice stops after
+# each decision so that its control script can set the next codes and inputs.
+# Slots: a warm-up, the threshold at code 32 (UNTRIMMED_STEPS), the two ends,
+# the search (6 bits of VOTES), and the residual threshold at the final code
+# (RESIDUAL_STEPS). A step run takes three comparators without mismatch at
+# STEP_CODES through STEP_STEPS slots of search after its warm-up.
+UNTRIMMED_SPAN  = 64e-3
+UNTRIMMED_STEPS = 6
+RESIDUAL_SPAN   = 6.4e-3
+RESIDUAL_STEPS  = 6
+STEP_STEPS      = 9
+READ_DELAY      = 20e-12         # after the clock falls
+
+# A Newton failure late in a 24 ns trim run wastes most of it, and at 10 ps
+# two of the three corners failed once, so the run starts at 5 ps.
+TRIM_STEPS      = (5e-12, 2.5e-12)
+
+
+def trim_schedule():
+    """Slot numbers of each phase of the trim run."""
+    untrimmed = list(range(1, 1 + UNTRIMMED_STEPS))
+    ends = [untrimmed[-1] + 1, untrimmed[-1] + 2]
+    search = list(range(ends[-1] + 1, ends[-1] + 1 + TRIM_BITS * VOTES))
+    residual = list(range(search[-1] + 1, search[-1] + 1 + RESIDUAL_STEPS))
+    return {"untrimmed": untrimmed, "ends": ends, "search": search, "residual": residual,
+            "slots": residual[-1] + 1}
+
+
+def read_time(slot):
+    return FIRST_RISE + slot * PERIOD + EVALUATE + READ_DELAY
+
+
+def trim_deck(env, offsets, max_step):
+    """Deck and control script of the trim run; see trim_schedule."""
+    vdd, vref = env["vdd"], env["vdd"] / 2
+    plan = trim_schedule()
+    samples = len(offsets)
+    units = samples if samples else len(STEP_CODES)
+    slots = plan["slots"] if samples else 1 + STEP_STEPS
+    stop = read_time(slots - 1) + 10e-12
+    lines = preamble(env, "* tx_sacmp trim run")
+    lines += [
+        ".subckt calib_inv a y vdd vss",
+        f"Np y a vdd vdd pmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Nn y a vss vss nmos_slvt l=20n nfin=4 {junction(4)}",
+        ".ends calib_inv",
+        ".subckt calib_load a vdd vss",
+        f"Np y a vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
+        f"Nn y a vss vss nmos_rvt l=20n nfin=2 {junction(2)}",
+        ".ends calib_load",
+        "",
+        f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+        "Vss vss 0 0",
+        f"Vref vref_src 0 {vref:.6f}",
+        f"Vclk clk_src 0 PULSE({vdd:.4f} 0 {FIRST_RISE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
+        f"{EVALUATE - EDGE:.4e} {PERIOD:.4e})",
+        "Rclk clk_src clk_in 50",
+    ]
+    first = [TRIM_START] * samples if samples else list(STEP_CODES)
+    for k in range(units):
+        lines.append(f"Vp{k} inp_src{k} 0 DC {vref:.6f}")
+        lines.append(f"Rp{k} inp_src{k} inp{k} {INPUT_R:g}")
+        lines.append(f"Cp{k} inp{k} 0 {INPUT_C:g}")
+        lines.append(f"Rn{k} vref_src inn{k} {INPUT_R:g}")
+        lines.append(f"Cn{k} inn{k} 0 {INPUT_C:g}")
+        for bit in range(TRIM_BITS):
+            lines.append(f"Vt{k}_{bit} trim_src{k}_{bit} 0 DC {vdd * ((first[k] >> bit) & 1):.4f}")
+            lines.append(f"Rt{k}_{bit} trim_src{k}_{bit} trim{k}_{bit} {STATIC_R:g}")
+        trims = " ".join(f"trim{k}_{bit}" for bit in range(TRIM_BITS))
+        lines.append(f"Xck{k} clk_in clk{k} vdd vss calib_inv")
+        lines.append(f"Xc{k} inp{k} inn{k} clk{k} {trims} out{k} vdd vss tx_sacmp")
+        lines.append(f"Xl{k} out{k} vdd vss calib_load")
+    lines += ["", ".save " + " ".join(f"v(out{k})" for k in range(units)), ".control"]
+    for k in range(samples):
+        lines += mismatch_lines(f"xc{k}", offsets[k])
+
+    # state of each comparator
+    for k in range(units):
+        span = UNTRIMMED_SPAN if k < samples else STEP_SPAN
+        lines += [f"let lo{k} = {-span:.6e}", f"let hi{k} = {span:.6e}", f"let lev{k} = 0",
+                  f"let code{k} = {first[k]}", f"let low{k} = 0", f"let high{k} = 0", f"let ones{k} = 0"]
+    lines += ["let rail = 0", f"stop when time > {read_time(0):.6e}",
+              f"tran 1p {stop:.6e} 0 {max_step:.2e} uic"]
+
+    def set_code(k):
+        out = []
+        for bit in range(TRIM_BITS):
+            out.append(f"let tb = {vdd:.4f}*(floor(code{k}/{2 ** bit}) - 2*floor(code{k}/{2 ** (bit + 1)}))")
+            out.append(f"alter vt{k}_{bit} dc = $&tb")
+        return out
+
+    def set_level(k):
+        return [f"let lv = {vref:.6f} + lev{k}", f"alter vp{k} dc = $&lv"]
+
+    def halve(k):
+        return [f"if b{k} eq 1", f"  let hi{k} = lev{k}", "else", f"  let lo{k} = lev{k}", "end"]
+
+    for slot in range(slots):
+        lines += [f"* slot {slot}", "let n = length(time)"]
+        for k in range(units):
+            lines += [f"let v{k} = v(out{k})[n-1]", f"let b{k} = v{k} gt {vref:.4f}",
+                      f"let rail = rail + (v{k} gt {0.2 * vdd:.4f})*(v{k} lt {0.8 * vdd:.4f})",
+                      f"echo SLOT {slot} {k} $&b{k}"]
+        for k in range(units):
+            if k >= samples:
+                if 1 <= slot <= STEP_STEPS:
+                    lines += halve(k)
+                    lines += [f"let lev{k} = (lo{k} + hi{k})/2"] + set_level(k)
+                continue
+            if slot in plan["untrimmed"]:
+                lines += halve(k)
+                if slot != plan["untrimmed"][-1]:
+                    lines += [f"let lev{k} = (lo{k} + hi{k})/2"] + set_level(k)
+                else:
+                    lines += [f"let ulo{k} = lo{k}", f"let uhi{k} = hi{k}", f"let lev{k} = 0",
+                              f"let code{k} = 0"] + set_level(k) + set_code(k)
+            elif slot == plan["ends"][0]:
+                lines += [f"let low{k} = b{k}", f"let code{k} = {CODES - 1}"] + set_code(k)
+            elif slot == plan["ends"][1]:
+                lines += [f"let high{k} = b{k}", f"let code{k} = {TRIM_START}", f"let ones{k} = 0"]
+                lines += set_code(k)
+            elif slot in plan["search"]:
+                index = plan["search"].index(slot)
+                bit, vote = TRIM_BITS - 1 - index // VOTES, index % VOTES
+                lines.append(f"let ones{k} = ones{k} + b{k}")
+                if vote == VOTES - 1:
+                    lines += [f"let major = ones{k} gt {VOTES // 2}",
+                              f"if major ne low{k}",
+                              f"  let code{k} = code{k} - {2 ** bit}",
+                              "end", f"let ones{k} = 0"]
+                    if bit > 0:
+                        lines.append(f"let code{k} = code{k} + {2 ** (bit - 1)}")
+                    else:
+                        lines += [f"if low{k} eq high{k}", f"  let code{k} = {CODES - 1}", "end",
+                                  f"let lo{k} = {-RESIDUAL_SPAN:.6e}", f"let hi{k} = {RESIDUAL_SPAN:.6e}",
+                                  f"let lev{k} = 0"] + set_level(k)
+                    lines += set_code(k)
+            elif slot in plan["residual"]:
+                lines += halve(k)
+                lines += [f"let lev{k} = (lo{k} + hi{k})/2"] + set_level(k)
+        if slot != slots - 1:
+            lines += ["delete all", f"stop when time > {read_time(slot + 1):.6e}", "resume"]
+
+    for k in range(units):
+        if k < samples:
+            lines.append(f"echo RESULT {k} $&code{k} $&low{k} $&high{k} $&ulo{k} $&uhi{k} $&lo{k} $&hi{k}")
+        else:
+            lines.append(f"echo RESULT {k} {STEP_CODES[k - samples]} 0 0 $&lo{k} $&hi{k} 0 0")
+    lines += ["echo RAIL $&rail", "echo TRIM RUN DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_trim_run(text, units, slots):
+    """Logged decisions [slot][comparator], RESULT rows and the mid-rail count."""
+    if "TRIM RUN DONE" not in text:
+        raise CalibError("the trim run stopped early")
+    bits = np.full((slots, units), -1)
+    results = {}
+    rail = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "SLOT" and len(words) == 4:
+                slot, k, bit = int(words[1]), int(words[2]), float(words[3])
+                if not (0 <= slot < slots and 0 <= k < units) or bit not in (0.0, 1.0):
+                    raise CalibError(f"unexpected decision line: {line.strip()}")
+                bits[slot, k] = bit
+            elif words[0] == "RESULT" and len(words) == 9:
+                results[int(words[1])] = [float(word) for word in words[2:]]
+            elif words[0] == "RAIL" and len(words) == 2:
+                rail = int(float(words[1]))
+        except ValueError:
+            raise CalibError(f"unreadable trim run line: {line.strip()}")
+    if (bits < 0).any():
+        raise CalibError("a decision is missing from the trim run")
+    if sorted(results) != list(range(units)):
+        raise CalibError("a result is missing from the trim run")
+    if rail is None:
+        raise CalibError("the trim run did not count mid-rail outputs")
+    return bits, results, rail
+
+
+def replay_trim(bits, samples):
+    """The logic's sequence and the searches replayed on logged decisions of
+    a trim run, or the nominal searches of a step run (samples 0)."""
+    plan = trim_schedule()
+
+    def logged(slots, count):
+        queue = list(slots)
+        return lambda levels: [int(bit) for bit in bits[queue.pop(0), :count]]
+
+    def resolution(span, steps):
+        return 2 * span / 2 ** steps * 1.0001
+
+    if not samples:
+        count = bits.shape[1]
+        nominal, outside = threshold_search(logged(range(1, 1 + STEP_STEPS), count), count, -STEP_SPAN,
+                                            STEP_SPAN, resolution(STEP_SPAN, STEP_STEPS))
+        if outside.any():
+            raise CalibError("a nominal threshold lies outside its search")
+        return {"nominal": nominal}
+
+    untrimmed, _ = threshold_search(logged(plan["untrimmed"], samples), samples, -UNTRIMMED_SPAN,
+                                    UNTRIMMED_SPAN, resolution(UNTRIMMED_SPAN, UNTRIMMED_STEPS))
+    groups = iter([plan["search"][i * VOTES:(i + 1) * VOTES] for i in range(TRIM_BITS)])
+
+    def decide_votes(codes):
+        slots = next(groups)
+        return [[int(bits[slot, k]) for slot in slots] for k in range(samples)]
+
+    def decide_ends():
+        return [[int(bits[slot, k]) for slot in plan["ends"]] for k in range(samples)]
+
+    codes, status = logic_trim(decide_ends, decide_votes, samples)
+    residual, outside = threshold_search(logged(plan["residual"], samples), samples, -RESIDUAL_SPAN,
+                                         RESIDUAL_SPAN, resolution(RESIDUAL_SPAN, RESIDUAL_STEPS))
+    return {"untrimmed": untrimmed, "codes": codes, "status": status, "residual": residual,
+            "outside": outside}
+
+
+# ngspice reports each stop of the trim run with these two lines, and the
+# project's log check reads the first as a failure. Only these exact lines
+# are dropped before the log is checked again.
+PAUSE_LINES = re.compile(r"^(doAnalyses: pause requested|(tran )?simulation interrupted)$")
+
+
+def run_paused(folder, deck_name):
+    """spicerun.run for a deck that stops and resumes its own transient."""
+    try:
+        spicerun.run(folder, deck_name, DECK_TIMEOUT)
+    except spicerun.SpiceError as error:
+        if "pause requested" not in str(error):
+            raise
+        log = os.path.join(folder, os.path.splitext(deck_name)[0] + ".log")
+        with open(log, errors="replace") as handle:
+            spicerun.check_log(without_pauses(handle.read()))
+
+
+def without_pauses(text):
+    return "\n".join(line for line in text.splitlines() if not PAUSE_LINES.match(line.strip()))
+
+
+def simulate_trim(env, folder, name, offsets):
+    return simulate(folder, name, lambda step: trim_deck(env, offsets, step), TRIM_STEPS, paused=True)
+
+
+def run_trim(env, folder, offsets):
+    """Trim run of the samples; the results are replayed and checked against
+    the deck's own, and mid-rail reads fail."""
+    samples = len(offsets)
+    bits, results, rail = parse_trim_run(simulate_trim(env, folder, "trimrun", offsets),
+                                         samples, trim_schedule()["slots"])
+    if rail:
+        raise CalibError(f"{rail} comparator outputs sat between the rails when read")
+    found = replay_trim(bits, samples)
+    for k in range(samples):
+        code, _, _, ulo, uhi, lo, hi = results[k]
+        if int(code) != found["codes"][k]:
+            raise CalibError(f"sample {k}: the deck trimmed to {int(code)}, the logic's sequence to {found['codes'][k]}")
+        for logged, replayed in (((ulo + uhi) / 2, found["untrimmed"][k]), ((lo + hi) / 2, found["residual"][k])):
+            if abs(logged - replayed) > 1e-7:
+                raise CalibError(f"sample {k}: the deck's search disagrees with its decisions")
+    return found
+
+
+def run_step(env, folder):
+    """Threshold change per trim code (from codes 24 and 40) and threshold at
+    code 32 of a comparator without mismatch, in V. The step is negative,
+    because a higher code lowers the threshold, and the model takes it with
+    its sign."""
+    count = len(STEP_CODES)
+    bits, results, rail = parse_trim_run(simulate_trim(env, folder, "steprun", []), count, 1 + STEP_STEPS)
+    if rail:
+        raise CalibError(f"{rail} comparator outputs sat between the rails when read")
+    nominal = replay_trim(bits, 0)["nominal"]
+    for k in range(count):
+        if abs((results[k][3] + results[k][4]) / 2 - nominal[k]) > 1e-7:
+            raise CalibError("the nominal search disagrees with its decisions")
+    step = float((nominal[-1] - nominal[0]) / (STEP_CODES[-1] - STEP_CODES[0]))
+    if abs(step) < 0.5e-3:
+        raise CalibError(f"the trim step of {step * 1e3:.3f} mV is too small to trim")
+    return step, float(nominal[STEP_CODES.index(TRIM_START)])
