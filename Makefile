@@ -57,7 +57,8 @@ model: corner-ok
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 wake: corner-ok
-	signoff sim $(CONFIG) model --corner $(CORNER) | grep -E "wake|codes|status|error" 
+	@mkdir -p build; signoff sim $(CONFIG) model --corner $(CORNER) > build/wake.log; status=$$?; \
+	grep -E "wake_cycles|row wake_time|pre =|post =|zcode_p" build/wake.log; exit $$status
 
 zcomp: corner-ok
 	signoff sim $(CONFIG) zcomp --corner $(CORNER)

@@ -40,9 +40,10 @@ PREAMBLE = 24
 COMPARED = 127
 WORDS = -(-(PREAMBLE + COMPARED) // 8)
 EDGE = 15e-12
-# A 2.5 ps limit gave the eye and energy of a 1 ps limit within 0.3% at
-# typical in half the CPU time (design notes, section 2.5).
-MAX_STEP = 2.5e-12
+# A 5 ps limit gave the far eyes of a 2.5 ps limit within 1.7%, the energies
+# within 0.6%, the same errors and sampling offsets within 0.01 UI, for 17 to
+# 23% less CPU (design notes, section 2.7).
+MAX_STEP = 5e-12
 DECK_TIMEOUT = 3600
 
 # The deck stops once the last compared bit has crossed the pipeline and the

@@ -37,8 +37,11 @@ FAILURE = re.compile("|".join(FAILURE_PATTERNS), re.IGNORECASE)
 # Lines that carry a failure word without a failure.
 # The kit's BSIM-CMG cards carry a few parameters that the OSDI model does not
 # know, and ngspice names each of them as ignored while loading the card.
+# A stepping method that fails during the operating point hands over to the
+# next one, and the log then says whether the operating point was found.
 BENIGN = re.compile(r"^\s*(\*|\$)"
                     r"|^unrecognized parameter \(\w+\) - ignored$"
+                    r"|^warning: (dynamic gmin|true gmin|source) stepping failed$"
                     r"|warning: can't find the initialization file", re.IGNORECASE)
 
 

@@ -12,8 +12,7 @@ kurbel-tx design review
 The plan was reviewed before design work by reading the specification, the
 plan and the locked limits, and each finding was worked through a concrete
 failing case. The table below keeps each finding with its severity, the fix
-taken into the design and the test or run that covers it. A run named as
-coming later does not exist yet and its row stays open in the pending list.
+taken into the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +32,9 @@ coming later does not exist yet and its row stays open in the pending list.
        loopback route, wire loads). Rref, pads, termination and channel keep
        their values at every corner.
      - The channel model has no corner parameter, and the lane bench places
-       pads and termination with fixed values. The output impedance row at
-       every corner comes with the calibration loop (later).
+       pads and termination with fixed values. The model bench prints Rref
+       and the termination, and the output impedance row holds at every
+       corner with the codes that the logic's calibration found.
    * - R2
      - The four 2:1 outputs change together after a ck2g edge, but the pre,
        main and post copies of a lane were sampled a UI apart. One bit in four
@@ -51,9 +51,9 @@ coming later does not exist yet and its row stays open in the pending list.
      - Blocks the specification
      - The divider reset is asserted by rst_n and released by a two-flop
        synchroniser on ck0 inside tx_ser84.
-     - The lane deck releases rst_n and runs from it. The logic-bench case of
-       a cold reset through the divider model and the Icarus reset test come
-       with the logic (later).
+     - The lane deck releases rst_n and runs from it. The logic bench's cold
+       bring-up case runs the reset through the divider model, and the
+       Icarus reset test checks every output after reset.
    * - R4
      - tx_lbdes could not capture the four staggered sampler outputs on ck2g,
        because at ss and ff their common window overlapped by about 3 ps.
@@ -76,8 +76,9 @@ coming later does not exist yet and its row stays open in the pending list.
      - Blocks the specification
      - Base leg 0.65 with six binary trim legs of 1.5%, spanning 0.65 to 1.60.
        A code end without a crossing ends calibration in a failed state.
-     - Driver bench prints the 50 Ω code at each corner. The failed-state
-       cases of the logic bench come with the logic (later).
+     - Driver bench prints the 50 Ω code at each corner. The logic bench has
+       the cases Rref open, Rref shorted, comparator stuck and trim end,
+       each ending in its failed state within its time-out.
    * - R7
      - De-emphasis was undefined in time, one code met both the range and the
        step row, and its wire-load row checked nothing.
@@ -86,7 +87,8 @@ coming later does not exist yet and its row stays open in the pending list.
        steps give 14.8 dB with steps of at most 1.34 dB. The wire-load row was
        dropped because the eye rows carry the transient margin.
      - Driver bench prints settled transition and repeated levels for post 0
-       to 31. The range and step rows are printed by the model bench (later).
+       to 31. The model bench prints the range and step rows at the logic's
+       codes at every corner.
    * - R8
      - With groups in equal-weight pairs, 66 ordinary tap settings could not
        be built, so the margin scan would label cells never driven.
@@ -94,8 +96,8 @@ coming later does not exist yet and its row stays open in the pending list.
      - Groups of 8, 6, 4, 4, 2, 2, 2, 2, 1, 1, ½ and ½ units, idle as equal
        high and low sets. The map flags settings whose main weight is negative
        or not above post.
-     - The code map's enumeration in the driver bench. The logic-bench check
-       of the map against an independent sum comes with the logic (later).
+     - The code map's enumeration and ``tests/test_codemap.py``, and the
+       logic bench's check of the map against an independent sum.
    * - R9
      - Counting every gate, the lane deck held about 3,500 instances and cost
        about 5 CPU seconds a bit, which would approach the CI time limit.
@@ -110,8 +112,8 @@ coming later does not exist yet and its row stays open in the pending list.
      - Blocks the specification
      - One function measures the inner opening over the best 0.40 UI window
        of the folded 127-bit eye, on the model and on transistors alike.
-     - Unit tests of the eye function. The agreement row comes with the model
-       (later).
+     - Unit tests of the eye function, and the eye_agreement row at every
+       corner.
 
 2 Cases from the second review
 ==============================
@@ -150,5 +152,114 @@ written.
      - Blocks the specification
      - Rref is 206.25 Ω. Output impedance is also checked with codes found at
        the worst comparator offset left after trim.
-     - Comes with tx_zrep, tx_sacmp and the calibration loop (later). The
-       rule is held in the pending entry of tx_zrep.
+     - The bench Rref is 206.25 Ω at every corner. The zcomp bench
+       calibrates again with the worst trimmed offset (own rows
+       output_impedance_at_offset_min and _max).
+
+3 Review of the first lane
+==========================
+
+The first lane was reviewed by reading its netlists, benches and logs, by one
+clean-clone sign-off run, by folding the far-end waveforms of that run into
+eyes and by an independent ABCD calculation of the channel. The findings below
+held for the first lane, and each is now covered by the test or run named
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The bench inverters drove the mux window gates directly, so the clock
+       charge was outside the energy figure and the data path was later than
+       the sampler clocks. The loopback sampling instant was 0.21 UI early at
+       tt against 0.2 UI.
+     - Blocks the sampling budget
+     - tx_ckbuf buffers every phase on the IP supply, and the cks chains copy
+       the ck chains and their load. The sampler replica's pre-driver node is
+       loaded like the main stage, and the sampler's aperture offset is added
+       to the sampling offset.
+     - The own row loopback_sample_offset at every corner in the loopback bench, which adds the aperture from ``benches/aperture.py``, and the energy row with tx_ckbuf in the deck.
+   * - R12
+     - With drv_en low the idle sets were 17.5 and 15.5 units, so both pads sat
+       at 0.53 VDD and the driver drew a static current that no figure showed.
+     - Costs margin
+     - Idle sets of 16.5 and 16.5 units (groups 0, 2, 4, 6 and 10 high) in
+       tx_predrv, the code map and the logic.
+     - ``tests/test_codemap.py`` over all 988 settings, the logic bench's code-map cases, and the idle levels and current printed by the driver bench and the model bench (idle_diff_mv, idle_current_ma).
+   * - R13
+     - The lossy channel sections were a 41 to 43 Ω line from 1 to 8 GHz.
+     - Costs realism
+     - Series arms scaled up and shunt arms down for 50 Ω ± 5% at the same
+       loss.
+     - The image-impedance test in ``tests/test_channel.py`` beside the loss and pulse-against-FFT tests, and the channel_loss row.
+   * - R14
+     - Each loopback start took its own best alignment, so a one-bit slip of
+       the word between starts passed.
+     - Blocks the start rows
+     - Both starts are compared at one fixed ck2g edge and a change of
+       alignment counts as a failure.
+     - The own row loopback_start_slips with the start rows of the lbstart bench, and its tests on synthetic captures with a planted slip.
+   * - R15
+     - The lane's log markers were case-sensitive and missed a dropped element
+       line, 'fatal' and 'undefined parameter'.
+     - Blocks honesty
+     - One ngspice runner and log check for every bench.
+     - ``benches/spicerun.py`` and ``tests/test_spicerun.py`` on canned logs.
+   * - R16
+     - The glue that turns waveforms into figures had no test.
+     - Costs confidence
+     - Tests on synthetic files with a known latency, eye, current and a
+       planted error.
+     - ``tests/test_lane_analysis.py`` and ``tests/test_lane.py`` on synthetic waveforms written by ``tests/cases/lane_synthetic.py``.
+   * - R17
+     - The loopback-path bench took vdd from its own table and ran two ngspice
+       at once.
+     - Costs confidence
+     - It reads the corner from its environment, fails when it is unset, and
+       runs one ngspice at a time.
+     - ``tests/test_lbpath.py``, and the lbstart bench reading every SIGNOFF value.
+   * - R18
+     - The driver bench measured padp only pulling up and padn only pulling
+       down.
+     - Costs confidence
+     - Each pad is measured both ways.
+     - ``tests/test_driver.py`` with swapped pads and states in both orders, and the four Zout values of the output_impedance row.
+   * - R19
+     - tx_lbdes took rst_n with no synchroniser in its clock domain.
+     - Costs margin
+     - rst_n is released through two flops on the delayed sampler clock.
+     - The loopback rows at every corner and the reset release in the loopback start bench.
+   * - R20
+     - tx_top's nets carried no wire load, and a merged m instance carried one
+       net's load for m nets.
+     - Costs margin
+     - Every local net of tx_top carries its wire load, and a merged instance
+       carries the load of each net it stands for.
+     - The lane and loopback rows, which run tx_top with its wire loads, and ss with doubled wire load.
+   * - R21
+     - The last CI run used about 195 CPU minutes before the model, zcomp,
+       logic, reset, flow and faults.
+     - Blocks CI on a 2-core machine
+     - Shorter decks, the loopback start at a 2.5 ps step, no model step in
+       the loopback decks, and a CPU budget for each bench.
+     - ``benches/cputime.py``, whose CPU total ``make check`` prints, and the CPU figures of every bench. The budgets still missed are in the pending list.
+   * - R22
+     - A loopback start can send a runt sampler clock.
+     - Costs margin
+     - The checker ignores the first two words after lb_en rises, and tx_lbdes
+       keeps no divider that a runt could flip.
+     - The logic's checker, which ignores its first two 32-bit words after lb_en rises (logic bench), and the loopback start rows, which leave out three ck2g words.
+   * - R23
+     - If the two calibration steps put the replica node on different
+       comparator inputs, a residual offset moves the pull-up and pull-down
+       apart (44.3 Ω at ss with 10 mV).
+     - Costs margin
+     - Both steps put the replica node on inp. Zout is the large-signal
+       resistance at VDD/2, with the slope beside it.
+     - The zcomp bench, which calibrates again with the worst trimmed offset added both ways (own rows output_impedance_at_offset_min and _max), and the output_impedance row with four values at VDD/2 and their slopes.

@@ -133,3 +133,31 @@ def test_run_time_out_fails(tmp_path):
     folder = deck(tmp_path)
     with pytest.raises(spicerun.SpiceError):
         spicerun.run(folder, "rc.sp", 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Operating point fall-backs
+# ------------------------------------------------------------------------------
+
+STEPPING = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+"""
+
+
+def test_stepping_fall_back_that_ends_well_passes():
+    spicerun.check_log(STEPPING + "Note: Transient op finished successfully\nngspice-45 done\n")
+
+
+def test_stepping_fall_back_that_ends_badly_fails():
+    with pytest.raises(spicerun.SpiceError, match="Transient op failed"):
+        spicerun.check_log(STEPPING + "Warning: Transient op failed, timestep too small\n")
+
+
+def test_a_failed_measure_still_fails():
+    with pytest.raises(spicerun.SpiceError, match="failed"):
+        spicerun.check_log("ngspice-45\n meas tran tp when v(y)=0.35 fall=1 failed!\n")

@@ -38,6 +38,18 @@ The first typical lane deck, run with a maximum time step of 1 ps, took 9.9 CPU 
 
 The slow and fast lane decks were run with both limits as well. At ss the 2.5 ps limit gave a far-end eye of 80.5 mV against 80.9 mV and an energy of 0.2670 pJ/bit against 0.2668 pJ/bit, and at ff 129.0 mV against 129.4 mV and 0.4431 pJ/bit against 0.4422 pJ/bit. Neither limit gave an error or an aborted run, and the alignment was the same.
 
+### 2.7 Five picosecond step
+
+The lane decks were run at tt, ss and ff with the logic's codes at a maximum step of 2.5 ps and of 5 ps, each in its own run folder at the same time. The far eyes were 105.6 and 104.9 mV at tt, 99.8 and 98.3 mV at ss, and 107.8 and 109.6 mV at ff, the energies within 0.6%, with no error in either, and the deck cost fell from 4.69, 4.56 and 4.83 to 3.59, 3.52 and 4.01 CPU s a UI. The loopback decks at 5 ps gave sampling offsets of 0.029 UI at tt and 0.088 UI at ss with doubled wire load, against 0.023 and 0.084 UI at 2.5 ps, with no error. Both decks now use 5 ps. The loopback start bench keeps 2.5 ps.
+
+### 2.8 Deck length
+
+The lane deck first ran 218 UI. It now starts the data 0.85 ns after the first phase edge instead of 1.5 ns and stops a fixed tail after the last compared bit, 30 UI for the lane (latency 20 to 21 UI) and 48 UI for the loopback (latency 27 UI and the word capture on ck2g), so the decks run 199 and 217 UI.
+
+### 2.9 An operating point warning read as a failure
+
+The loopback start bench failed at ff on "Dynamic gmin stepping failed", which ngspice prints before it falls back to source stepping and then to the transient operating point, which succeeded. The log check now passes the three stepping warnings and still fails on the operating point's own failure and on any other line with "failed".
+
 ## 3 Serializer and mux
 
 ### 3.1 Mux clock to output
@@ -105,3 +117,95 @@ ngspice discards a resistor line without a value with only a warning, and the ru
 ### 6.3 Delay from a coarse phase sweep
 
 The phase delay read wrong from a sweep in 1 GHz steps because the phase moved by more than half a cycle between points. The bench sweeps in 0.1 GHz steps, about 0.05 cycle a step at the 500 ps delay.
+
+### 4.5 Electrical idle off centre
+
+With drv_en low the even groups idled high (17.5 units) and the odd groups low (15.5 units), so both pads sat at 0.53 VDD. Group 8 now idles low with a NOR2 enable and a pmos holder copied from group 9. At tt both pads sit at 0.3516 V, 4 µV apart, with 7.0 mA drawn by the idle sets (`benches/driver.py`, schematic).
+
+### 4.6 Code sweeps of the driver
+
+A `.dc` sweep of the impedance code through pre-driver and driver fell back to gmin stepping and took 4 to 20 s a point, and a sweep of tx_sst alone aborted at code 47. With the pad held at VDD/2 the current of each trim leg does not depend on the others, so the bench turns the bits on one at a time in a transient and sums the leg currents. Code 25 read 49.81 Ω both from the sum and measured directly. A table stepped in Gray order read up to 1.5% low on codes reached by clearing a bit, because the inner node of a leg that turns off drains through its resistor for hundreds of picoseconds.
+
+### 4.7 Settled levels and time step
+
+DC-like transients with a 10 ps step limit aborted with a time step too small on the quiet cursor nodes, under both trap and gear. A 2.5 ps limit runs through. A settle check written in volts (0.5 mV) let a current drift by 0.5 mA, so at ss the pull-up slope of padp read 57.7 Ω against 52.5 Ω for padn. Currents now use a 1 µA floor and longer holds.
+
+### 4.8 Skew from the enable gates
+
+The NOR2 enables of groups 5, 7, 8, 9 and 11 gave their buses rise and fall times that differed by up to 2.7 ps at tt and 4.1 ps at ss. The resized gates bring the worst padp to padn skew to 1.22, 1.72 and 1.08 ps at tt, ss and ff (`benches/driver.py`, schematic).
+
+## 7 Clock distribution and loopback sampling
+
+### 7.1 Sampler aperture
+
+The first lane timed the loopback sampling instant on the falling ckf of each sampler, but the pmos StrongARM decides 11.7 ps after that edge at tt, 15.2 ps at ss, 18.7 ps at ss with doubled wire load and 8.7 ps at ff (`benches/aperture.py`, schematic). Once tx_ckbuf matched the phases, the real decision came 0.24 UI late at tt. The replica route of tx_lbsamp now holds 0.7 of the data route's R and C in each section, which leads ckf by about the aperture at every corner, and the loopback bench adds the aperture measured at its own corner to the clock offset.
+
+### 7.2 Replica pre-driver load
+
+The replica's first stage first carried twelve 2-fin select gates, lighter than the main stage's fan-out buffer. A copy of the buffer alone made the replica 1.2 and 1.8 ps slower than the real tap at tt, because its output switched twice as fast as main_d and fed back more Miller charge. The copy's output now carries the buffer's diffusion and gate load too, and the two paths agree within 0.5 ps at tt.
+
+### 7.3 Sampler memory in the aperture sweep
+
+Alternating data edges at nearby offsets moved the measured step by about 3 ps at ss with doubled wire load, because the sampler keeps a trace of its previous, nearly metastable decision. Every measured edge now follows a quiet cycle.
+
+### 7.4 Third word after a loopback start
+
+With lb_en 118 ps before a ck2g edge at tt, the third ck2g word after lb_en lost one bit in the loopback start bench, because its first bit entered its mux window 27 ps after lb_en while the route enable needs 152 to 215 ps to open. The logic's checker ignores its first two 32-bit words after lb_en rises, so the bench now leaves out three ck2g words, which is still stricter than the logic. At tt the bench then gave 0 errors and no slip in either start.
+
+## 8 Calibration blocks
+
+### 8.1 First decision after start-up
+
+The first comparator decision after a start from zero read 16.2 mV against 19.5 mV at trim code 24 (tt), because the precharge had not completed. Every comparator deck starts with a warm-up decision.
+
+### 8.2 Hysteresis of the output latch
+
+A NAND SR latch directly on the StrongARM outputs loaded them by its held state and gave about 2 mV of hysteresis. The outputs are buffered before a NOR latch.
+
+### 8.3 Trim at the slow corner
+
+A trim of MOS capacitors with source and drain on the trim lines jumped 21 mV between codes 31 and 32, because the line driver sat in series with the channel charge, and later switched cells with transmission gates collapsed the range to ±9 mV at ss. The trim now moves binary-weighted cells of 0.05 fF with pmos switches from one side to the other, and RVT latch nmos with 5 fF of fixed load give a step of 2.0 to 2.7 mV and a range past ±60 mV at every corner.
+
+### 8.4 Separate decks per trim step
+
+A fresh deck for each step of the trim search left up to 6.3 mV of residual offset at ss, because of start-up and decision memory. One continuous transient now takes each sample through the whole sequence, pausing after each decision so its control script sets the next code.
+
+### 8.5 Replica code 0 unsettled
+
+After a change of zsel, the pull-up code drives 928 gate fins through the decode, so code 0 of the pull-down sweep read 445 Ω against 319 Ω at tt. Each sweep holds its first code three times before it measures.
+
+### 8.6 Trim search direction
+
+The trim search was first written to keep a bit on a majority of 0 while a higher code also pulled the output toward 0, so the search ran to the end of the range (9 of 24 logic cases ended in status 1). The logic now takes one decision at trim 0 and one at trim 63, which must differ, and keeps a bit while its majority equals the answer at trim 0. The zcomp bench replays its decisions through the same rule.
+
+## 9 Logic and model
+
+### 9.1 Package functions expanded at every call
+
+Verilator expands a function where it is called, and the parameter reader carries its file parser, so a testbench that read parameters in every case made 2.6 MB of C++ and took 43 CPU seconds to build. The testbench reads parameters once and is compiled as one unit.
+
+### 9.2 Reset without an edge in Icarus
+
+Declaring rst_n with the value 0 gives no negedge event, so the clk_word flops, whose clock is stopped in reset, were never reset and 68 of 90 outputs read unknown. The testbench starts rst_n unknown and asserts it 1 ps later. The design did not change. A missing reset of the TAPS pre field left no unknown output, because nothing read it, so the test now reads every register once after reset.
+
+### 9.3 TAPS write lost
+
+A TAPS write made before the word-clock reset was released never landed, so the model's final eye ran at pre 0 and post 0 while the search had chosen pre 1 and post 19. The testbench now waits four word clocks, reads TAPS back and stops on a mismatch.
+
+### 9.4 Delayed assignments in Verilator
+
+`always @(a) b <= #30.5 a;` with changes 10 ps apart gave only the first edge. The model's delay lines work in whole ticks, and data edges carry their crossing time as a real number.
+
+### 9.5 Edge shape of the driver model
+
+A raised-cosine edge built from the 20 to 80% time made the model's eye 18% taller than the transistor lane's at ss. The model now uses the whole measured pad edge as a table, slow tail included, and per-window mux delays and per-group bus delays.
+
+## 10 Channel
+
+### 10.1 Channel sections were a 42 Ω line
+
+The dielectric branches added 270 fF beside the 100 fF of each half arm, so the image impedance of a section was 40.5 to 43.3 Ω from 1 to 8 GHz. The series arms are now 1.19 times and the shunt arms 1/1.19 times their old values, which keeps each section's loss and delay and gives 48.2 to 51.5 Ω with 13.97 dB at 8 GHz (`benches/channel.py`, schematic).
+
+### 10.2 Singular matrix with a shorted section
+
+Driving a section from an AC voltage source with the far end shorted put an inductor straight across the source, and ngspice stopped on a singular matrix. The image-impedance run drives each port from a 1 A AC current source with a 1 TΩ leg to ground.
