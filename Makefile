@@ -9,7 +9,7 @@ MODE    ?= near
 DRIVER  ?= off
 CORNERS := tt ss ff
 
-.PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver \
+.PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed \
         margin-scan wireload2x datasheet test check signoff-run pending corner-ok mode-ok
 
 help:
@@ -22,6 +22,7 @@ help:
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
+	@echo "make ring | crossed                     slow-corner ring oscillator; block benches at crossed corners (about 2 CPU hours)"
 	@echo "make test                               unit tests"
 	@echo "make check                              unit tests, whole sign-off run, pending list, CPU total"
 
@@ -80,6 +81,12 @@ ser84: corner-ok
 
 driver: corner-ok
 	$(PYTHON) benches/driver.py --corner $(CORNER) --wl $(or $(WL),1)
+
+ring:
+	$(PYTHON) benches/ring.py
+
+crossed:
+	$(PYTHON) benches/crossed.py
 
 margin-scan wireload2x datasheet:
 	@echo "make $@ is not built yet (see signoff/pending)"; exit 2

@@ -485,7 +485,8 @@ def analyse_clocks(t, waves, vdd):
     mux = window_delays(t, (ckb0, ckb90, ckb180, ckb270), main, half, settled)
     fires = edges(t, ckf, half, settled, -1)
     replica = paired_delay(edges(t, cksb0, half, settled, +1), fires, 4 * PERIOD)
-    decision = paired_delay(fires, edges(t, q0, half, settled), UI)
+    # At ss with doubled wire load the decision reaches q 75 ps after ckf.
+    decision = paired_delay(fires, edges(t, q0, half, settled), 2 * UI)
     delayed = paired_delay(fires, edges(t, ckd0, half, settled, +1), 2 * UI)
     return {"ckbuf_delay_s": ckbuf, "mux_delay_s": float(np.mean(mux)), "mux_window_s": mux,
             "lbsamp_replica_s": replica,

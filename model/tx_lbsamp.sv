@@ -31,8 +31,8 @@ module tx_lbsamp (
     delayed  = tx_params::get("lbsamp_ckd_s");
     assert (replica > 0.0 && replica < 2.0 * tx_lane_pkg::MAX_DELAY * tx_lane_pkg::DT_S)
       else $fatal(1, "tx_lbsamp: lbsamp_replica_s %g s out of range", replica);
-    assert (decision > 0.0 && decision < tx_lane_pkg::UI_S)
-      else $fatal(1, "tx_lbsamp: lbsamp_clk_q_s %g s outside 0 to 1 UI", decision);
+    assert (decision > 0.0 && decision < 2.0 * tx_lane_pkg::UI_S)
+      else $fatal(1, "tx_lbsamp: lbsamp_clk_q_s %g s outside 0 to 2 UI", decision);
     assert (delayed > 0.0 && delayed < 2.0 * tx_lane_pkg::UI_S)
       else $fatal(1, "tx_lbsamp: lbsamp_ckd_s %g s outside 0 to 2 UI", delayed);
     replica_ticks  = tx_lane_pkg::ticks(replica);

@@ -124,6 +124,7 @@ The further targets are listed below.
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
 | `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
+| `make ring`, `make crossed` | Ring oscillator of kit inverters at the slow corner hot and cold, and the block benches at crossed corners, outside CI |
 | `make test` | Unit tests |
 
 `make margin-scan`, `make wireload2x` and `make datasheet` are not built yet and are listed in `signoff/pending`.

@@ -209,3 +209,17 @@ The dielectric branches added 270 fF beside the 100 fF of each half arm, so the 
 ### 10.2 Singular matrix with a shorted section
 
 Driving a section from an AC voltage source with the far end shorted put an inductor straight across the source, and ngspice stopped on a singular matrix. The image-impedance run drives each port from a 1 A AC current source with a 1 TΩ leg to ground.
+
+## 11 Crossed corners
+
+### 11.1 Crossed-corner netlist lacked cells
+
+The zcomp bench failed at three crossings with "does not define tx_predrv", because the crossed-corner runner gave it only tx_zrep and tx_sacmp. The runner now takes each bench's cells from the sign-off configuration for the same command, and the reruns passed.
+
+### 11.2 First runs at ss and -40 °C
+
+The first aperture runs did not bracket the decision step that the coarse sweep found, the first driver run at ss and -40 °C failed its settling check (0.84 mV over 10 ps against 0.66 mV), and the first zcomp run there stopped on a singular matrix in the trim cells. Each bench was revised, and the reruns at all four crossings passed (`doc/corners.md`, section 3).
+
+### 9.6 Sampler clock to output at ss with doubled wire load
+
+The first sign-off run stopped the lane bench at ss with doubled wire load in its model step, because the parameter run looked for the sampler's q within one UI of its firing edge and q came 75.8 ps after it. The search window and the model's range check are now two UI, and the model step at that corner then ran through (model far eye 99.3 mV, loopback on the model without error).
