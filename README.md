@@ -44,62 +44,57 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 ## 2 Results
 
-Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each table says, and names its run. A lane run compares 127 PRBS7 bits after a 24-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate.
+Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each table says. Unless a table names another run, the figures come from one whole sign-off run (`.ci/run`, which runs `make check`) on a clean clone, in which every bench ran at its corners in its own folder. A lane run compares 127 PRBS7 bits after a 24-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate.
 
-The lane figures below come from `signoff sim signoff/kurbel_tx.toml lane --corner X --at wl=1`, one run a corner, each in its own folder, with a maximum time step of 5 ps. Each run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (199 UI) with the codes the logic found.
+Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (199 UI at a maximum step of 5 ps) with the codes the logic found. The lane figures are given below.
+
+| Figure | tt | ss | ss, wire load 2x | ff | Limit |
+|---|---|---|---|---|---|
+| Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 20, 0 | |
+| Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 46, 41 | 10, 10 | |
+| Lane PRBS7 errors, 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye over 0.40 UI, schematic (mV) | 104.9 | 98.3 | 99.1 | 109.6 | at least 40 at ss |
+| Far-end eye over 0.40 UI, model (mV) | 106.5 | 101.4 | 99.3 | 112.9 | at least 40 |
+| Model against schematic, far eye (%) | 1.5 | 3.2 | 0.2 | 3.1 | at most 20 |
+| Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.342 | 0.318 | 0.324 | 0.384 | at most 0.6 at tt |
+| Deck cost (CPU s a UI) | 3.96 | 3.82 | 3.91 | 4.66 | 3.5 (budget) |
+
+The model bench gave the figures below, the driver figures from the transistor driver at the codes the logic chose and the rest from the model.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 20, 0 | |
-| Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 10, 10 | |
-| Lane PRBS7 errors, 127 bits (schematic) | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI, schematic (mV) | 104.9 | 98.3 | 109.6 | at least 40 at ss |
-| Far-end eye over 0.40 UI, model (mV) | 106.5 | 101.4 | 112.9 | at least 40 |
-| Model against schematic, far eye (%) | 1.5 | 3.2 | 3.1 | at most 20 |
-| Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.342 | 0.318 | 0.384 | at most 0.6 at tt |
-| Deck cost (CPU s a UI) | 3.59 | 3.52 | 4.01 | 3.5 (budget) |
+| Zout padp up, padp down, padn up, padn down (Ω, schematic) | 49.8, 49.4, 49.8, 49.4 | 49.1, 49.6, 49.1, 49.6 | 49.6, 49.3, 49.6, 49.3 | 45 to 55 |
+| De-emphasis range and largest step (dB, schematic) | 14.72, 1.33 | 14.68, 1.33 | 14.73, 1.34 | at least 8, at most 1.5 |
+| Idle differential level and static current, driver off (schematic) | 17 µV, 7.1 mA | 11 µV, 6.8 mA | 9 µV, 7.4 mA | |
+| Return loss at 8 GHz, driver and pad (dB, schematic, stretch) | -9.49 | -10.55 | -8.52 | at most -8 |
+| Wake from idle to the first error-free far-end word (word clocks, model) | 2 | 2 | 2 | at most 32 |
+| Cold bring-up (µs, model, stretch) | 1.89 | 2.90 | 1.14 | at most 10 |
+| BER estimate (log10, model, stretch) | -2778 | -2688 | -2432 | at most -12 |
 
-The model bench at tt (`signoff sim signoff/kurbel_tx.toml model --corner tt`) gave the figures below, the driver figures from the transistor driver at the codes the logic chose and the rest from the model.
+The BER estimate assumes 0.3 ps rms random jitter and 0.5 mV rms of receiver noise on the model's pulse response, and is an estimate only.
 
-| Figure | Value at tt | Limit |
-|---|---|---|
-| Zout padp up, padp down, padn up, padn down (Ω, schematic) | 49.81, 49.45, 49.81, 49.45 | 45 to 55 |
-| Small-signal slope at VDD/2 beside them (Ω) | 51.2, 50.7, 51.2, 50.8 | |
-| De-emphasis range and largest step (dB, schematic) | 14.72, 1.33 | at least 8, at most 1.5 |
-| Return loss at 8 GHz, driver and pad (dB, schematic, stretch) | -9.49 | at most -8 |
-| Wake from idle to the first error-free far-end word (word clocks, model) | 2 | at most 32 |
-| Cold bring-up (µs, model, stretch) | 1.89 | at most 10 |
-| BER estimate (log10, model, 0.3 ps rms random jitter and 0.5 mV rms noise, stretch) | -2778 | at most -12 |
-
-The near-end loopback with the driver off was run with `signoff sim ... loopback` in the same way. Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge.
+The near-end loopback runs with the driver off (217 UI at 5 ps). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Loopback PRBS7 errors, 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Sampling offset, aperture included (UI) | 0.029 | 0.003 | 0.088 | 0.054 | within 0.2 |
-| Aperture (ps) | 11.7 | 15.2 | 18.6 | 8.7 | |
-| tx_lbdes re-latch setup / hold (ps) | 92 / 86 | 74 / 99 | 57 / 111 | 101 / 77 | at least 10 (budget) |
-| Pads with the driver off (V, both) | 0.342 | | 0.314 | | VDD/2 |
+| Sampling offset, aperture included (UI) | 0.029 | 0.008 | 0.088 | 0.051 | within 0.2 |
+| Aperture (ps) | 11.7 | 15.4 | 18.6 | 8.7 | |
+| tx_lbdes re-latch setup / hold (ps) | 92 / 86 | 74 / 99 | 57 / 111 | 102 / 76 | at least 10 (budget) |
+| Both pads, driver off (V) | 0.342 | 0.314 | | 0.367 | VDD/2 |
 
-The tt and ss wire load 2x columns come from 5 ps runs; the ss and ff columns come from 2.5 ps runs of the same circuits, made before the step was changed (design notes, section 2.7).
+The calibration and loopback start benches gave the figures below (schematic).
 
-The block benches gave the figures below (schematic). The zcomp runs at ss and ff were made by hand with a header written as signoff writes it, and the driver figures come from `python3 benches/driver.py --corner X`.
-
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.1 | 2.7 | zcomp (limit 10) |
-| Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.3 | 48.7 to 50.5 | zcomp |
-| Comparator trim step (mV) | 2.67 | 2.02 | 2.68 | zcomp |
-| Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | 0, 0 | lbstart |
-| 50 Ω codes pull-up / pull-down | 25 / 23 | 45 / 40 | 10 / 9 | driver |
-| Pre-driver delay, worst (ps) | 45.3 | 60.6 | 35.9 | driver (budget 35) |
-| padp against padn skew (ps) | 1.22 | 1.72 | 1.08 | driver (budget 2) |
-| Idle pad levels, differential, static current | 0.3516 V, 4 µV, 7.0 mA | 0.3325 V, 37 µV, 6.7 mA | 0.3700 V, 6 µV, 7.4 mA | driver |
-| Channel loss at 8 GHz, pads excluded | 13.97 dB | | | channel |
+| Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.1 | 2.7 | at most 10 |
+| Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.3 | 48.7 to 50.5 | 45 to 55 |
+| Comparator trim step (mV) | 2.67 | 2.02 | 2.68 | 2 (design) |
+| Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | 0, 0 | 0 |
 
-The logic bench (`make logic`, Verilator, 24 cases around the models) ended with 0 failures, and the reset test (`make reset`, Icarus) found 0 unknown bits of 90 checked over 8 word clocks. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one and no fourth corner is needed.
+The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 39 minutes on 8 cores and printed a CPU total of 210.2 CPU minutes, against the budget of 200 in the architecture, section 6. The lane decks took 70 CPU minutes with their model steps, the loopback decks 64, the loopback start bench 46, the model bench 14 and zcomp 12. The total was measured with eight decks side by side, and it stands in `signoff/pending`.
 
-The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
+The driver bench (`python3 benches/driver.py --corner X`) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`. The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
 
 What is not met or not built yet is listed in `signoff/pending`, and `make check` prints that list.
 
