@@ -122,10 +122,10 @@ def environment():
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key} names a missing file: {env[key]}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
-    driver = os.environ.get("LOOPBACK_DRIVER", "off")
-    if driver not in ("on", "off"):
-        raise BenchError(f"LOOPBACK_DRIVER must be on or off, got '{driver}'")
-    env["driver_on"] = int(driver == "on")
+    setting = os.environ.get("LOOPBACK_DRIVER", "off")
+    if setting not in ("on", "off"):
+        raise BenchError(f"LOOPBACK_DRIVER must be on or off, got '{setting}'")
+    env["driver_on"] = int(setting == "on")
     return env
 
 
