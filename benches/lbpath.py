@@ -20,6 +20,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import codemap  # noqa: E402
 import kitcells  # noqa: E402
+import sources  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
@@ -106,7 +107,7 @@ def by_name(name, ports, nets):
 # ------------------------------------------------------------------------------
 
 def pwl_bits(bits, start, vdd, invert):
-    """PWL text for an NRZ stream whose bit j starts at start + j*UI."""
+    """(time, volts) points of an NRZ stream whose bit j starts at start + j*UI."""
     high, low = (0.0, vdd) if invert else (vdd, 0.0)
     level = [high if b else low for b in bits]
     points = [(0.0, level[0])]
@@ -117,8 +118,7 @@ def pwl_bits(bits, start, vdd, invert):
             edge = start + j * UI
             points.append((edge - EDGE / 2, level[j - 1]))
             points.append((edge + EDGE / 2, level[j]))
-    points.append((TSTOP, points[-1][1]))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return points
 
 
 def step_pwl(at, vdd, rising):
@@ -129,8 +129,12 @@ def step_pwl(at, vdd, rising):
 
 
 def source(name, net, wave):
-    """Bench source through 100 ohm into a kit inverter that drives `net`."""
-    return (f"V{name} {name}_src 0 {wave}\n"
+    """Bench source through 100 ohm into a kit inverter that drives `net`.
+
+    wave is the text after the node names of a V source, or a whole B source
+    line from benches/sources.py."""
+    line = wave if wave.startswith("B") else f"V{name} {name}_src 0 {wave}"
+    return (f"{line}\n"
             f"R{name} {name}_src {name}_in 100\n"
             + kitcells.instance(name, "INVx2_ASAP7_75t_R",
                                 {"A": f"{name}_in", "Y": net, "VDD": "vdd", "VSS": "vss"})
@@ -138,11 +142,9 @@ def source(name, net, wave):
 
 
 def clock(name, net, rise, vdd):
-    # the kit inverter flips the source, so the source falls where net rises
-    delay = rise - EDGE / 2
-    return source(name, net, f"pulse({vdd} 0 {delay * 1e12:.3f}p {EDGE * 1e12:.0f}p "
-                             f"{EDGE * 1e12:.0f}p {(PERIOD / 2 - EDGE) * 1e12:.3f}p "
-                             f"{PERIOD * 1e12:.0f}p)")
+    # the kit inverter flips the source, so the source falls where net rises;
+    # a B source without breakpoints, with the 10 to 90% edge of a linear EDGE
+    return source(name, net, sources.clock(name, f"{name}_src", rise, PERIOD, vdd, 0.8 * EDGE))
 
 
 def lane_bits(bits, lane):
@@ -215,7 +217,8 @@ def deck(corner, en_at, bits, data_file, ckbuf_ports=None):
     for k in range(4):
         start = T0 + k * UI - 2 * UI
         wave = pwl_bits(lane_bits(bits, k), start, vdd, True)
-        text.append(source(f"lane{k}", f"lane{k}", f"pwl({wave})"))
+        text.append(source(f"lane{k}", f"lane{k}", sources.bits(f"lane{k}", f"lane{k}_src",
+                                                                 wave, TSTOP)))
 
     # tx_ser84 gives ck2g and, with its data idle, the static pre and post lanes
     text.append("* serializer and muxes wired as in tx_top")

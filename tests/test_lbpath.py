@@ -176,16 +176,16 @@ def test_worst_timing_in_both_orders(order):
 # ------------------------------------------------------------------------------
 
 def test_pwl_bits_edges():
-    text = lbpath.pwl_bits([1, 1, 0, 1], 100e-12, VDD, invert=False)
-    values = [float(word.rstrip("p")) for word in text.split()]
-    times, levels = values[0::2], values[1::2]
-    assert levels[0] == pytest.approx(VDD)
+    points = lbpath.pwl_bits([1, 1, 0, 1], 100e-12, VDD, invert=False)
+    times, levels = [t for t, _ in points], [v for _, v in points]
+    assert times[0] == 0.0 and levels[0] == pytest.approx(VDD)
     # the first change is at bit 2, centred on 100 ps + 2 UI
-    centre = (100e-12 + 2 * UI) * 1e12
-    assert times[1] == pytest.approx(centre - lbpath.EDGE * 1e12 / 2)
-    assert times[2] == pytest.approx(centre + lbpath.EDGE * 1e12 / 2)
+    centre = 100e-12 + 2 * UI
+    assert times[1] == pytest.approx(centre - lbpath.EDGE / 2)
+    assert times[2] == pytest.approx(centre + lbpath.EDGE / 2)
     assert levels[1] == pytest.approx(VDD) and levels[2] == 0.0
-    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert levels[-1] == pytest.approx(VDD)
+    assert all(b > a for a, b in zip(times, times[1:]))
 
 
 def test_lane_bits_hold_one_cycle():

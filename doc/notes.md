@@ -200,6 +200,10 @@ A TAPS write made before the word-clock reset was released never landed, so the 
 
 A raised-cosine edge built from the 20 to 80% time made the model's eye 18% taller than the transistor lane's at ss. The model now uses the whole measured pad edge as a table, slow tail included, and per-window mux delays and per-group bus delays.
 
+### 9.6 Sampler clock to output at ss with doubled wire load
+
+The first sign-off run stopped the lane bench at ss with doubled wire load in its model step, because the parameter run looked for the sampler's q within one UI of its firing edge and q came 75.8 ps after it. The search window and the model's range check are now two UI, and the model step at that corner then ran through (model far eye 99.3 mV, loopback on the model without error).
+
 ## 10 Channel
 
 ### 10.1 Channel sections were a 42 Ω line
@@ -220,6 +224,15 @@ The zcomp bench failed at three crossings with "does not define tx_predrv", beca
 
 The first aperture runs did not bracket the decision step that the coarse sweep found, the first driver run at ss and -40 °C failed its settling check (0.84 mV over 10 ps against 0.66 mV), and the first zcomp run there stopped on a singular matrix in the trim cells. Each bench was revised, and the reruns at all four crossings passed (`doc/corners.md`, section 3).
 
-### 9.6 Sampler clock to output at ss with doubled wire load
+## 12 Simulation cost
 
-The first sign-off run stopped the lane bench at ss with doubled wire load in its model step, because the parameter run looked for the sampler's q within one UI of its firing edge and q came 75.8 ps after it. The search window and the model's range check are now two UI, and the model step at that corner then ran through (model far eye 99.3 mV, loopback on the model without error).
+### 12.1 Breakpoints of the bench sources
+
+The whole `.ci/run` used 209.3 CPU minutes against the 200 of the architecture, section 6. ngspice's statistics (`rusage all`) on 3 ns of the typical loopback deck showed why: 1182 timepoints where a 5 ps limit needs 600, and all but a few per cent of the CPU in the device load. ngspice sets a breakpoint at every corner of a PULSE or PWL source and restarts its step at a tenth of the last one after each, and the eight 4 GHz phase sources alone put a corner every 7.8 ps. The phases and bit streams of the lane, loopback and loopback start decks are now behavioural sources without corners (`benches/sources.py`): a tanh of a sine with the 10 to 90% edge of the old linear edge, and ngspice's `pwl()` of time. On the same 3 ns this gave 625 timepoints and 113 CPU s against 190 s (phases alone: 649 and 122 s), with ck2g 1.2 to 1.6 ps later, from the shape of the edge into the kit inverter.
+
+Each bench then ran once at one corner in its own copy of the project (schematic, 127 PRBS7 bits): the lane at tt took 748 CPU s against 1016 s in the last sign-off run, with 0 errors, a far eye of 103.7 mV against 104.9 mV and model agreement of 2.6% against 1.5%; the lane at ss with doubled wire load 669 against 1002 CPU s, 0 errors and 99.7 mV against 99.1 mV; the loopback at tt 611 against 979 CPU s (single runs of the old and new decks side by side), 0 errors and a sampling offset of 0.023 against 0.029 UI; the loopback start at tt 601 against 817 CPU s, with the same latency of 17 bits for both starts, no error and no slip. The loopback start decks keep their 2.5 ps limit. The supply ramps and the reset and lb_en steps keep their PWL sources, one or two corners a deck.
+
+### 12.2 Five picosecond step without breakpoints
+
+With the corners gone, the 5 ps limit is the step that the lane deck really takes, so the check of section 2.7 was repeated at tt: at 2.5 ps the far eye was 105.5 mV and the energy 0.3400 pJ/bit, at 5 ps 103.7 mV and 0.3419 pJ/bit, both with 0 errors (against 105.6 mV and 104.9 mV with the old sources). The 5 ps deck cost 2.58 CPU s a UI and the 2.5 ps deck 3.83. The decks keep 5 ps, 1.7% under the 2.5 ps eye; ss and ff were not rerun at 2.5 ps.
+
