@@ -21,7 +21,6 @@ import driver  # noqa: E402
 import kitcells  # noqa: E402
 import model  # noqa: E402
 import modelparams  # noqa: E402
-import sources  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
@@ -34,28 +33,27 @@ ROOT = os.getcwd()
 UI = 62.5e-12
 PERIOD = 4 * UI                  # 4 GHz phases
 WORD = 8 * UI                    # one ck2g cycle carries eight bits
-# The phase sources run from time zero; FIRST_EDGE is where the kit inverter's
-# ck0 rises after the supply ramp, and the reset holds the serializer until
-# RESET_RELEASE.
-FIRST_EDGE = 100e-12
+FIRST_EDGE = 100e-12             # first rising edge of ck0 at the source
 RESET_RELEASE = 0.35e-9
 DATA_START = 0.85e-9 + FIRST_EDGE + PERIOD / 2
 PREAMBLE = 24
 COMPARED = 127
 WORDS = -(-(PREAMBLE + COMPARED) // 8)
 EDGE = 15e-12
-CLOCK_EDGE = 10e-12             # 0 to 100% of the phase source's edge
 # A 5 ps limit gave the far eyes of a 2.5 ps limit within 1.7%, the energies
 # within 0.6%, the same errors and sampling offsets within 0.01 UI, for 17 to
-# 23% less CPU (design notes, section 2.7). With the breakpoint-free sources
-# the step rests at the limit; at tt 5 ps then gave 103.7 mV against 105.5 mV
-# at 2.5 ps, for 2.58 against 3.83 CPU s a UI (section 12.2).
+# 23% less CPU (design notes, section 2.7).
 MAX_STEP = 5e-12
 DECK_TIMEOUT = 3600
 
 # The deck stops once the last compared bit has crossed the pipeline and the
-# channel (lane) or come back as a loopback word on ck2g (loopback).
-TAIL_UI = {"lane": 30, "loopback": 48}
+# channel (lane) or come back as a loopback word on ck2g (loopback). The lane
+# slices floor(150.7 + TAIL - phase) bits and needs 151 + latency of them, so
+# 26 UI serves a latency of up to 24 UI (20 to 21 measured). The loopback
+# needs 24 + latency + 127 bits in whole words after the data start, the last
+# ck2g edge left out: 44 UI give at least 23 words at any ck2g phase, 184 bits,
+# enough for a latency of up to 33 bits (27 measured).
+TAIL_UI = {"lane": 26, "loopback": 44}
 
 # The DC operating point of the latch-rich deck does not converge, so the
 # transient starts from zero with the supplies ramped up before the clocks.
@@ -152,7 +150,7 @@ def word_bits(bits):
 
 
 def pwl(levels, start, step, vdd, initial=0):
-    """(time, volts) points of a bit stream: level k holds from start + k*step."""
+    """PWL points of a bit stream: level k holds from start + k*step."""
     points = [(0.0, initial * vdd)]
     previous = initial
     for k, level in enumerate(levels):
@@ -161,7 +159,7 @@ def pwl(levels, start, step, vdd, initial=0):
             points.append((t, previous * vdd))
             points.append((t + EDGE, level * vdd))
             previous = level
-    return points
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
 def static_level(name, value, vdd):
@@ -188,13 +186,11 @@ def deck(env, mode, bits, codes):
               f"Vbench vdd_bench 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
               ""]
 
-    # clock phases through kit inverters; the source falls through vdd/2
-    # CLOCK_EDGE/2 after `delay` with a 10 to 90% edge of 0.8 CLOCK_EDGE, as the
-    # 10 ps linear edge of a pulse would, but without its breakpoints
+    # clock phases through kit inverters
     for k, name in enumerate(PHASES + SAMPLER_PHASES):
         delay = FIRST_EDGE + (k % 4) * UI + (UI / 2 if k >= 4 else 0.0)
-        lines.append(sources.clock(name, f"{name}_src", delay + CLOCK_EDGE / 2, PERIOD, vdd,
-                                   0.8 * CLOCK_EDGE))
+        low = PERIOD / 2 - 10e-12
+        lines.append(f"V{name} {name}_src 0 PULSE({vdd} 0 {delay:.4e} 10p 10p {low:.4e} {PERIOD:.4e})")
         lines.append(f"R{name} {name}_src {name}_in 50")
         lines.append(kitcells.instance(name, CLOCK_DRIVER, {"A": f"{name}_in", "Y": name,
                                                              "VDD": "vdd_bench", "VSS": "0"}))
@@ -211,8 +207,7 @@ def deck(env, mode, bits, codes):
     words = word_bits(bits)
     for j in range(8):
         levels = [word[j] for word in words]
-        lines.append(sources.bits(f"d{j}", f"d{j}_src", pwl(levels, DATA_START, WORD, vdd),
-                                  DATA_START + (len(levels) + 1) * WORD))
+        lines.append(f"Vd{j} d{j}_src 0 PWL({pwl(levels, DATA_START, WORD, vdd)})")
         lines.append(f"Rd{j} d{j}_src d{j}_in 100")
         lines.append(kitcells.instance(f"din{j}", DATA_DRIVER, {"A": f"d{j}_in", "Y": f"d{j}_flop",
                                                                  "VDD": "vdd_bench", "VSS": "0"}))

@@ -80,7 +80,10 @@ def _children_cpu():
 def build(folder, root=ROOT):
     """Build the Verilator binary from source in folder; return (path, CPU seconds)."""
     os.makedirs(folder, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-j", "1", "-O2",
+    # loops of more than eight turns stay loops: the unrolled parameter and
+    # table loops made 5.1 MB of C++ and 45 CPU s of compile, against 3.0 MB
+    # and 37 s, with the same figures on the test parameters
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "8",
                "--top-module", TOP, "-Mdir", "obj_dir", "-o", BINARY,
                # the model's delay lines and flops drive vector bits from
                # separate processes, and the bench sets its signals with <=

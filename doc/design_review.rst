@@ -247,9 +247,9 @@ beside it.
        logic, reset, flow and faults.
      - Blocks CI on a 2-core machine
      - Shorter decks, the loopback start at a 2.5 ps step, no model step in
-       the loopback decks, a CPU budget for each bench, and phase and bit
-       sources without breakpoints in the lane, loopback and loopback start
-       decks (design notes, section 12).
+       the loopback decks, a CPU budget for each bench, phase and lane
+       sources without breakpoints in the loopback start deck, and deck tails
+       cut to what the analysis needs (design notes, section 12).
      - ``benches/cputime.py``, whose CPU total ``make check`` prints, and the CPU figures of every bench. The budgets still missed are in the pending list.
    * - R22
      - A loopback start can send a runt sampler clock.

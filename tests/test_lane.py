@@ -35,8 +35,9 @@ def test_word_bits_round_trip():
 
 
 def test_pwl_edges():
-    points = lane.pwl([1, 1, 0], 1e-9, 0.5e-9, 0.7)
-    times, levels = [t for t, _ in points], [v for _, v in points]
+    text = lane.pwl([1, 1, 0], 1e-9, 0.5e-9, 0.7)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
     assert levels[0] == 0.0
     assert times[1] == pytest.approx(1e-9) and levels[1] == 0.0
     assert times[2] == pytest.approx(1e-9 + lane.EDGE) and levels[2] == pytest.approx(0.7)

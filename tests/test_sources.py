@@ -41,6 +41,9 @@ def test_clock_level_falls_at_fall_and_rises_half_a_period_later():
     fall, edge = 105e-12, 8e-12
     assert sources.clock_level(fall, fall, PERIOD, VDD, edge) == pytest.approx(VDD / 2)
     assert sources.clock_level(fall - PERIOD / 4, fall, PERIOD, VDD, edge) == pytest.approx(VDD, abs=1e-6)
+    # held high before the first fall, as a pulse source holds its first level
+    assert sources.clock_level(fall - PERIOD / 2, fall, PERIOD, VDD, edge) == VDD
+    assert sources.clock_level(0.0, fall, PERIOD, VDD, edge) == VDD
     assert sources.clock_level(fall + PERIOD / 4, fall, PERIOD, VDD, edge) == pytest.approx(0.0, abs=1e-6)
     # falling at fall, not rising
     assert sources.clock_level(fall + 2e-12, fall, PERIOD, VDD, edge) < VDD / 2
@@ -50,9 +53,9 @@ def test_clock_level_falls_at_fall_and_rises_half_a_period_later():
 
 @pytest.mark.parametrize("edge", [6e-12, 12e-12])
 def test_clock_edge_is_the_asked_10_to_90_time(edge):
-    fall = 0.0
-    t90 = crossing(0.9 * VDD, -PERIOD / 8, 0.0, fall, edge)
-    t10 = crossing(0.1 * VDD, 0.0, PERIOD / 8, fall, edge)
+    fall = PERIOD
+    t90 = crossing(0.9 * VDD, fall - PERIOD / 8, fall, fall, edge)
+    t10 = crossing(0.1 * VDD, fall, fall + PERIOD / 8, fall, edge)
     assert t10 - t90 == pytest.approx(edge, rel=0.01)
 
 
@@ -100,6 +103,9 @@ def test_ngspice_runs_the_clock_as_written(tmp_path):
     t, (v,) = run_ngspice(tmp_path, [sources.clock("ck", "ck", fall, PERIOD, VDD, edge)],
                           4 * PERIOD, ["ck"])
     found = txmeas.crossings(t, v, VDD / 2)
+    # no edge before the first fall
+    assert found[0][0] == pytest.approx(fall, abs=0.1e-12) and found[0][1] < 0
+    assert np.all(v[t < fall - PERIOD / 4] == pytest.approx(VDD, abs=1e-9))
     falls = [x for x, sense in found if sense < 0]
     rises = [x for x, sense in found if sense > 0]
     assert np.allclose(falls[:3], [fall + n * PERIOD for n in range(3)], atol=0.1e-12)

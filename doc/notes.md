@@ -228,11 +228,12 @@ The first aperture runs did not bracket the decision step that the coarse sweep 
 
 ### 12.1 Breakpoints of the bench sources
 
-The whole `.ci/run` used 209.3 CPU minutes against the 200 of the architecture, section 6. ngspice's statistics (`rusage all`) on 3 ns of the typical loopback deck showed why: 1182 timepoints where a 5 ps limit needs 600, and all but a few per cent of the CPU in the device load. ngspice sets a breakpoint at every corner of a PULSE or PWL source and restarts its step at a tenth of the last one after each, and the eight 4 GHz phase sources alone put a corner every 7.8 ps. The phases and bit streams of the lane, loopback and loopback start decks are now behavioural sources without corners (`benches/sources.py`): a tanh of a sine with the 10 to 90% edge of the old linear edge, and ngspice's `pwl()` of time. On the same 3 ns this gave 625 timepoints and 113 CPU s against 190 s (phases alone: 649 and 122 s), with ck2g 1.2 to 1.6 ps later, from the shape of the edge into the kit inverter.
+The whole `.ci/run` used 209.3 CPU minutes against the 200 of the architecture, section 6. ngspice's statistics (`rusage all`) on the first 1.5 ns of the typical loopback start deck showed 857 timepoints where its 2.5 ps limit needs 600, and 92% of the CPU in the device load. ngspice sets a breakpoint at every corner of a PULSE or PWL source and restarts its step at a tenth of the last one after each, and the eight 4 GHz phase sources put a corner every 7.8 ps. In the loopback start deck the phases and the four lanes are now behavioural sources without corners (`benches/sources.py`): a tanh of a sine with the 10 to 90% edge of the old linear edge, held at its first level until its first edge, and ngspice's `pwl()` of time. The typical loopback start bench then took 601 CPU s against 817 s (single runs side by side), with the same latency of 17 bits for both starts, no error, no slip and sampling offsets within 0.0001 UI. In the first sign-off run with them it took 620, 594 and 861 CPU s at tt, ss and ff against 866, 840 and 1,082 CPU s before.
 
-Each bench then ran once at one corner in its own copy of the project (schematic, 127 PRBS7 bits): the lane at tt took 748 CPU s against 1016 s in the last sign-off run, with 0 errors, a far eye of 103.7 mV against 104.9 mV and model agreement of 2.6% against 1.5%; the lane at ss with doubled wire load 669 against 1002 CPU s, 0 errors and 99.7 mV against 99.1 mV; the loopback at tt 611 against 979 CPU s (single runs of the old and new decks side by side), 0 errors and a sampling offset of 0.023 against 0.029 UI; the loopback start at tt 601 against 817 CPU s, with the same latency of 17 bits for both starts, no error and no slip. The loopback start decks keep their 2.5 ps limit. The supply ramps and the reset and lb_en steps keep their PWL sources, one or two corners a deck.
+### 12.2 Breakpoint-free lane decks failed at ff
 
-### 12.2 Five picosecond step without breakpoints
+The same sources in the lane and loopback decks took the typical lane from 1016 to 748 CPU s (far eye 103.7 against 104.9 mV, 0 errors) and the typical loopback from 979 to 611 CPU s, and at ss with doubled wire load the lane ran with 0 errors and a 99.7 mV eye. At ff the first sign-off run with them stopped both decks: ngspice warned of a singular matrix at an internal node of a device in tx_ckbuf and gave up at 87.5 ps with a time step of 6e-24 s. Phases held until their first edge moved the stop to 482 ps. Eighteen trial runs of 0.7 to 3 ns of the fast lane deck followed (a smaller gmin, rshunt, integration by gear, the default sparse solver instead of KLU, an RC of 5 and 10 ps at the source nodes, no source resistor, tanh edges of 22 and 35 ps, and pulse phases with `pwl()` data): fifteen stopped the same way, with the singular matrix at a different node each time, and the three that ran through (0.7, 2.5 and 3 ns) were too short to show that they would not. The deck with PULSE and PWL sources ran the same 3 ns through. Without breakpoints the trapezoidal rule rang at the phase input node, ±0.1 mV from one step to the next, because no breakpoint restarted it with a backward-Euler step; what makes the fast deck fail was not found. The lane and loopback decks keep PULSE and PWL sources. Phases with 31 ps edges on a common grid of corners ran the 3 ns at ff for 15% less CPU than the old sources, too little for a change of the stimulus.
 
-With the corners gone, the 5 ps limit is the step that the lane deck really takes, so the check of section 2.7 was repeated at tt: at 2.5 ps the far eye was 105.5 mV and the energy 0.3400 pJ/bit, at 5 ps 103.7 mV and 0.3419 pJ/bit, both with 0 errors (against 105.6 mV and 104.9 mV with the old sources). The 5 ps deck cost 2.58 CPU s a UI and the 2.5 ps deck 3.83. The decks keep 5 ps, 1.7% under the 2.5 ps eye; ss and ff were not rerun at 2.5 ps.
+### 12.3 Shorter tails and a smaller model build
 
+In place of the breakpoint-free lane decks, the deck tails are cut to what the analysis needs (`benches/lane.py`): the lane slices floor(150.7 + tail - phase) bits and needs 151 + latency of them, so 26 UI serve a latency of up to 24 UI (20 to 21 UI measured), and the loopback needs 24 + latency + 127 bits in whole words after the data start, so 44 UI give at least 23 words, 184 bits, at any ck2g phase (needed: 178 at the measured 27 bits; the typical, slow and slow doubled-wire-load ck2g edges of the last run came 1.6 to 2.0 UI after the data start). The decks now run 195 and 213 UI. Verilator unrolls no loop of more than eight turns in the model build, which made 3.0 MB of C++ in 37 CPU s against 5.1 MB in 45 s, with the same figures on the test parameters.
