@@ -46,18 +46,18 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each table says. Unless a table names another run, the figures come from one whole sign-off run (`.ci/run`, which runs `make check`) on a clean clone, in which every bench ran at its corners in its own folder. A lane run compares 127 PRBS7 bits after a 24-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate.
 
-Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (199 UI at a maximum step of 5 ps) with the codes the logic found. The lane figures are given below.
+Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (195 UI at a maximum step of 5 ps) with the codes the logic found. The lane figures are given below.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 20, 0 | |
 | Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 46, 41 | 10, 10 | |
 | Lane PRBS7 errors, 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI, schematic (mV) | 104.9 | 98.3 | 99.1 | 109.6 | at least 40 at ss |
+| Far-end eye over 0.40 UI, schematic (mV) | 104.8 | 98.2 | 98.9 | 109.7 | at least 40 at ss |
 | Far-end eye over 0.40 UI, model (mV) | 106.5 | 101.4 | 99.3 | 112.9 | at least 40 |
-| Model against schematic, far eye (%) | 1.5 | 3.2 | 0.2 | 3.1 | at most 20 |
+| Model against schematic, far eye (%) | 1.6 | 3.2 | 0.3 | 2.9 | at most 20 |
 | Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.342 | 0.318 | 0.324 | 0.384 | at most 0.6 at tt |
-| Deck cost (CPU s a UI) | 3.96 | 3.82 | 3.91 | 4.66 | 3.5 (budget) |
+| Deck cost (CPU s a UI) | 4.09 | 3.82 | 3.45 | 4.55 | 3.5 (budget) |
 
 The model bench gave the figures below, the driver figures from the transistor driver at the codes the logic chose and the rest from the model.
 
@@ -73,7 +73,7 @@ The model bench gave the figures below, the driver figures from the transistor d
 
 The BER estimate assumes 0.3 ps rms random jitter and 0.5 mV rms of receiver noise on the model's pulse response, and is an estimate only.
 
-The near-end loopback runs with the driver off (217 UI at 5 ps). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge.
+The near-end loopback runs with the driver off (213 UI at 5 ps). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The calibration and loopback start benches gave the figures below (schematic).
 | Comparator trim step (mV) | 2.67 | 2.02 | 2.68 | 2 (design) |
 | Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | 0, 0 | 0 |
 
-The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 39 minutes on 8 cores and printed a CPU total of 210.2 CPU minutes, against the budget of 200 in the architecture, section 6. The lane decks took 70 CPU minutes with their model steps, the loopback decks 64, the loopback start bench 46, the model bench 14 and zcomp 12. The total was measured with eight decks side by side, and it stands in `signoff/pending`.
+The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 32 minutes on 8 cores and printed a CPU total of 188.9 CPU minutes, against the 200 of the architecture, section 6; the flow and the four faults, to which that budget gives 55 CPU minutes, are not built yet. The lane benches took 66 CPU minutes with their model steps, the loopback decks 61, the loopback start bench 32, the model bench 12 and zcomp 14, each over its own budget in that section, and these stand in `signoff/pending`. The total was measured with eight benches side by side. The loopback start deck uses clock and lane sources without breakpoints, and the deck tails were cut to what the analysis needs (design notes, section 12).
 
 The driver bench (`python3 benches/driver.py --corner X`) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`. The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
 
