@@ -128,12 +128,9 @@ def step_pwl(at, vdd, rising):
             f"{(at + EDGE / 2) * 1e12:.3f}p {after})")
 
 
-def source(name, net, wave):
-    """Bench source through 100 ohm into a kit inverter that drives `net`.
-
-    wave is the text after the node names of a V source, or a whole B source
-    line from benches/sources.py."""
-    line = wave if wave.startswith("B") else f"V{name} {name}_src 0 {wave}"
+def source(name, net, line):
+    """Bench source through 100 ohm into a kit inverter that drives `net`;
+    line is the source element that drives node {name}_src."""
     return (f"{line}\n"
             f"R{name} {name}_src {name}_in 100\n"
             + kitcells.instance(name, "INVx2_ASAP7_75t_R",
@@ -198,8 +195,8 @@ def deck(corner, en_at, bits, data_file, ckbuf_ports=None):
         sampler_phases = list(SAMPLER_PHASES)
 
     text.append("* controls")
-    text.append(source("rst", "rst_n", step_pwl(RST_OFF, vdd, True)))
-    text.append(source("en", "lb_en", step_pwl(en_at, vdd, True)))
+    text.append(source("rst", "rst_n", f"Vrst rst_src 0 {step_pwl(RST_OFF, vdd, True)}"))
+    text.append(source("en", "lb_en", f"Ven en_src 0 {step_pwl(en_at, vdd, True)}"))
     text.append("Vvref vref_src 0 {vdd/2}\nRvref vref_src vref 1k\nCvref vref 0 100f")
     for index, level in enumerate(SELECT):
         text.append(f"Vsel{index} sel{index}_src 0 {level * vdd:.4f}\n"

@@ -82,7 +82,8 @@ def build(folder, root=ROOT):
     os.makedirs(folder, exist_ok=True)
     # loops of more than eight turns stay loops: the unrolled parameter and
     # table loops made 5.1 MB of C++ and 45 CPU s of compile, against 3.0 MB
-    # and 37 s, with the same figures on the test parameters
+    # and 37 s in single builds, with the same figures on the test parameters
+    # (42 to 44 CPU s either way with eight benches side by side)
     command = ["verilator", "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "8",
                "--top-module", TOP, "-Mdir", "obj_dir", "-o", BINARY,
                # the model's delay lines and flops drive vector bits from

@@ -47,7 +47,8 @@ def lane_case(folder, latency, sent_at_far_end=SENT):
     return stop
 
 
-@pytest.mark.parametrize("latency", [10, 13])
+# 24 is the longest latency that the lane deck's tail is written for
+@pytest.mark.parametrize("latency", [10, 13, 24])
 def test_lane_known_latency_and_eye(tmp_path, latency):
     stop = lane_case(tmp_path, latency)
     figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
@@ -103,16 +104,17 @@ PADS = (0.36, 0.34)
 LOOPBACK_SUPPLY_A = 7e-3
 
 
-def loopback_case(folder, firing, output_setup, flips=()):
-    t = synthetic.grid(LOOPBACK_STOP)
-    ck2g = synthetic.periodic(t, CK2G_FIRST, lane.WORD, VDD)
+def loopback_case(folder, firing, output_setup, flips=(), stop=LOOPBACK_STOP,
+                  ck2g_first=CK2G_FIRST, latency=LATENCY):
+    t = synthetic.grid(stop)
+    ck2g = synthetic.periodic(t, ck2g_first, lane.WORD, VDD)
 
     # capture flops
-    count = int((LOOPBACK_STOP - CK2G_FIRST) / lane.WORD) + 1
-    words = synthetic.words_stream(SENT, LATENCY, count)
+    count = int((stop - ck2g_first) / lane.WORD) + 1
+    words = synthetic.words_stream(SENT, latency, count)
     for word, bit in flips:
         words[word, bit] ^= 1
-    changes = [CK2G_FIRST + n * lane.WORD + 40e-12 for n in range(count)]
+    changes = [ck2g_first + n * lane.WORD + 40e-12 for n in range(count)]
     flops = [synthetic.stepped(t, changes, [VDD] + [VDD * (1 - b) for b in words[:, j]], 10e-12)
              for j in range(8)]
     synthetic.write_wrdata(folder / "ck2g.txt", t, [ck2g])
@@ -132,14 +134,14 @@ def loopback_case(folder, firing, output_setup, flips=()):
     outputs = []
     for k in range(4):
         clock = RELATCH_AT[lane.RELATCH_CLOCK[k]]
-        toggles = np.arange(clock - output_setup[k], LOOPBACK_STOP, lane.PERIOD)
+        toggles = np.arange(clock - output_setup[k], stop, lane.PERIOD)
         outputs.append(synthetic.stepped(t, list(toggles),
                                          [VDD * (n % 2) for n in range(len(toggles) + 1)], 10e-12))
 
     # word bits toggle each word ahead of ck2g
     word_waves = []
     for j in range(8):
-        toggles = np.arange(CK2G_FIRST - WORD_SETUP[j], LOOPBACK_STOP, lane.WORD)
+        toggles = np.arange(ck2g_first - WORD_SETUP[j], stop, lane.WORD)
         word_waves.append(synthetic.stepped(t, list(toggles),
                                             [VDD * (n % 2) for n in range(len(toggles) + 1)], 10e-12))
 
@@ -177,6 +179,18 @@ def test_loopback_known_figures(tmp_path, case):
     assert figures["pad_n_v"] == pytest.approx(PADS[1])
     assert figures["pad_diff_mv"] == pytest.approx(20.0)
     assert figures["supply_ma"] == pytest.approx(7.0)
+
+
+def test_loopback_deck_tail_holds_the_longest_latency(tmp_path):
+    # the deck's own stop, ck2g at the latest phase after the data start and
+    # the 33-bit latency that the loopback tail is written for
+    stop = lane.DATA_START + (lane.WORDS * 8 + lane.TAIL_UI["loopback"]) * UI
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup, stop=stop,
+                  ck2g_first=lane.DATA_START + lane.WORD - 1e-12, latency=33)
+    figures = lane.analyse_loopback(environment(tmp_path), SENT)
+    assert figures["prbs_errors"] == 0
+    assert figures["alignment_bits"] == -33
 
 
 def test_loopback_timing_alone(tmp_path):

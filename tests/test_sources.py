@@ -4,9 +4,7 @@
 # The clock's level, crossings and edge are checked against their definition,
 # first in Python and then as ngspice runs the B source line.
 
-import math
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sources  # noqa: E402
+import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
 PERIOD = 250e-12
@@ -83,19 +82,18 @@ def test_bits_holds_its_last_level_past_the_end():
 
 
 def run_ngspice(tmp_path, lines, stop, probes):
+    """The source lines into 1 kohm loads, run through the benches' ngspice runner."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    deck = tmp_path / "sources.sp"
-    data = tmp_path / "wave.txt"
-    deck.write_text("* sources\n" + "\n".join(lines) + "\n"
-                    + "\n".join(f"R{p} {p} 0 1k" for p in probes) + "\n"
-                    + ".control\nset numdgt=15\n"
-                    + f"tran 0.1p {stop:.4e} 0 0.2p\n"
-                    + f"wrdata {data} " + " ".join(f"v({p})" for p in probes) + "\nquit\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return txmeas.read_wrdata(str(data), len(probes))
+    spicerun.write_spiceinit(str(tmp_path))
+    (tmp_path / "sources.sp").write_text(
+        "* sources\n" + "\n".join(lines) + "\n"
+        + "\n".join(f"R{p} {p} 0 1k" for p in probes) + "\n"
+        + ".control\nset numdgt=15\n"
+        + f"tran 0.1p {stop:.4e} 0 0.2p\n"
+        + "wrdata wave.txt " + " ".join(f"v({p})" for p in probes) + "\nquit\n.endc\n.end\n")
+    spicerun.run(str(tmp_path), "sources.sp", 120)
+    return txmeas.read_wrdata(str(tmp_path / "wave.txt"), len(probes))
 
 
 def test_ngspice_runs_the_clock_as_written(tmp_path):

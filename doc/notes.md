@@ -228,14 +228,14 @@ The first aperture runs did not bracket the decision step that the coarse sweep 
 
 ### 12.1 Breakpoints of the bench sources
 
-The whole `.ci/run` used 209.3 CPU minutes against the 200 of the architecture, section 6. ngspice's statistics (`rusage all`) on the first 1.5 ns of the typical loopback start deck showed 857 timepoints where its 2.5 ps limit needs 600, and 92% of the CPU in the device load. ngspice sets a breakpoint at every corner of a PULSE or PWL source and restarts its step at a tenth of the last one after each, and the eight 4 GHz phase sources put a corner every 7.8 ps. In the loopback start deck the phases and the four lanes are now behavioural sources without corners (`benches/sources.py`): a tanh of a sine with the 10 to 90% edge of the old linear edge, held at its first level until its first edge, and ngspice's `pwl()` of time. The typical loopback start bench then took 601 CPU s against 817 s (single runs side by side), with the same latency of 17 bits for both starts, no error, no slip and sampling offsets within 0.0001 UI. In the first sign-off run with them it took 620, 594 and 861 CPU s at tt, ss and ff against 866, 840 and 1,082 CPU s before.
+The whole `.ci/run` used 209.3 CPU minutes against the 200 of the architecture, section 6. ngspice's statistics (`rusage all`) on the first 1.5 ns of the typical loopback start deck showed 857 timepoints where its 2.5 ps limit needs 600, and 92% of the CPU in the device load. ngspice sets a breakpoint at every corner of a PULSE or PWL source and restarts its step at a tenth of the last one after each, and the eight 4 GHz phase sources put a corner every 7.8 ps. In the loopback start deck the phases and the four lanes are now behavioural sources without corners (`benches/sources.py`): a tanh of a sine with the 10 to 90% edge of the old linear edge, held at its first level until its first edge, and ngspice's `pwl()` of time. The typical loopback start bench (schematic) then took 601 CPU s against 817 s (single runs side by side), with the same latency of 17 bits for both starts, no error, no slip and sampling offsets within 0.0001 UI. In the first sign-off run with them it took 620, 594 and 861 CPU s at tt, ss and ff against 866, 840 and 1,082 CPU s before.
 
 ### 12.2 Breakpoint-free lane decks failed at ff
 
-The same sources in the lane and loopback decks took the typical lane from 1016 to 748 CPU s (far eye 103.7 against 104.9 mV, 0 errors) and the typical loopback from 979 to 611 CPU s, and at ss with doubled wire load the lane ran with 0 errors and a 99.7 mV eye. At ff the first sign-off run with them stopped both decks: ngspice warned of a singular matrix at an internal node of a device in tx_ckbuf and gave up at 87.5 ps with a time step of 6e-24 s. Phases held until their first edge moved the stop to 482 ps. Eighteen trial runs of 0.7 to 3 ns of the fast lane deck followed (a smaller gmin, rshunt, integration by gear, the default sparse solver instead of KLU, an RC of 5 and 10 ps at the source nodes, no source resistor, tanh edges of 22 and 35 ps, and pulse phases with `pwl()` data): fifteen stopped the same way, with the singular matrix at a different node each time, and the three that ran through (0.7, 2.5 and 3 ns) were too short to show that they would not. The deck with PULSE and PWL sources ran the same 3 ns through. Without breakpoints the trapezoidal rule rang at the phase input node, ±0.1 mV from one step to the next, because no breakpoint restarted it with a backward-Euler step; what makes the fast deck fail was not found. The lane and loopback decks keep PULSE and PWL sources. Phases with 31 ps edges on a common grid of corners ran the 3 ns at ff for 15% less CPU than the old sources, too little for a change of the stimulus.
+The same sources in the lane and loopback decks (schematic, single runs at one corner each, against the last sign-off run) took the typical lane from 1016 to 748 CPU s (far eye 103.7 against 104.9 mV, 0 errors) and the typical loopback from 979 to 611 CPU s, and at ss with doubled wire load the lane ran with 0 errors and a 99.7 mV eye. At ff the first sign-off run with them stopped both decks: ngspice warned of a singular matrix at an internal node of a device in tx_ckbuf and gave up at 87.5 ps with a time step of 6e-24 s. Phases held until their first edge moved the stop to 482 ps. Eighteen trial runs of 0.7 to 3 ns of the fast lane deck followed (a smaller gmin, rshunt, integration by gear, the default sparse solver instead of KLU, an RC of 5 and 10 ps at the source nodes, no source resistor, tanh edges of 22 and 35 ps, and pulse phases with `pwl()` data): fifteen stopped the same way, with the singular matrix at a different node each time, and the three that ran through (0.7, 2.5 and 3 ns) were too short to show that they would not. The deck with PULSE and PWL sources ran the same 3 ns through. Without breakpoints the trapezoidal rule rang at the phase input node, ±0.1 mV from one step to the next, because no breakpoint restarted it with a backward-Euler step; what makes the fast deck fail was not found. The lane and loopback decks keep PULSE and PWL sources. Phases with 31 ps edges on a common grid of corners ran the 3 ns at ff for 15% less CPU than the old sources, too little for a change of the stimulus.
 
 ### 12.3 Shorter tails and a smaller model build
 
-In place of the breakpoint-free lane decks, the deck tails are cut to what the analysis needs (`benches/lane.py`): the lane slices floor(150.7 + tail - phase) bits and needs 151 + latency of them, so 26 UI serve a latency of up to 24 UI (20 to 21 UI measured), and the loopback needs 24 + latency + 127 bits in whole words after the data start, so 44 UI give at least 23 words, 184 bits, at any ck2g phase (needed: 178 at the measured 27 bits; the typical, slow and slow doubled-wire-load ck2g edges of the last run came 1.6 to 2.0 UI after the data start). The decks now run 195 and 213 UI. Verilator unrolls no loop of more than eight turns in the model build, which made 3.0 MB of C++ in 37 CPU s against 5.1 MB in 45 s, with the same figures on the test parameters.
+In place of the breakpoint-free lane decks, the deck tails are cut to what the analysis needs (`benches/lane.py`): the lane slices floor(150.7 + tail - phase) bits and needs 151 + latency of them, so 26 UI serve a latency of up to 24 UI (20 to 21 UI measured), and the loopback needs 24 + latency + 127 bits in whole words after the data start, so 44 UI give at least 23 words, 184 bits, at any ck2g phase (needed: 178 at the measured 27 bits; the typical, slow and slow doubled-wire-load ck2g edges of the last run came 1.6 to 2.0 UI after the data start). The decks now run 195 and 213 UI. Verilator unrolls no loop of more than eight turns in the model build, which made 3.0 MB of C++ in 37 CPU s against 5.1 MB in 45 s in single builds, with the same figures on the test parameters; in the sign-off runs, with eight benches side by side, the build took 42 to 44 CPU s before and after, so the saving there is within the noise.
 
-The clean-clone `.ci/run` with these changes passed in 32 minutes on 8 cores and printed 188.9 CPU minutes: the lane benches took 66.2 CPU minutes, the loopback 60.9, the loopback start 32.0 (579, 556 and 788 CPU s at tt, ss and ff), the model bench 12.4 and zcomp 14.2. Each of these is still over its own budget in the architecture, section 6, and stands in `signoff/pending`. The lane's far eyes were 104.8, 98.2, 98.9 and 109.7 mV at tt, ss, ss with doubled wire load and ff, within 0.2 mV of the run before, with 0 errors, and the loopback figures were the same as before.
+The clean-clone `.ci/run` with these changes passed in 32 minutes on 8 cores and printed 188.9 CPU minutes: the lane benches took 66.2 CPU minutes, the loopback 60.9, the loopback start 32.0 (579, 556 and 788 CPU s at tt, ss and ff), the model bench 12.4 and zcomp 14.2. Each of these is still over its own budget in the architecture, section 6, and stands in `signoff/pending`. The lane's far eyes (schematic) were 104.8, 98.2, 98.9 and 109.7 mV at tt, ss, ss with doubled wire load and ff, within 0.2 mV of the run before, with 0 errors, and the loopback figures were the same as before.
