@@ -57,7 +57,7 @@ Each lane run first measures the blocks at its corner, runs the logic on the mod
 | Far-end eye over 0.40 UI, model (mV) | 106.5 | 101.4 | 99.3 | 112.9 | at least 40 |
 | Model against schematic, far eye (%) | 1.6 | 3.2 | 0.3 | 2.9 | at most 20 |
 | Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.342 | 0.318 | 0.324 | 0.384 | at most 0.6 at tt |
-| Deck cost (CPU s a UI) | 4.09 | 3.82 | 3.45 | 4.55 | 3.5 (budget) |
+| Deck cost (CPU s a UI) | 3.75 | 3.78 | 3.66 | 4.55 | 3.5 (budget) |
 
 The model bench gave the figures below, the driver figures from the transistor driver at the codes the logic chose and the rest from the model.
 
@@ -92,7 +92,7 @@ The calibration and loopback start benches gave the figures below (schematic).
 | Comparator trim step (mV) | 2.67 | 2.02 | 2.68 | 2 (design) |
 | Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | 0, 0 | 0 |
 
-The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 32 minutes on 8 cores and printed a CPU total of 188.9 CPU minutes, against the 200 of the architecture, section 6; the flow and the four faults, to which that budget gives 55 CPU minutes, are not built yet. The lane benches took 66 CPU minutes with their model steps, the loopback decks 61, the loopback start bench 32, the model bench 12 and zcomp 14, each over its own budget in that section, and these stand in `signoff/pending`. The total was measured with eight benches side by side. The loopback start deck uses clock and lane sources without breakpoints, and the deck tails were cut to what the analysis needs (design notes, section 12).
+The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 31 minutes on 8 cores and printed a CPU total of 185.3 CPU minutes, against the 200 of the architecture, section 6; the flow and the four faults, to which that budget gives 55 CPU minutes, are not built yet. The lane benches took 64.5 CPU minutes with their model steps, the loopback decks 58.5, the loopback start bench 34.0, the model bench 12.3 and zcomp 12.9, each over its own budget in that section, and these stand in `signoff/pending`. The total was measured with eight benches side by side. The loopback start deck uses clock and lane sources without breakpoints, and the deck tails were cut to what the analysis needs (design notes, section 12).
 
 The driver bench (`python3 benches/driver.py --corner X`) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`. The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
 

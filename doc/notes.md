@@ -238,4 +238,4 @@ The same sources in the lane and loopback decks (schematic, single runs at one c
 
 In place of the breakpoint-free lane decks, the deck tails are cut to what the analysis needs (`benches/lane.py`): the lane slices floor(150.7 + tail - phase) bits and needs 151 + latency of them, so 26 UI serve a latency of up to 24 UI (20 to 21 UI measured), and the loopback needs 24 + latency + 127 bits in whole words after the data start, so 44 UI give at least 23 words, 184 bits, at any ck2g phase (needed: 178 at the measured 27 bits; the typical, slow and slow doubled-wire-load ck2g edges of the last run came 1.6 to 2.0 UI after the data start). The decks now run 195 and 213 UI. Verilator unrolls no loop of more than eight turns in the model build, which made 3.0 MB of C++ in 37 CPU s against 5.1 MB in 45 s in single builds, with the same figures on the test parameters; in the sign-off runs, with eight benches side by side, the build took 42 to 44 CPU s before and after, so the saving there is within the noise.
 
-The clean-clone `.ci/run` with these changes passed in 32 minutes on 8 cores and printed 188.9 CPU minutes: the lane benches took 66.2 CPU minutes, the loopback 60.9, the loopback start 32.0 (579, 556 and 788 CPU s at tt, ss and ff), the model bench 12.4 and zcomp 14.2. Each of these is still over its own budget in the architecture, section 6, and stands in `signoff/pending`. The lane's far eyes (schematic) were 104.8, 98.2, 98.9 and 109.7 mV at tt, ss, ss with doubled wire load and ff, within 0.2 mV of the run before, with 0 errors, and the loopback figures were the same as before.
+The clean-clone `.ci/run` with these changes passed in 32 minutes on 8 cores and printed 188.9 CPU minutes: the lane benches took 66.2 CPU minutes, the loopback 60.9, the loopback start 32.0 (579, 556 and 788 CPU s at tt, ss and ff), the model bench 12.4 and zcomp 14.2. Each of these is still over its own budget in the architecture, section 6, and stands in `signoff/pending`. The lane's far eyes (schematic) were 104.8, 98.2, 98.9 and 109.7 mV at tt, ss, ss with doubled wire load and ff, within 0.2 mV of the run before, with 0 errors, and the loopback figures were the same as before. A second clean-clone run, after the loopback start source lines were passed whole (the same deck text), printed 185.3 CPU minutes in 31 minutes with the same figures: lane 64.5, loopback 58.5, loopback start 34.0, model 12.3 and zcomp 12.9 CPU minutes; the spread between the two runs is that of eight benches side by side.
