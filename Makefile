@@ -10,7 +10,7 @@ DRIVER  ?= off
 CORNERS := tt ss ff
 
 .PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed \
-        margin-scan wireload2x datasheet test check signoff-run pending corner-ok mode-ok
+        margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]             PRBS7 lane through the channel with the logic's codes (transistors)"
@@ -22,6 +22,7 @@ help:
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
+	@echo "make wireload2x [BENCHES=\"model driver\"] [JOBS=4]  every bench at ss with doubled wire load, margin table"
 	@echo "make ring | crossed                     slow-corner ring oscillator; block benches at crossed corners (about 2 CPU hours)"
 	@echo "make test                               unit tests"
 	@echo "make check                              unit tests, whole sign-off run, pending list, CPU total"
@@ -44,7 +45,7 @@ mode-ok:
 # Benches at one corner
 # ------------------------------------------------------------------------------
 
-lane: corner-ok
+lane: corner-ok model-binary
 	signoff sim $(CONFIG) lane --corner $(CORNER) --at wl=1
 
 loopback: corner-ok mode-ok
@@ -54,10 +55,10 @@ else
 	LOOPBACK_DRIVER=$(DRIVER) signoff sim $(CONFIG) loopback --corner $(CORNER) --at wl=1
 endif
 
-model: corner-ok
+model: corner-ok model-binary
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-wake: corner-ok
+wake: corner-ok model-binary
 	@mkdir -p build; signoff sim $(CONFIG) model --corner $(CORNER) > build/wake.log; status=$$?; \
 	grep -E "wake_cycles|row wake_time|pre =|post =|zcode_p" build/wake.log; exit $$status
 
@@ -88,14 +89,20 @@ ring:
 crossed:
 	$(PYTHON) benches/crossed.py
 
-margin-scan wireload2x datasheet:
+wireload2x:
+	$(PYTHON) benches/wireload2x.py --jobs $(or $(JOBS),4) $(foreach bench,$(BENCHES),--bench $(bench))
+
+margin-scan datasheet:
 	@echo "make $@ is not built yet (see signoff/pending)"; exit 2
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+model-binary:
+	$(PYTHON) benches/model.py --prebuild
+
+test: model-binary
 	$(PYTHON) -m pytest -q tests
 
 check:

@@ -50,11 +50,11 @@ TIMEOUT     = 900
 RUN_TAIL    = 10e-12
 SWEEP_FIRST = 150e-12       # start of the post sweep from zero
 SWEEP_HOLD  = 60e-12        # a gate-bus change settles the pads with an 8 ps tail
-DATA_HOLD   = 150e-12       # a cursor or enable change in about 130 ps
+DATA_HOLD   = 250e-12       # a cursor change moved 0.6 mV in the last 20 ps of 150 at ss, wl 2
 IDLE_HOLD   = 250e-12       # drv_enb has a slow edge into fourteen NOR2 gates
 ZOUT_FIRST  = 300e-12       # pull-up enables charge slowly from zero
-ZOUT_TURN   = 250e-12       # a pad turning to pull up settles with a 20 ps tail
-FORCE_HOLD  = 80e-12        # pad current after a forced step, 12 ps tail at ss
+ZOUT_TURN   = 350e-12       # padn current still moved 1.7 uA in 10 ps of 250 at ss, wl 2
+FORCE_HOLD  = 150e-12       # a forced step still moved 0.02% after 80 ps at ss, wl 2
 CODES       = 64
 TABLE_FIRST = 500e-12       # every pull-up enable charges from zero
 CODE_HOLD   = (60e-12, 60e-12, 80e-12, 150e-12, 220e-12, 350e-12)   # by the bit turned on
@@ -482,6 +482,77 @@ def zout_figures(t, into_p, into_n, ends, forced, vdd):
     return figures
 
 
+# ------------------------------------------------------------------------------
+# Zout linearity
+# ------------------------------------------------------------------------------
+LINEARITY_POINTS = (0.25, 0.5, 0.75)       # forced pad, fractions of VDD
+LINEARITY_NAMES  = ("vdd4", "vdd2", "3vdd4")
+LINEARITY_HOLD   = 400e-12     # disabled trim legs recharge their inner nodes after a pad step
+
+
+def zout_linearity(env, folder, zcode_pu, zcode_pd):
+    """Large-signal Zout of each pad both ways with the pad at VDD/4, VDD/2 and 3VDD/4.
+
+    The gate buses of tx_sst are held at the rails of a settled bit, as in
+    the code table, because no static current flows into them.
+    """
+    header, netlist, vdd = settings(env)
+    forced = [vdd * fraction for fraction in LINEARITY_POINTS]
+    holds = []
+    for bit in (1, 0):
+        for index, level in enumerate(forced):
+            changes = {"vforce": level}
+            if index == 0:
+                changes.update(role_buses(vdd, 0, 0, 0, bit))
+            holds.append((TABLE_FIRST if bit and not index else LINEARITY_HOLD, changes))
+    holds[0][1].update(code_levels(vdd, zcode_pu, zcode_pd))
+    points, ends = schedule(holds)
+    control = transient(ends[-1], SST_STEP, ["i(vmp)", "i(vmn)"], "linearity.txt")
+    text = deck("Zout at VDD/4, VDD/2 and 3VDD/4", header, netlist, vdd, "driver", points,
+                "forced", control)
+    cpu = simulate(folder, "linearity", text)
+
+    t, (into_p, into_n) = read(folder, "linearity.txt", 2)
+    figures = linearity_figures(t, into_p, into_n, ends, forced, vdd)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def largest_change(resistances, centre=1):
+    """Largest relative change of a pad's resistance from the one at the centre point."""
+    values = list(resistances)
+    if len(values) < 2 or not 0 <= centre < len(values):
+        raise DriverError("linearity needs the centre point and at least one other")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise DriverError(f"linearity needs positive resistances, got {values}")
+    return max(abs(value - values[centre]) / values[centre]
+               for index, value in enumerate(values) if index != centre)
+
+
+def linearity_figures(t, into_p, into_n, ends, forced, vdd):
+    """Zout at each forced point of both pads both ways, and the worst change in percent."""
+    if len(forced) != len(LINEARITY_POINTS) or len(ends) != 2 * len(forced):
+        raise DriverError(f"linearity needs {len(LINEARITY_POINTS)} forced points in each of two states")
+    if not all(low < high for low, high in zip(forced, forced[1:])):
+        raise DriverError("the forced points must rise")
+    figures, changes = {}, []
+    count = len(forced)
+    # bit 1 drives padp up and padn down, bit 0 the reverse
+    for state, (pad_p, pad_n) in enumerate((("up", "down"), ("down", "up"))):
+        for pad, trace, pulling in (("padp", into_p, pad_p), ("padn", into_n, pad_n)):
+            ohms = []
+            for end, level, name in zip(ends[count * state:count * state + count], forced,
+                                        LINEARITY_NAMES):
+                current = hold_level(t, trace, end, floor=SETTLE_A, relative=SLOPE_REL)
+                ohms.append(pad_resistance(current, level, vdd, pulling))
+                figures[f"zout_{pad}_{pulling}_{name}_ohm"] = ohms[-1]
+            change = largest_change(ohms, centre=LINEARITY_NAMES.index("vdd2"))
+            figures[f"zout_change_{pad}_{pulling}_pct"] = 100 * change
+            changes.append(change)
+    figures["zout_linearity_pct"] = 100 * max(changes)
+    return figures
+
+
 def role_buses(vdd, pre, post, swing, bit):
     """Gate-bus levels of every group in tx_sst for a setting and a repeated bit.
 
@@ -604,7 +675,7 @@ def zout_and_deemphasis(env, folder, pre, post, swing, zcode_pu, zcode_pd):
 # ------------------------------------------------------------------------------
 RISE_AT     = 150e-12
 FALL_AT     = RISE_AT + 4 * UI
-EDGE_STOP   = FALL_AT + 3 * UI
+EDGE_STOP   = FALL_AT + 6 * UI     # the fall level still moved 0.5 mV in 10 ps at 3 UI at ss, wl 2
 
 
 def edge_timing(env, folder, zcode_pu, zcode_pd):
@@ -722,14 +793,61 @@ def return_loss_db(env, folder, zcode_pu, zcode_pd, freq_hz=8e9):
 # ------------------------------------------------------------------------------
 # CLI
 # ------------------------------------------------------------------------------
-def count_instances(path):
-    """Device, resistor and capacitor lines of one block, an m= instance once."""
-    count = 0
-    with open(path) as handle:
-        for line in handle:
-            if line[:1].upper() in "NRCMX":
-                count += 1
-    return count
+def count_instances(path, cell=None):
+    """Leaf elements of a block in its own file, an element with m once.
+
+    A subcircuit instance counts the elements of its body, so a block written
+    from unit cells counts as its flat form does. The block is the file's name.
+    """
+    cell = (cell or os.path.splitext(os.path.basename(path))[0]).lower()
+    try:
+        with open(path) as handle:
+            joined = handle.read().replace("\n+", " ")
+    except OSError as error:
+        raise DriverError(f"cannot read {path}: {error}") from None
+    bodies, current = {}, None
+    for line in joined.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None or len(words) < 2:
+                raise DriverError(f"{path}: unterminated or unnamed .subckt before '{line.strip()}'")
+            current = words[1].lower()
+            bodies[current] = []
+        elif head.startswith(".ends"):
+            if current is None:
+                raise DriverError(f"{path}: .ends without .subckt")
+            current = None
+        elif head.startswith("."):
+            continue
+        elif current is None:
+            raise DriverError(f"{path}: element outside a subcircuit: '{line.strip()}'")
+        elif head[0] in "nrcmx":
+            bodies[current].append(words)
+        else:
+            raise DriverError(f"{path}: element of an unexpected kind in {current}: '{line.strip()}'")
+    if current is not None:
+        raise DriverError(f"{path}: subcircuit {current} has no .ends")
+
+    def count(name, stack):
+        if name not in bodies:
+            raise DriverError(f"{path}: subcircuit {name} is not defined there")
+        if name in stack:
+            raise DriverError(f"{path}: subcircuit {name} calls itself")
+        total = 0
+        for words in bodies[name]:
+            if words[0][0].lower() == "x":
+                calls = [word for word in words[1:] if "=" not in word]
+                if not calls:
+                    raise DriverError(f"{path}: instance {words[0]} names no subcircuit")
+                total += count(calls[-1].lower(), stack + (name,))
+            else:
+                total += 1
+        return total
+
+    return count(cell, ())
 
 
 def corner_env(args):
@@ -785,8 +903,11 @@ def main():
                    "r_pulldown_code63_ohm": table["r_pulldown_ohm"][-1]}
         zout = zout_and_deemphasis(env, folder, LANE_SETTING["pre"], LANE_SETTING["post"],
                                    LANE_SETTING["swing"], code_pu, code_pd)
+        linearity = zout_linearity(env, folder, code_pu, code_pd)
         edges = edge_timing(env, folder, code_pu, code_pd)
         extra = return_loss_db(env, folder, code_pu, code_pd) if args.return_loss else {"cpu_s": 0.0}
+        instances = {f"instances_{name[3:]}": count_instances(os.path.join(ROOT, "circuits", f"{name}.sp"))
+                     for name in CIRCUITS}
     except DriverError as error:
         print(f"driver.py: {error}", file=sys.stderr)
         return 1
@@ -796,20 +917,24 @@ def main():
                 "deemph_range_db", "deemph_step_db", "deemph_range_post", "deemph_db",
                 "idle_padp_v", "idle_padn_v", "idle_diff_v", "idle_current_a"):
         figures[key] = zout[key]
+    for key, value in linearity.items():
+        if key != "cpu_s":
+            figures[key] = value
     for post, value in enumerate(zout["deemph_db_post"]):
         figures[f"deemph_db_post{post}"] = value
     for key in ("rise_s", "fall_s", "predrv_delay_s", "predrv_delay_mean_s", "predrv_skew_s", "pad_skew_s"):
         figures[key[:-2] + "_ps"] = edges[key] * 1e12
     if args.return_loss:
         figures["return_loss_db"] = extra["return_loss_db"]
-    figures["instances_predrv"] = count_instances(os.path.join(ROOT, "circuits", "tx_predrv.sp"))
-    figures["instances_sst"] = count_instances(os.path.join(ROOT, "circuits", "tx_sst.sp"))
+    figures.update(instances)
     figures["cpu_table_s"] = table["cpu_s"]
     figures["cpu_zout_deemphasis_s"] = zout["cpu_s"]
+    figures["cpu_linearity_s"] = linearity["cpu_s"]
     figures["cpu_edges_s"] = edges["cpu_s"]
     if args.return_loss:
         figures["cpu_return_loss_s"] = extra["cpu_s"]
-    figures["cpu_s"] = table["cpu_s"] + zout["cpu_s"] + edges["cpu_s"] + extra["cpu_s"]
+    figures["cpu_s"] = (table["cpu_s"] + zout["cpu_s"] + linearity["cpu_s"] + edges["cpu_s"]
+                        + extra["cpu_s"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

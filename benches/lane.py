@@ -39,6 +39,7 @@ DATA_START = 0.85e-9 + FIRST_EDGE + PERIOD / 2
 PREAMBLE = 24
 COMPARED = 127
 WORDS = -(-(PREAMBLE + COMPARED) // 8)
+ENERGY_WORDS = -(-COMPARED // 8)
 EDGE = 15e-12
 # A 5 ps limit gave the far eyes of a 2.5 ps limit within 1.7%, the energies
 # within 0.6%, the same errors and sampling offsets within 0.01 UI, for 17 to
@@ -56,7 +57,11 @@ DECK_TIMEOUT = 3600
 TAIL_UI = {"lane": 26, "loopback": 44}
 
 # The DC operating point of the latch-rich deck does not converge, so the
-# transient starts from zero with the supplies ramped up before the clocks.
+# transient starts from zero with the bench supply ramped up before the
+# clocks. The IP supply is not ramped. Vip stands at VDD and the decap starts
+# charged, so the package network starts settled. An 80 ps ramp through the
+# package rang the IP supply up to 0.89 V at ff and stopped both ff decks on a
+# singular matrix in the first 0.4 ns.
 SUPPLY_RAMP = 80e-12
 
 # Serial position p of a word leaves from d[SERIAL_ORDER[p]]: lane 3 goes
@@ -84,6 +89,29 @@ RREF_OHM = 206.25
 TERMINATION_OHM = 50.0
 
 # ------------------------------------------------------------------------------
+# IP supply network
+# ------------------------------------------------------------------------------
+# Each rail of the IP reaches the ideal supply through the slice's two bumps
+# and the package vias and plane to the package capacitors, 40 pH in all. The
+# 0.3 ohm across each inductance stands for the loss of the plane pair and the
+# ESR of the package capacitors near the resonance. The 25 mOhm of series
+# resistance of bumps and plane is left out: it drops 0.3 mV at 12 mA, and
+# with it the fast loopback deck stopped at 2.32 ns on a singular matrix at
+# the node between it and the inductance. The package elements keep their
+# values at every corner.
+RAIL_HENRY = 40e-12
+RAIL_DAMPING_OHM = 0.3
+
+# The on-die decap is 10,000 um2 of long-channel MOS cells at 20 fF/um2,
+# about half the area of a slice, with 0.5 ohm of ESR from their channels.
+# Undamped, the package and decap would resonate at 1.26 GHz at tt (1.15 to
+# 1.41 GHz over the corners). With both resistances the IP sees at most
+# 0.41 ohm at tt, near 1.08 GHz, and 0.26 to 0.35 ohm at 0.5, 2 and 4 GHz, so
+# no harmonic of the word clock meets a peak.
+DECAP_FARAD = 200e-12
+DECAP_OHM = 0.5
+
+# ------------------------------------------------------------------------------
 # Bench cells
 # ------------------------------------------------------------------------------
 
@@ -102,6 +130,9 @@ LOOPBACK_PROBES = (["v(xtop.lb_route)", "v(ck2g)"]
                    + [f"v(lb{j})" for j in range(8)])
 FIRE = -1
 RELATCH_CLOCK = {0: 0, 1: 0, 2: 1, 3: 1}          # q0, q1 on c3; q2, q3 on c1
+
+# Supply current, both rails of the IP and the decap's inner node
+SUPPLY_PROBES = ["i(Vip)", "v(vdd_ip_inner)", "v(vss_ip_inner)", "v(decap_esr)"]
 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 SAMPLER_PHASES = ["cks0", "cks90", "cks180", "cks270"]
@@ -127,6 +158,10 @@ def environment():
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key} names a missing file: {env[key]}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    cscale = os.environ.get("SIGNOFF_CSCALE")
+    if not cscale:
+        raise BenchError("SIGNOFF_CSCALE is not set")
+    env["cscale"] = float(cscale)
     setting = os.environ.get("LOOPBACK_DRIVER", "off")
     if setting not in ("on", "off"):
         raise BenchError(f"LOOPBACK_DRIVER must be on or off, got '{setting}'")
@@ -166,6 +201,22 @@ def static_level(name, value, vdd):
     return f"V{name} {name}_src 0 {value * vdd:.4f}\nR{name} {name}_src {name} 1k\n"
 
 
+def supply_network():
+    """Bumps and package from Vip to the IP's rails, and the IP's own decap."""
+    wire = "{0.15f*wl*cscale}"
+    return [
+        f"Lpkg_vdd      vdd_ip        vdd_ip_inner  {RAIL_HENRY:.4g}     $ two bumps and the package plane",
+        f"Rpkg_vdd      vdd_ip        vdd_ip_inner  {RAIL_DAMPING_OHM:.4g}       $ plane pair loss",
+        f"Lpkg_vss      vss_ip_inner  0             {RAIL_HENRY:.4g}     $ two bumps and the package plane",
+        f"Rpkg_vss      vss_ip_inner  0             {RAIL_DAMPING_OHM:.4g}       $ plane pair loss",
+        f"Cdecap        vdd_ip_inner  decap_esr     {{{DECAP_FARAD:.4g}*cscale}} ic={{vdd}}  $ half the slice area",
+        f"Rdecap        decap_esr     vss_ip_inner  {{{DECAP_OHM:.4g}*rscale}}      $ damps the package resonance",
+        f"Cw_vdd_inner  vdd_ip_inner  vss_ip_inner  {wire}",
+        f"Cw_vss_inner  vss_ip_inner  0             {wire}",
+        f"Cw_decap_esr  decap_esr     vss_ip_inner  {wire}",
+    ]
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -181,10 +232,13 @@ def deck(env, mode, bits, codes):
              f".include {os.path.join(run, 'kitcells.sp')}",
              ""]
 
-    # supplies, ramped because the deck starts from zero (uic)
-    lines += [f"Vip vdd_ip 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+    # supplies
+    lines += ["Vip vdd_ip 0 {vdd}",
               f"Vbench vdd_bench 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
               ""]
+
+    # bumps, package and decap of the IP supply
+    lines += supply_network() + [""]
 
     # clock phases through kit inverters
     for k, name in enumerate(PHASES + SAMPLER_PHASES):
@@ -243,7 +297,8 @@ def deck(env, mode, bits, codes):
              + " rst_n " + " ".join(f"sel{i}" for i in range(24)) + " drv_en lb_en "
              + " ".join(f"zcode_pu{i}" for i in range(6)) + " "
              + " ".join(f"zcode_pd{i}" for i in range(6))
-             + " vref padp padn ck2g " + " ".join(f"lb{j}" for j in range(8)) + " vdd_ip 0")
+             + " vref padp padn ck2g " + " ".join(f"lb{j}" for j in range(8))
+             + " vdd_ip_inner vss_ip_inner")
     lines.append(f"Xtop {ports} tx_top")
     lines.append("")
 
@@ -258,6 +313,7 @@ def deck(env, mode, bits, codes):
 
     stop = DATA_START + (WORDS * 8 + TAIL_UI[mode]) * UI
     saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
+    saved += SUPPLY_PROBES[1:]
     saved += [f"v(lbq{j})" for j in range(8)]
     if mode == "loopback":
         saved += LOOPBACK_PROBES
@@ -268,7 +324,7 @@ def deck(env, mode, bits, codes):
     lines.append("run")
     lines.append("set numdgt=15")
     lines.append("wrdata far.txt v(farp) v(farn)")
-    lines.append("wrdata supply.txt i(Vip)")
+    lines.append("wrdata supply.txt " + " ".join(SUPPLY_PROBES))
     lines.append("wrdata ck2g.txt v(ck2g)")
     lines.append("wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8)))
     if mode == "loopback":
@@ -372,11 +428,50 @@ def analyse_lane(env, sent, stop):
     reference = sent[first:first + COMPARED]
     height, _ = txmeas.eye_height(t, v, start, UI, reference)
 
-    t_sup, (i_sup,) = txmeas.read_wrdata(os.path.join(run, "supply.txt"), 1)
-    t_end = start + COMPARED * UI
-    energy = txmeas.energy_per_bit(t_sup, -i_sup, env["vdd"], start, t_end, COMPARED)
-    return {"prbs_bits": COMPARED, "prbs_errors": errors, "far_eye_mv": height * 1e3,
-            "energy_pj_bit": energy * 1e12, "alignment_bits": offset}
+    figures = {"prbs_bits": COMPARED, "prbs_errors": errors, "far_eye_mv": height * 1e3,
+               "alignment_bits": offset}
+    figures.update(lane_supply(env, start, DATA_START + first * UI, start + COMPARED * UI))
+    return figures
+
+
+def lane_supply(env, start, bounce_from, bounce_to):
+    """Energy over whole words from start, and the supply bounce.
+
+    The energy window holds ENERGY_WORDS ck2g cycles, so the clock ripple of
+    the source current averages out, and the decap's charge gained over it is
+    printed beside the energy as a check that the network has settled.
+    """
+    t, drawn, v_vdd, v_vss, v_decap = read_supply(env["SIGNOFF_DIR"])
+    end = start + ENERGY_WORDS * WORD
+    energy = txmeas.energy_per_bit(t, drawn, env["vdd"], start, end, ENERGY_WORDS * 8)
+    figures = {"energy_pj_bit": energy * 1e12,
+               "decap_charge_pct": decap_charge_pct(t, drawn, v_decap,
+                                                    DECAP_FARAD * env["cscale"], start, end)}
+    figures.update(bounce_figures(t, v_vdd, v_vss, bounce_from, bounce_to))
+    return figures
+
+
+def read_supply(run):
+    """Drawn current (positive out of Vip), both IP rails and the decap voltage."""
+    t, (current, v_vdd, v_vss, v_esr) = txmeas.read_wrdata(os.path.join(run, "supply.txt"),
+                                                           len(SUPPLY_PROBES))
+    return t, -current, v_vdd, v_vss, v_vdd - v_esr
+
+
+def decap_charge_pct(t, drawn, v_decap, farad, t0, t1):
+    """Charge the decap gains over [t0, t1], in percent of the charge drawn."""
+    drawn_charge = time_average(t, drawn, t0, t1) * (t1 - t0)
+    if drawn_charge <= 0:
+        raise BenchError(f"no charge drawn from the supply between {t0:.4g} and {t1:.4g} s")
+    gained = farad * (np.interp(t1, t, v_decap) - np.interp(t0, t, v_decap))
+    return 100.0 * gained / drawn_charge
+
+
+def bounce_figures(t, v_vdd, v_vss, t0, t1):
+    """Peak-to-peak bounce across the IP and of each rail, in mV."""
+    across, vdd_rail, vss_rail = txmeas.supply_bounce(t, v_vdd, v_vss, t0, t1)
+    return {"supply_bounce_mv": across * 1e3, "vdd_bounce_mv": vdd_rail * 1e3,
+            "vss_bounce_mv": vss_rail * 1e3}
 
 
 def analyse_loopback(env, sent):
@@ -396,6 +491,11 @@ def analyse_loopback(env, sent):
                "driver_on": env["driver_on"]}
     figures.update(loopback_timing(env))
     figures.update(loopback_levels(env, edges[0], edges[-1]))
+
+    # from the launch of the first compared bit to the capture of the last
+    last = edges[(first - offset + COMPARED - 1) // 8]
+    t_sup, _, v_vdd, v_vss, _ = read_supply(env["SIGNOFF_DIR"])
+    figures.update(bounce_figures(t_sup, v_vdd, v_vss, DATA_START + first * UI, last))
     return figures
 
 
@@ -427,11 +527,11 @@ def loopback_levels(env, t0, t1):
     """Pad levels and IP supply current over [t0, t1] in near loopback."""
     run = env["SIGNOFF_DIR"]
     t, (vp, vn) = txmeas.read_wrdata(os.path.join(run, "pads.txt"), 2)
-    t_sup, (i_sup,) = txmeas.read_wrdata(os.path.join(run, "supply.txt"), 1)
+    t_sup, drawn, _, _, _ = read_supply(run)
     return {"pad_p_v": time_average(t, vp, t0, t1),
             "pad_n_v": time_average(t, vn, t0, t1),
             "pad_diff_mv": time_average(t, vp - vn, t0, t1) * 1e3,
-            "supply_ma": time_average(t_sup, -i_sup, t0, t1) * 1e3}
+            "supply_ma": time_average(t_sup, drawn, t0, t1) * 1e3}
 
 
 def loopback_timing(env):

@@ -6,10 +6,11 @@
 
 Used by benches/lane.py (bench `model`) and by hand:
 
-    python3 benches/model.py --params tests/cases/model_params_tt.txt --dir build/model/tt
+    python3 benches/model.py --params tests/cases/model_params_tt.txt --dir build/model_runs/tt
 """
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -30,6 +31,7 @@ UI = 62.5e-12
 COMPARED = 127
 TOP = "tx_lane_tb"
 BINARY = "tx_lane"
+PREBUILT = os.path.join("build", "model")
 
 # package files first, then the logic, then the block models and the bench
 PACKAGES = ["model/tx_params.sv", "model/tx_lane_pkg.sv"]
@@ -77,24 +79,60 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def build(folder, root=ROOT):
-    """Build the Verilator binary from source in folder; return (path, CPU seconds)."""
-    os.makedirs(folder, exist_ok=True)
+def build_command():
     # loops of more than eight turns stay loops: the unrolled parameter and
     # table loops made 5.1 MB of C++ and 45 CPU s of compile, against 3.0 MB
     # and 37 s in single builds, with the same figures on the test parameters
     # (42 to 44 CPU s either way with eight benches side by side)
-    command = ["verilator", "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "8",
-               "--top-module", TOP, "-Mdir", "obj_dir", "-o", BINARY,
-               # the model's delay lines and flops drive vector bits from
-               # separate processes, and the bench sets its signals with <=
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-MULTIDRIVEN", "-Wno-UNOPTFLAT",
-               "-Wno-TIMESCALEMOD", "-Wno-INITIALDLY"]
+    return ["verilator", "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "8",
+            "--top-module", TOP, "-Mdir", "obj_dir", "-o", BINARY,
+            # the model's delay lines and flops drive vector bits from
+            # separate processes, and the bench sets its signals with <=
+            "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-MULTIDRIVEN", "-Wno-UNOPTFLAT",
+            "-Wno-TIMESCALEMOD", "-Wno-INITIALDLY"]
+
+
+def source_digest(root=ROOT):
+    """SHA-256 of the build command and of every source, by path and content."""
+    digest = hashlib.sha256("\0".join(build_command()).encode())
+    for path in sources(root):
+        digest.update(b"\0" + os.path.relpath(path, root).encode() + b"\0")
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    return digest.hexdigest()
+
+
+def prebuilt(root=ROOT):
+    """The binary that make built from these very sources, or None."""
+    folder = os.path.join(root, PREBUILT)
+    binary = os.path.join(folder, "obj_dir", BINARY)
+    stamp = os.path.join(folder, "digest")
+    if not (os.path.isfile(binary) and os.path.isfile(stamp)):
+        return None
+    with open(stamp) as handle:
+        recorded = handle.read().strip()
+    return binary if recorded == source_digest(root) else None
+
+
+def build(folder, root=ROOT, use_prebuilt=True):
+    """The model binary and the CPU seconds spent on it in this call.
+
+    The binary that `make model-binary` built before the benches is used when
+    its digest matches the sources; otherwise the model is built in folder.
+    """
+    os.makedirs(folder, exist_ok=True)
+    if use_prebuilt:
+        binary = prebuilt(root)
+        if binary is not None:
+            with open(os.path.join(folder, "build.log"), "w") as handle:
+                handle.write(f"prebuilt binary {binary}, digest {source_digest(root)}\n")
+            return binary, 0.0
+
     # one thread for the C++ compile as well
     environment = dict(os.environ, MAKEFLAGS="-j1")
     before = _children_cpu()
     try:
-        result = subprocess.run(command + sources(root), cwd=folder, capture_output=True,
+        result = subprocess.run(build_command() + sources(root), cwd=folder, capture_output=True,
                                 text=True, timeout=BUILD_TIMEOUT, env=environment)
     except subprocess.TimeoutExpired:
         raise ModelError(f"Verilator build ran past {BUILD_TIMEOUT} s") from None
@@ -107,6 +145,20 @@ def build(folder, root=ROOT):
     if result.returncode != 0 or not os.path.isfile(binary):
         raise ModelError(f"Verilator build failed with {result.returncode}; see "
                          f"{os.path.join(folder, 'build.log')}")
+    return binary, cpu
+
+
+def prebuild(root=ROOT):
+    """Build the shared binary under build/model and record its digest."""
+    digest = source_digest(root)
+    folder = os.path.join(root, PREBUILT)
+    stamp = os.path.join(folder, "digest")
+    if os.path.exists(stamp):
+        os.remove(stamp)
+    binary, cpu = build(folder, root, use_prebuilt=False)
+    with open(stamp + ".new", "w") as handle:
+        handle.write(digest + "\n")
+    os.replace(stamp + ".new", stamp)
     return binary, cpu
 
 
@@ -565,8 +617,10 @@ def plot_eye(t, v, start, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the lane model with the logic.")
-    parser.add_argument("--params", required=True, help="model parameter file of one corner")
-    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--params", help="model parameter file of one corner")
+    parser.add_argument("--dir", help="run folder")
+    parser.add_argument("--prebuild", action="store_true",
+                        help="build the binary that the benches share under build/model")
     parser.add_argument("--binary", help="model binary already built")
     parser.add_argument("--taps", nargs=3, type=int, metavar=("PRE", "POST", "SWING"),
                         help="skip the FIR search and use these taps")
@@ -576,6 +630,16 @@ def main(argv=None):
     parser.add_argument("--scan", type=int, metavar="PRE",
                         help="margin scan of swing and post at this pre instead of the lane run")
     args = parser.parse_args(argv)
+    if args.prebuild:
+        try:
+            binary, cpu = prebuild()
+        except (ModelError, OSError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        print(f"model binary {binary} built in {cpu:.1f} CPU s")
+        return 0
+    if not (args.params and args.dir):
+        parser.error("--params and --dir are needed unless --prebuild is given")
     if args.scan is not None:
         try:
             binary = args.binary or build(args.dir)[0]

@@ -8,7 +8,7 @@ Every number comes from an ngspice run of the project's blocks made here,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST when sign-off runs it, or at a
 corner of kitcells.CORNERS (or the SIGNOFF_* values given) when run by hand:
 
-    python3 benches/modelparams.py --corner tt --dir build/model/params_tt
+    python3 benches/modelparams.py --corner tt --dir build/model_runs/params_tt
 """
 
 import argparse
@@ -137,6 +137,7 @@ def phases(vdd, names, shift=0.0):
         lines.append(f"R{name} {name}_src {name}_in 50")
         lines.append(kitcells.instance(name, CLOCK_DRIVER, {"A": f"{name}_in", "Y": name,
                                                              "VDD": "vdd", "VSS": "0"}))
+        lines.append(wire(name))
     return lines
 
 
@@ -153,6 +154,11 @@ def bit_source(name, bits, start, vdd, invert=True):
             f"R{name} {name}_src {name}_in 100",
             kitcells.instance(name, DATA_DRIVER, {"A": f"{name}_in", "Y": name,
                                                    "VDD": "vdd", "VSS": "0"})]
+
+
+def wire(net):
+    """Wire load of a slice net that a bench stand-in drives here."""
+    return f"Cw_{net} {net} 0 {{0.15f*wl*cscale}}"
 
 
 def static(name, level, vdd):
@@ -285,6 +291,7 @@ def driver_edges(values, folder, code_pu, code_pd):
                        ("post", [0] * len(DRIVER_BITS)), ("postb", [1] * len(DRIVER_BITS))):
         lines += bit_source(f"s{name}", bits, DRIVER_START, vdd)
         lines.append(f"X{name} s{name} {name} vdd 0 mp_inv")
+        lines.append(wire(name))
 
     select = codemap.select_bits(0, 0, 0)
     for index, bit in enumerate(select):
@@ -441,6 +448,7 @@ def clock_timing(values, folder):
     for lane in range(4):
         levels = [int(stream[4 * period + lane]) for period in range(CLOCK_PERIODS)]
         lines += lane_source(f"lane{lane}", levels, FIRST_EDGE + (lane - 2) * UI, vdd)
+        lines.append(wire(f"lane{lane}"))
     lines.append("Xckbuf ck0 ck90 ck180 ck270 cks0 cks90 cks180 cks270 lb_en "
                  "ckb0 ckb90 ckb180 ckb270 cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf")
     # tx_ser84's phase inputs, as copied by tx_ckbuf onto the cks phases
@@ -457,6 +465,7 @@ def clock_timing(values, folder):
     pattern = [(k // 4) % 2 for k in range(count)]
     lines += bit_source("tap", pattern, FIRST_EDGE + PERIOD, vdd, invert=False)
     lines.append("Xtapi tap lb_tap vdd 0 mp_inv")
+    lines.append(wire("lb_tap"))
     lines.append("Xlbbuf lb_tap lb_en lb_route vdd 0 tx_lbbuf")
     for k in range(4):
         lines.append(f"Xsamp{k} lb_route vref cksb{90 * k} lb_en q{k} ckd{k} vdd 0 tx_lbsamp")

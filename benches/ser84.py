@@ -6,10 +6,16 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import channel  # noqa: E402
 import kitcells  # noqa: E402
+import model  # noqa: E402
+import modelparams  # noqa: E402
 import spicerun  # noqa: E402
+import txmeas  # noqa: E402
 
 SER84 = ROOT / "circuits" / "tx_ser84.sp"
 MUX41 = ROOT / "circuits" / "tx_mux41.sp"
@@ -29,6 +35,7 @@ WORDS = 17
 TSTOP = 10.1e-9
 SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 NGSPICE_TIMEOUT = 5400
+DUTY_RANGE = (0.4, 0.6)
 
 # A 2.5 ps limit gave every margin of a 1 ps limit within 0.5 ps at tt for
 # 38% less CPU; ss and ff were not compared.
@@ -58,23 +65,14 @@ def kit(name, cell, **pins):
 # ==============================================================================
 # Stimulus
 # ==============================================================================
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
 def serial_stream(words):
     """Bits in the order they must leave the main cursor."""
     return [word[index] for word in words for index in SERIAL_ORDER]
 
 
 def make_words(count):
-    bits = prbs7(127)
-    stream = [bits[n % 127] for n in range(8 * count)]
+    bits = txmeas.prbs7(127)
+    stream = [int(bits[n % 127]) for n in range(8 * count)]
     words = []
     for w in range(count):
         word = [0] * 8
@@ -92,10 +90,14 @@ def pwl_levels(levels, times, vdd, edge=SOURCE_EDGE):
     return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
 
 
-def clock_source(name, node, delay, vdd, invert):
-    """Pulse source for a kit inverter, so the inverter output has the wanted phase."""
+def clock_source(name, node, delay, vdd, invert, duty=0.5):
+    """Pulse source for a kit inverter, so the inverter output has the wanted phase.
+
+    delay is the first rising edge of the inverter output when invert is set,
+    else its first falling edge. duty is the high fraction of the output.
+    """
     high, low = (vdd, 0.0) if invert else (0.0, vdd)
-    width = PERIOD / 2 - SOURCE_EDGE
+    width = (duty if invert else 1 - duty) * PERIOD - SOURCE_EDGE
     return (f"{name} {node} vss PULSE({high:.4f} {low:.4f} {delay:.4e} {SOURCE_EDGE:.1e} "
             f"{SOURCE_EDGE:.1e} {width:.4e} {PERIOD:.4e})")
 
@@ -127,15 +129,22 @@ SLICE_VECTORS = (
 )
 
 
-def slice_deck(corner, words):
+def slice_deck(corner, words, duty=0.5):
     vdd = corner["vdd"]
-    title = f"* tx_ser84 slice, corner {corner['name']}, wl {corner['wl']:g}"
+    title = f"* tx_ser84 slice, corner {corner['name']}, wl {corner['wl']:g}, duty {duty:g}"
     lines = [header(title, corner), ""]
+    lines.append("Vddm vddm 0 PWL(0 0 30p {vdd})")
 
     lines.append("* clock phases")
-    # ck180 and ck270 start high, so every flop sees complementary clocks at the operating point
+    # ck180 and ck270 start high, so every flop sees complementary clocks at the
+    # operating point. Their first fall moves with the duty cycle to keep every
+    # rising edge on the UI grid.
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        lines.append(clock_source(f"Vs{name}", f"s{name}", FIRST_EDGE + (k % 2) * UI, vdd, invert=k < 2))
+        if k < 2:
+            first = FIRST_EDGE + k * UI
+        else:
+            first = FIRST_EDGE + (k % 2) * UI + (duty - 0.5) * PERIOD
+        lines.append(clock_source(f"Vs{name}", f"s{name}", first, vdd, invert=k < 2, duty=duty))
         lines.append(f"Rs{name} s{name} i{name} {SOURCE_R}")
         lines.append(kit(f"i{name}", "INVx5_ASAP7_75t_R", A=f"i{name}", Y=name))
 
@@ -159,13 +168,13 @@ def slice_deck(corner, words):
         lines.append(kit(f"in{i}", "DFFHQNx1_ASAP7_75t_R", CLK="ck2g", D="vss", QN=f"qin{i}"))
     lines.append("Clbdes ck2g vss 1f")
 
-    lines.append("* serializer and cursor muxes")
+    lines.append("* serializer and cursor muxes, the muxes on their own supply for the power figure")
     lines.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n "
                  "lane_pre0 lane_pre1 lane_pre2 lane_pre3 lane_main0 lane_main1 lane_main2 lane_main3 "
                  "lane_post0 lane_post1 lane_post2 lane_post3 ck2g vdd vss tx_ser84")
-    lines.append("Xmain lane_main0 lane_main1 lane_main2 lane_main3 ck0 ck90 ck180 ck270 main mainb vdd vss tx_mux41")
-    lines.append("Xpre lane_pre1 lane_pre2 lane_pre3 lane_pre0 ck0 ck90 ck180 ck270 pre preb vdd vss tx_mux41")
-    lines.append("Xpost lane_post3 lane_post0 lane_post1 lane_post2 ck0 ck90 ck180 ck270 post postb vdd vss tx_mux41")
+    lines.append("Xmain lane_main0 lane_main1 lane_main2 lane_main3 ck0 ck90 ck180 ck270 main mainb vddm vss tx_mux41")
+    lines.append("Xpre lane_pre1 lane_pre2 lane_pre3 lane_pre0 ck0 ck90 ck180 ck270 pre preb vddm vss tx_mux41")
+    lines.append("Xpost lane_post3 lane_post0 lane_post1 lane_post2 ck0 ck90 ck180 ck270 post postb vddm vss tx_mux41")
 
     lines.append("* pre-driver input stage on every mux output")
     for net in ("main", "mainb", "pre", "preb", "post", "postb"):
@@ -173,7 +182,7 @@ def slice_deck(corner, words):
         lines.append(f"Nlp{net} ld{net} {net} vdd vdd pmos_rvt {DEVICE_4FIN}")
         lines.append(f"Cld{net} ld{net} vss 1f")
 
-    vectors = " ".join(f"v({name})" for name in SLICE_VECTORS)
+    vectors = " ".join(f"v({name})" for name in SLICE_VECTORS) + " i(vddm)"
     lines += [
         f".save {vectors}",
         f".tran 0.5p {TSTOP:.4e} 0 {SLICE_STEP:.2e} uic",
@@ -375,6 +384,67 @@ def rise_time(t, v, vdd, start):
     return worst
 
 
+def phase_duty(t, v, level, start):
+    """Mean high fraction of a clock over its whole cycles after start."""
+    rises = [e for e in crossings(t, v, level, +1) if e > start]
+    falls = [e for e in crossings(t, v, level, -1) if e > start]
+    fractions = []
+    for first, second in zip(rises, rises[1:]):
+        between = [f for f in falls if first < f < second]
+        if len(between) != 1:
+            raise BenchError(f"clock has {len(between)} falling edges in one cycle")
+        fractions.append((between[0] - first) / (second - first))
+    if not fractions:
+        raise BenchError("clock has no whole cycle")
+    return sum(fractions) / len(fractions)
+
+
+def single_bit_widths(edges, window_start):
+    """Widths of the single-UI bits of a serial output, by (window, level).
+
+    edges holds (time, +1 rising or -1 falling) of the output and
+    window_start the sorted (start, k) of every window. Each edge belongs to
+    the latest window that starts before it, and a bit is single when its
+    two edges belong to adjacent windows.
+    """
+    starts = [start for start, _ in window_start]
+    widths = {}
+    previous = None
+    for time, direction in sorted(edges):
+        if previous is not None and direction == previous[1]:
+            raise BenchError(f"two {'rising' if direction > 0 else 'falling'} output edges in a row")
+        index = int(np.searchsorted(starts, time)) - 1
+        if index >= 0 and previous is not None and previous[2] >= 0 and index == previous[2] + 1:
+            key = (window_start[previous[2]][1], 1 if previous[1] > 0 else 0)
+            widths.setdefault(key, []).append(time - previous[0])
+        previous = (time, direction, index)
+    return widths
+
+
+def duty_distortion(widths):
+    """Longest minus shortest mean width of the eight single-bit classes, and the means."""
+    missing = [f"W{k} {'high' if level else 'low'}" for k in range(4) for level in (1, 0)
+               if not widths.get((k, level))]
+    if missing:
+        raise BenchError(f"no single bit in {', '.join(missing)}")
+    means = {key: sum(values) / len(values) for key, values in widths.items()}
+    return max(means.values()) - min(means.values()), means
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean power delivered through a supply source (current into its + node) from start to stop."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise BenchError(f"power window {start:.3e} to {stop:.3e} s outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside],
+                             [np.interp(stop, t, current)]))
+    charge = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return -vdd * charge / (stop - start)
+
+
 def sample_bits(t, v, times, vdd):
     return [1 if value_at(t, v, when) > vdd / 2 else 0 for when in times]
 
@@ -490,6 +560,28 @@ def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
     delay = mux_delay(t, waves, window_start, half)
     figures["mux_ck_to_out_ps"] = delay
 
+    # duty-cycle distortion of the main output and mux power
+    figures["phase_duty"] = sum(phase_duty(t, waves[name], half, settled)
+                                for name in ("ck0", "ck90", "ck180", "ck270")) / 4
+    try:
+        windows = modelparams.window_delays(np.asarray(t), [np.asarray(waves[name]) for name in
+                                                            ("ck0", "ck90", "ck180", "ck270")],
+                                            np.asarray(waves["main"]), half, settled)
+    except modelparams.ParamsError as error:
+        raise BenchError(str(error)) from None
+    for k in range(4):
+        figures[f"mux_w{k}_rise_ps"] = windows[k][0]
+        figures[f"mux_w{k}_fall_ps"] = windows[k][1]
+    edges = [(e, +1) for e in crossings(t, waves["main"], half, +1) if e > settled]
+    edges += [(e, -1) for e in crossings(t, waves["main"], half, -1) if e > settled]
+    figures["dcd_ps"], means = duty_distortion(single_bit_widths(edges, window_start))
+    for k in range(4):
+        figures[f"ui_w{k}_high_ps"] = means[(k, 1)]
+        figures[f"ui_w{k}_low_ps"] = means[(k, 0)]
+    stop = settled + PERIOD * int((t[-1] - settled) / PERIOD)
+    figures["mux_power_uw"] = mean_power(t, waves["i(vddm)"], vdd, settled, stop) * 1e6
+    figures["mux_window_s"] = windows
+
     # bit order at the window centres
     centres = [start + UI / 2 + delay for start, _ in window_start if start + UI / 2 + delay < t[-1]]
     main = sample_bits(t, waves["main"], centres, vdd)
@@ -555,6 +647,58 @@ def mux_delay(t, waves, window_start, half):
 
 
 # ==============================================================================
+# Model eye with the measured mux delays
+# ==============================================================================
+def params_with_mux_delays(text, delays):
+    """Parameter file text with mux_delay_s replaced by delays, [window][rise, fall] in s."""
+    values = np.asarray(delays, dtype=float)
+    if values.shape != (4, 2) or not np.all(np.isfinite(values)):
+        raise BenchError(f"mux delays of shape {values.shape} or not finite")
+    if np.any(values <= 0) or np.any(values >= UI):
+        raise BenchError("a mux delay lies outside 0 to 1 UI")
+    lines = text.split("\n")
+    found = [n for n, line in enumerate(lines) if line.split()[:1] == ["mux_delay_s"]]
+    if len(found) != 1:
+        raise BenchError(f"parameter file holds {len(found)} mux_delay_s lines")
+    if len(lines[found[0]].split()) != 9:
+        raise BenchError("mux_delay_s of the parameter file does not hold 8 values")
+    lines[found[0]] = modelparams.table_line("mux_delay_s", values.reshape(-1))
+    return "\n".join(lines)
+
+
+def model_eye_loss(corner, folder, delays):
+    """Far-end eye of the model at the lane's codes, nominal and with the given mux delays.
+
+    The nominal run measures every block, as the lane bench does, and its FIR
+    search and calibration give the codes that the second run keeps.
+    """
+    folder = Path(folder)
+    params, params_figures = modelparams.write_params(str(folder / "params"), corner["name"],
+                                                      corner["wl"])
+    binary, build_cpu = model.build(str(folder / "build"))
+    nominal = model.run_model(str(folder / "nominal"), params, binary)
+    taps = (int(nominal["pre"]), int(nominal["post"]), int(nominal["swing"]))
+    zcodes = (int(nominal["zcode_pu"]), int(nominal["zcode_pd"]))
+
+    distorted_params = folder / "duty" / "model_params.txt"
+    distorted_params.parent.mkdir(parents=True, exist_ok=True)
+    distorted_params.write_text(params_with_mux_delays(Path(params).read_text(), delays))
+    distorted = model.run_model(str(folder / "duty"), str(distorted_params), binary, taps=taps,
+                                zcodes=zcodes)
+
+    return {
+        "model_pre": taps[0], "model_post": taps[1], "model_swing": taps[2],
+        "model_zcode_pu": zcodes[0], "model_zcode_pd": zcodes[1],
+        "far_eye_nominal_mv": nominal["far_eye_mv"],
+        "far_eye_duty_mv": distorted["far_eye_mv"],
+        "far_eye_loss_mv": nominal["far_eye_mv"] - distorted["far_eye_mv"],
+        "far_eye_duty_errors": distorted["far_eye_errors"],
+        "model_cpu_s": (params_figures["params_cpu_s"] + build_cpu + nominal["model_cpu_s"]
+                        + distorted["model_cpu_s"]),
+    }
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 def main():
@@ -562,7 +706,15 @@ def main():
     parser.add_argument("--corner", default="tt", help="tt, ss or ff when run by hand")
     parser.add_argument("--wl", type=float, default=1)
     parser.add_argument("--dir", default=None, help="run folder when run by hand")
+    parser.add_argument("--duty", type=float, default=None,
+                        help="high fraction of the four phases, 0.5 if not given; "
+                             "when given, the model's far-end eye is also run with the "
+                             "measured mux delays")
     args = parser.parse_args()
+    duty = 0.5 if args.duty is None else args.duty
+    if not DUTY_RANGE[0] <= duty <= DUTY_RANGE[1]:
+        print(f"ser84: duty {duty:g} outside {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g}", file=sys.stderr)
+        return 1
 
     try:
         corner = kitcells.bench_corner(args.corner, args.wl)
@@ -580,16 +732,23 @@ def main():
         t, waves, cpu_sweep = run_ngspice(folder, "sweep.cir", sweep_deck(corner), "sweep.txt")
         setup, hold, ck_to_q = analyse_sweep(t, waves, vdd)
 
-        deck, first_rise = slice_deck(corner, words)
+        deck, first_rise = slice_deck(corner, words, duty)
         t, waves, cpu_slice = run_ngspice(folder, "slice.cir", deck, "slice.txt")
         figures, order, first_window = analyse_slice(t, waves, vdd, words, first_rise, setup, hold)
-    except (BenchError, kitcells.KitError, OSError) as error:
+        windows = figures.pop("mux_window_s")
+
+        eye = {}
+        if args.duty is not None:
+            eye = model_eye_loss(corner, folder / "model", windows)
+    except (BenchError, kitcells.KitError, OSError, model.ModelError, modelparams.ParamsError,
+            channel.SimulationError, txmeas.MeasureError) as error:
         print(f"ser84: {error}", file=sys.stderr)
         return 1
 
     print(f"# corner {corner['name']} ({corner['process']}, {vdd:g} V, {corner['temp']:g} C, "
           f"rscale {corner['rscale']:g}, cscale {corner['cscale']:g}), run folder {folder}")
     print(f"wl = {corner['wl']:g}")
+    print(f"duty = {duty:g}")
     print(f"flop_setup_ps = {setup * 1e12:.2f}")
     print(f"flop_hold_ps = {hold * 1e12:.2f}")
     print(f"flop_ck_to_q_ps = {ck_to_q * 1e12:.2f}")
@@ -598,16 +757,21 @@ def main():
             continue
         if name.endswith("_ps"):
             print(f"{name} = {value * 1e12:.2f}")
+        elif isinstance(value, float):
+            print(f"{name} = {value:.4g}")
         else:
             print(f"{name} = {value}")
     if order:
         print("# serial order " + " ".join(f"d{i}" for i in order) + f", first window W{first_window}")
     print(f"cpu_s_sweep = {cpu_sweep:.1f}")
     print(f"cpu_s_slice = {cpu_slice:.1f}")
+    for name, value in eye.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
 
     required = ["order_errors", "pre_errors", "post_errors", "align_setup_ps", "align_hold_ps",
                 "chain_setup_ps", "chain_hold_ps", "capture_setup_ps", "capture_hold_ps",
-                "phase_skew_ps", "mux_ck_to_out_ps", "latency_ps", "ck2g_rise_ps"]
+                "phase_skew_ps", "mux_ck_to_out_ps", "latency_ps", "ck2g_rise_ps", "dcd_ps",
+                "mux_power_uw"]
     missing = [name for name in required if figures.get(name) is None]
     if missing:
         print(f"ser84: measure missing: {', '.join(missing)}", file=sys.stderr)

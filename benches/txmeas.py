@@ -419,3 +419,34 @@ def sample_offset(data_edges, clock_edges, ui):
     if not opening or not closing:
         raise MeasureError("no data edges around the sampling clock")
     return -(max(opening) + min(closing)) / 2 / ui
+
+
+# ------------------------------------------------------------------------------
+# Supply bounce
+# ------------------------------------------------------------------------------
+
+def peak_to_peak(t, v, t0, t1):
+    """Highest minus lowest value of v over [t0, t1], both ends interpolated."""
+    t, v = _trace(t, v)
+    t0 = _finite(t0, "t0")
+    t1 = _finite(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(
+            f"interval {t0:.6g} to {t1:.6g} s is empty or outside the data "
+            f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > t0) & (t < t1)
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(values.max() - values.min())
+
+
+def supply_bounce(t, v_vdd, v_vss, t0, t1):
+    """Peak-to-peak of vdd - vss, of vdd and of vss over [t0, t1], in volts.
+
+    Both rails are taken against the bench ground, so the first figure is the
+    bounce across the circuit and the other two that of each rail alone.
+    """
+    t, v_vdd = _trace(t, v_vdd)
+    _, v_vss = _trace(t, v_vss)
+    return (peak_to_peak(t, v_vdd - v_vss, t0, t1),
+            peak_to_peak(t, v_vdd, t0, t1),
+            peak_to_peak(t, v_vss, t0, t1))

@@ -227,6 +227,82 @@ def test_zout_figures_swapped_states_fail():
         driver.zout_figures(t, into_n, into_p, ends, forced, VDD)
 
 
+def linearity_run(ohms):
+    """Forced-pad currents of six holds from known resistances at VDD/4, VDD/2 and 3VDD/4.
+
+    ohms maps (pad, pulling) to the three resistances. Bit 1 holds padp up
+    and padn down, bit 0 the reverse.
+    """
+    forced = [VDD * fraction for fraction in driver.LINEARITY_POINTS]
+    ends = list(np.cumsum([driver.TABLE_FIRST] + [driver.LINEARITY_HOLD] * 5))
+    starts = [0.0] + ends[:-1]
+    t = np.linspace(0, ends[-1], 8000)
+    traces = {"padp": np.zeros_like(t), "padn": np.zeros_like(t)}
+    for hold, start in enumerate(starts):
+        later = t >= start + 1e-12
+        v = forced[hold % 3]
+        for pad in ("padp", "padn"):
+            pulling = "up" if (pad == "padp") == (hold < 3) else "down"
+            r = ohms[(pad, pulling)][hold % 3]
+            traces[pad][later] = (v - VDD) / r if pulling == "up" else v / r
+    return t, traces["padp"], traces["padn"], ends, forced
+
+
+LINEAR = {("padp", "up"): (51.0, 50.0, 49.5), ("padn", "down"): (49.0, 50.0, 52.0),
+          ("padp", "down"): (49.5, 50.0, 51.0), ("padn", "up"): (50.5, 50.0, 49.0)}
+
+
+def test_largest_change_known_in_both_orders():
+    assert driver.largest_change([51.0, 50.0, 49.5]) == pytest.approx(0.02)
+    assert driver.largest_change([49.5, 50.0, 51.0]) == pytest.approx(0.02)
+    assert driver.largest_change([48.0, 50.0]) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("values", [[50.0], [51.0, 0.0, 49.0], [51.0, -50.0, 49.0],
+                                    [math.nan, 50.0, 49.0]])
+def test_largest_change_garbled_fails(values):
+    with pytest.raises(driver.DriverError):
+        driver.largest_change(values)
+
+
+def test_linearity_figures_known_run():
+    t, into_p, into_n, ends, forced = linearity_run(LINEAR)
+    figures = driver.linearity_figures(t, into_p, into_n, ends, forced, VDD)
+    assert figures["zout_padp_up_vdd4_ohm"] == pytest.approx(51.0)
+    assert figures["zout_padp_up_3vdd4_ohm"] == pytest.approx(49.5)
+    assert figures["zout_padn_down_vdd2_ohm"] == pytest.approx(50.0)
+    assert figures["zout_padn_up_3vdd4_ohm"] == pytest.approx(49.0)
+    assert figures["zout_change_padp_up_pct"] == pytest.approx(2.0)
+    assert figures["zout_change_padn_down_pct"] == pytest.approx(4.0)
+    assert figures["zout_linearity_pct"] == pytest.approx(4.0)
+
+
+def test_linearity_figures_worst_in_either_pad_and_side():
+    swapped = {("padp", "up"): (47.0, 50.0, 49.5), ("padn", "down"): (49.0, 50.0, 51.0),
+               ("padp", "down"): LINEAR[("padp", "down")], ("padn", "up"): LINEAR[("padn", "up")]}
+    t, into_p, into_n, ends, forced = linearity_run(swapped)
+    figures = driver.linearity_figures(t, into_p, into_n, ends, forced, VDD)
+    assert figures["zout_linearity_pct"] == pytest.approx(6.0)
+    assert figures["zout_change_padn_down_pct"] == pytest.approx(2.0)
+
+
+def test_linearity_figures_swapped_or_short_fails():
+    t, into_p, into_n, ends, forced = linearity_run(LINEAR)
+    with pytest.raises(driver.DriverError):
+        driver.linearity_figures(t, into_n, into_p, ends, forced, VDD)
+    with pytest.raises(driver.DriverError):
+        driver.linearity_figures(t, into_p, into_n, ends[:5], forced, VDD)
+    with pytest.raises(driver.DriverError):
+        driver.linearity_figures(t, into_p, into_n, ends, forced[::-1], VDD)
+
+
+def test_linearity_figures_unsettled_hold_fails():
+    t, into_p, into_n, ends, forced = linearity_run(LINEAR)
+    drifting = into_p * (1 + 0.02 * t / driver.LINEARITY_HOLD)     # 0.05% over the settle gap
+    with pytest.raises(driver.DriverError):
+        driver.linearity_figures(t, drifting, into_n, ends, forced, VDD)
+
+
 def table_run(base, legs, sign=1.0):
     """Forced-pad currents of the cumulative codes for known leg currents."""
     ends = list(np.cumsum([driver.TABLE_FIRST] + list(driver.CODE_HOLD)))
@@ -432,3 +508,48 @@ def test_crossed_corner_from_environment(tmp_path, monkeypatch):
     assert ".param vdd=0.735" in header and ".param wl=2" in header
     assert ".param rscale=1.2" in header and ".param cscale=0.8" in header
     assert env["SIGNOFF_VDD"] == "0.735"
+
+
+# ------------------------------------------------------------------------------
+# Instance count
+# ------------------------------------------------------------------------------
+UNIT_BLOCK = """* ----
+* blk.sp    test block
+* ----
+.subckt blk_unit g pad vdd vss units=1 half=0
+* leg
+Np x g vdd vdd pmos_slvt l=20n m={units}
++ nfin={half ? 1 : 2}
+R1 x pad {1k*rscale} m={units} $ shared
+Cx x vss {units*0.15f*wl*cscale}
+.ends blk_unit
+
+.subckt blk a b vdd vss
+.param unused=1
+Xa a b vdd vss blk_unit units=8
+Xb a b
++ vdd vss blk_unit units=1 half=1
+Nn b a vss vss nmos_slvt l=20n nfin=4 m=4
+Cb b vss {4*0.15f*wl*cscale}
+.ends blk
+"""
+
+
+def test_count_instances_expands_units(tmp_path):
+    path = tmp_path / "blk.sp"
+    path.write_text(UNIT_BLOCK)
+    assert driver.count_instances(str(path)) == 2 * 3 + 2
+    assert driver.count_instances(str(path), "blk_unit") == 3
+
+
+@pytest.mark.parametrize("change", [("blk_unit units=1 half=1", "blk_leg units=1"),
+                                    (".ends blk_unit", ""),
+                                    (".subckt blk a b", "Rstray a b 1k\n.subckt blk a b"),
+                                    ("Cb b vss", "Vb b vss")])
+def test_count_instances_garbled_fails(tmp_path, change):
+    path = tmp_path / "blk.sp"
+    path.write_text(UNIT_BLOCK.replace(*change))
+    with pytest.raises(driver.DriverError):
+        driver.count_instances(str(path))
+    with pytest.raises(driver.DriverError):
+        driver.count_instances(str(tmp_path / "none.sp"))

@@ -147,12 +147,22 @@ def test_loopback_levels_from_files(tmp_path):
             handle.write(f" {time:.6e}  0.3600 {time:.6e}  0.3400\n")
     with open(tmp_path / "supply.txt", "w") as handle:
         for time in t:
-            handle.write(f" {time:.6e}  -7.0e-3\n")
+            handle.write(f" {time:.6e}  -7.0e-3 {time:.6e}  0.69 {time:.6e}  0.01"
+                         f" {time:.6e}  0.01\n")
     levels = lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
     assert levels["pad_p_v"] == pytest.approx(0.36)
     assert levels["pad_n_v"] == pytest.approx(0.34)
     assert levels["pad_diff_mv"] == pytest.approx(20.0)
     assert levels["supply_ma"] == pytest.approx(7.0)
+
+
+def test_loopback_levels_old_supply_file_fails(tmp_path):
+    # a supply file of the current alone, as written before the supply network
+    t = np.linspace(0, 10e-9, 101)
+    (tmp_path / "pads.txt").write_text("".join(f" {x:.6e} 0.36 {x:.6e} 0.34\n" for x in t))
+    (tmp_path / "supply.txt").write_text("".join(f" {x:.6e} -7.0e-3\n" for x in t))
+    with pytest.raises(txmeas.MeasureError):
+        lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
 
 
 def test_loopback_levels_missing_file_fails(tmp_path):
@@ -206,3 +216,85 @@ def test_print_figures_repeats_a_list(capsys):
     lane.print_figures({"zout_ohm": [49.8, 50.25], "pre": 1})
     assert capsys.readouterr().out.splitlines() == ["zout_ohm = 49.8", "zout_ohm = 50.25",
                                                     "pre = 1"]
+
+
+# ------------------------------------------------------------------------------
+# Supply network
+# ------------------------------------------------------------------------------
+
+
+def deck_text(mode="lane"):
+    env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
+           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0}
+    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES))
+    return text
+
+
+def element(text, name):
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+@pytest.mark.parametrize("mode", ["lane", "loopback"])
+def test_network_between_source_and_ip(mode):
+    text = deck_text(mode)
+    # the IP supply starts settled: no ramp on Vip, decap charged
+    assert element(text, "Vip")[1:] == ["vdd_ip", "0", "{vdd}"]
+    assert element(text, "Cdecap")[4] == "ic={vdd}"
+    assert " ".join(element(text, "Vbench")[3:]).startswith("PWL(0 0 ")
+    assert element(text, "Lpkg_vdd")[1:3] == ["vdd_ip", "vdd_ip_inner"]
+    assert element(text, "Rpkg_vdd")[1:3] == ["vdd_ip", "vdd_ip_inner"]
+    assert element(text, "Lpkg_vss")[1:3] == ["vss_ip_inner", "0"]
+    assert element(text, "Rpkg_vss")[1:3] == ["vss_ip_inner", "0"]
+    assert element(text, "Cdecap")[1:4] == ["vdd_ip_inner", "decap_esr", "{2e-10*cscale}"]
+    assert element(text, "Rdecap")[1:4] == ["decap_esr", "vss_ip_inner", "{0.5*rscale}"]
+
+    # the IP sits on the inner rails, the bench cells and the pads stay on the bench's own
+    top = element(text, "Xtop")
+    assert top[-3:] == ["vdd_ip_inner", "vss_ip_inner", "tx_top"]
+    assert element(text, "Xck0")[1:4] == ["ck0_in", "vdd_bench", "0"]
+    assert element(text, "Cref")[1:3] == ["vref", "0"]
+
+
+def test_network_nets_carry_wire_load():
+    text = deck_text()
+    loaded = [line.split()[1:3] for line in text.splitlines()
+              if line.startswith("Cw_") and line.split()[3] == "{0.15f*wl*cscale}"]
+    nets = {net for pair in loaded for net in pair}
+    assert {"vdd_ip_inner", "vss_ip_inner", "decap_esr"} <= nets
+
+
+def test_network_values_of_a_flip_chip_slice():
+    # undamped at about 1.26 GHz, and damped to below 0.5 ohm seen from the IP
+    loop = 2 * lane.RAIL_HENRY
+    resonance = 1 / (2 * np.pi * np.sqrt(loop * lane.DECAP_FARAD))
+    assert 1.1e9 < resonance < 1.4e9
+    omega = 2 * np.pi * np.linspace(1e8, 2e10, 20000)
+    inductor = 1j * omega * lane.RAIL_HENRY
+    rails = 2 * inductor * lane.RAIL_DAMPING_OHM / (inductor + lane.RAIL_DAMPING_OHM)
+    decap = lane.DECAP_OHM + 1 / (1j * omega * lane.DECAP_FARAD)
+    assert np.abs(rails * decap / (rails + decap)).max() < 0.5
+
+
+def test_supply_probes_written():
+    text = deck_text()
+    assert "wrdata supply.txt i(Vip) v(vdd_ip_inner) v(vss_ip_inner) v(decap_esr)" in text
+
+
+def test_environment_needs_cscale(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    netlist = tmp_path / "netlist.sp"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    for key, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                       "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "0.735",
+                       "SIGNOFF_CSCALE": "0.8"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv("LOOPBACK_DRIVER", raising=False)
+    env = lane.environment()
+    assert env["cscale"] == pytest.approx(0.8)
+    assert env["vdd"] == pytest.approx(0.735)
+    monkeypatch.delenv("SIGNOFF_CSCALE")
+    with pytest.raises(lane.BenchError):
+        lane.environment()

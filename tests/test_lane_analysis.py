@@ -21,8 +21,30 @@ VDD = 0.7
 SENT = txmeas.prbs7(lane.WORDS * 8)
 
 
-def environment(folder):
-    return {"SIGNOFF_DIR": str(folder), "vdd": VDD, "driver_on": 0}
+def environment(folder, cscale=1.0):
+    return {"SIGNOFF_DIR": str(folder), "vdd": VDD, "driver_on": 0, "cscale": cscale}
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+# vdd rings 6 mV and vss 3 mV at 2 GHz in opposite phase, so the bounce across
+# the IP is 18 mV peak to peak. A start-up spike of 100 mV on both lies before
+# the first compared bit leaves the launch flops and must not count. The decap
+# holds 0.69 V unless ramp_v is given, which it then gains linearly from 0.69 V
+# between ramp_from and ramp_to.
+
+VDD_RING = 6e-3
+VSS_RING = 3e-3
+
+
+def write_supply(folder, t, current, spike_at, ramp_v=0.0, ramp_from=0.0, ramp_to=1.0):
+    ring = np.sin(2 * np.pi * 2e9 * t)
+    spike = 0.1 * (np.abs(t - spike_at) < 5e-12)
+    v_vdd = 0.695 + VDD_RING * ring - spike
+    v_vss = 0.004 - VSS_RING * ring + spike
+    v_decap = 0.69 + ramp_v * np.clip((t - ramp_from) / (ramp_to - ramp_from), 0.0, 1.0)
+    synthetic.write_wrdata(folder / "supply.txt", t, [-current, v_vdd, v_vss, v_vdd - v_decap])
 
 
 # ------------------------------------------------------------------------------
@@ -38,13 +60,18 @@ POST = -0.015
 SUPPLY_A = 5e-3
 
 
-def lane_case(folder, latency, sent_at_far_end=SENT):
+def lane_case(folder, latency, sent_at_far_end=SENT, **ramp):
     stop = lane.DATA_START + (lane.WORDS * 8 + lane.TAIL_UI["lane"]) * UI
     first_bit_at = lane.DATA_START + (latency + 0.45) * UI
     t, v = synthetic.far_end(sent_at_far_end, first_bit_at, UI, MAIN, POST, 20e-12, stop)
     synthetic.write_wrdata(folder / "far.txt", t, [v / 2, -v / 2])
-    synthetic.write_wrdata(folder / "supply.txt", t, [np.full(t.size, -SUPPLY_A)])
+    write_supply(folder, t, np.full(t.size, SUPPLY_A),
+                 lane.DATA_START + (lane.PREAMBLE - 2) * UI, **ramp)
     return stop
+
+
+def first_compared_at_far_end(latency):
+    return lane.DATA_START + (latency + 0.45 + lane.PREAMBLE) * UI
 
 
 # 24 is the longest latency that the lane deck's tail is written for
@@ -57,6 +84,82 @@ def test_lane_known_latency_and_eye(tmp_path, latency):
     assert figures["alignment_bits"] == -latency
     assert figures["far_eye_mv"] == pytest.approx(2 * (MAIN + POST) * 1e3, abs=0.05)
     assert figures["energy_pj_bit"] == pytest.approx(VDD * SUPPLY_A * UI * 1e12, rel=1e-4)
+    assert figures["supply_bounce_mv"] == pytest.approx(2e3 * (VDD_RING + VSS_RING), rel=1e-3)
+    assert figures["vdd_bounce_mv"] == pytest.approx(2e3 * VDD_RING, rel=1e-3)
+    assert figures["vss_bounce_mv"] == pytest.approx(2e3 * VSS_RING, rel=1e-3)
+    assert figures["decap_charge_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_lane_energy_over_whole_words(tmp_path):
+    # 5 mA plus a triangle of 40 mA and 2 UI at the middle of every word from
+    # the first compared bit on, each pulse 2.5 pC, so a window of 127 UI would
+    # read 16 pulses over 127 bits and the whole-word window 16 over 128
+    latency = 12
+    stop = lane_case(tmp_path, latency)
+    t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
+    start = first_compared_at_far_end(latency)
+    into_word = np.mod(t - start, lane.WORD)
+    triangle = np.clip(1.0 - np.abs(into_word - 4 * UI) / UI, 0.0, 1.0)
+    current = SUPPLY_A + 40e-3 * triangle * (t >= start)
+    write_supply(tmp_path, t, current, lane.DATA_START)
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+    expected = VDD * (SUPPLY_A + 40e-3 / 8) * UI * 1e12
+    assert figures["energy_pj_bit"] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("cscale", [1.0, 0.8])
+def test_lane_decap_charge_known_answer(tmp_path, cscale):
+    # the decap gains 10 mV over the energy window of 16 words, 2 pC at 200 pF,
+    # against 5 mA for 8 ns, 40 pC
+    latency = 12
+    start = first_compared_at_far_end(latency)
+    stop = lane_case(tmp_path, latency, ramp_v=10e-3, ramp_from=start,
+                     ramp_to=start + lane.ENERGY_WORDS * lane.WORD)
+    figures = lane.analyse_lane(environment(tmp_path, cscale), SENT, stop)
+    gained = lane.DECAP_FARAD * cscale * 10e-3
+    drawn = SUPPLY_A * lane.ENERGY_WORDS * lane.WORD
+    assert figures["decap_charge_pct"] == pytest.approx(100 * gained / drawn, rel=2e-3)
+    assert figures["decap_charge_pct"] == pytest.approx(5.0 * cscale, rel=2e-3)
+
+
+def test_lane_decap_charge_sign():
+    t = np.linspace(0, 10e-9, 1001)
+    drawn = np.full(t.size, 5e-3)
+    falling = 0.70 - 1e-3 * t / 10e-9
+    rising = 0.70 + 1e-3 * t / 10e-9
+    assert lane.decap_charge_pct(t, drawn, rising, 200e-12, 0.0, 10e-9) == pytest.approx(0.4)
+    assert lane.decap_charge_pct(t, drawn, falling, 200e-12, 0.0, 10e-9) == pytest.approx(-0.4)
+    with pytest.raises(lane.BenchError):
+        lane.decap_charge_pct(t, -drawn, rising, 200e-12, 0.0, 10e-9)
+
+
+def test_lane_bounce_counts_a_spike_inside_the_compared_bits(tmp_path):
+    latency = 12
+    stop = lane_case(tmp_path, latency)
+    t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
+    write_supply(tmp_path, t, np.full(t.size, SUPPLY_A), first_compared_at_far_end(latency))
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+    # the spike pulls the rails 100 mV together from their ringing
+    assert figures["supply_bounce_mv"] > 200.0
+    assert figures["vdd_bounce_mv"] > 100.0
+    assert figures["vss_bounce_mv"] > 100.0
+
+
+def test_lane_garbled_supply_file_fails(tmp_path):
+    stop = lane_case(tmp_path, 10)
+    path = tmp_path / "supply.txt"
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(txmeas.MeasureError):
+        lane.analyse_lane(environment(tmp_path), SENT, stop)
+
+
+def test_lane_missing_supply_file_fails(tmp_path):
+    stop = lane_case(tmp_path, 10)
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(txmeas.MeasureError):
+        lane.analyse_lane(environment(tmp_path), SENT, stop)
 
 
 def test_lane_planted_bit_error(tmp_path):
@@ -149,7 +252,7 @@ def loopback_case(folder, firing, output_setup, flips=(), stop=LOOPBACK_STOP,
     assert len(columns) == len(lane.LOOPBACK_PROBES)
     synthetic.write_wrdata(folder / "lbtiming.txt", t, columns)
     synthetic.write_wrdata(folder / "pads.txt", t, [np.full(t.size, PADS[0]), np.full(t.size, PADS[1])])
-    synthetic.write_wrdata(folder / "supply.txt", t, [np.full(t.size, -LOOPBACK_SUPPLY_A)])
+    write_supply(folder, t, np.full(t.size, LOOPBACK_SUPPLY_A), lane.DATA_START + 22 * UI)
 
 
 # Worst sampling offset and worst re-latch margins in both orders: the largest
@@ -179,6 +282,26 @@ def test_loopback_known_figures(tmp_path, case):
     assert figures["pad_n_v"] == pytest.approx(PADS[1])
     assert figures["pad_diff_mv"] == pytest.approx(20.0)
     assert figures["supply_ma"] == pytest.approx(7.0)
+    assert figures["supply_bounce_mv"] == pytest.approx(2e3 * (VDD_RING + VSS_RING), rel=1e-3)
+    assert figures["vdd_bounce_mv"] == pytest.approx(2e3 * VDD_RING, rel=1e-3)
+    assert figures["vss_bounce_mv"] == pytest.approx(2e3 * VSS_RING, rel=1e-3)
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_loopback_bounce_window_ends_at_the_last_capture(tmp_path, inside):
+    # a spike just before or just after the ck2g edge that captures the last
+    # compared bit (latency 16: received bits 40 to 166, the last in word 20)
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup)
+    t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
+    last_capture = CK2G_FIRST + 20 * lane.WORD
+    when = last_capture - 20e-12 if inside else last_capture + 20e-12
+    write_supply(tmp_path, t, np.full(t.size, LOOPBACK_SUPPLY_A), when)
+    figures = lane.analyse_loopback(environment(tmp_path), SENT)
+    if inside:
+        assert figures["supply_bounce_mv"] > 200.0
+    else:
+        assert figures["supply_bounce_mv"] == pytest.approx(2e3 * (VDD_RING + VSS_RING), rel=1e-3)
 
 
 def test_loopback_deck_tail_holds_the_longest_latency(tmp_path):

@@ -337,3 +337,57 @@ def test_model_groups_match_codemap():
     half = [cases.get(str(group), cases["default"]) for group in range(12)]
     assert half == list(codemap.HALF_UNITS)
     assert f"TOTAL_HALF = {codemap.TOTAL_HALF};" in text
+
+
+# ------------------------------------------------------------------------------
+# Prebuilt binary
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def source_tree(tmp_path):
+    for folder in ("rtl", "model"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    return tmp_path
+
+
+def plant_binary(root, digest):
+    folder = root / model.PREBUILT
+    (folder / "obj_dir").mkdir(parents=True)
+    (folder / "obj_dir" / model.BINARY).write_text("stand-in binary\n")
+    (folder / "digest").write_text(digest + "\n")
+    return folder / "obj_dir" / model.BINARY
+
+
+def test_digest_follows_source_content(source_tree):
+    first = model.source_digest(str(source_tree))
+    assert model.source_digest(str(source_tree)) == first
+    path = source_tree / "model" / "tx_mux41.sv"
+    path.write_text(path.read_text() + "// changed\n")
+    assert model.source_digest(str(source_tree)) != first
+
+
+def test_prebuilt_used_only_on_matching_digest(source_tree, tmp_path_factory):
+    assert model.prebuilt(str(source_tree)) is None
+    binary = plant_binary(source_tree, model.source_digest(str(source_tree)))
+    assert model.prebuilt(str(source_tree)) == str(binary)
+    run = tmp_path_factory.mktemp("run")
+    assert model.build(str(run), str(source_tree)) == (str(binary), 0.0)
+    assert "prebuilt" in (run / "build.log").read_text()
+
+    path = source_tree / "rtl" / sorted(p.name for p in (source_tree / "rtl").glob("*.sv"))[0]
+    path.write_text(path.read_text() + "// changed\n")
+    assert model.prebuilt(str(source_tree)) is None
+
+
+def test_prebuilt_with_garbled_or_missing_stamp(source_tree):
+    binary = plant_binary(source_tree, "not a digest")
+    assert model.prebuilt(str(source_tree)) is None
+    (source_tree / model.PREBUILT / "digest").unlink()
+    assert model.prebuilt(str(source_tree)) is None
+    assert binary.exists()
+
+
+def test_digest_fails_on_missing_source(source_tree):
+    (source_tree / "model" / "tx_lane_tb.sv").unlink()
+    with pytest.raises(ModelError):
+        model.source_digest(str(source_tree))

@@ -235,3 +235,66 @@ def test_corner_missing_value_fails(tmp_path):
         modelparams.corner(tmp_path, "tt", 1.0, {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.7",
                                                  "SIGNOFF_RSCALE": "1", "SIGNOFF_CSCALE": "1",
                                                  "SIGNOFF_WL": "1"})
+
+
+# ------------------------------------------------------------------------------
+# Wire load of the block decks
+# ------------------------------------------------------------------------------
+
+class DeckTaken(Exception):
+    pass
+
+
+def decks_at(tmp_path, monkeypatch, wl):
+    """Text of every block deck at ss with wire load wl, none of them run."""
+    folder = tmp_path / f"wl{wl:g}"
+    values = modelparams.corner(folder, "ss", wl, {})
+    decks = {}
+
+    def take(run_folder, name, lines):
+        decks[name] = [line.replace(str(folder), "RUN") for line in lines]
+        raise DeckTaken(name)
+
+    monkeypatch.setattr(modelparams, "simulate", take)
+    with pytest.raises(DeckTaken):
+        modelparams.driver_tables(values, str(folder / "zout"))
+    with pytest.raises(DeckTaken):
+        modelparams.driver_edges(values, str(folder / "edges"), 40, 41)
+    with pytest.raises(DeckTaken):
+        modelparams.clock_timing(values, str(folder / "clocks"))
+    return decks
+
+
+def test_decks_differ_in_wire_load_only(tmp_path, monkeypatch):
+    single = decks_at(tmp_path, monkeypatch, 1)
+    double = decks_at(tmp_path, monkeypatch, 2)
+    assert sorted(single) == sorted(double) == ["clocks", "edges", "zout"]
+    for name in single:
+        assert len(single[name]) == len(double[name])
+        changed = [(a, b) for a, b in zip(single[name], double[name]) if a != b]
+        assert changed == [(".param vdd=0.665 rscale=1.2 cscale=1.2 wl=1",
+                            ".param vdd=0.665 rscale=1.2 cscale=1.2 wl=2")], name
+
+
+def test_stand_in_nets_carry_wire_load(tmp_path, monkeypatch):
+    decks = decks_at(tmp_path, monkeypatch, 2)
+    wire = "{0.15f*wl*cscale}"
+    for net in ("main", "mainb", "pre", "preb", "post", "postb"):
+        assert f"Cw_{net} {net} 0 {wire}" in decks["edges"]
+    for net in ("ck0", "ck270", "cks0", "cks270", "lane0", "lane3", "lb_tap"):
+        assert f"Cw_{net} {net} 0 {wire}" in decks["clocks"]
+
+
+def test_calibration_carries_wire_load(tmp_path, monkeypatch):
+    values = modelparams.corner(tmp_path, "ss", 2, {})
+    given = {}
+
+    def fake(folder, settings):
+        given.update(settings)
+        return {"zrep_pu_g": [1.0], "zrep_pd_g": [1.0], "cmp_offset_v": 0.0,
+                "cmp_trim_step_v": 2e-3, "cmp_delay_s": 30e-12}
+
+    monkeypatch.setattr(modelparams.calib, "model_parameters", fake)
+    modelparams.calibration(values, str(tmp_path / "calibration"))
+    assert given["SIGNOFF_WL"] == "2"
+    assert (given["SIGNOFF_RSCALE"], given["SIGNOFF_CSCALE"]) == ("1.2", "1.2")

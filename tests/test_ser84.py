@@ -155,3 +155,141 @@ def test_read_waves_garbled_fails(tmp_path, bad):
         write(path, rows[:4])
     with pytest.raises(ser84.BenchError):
         ser84.read_waves(path)
+
+
+# ------------------------------------------------------------------------------
+# Clock duty and duty-cycle distortion
+# ------------------------------------------------------------------------------
+
+def square(duty, cycles=6, period=250.0, step=0.5):
+    t = [n * step for n in range(int(cycles * period / step) + 1)]
+    v = [1.0 if (time % period) < duty * period else 0.0 for time in t]
+    return t, v
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_phase_duty_of_a_square_wave(duty):
+    t, v = square(duty)
+    assert ser84.phase_duty(t, v, 0.5, 10.0) == pytest.approx(duty, abs=0.005)
+
+
+def test_phase_duty_without_a_cycle_fails():
+    t, v = square(0.5, cycles=1)
+    with pytest.raises(ser84.BenchError):
+        ser84.phase_duty(t, v, 0.5, 10.0)
+
+
+def output_edges(bits, rise, fall, windows=None):
+    """Edges of a serial output that rises rise and falls fall after each window start."""
+    edges = []
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            k = n % 4
+            shift = (rise if bits[n] else fall) + (0.0 if windows is None else windows[k])
+            edges.append((n * UI + shift, +1 if bits[n] else -1))
+    return edges
+
+
+BITS = [int(b) for b in ser84.serial_stream(ser84.make_words(ser84.WORDS))]
+STARTS = [(n * UI, n % 4) for n in range(len(BITS) + 1)]
+
+
+@pytest.mark.parametrize("rise, fall", [(22e-12, 29e-12), (29e-12, 22e-12)])
+def test_dcd_of_a_rise_to_fall_offset(rise, fall):
+    # a high single bit lasts UI + fall - rise and a low one UI + rise - fall
+    widths = ser84.single_bit_widths(output_edges(BITS, rise, fall), STARTS)
+    dcd, means = ser84.duty_distortion(widths)
+    assert dcd == pytest.approx(14e-12)
+    for k in range(4):
+        assert means[(k, 1)] == pytest.approx(UI + fall - rise)
+        assert means[(k, 0)] == pytest.approx(UI + rise - fall)
+
+
+def test_dcd_of_one_late_window():
+    # W2 late by 5 ps: a single bit in W1 is 5 ps long and one in W2 5 ps short
+    widths = ser84.single_bit_widths(output_edges(BITS, 20e-12, 20e-12, [0, 0, 5e-12, 0]), STARTS)
+    dcd, means = ser84.duty_distortion(widths)
+    assert dcd == pytest.approx(10e-12)
+    assert means[(1, 1)] == pytest.approx(UI + 5e-12)
+    assert means[(2, 0)] == pytest.approx(UI - 5e-12)
+    assert means[(0, 1)] == pytest.approx(UI)
+
+
+def test_dcd_of_an_even_output_is_zero():
+    widths = ser84.single_bit_widths(output_edges(BITS, 25e-12, 25e-12), STARTS)
+    assert ser84.duty_distortion(widths)[0] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_dcd_edges_in_any_order():
+    edges = output_edges(BITS, 22e-12, 29e-12)
+    shuffled = list(edges)
+    random.Random(4).shuffle(shuffled)
+    assert ser84.single_bit_widths(shuffled, STARTS) == ser84.single_bit_widths(edges, STARTS)
+
+
+def test_dcd_missing_edge_fails():
+    edges = output_edges(BITS, 22e-12, 29e-12)
+    del edges[7]
+    with pytest.raises(ser84.BenchError):
+        ser84.single_bit_widths(edges, STARTS)
+
+
+def test_dcd_without_every_class_fails():
+    bits = [0, 1, 1, 0, 0] * 8
+    starts = [(n * UI, n % 4) for n in range(len(bits) + 1)]
+    widths = ser84.single_bit_widths(output_edges(bits, 20e-12, 20e-12), starts)
+    with pytest.raises(ser84.BenchError):
+        ser84.duty_distortion(widths)
+
+
+# ------------------------------------------------------------------------------
+# Mux supply power
+# ------------------------------------------------------------------------------
+
+def test_mean_power_of_a_known_current():
+    # 1 mA up to 100 ps and 3 mA from 101 ps, at 0.7 V
+    t = [0.0, 100e-12, 101e-12, 200e-12]
+    current = [-1e-3, -1e-3, -3e-3, -3e-3]
+    assert ser84.mean_power(t, current, 0.7, 0.0, 100e-12) == pytest.approx(0.7e-3)
+    assert ser84.mean_power(t, current, 0.7, 101e-12, 200e-12) == pytest.approx(2.1e-3)
+    assert ser84.mean_power(t, current, 0.7, 50e-12, 150e-12) == pytest.approx(1.4e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 300e-12), (150e-12, 100e-12)])
+def test_mean_power_outside_the_run_fails(start, stop):
+    with pytest.raises(ser84.BenchError):
+        ser84.mean_power([0.0, 200e-12], [-1e-3, -1e-3], 0.7, start, stop)
+
+
+# ------------------------------------------------------------------------------
+# Model parameters with measured mux delays
+# ------------------------------------------------------------------------------
+
+PARAMS = "vdd               0.63\nmux_delay_s " + " ".join(["2.0e-11"] * 8) + "\ndrv_delay_s 1e-11\n"
+
+
+def test_params_take_the_delays_in_window_order():
+    delays = [[20e-12 + k * 1e-12, 30e-12 + k * 1e-12] for k in range(4)]
+    text = ser84.params_with_mux_delays(PARAMS, delays)
+    line = [row for row in text.splitlines() if row.startswith("mux_delay_s")][0]
+    values = [float(field) for field in line.split()[1:]]
+    assert values == pytest.approx([20e-12, 30e-12, 21e-12, 31e-12, 22e-12, 32e-12, 23e-12, 33e-12])
+    assert text.splitlines()[0] == "vdd               0.63"
+    assert text.splitlines()[2] == "drv_delay_s 1e-11"
+
+
+@pytest.mark.parametrize("text", [
+    "vdd 0.63\n",
+    PARAMS + "mux_delay_s " + " ".join(["2.0e-11"] * 8) + "\n",
+    "mux_delay_s 2.0e-11 2.0e-11\n",
+])
+def test_params_without_one_whole_table_fail(text):
+    with pytest.raises(ser84.BenchError):
+        ser84.params_with_mux_delays(text, [[20e-12, 30e-12]] * 4)
+
+
+@pytest.mark.parametrize("delays", [[[20e-12, 30e-12]] * 3, [[20e-12, 70e-12]] * 4,
+                                    [[20e-12, float("nan")]] * 4, [[-1e-12, 30e-12]] * 4])
+def test_params_with_bad_delays_fail(delays):
+    with pytest.raises(ser84.BenchError):
+        ser84.params_with_mux_delays(PARAMS, delays)

@@ -546,3 +546,81 @@ def test_sample_offset_garbled_input_fails(data, clocks, ui):
 def test_timing_window_garbled_input_fails(data, clocks):
     with pytest.raises(txmeas.MeasureError):
         txmeas.timing_window(data, clocks)
+
+
+# ------------------------------------------------------------------------------
+# peak_to_peak and supply_bounce
+# ------------------------------------------------------------------------------
+
+def ringing(amplitude, offset, first_peak_high):
+    # one cycle of a 1 GHz sine, sampled at 1 ps, starting with its high peak
+    # or its low peak
+    t = np.arange(0.0, 4e-9, 1e-12)
+    sign = 1.0 if first_peak_high else -1.0
+    return t, offset + sign * amplitude * np.sin(2 * np.pi * 1e9 * t)
+
+
+def test_peak_to_peak_of_a_sine():
+    t, v = ringing(12e-3, 0.7, True)
+    assert txmeas.peak_to_peak(t, v, 0.5e-9, 3.5e-9) == pytest.approx(24e-3, rel=1e-4)
+    # a quarter cycle from the high peak to the zero crossing
+    assert txmeas.peak_to_peak(t, v, 0.25e-9, 0.5e-9) == pytest.approx(12e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("first_peak_high", [True, False])
+def test_peak_to_peak_either_peak_first(first_peak_high):
+    # a spike up of 30 mV and a dip of 10 mV, in both orders
+    t = np.linspace(0.0, 4e-9, 401)
+    v = np.full(t.size, 0.7)
+    v[100 if first_peak_high else 300] += 30e-3
+    v[300 if first_peak_high else 100] -= 10e-3
+    assert txmeas.peak_to_peak(t, v, 0.5e-9, 3.5e-9) == pytest.approx(40e-3, rel=1e-9)
+    assert txmeas.peak_to_peak(t, v, 0.5e-9, 2e-9) == pytest.approx(
+        30e-3 if first_peak_high else 10e-3, rel=1e-9)
+
+
+def test_peak_to_peak_interpolates_the_window_ends():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.0, 0.0])
+    assert txmeas.peak_to_peak(t, v, 0.25e-9, 0.75e-9) == pytest.approx(0.5)
+
+
+def test_supply_bounce_across_and_each_rail():
+    # vdd rings 12 mV and vss 5 mV in phase against each other, so the
+    # bounce across the circuit is the sum
+    t, vdd = ringing(12e-3, 0.7, True)
+    _, vss = ringing(5e-3, 0.0, False)
+    across, vdd_rail, vss_rail = txmeas.supply_bounce(t, vdd, vss, 0.5e-9, 3.5e-9)
+    assert across == pytest.approx(34e-3, rel=1e-4)
+    assert vdd_rail == pytest.approx(24e-3, rel=1e-4)
+    assert vss_rail == pytest.approx(10e-3, rel=1e-4)
+
+
+def test_supply_bounce_common_mode_cancels():
+    # both rails move together, so nothing appears across the circuit
+    t, vdd = ringing(8e-3, 0.7, True)
+    _, vss = ringing(8e-3, 0.0, True)
+    across, vdd_rail, vss_rail = txmeas.supply_bounce(t, vdd, vss, 0.5e-9, 3.5e-9)
+    assert across == pytest.approx(0.0, abs=1e-12)
+    assert vdd_rail == pytest.approx(16e-3, rel=1e-4)
+    assert vss_rail == pytest.approx(16e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("t0, t1", [(3e-9, 1e-9), (1e-9, 1e-9), (-1e-9, 2e-9), (1e-9, 5e-9),
+                                    (float("nan"), 2e-9)])
+def test_peak_to_peak_bad_window_fails(t0, t1):
+    t, v = ringing(12e-3, 0.7, True)
+    with pytest.raises(MeasureError):
+        txmeas.peak_to_peak(t, v, t0, t1)
+
+
+def test_supply_bounce_garbled_input_fails():
+    t, vdd = ringing(12e-3, 0.7, True)
+    with pytest.raises(MeasureError):
+        txmeas.supply_bounce(t, vdd, vdd[:-1], 0.5e-9, 3.5e-9)
+    broken = vdd.copy()
+    broken[1000] = np.nan
+    with pytest.raises(MeasureError):
+        txmeas.supply_bounce(t, broken, np.zeros(t.size), 0.5e-9, 3.5e-9)
+    with pytest.raises(MeasureError):
+        txmeas.supply_bounce(t[::-1], vdd, np.zeros(t.size), 0.5e-9, 3.5e-9)

@@ -54,7 +54,9 @@ The loopback start bench failed at ff on "Dynamic gmin stepping failed", which n
 
 ### 3.1 Mux clock to output
 
-A quarter-rate mux with three-high tristate stacks onto one shared node took 62 ps from clock to output at ss with doubled wire load. Each window is now decoded once (a NOR2 and a NAND2 from the buffered phases) and drives a two-high SLVT tristate of 4 nmos and 8 pmos fins, which gives 19.5 ps at tt and 28.9 ps at ss with doubled wire load (`benches/ser84.py`, schematic). The budget of 20 ps is still missed at ss, and the pre-driver budget absorbs the difference.
+A quarter-rate mux with three-high tristate stacks onto one shared node took 62 ps from clock to output at ss with doubled wire load. Each window is now decoded once (a NOR2 and a NAND2 from the buffered phases) and drives a two-high SLVT tristate of 4 nmos and 8 pmos fins onto a shared node with an output inverter, which gives 19.6 ps at tt and 29.0 ps at ss with doubled wire load (`benches/ser84.py`, schematic). Of the slow rising edge, about 16 ps is the 4-fin nmos stack pulling the shared node down.
+
+Three changes were tried against the 20 ps budget at ss with doubled wire load, each on a mux-only deck that also times the pre-driver's first stage (schematic). A 6-fin nmos stack gave 28.3 ps and no gain at the pre-driver stage, because it loaded the node and the NOR2 as much as it helped. Dropping the output inverter gave 22.0 ps at the mux output but only 0.6 ps up to the pre-driver stage, which then saw the slow shared node. Both together with an 8-fin window NAND2 pull-down gave 19.4 ps (13.1 ps at tt, 10.2 ps at ff on `benches/ser84.py`) and 5.1 ps less up to the pre-driver stage. That mux was not kept. With the tristates driving the pre-driver input, its rising output comes from the 8-fin pmos stack and its falling output from the 6-fin nmos stack, and on the loopback deck at ss with doubled wire load the single-UI low pulses on the route fell to 17.1 ps against 43.0 ps, with 8 errors in 127 bits, although the sampler replica had been changed to copy the new mux (it then copies the falling-output path through a NOR2 on cksb(k+2), so that ckf still falls at the sampling instant). The fast loopback deck stopped on a time step too small in four runs with the matching dummy load in tx_ckbuf, and a stand-in of the new output stage raised the pre-driver skew at tt from 1.22 to 2.59 ps (loopback and driver benches, schematic). The mux keeps its output inverter, and its clock to output stays listed against the budget.
 
 ### 3.2 Cursor chain setup at ss
 
@@ -67,6 +69,10 @@ With a weak ck2g driver, ck2g had a 29 ps edge and the alignment setup margin wa
 ### 3.4 Lane 2 hold
 
 The pre flop of lane 2 samples on the same ck270 edge that launches the alignment flop's new value. Two 1-fin inverters in front of it give 19.9 ps of hold margin at ff.
+
+### 3.5 Clock duty cycle
+
+The rising mux output opens on the ck(k) rise and the falling output on the ck(k+2) fall, so a duty error of the phases moves only the falling edges. At ss with doubled wire load, phases of 47% and 53% (46.4% and 52.4% at the mux input, after the bench's kit inverter) moved the falling edges by -7.3 and +8.1 ps and gave a duty-cycle distortion of 17.0 and 16.1 ps, against 2.1 ps at 50%. The distortion is the longest minus the shortest mean width of the single-UI bits, grouped by window and level. With the eight measured window delays in place of the mux parameters, the model's far-end eye at the lane's codes lost 3.3 mV at 47% and 2.5 mV at 53% against the 50% run (`benches/ser84.py --duty`, schematic delays, model eye). At 53% the falling output comes 26.5 ps after its window start, past the 20 ps budget. The nominal parameters already have the falling output 1.6 to 2.3 ps late, which suggests that tx_ckbuf adds about 0.8% of duty error; that was not measured directly.
 
 ## 4 Pre-driver and driver
 
@@ -85,6 +91,50 @@ The fixed wire load of 0.15 fF dominates the gate buses of the small groups, so 
 ### 4.4 Comment after a device
 
 A `*` comment at the end of a device line is a parse error in ngspice. Comments sit on their own lines or follow `$`.
+
+### 4.5 Electrical idle off centre
+
+With drv_en low the even groups idled high (17.5 units) and the odd groups low (15.5 units), so both pads sat at 0.53 VDD. Group 8 now idles low with a NOR2 enable and a pmos holder copied from group 9. At tt both pads sit at 0.3516 V, 4 µV apart, with 7.0 mA drawn by the idle sets (`benches/driver.py`, schematic).
+
+### 4.6 Code sweeps of the driver
+
+A `.dc` sweep of the impedance code through pre-driver and driver fell back to gmin stepping and took 4 to 20 s a point, and a sweep of tx_sst alone aborted at code 47. With the pad held at VDD/2 the current of each trim leg does not depend on the others, so the bench turns the bits on one at a time in a transient and sums the leg currents. Code 25 read 49.81 Ω both from the sum and measured directly. A table stepped in Gray order read up to 1.5% low on codes reached by clearing a bit, because the inner node of a leg that turns off drains through its resistor for hundreds of picoseconds.
+
+### 4.7 Settled levels and time step
+
+DC-like transients with a 10 ps step limit aborted with a time step too small on the quiet cursor nodes, under both trap and gear. A 2.5 ps limit runs through. A settle check written in volts (0.5 mV) let a current drift by 0.5 mA, so at ss the pull-up slope of padp read 57.7 Ω against 52.5 Ω for padn. Currents now use a 1 µA floor and longer holds.
+
+### 4.8 Skew from the enable gates
+
+The NOR2 enables of groups 5, 7, 8, 9 and 11 gave their buses rise and fall times that differed by up to 2.7 ps at tt and 4.1 ps at ss. The resized gates bring the worst padp to padn skew to 1.22, 1.72 and 1.08 ps at tt, ss and ff (`benches/driver.py`, schematic).
+
+### 4.9 Driver written from one unit
+
+tx_sst was written out flat, 24 groups of 52 elements. It is now one unit subcircuit (a base leg and six trim legs with their enables) placed once a group with the unit count as a parameter, because ngspice loses m on a subcircuit instance (section 1.2). The count is applied as m on each device and resistor and as m times 0.15 fF on each wire-load capacitor, and a half unit selects half the fins (one at least) and its own resistor. ngspice's expanded listing of the old and new files gave the same 1,268 elements with the same nodes, sizes, junction geometry, values and m at three scale settings, and the driver bench at tt gave the same figures to six digits. The driver bench's instance count now expands subcircuits, because a count of lines gave 96.
+
+### 4.10 Pre-driver written from group cells
+
+tx_predrv is now an input-stage cell, two group cells (a NAND2 enable with the idle-high holder and a NOR2 enable with the idle-low holder) and a slice cell that holds a group's select complements for both pads, with sizes passed as parameters. Both forms expand to the same 669 elements with the same nodes, models and fins. The junction areas are now computed from the fin count (section 1.1) and differ from the three-figure values of the flat netlist by at most 0.32%. The driver bench gave 45.31 ps with 1.22 ps of skew at tt and 60.58 ps with 1.72 ps at ss for both forms (`benches/driver.py`, schematic).
+
+### 4.11 Zout linearity
+
+The large-signal Zout of each pad, pulling up and down at the calibrated codes with the pad forced to VDD/4, VDD/2 and 3VDD/4, moves from its VDD/2 value by at most 1.80% at tt, 2.83% at ss, 2.83% at ss with doubled wire load and 1.60% at ff, against 3% (`benches/driver.py`, schematic). The pull-up is highest at VDD/4 and the pull-down at 3VDD/4. A first cut held each forced point for 80 ps and read the VDD/2 value 0.12% off, because the inner nodes of the disabled trim legs recharge through their resistors after a 175 mV step. The forced points are now held for 400 ps.
+
+### 4.12 Driver holds at ss with doubled wire load
+
+The driver runs that the model bench and the driver bench share failed their settle checks at ss with doubled wire load. The pad current moved 0.021% over the 10 ps before the window of an 80 ps forced hold, padn's current moved 1.69 µA in the last 10 ps of a 250 ps turn against a bound of 1.37 µA, a repeated-bit level moved 0.6 mV in the last 20 ps of a 150 ps data hold, and the fall level of the edge run still moved 0.5 mV in 10 ps three UI after the edge. The holds were set at wl 1. They are now 150 ps for a forced step, 350 ps for a turn, 250 ps for a data change and six UI after the falling edge. With the first three the model bench met every row at ss with doubled wire load (Zout 49.58 Ω, de-emphasis 14.63 dB and 1.320 dB, model far eye 99.46 mV, schematic and model).
+
+### 4.13 Pre-driver delay against a bare inverter chain
+
+Each pad's gate buses hold about 1,900 gate fins against 8 fins at the mux output, so four inverting stages at about FO4 are needed. The kit's FO4 with junction geometry and wire load is 7.2 ps at tt and 9.4 ps at ss. A bare four-inverter chain without select or enable logic, driving tx_sst, took 26.3 ps at tt and 34.0 ps at ss (driver bench edge run, schematic), which leaves about 1 ps at ss for the tap select and drv_en gating against the 35 ps budget. The pre-driver takes 45.3, 60.6 and 66.6 ps at tt, ss and ss with doubled wire load, with skews of 1.22, 1.72 and 1.96 ps. Three changes were tried on the bench's edge run with the pre-driver on its own supply (schematic). Folding drv_en into the selects gave 43.7 ps at tt and 58.5 ps at ss. Re-staging that design with smaller trees gave 42.8 and 57.4 ps. A five-inversion path from the complementary input gave 41.7 and 56.5 ps. Each raised the skew at ss to between 2.9 and 3.7 ps, past the 2 ps budget, so none was kept. Every device is already SLVT.
+
+### 4.14 Pre-driver supply power
+
+With every cursor switching at half the bit rate, the pre-driver draws 1.08 mW at tt (0.269 pJ for a pair of edges), against 0.5 mW in the energy budget. The gate buses alone take about 0.33 mW, and the select trees, enable gates and input stages take the rest (driver bench edge deck with the pre-driver on its own supply, schematic). The lane's energy of 0.342 pJ/bit at tt includes it.
+
+### 4.15 Instances of the driver
+
+tx_sst holds 1,268 instances, 1,152 of them in the trim legs, where the two static enables and their nodes take half of every leg, and tx_predrv holds 669 (486 devices and 183 wire loads, half of them in the select trees). No element can be merged without changing the circuit, because no two parallel devices share all their nets. Sharing the enables of a pad and bit across its twelve groups would bring tx_sst to 740. That trial gave the same Zout and linearity at tt and ss, but moved the de-emphasis range by 0.08 dB at tt and 0.16 dB at ss and the idle current by 1.9% and 3.4%, and the post sweep failed its settle check at ff, so it was not taken (`benches/driver.py`, schematic, trial netlist). Even with it the driver and pre-driver would hold 1,409 against 1,200.
 
 ## 5 Loopback path
 
@@ -117,22 +167,6 @@ ngspice discards a resistor line without a value with only a warning, and the ru
 ### 6.3 Delay from a coarse phase sweep
 
 The phase delay read wrong from a sweep in 1 GHz steps because the phase moved by more than half a cycle between points. The bench sweeps in 0.1 GHz steps, about 0.05 cycle a step at the 500 ps delay.
-
-### 4.5 Electrical idle off centre
-
-With drv_en low the even groups idled high (17.5 units) and the odd groups low (15.5 units), so both pads sat at 0.53 VDD. Group 8 now idles low with a NOR2 enable and a pmos holder copied from group 9. At tt both pads sit at 0.3516 V, 4 µV apart, with 7.0 mA drawn by the idle sets (`benches/driver.py`, schematic).
-
-### 4.6 Code sweeps of the driver
-
-A `.dc` sweep of the impedance code through pre-driver and driver fell back to gmin stepping and took 4 to 20 s a point, and a sweep of tx_sst alone aborted at code 47. With the pad held at VDD/2 the current of each trim leg does not depend on the others, so the bench turns the bits on one at a time in a transient and sums the leg currents. Code 25 read 49.81 Ω both from the sum and measured directly. A table stepped in Gray order read up to 1.5% low on codes reached by clearing a bit, because the inner node of a leg that turns off drains through its resistor for hundreds of picoseconds.
-
-### 4.7 Settled levels and time step
-
-DC-like transients with a 10 ps step limit aborted with a time step too small on the quiet cursor nodes, under both trap and gear. A 2.5 ps limit runs through. A settle check written in volts (0.5 mV) let a current drift by 0.5 mA, so at ss the pull-up slope of padp read 57.7 Ω against 52.5 Ω for padn. Currents now use a 1 µA floor and longer holds.
-
-### 4.8 Skew from the enable gates
-
-The NOR2 enables of groups 5, 7, 8, 9 and 11 gave their buses rise and fall times that differed by up to 2.7 ps at tt and 4.1 ps at ss. The resized gates bring the worst padp to padn skew to 1.22, 1.72 and 1.08 ps at tt, ss and ff (`benches/driver.py`, schematic).
 
 ## 7 Clock distribution and loopback sampling
 
