@@ -248,8 +248,9 @@ beside it.
      - Blocks CI on a 2-core machine
      - Shorter decks, the loopback start at a 2.5 ps step, no model step in
        the loopback decks, a CPU budget for each bench, phase and lane
-       sources without breakpoints in the loopback start deck, and deck tails
-       cut to what the analysis needs (design notes, section 12).
+       sources without breakpoints in the loopback start deck, deck tails
+       cut to what the analysis needs, and one model binary built by make
+       before the benches (design notes, section 12).
      - ``benches/cputime.py``, whose CPU total ``make check`` prints, and the CPU figures of every bench. The budgets still missed are in the pending list.
    * - R22
      - A loopback start can send a runt sampler clock.
@@ -265,3 +266,15 @@ beside it.
      - Both steps put the replica node on inp. Zout is the large-signal
        resistance at VDD/2, with the slope beside it.
      - The zcomp bench, which calibrates again with the worst trimmed offset added both ways (own rows output_impedance_at_offset_min and _max), and the output_impedance row with four values at VDD/2 and their slopes.
+   * - R24
+     - The lane decks fed the IP from an ideal source, so they showed no
+       supply bounce and could not show what driver-off loopback saves. A
+       package inductance of 40 pH a rail against a 200 pF decap resonates
+       near 1.26 GHz, and a supply ramped through it rang up to 0.89 V at ff.
+     - Costs margin
+     - The lane and loopback decks feed the IP through 40 pH a rail with
+       0.3 Ω across it and a 200 pF decap with 0.5 Ω of ESR, which keeps the
+       impedance under 0.41 Ω at tt. The IP supply starts settled and only
+       the bench supply is ramped.
+     - The supply bounce that the lane and loopback benches print at every
+       corner, with the driver on and off in loopback (design notes, sections 2.10 and 2.11).

@@ -50,26 +50,27 @@ Each lane run first measures the blocks at its corner, runs the logic on the mod
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
-| Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 20, 0 | |
+| Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 21, 0 | |
 | Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 46, 41 | 10, 10 | |
 | Lane PRBS7 errors, 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI, schematic (mV) | 104.8 | 98.2 | 98.9 | 109.7 | at least 40 at ss |
-| Far-end eye over 0.40 UI, model (mV) | 106.5 | 101.4 | 99.3 | 112.9 | at least 40 |
-| Model against schematic, far eye (%) | 1.6 | 3.2 | 0.3 | 2.9 | at most 20 |
-| Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.342 | 0.318 | 0.324 | 0.384 | at most 0.6 at tt |
-| Deck cost (CPU s a UI) | 3.75 | 3.78 | 3.66 | 4.55 | 3.5 (budget) |
+| Far-end eye over 0.40 UI, schematic (mV) | 104.8 | 98.3 | 98.9 | 112.8 | at least 40 at ss |
+| Far-end eye over 0.40 UI, model (mV) | 106.4 | 101.4 | 99.5 | 112.7 | at least 40 |
+| Model against schematic, far eye (%) | 1.6 | 3.1 | 0.5 | 0.1 | at most 20 |
+| Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.341 | 0.318 | 0.324 | 0.385 | at most 0.6 at tt |
+| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.46 | 3.40 | 3.30 | 5.18 | |
+| Deck cost (CPU s a UI) | 4.15 | 3.96 | 3.43 | 4.61 | 3.5 (budget) |
 
 The model bench gave the figures below, the driver figures from the transistor driver at the codes the logic chose and the rest from the model.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Zout padp up, padp down, padn up, padn down (Ω, schematic) | 49.8, 49.4, 49.8, 49.4 | 49.1, 49.6, 49.1, 49.6 | 49.6, 49.3, 49.6, 49.3 | 45 to 55 |
-| De-emphasis range and largest step (dB, schematic) | 14.72, 1.33 | 14.68, 1.33 | 14.73, 1.34 | at least 8, at most 1.5 |
-| Idle differential level and static current, driver off (schematic) | 17 µV, 7.1 mA | 11 µV, 6.8 mA | 9 µV, 7.4 mA | |
-| Return loss at 8 GHz, driver and pad (dB, schematic, stretch) | -9.49 | -10.55 | -8.52 | at most -8 |
-| Wake from idle to the first error-free far-end word (word clocks, model) | 2 | 2 | 2 | at most 32 |
-| Cold bring-up (µs, model, stretch) | 1.89 | 2.90 | 1.14 | at most 10 |
-| BER estimate (log10, model, stretch) | -2778 | -2688 | -2432 | at most -12 |
+| Figure | tt | ss | ss, wire load 2x | ff | Limit |
+|---|---|---|---|---|---|
+| Zout padp up, padp down, padn up, padn down (Ω, schematic) | 49.8, 49.5, 49.8, 49.5 | 49.1, 49.6, 49.1, 49.6 | 49.7, 49.6, 49.7, 49.6 | 49.6, 49.3, 49.6, 49.3 | 45 to 55 |
+| De-emphasis range and largest step (dB, schematic) | 14.72, 1.33 | 14.68, 1.33 | 14.63, 1.32 | 14.73, 1.34 | at least 8, at most 1.5 |
+| Idle differential level and static current, driver off (schematic) | 16 µV, 7.1 mA | 1 µV, 6.8 mA | 135 µV, 6.8 mA | 8 µV, 7.4 mA | |
+| Return loss at 8 GHz, driver and pad (dB, schematic, stretch) | -9.49 | -10.55 | -10.34 | -8.52 | at most -8 |
+| Wake from idle to the first error-free far-end word (word clocks, model) | 2 | 2 | 2 | 2 | at most 32 |
+| Cold bring-up (µs, model, stretch) | 1.89 | 2.90 | 2.88 | 1.14 | at most 10 |
+| BER estimate (log10, model, stretch) | -2765 | -2718 | -2623 | -2809 | at most -12 |
 
 The BER estimate assumes 0.3 ps rms random jitter and 0.5 mV rms of receiver noise on the model's pulse response, and is an estimate only.
 
@@ -78,23 +79,27 @@ The near-end loopback runs with the driver off (213 UI at 5 ps). Its sampling of
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Loopback PRBS7 errors, 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Sampling offset, aperture included (UI) | 0.029 | 0.008 | 0.088 | 0.051 | within 0.2 |
+| Sampling offset, aperture included (UI) | 0.029 | 0.009 | 0.088 | 0.051 | within 0.2 |
 | Aperture (ps) | 11.7 | 15.4 | 18.6 | 8.7 | |
-| tx_lbdes re-latch setup / hold (ps) | 92 / 86 | 74 / 99 | 57 / 111 | 102 / 76 | at least 10 (budget) |
-| Both pads, driver off (V) | 0.342 | 0.314 | | 0.367 | VDD/2 |
+| tx_lbdes re-latch setup / hold (ps) | 91 / 86 | 74 / 99 | 57 / 111 | 102 / 76 | at least 10 |
+| tx_lbdes word to ck2g setup / hold (ps) | 323 / 173 | 286 / 210 | 270 / 222 | 345 / 152 | at least 50 / 10 |
+| Supply bounce across the IP rails, driver off (mV) | 1.38 | 0.95 | 0.85 | 1.62 | |
+| Both pads, driver off (V) | 0.343 | 0.315 | 0.315 | 0.367 | VDD/2 |
 
 The calibration and loopback start benches gave the figures below (schematic).
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.1 | 2.7 | at most 10 |
-| Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.3 | 48.7 to 50.5 | 45 to 55 |
-| Comparator trim step (mV) | 2.67 | 2.02 | 2.68 | 2 (design) |
-| Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Figure | tt | ss | ss, wire load 2x | ff | Limit |
+|---|---|---|---|---|---|
+| Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.1 | 2.1 | 2.7 | at most 10 |
+| Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.2 | 49.1 to 50.3 | 48.7 to 50.5 | 45 to 55 |
+| Comparator trim step (mV) | 2.67 | 2.02 | 1.00 | 2.68 | 2 (design) |
+| Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | | 0, 0 | 0 |
 
-The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 31 minutes on 8 cores and printed a CPU total of 185.3 CPU minutes, against the 200 of the architecture, section 6; the flow and the four faults, to which that budget gives 55 CPU minutes, are not built yet. The lane benches took 64.5 CPU minutes with their model steps, the loopback decks 58.5, the loopback start bench 34.0, the model bench 12.3 and zcomp 12.9, each over its own budget in that section, and these stand in `signoff/pending`. The total was measured with eight benches side by side. The loopback start deck uses clock and lane sources without breakpoints, and the deck tails were cut to what the analysis needs (design notes, section 12).
+The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 34 minutes on 8 cores and printed a CPU total of 197.6 CPU minutes, against the 200 of the architecture, section 6; the flow and the four faults, to which that budget gives 55 CPU minutes, are not built yet. The lane benches took 63.6 CPU minutes with their model steps, the loopback decks 63.2, the loopback start bench 32.4, the model bench 16.0 and zcomp 18.8 (both at four corners), each over its own budget in that section, and these stand in `signoff/pending`. The total was measured with eight benches side by side. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
 
-The driver bench (`python3 benches/driver.py --corner X`) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`. The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
+The driver bench (`python3 benches/driver.py --corner X`) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff. The large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.38 mV with the driver off. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`. The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
+
+`make wireload2x` ran every bench at ss with doubled wire load once and printed its margin table. Every specification row there was met (lane far eye 98.9 mV, model far eye 99.5 mV, agreement 0.5%, Zout 49.6 Ω, comparator offset 2.1 mV, loopback sampling offset 0.088 UI, loopback starts without error or slip). The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13).
 
 What is not met or not built yet is listed in `signoff/pending`, and `make check` prints that list.
 
@@ -119,10 +124,11 @@ The further targets are listed below.
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
 | `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
+| `make wireload2x` | Every bench at ss with doubled wire load, side by side in copies of the project (`JOBS=`, `BENCHES=`), and one margin table in `build/wireload2x/margins.md` |
 | `make ring`, `make crossed` | Ring oscillator of kit inverters at the slow corner hot and cold, and the block benches at crossed corners, outside CI |
 | `make test` | Unit tests |
 
-`make margin-scan`, `make wireload2x` and `make datasheet` are not built yet and are listed in `signoff/pending`.
+`make margin-scan` and `make datasheet` are not built yet and are listed in `signoff/pending`.
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with the packages pinned in `requirements.txt`, and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs what it uses and runs `make check`.
 

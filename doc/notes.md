@@ -50,6 +50,24 @@ The lane deck first ran 218 UI. It now starts the data 0.85 ns after the first p
 
 The loopback start bench failed at ff on "Dynamic gmin stepping failed", which ngspice prints before it falls back to source stepping and then to the transient operating point, which succeeded. The log check now passes the three stepping warnings and still fails on the operating point's own failure and on any other line with "failed".
 
+### 2.10 Supply network
+
+The lane and loopback decks feed the IP through a supply network, the same at every corner. Each rail has 40 pH for the slice's two bumps and the package vias and plane, with 0.3 Ω across it for the loss of the plane pair and the ESR of the package capacitors, and a decap of 200 pF with 0.5 Ω of ESR sits between the inner rails and scales with cscale and rscale. The impedance seen by the IP peaks at 0.41 Ω near 1.08 GHz at tt and stays between 0.26 and 0.35 Ω at 0.5, 2 and 4 GHz. The pads, the termination, vref, the channel and the bench's kit cells stay on the bench's own supply and ground. The energy is averaged over 16 whole ck2g words, and the charge that the decap gained over that window was -0.04% to -0.06% of the charge drawn in the last sign-off run, so the energy figure is unchanged by the network. The loopback start bench still feeds the IP from an ideal supply.
+
+The supply bounce is the peak-to-peak of v(vdd) - v(vss) across the IP's inner rails from the launch of the first compared bit to the capture of the last. The table below gives it from the last sign-off run (schematic, 127 PRBS7 bits), and the loopback with the driver on from a single run of the loopback bench at tt.
+
+| Mode | tt | ss | ss, wire load 2x | ff |
+|---|---|---|---|---|
+| Mission (lane) | 4.46 mV | 3.40 mV | 3.30 mV | 5.18 mV |
+| Near-end loopback, driver off | 1.38 mV | 0.95 mV | 0.85 mV | 1.62 mV |
+| Near-end loopback, driver on | 5.91 mV | | | |
+
+The driver's switching current is most of the bounce, so loopback with the driver off cuts it to about a third.
+
+### 2.11 Ramped IP supply through the package
+
+With the IP supply ramped over 80 ps through the package, it overshot to 0.77 V at tt and 0.89 V at ff in the first 0.5 ns, and both fast decks stopped on a singular matrix (the loopback at 247.5 ps in tx_sst with the decap ESR as the only damping, the lane at 374 ps at a bench flop with 0.3 Ω across each inductance). The IP supply now stands at VDD from the start and the decap starts charged, while the bench supply keeps its ramp, so the network starts settled. With 25 mΩ of bump and plane resistance in series with each rail as well, the fast loopback deck then stopped at 2.32 ns on a singular matrix and a time step too small at the node between that resistance and the inductance. Without it (it drops 0.3 mV at 12 mA) the fast lane and loopback decks ran through with 0 errors and the figures of the decks without the network (single runs, schematic). A network with the series resistance and no parallel damping ran through as well, but the inner rails rang together by 70 mV against the bench ground, the fast lane eye fell to 105.7 mV and the decks took 15% more CPU, so it was not taken.
+
 ## 3 Serializer and mux
 
 ### 3.1 Mux clock to output
@@ -72,7 +90,7 @@ The pre flop of lane 2 samples on the same ck270 edge that launches the alignmen
 
 ### 3.5 Clock duty cycle
 
-The rising mux output opens on the ck(k) rise and the falling output on the ck(k+2) fall, so a duty error of the phases moves only the falling edges. At ss with doubled wire load, phases of 47% and 53% (46.4% and 52.4% at the mux input, after the bench's kit inverter) moved the falling edges by -7.3 and +8.1 ps and gave a duty-cycle distortion of 17.0 and 16.1 ps, against 2.1 ps at 50%. The distortion is the longest minus the shortest mean width of the single-UI bits, grouped by window and level. With the eight measured window delays in place of the mux parameters, the model's far-end eye at the lane's codes lost 3.3 mV at 47% and 2.5 mV at 53% against the 50% run (`benches/ser84.py --duty`, schematic delays, model eye). At 53% the falling output comes 26.5 ps after its window start, past the 20 ps budget. The nominal parameters already have the falling output 1.6 to 2.3 ps late, which suggests that tx_ckbuf adds about 0.8% of duty error; that was not measured directly.
+The mux uses both edges of each phase. A window opens on the ck(k) rise for one output edge and on the ck(k+2) fall for the other, and the output inverter makes the rising output the one that follows the falling phase edge. At ss with doubled wire load, bench phases of 47% and 53% (46.4% and 52.4% at the mux input, after the bench's kit inverter and tx_ckbuf) moved the rising outputs from 27.3 to 28.2 ps after the window start to 19.6 to 20.5 ps and to 36.2 to 36.7 ps, while the falling outputs stayed at 25.5 to 26.1 ps. The duty-cycle distortion, the longest minus the shortest mean width of the single-UI bits grouped by window and level, was 12.9 and 22.4 ps against 5.0 ps at 50%. With the eight measured window delays in place of the mux parameters, the model's far-end eye at the lane's codes lost 0.01 mV at 47% and 3.1 mV at 53% against 99.5 mV, with no error (`make wireload2x`, `benches/ser84.py --duty`, schematic delays, model eye). At 53% the distortion passes the 15 ps that a 3% phase error alone would give, because the rising output then also comes 36.7 ps after its window start, past the 20 ps budget.
 
 ## 4 Pre-driver and driver
 
@@ -273,3 +291,42 @@ The same sources in the lane and loopback decks (schematic, single runs at one c
 In place of the breakpoint-free lane decks, the deck tails are cut to what the analysis needs (`benches/lane.py`): the lane slices floor(150.7 + tail - phase) bits and needs 151 + latency of them, so 26 UI serve a latency of up to 24 UI (20 to 21 UI measured), and the loopback needs 24 + latency + 127 bits in whole words after the data start, so 44 UI give at least 23 words, 184 bits, at any ck2g phase (needed: 178 at the measured 27 bits; the typical, slow and slow doubled-wire-load ck2g edges of the last run came 1.6 to 2.0 UI after the data start). The decks now run 195 and 213 UI. Verilator unrolls no loop of more than eight turns in the model build, which made 3.0 MB of C++ in 37 CPU s against 5.1 MB in 45 s in single builds, with the same figures on the test parameters; in the sign-off runs, with eight benches side by side, the build took 42 to 44 CPU s before and after, so the saving there is within the noise.
 
 The clean-clone `.ci/run` with these changes passed in 32 minutes on 8 cores and printed 188.9 CPU minutes: the lane benches took 66.2 CPU minutes, the loopback 60.9, the loopback start 32.0 (579, 556 and 788 CPU s at tt, ss and ff), the model bench 12.4 and zcomp 14.2. Each of these is still over its own budget in the architecture, section 6, and stands in `signoff/pending`. The lane's far eyes (schematic) were 104.8, 98.2, 98.9 and 109.7 mV at tt, ss, ss with doubled wire load and ff, within 0.2 mV of the run before, with 0 errors, and the loopback figures were the same as before. A second clean-clone run, after the loopback start source lines were passed whole (the same deck text), printed 185.3 CPU minutes in 31 minutes with the same figures: lane 64.5, loopback 58.5, loopback start 34.0, model 12.3 and zcomp 12.9 CPU minutes; the spread between the two runs is that of eight benches side by side.
+
+### 12.4 Cost of the lane deck
+
+The first lane cost 4.9 to 5.6 CPU seconds a simulated UI at a 2.5 ps step (9.9 at 1 ps). In the last sign-off run the typical lane deck with the supply network took 4.15 CPU s a UI, 3.96 at ss, 3.43 at ss with doubled wire load and 4.61 at ff, over 195 UI, with eight benches side by side; a single typical run of the same deck with an earlier form of the network took 3.83 (schematic). What was tried is listed below, in the order of the runs.
+
+| Change | Effect on the deck's CPU | Kept | Section |
+|---|---|---|---|
+| KLU in place of the default sparse solver | a third less | yes | 2.3 |
+| reltol, abstol, vntol and bypass | less than 10% on the iteration count | no | 2.3 |
+| 2.5 ps in place of 1 ps maximum step | about half | yes | 2.5 |
+| 5 ps in place of 2.5 ps | 23% less, eyes within 1.7% | yes | 2.7 |
+| shorter start and tails, 218 to 195 UI | 11% less | yes | 2.8, 12.3 |
+| phase and bit sources without breakpoints | 26% less at tt, stopped at ff | no | 12.2 |
+| phase edges on a common grid | 15% less at ff | no | 12.2 |
+| 5 ps step in the loopback start deck | stopped at tt and ff | no | this section |
+
+Device evaluation is 92% of the CPU, at about 9 µs a device and Newton iteration, so one CPU second a bit would need a quarter of the devices or of the iterations. The driver and pre-driver hold 1,937 of the lane's 3,988 instances and no element of them merges without changing the circuit (section 4.15), so the lane cost stays in the pending list. The loopback start bench was run at tt and ff with a 5 ps step in place of 2.5 ps: the typical run stopped at 6.6 ns on a time step too small and the fast one on a singular matrix in tx_lbdes, so it keeps 2.5 ps.
+
+### 12.5 One model binary
+
+Every model and lane bench compiled the Verilator model for itself, 40 to 47 CPU s each, nine times in a sign-off run and once more in the unit tests. `make model-binary`, which the unit tests and the sign-off run depend on, builds it once under `build/model` and records the SHA-256 of the build command and of every source. A bench uses that binary only when the digest matches the sources it sees, and otherwise builds its own, as it does in a copy of the project.
+
+The last clean-clone `.ci/run` passed in 34 minutes on 8 cores with SIGNOFF OPEN, 49 of 55 specification items passed and only the six flow rows open, all pending, and printed 197.6 CPU minutes. The lane benches took 63.6 CPU minutes, the loopback 63.2, the loopback start 32.4, the model bench 16.0 at four corners and zcomp 18.8 at four corners. The rows at ss with doubled wire load added a model and a zcomp run (3.5 and 4.5 CPU minutes), the supply network added about 8% to the loopback decks, and the shared binary saved about 6 CPU minutes.
+
+## 13 Slow corner with doubled wire load
+
+### 13.1 Rows and margin table
+
+Every margin with a row at ss has its own row at ss with doubled wire load: output impedance, de-emphasis range and step, model far eye and wake, comparator offset and the impedance at the worst trimmed offset, loopback sampling offset, the model's agreement and the bit counts. The tx_lbdes re-latch setup and hold (at least 10 ps) and the word setup and hold on ck2g (at least 50 and 10 ps, the setup from 200 of 250 ps) have rows at every corner as well. These rows make the sign-off run the model and zcomp benches at ss with doubled wire load too, 3.5 and 4.5 CPU minutes in the last run. The loopback start rows stay at the three corners, and `make wireload2x` runs them at ss with doubled wire load.
+
+`make wireload2x` ran every bench at ss with doubled wire load side by side in copies of the project and printed one margin table (schematic, and model where a row says so). Every specification row was met. Three architecture budgets were missed, each in the pending list: the mux clock to output (28.98 ps against 20 ps), the pre-driver delay (66.49 ps against 35 ps) and the duty-cycle distortion at 53% phase duty (22.37 ps against 15 ps). The smallest margins were the Zout linearity (2.83% against 3%), the pre-driver skew (1.92 ps against 2 ps) and the de-emphasis step (1.32 dB against 1.5 dB).
+
+### 13.2 Wire load on nets driven by bench stand-ins
+
+The block decks behind the model's parameters gave the nets that a bench stand-in drives (clock phases, lanes, mux outputs and lb_tap) no wire load, so a parameter run at wl 2 did not double them. Each of those nets now carries 0.15 fF times wl and cscale. In the next sign-off run, which also had the pre-driver's new junction areas (section 4.10), the model's fast-corner search chose post 21 in place of 20, and the fast lane's far eye was 112.8 mV against 109.7 mV (schematic).
+
+### 13.3 Comparator trim step at ss with doubled wire load
+
+The comparator trim step is 2.67 mV at tt, 2.02 mV at ss and 2.68 mV at ff, but 1.00 mV at ss with doubled wire load, where the zcomp bench and the model's parameter run agree. At that step the six-bit trim covers about ±32 mV against the ±60 mV of the plan. Every one of the 16 seeds still trimmed to 2.1 mV or less within codes 17 to 42 (zcomp, schematic), and the step stays in the pending list.
