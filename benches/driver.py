@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codemap  # noqa: E402
+import netlist  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
@@ -794,60 +795,12 @@ def return_loss_db(env, folder, zcode_pu, zcode_pd, freq_hz=8e9):
 # CLI
 # ------------------------------------------------------------------------------
 def count_instances(path, cell=None):
-    """Leaf elements of a block in its own file, an element with m once.
-
-    A subcircuit instance counts the elements of its body, so a block written
-    from unit cells counts as its flat form does. The block is the file's name.
-    """
-    cell = (cell or os.path.splitext(os.path.basename(path))[0]).lower()
+    """Leaf elements of a block in its own file, an element with m once; the block is the file's name."""
+    cell = cell or os.path.splitext(os.path.basename(path))[0]
     try:
-        with open(path) as handle:
-            joined = handle.read().replace("\n+", " ")
-    except OSError as error:
-        raise DriverError(f"cannot read {path}: {error}") from None
-    bodies, current = {}, None
-    for line in joined.splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if current is not None or len(words) < 2:
-                raise DriverError(f"{path}: unterminated or unnamed .subckt before '{line.strip()}'")
-            current = words[1].lower()
-            bodies[current] = []
-        elif head.startswith(".ends"):
-            if current is None:
-                raise DriverError(f"{path}: .ends without .subckt")
-            current = None
-        elif head.startswith("."):
-            continue
-        elif current is None:
-            raise DriverError(f"{path}: element outside a subcircuit: '{line.strip()}'")
-        elif head[0] in "nrcmx":
-            bodies[current].append(words)
-        else:
-            raise DriverError(f"{path}: element of an unexpected kind in {current}: '{line.strip()}'")
-    if current is not None:
-        raise DriverError(f"{path}: subcircuit {current} has no .ends")
-
-    def count(name, stack):
-        if name not in bodies:
-            raise DriverError(f"{path}: subcircuit {name} is not defined there")
-        if name in stack:
-            raise DriverError(f"{path}: subcircuit {name} calls itself")
-        total = 0
-        for words in bodies[name]:
-            if words[0][0].lower() == "x":
-                calls = [word for word in words[1:] if "=" not in word]
-                if not calls:
-                    raise DriverError(f"{path}: instance {words[0]} names no subcircuit")
-                total += count(calls[-1].lower(), stack + (name,))
-            else:
-                total += 1
-        return total
-
-    return count(cell, ())
+        return netlist.instance_count(path, cell)
+    except netlist.NetlistError as error:
+        raise DriverError(str(error)) from None
 
 
 def corner_env(args):

@@ -21,6 +21,7 @@ import driver  # noqa: E402
 import kitcells  # noqa: E402
 import model  # noqa: E402
 import modelparams  # noqa: E402
+import netlist  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
@@ -352,39 +353,10 @@ def simulate(env, text):
 
 def instance_count(paths):
     """Leaf elements of tx_top, counting an element with m once."""
-    bodies = {}
-    current = None
-    for path in paths:
-        with open(path) as handle:
-            joined = handle.read().replace("\n+", " ")
-        for line in joined.splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1]
-                bodies[current] = []
-            elif head.startswith(".ends"):
-                current = None
-            elif current is not None and not head.startswith("."):
-                bodies[current].append(words)
-
-    def count(name, stack=()):
-        if name not in bodies:
-            raise BenchError(f"subcircuit {name} is not defined")
-        if name in stack:
-            raise BenchError(f"subcircuit {name} calls itself")
-        total = 0
-        for words in bodies[name]:
-            if words[0][0] in "Xx":
-                cell = [w for w in words[1:] if "=" not in w][-1]
-                total += count(cell, stack + (name,))
-            else:
-                total += 1
-        return total
-
-    return count("tx_top")
+    try:
+        return netlist.instance_count(paths, "tx_top")
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -460,7 +432,7 @@ def read_supply(run):
 
 def decap_charge_pct(t, drawn, v_decap, farad, t0, t1):
     """Charge the decap gains over [t0, t1], in percent of the charge drawn."""
-    drawn_charge = time_average(t, drawn, t0, t1) * (t1 - t0)
+    drawn_charge = txmeas.time_average(t, drawn, t0, t1) * (t1 - t0)
     if drawn_charge <= 0:
         raise BenchError(f"no charge drawn from the supply between {t0:.4g} and {t1:.4g} s")
     gained = farad * (np.interp(t1, t, v_decap) - np.interp(t0, t, v_decap))
@@ -513,25 +485,15 @@ def with_aperture(figures, aperture_s):
     return figures
 
 
-def time_average(t, v, t0, t1):
-    """Mean of a waveform over [t0, t1], weighting each sample by its step."""
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise BenchError(f"average over {t0:.4g} to {t1:.4g} s lies outside the data")
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t1 - t0))
-
-
 def loopback_levels(env, t0, t1):
     """Pad levels and IP supply current over [t0, t1] in near loopback."""
     run = env["SIGNOFF_DIR"]
     t, (vp, vn) = txmeas.read_wrdata(os.path.join(run, "pads.txt"), 2)
     t_sup, drawn, _, _, _ = read_supply(run)
-    return {"pad_p_v": time_average(t, vp, t0, t1),
-            "pad_n_v": time_average(t, vn, t0, t1),
-            "pad_diff_mv": time_average(t, vp - vn, t0, t1) * 1e3,
-            "supply_ma": time_average(t_sup, drawn, t0, t1) * 1e3}
+    return {"pad_p_v": txmeas.time_average(t, vp, t0, t1),
+            "pad_n_v": txmeas.time_average(t, vn, t0, t1),
+            "pad_diff_mv": txmeas.time_average(t, vp - vn, t0, t1) * 1e3,
+            "supply_ma": txmeas.time_average(t_sup, drawn, t0, t1) * 1e3}
 
 
 def loopback_timing(env):

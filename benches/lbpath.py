@@ -20,6 +20,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import codemap  # noqa: E402
 import kitcells  # noqa: E402
+import netlist  # noqa: E402
 import sources  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
@@ -263,35 +264,11 @@ quit
 
 def count_instances():
     """Devices, R and C of the three loopback blocks, flattened, m counted once."""
-    subckts = {}
-    for block in BLOCKS:
-        name = None
-        with open(os.path.join(ROOT, "circuits", block + ".sp")) as handle:
-            joined = handle.read().replace("\n+", " ")
-        for line in joined.splitlines():
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                subckts[name] = []
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name is not None:
-                subckts[name].append(words)
-
-    def flat(name):
-        if name not in subckts:
-            raise BenchError(f"subcircuit {name} is not defined")
-        total = 0
-        for words in subckts[name]:
-            if words[0][0] in "Xx":
-                total += flat([w for w in words if "=" not in w][-1])
-            elif words[0][0] in "NnRrCc":
-                total += 1
-        return total
-
-    return {block: flat(block) for block in BLOCKS}
+    try:
+        return {block: netlist.instance_count(os.path.join(ROOT, "circuits", block + ".sp"), block)
+                for block in BLOCKS}
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

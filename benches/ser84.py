@@ -433,16 +433,10 @@ def duty_distortion(widths):
 
 def mean_power(t, current, vdd, start, stop):
     """Mean power delivered through a supply source (current into its + node) from start to stop."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not t[0] <= start < stop <= t[-1]:
-        raise BenchError(f"power window {start:.3e} to {stop:.3e} s outside the run")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, current)], current[inside],
-                             [np.interp(stop, t, current)]))
-    charge = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
-    return -vdd * charge / (stop - start)
+    try:
+        return -vdd * txmeas.time_average(t, current, start, stop)
+    except txmeas.MeasureError as error:
+        raise BenchError(f"power window: {error}") from None
 
 
 def sample_bits(t, v, times, vdd):

@@ -318,27 +318,35 @@ def best_phase(t, v, t_start, ui, bits, points=64):
 # Energy
 # ------------------------------------------------------------------------------
 
+def window(t, v, t0, t1):
+    """Times and values of a trace over [t0, t1], both ends interpolated."""
+    t, v = _trace(t, v)
+    t0 = _finite(t0, "t0")
+    t1 = _finite(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(
+            f"interval {t0:.6g} to {t1:.6g} s is empty or outside the data "
+            f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return times, values
+
+
+def time_average(t, v, t0, t1):
+    """Mean of a trace over [t0, t1], each step weighted by its length."""
+    times, values = window(t, v, t0, t1)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0]))
+
+
 def energy_per_bit(t, i_supply, vdd, t0, t1, bits):
     """Supply energy over [t0, t1] divided by bits, in joules.
 
     i_supply is the current drawn from the supply, positive when drawn.
     """
-    t, current = _trace(t, i_supply)
     vdd = _positive(vdd, "vdd")
-    t0 = _finite(t0, "t0")
-    t1 = _finite(t1, "t1")
     bits = _positive(bits, "bits")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(
-            f"interval {t0:.6g} to {t1:.6g} s is empty or outside the data "
-            f"({t[0]:.6g} to {t[-1]:.6g} s)")
-
-    # trapezoid over the interval, with both ends interpolated
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, current)], current[inside],
-                             [np.interp(t1, t, current)]))
-    charge = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+    charge = time_average(t, i_supply, t0, t1) * (t1 - t0)
     return vdd * charge / bits
 
 
@@ -427,15 +435,7 @@ def sample_offset(data_edges, clock_edges, ui):
 
 def peak_to_peak(t, v, t0, t1):
     """Highest minus lowest value of v over [t0, t1], both ends interpolated."""
-    t, v = _trace(t, v)
-    t0 = _finite(t0, "t0")
-    t1 = _finite(t1, "t1")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(
-            f"interval {t0:.6g} to {t1:.6g} s is empty or outside the data "
-            f"({t[0]:.6g} to {t[-1]:.6g} s)")
-    inside = (t > t0) & (t < t1)
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    _, values = window(t, v, t0, t1)
     return float(values.max() - values.min())
 
 

@@ -542,13 +542,10 @@ def test_count_instances_expands_units(tmp_path):
     assert driver.count_instances(str(path), "blk_unit") == 3
 
 
-@pytest.mark.parametrize("change", [("blk_unit units=1 half=1", "blk_leg units=1"),
-                                    (".ends blk_unit", ""),
-                                    (".subckt blk a b", "Rstray a b 1k\n.subckt blk a b"),
-                                    ("Cb b vss", "Vb b vss")])
-def test_count_instances_garbled_fails(tmp_path, change):
+def test_count_instances_garbled_fails(tmp_path):
+    # the parser's cases are in test_netlist.py; here only the error type
     path = tmp_path / "blk.sp"
-    path.write_text(UNIT_BLOCK.replace(*change))
+    path.write_text(UNIT_BLOCK.replace("blk_unit units=1 half=1", "blk_leg units=1"))
     with pytest.raises(driver.DriverError):
         driver.count_instances(str(path))
     with pytest.raises(driver.DriverError):

@@ -624,3 +624,28 @@ def test_supply_bounce_garbled_input_fails():
         txmeas.supply_bounce(t, broken, np.zeros(t.size), 0.5e-9, 3.5e-9)
     with pytest.raises(MeasureError):
         txmeas.supply_bounce(t[::-1], vdd, np.zeros(t.size), 0.5e-9, 3.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Time average
+# ------------------------------------------------------------------------------
+
+def test_time_average_weights_uneven_steps():
+    # 0 V for 1 ns then 1 V for 3 ns, sampled unevenly: the mean is 0.75 V
+    t = np.array([0.0, 0.2e-9, 1.0e-9, 1.0001e-9, 1.5e-9, 4.0e-9])
+    v = np.array([0.0, 0.0, 0.0, 1.0, 1.0, 1.0])
+    assert txmeas.time_average(t, v, 0.0, 4.0e-9) == pytest.approx(0.75, abs=1e-3)
+    assert txmeas.time_average(t, v, 1.0001e-9, 4.0e-9) == pytest.approx(1.0)
+
+
+def test_time_average_sign_kept():
+    t = np.linspace(0, 1e-9, 11)
+    assert txmeas.time_average(t, -0.35 * np.ones(11), 0.1e-9, 0.9e-9) == pytest.approx(-0.35)
+
+
+def test_time_average_outside_data_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.time_average(t, np.ones(11), 0.5e-9, 2e-9)
+    with pytest.raises(txmeas.MeasureError):
+        txmeas.time_average(t, np.ones(11), 0.6e-9, 0.5e-9)
