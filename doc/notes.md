@@ -294,7 +294,7 @@ The clean-clone `.ci/run` with these changes passed in 32 minutes on 8 cores and
 
 ### 12.4 Cost of the lane deck
 
-The first lane cost 4.9 to 5.6 CPU seconds a simulated UI at a 2.5 ps step (9.9 at 1 ps). In the last sign-off run the typical lane deck with the supply network took 4.15 CPU s a UI, 3.96 at ss, 3.43 at ss with doubled wire load and 4.61 at ff, over 195 UI, with eight benches side by side; a single typical run of the same deck with an earlier form of the network took 3.83 (schematic). What was tried is listed below, in the order of the runs.
+The first lane cost 4.9 to 5.6 CPU seconds a simulated UI at a 2.5 ps step (9.9 at 1 ps). In the last two sign-off runs the typical lane deck with the supply network took 3.45 and 4.15 CPU s a UI, 3.29 and 3.96 at ss, 2.76 and 3.43 at ss with doubled wire load and 3.96 and 4.61 at ff, over 195 UI, with eight benches side by side; a single typical run of the same deck with an earlier form of the network took 3.83 (schematic). What was tried is listed below, in the order of the runs.
 
 | Change | Effect on the deck's CPU | Kept | Section |
 |---|---|---|---|
@@ -313,13 +313,13 @@ Device evaluation is 92% of the CPU, at about 9 µs a device and Newton iteratio
 
 Every model and lane bench compiled the Verilator model for itself, 40 to 47 CPU s each, nine times in a sign-off run and once more in the unit tests. `make model-binary`, which the unit tests and the sign-off run depend on, builds it once under `build/model` and records the SHA-256 of the build command and of every source. A bench uses that binary only when the digest matches the sources it sees, and otherwise builds its own, as it does in a copy of the project.
 
-The last clean-clone `.ci/run` passed in 34 minutes on 8 cores with SIGNOFF OPEN, 49 of 55 specification items passed and only the six flow rows open, all pending, and printed 197.6 CPU minutes. The lane benches took 63.6 CPU minutes, the loopback 63.2, the loopback start 32.4, the model bench 16.0 at four corners and zcomp 18.8 at four corners. The rows at ss with doubled wire load added a model and a zcomp run (3.5 and 4.5 CPU minutes), the supply network added about 8% to the loopback decks, and the shared binary saved about 6 CPU minutes.
+A clean-clone `.ci/run` with these changes passed in 34 minutes on 8 cores with SIGNOFF OPEN, 49 of 55 specification items passed and only the six flow rows open, all pending, and printed 197.6 CPU minutes. The lane benches took 63.6 CPU minutes, the loopback 63.2, the loopback start 32.4, the model bench 16.0 at four corners and zcomp 18.8 at four corners. The rows at ss with doubled wire load added a model and a zcomp run (3.5 and 4.5 CPU minutes), the supply network added about 8% to the loopback decks against the run before, and the shared binary saved about 6 CPU minutes. The next clean-clone run, after the benches' instance counters and time averages were merged, gave the same figures and the same verdict in 29 minutes and printed 164.8 CPU minutes (lane 53.0, loopback 52.4, loopback start 26.7, model 13.9, zcomp 15.8), so CPU figures on this machine spread by about a fifth from run to run, and the budget is judged by the higher one.
 
 ## 13 Slow corner with doubled wire load
 
 ### 13.1 Rows and margin table
 
-Every margin with a row at ss has its own row at ss with doubled wire load: output impedance, de-emphasis range and step, model far eye and wake, comparator offset and the impedance at the worst trimmed offset, loopback sampling offset, the model's agreement and the bit counts. The tx_lbdes re-latch setup and hold (at least 10 ps) and the word setup and hold on ck2g (at least 50 and 10 ps, the setup from 200 of 250 ps) have rows at every corner as well. These rows make the sign-off run the model and zcomp benches at ss with doubled wire load too, 3.5 and 4.5 CPU minutes in the last run. The loopback start rows stay at the three corners, and `make wireload2x` runs them at ss with doubled wire load.
+Every margin with a row at ss has its own row at ss with doubled wire load: output impedance, de-emphasis range and step, model far eye and wake, comparator offset and the impedance at the worst trimmed offset, loopback sampling offset, the model's agreement and the bit counts. The tx_lbdes re-latch setup and hold (at least 10 ps) and the word setup and hold on ck2g (at least 50 and 10 ps, the setup from 200 of 250 ps) have rows at every corner as well. These rows make the sign-off run the model and zcomp benches at ss with doubled wire load too, 3.0 to 3.5 and 3.6 to 4.5 CPU minutes in the last two runs. The loopback start rows stay at the three corners, and `make wireload2x` runs them at ss with doubled wire load.
 
 `make wireload2x` ran every bench at ss with doubled wire load side by side in copies of the project and printed one margin table (schematic, and model where a row says so). Every specification row was met. Three architecture budgets were missed, each in the pending list: the mux clock to output (28.98 ps against 20 ps), the pre-driver delay (66.49 ps against 35 ps) and the duty-cycle distortion at 53% phase duty (22.37 ps against 15 ps). The smallest margins were the Zout linearity (2.83% against 3%), the pre-driver skew (1.92 ps against 2 ps) and the de-emphasis step (1.32 dB against 1.5 dB).
 
