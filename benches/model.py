@@ -15,14 +15,17 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import codemap  # noqa: E402
+import runlock  # noqa: E402
 import txmeas  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -102,16 +105,22 @@ def source_digest(root=ROOT):
     return digest.hexdigest()
 
 
+def prebuilt_folder(root=ROOT, digest=None):
+    """Folder of the shared binary of one source digest."""
+    return os.path.join(root, PREBUILT, (digest or source_digest(root))[:16])
+
+
 def prebuilt(root=ROOT):
     """The binary that make built from these very sources, or None."""
-    folder = os.path.join(root, PREBUILT)
+    digest = source_digest(root)
+    folder = prebuilt_folder(root, digest)
     binary = os.path.join(folder, "obj_dir", BINARY)
     stamp = os.path.join(folder, "digest")
     if not (os.path.isfile(binary) and os.path.isfile(stamp)):
         return None
     with open(stamp) as handle:
         recorded = handle.read().strip()
-    return binary if recorded == source_digest(root) else None
+    return binary if recorded == digest else None
 
 
 def build(folder, root=ROOT, use_prebuilt=True):
@@ -149,17 +158,36 @@ def build(folder, root=ROOT, use_prebuilt=True):
 
 
 def prebuild(root=ROOT):
-    """Build the shared binary under build/model and record its digest."""
-    digest = source_digest(root)
-    folder = os.path.join(root, PREBUILT)
-    stamp = os.path.join(folder, "digest")
-    if os.path.exists(stamp):
-        os.remove(stamp)
-    binary, cpu = build(folder, root, use_prebuilt=False)
-    with open(stamp + ".new", "w") as handle:
-        handle.write(digest + "\n")
-    os.replace(stamp + ".new", stamp)
-    return binary, cpu
+    """Build the shared binary under build/model and record its digest.
+
+    Returns the binary and the CPU seconds of the build, None when the binary
+    of these sources was there already.
+
+    Builds in one clone take turns on build/model.lock. Each build runs in a
+    folder of its own, with its own log, and is renamed to the folder of its
+    digest only once it has passed, so a bench never finds a half-written
+    binary and a binary's path always means the same sources. After a build
+    the folders of other digests and of failed builds are removed.
+    """
+    store = os.path.join(root, PREBUILT)
+    os.makedirs(store, exist_ok=True)
+    with runlock.hold(store + ".lock", note=f"model: waiting for another build in {PREBUILT}"):
+        binary = prebuilt(root)
+        if binary is not None:
+            return binary, None
+        digest = source_digest(root)
+        private = tempfile.mkdtemp(prefix="building.", dir=store)
+        _, cpu = build(private, root, use_prebuilt=False)
+        with open(os.path.join(private, "digest"), "w") as handle:
+            handle.write(digest + "\n")
+        folder = prebuilt_folder(root, digest)
+        if os.path.exists(folder):
+            shutil.rmtree(folder)
+        os.rename(private, folder)
+        for name in os.listdir(store):
+            if name != os.path.basename(folder):
+                shutil.rmtree(os.path.join(store, name), ignore_errors=True)
+    return os.path.join(folder, "obj_dir", BINARY), cpu
 
 
 RESULT = re.compile(r"^result (\w+) = (\S+)$")
@@ -636,7 +664,10 @@ def main(argv=None):
         except (ModelError, OSError) as error:
             print(f"model: {error}", file=sys.stderr)
             return 1
-        print(f"model binary {binary} built in {cpu:.1f} CPU s")
+        if cpu is None:
+            print(f"model binary {os.path.relpath(binary, ROOT)} is built from these sources")
+        else:
+            print(f"model binary {os.path.relpath(binary, ROOT)} built in {cpu:.1f} CPU s")
         return 0
     if not (args.params and args.dir):
         parser.error("--params and --dir are needed unless --prebuild is given")

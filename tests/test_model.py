@@ -351,7 +351,7 @@ def source_tree(tmp_path):
 
 
 def plant_binary(root, digest):
-    folder = root / model.PREBUILT
+    folder = Path(model.prebuilt_folder(str(root)))
     (folder / "obj_dir").mkdir(parents=True)
     (folder / "obj_dir" / model.BINARY).write_text("stand-in binary\n")
     (folder / "digest").write_text(digest + "\n")
@@ -382,7 +382,7 @@ def test_prebuilt_used_only_on_matching_digest(source_tree, tmp_path_factory):
 def test_prebuilt_with_garbled_or_missing_stamp(source_tree):
     binary = plant_binary(source_tree, "not a digest")
     assert model.prebuilt(str(source_tree)) is None
-    (source_tree / model.PREBUILT / "digest").unlink()
+    (Path(model.prebuilt_folder(str(source_tree))) / "digest").unlink()
     assert model.prebuilt(str(source_tree)) is None
     assert binary.exists()
 
@@ -391,3 +391,97 @@ def test_digest_fails_on_missing_source(source_tree):
     (source_tree / "model" / "tx_lane_tb.sv").unlink()
     with pytest.raises(ModelError):
         model.source_digest(str(source_tree))
+
+
+# ------------------------------------------------------------------------------
+# Builds at once
+# ------------------------------------------------------------------------------
+# A stand-in for Verilator writes the binary a line at a time, so two builds
+# in one folder without the lock would interleave or truncate it.
+
+STAND_IN = """import os, sys, time
+# wait until both builds have started, so they meet
+markers = os.environ.get("BUILD_MARKERS")
+end = time.monotonic() + 30
+while markers and len(os.listdir(markers)) < 2 and time.monotonic() < end:
+    time.sleep(0.05)
+with open(os.environ["BUILD_COUNT"], "a") as handle:
+    handle.write(f"{os.getpid()}\\n")
+os.makedirs("obj_dir", exist_ok=True)
+with open(os.path.join("obj_dir", "tx_lane"), "w") as handle:
+    for line in range(20):
+        handle.write(f"line {line}\\n")
+        handle.flush()
+        time.sleep(0.05)
+print("stand-in build of", os.getcwd())
+sys.exit(int(os.environ.get("BUILD_STATUS", "0")))
+"""
+
+PREBUILD = """import os, sys
+sys.path.insert(0, {benches!r})
+import model
+open(os.path.join(os.environ["BUILD_MARKERS"], str(os.getpid())), "w").close()
+model.build_command = lambda: [sys.executable, {stand_in!r}]
+binary, cpu = model.prebuild({root!r})
+print(binary)
+"""
+
+COMPLETE = "".join(f"line {line}\n" for line in range(20))
+
+
+@pytest.fixture
+def stand_in(source_tree, tmp_path_factory, monkeypatch):
+    folder = tmp_path_factory.mktemp("stand_in")
+    script = folder / "build.py"
+    script.write_text(STAND_IN)
+    count = folder / "count.txt"
+    monkeypatch.setenv("BUILD_COUNT", str(count))
+    monkeypatch.setattr(model, "build_command", lambda: [sys.executable, str(script)])
+    return script, count
+
+
+def test_two_builds_at_once_leave_one_good_binary(source_tree, stand_in, tmp_path, monkeypatch):
+    script, count = stand_in
+    markers = tmp_path / "markers"
+    markers.mkdir()
+    monkeypatch.setenv("BUILD_MARKERS", str(markers))
+    driver = tmp_path / "prebuild.py"
+    driver.write_text(PREBUILD.format(benches=str(ROOT / "benches"), stand_in=str(script),
+                                      root=str(source_tree)))
+    runs = [subprocess.Popen([sys.executable, str(driver)], stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    outputs = [run.communicate(timeout=60) for run in runs]
+    assert [run.returncode for run in runs] == [0, 0], outputs
+    binaries = {out.strip() for out, _ in outputs}
+    assert len(binaries) == 1
+    binary = Path(binaries.pop())
+    assert binary.read_text() == COMPLETE
+    assert len(count.read_text().split()) == 1
+    assert "waiting for another build" in "".join(err for _, err in outputs)
+    store = source_tree / model.PREBUILT
+    assert [path.name for path in store.iterdir()] == [binary.parents[1].name]
+    assert "stand-in build of" in (binary.parents[1] / "build.log").read_text()
+    assert model.prebuilt(str(source_tree)) == str(binary)
+
+
+def test_second_prebuild_uses_the_first(source_tree, stand_in):
+    _, count = stand_in
+    binary, cpu = model.prebuild(str(source_tree))
+    assert cpu is not None
+    assert model.prebuild(str(source_tree)) == (binary, None)
+    assert len(count.read_text().split()) == 1
+
+
+def test_failed_build_keeps_its_log_and_no_binary(source_tree, stand_in, monkeypatch):
+    monkeypatch.setenv("BUILD_STATUS", "1")
+    with pytest.raises(ModelError, match="build.log") as failure:
+        model.prebuild(str(source_tree))
+    log = Path(str(failure.value).split("see ")[-1])
+    assert "stand-in build of" in log.read_text()
+    assert model.prebuilt(str(source_tree)) is None
+    assert not Path(model.prebuilt_folder(str(source_tree))).exists()
+
+    monkeypatch.setenv("BUILD_STATUS", "0")
+    binary, _ = model.prebuild(str(source_tree))
+    assert Path(binary).read_text() == COMPLETE
+    assert not log.exists()
