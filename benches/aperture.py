@@ -353,7 +353,7 @@ def own_corner(args, folder):
         wl = args.wl
     if process not in CORNERS:
         raise BenchError(f"unknown process '{process}'")
-    card = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "ngspice",
+    card = os.path.join(kitcells.kit_root(), "asap7", "models", "ngspice",
                         f"7nm_{process.upper()}.pm")
     header = os.path.join(folder, "header.sp")
     with open(header, "w") as handle:
@@ -373,6 +373,7 @@ def main(argv=None):
     parser.add_argument("--wl", type=float, default=1.0)
     parser.add_argument("--dir", default=os.path.join(ROOT, "build", "aperture"))
     args = parser.parse_args(argv)
+    kitcells.require_kit()
     args.dir = os.path.abspath(args.dir)
     try:
         os.makedirs(args.dir, exist_ok=True)

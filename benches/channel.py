@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kitcells  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -364,6 +365,7 @@ def main():
     parser.add_argument("--subckt", default="channel", help="channel subcircuit name")
     parser.add_argument("--section", default=SECTION, help="lossy section subcircuit name")
     args = parser.parse_args()
+    kitcells.require_kit()
 
     # A run by hand keeps its folder in /tmp so that the deck and log can be read
     run_dir = os.environ.get("SIGNOFF_DIR")

@@ -20,6 +20,10 @@ import sys
 import time
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kitcells  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OUT = os.path.join(ROOT, "build", "corners")
@@ -328,6 +332,7 @@ def main():
         for result in rows:
             show(result)
         return 0
+    kitcells.require_kit()
 
     failed = 0
     for name in args.bench or list(BENCHES):

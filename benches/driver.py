@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codemap  # noqa: E402
+import kitcells  # noqa: E402
 import netlist  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
@@ -98,8 +99,11 @@ def own_header(process, vdd, temp, rscale, cscale, wl):
     """Header text in the form the sign-off run writes, for the bench's own CLI."""
     if process not in ("tt", "ss", "ff"):
         raise DriverError(f"unknown process '{process}'")
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "ngspice",
-                          f"7nm_{process.upper()}.pm")
+    try:
+        root = kitcells.kit_root()
+    except kitcells.KitError as error:
+        raise DriverError(str(error)) from None
+    models = os.path.join(root, "asap7", "models", "ngspice", f"7nm_{process.upper()}.pm")
     if not os.path.isfile(models):
         raise DriverError(f"missing model card {models}")
     return (f".include {models}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
@@ -843,6 +847,7 @@ def main():
     parser.add_argument("--dir", default=None, help="run folder")
     parser.add_argument("--return-loss", action="store_true", help="add the AC return-loss run")
     args = parser.parse_args()
+    kitcells.require_kit()
 
     try:
         env, folder = corner_env(args)

@@ -7,10 +7,20 @@ geometry added to every device, so a stand-in is simulated exactly like the
 IP's own hand-written devices."""
 
 import os
+import sys
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+# An unset PDK_ROOT means /opt/pdk, as for signoff and CI.
+DEFAULT_ROOT = "/opt/pdk"
+PDK_ROOT = os.environ.get("PDK_ROOT", DEFAULT_ROOT)
 KIT_NETLIST = os.path.join(PDK_ROOT, "asap7", "netlist", "asap7sc7p5t_28_R.cdl")
 MODEL_FOLDER = os.path.join(PDK_ROOT, "asap7", "models", "ngspice")
+
+# every kit file that a bench loads, the model first
+KIT_FILES = ["asap7/models/osdi/bsimcmg.osdi",
+             "asap7/models/ngspice/7nm_TT.pm",
+             "asap7/models/ngspice/7nm_SS.pm",
+             "asap7/models/ngspice/7nm_FF.pm",
+             "asap7/netlist/asap7sc7p5t_28_R.cdl"]
 
 # junction geometry per fin, as in the IP netlists
 AREA_PER_FIN = 7.29e-16
@@ -21,8 +31,38 @@ class KitError(Exception):
     pass
 
 
+# ------------------------------------------------------------------------------
+# Kit check
+# ------------------------------------------------------------------------------
+
+def kit_root(environ=None):
+    """PDK_ROOT, once every file of KIT_FILES is found under it."""
+    environ = os.environ if environ is None else environ
+    root = environ.get("PDK_ROOT", DEFAULT_ROOT)
+    if not root.strip():
+        raise KitError("ASAP7 kit not found: PDK_ROOT is set but empty")
+    for name in KIT_FILES:
+        if not os.path.isfile(os.path.join(root, name)):
+            raise KitError(f"ASAP7 kit not found: PDK_ROOT={root} has no {name}")
+    return root
+
+
+def require_kit(environ=None):
+    """kit_root() for a bench's entry point: one line and exit 1 without the kit."""
+    try:
+        return kit_root(environ)
+    except KitError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
 def _subckts(path):
     if not os.path.isfile(path):
+        kit_root()
         raise KitError(f"kit netlist not found: {path}")
     blocks = {}
     name = None
@@ -168,6 +208,7 @@ def bench_corner(corner="tt", wl=1.0, environ=None):
     else:
         card = os.path.join(MODEL_FOLDER, CARDS[values["process"]])
         if not os.path.isfile(card):
+            kit_root()
             raise KitError(f"model card not found: {card}")
         values["header"] = [f".include {card}",
                             f".temp {values['temp']:g}",
@@ -176,3 +217,7 @@ def bench_corner(corner="tt", wl=1.0, environ=None):
         values["netlist"] = None
         values["dir"] = None
     return values
+
+
+if __name__ == "__main__":
+    require_kit()

@@ -607,6 +607,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "lane", "loopback"):
         fail("usage: lane.py model|lane|loopback")
     mode = argv[1]
+    kitcells.require_kit()
     figures = {}
     try:
         env = environment()

@@ -522,6 +522,7 @@ def main():
     parser.add_argument("--ckbuf", choices=("auto", "yes", "no"), default="auto",
                         help="place tx_ckbuf in front of the phases (auto: as tx_top does)")
     args = parser.parse_args()
+    kitcells.require_kit()
 
     corner = kitcells.bench_corner(args.corner, args.wl)
     folder = corner["dir"] or args.dir or os.path.join(

@@ -689,6 +689,7 @@ def main(argv=None):
     parser.add_argument("--wl", type=float, default=1.0)
     parser.add_argument("--dir", required=True, help="run folder")
     args = parser.parse_args(argv)
+    kitcells.require_kit()
     try:
         path, figures = write_params(args.dir, args.corner, args.wl)
     except (ParamsError, channel.SimulationError, kitcells.KitError, OSError,

@@ -187,6 +187,7 @@ def main():
                         help="threshold flavour of the kit inverter (default: R)")
     parser.add_argument("--dir", default=os.path.join(ROOT, "build", "corners", "ring"))
     args = parser.parse_args()
+    kitcells.require_kit()
     cell = cell_of(args.flavour)[0]
 
     try:

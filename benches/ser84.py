@@ -709,6 +709,7 @@ def main():
     if not DUTY_RANGE[0] <= duty <= DUTY_RANGE[1]:
         print(f"ser84: duty {duty:g} outside {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g}", file=sys.stderr)
         return 1
+    kitcells.require_kit()
 
     try:
         corner = kitcells.bench_corner(args.corner, args.wl)

@@ -5,6 +5,11 @@ import os
 import re
 import resource
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kitcells  # noqa: E402
 
 
 class SpiceError(Exception):
@@ -46,15 +51,19 @@ BENIGN = re.compile(r"^\s*(\*|\$)"
 
 
 def osdi_path():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    try:
+        root = kitcells.kit_root()
+    except kitcells.KitError as error:
+        raise SpiceError(str(error)) from None
+    return os.path.join(root, "asap7", "models", "osdi", "bsimcmg.osdi")
 
 
 def write_spiceinit(folder):
     """One thread and the BSIM-CMG model for every run in folder."""
+    osdi = osdi_path()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
-        handle.write(f"osdi {osdi_path()}\n")
+        handle.write(f"osdi {osdi}\n")
 
 
 def check_log(text):

@@ -12,6 +12,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import kitcells  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/kurbel_tx.toml"
 CORNER = "ss"
@@ -419,6 +423,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    kitcells.require_kit()
     chosen = [name for name in JOBS if name in (args.bench or JOBS)]
 
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)

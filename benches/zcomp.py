@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import calib  # noqa: E402
 import driver  # noqa: E402
+import kitcells  # noqa: E402
 import spicerun  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -90,6 +91,7 @@ def impedance_at_offset(env, folder, offset):
 
 
 def main():
+    kitcells.require_kit()
     start = calib.cpu_seconds()
     try:
         env = calib.environment()
