@@ -2,8 +2,10 @@
 # test_spicerun.py  ngspice runner and log check on canned logs
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -161,3 +163,127 @@ def test_stepping_fall_back_that_ends_badly_fails():
 def test_a_failed_measure_still_fails():
     with pytest.raises(spicerun.SpiceError, match="failed"):
         spicerun.check_log("ngspice-45\n meas tran tp when v(y)=0.35 fall=1 failed!\n")
+
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("1.2e-9", 1.2e-9), ("250p", 250e-12), ("3meg", 3e6),
+                                         ("10m", 10e-3), ("1ns", 1e-9), (".5u", 0.5e-6),
+                                         ("2", 2.0)])
+def test_spice_number(text, value):
+    assert spicerun.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["{stop}", "abc", "", "1.2.3"])
+def test_spice_number_refuses_other_words(text):
+    assert spicerun.spice_number(text) is None
+
+
+LANE_LIKE = """kurbel-tx lane deck
+.tran 0.5p 1.2345e-08 0 5.0e-12 uic
+.control
+run
+wrdata far.txt v(farp)
+.endc
+"""
+
+
+@pytest.mark.parametrize("text, stop", [
+    (LANE_LIKE, 1.2345e-8),
+    (RC, 200e-12),
+    (LANE_LIKE.replace("1.2345e-08", "{tstop}"), None),
+    (LANE_LIKE + "tran 1p 2n\n", None),
+    (LANE_LIKE.replace(".control", ".ac dec 10 1 1g\n.control"), None),
+    (LANE_LIKE.replace("run", "run\nalterparam x=2\nreset\nrun"), None),
+    ("title\n.op\n.end\n", None),
+])
+def test_transient_stop(text, stop):
+    found = spicerun.transient_stop(text)
+    assert found == (pytest.approx(stop) if stop else None)
+
+
+def test_simulated_time_takes_the_last_complete_value():
+    text = " Reference value :  2.65795e-09\r Reference value :  5.62195e-09\r Reference value :  7.1"
+    assert spicerun.simulated_time(text) == pytest.approx(5.62195e-9)
+    assert spicerun.simulated_time("Circuit: rc step\n") is None
+
+
+def test_progress_prints_each_step_once():
+    lines = []
+
+    class Stream:
+        def write(self, text):
+            lines.extend(part for part in text.splitlines() if part)
+
+        def flush(self):
+            pass
+
+    progress = spicerun.Progress("lane.sp", 10e-9, stream=Stream())
+    for simulated in (0.3e-9, 0.6e-9, 0.7e-9, 2.6e-9, 2.9e-9, 10e-9):
+        progress.update(simulated)
+    assert lines == ["# lane.sp: 0.60 of 10.00 ns simulated (6%)",
+                     "# lane.sp: 2.60 of 10.00 ns simulated (26%)",
+                     "# lane.sp: 10.00 of 10.00 ns simulated (100%)"]
+    # a progress line must never read as a 'name = number' figure
+    assert all(line.startswith("# ") and "=" not in line for line in lines)
+
+
+def test_progress_without_a_stop_prints_nothing(capsys):
+    assert spicerun.Progress("ac.sp", None).update(1e-9) is None
+    assert capsys.readouterr().err == ""
+
+
+# A stand-in for ngspice writes reference values as ngspice -b does, a few a
+# second, so the runner's progress can be checked without a simulation.
+STAND_IN = """#!{python}
+import sys, time
+print("Circuit: stand-in", flush=True)
+for k in range(1, 11):
+    time.sleep({pause})
+    sys.stdout.write(f" Reference value :  {{k * 1e-9:.5e}}\\r")
+    sys.stdout.flush()
+print("\\nngspice-45 done")
+"""
+
+
+@pytest.fixture
+def stand_in_ngspice(tmp_path, monkeypatch):
+    def make(pause):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        script = folder / "ngspice"
+        script.write_text(STAND_IN.format(python=sys.executable, pause=pause))
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+        (tmp_path / "deck.sp").write_text("stand-in\n.tran 1p 10n\n.end\n")
+        return str(tmp_path)
+    return make
+
+
+def test_run_reports_progress_on_stderr(stand_in_ngspice, capsys):
+    folder = stand_in_ngspice(0.05)
+    spicerun.run(folder, "deck.sp", 60, quiet_s=0, poll_s=0.02)
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert lines, "no progress printed"
+    percents = [int(re.search(r"\((\d+)%\)$", line).group(1)) for line in lines]
+    assert percents == sorted(set(percents)) and percents[-1] >= 50
+    assert all(re.fullmatch(r"# deck\.sp: \d+\.\d\d of 10\.00 ns simulated \(\d+%\)", line)
+               for line in lines)
+
+
+def test_run_is_quiet_for_a_short_deck(stand_in_ngspice, capsys):
+    folder = stand_in_ngspice(0.01)
+    spicerun.run(folder, "deck.sp", 60, quiet_s=30, poll_s=0.02)
+    assert capsys.readouterr().err == ""
+
+
+def test_run_stops_a_deck_past_its_time_out(stand_in_ngspice):
+    folder = stand_in_ngspice(1.0)
+    started = time.monotonic()
+    with pytest.raises(spicerun.SpiceError, match="ran past"):
+        spicerun.run(folder, "deck.sp", 0.3, poll_s=0.05)
+    assert time.monotonic() - started < 5
