@@ -98,6 +98,7 @@ ENTRY_POINTS = {
     "aperture":    ["benches/aperture.py"],
     "ring":        ["benches/ring.py"],
     "modelparams": ["benches/modelparams.py", "--dir", "{tmp}/params"],
+    "wake":        ["benches/wake.py", "--dir", "{tmp}/wake"],
     "crossed":     ["benches/crossed.py"],
     "wireload2x":  ["benches/wireload2x.py", "--bench", "driver"],
     "kitcells":    ["benches/kitcells.py"],
