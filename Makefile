@@ -2,29 +2,42 @@
 # Makefile          benches, tests and sign-off of kurbel-tx
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
 CONFIG  := signoff/kurbel_tx.toml
 CORNER  ?= tt
+WL      ?= 1
 MODE    ?= near
 DRIVER  ?= off
 CORNERS := tt ss ff
+
+# Python steps run in build/venv, which make creates from requirements.txt,
+# and the benches that signoff starts as "python3 ..." find it first on PATH.
+VENV         := build/venv
+REQUIREMENTS := requirements.txt
+RUNS         := build/signoff
+SYSTEM_PATH  := $(PATH)
+ifeq ($(filter $(abspath $(VENV))/bin,$(subst :, ,$(PATH))),)
+export PATH  := $(abspath $(VENV))/bin:$(PATH)
+endif
+PYTHON       ?= $(abspath $(VENV))/bin/python3
+SIMRUN        = $(PYTHON) benches/simrun.py
 
 .PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed \
         margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
 
 help:
-	@echo "make lane [CORNER=tt|ss|ff]             PRBS7 lane through the channel with the logic's codes (transistors)"
+	@echo "make lane [CORNER=tt|ss|ff] [WL=1|2]    PRBS7 lane through the channel with the logic's codes (transistors)"
 	@echo "make loopback MODE=near DRIVER=off|on   near-end serial loopback (transistors)"
 	@echo "make loopback MODE=digital              digital loopback inside the logic (Verilator)"
-	@echo "make model [CORNER=...]                 bring-up, calibration, FIR search and wake on the model"
-	@echo "make wake [CORNER=...]                  wake from idle on the model, in word clocks"
-	@echo "make zcomp [CORNER=...]                 comparator offset after trim, 16 mismatch seeds"
+	@echo "make model [CORNER=...] [WL=...]        bring-up, calibration, FIR search and wake on the model, driver at its codes"
+	@echo "make wake [CORNER=...] [WL=...]         wake from idle on the model alone, in word clocks"
+	@echo "make zcomp [CORNER=...] [WL=...]        comparator offset after trim, 16 mismatch seeds"
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
 	@echo "make wireload2x [BENCHES=\"model driver\"] [JOBS=4]  every bench at ss with doubled wire load, margin table"
 	@echo "make ring | crossed                     slow-corner ring oscillator; block benches at crossed corners (about 2 CPU hours)"
 	@echo "make test                               unit tests"
+	@echo "make venv                               Python environment build/venv from requirements.txt (every target makes it)"
 	@echo "make check                              unit tests, whole sign-off run, pending list, CPU total"
 
 # ------------------------------------------------------------------------------
@@ -45,51 +58,57 @@ mode-ok:
 # Benches at one corner
 # ------------------------------------------------------------------------------
 
-lane: corner-ok model-binary
-	signoff sim $(CONFIG) lane --corner $(CORNER) --at wl=1
+# Each run has its own signoff folder, named by target, corner and wire load,
+# and prints the decks' progress while it runs.
+
+lane: corner-ok kit-ok model-binary
+	$(SIMRUN) --out $(RUNS)/lane-$(CORNER)-wl$(WL) --answer lane -- \
+	  signoff sim $(CONFIG) lane --corner $(CORNER) --at wl=$(WL)
 
 loopback: corner-ok mode-ok
 ifeq ($(MODE),digital)
 	$(PYTHON) benches/logic.py --case digital_loopback --dir build/logic/digital
 else
-	LOOPBACK_DRIVER=$(DRIVER) signoff sim $(CONFIG) loopback --corner $(CORNER) --at wl=1
+	LOOPBACK_DRIVER=$(DRIVER) $(SIMRUN) --out $(RUNS)/loopback-$(CORNER)-wl$(WL)-driver-$(DRIVER) \
+	  --answer loopback -- signoff sim $(CONFIG) loopback --corner $(CORNER) --at wl=$(WL)
 endif
 
-model: corner-ok model-binary
-	signoff sim $(CONFIG) model --corner $(CORNER)
+model: corner-ok kit-ok model-binary
+	$(SIMRUN) --out $(RUNS)/model-$(CORNER)-wl$(WL) -- \
+	  signoff sim $(CONFIG) model --corner $(CORNER) --at wl=$(WL)
 
-wake: corner-ok model-binary
-	@mkdir -p build; signoff sim $(CONFIG) model --corner $(CORNER) > build/wake.log; status=$$?; \
-	grep -E "wake_cycles|row wake_time|pre =|post =|zcode_p" build/wake.log; exit $$status
+wake: corner-ok kit-ok model-binary
+	$(PYTHON) benches/wake.py --corner $(CORNER) --wl $(WL)
 
-zcomp: corner-ok
-	signoff sim $(CONFIG) zcomp --corner $(CORNER)
+zcomp: corner-ok kit-ok
+	$(SIMRUN) --out $(RUNS)/zcomp-$(CORNER)-wl$(WL) -- \
+	  signoff sim $(CONFIG) zcomp --corner $(CORNER) --at wl=$(WL)
 
 logic:
-	signoff sim $(CONFIG) logic --corner tt
+	$(SIMRUN) --out $(RUNS)/logic -- signoff sim $(CONFIG) logic --corner tt
 
 reset:
-	signoff sim $(CONFIG) reset --corner tt
+	$(SIMRUN) --out $(RUNS)/reset -- signoff sim $(CONFIG) reset --corner tt
 
 budget:
 	$(PYTHON) benches/budget.py
 
-channel:
-	signoff sim $(CONFIG) channel --corner tt
+channel: kit-ok
+	$(SIMRUN) --out $(RUNS)/channel -- signoff sim $(CONFIG) channel --corner tt
 
-ser84: corner-ok
-	$(PYTHON) benches/ser84.py --corner $(CORNER) --wl $(or $(WL),1)
+ser84: corner-ok kit-ok
+	$(PYTHON) benches/ser84.py --corner $(CORNER) --wl $(WL)
 
-driver: corner-ok
-	$(PYTHON) benches/driver.py --corner $(CORNER) --wl $(or $(WL),1)
+driver: corner-ok kit-ok
+	$(PYTHON) benches/driver.py --corner $(CORNER) --wl $(WL)
 
-ring:
+ring: kit-ok
 	$(PYTHON) benches/ring.py
 
-crossed:
+crossed: kit-ok
 	$(PYTHON) benches/crossed.py
 
-wireload2x:
+wireload2x: kit-ok
 	$(PYTHON) benches/wireload2x.py --jobs $(or $(JOBS),4) $(foreach bench,$(BENCHES),--bench $(bench))
 
 margin-scan datasheet:
@@ -99,10 +118,10 @@ margin-scan datasheet:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-model-binary:
+model-binary: venv
 	$(PYTHON) benches/model.py --prebuild
 
-test: model-binary
+test: kit-ok model-binary
 	$(PYTHON) -m pytest -q tests
 
 check:
@@ -115,3 +134,25 @@ signoff-run: test
 
 pending:
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+.PHONY: venv kit-ok
+
+ifeq ($(MODE),near)
+loopback: kit-ok
+endif
+check: kit-ok venv
+lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed wireload2x \
+test: venv
+
+venv: $(VENV)/installed
+
+# The system's python3 creates the environment, so a broken one is not used.
+$(VENV)/installed: $(REQUIREMENTS)
+	@PATH='$(SYSTEM_PATH)' python3 benches/venvsetup.py $(VENV) $(REQUIREMENTS)
+
+kit-ok:
+	@python3 benches/kitcells.py

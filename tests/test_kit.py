@@ -145,3 +145,21 @@ def test_signoff_run_of_a_bench_names_the_missing_kit(nokit, tmp_path):
     assert result.returncode == 1
     assert (result.stdout + result.stderr).strip() == missing_line(nokit)
 
+# ------------------------------------------------------------------------------
+# make
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", ["kit-ok", "lane", "wake", "test"])
+def test_make_target_stops_at_the_kit(target, nokit, tmp_path):
+    # a stamp in place keeps make from creating the environment for this test
+    venv = tmp_path / "venv"
+    venv.mkdir()
+    (venv / "installed").write_text("stand-in\n")
+    os.utime(venv / "installed", (4e9, 4e9))
+    result = subprocess.run(["make", "--no-print-directory", target, f"VENV={venv}"], cwd=ROOT,
+                            env=bare_environment(nokit), capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode != 0
+    lines = (result.stdout + result.stderr).strip().splitlines()
+    assert lines[0] == missing_line(nokit)
+    assert len(lines) == 2 and lines[1].startswith("make: ***") and "kit-ok" in lines[1]
