@@ -106,7 +106,10 @@ ENTRY_POINTS = {
 
 
 def bare_environment(pdk_root):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    # nothing of signoff's run or of an outer make reaches the bench
+    outer = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("SIGNOFF_") and key not in outer}
     env["PDK_ROOT"] = str(pdk_root)
     return env
 

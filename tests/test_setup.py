@@ -21,9 +21,14 @@ PYTHON_TARGETS = ["lane", "model", "wake", "zcomp", "loopback", "channel", "driv
                   "test", "model-binary"]
 
 
+# Run by make test, the tests must not pass the outer make's flags on.
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def offline_environment():
     """No package index, so a test can never reach the network."""
-    env = {key: value for key, value in os.environ.items() if not key.startswith("PIP_")}
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("PIP_") and key not in MAKE_VARIABLES}
     env.update(PIP_NO_INDEX="1", PIP_CONFIG_FILE=os.devnull, PIP_DISABLE_PIP_VERSION_CHECK="1")
     return env
 
