@@ -40,6 +40,33 @@ The blocks are listed in the table below.
 
 The logic trims the comparator, calibrates the pull-up replica against Rref and then the pull-down replica against a second pull-up, with the replica node on the same comparator input in both steps. The tap codes come from a search on the model's far-end lane and are written into the logic's registers, and every transistor lane runs with the codes that the logic found on the model at its own corner.
 
+The pins of the slice are listed below. tx_top holds the transistor blocks, and tx_logic is placed beside it in the core, joined to it by the nets from ck2g to lb_en. In `circuits/tx_top.sp` a bus has one pin a bit (d0 to d7 for d8, sel0 to sel23, zcode_pu0 to zcode_pu5).
+
+| Pin | Width | Direction | Function |
+|---|---|---|---|
+| vdd, vss | 1 each | supply | IP supply and ground, 0.7 V ±5% |
+| ck0, ck90, ck180, ck270 | 4 | in | 4 GHz phases, 62.5 ps apart, into tx_ckbuf |
+| cks0, cks90, cks180, cks270 | 4 | in | Sampler phases, half a UI after ck0 to ck270, buffered only while lb_en is high |
+| rst_n | 1 | in | Reset of tx_top and tx_logic, asserted low asynchronously, released in each clock domain through two flops |
+| padp, padn | 1 each | out | Differential pads of the SST driver, 50 Ω each |
+| zq | 1 | analog | Pull-up replica node of tx_zrep, with Rref of 206.25 Ω to vss outside the slice |
+| vref | 1 | analog | Mid-rail reference VDD/2 for tx_lbsamp and tx_zrep |
+| tx_word | 32 | in | Mission data on clk_word, bit 0 leaves first |
+| clk_word | 1 | out | Word clock, clk2g divided by four, for the core and the APB |
+| psel, penable, pwrite, paddr, pwdata | 1, 1, 1, 8, 32 | in | APB access to the registers of `rtl/README.md` |
+| prdata, pready, pslverr | 32, 1, 1 | out | APB response |
+| ck2g | 1 | tx_top to tx_logic | 2 GHz clock (clk2g of tx_logic), ck0 divided by two in tx_ser84 |
+| d8 | 8 | tx_logic to tx_top | Bytes to tx_ser84, captured on the falling edge of ck2g |
+| lb | 8 | tx_top to tx_logic | Loopback bytes from tx_lbdes on ck2g, lb[0] earliest |
+| cmp | 1 | tx_top to tx_logic | Output of tx_sacmp |
+| cmp_clk | 1 | tx_logic to tx_top | Clock of tx_sacmp |
+| trim | 6 | tx_logic to tx_top | Offset trim of tx_sacmp |
+| zsel | 2 | tx_logic to tx_top | Comparator input select of tx_zrep: 0 pull-up at zq, 1 inner node, 2 both at vref, 3 replica parked |
+| zcode_pu, zcode_pd | 6 each | tx_logic to tx_top | Impedance codes of the driver and the replica |
+| sel | 24 | tx_logic to tx_top | Group selects, sel[2g+1:2g] of group g: 0 idle, 1 main, 2 pre, 3 post |
+| drv_en | 1 | tx_logic to tx_top | Driver enable, electrical idle while low |
+| lb_en | 1 | tx_logic to tx_top | Near loopback enable |
+
 The channel (`channel/channel.sp`) is the project's own differential RLGC ladder with skin and dielectric branches and one connector, 13.97 dB at 8 GHz between 50 Ω ports with pads excluded, with an image impedance of 48.2 to 51.5 Ω from 1 to 8 GHz. Its loss is plotted in `doc/channel_loss.png`, written by `benches/channel.py --plot`. No compliance with a standard is claimed.
 
 ## 2 Results
@@ -108,29 +135,34 @@ What is not met or not built yet is listed in `signoff/pending`, and `make check
 Two commands set up and check the design:
 
 ```
-make lane            # PRBS7 through the channel at CORNER=tt (ss, ff), with the logic's codes
+make lane            # PRBS7 through the channel at CORNER=tt (ss, ff) and WL=1 (2), with the logic's codes
 make check           # unit tests, the whole sign-off run, the pending list and the CPU total
 ```
+
+Every target creates the Python environment `build/venv` from `requirements.txt` when it is missing or older than that file, and runs its Python steps there. Every target that simulates first checks the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` when unset) and stops with one line naming the first missing file, as every bench does.
+
+A target that goes through `signoff sim` keeps its logs in `build/signoff/TARGET-CORNER-wlWL` and passes on the simulated time of each long deck every 5%. `make lane` and `make loopback` end with one line of the corner, the bits compared, the errors and the far eye or the sampling offset that the bench printed. The model binary is built once for each state of the sources under `build/model`, one build at a time, so targets can run side by side in one clone.
 
 The further targets are listed below.
 
 | Target | Function |
 |---|---|
-| `make model CORNER=...` | Block runs, model parameters, bring-up, FIR search and wake on the model, then Zout and de-emphasis on the transistor driver at the logic's codes |
-| `make wake CORNER=...` | The model bench, printing the wake from idle in word clocks |
+| `make model CORNER=... WL=...` | Block runs, model parameters, bring-up, FIR search and wake on the model, then Zout and de-emphasis on the transistor driver at the logic's codes |
+| `make wake CORNER=... WL=...` | Block runs for the model's parameters and the logic on the model, printing the wake from idle in word clocks, without the driver runs |
 | `make loopback MODE=near DRIVER=off` | Near-end loopback on transistors with the driver off (`DRIVER=on` keeps it on) |
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
-| `make zcomp CORNER=...` | Comparator offset after trim over 16 mismatch samples |
+| `make zcomp CORNER=... WL=...` | Comparator offset after trim over 16 mismatch samples |
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
 | `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
 | `make wireload2x` | Every bench at ss with doubled wire load, side by side in copies of the project (`JOBS=`, `BENCHES=`), and one margin table in `build/wireload2x/margins.md` |
 | `make ring`, `make crossed` | Ring oscillator of kit inverters at the slow corner hot and cold, and the block benches at crossed corners, outside CI |
 | `make test` | Unit tests |
+| `make venv` | The Python environment alone |
 
 `make margin-scan` and `make datasheet` are not built yet and are listed in `signoff/pending`.
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with the packages pinned in `requirements.txt`, and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs what it uses and runs `make check`.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with its venv module (the Debian package python3-venv), and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the system packages it uses and runs `make check`, which installs the Python packages.
 
 ## 4 Documents
 
