@@ -150,7 +150,8 @@ test: venv
 
 venv: $(VENV)/installed
 
-# The system's python3 creates the environment, so a broken one is not used.
+# python3 from the PATH without build/venv creates it, because the python3
+# of a half-made environment may not run.
 $(VENV)/installed: $(REQUIREMENTS)
 	@PATH='$(SYSTEM_PATH)' python3 benches/venvsetup.py $(VENV) $(REQUIREMENTS)
 
