@@ -26,6 +26,10 @@ CASE_TIMEOUT = 60
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
+# A pull-down of 10 kohm at every code holds the inner node above vref, so the
+# pull-down step runs past code 63.
+WEAK_PULLDOWN = " ".join(["1.0e-04"] * 64)
+
 # name, corner parameter file, parameter overrides, bench switches
 CASES = [
     ("cold_bringup",     "tt", {},                            []),
@@ -34,6 +38,7 @@ CASES = [
     ("calibration_ff",   "ff", {},                            []),
     ("rref_open",        "tt", {"rref_ohm": "1e9"},           []),
     ("rref_short",       "tt", {"rref_ohm": "1e-3"},          []),
+    ("pulldown_end",     "tt", {"zrep_pd_g": WEAK_PULLDOWN},  []),
     ("cmp_stuck_low",    "tt", {},                            ["+cmp_stuck=0"]),
     ("cmp_stuck_high",   "tt", {},                            ["+cmp_stuck=1"]),
     ("trim_positive",    "tt", {"cmp_offset_v": "23.4e-3"},   []),
@@ -41,6 +46,8 @@ CASES = [
     ("trim_reversed",    "tt", {"cmp_offset_v": "23.4e-3",
                                "cmp_trim_step_v": "-2.0e-3"}, []),
     ("trim_end",         "tt", {"cmp_offset_v": "63.0e-3"},   []),
+    ("step_timeout",     "tt", {},                            []),
+    ("replica_park",     "tt", {},                            []),
     ("prbs7_errors",     "tt", {},                            []),
     ("prbs15_errors",    "tt", {},                            []),
     ("prbs31_errors",    "tt", {},                            []),

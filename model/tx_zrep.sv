@@ -6,7 +6,7 @@
 module tx_zrep (
   input  logic [5:0] zcode_pu,
   input  logic [5:0] zcode_pd,
-  input  logic [1:0] zsel,      // 0 pull-up at zq, 1 inner node, 2 both at vref
+  input  logic [1:0] zsel,      // 0 pull-up at zq, 1 inner node, 2 both at vref, 3 parked
   output real        inp,
   output real        inn
 );
@@ -46,20 +46,30 @@ module tx_zrep (
   // ---------------------------------------------------------------------------
   // Pull-up copy over Rref at the zq pin, and pull-up copy over pull-down copy
   // at the inner node. The tables hold the large-signal conductance at VDD/2.
+  // Parked, both copies are off and both comparator inputs are held at vss.
+  // current is the supply current of both copies (A).
   real vref;
   real zq;
   real inner;
+  real current;
 
   always @* begin
     vref  = 0.5 * vdd;
     zq    = vdd * pu_g[zcode_pu] / (pu_g[zcode_pu] + 1.0 / rref);
     inner = vdd * pu_g[zcode_pu] / (pu_g[zcode_pu] + pd_g[zcode_pd]);
-    case (zsel)
-      2'd0:    inp = zq;
-      2'd1:    inp = inner;
-      default: inp = vref;
-    endcase
-    inn = vref;
+    if (zsel == 2'd3) begin
+      inp     = 0.0;
+      inn     = 0.0;
+      current = 0.0;
+    end else begin
+      case (zsel)
+        2'd0:    inp = zq;
+        2'd1:    inp = inner;
+        default: inp = vref;
+      endcase
+      inn     = vref;
+      current = zq / rref + (vdd - inner) * pu_g[zcode_pu];
+    end
   end
 
   // ---------------------------------------------------------------------------
@@ -67,7 +77,7 @@ module tx_zrep (
   // ---------------------------------------------------------------------------
   always @(zsel)
     if (ready)
-      assert (zsel != 2'd3 && !$isunknown(zsel))
+      assert (!$isunknown(zsel))
         else $error("tx_zrep: zsel %b is not a select", zsel);
 
   always @(zcode_pu or zcode_pd)

@@ -50,19 +50,9 @@ module tx_seq #(
   localparam int LOAD_LIMIT   = 16;
   localparam int ENABLE_LIMIT = 16;
 
-  localparam logic [1:0] ZSEL_PU = 2'd0, ZSEL_PD = 2'd1, ZSEL_VREF = 2'd2;
-
-  // ---------------------------------------------------------------------------
-  // Decision timing
-  // ---------------------------------------------------------------------------
-  // A start aborts a decision in flight, so that its late answer cannot be
-  // taken for the first answer of the new sequence.
-  logic ask, answered, answer;
-
-  tx_decide #(.SETTLE(SETTLE)) decide (
-    .clk(clk), .rst_n(rst_n), .ask(ask), .abort(start), .cmp(cmp),
-    .cmp_clk(cmp_clk), .answered(answered), .answer(answer)
-  );
+  // The replica draws current in every select but park, so only the trim,
+  // pull-up and pull-down steps leave it; every other state parks it.
+  localparam logic [1:0] ZSEL_PU = 2'd0, ZSEL_PD = 2'd1, ZSEL_VREF = 2'd2, ZSEL_PARK = 2'd3;
 
   // ---------------------------------------------------------------------------
   // Step time-out
@@ -82,6 +72,20 @@ module tx_seq #(
     endcase
 
   assign timed_out = (limit != 0) && (32'(cycles) >= limit);
+
+  // ---------------------------------------------------------------------------
+  // Decision timing
+  // ---------------------------------------------------------------------------
+  // A start aborts a decision in flight, so that its late answer cannot be
+  // taken for the first answer of the new sequence. A time-out aborts it in
+  // the same word clock as it parks the replica, so cmp_clk never rises on
+  // parked inputs.
+  logic ask, answered, answer;
+
+  tx_decide #(.SETTLE(SETTLE)) decide (
+    .clk(clk), .rst_n(rst_n), .ask(ask), .abort(start || timed_out), .cmp(cmp),
+    .cmp_clk(cmp_clk), .answered(answered), .answer(answer)
+  );
 
   // ---------------------------------------------------------------------------
   // Sequencer
@@ -113,7 +117,7 @@ module tx_seq #(
       trim           <= 6'd32;
       zcode_pu       <= 6'd0;
       zcode_pd       <= 6'd0;
-      zsel           <= ZSEL_VREF;
+      zsel           <= ZSEL_PARK;
       trim_step      <= 2'd0;
       low_end_answer <= 1'b1;
       bit_index      <= 3'd0;
@@ -135,11 +139,11 @@ module tx_seq #(
         state  <= RESET;
         status <= 4'd0;
         cycles <= 16'd0;
-        zsel   <= ZSEL_VREF;
+        zsel   <= ZSEL_PARK;
       end else if (timed_out) begin
         state  <= FAILED;
         status <= TIMED_OUT;
-        zsel   <= ZSEL_VREF;
+        zsel   <= ZSEL_PARK;
       end else
         case (state)
           RESET:
@@ -180,6 +184,7 @@ module tx_seq #(
                   end else begin
                     state  <= FAILED;
                     status <= NO_ANSWER;
+                    zsel   <= ZSEL_PARK;
                   end
                 default:
                   if (votes != 2'd2) begin
@@ -196,6 +201,7 @@ module tx_seq #(
                     trim   <= trim_kept;
                     state  <= FAILED;
                     status <= TRIM_END;
+                    zsel   <= ZSEL_PARK;
                   end else begin
                     trim   <= trim_kept;
                     cycles <= 16'd0;
@@ -206,7 +212,7 @@ module tx_seq #(
                       ask      <= 1'b1;
                     end else begin
                       state <= LOAD;
-                      zsel  <= ZSEL_VREF;
+                      zsel  <= ZSEL_PARK;
                     end
                   end
               endcase
@@ -218,7 +224,7 @@ module tx_seq #(
                 if (zcode_pu == 6'd0) begin
                   state  <= FAILED;
                   status <= PU_END;
-                  zsel   <= ZSEL_VREF;
+                  zsel   <= ZSEL_PARK;
                 end else begin
                   state    <= PULLDOWN;
                   cycles   <= 16'd0;
@@ -229,7 +235,7 @@ module tx_seq #(
               end else if (zcode_pu == 6'd63) begin
                 state  <= FAILED;
                 status <= PU_END;
-                zsel   <= ZSEL_VREF;
+                zsel   <= ZSEL_PARK;
               end else begin
                 zcode_pu <= zcode_pu + 6'd1;
                 ask      <= 1'b1;
@@ -243,16 +249,16 @@ module tx_seq #(
                 if (zcode_pd == 6'd0) begin
                   state  <= FAILED;
                   status <= PD_END;
-                  zsel   <= ZSEL_VREF;
+                  zsel   <= ZSEL_PARK;
                 end else begin
                   state  <= LOAD;
                   cycles <= 16'd0;
-                  zsel   <= ZSEL_VREF;
+                  zsel   <= ZSEL_PARK;
                 end
               end else if (zcode_pd == 6'd63) begin
                 state  <= FAILED;
                 status <= PD_END;
-                zsel   <= ZSEL_VREF;
+                zsel   <= ZSEL_PARK;
               end else begin
                 zcode_pd <= zcode_pd + 6'd1;
                 ask      <= 1'b1;

@@ -168,6 +168,13 @@ module tb_logic;
   int cmp_clk_rises = 0;
   always @(posedge cmp_clk) cmp_clk_rises++;
 
+  // the comparator is never clocked on a parked replica
+  always @(posedge clk_word) begin
+    #20;
+    if (zsel === 2'd3 && cmp_clk !== 1'b0)
+      fault($sformatf("cmp_clk high with the replica parked at %.3f us", $realtime * 1.0e-6));
+  end
+
   // ===========================================================================
   // APB
   // ===========================================================================
@@ -265,6 +272,38 @@ module tb_logic;
       cycles++;
     end
   endtask
+
+  // zsel 3 for hold word clocks, with no replica current, both comparator
+  // inputs at vss and no comparator clock
+  task automatic check_parked(input string where, input int hold);
+    int rises;
+    rises = cmp_clk_rises;
+    for (int i = 0; i < hold; i++) begin
+      @(posedge clk_word);
+      #20;
+      if (zsel !== 2'd3) begin
+        fault($sformatf("zsel %b %s", zsel, where));
+        break;
+      end
+      if (zrep.current != 0.0 || inp != 0.0 || inn != 0.0) begin
+        fault($sformatf("parked replica draws %.3f mA, inputs %.3f V and %.3f V %s",
+                        zrep.current * 1.0e3, inp, inn, where));
+        break;
+      end
+    end
+    if (cmp_clk_rises != rises)
+      fault($sformatf("%0d comparator clocks %s", cmp_clk_rises - rises, where));
+  endtask
+
+  // select that the sequencer must drive in each state
+  function automatic logic [1:0] expected_zsel(input int state);
+    case (state)
+      TRIM_STEP: return 2'd2;
+      PULLUP:    return 2'd0;
+      PULLDOWN:  return 2'd1;
+      default:   return 2'd3;
+    endcase
+  endfunction
 
   // ===========================================================================
   // Model expectations
@@ -386,8 +425,77 @@ module tb_logic;
     if (seq_status != expect_status) fault($sformatf("status %0d, expected %0d", seq_status, expect_status));
     if (cycles > limit) fault($sformatf("%0d word clocks in the step, time-out %0d", cycles, limit));
     if (drv_en || sel != 24'd0) fault("driver enabled after a failed calibration");
-    verdict($sformatf("status %0d after %0d word clocks in state %0d (time-out %0d)",
+    check_parked("after the failed step", 40);
+    verdict($sformatf("status %0d after %0d word clocks in state %0d (time-out %0d), replica parked",
                       seq_status, cycles, failed_state, limit));
+  endtask
+
+  // a step held past its time-out with a decision in flight
+  task automatic case_step_timeout();
+    int rises;
+    power_up();
+    apb_write(CTRL, ctrl_word(0, 1, 1'b0, 1'b0, 1'b1, 1'b0));
+    for (int i = 0; i < 64 && seq_state != TRIM_STEP; i++) @(posedge clk_word);
+    if (seq_state != TRIM_STEP) fault("trim step not reached");
+
+    // the first decision of the trim waits SETTLE word clocks for cmp_clk
+    words(3);
+    #20;
+    rises = cmp_clk_rises;
+    if (!dut.seq.decide.busy || cmp_clk) fault("no decision waiting for its clock");
+    force dut.seq.cycles = 16'(TRIM_LIMIT);
+    @(posedge clk_word);
+    #20;
+    release dut.seq.cycles;
+    if (seq_state != FAILED || seq_status != 5)
+      fault($sformatf("state %0d status %0d after the time-out, expected status 5", seq_state, seq_status));
+    check_parked("after the time-out", 2 * DECISION);
+    if (cmp_clk_rises != rises) fault("the decision in flight clocked the comparator");
+    verdict($sformatf("status %0d, decision in flight aborted, replica parked for %0d word clocks",
+                      seq_status, 2 * DECISION));
+  endtask
+
+  // zsel through bring-up, then in data, idle, wake and every mode
+  task automatic case_replica_park();
+    int cycles, wrong;
+    int held [4] = '{0, 0, 0, 0};
+    logic [5:0] pu, pd, trimmed;
+    power_up();
+    check_parked("after reset", 8);
+
+    apb_write(CTRL, ctrl_word(0, 1, 1'b0, 1'b0, 1'b1, 1'b0));
+    wrong = 0;
+    for (cycles = 0; cycles < 4 * CAL_LIMIT; cycles++) begin
+      @(posedge clk_word);
+      #20;
+      held[zsel]++;
+      if (zsel !== expected_zsel(seq_state)) begin
+        if (wrong == 0) fault($sformatf("zsel %b in state %0d", zsel, seq_state));
+        wrong++;
+      end
+      if ((zsel == 2'd3) != (zrep.current == 0.0))
+        fault($sformatf("replica current %.3f mA at zsel %b", zrep.current * 1.0e3, zsel));
+      if (cycles > 2 && (seq_state == DATA || seq_state == FAILED)) break;
+    end
+    if (seq_state != DATA) fault($sformatf("state %0d status %0d after bring-up", seq_state, seq_status));
+    if (held[0] == 0 || held[1] == 0 || held[2] == 0) fault("a calibration step left the replica parked");
+    check_parked("in data", 20);
+    pu = zcode_pu; pd = zcode_pd; trimmed = trim;
+
+    apb_write(CTRL, ctrl_word(0, 1, 1'b1, 1'b0, 1'b0, 1'b0));
+    check_parked("in idle", 50);
+    apb_write(CTRL, ctrl_word(0, 1, 1'b0, 1'b0, 1'b0, 1'b0));
+    check_parked("after wake", 20);
+    if (!drv_en) fault("driver off after wake");
+    if (zcode_pu != pu || zcode_pd != pd || trim != trimmed) fault("codes changed over idle and wake");
+
+    for (int mode = 1; mode < 4; mode++) begin
+      apb_write(CTRL, ctrl_word(mode, 1, 1'b0, 1'b1, 1'b0, 1'b0));
+      check_parked($sformatf("in mode %0d", mode), 20);
+    end
+    verdict($sformatf("zsel 2, 0, 1 for %0d, %0d, %0d word clocks, parked in the other %0d of bring-up, %s",
+                      held[2], held[0], held[1], held[3],
+                      "after reset, in data, idle, wake and modes 1 to 3"));
   endtask
 
   // trim alone against the offset in the parameters
@@ -401,6 +509,7 @@ module tb_logic;
     if (expect_end) begin
       if (seq_state != FAILED || seq_status != 1)
         fault($sformatf("state %0d status %0d, expected trim end (status 1)", seq_state, seq_status));
+      check_parked("after the trim end", 40);
     end else begin
       if (seq_state != DATA) fault($sformatf("state %0d status %0d", seq_state, seq_status));
       if (residual > step_mv() || residual < -step_mv())
@@ -793,8 +902,11 @@ module tb_logic;
       "calibration_ff":     case_calibration();
       "rref_open":          case_failure(PULLUP, 3, CAL_LIMIT);
       "rref_short":         case_failure(PULLUP, 3, CAL_LIMIT);
+      "pulldown_end":       case_failure(PULLDOWN, 4, CAL_LIMIT);
       "cmp_stuck_low",
       "cmp_stuck_high":     case_failure(TRIM_STEP, 2, TRIM_LIMIT);
+      "step_timeout":       case_step_timeout();
+      "replica_park":       case_replica_park();
       "trim_positive",
       "trim_negative",
       "trim_reversed":      case_trim(1'b0);

@@ -42,7 +42,7 @@ The ports of tx_logic are listed below. The module has one parameter, SETTLE (de
 | cmp | in | 1 | tx_sacmp output |
 | cmp_clk | out | 1 | tx_sacmp clock |
 | trim | out | 6 | Comparator offset trim |
-| zsel | out | 2 | Comparator input select: 0 pull-up at zq, 1 inner node, 2 both at vref |
+| zsel | out | 2 | Replica select: 0 pull-up at zq, 1 inner node, 2 both inputs at vref, 3 parked |
 | zcode_pu, zcode_pd | out | 6 | Impedance codes |
 | sel | out | 24 | Group selects, sel[2g+1:2g] of group g: 0 idle, 1 main, 2 pre, 3 post |
 | drv_en | out | 1 | Driver enable |
@@ -111,6 +111,8 @@ The trim step holds zsel at 2, so both comparator inputs sit at vref. Trim code 
 
 The pull-up step sets zsel to 0, so inp is the pull-up replica at the zq pin over Rref. zcode_pu counts up from 0 with one decision per code and stops at the first code whose decision is 1 (node above vref). A 1 already at code 0 means the crossing lies below the range (Rref open, for example), and code 63 without a 1 means it lies above (Rref shorted). Both end in status 3. The pull-down step sets zsel to 1, so inp is the inner node of a second pull-up replica at the found zcode_pu over the pull-down replica. zcode_pd counts up from 0 and stops at the first decision 0 (node below vref). A 0 at code 0, or code 63 without a 0, ends in status 4. Both steps put the replica node on inp, so a residual offset moves the pull-up and the pull-down the same way.
 
+The replica draws about 3.4 mA at the typical codes whenever it is not parked, so the sequencer parks it (zsel 3) in every state except the trim, pull-up and pull-down steps: after reset, from code load onwards, in idle, after wake and in every failed state. Parked, both replica copies are off and both comparator inputs are held at vss. Each calibration step sets its own select when it starts, so the first decision of a step settles from the parked state within SETTLE word clocks. cmp_clk stays low while the replica is parked, and a time-out aborts a decision in flight in the same word clock as it parks the replica.
+
 ## 5 Tap setting and idle
 
 The tap setting in TAPS is mapped every word clock by tx_codemap. A setting is invalid when its main weight (66 - 2 pre - post - 2 idle half-units, with idle 0, 4, 8 or 16 half-units in each idle set for swing 0 to 3) is negative or not above post, or when the groups cannot build it. An invalid setting sets STATUS[12] and is not applied, so the last valid setting stays in use. Of the 1,024 settings, 719 are valid.
@@ -139,11 +141,14 @@ The logic is checked by two command benches, which need no ngspice. The case lis
 |---|---|---|
 | cold_bringup | ck2g held while rst_n is low, bring-up in near loopback to a locked checker with no error | pass, locked 1.80 us after reset release |
 | calibration_tt, _ss, _ff | Codes within one code of the crossing the parameters imply, residual offset within one step | pass, pull-up 23 / 47 / 7, pull-down 23 / 41 / 9 |
-| rref_open, rref_short | Status 3 within the pull-up time-out | pass, 13 and 832 of 912 word clocks |
-| cmp_stuck_low, cmp_stuck_high | Status 2 within the trim time-out | pass, 26 of 296 word clocks each |
+| rref_open, rref_short | Status 3 within the pull-up time-out, replica parked after it | pass, 13 and 832 of 912 word clocks |
+| pulldown_end | Status 4 within the pull-down time-out for a 10 kΩ pull-down at every code, replica parked after it | pass, 832 of 912 word clocks |
+| cmp_stuck_low, cmp_stuck_high | Status 2 within the trim time-out, replica parked after it | pass, 26 of 296 word clocks each |
 | trim_positive, trim_negative | Residual offset within one step for +23.4 and -37.1 mV | pass, -0.60 and -1.10 mV |
 | trim_reversed | The same for +23.4 mV with a trim that turns the other way (step -2 mV) | pass, +1.40 mV |
-| trim_end | Status 1 for an offset of +63 mV | pass |
+| trim_end | Status 1 for an offset of +63 mV, replica parked after it | pass |
+| step_timeout | Trim step held past its time-out with a decision waiting for its clock, status 5, the decision aborted and the replica parked | pass |
+| replica_park | zsel in every state of a bring-up, zsel 3 with no replica current, inputs at vss and no comparator clock after reset, in data, idle, wake and modes 1 to 3 | pass, zsel 2, 0 and 1 for 260, 312 and 312 word clocks |
 | prbs7_errors, prbs15_errors, prbs31_errors | 16 errors planted on lb with a bit slip of 3 counted exactly | pass |
 | lock_loss | Lock dropped with lb stuck at 0, errors counted, lock regained | pass, dropped after 7 word clocks |
 | digital_loopback | Each polynomial error-free | pass |
