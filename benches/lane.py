@@ -90,6 +90,16 @@ RREF_OHM = 206.25
 TERMINATION_OHM = 50.0
 
 # ------------------------------------------------------------------------------
+# Parked calibration
+# ------------------------------------------------------------------------------
+# After bring-up the logic parks the replica (zsel 3) and holds the comparator
+# clock low, in every mode. The trim is the logic's code at typical on the
+# model (32), and it only sets which trim cells hang on each side of the idle
+# comparator.
+PARKED_ZSEL = 3
+PARKED_TRIM = 32
+
+# ------------------------------------------------------------------------------
 # IP supply network
 # ------------------------------------------------------------------------------
 # Each rail of the IP reaches the ideal supply through the slice's two bumps
@@ -134,6 +144,9 @@ RELATCH_CLOCK = {0: 0, 1: 0, 2: 1, 3: 1}          # q0, q1 on c3; q2, q3 on c1
 
 # Supply current, both rails of the IP and the decap's inner node
 SUPPLY_PROBES = ["i(Vip)", "v(vdd_ip_inner)", "v(vss_ip_inner)", "v(decap_esr)"]
+
+# Current of tx_zrep and tx_sacmp, positive into the slice's vdd_cal pin
+REPLICA_PROBE = "i(Vcal)"
 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 SAMPLER_PHASES = ["cks0", "cks90", "cks180", "cks270"]
@@ -289,17 +302,34 @@ def deck(env, mode, bits, codes):
     lines.append(static_level("drv_en", drv_en, vdd).rstrip())
     lines.append(static_level("lb_en", lb_en, vdd).rstrip())
     lines.append(f"Vref vref_src 0 {vdd / 2:.4f}")
-    lines.append("Rref vref_src vref 1k")
+    lines.append("Rvref vref_src vref 1k")
     lines.append("Cref vref 0 100f")
+    lines.append("")
+
+    # parked replica and idle comparator, as the logic leaves them after bring-up
+    for bit in range(2):
+        lines.append(static_level(f"zsel{bit}", (PARKED_ZSEL >> bit) & 1, vdd).rstrip())
+    for bit in range(6):
+        lines.append(static_level(f"trim{bit}", (PARKED_TRIM >> bit) & 1, vdd).rstrip())
+    lines.append(static_level("cmp_clk", 0, vdd).rstrip())
+    lines.append(f"Rref zq 0 {RREF_OHM:g}")
+    lines.append(kitcells.instance("cmpin", DATA_DRIVER, {"A": "cmp", "Y": "cmp_logic",
+                                                          "VDD": "vdd_bench", "VSS": "0"}))
+    lines.append("")
+
+    # The calibration blocks have their own supply pin on the slice, fed from
+    # the inner IP rail through a 0 V source that senses their current.
+    lines.append("Vcal vdd_ip_inner vdd_cal 0")
     lines.append("")
 
     # slice
     ports = (" ".join(f"d{j}" for j in range(8)) + " " + " ".join(PHASES + SAMPLER_PHASES)
              + " rst_n " + " ".join(f"sel{i}" for i in range(24)) + " drv_en lb_en "
              + " ".join(f"zcode_pu{i}" for i in range(6)) + " "
-             + " ".join(f"zcode_pd{i}" for i in range(6))
+             + " ".join(f"zcode_pd{i}" for i in range(6)) + " zsel0 zsel1 "
+             + " ".join(f"trim{i}" for i in range(6)) + " cmp_clk zq cmp"
              + " vref padp padn ck2g " + " ".join(f"lb{j}" for j in range(8))
-             + " vdd_ip_inner vss_ip_inner")
+             + " vdd_cal vdd_ip_inner vss_ip_inner")
     lines.append(f"Xtop {ports} tx_top")
     lines.append("")
 
@@ -314,7 +344,7 @@ def deck(env, mode, bits, codes):
 
     stop = DATA_START + (WORDS * 8 + TAIL_UI[mode]) * UI
     saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
-    saved += SUPPLY_PROBES[1:]
+    saved += SUPPLY_PROBES[1:] + ["vcal#branch"]
     saved += [f"v(lbq{j})" for j in range(8)]
     if mode == "loopback":
         saved += LOOPBACK_PROBES
@@ -326,6 +356,7 @@ def deck(env, mode, bits, codes):
     lines.append("set numdgt=15")
     lines.append("wrdata far.txt v(farp) v(farn)")
     lines.append("wrdata supply.txt " + " ".join(SUPPLY_PROBES))
+    lines.append(f"wrdata replica.txt {REPLICA_PROBE}")
     lines.append("wrdata ck2g.txt v(ck2g)")
     lines.append("wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8)))
     if mode == "loopback":
@@ -417,6 +448,7 @@ def lane_supply(env, start, bounce_from, bounce_to):
     end = start + ENERGY_WORDS * WORD
     energy = txmeas.energy_per_bit(t, drawn, env["vdd"], start, end, ENERGY_WORDS * 8)
     figures = {"energy_pj_bit": energy * 1e12,
+               "replica_ua": replica_ua(env["SIGNOFF_DIR"], start, end),
                "decap_charge_pct": decap_charge_pct(t, drawn, v_decap,
                                                     DECAP_FARAD * env["cscale"], start, end)}
     figures.update(bounce_figures(t, v_vdd, v_vss, bounce_from, bounce_to))
@@ -428,6 +460,16 @@ def read_supply(run):
     t, (current, v_vdd, v_vss, v_esr) = txmeas.read_wrdata(os.path.join(run, "supply.txt"),
                                                            len(SUPPLY_PROBES))
     return t, -current, v_vdd, v_vss, v_vdd - v_esr
+
+
+def replica_ua(run, t0, t1):
+    """Mean current of tx_zrep and tx_sacmp over [t0, t1], in uA.
+
+    It is part of the current drawn from Vip, because the sense source sits
+    behind the package on the inner rail.
+    """
+    t, (current,) = txmeas.read_wrdata(os.path.join(run, "replica.txt"), 1)
+    return txmeas.time_average(t, current, t0, t1) * 1e6
 
 
 def decap_charge_pct(t, drawn, v_decap, farad, t0, t1):
@@ -493,7 +535,8 @@ def loopback_levels(env, t0, t1):
     return {"pad_p_v": txmeas.time_average(t, vp, t0, t1),
             "pad_n_v": txmeas.time_average(t, vn, t0, t1),
             "pad_diff_mv": txmeas.time_average(t, vp - vn, t0, t1) * 1e3,
-            "supply_ma": txmeas.time_average(t_sup, drawn, t0, t1) * 1e3}
+            "supply_ma": txmeas.time_average(t_sup, drawn, t0, t1) * 1e3,
+            "replica_ua": replica_ua(run, t0, t1)}
 
 
 def loopback_timing(env):

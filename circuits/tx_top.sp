@@ -12,9 +12,10 @@
 + drv_en lb_en
 + zcode_pu0 zcode_pu1 zcode_pu2 zcode_pu3 zcode_pu4 zcode_pu5
 + zcode_pd0 zcode_pd1 zcode_pd2 zcode_pd3 zcode_pd4 zcode_pd5
++ zsel0 zsel1 trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk zq cmp
 + vref padp padn ck2g
 + lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7
-+ vdd vss
++ vdd_cal vdd vss
 
 * ------------------------------------------------------------------------------
 * Phase buffers
@@ -69,10 +70,23 @@ Xlbdes q0 q1 q2 q3 ckd0 ckd1 ckd2 ckd3 rst_n ck2g
 + lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 vdd vss tx_lbdes
 
 * ------------------------------------------------------------------------------
+* Impedance replica and calibration comparator
+* ------------------------------------------------------------------------------
+* Both calibration steps put the replica node on zinp. The two blocks run from
+* their own supply pin, so the bench can sense their current apart from the
+* rest of the slice.
+Xzrep zcode_pu0 zcode_pu1 zcode_pu2 zcode_pu3 zcode_pu4 zcode_pu5
++ zcode_pd0 zcode_pd1 zcode_pd2 zcode_pd3 zcode_pd4 zcode_pd5 zsel0 zsel1
++ zq vref zinp zinn vdd_cal vss tx_zrep
+
+Xzcmp zinp zinn cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 cmp vdd_cal vss tx_sacmp
+
+* ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 * A net driven by a leaf carries its wire inside that leaf, so only the inputs
-* of the slice carry it here.
+* of the slice carry it here. zq, zinp and zinn are loaded in tx_zrep. cmp is
+* loaded here, because tx_sacmp leaves its output to the parent.
 Cw_d0         d0         vss {0.15f*wl*cscale}
 Cw_d1         d1         vss {0.15f*wl*cscale}
 Cw_d2         d2         vss {0.15f*wl*cscale}
@@ -129,5 +143,15 @@ Cw_zcode_pd3  zcode_pd3  vss {0.15f*wl*cscale}
 Cw_zcode_pd4  zcode_pd4  vss {0.15f*wl*cscale}
 Cw_zcode_pd5  zcode_pd5  vss {0.15f*wl*cscale}
 Cw_vref       vref       vss {0.15f*wl*cscale}
+Cw_zsel0      zsel0      vss {0.15f*wl*cscale}
+Cw_zsel1      zsel1      vss {0.15f*wl*cscale}
+Cw_trim0      trim0      vss {0.15f*wl*cscale}
+Cw_trim1      trim1      vss {0.15f*wl*cscale}
+Cw_trim2      trim2      vss {0.15f*wl*cscale}
+Cw_trim3      trim3      vss {0.15f*wl*cscale}
+Cw_trim4      trim4      vss {0.15f*wl*cscale}
+Cw_trim5      trim5      vss {0.15f*wl*cscale}
+Cw_cmp_clk    cmp_clk    vss {0.15f*wl*cscale}
+Cw_cmp        cmp        vss {0.15f*wl*cscale}
 
 .ends tx_top

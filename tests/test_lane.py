@@ -128,11 +128,43 @@ def test_loopback_levels_from_files(tmp_path):
         for time in t:
             handle.write(f" {time:.6e}  -7.0e-3 {time:.6e}  0.69 {time:.6e}  0.01"
                          f" {time:.6e}  0.01\n")
+    write_replica(tmp_path, t, np.full(len(t), 1.5e-6))
     levels = lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
     assert levels["pad_p_v"] == pytest.approx(0.36)
     assert levels["pad_n_v"] == pytest.approx(0.34)
     assert levels["pad_diff_mv"] == pytest.approx(20.0)
     assert levels["supply_ma"] == pytest.approx(7.0)
+    assert levels["replica_ua"] == pytest.approx(1.5)
+
+
+def write_replica(folder, t, current):
+    (folder / "replica.txt").write_text("".join(f" {x:.6e} {i:.6e}\n" for x, i in zip(t, current)))
+
+
+def test_replica_current_over_its_window(tmp_path):
+    # 3.4 mA while the replica runs, 2 uA once parked at 5 ns
+    t = np.linspace(0, 10e-9, 1001)
+    write_replica(tmp_path, t, np.where(t < 5e-9, 3.4e-3, 2e-6))
+    assert lane.replica_ua(str(tmp_path), 6e-9, 9e-9) == pytest.approx(2.0)
+    assert lane.replica_ua(str(tmp_path), 1e-9, 4e-9) == pytest.approx(3400.0)
+    assert lane.replica_ua(str(tmp_path), 3e-9, 7e-9) == pytest.approx(1701.0, rel=1e-2)
+
+
+def test_replica_current_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(txmeas.MeasureError):
+        lane.replica_ua(str(tmp_path), 2e-9, 8e-9)
+    (tmp_path / "replica.txt").write_text(" 0.0 1e-6\n 1e-9 one\n")
+    with pytest.raises(txmeas.MeasureError):
+        lane.replica_ua(str(tmp_path), 0.0, 1e-9)
+
+
+def test_loopback_levels_without_replica_file_fails(tmp_path):
+    t = np.linspace(0, 10e-9, 101)
+    (tmp_path / "pads.txt").write_text("".join(f" {x:.6e} 0.36 {x:.6e} 0.34\n" for x in t))
+    (tmp_path / "supply.txt").write_text("".join(f" {x:.6e} -7.0e-3 {x:.6e} 0.69 {x:.6e} 0.01"
+                                                 f" {x:.6e} 0.01\n" for x in t))
+    with pytest.raises(txmeas.MeasureError):
+        lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
 
 
 def test_loopback_levels_old_supply_file_fails(tmp_path):
@@ -234,6 +266,58 @@ def test_network_between_source_and_ip(mode):
     assert top[-3:] == ["vdd_ip_inner", "vss_ip_inner", "tx_top"]
     assert element(text, "Xck0")[1:4] == ["ck0_in", "vdd_bench", "0"]
     assert element(text, "Cref")[1:3] == ["vref", "0"]
+
+
+# ------------------------------------------------------------------------------
+# Parked calibration blocks
+# ------------------------------------------------------------------------------
+
+
+def static_volts(text, name):
+    return float(element(text, f"V{name}")[3])
+
+
+@pytest.mark.parametrize("mode", ["lane", "loopback"])
+def test_deck_parks_the_replica(mode):
+    text = deck_text(mode)
+    # zsel 3 on both select bits, comparator clock low, trim at 32
+    assert static_volts(text, "zsel0") == pytest.approx(0.7)
+    assert static_volts(text, "zsel1") == pytest.approx(0.7)
+    assert element(text, "Rzsel0")[1:4] == ["zsel0_src", "zsel0", "1k"]
+    assert static_volts(text, "cmp_clk") == pytest.approx(0.0)
+    trim = sum(1 << bit for bit in range(6) if static_volts(text, f"trim{bit}") > 0.35)
+    assert trim == 32
+    # Rref at its fixed value from zq to ground, with no corner scale
+    assert element(text, "Rref")[1:] == ["zq", "0", "206.25"]
+    assert element(text, "Rvref")[1:3] == ["vref_src", "vref"]
+
+
+def test_deck_senses_the_calibration_supply():
+    text = deck_text()
+    assert element(text, "Vcal")[1:] == ["vdd_ip_inner", "vdd_cal", "0"]
+    top = element(text, "Xtop")
+    assert top[-4:] == ["vdd_cal", "vdd_ip_inner", "vss_ip_inner", "tx_top"]
+    assert "wrdata replica.txt i(Vcal)" in text
+    assert "vcal#branch" in element(text, ".save")
+
+
+def test_deck_comparator_output_loaded():
+    text = deck_text()
+    loads = [line.split() for line in text.splitlines()
+             if line.startswith("X") and line.split()[-1] == lane.DATA_DRIVER
+             and "cmp" in line.split()[1:-1]]
+    assert len(loads) == 1
+
+
+def test_xtop_nets_follow_the_ports_of_tx_top():
+    path = os.path.join(os.path.dirname(__file__), "..", "circuits", "tx_top.sp")
+    with open(path) as handle:
+        joined = handle.read().replace("\n+", " ")
+    header = [line.split() for line in joined.splitlines() if line.lower().startswith(".subckt tx_top")]
+    assert len(header) == 1
+    ports = header[0][2:]
+    rails = {"vdd": "vdd_ip_inner", "vss": "vss_ip_inner"}
+    assert element(deck_text(), "Xtop")[1:-1] == [rails.get(port, port) for port in ports]
 
 
 def test_network_nets_carry_wire_load():

@@ -37,6 +37,11 @@ def environment(folder, cscale=1.0):
 VDD_RING = 6e-3
 VSS_RING = 3e-3
 
+# The calibration blocks draw 3.4 mA for their first nanosecond, before the
+# data start, and 2 uA of leakage after it.
+REPLICA_RUN_A = 3.4e-3
+REPLICA_PARKED_A = 2e-6
+
 
 def write_supply(folder, t, current, spike_at, ramp_v=0.0, ramp_from=0.0, ramp_to=1.0):
     ring = np.sin(2 * np.pi * 2e9 * t)
@@ -45,6 +50,8 @@ def write_supply(folder, t, current, spike_at, ramp_v=0.0, ramp_from=0.0, ramp_t
     v_vss = 0.004 - VSS_RING * ring + spike
     v_decap = 0.69 + ramp_v * np.clip((t - ramp_from) / (ramp_to - ramp_from), 0.0, 1.0)
     synthetic.write_wrdata(folder / "supply.txt", t, [-current, v_vdd, v_vss, v_vdd - v_decap])
+    replica = np.where(t < 1e-9, REPLICA_RUN_A, REPLICA_PARKED_A)
+    synthetic.write_wrdata(folder / "replica.txt", t, [replica])
 
 
 # ------------------------------------------------------------------------------
@@ -88,6 +95,14 @@ def test_lane_known_latency_and_eye(tmp_path, latency):
     assert figures["vdd_bounce_mv"] == pytest.approx(2e3 * VDD_RING, rel=1e-3)
     assert figures["vss_bounce_mv"] == pytest.approx(2e3 * VSS_RING, rel=1e-3)
     assert figures["decap_charge_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["replica_ua"] == pytest.approx(REPLICA_PARKED_A * 1e6, rel=1e-6)
+
+
+def test_lane_missing_replica_file_fails(tmp_path):
+    stop = lane_case(tmp_path, 10)
+    (tmp_path / "replica.txt").unlink()
+    with pytest.raises(txmeas.MeasureError):
+        lane.analyse_lane(environment(tmp_path), SENT, stop)
 
 
 def test_lane_energy_over_whole_words(tmp_path):
@@ -282,6 +297,7 @@ def test_loopback_known_figures(tmp_path, case):
     assert figures["pad_n_v"] == pytest.approx(PADS[1])
     assert figures["pad_diff_mv"] == pytest.approx(20.0)
     assert figures["supply_ma"] == pytest.approx(7.0)
+    assert figures["replica_ua"] == pytest.approx(REPLICA_PARKED_A * 1e6, rel=1e-6)
     assert figures["supply_bounce_mv"] == pytest.approx(2e3 * (VDD_RING + VSS_RING), rel=1e-3)
     assert figures["vdd_bounce_mv"] == pytest.approx(2e3 * VDD_RING, rel=1e-3)
     assert figures["vss_bounce_mv"] == pytest.approx(2e3 * VSS_RING, rel=1e-3)

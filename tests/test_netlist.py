@@ -57,3 +57,36 @@ def test_garbled_netlist_fails(tmp_path, change):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(netlist.NetlistError):
         netlist.instance_count(str(tmp_path / "none.sp"), "top")
+
+
+# ------------------------------------------------------------------------------
+# Slice
+# ------------------------------------------------------------------------------
+LEAVES = ["tx_ckbuf", "tx_ser84", "tx_mux41", "tx_predrv", "tx_sst", "tx_lbbuf", "tx_lbsamp",
+          "tx_lbdes", "tx_zrep", "tx_sacmp"]
+
+# ports of tx_top driven by a leaf that loads them itself, and its supplies
+LOADED_IN_LEAF = {"padp", "padn", "ck2g", "zq"} | {f"lb{j}" for j in range(8)}
+SUPPLIES = {"vdd", "vss", "vdd_cal"}
+
+
+def slice_paths():
+    return [str(ROOT / "circuits" / f"{cell}.sp") for cell in LEAVES + ["tx_top"]]
+
+
+def test_slice_places_every_leaf():
+    bodies = netlist.subcircuit_bodies(slice_paths())
+    placed = {words[-1].lower() for words in bodies["tx_top"] if words[0][0].lower() == "x"}
+    assert placed == set(LEAVES)
+
+
+def test_slice_inputs_carry_wire_load():
+    with open(ROOT / "circuits" / "tx_top.sp") as handle:
+        joined = handle.read().replace("\n+", " ")
+    header = [line.split() for line in joined.splitlines() if line.lower().startswith(".subckt tx_top")]
+    assert len(header) == 1
+    ports = set(header[0][2:])
+    loaded = {words[1] for words in netlist.subcircuit_bodies([str(ROOT / "circuits" / "tx_top.sp")])
+              ["tx_top"] if words[0].startswith("Cw_") and words[3] == "{0.15f*wl*cscale}"}
+    assert ports - LOADED_IN_LEAF - SUPPLIES == loaded
+    assert {"zsel0", "zsel1", "cmp_clk", "cmp"} | {f"trim{bit}" for bit in range(6)} <= loaded
