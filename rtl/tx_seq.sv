@@ -50,8 +50,8 @@ module tx_seq #(
   localparam int LOAD_LIMIT   = 16;
   localparam int ENABLE_LIMIT = 16;
 
-  // The replica draws current in every select but park, so only the trim,
-  // pull-up and pull-down steps leave it; every other state parks it.
+  // The replica draws current in every select but park. Only the trim,
+  // pull-up and pull-down steps take it out of park.
   localparam logic [1:0] ZSEL_PU = 2'd0, ZSEL_PD = 2'd1, ZSEL_VREF = 2'd2, ZSEL_PARK = 2'd3;
 
   // ---------------------------------------------------------------------------
