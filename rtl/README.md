@@ -162,4 +162,4 @@ The logic is checked by two command benches, which need no ngspice. The case lis
 
 The reset test, `python3 benches/reset.py`, runs tx_logic in Icarus with rst_n asserted from an unknown level, reads every register once and then drives random inputs from a fixed seed for 64 word clocks. It samples all 90 output bits on both clk2g edges from reset onwards and found no unknown bit.
 
-The logic bench took 31 CPU seconds in that run (20 to build the Verilator binary and 11 for the cases and the Yosys synthesis), and the reset test 0.3 CPU seconds.
+The logic bench took 38 CPU seconds in that run (24 to build the Verilator binary and 14 for the cases and the Yosys synthesis), and the reset test 0.4 CPU seconds.
