@@ -9,6 +9,7 @@ Run from the project's root with the SIGNOFF_* variables set, as
 
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -18,11 +19,13 @@ import aperture  # noqa: E402
 import channel  # noqa: E402
 import codemap  # noqa: E402
 import driver  # noqa: E402
+import jitter  # noqa: E402
 import kitcells  # noqa: E402
 import model  # noqa: E402
 import modelparams  # noqa: E402
 import netlist  # noqa: E402
 import spicerun  # noqa: E402
+import stateye  # noqa: E402
 import txmeas  # noqa: E402
 
 ROOT = os.getcwd()
@@ -584,6 +587,21 @@ def driver_at_codes(env, codes):
     return figures, measured["cpu_s"] + loss["cpu_s"]
 
 
+def eye_with_jitter(env, pulse):
+    """Statistical eye of the model's pulse with the transmitter's jitter.
+
+    The jitter deck of tx_ckbuf and tx_mux41 runs at this corner at 47% and
+    53% phase duty. Returns the figures and the CPU seconds of the deck and
+    of the eye.
+    """
+    folder = os.path.join(env["SIGNOFF_DIR"], "jitter")
+    values = modelparams.corner(folder, environ=os.environ)
+    figures, terms, deck_cpu = jitter.measure(values, folder)
+    start = time.process_time()
+    figures.update(stateye.figures(*pulse, terms))
+    return figures, deck_cpu + time.process_time() - start
+
+
 def eye_agreement_pct(model_mv, transistor_mv):
     """Model against transistor far-eye height, in percent of the transistor's."""
     if transistor_mv <= 0:
@@ -619,12 +637,15 @@ def main(argv):
             codes = dict(LOOPBACK_CODES)
 
         if mode == "model":
+            pulse = model_figures.pop("pulse")
             figures.update(model_figures)
             driver_figures, driver_cpu = driver_at_codes(env, codes)
             figures.update(driver_figures)
+            eye_figures, eye_cpu = eye_with_jitter(env, pulse)
+            figures.update(eye_figures)
             figures["rref_ohm"] = RREF_OHM
             figures["termination_ohm"] = TERMINATION_OHM
-            figures["cpu_s"] = cpu + driver_cpu
+            figures["cpu_s"] = cpu + driver_cpu + eye_cpu
             print_figures(figures)
             return
 
@@ -654,7 +675,8 @@ def main(argv):
         figures["cpu_s_per_bit"] = deck_cpu / (stop / UI)
     except (BenchError, aperture.BenchError, spicerun.SpiceError, txmeas.MeasureError,
             kitcells.KitError, modelparams.ParamsError, model.ModelError, driver.DriverError,
-            channel.SimulationError, ValueError, OSError) as error:
+            channel.SimulationError, jitter.JitterError, stateye.EyeError, ValueError,
+            OSError) as error:
         fail(str(error))
     print_figures(figures)
 

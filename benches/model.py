@@ -40,13 +40,6 @@ BENCH = "model/tx_lane_tb.sv"
 BUILD_TIMEOUT = 1800
 RUN_TIMEOUT = 900
 
-# The rates are estimates from the pulse response with 0.3 ps rms random
-# jitter and 0.5 mV rms of Gaussian noise at the far end, an assumed receiver
-# input noise that covers the 0.12 mV of thermal noise of the 100 ohm
-# termination over 8 GHz.
-JITTER_RMS_S = 0.3e-12
-NOISE_RMS_V = 0.5e-3
-
 
 class ModelError(Exception):
     """The model could not be built, run or read."""
@@ -315,102 +308,8 @@ def far_eye(t, v, ui=UI, compared=COMPARED):
 
 
 # ------------------------------------------------------------------------------
-# Bit error rate estimate
+# Pulse response
 # ------------------------------------------------------------------------------
-
-def log10_q(x):
-    """log10 of the Gaussian tail Q(x), valid far into the tail."""
-    x = np.asarray(x, dtype=float)
-    out = np.empty_like(x)
-    small = x < 30.0
-    out[small] = np.log10(0.5 * np.array([math.erfc(value / math.sqrt(2.0))
-                                          for value in x[small]]) + 1e-320)
-    large = x[~small]
-    out[~small] = (-large ** 2 / 2.0 - np.log(large * math.sqrt(2.0 * math.pi))
-                   + np.log1p(-1.0 / large ** 2 + 3.0 / large ** 4)) / math.log(10.0)
-    return out
-
-
-def isi_distribution(cursors, step):
-    """Probability of each ISI value on a grid of step volts, symbols +-1.
-
-    Returns (values, probabilities).
-    """
-    cursors = np.asarray(cursors, dtype=float)
-    reach = int(math.ceil(np.sum(np.abs(cursors)) / step)) + 1
-    pmf = np.zeros(2 * reach + 1)
-    pmf[reach] = 1.0
-    for cursor in cursors:
-        shift = int(round(cursor / step))
-        if shift == 0:
-            continue
-        moved = np.zeros_like(pmf)
-        if shift > 0:
-            moved[shift:] += pmf[:-shift]
-            moved[:-shift] += pmf[shift:]
-        else:
-            moved[:shift] += pmf[-shift:]
-            moved[-shift:] += pmf[:shift]
-        pmf = 0.5 * moved
-    values = (np.arange(pmf.size) - reach) * step
-    keep = pmf > 0
-    return values[keep], pmf[keep]
-
-
-def ber_estimate(t, pulse, ui=UI, jitter_s=JITTER_RMS_S, noise_v=NOISE_RMS_V, step=2e-5):
-    """log10 of the bit error rate at the best phase of a pulse response.
-
-    pulse is the far-end response to one bit against all zeros, so a symbol
-    a = +-1 contributes a * pulse / 2. At each phase the main cursor decides
-    and the other cursors add ISI over every pattern of random data. Random
-    jitter enters through the rms slope over the patterns, sqrt(sum of the
-    squared cursor slopes), times jitter_s, and adds to the noise in
-    quadrature. Returns (log10 BER, phase of the best rate in s from the peak).
-    """
-    t = np.asarray(t, dtype=float)
-    pulse = np.asarray(pulse, dtype=float)
-    if t.ndim != 1 or t.shape != pulse.shape or t.size < 4:
-        raise ModelError("pulse response needs matching 1-D time and value arrays")
-    dt = t[1] - t[0]
-    if not np.allclose(np.diff(t), dt, rtol=1e-6) or dt <= 0:
-        raise ModelError("pulse response must be evenly sampled")
-    if jitter_s < 0 or noise_v <= 0:
-        raise ModelError("jitter must be non-negative and noise positive")
-    samples = int(round(ui / dt))
-    if abs(samples * dt - ui) > 1e-3 * ui:
-        raise ModelError("the UI is not a whole number of samples")
-    peak = int(np.argmax(pulse))
-    if pulse[peak] <= 0:
-        raise ModelError("pulse response has no positive peak")
-    slope = np.gradient(pulse, dt)
-
-    best = (0.0, 0.0)
-    for offset in range(-samples // 2, samples - samples // 2):
-        centre = peak + offset
-        index = centre + samples * np.arange(-(centre // samples), (pulse.size - 1 - centre) // samples + 1)
-        main = index == centre
-        levels = pulse[index] / 2.0
-        signal = levels[main][0]
-        if signal <= 0:
-            continue
-        values, probabilities = isi_distribution(levels[~main], step)
-        sigma = total_sigma(noise_v, jitter_s, slope[index] / 2.0)
-        terms = np.log10(probabilities) + log10_q((signal + values) / sigma)
-        top = terms.max()
-        rate = top + math.log10(np.sum(10.0 ** (terms - top)))
-        if rate < best[0] or best == (0.0, 0.0):
-            best = (rate, offset * dt)
-    if best == (0.0, 0.0):
-        raise ModelError("the main cursor is never positive")
-    return best
-
-
-def total_sigma(noise_v, jitter_s, cursor_slopes):
-    """Noise and random jitter in quadrature, the jitter through the rms slope
-    over random data, sqrt(sum of the cursor slopes squared)."""
-    slopes = np.asarray(cursor_slopes, dtype=float)
-    return math.hypot(noise_v, jitter_s * math.sqrt(float(np.sum(slopes ** 2))))
-
 
 def pulse_from_block(t, v, settle_samples=100):
     """Pulse response from the block of one 1 bit sent among zeros."""
@@ -486,7 +385,8 @@ def run_model(folder, params, binary=None, taps=None, zcodes=None):
     zcodes    (pull-up, pull-down) to keep instead of calibrating
 
     Returns a dict of figures (see FIGURES) plus 'samples': (t, v, start_s)
-    of the far-end eye at the chosen taps and 'eyes': the search's eye heights.
+    of the far-end eye at the chosen taps, 'eyes': the search's eye heights
+    and 'pulse': (t, v) of the far-end pulse response at the chosen taps.
     """
     os.makedirs(folder, exist_ok=True)
     figures = {}
@@ -509,7 +409,6 @@ def run_model(folder, params, binary=None, taps=None, zcodes=None):
         raise ModelError(f"final run wrote no block {name} or pulse")
     eye = far_eye(*blocks[name])
     t_pulse, pulse = pulse_from_block(*blocks["pulse"])
-    ber, ber_phase = ber_estimate(t_pulse, pulse)
 
     figures.update({
         "pre": taps[0], "post": taps[1], "swing": taps[2],
@@ -517,8 +416,6 @@ def run_model(folder, params, binary=None, taps=None, zcodes=None):
         "far_eye_mv": eye["height_v"] * 1e3, "far_eye_errors": eye["errors"],
         "far_eye_bits": COMPARED, "far_eye_centre_ui": eye["centre_ui"],
         "wake_cycles": final["wake_cycles"], "bringup_us": final["bringup_us"],
-        "ber_log10": ber, "ber_phase_ps": ber_phase * 1e12,
-        "ber_jitter_ps": JITTER_RMS_S * 1e12, "ber_noise_mv": NOISE_RMS_V * 1e3,
         "pulse_peak_mv": float(np.max(pulse)) * 1e3,
         "loopback_errors": final["loopback_errors"], "loopback_bits": final["loopback_bits"],
         "loopback_locked": final["loopback_locked"],
@@ -528,6 +425,7 @@ def run_model(folder, params, binary=None, taps=None, zcodes=None):
     t, v = blocks[name]
     figures["samples"] = (t, v, eye["start_s"])
     figures["eyes"] = eyes
+    figures["pulse"] = (t_pulse, pulse)
     return figures
 
 
@@ -578,7 +476,7 @@ def scan_map(cells, mask_v=MASK_V):
 
 FIGURES = ["pre", "post", "swing", "zcode_pu", "zcode_pd", "trim", "far_eye_mv",
            "far_eye_errors", "far_eye_bits", "far_eye_centre_ui", "wake_cycles", "bringup_us",
-           "ber_log10", "ber_phase_ps", "ber_jitter_ps", "ber_noise_mv", "pulse_peak_mv",
+           "pulse_peak_mv",
            "loopback_errors", "loopback_bits", "loopback_locked", "digital_errors",
            "digital_bits", "search_settings", "build_cpu_s", "model_cpu_s"]
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_model.py     parameter reader, eye, search and error-rate estimate
+# test_model.py     parameter reader, eye, search and pulse response
 # ------------------------------------------------------------------------------
 
 import math
@@ -214,86 +214,8 @@ def test_parse_results_failures(text):
 
 
 # ------------------------------------------------------------------------------
-# Error-rate estimate
+# Pulse response
 # ------------------------------------------------------------------------------
-
-def flat_pulse(height, cursors=(), width_ui=1.0, span_ui=12):
-    """A pulse of flat cursors: height at UI 2 and cursors[k] at UI 3 + k, each
-    held over width_ui around its centre, so the slope is zero where it is read."""
-    t = np.arange(0.0, span_ui * UI, DT)
-    p = np.zeros_like(t)
-    for index, level in enumerate((height,) + tuple(cursors)):
-        centre = (2 + index + 0.5) * UI
-        p[np.abs(t - centre) < width_ui * UI / 2] = level
-    return t, p
-
-
-def q_function(x):
-    return 0.5 * math.erfc(x / math.sqrt(2))
-
-
-def test_ber_single_cursor_gaussian():
-    t, p = flat_pulse(0.010)
-    rate, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
-    assert rate == pytest.approx(math.log10(q_function(5.0)), abs=0.01)
-
-
-def test_ber_sigma_factor_two_shows():
-    t, p = flat_pulse(0.010)
-    narrow, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
-    wide, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=2e-3)
-    assert wide == pytest.approx(math.log10(q_function(2.5)), abs=0.01)
-    assert wide - narrow > 4.0
-
-
-def test_ber_post_cursor_averages_both_patterns():
-    t, p = flat_pulse(0.010, cursors=(0.004,))
-    rate, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
-    expected = 0.5 * (q_function(0.007 / 1e-3) + q_function(0.003 / 1e-3))
-    assert rate == pytest.approx(math.log10(expected), abs=0.01)
-
-
-def test_total_sigma_quadrature():
-    # slopes of 3 and 4 mV/ps give an rms slope of 5 mV/ps
-    assert model.total_sigma(0.0, 1e-12, [3e9, 4e9]) == pytest.approx(5e-3)
-    assert model.total_sigma(12e-3, 1e-12, [3e9, 4e9]) == pytest.approx(13e-3)
-    assert model.total_sigma(1e-3, 0.0, [3e9, 4e9]) == pytest.approx(1e-3)
-
-
-def test_ber_jitter_makes_it_worse():
-    # a raised cosine three UI wide has sloped neighbours at the peak
-    t = np.arange(0.0, 12 * UI, DT)
-    peak = 5 * UI
-    p = np.where(np.abs(t - peak) < 1.5 * UI, 0.005 * (1 + np.cos(np.pi * (t - peak) / (1.5 * UI))), 0.0)
-    quiet, _ = model.ber_estimate(t, p, jitter_s=0.0, noise_v=1e-3)
-    jittery, _ = model.ber_estimate(t, p, jitter_s=10e-12, noise_v=1e-3)
-    assert jittery > quiet + 0.3
-
-
-def test_ber_bad_input_fails():
-    t, p = flat_pulse(0.010)
-    with pytest.raises(ModelError):
-        model.ber_estimate(t, -p)
-    with pytest.raises(ModelError):
-        model.ber_estimate(t[::3][:-1], p[::3])
-    with pytest.raises(ModelError):
-        model.ber_estimate(t, p, noise_v=0.0)
-
-
-def test_log10_q_tail():
-    for x in (1.0, 5.0, 20.0, 29.9):
-        assert model.log10_q(np.array([x]))[0] == pytest.approx(math.log10(q_function(x)),
-                                                                abs=1e-3)
-    # the two branches meet at 30, where log10 Q falls by 13 a unit
-    near = model.log10_q(np.array([29.9999, 30.0001]))
-    assert abs(near[0] - near[1]) < 0.005
-
-
-def test_isi_distribution_two_cursors():
-    values, probabilities = model.isi_distribution([0.002, 0.001], 1e-4)
-    assert np.allclose(sorted(values), [-0.003, -0.001, 0.001, 0.003])
-    assert np.allclose(probabilities, 0.25)
-
 
 def test_pulse_from_block_needs_settled_start():
     t = np.arange(0.0, 400 * DT, DT)
