@@ -159,7 +159,8 @@ def synthetic_run(duty, main_rise, main_fall, bar_rise, bar_fall, delay=15e-12):
             waves[net] = wave(t, changes, 0)
     bits = [int(b) for b in
             jitter.txmeas.prbs7(jitter.PRBS_START + 4 * periods)[jitter.PRBS_START:]]
-    for net, rise, fall, sign in (("main", main_rise, main_fall, 1), ("mainb", bar_rise, bar_fall, -1)):
+    for net, rise, fall, sign in (("main", main_rise, main_fall, 1),
+                                  ("mainb", bar_rise, bar_fall, -1)):
         changes = []
         for n in range(1, len(bits)):
             if bits[n] != bits[n - 1]:
@@ -208,7 +209,8 @@ def deck_text(tmp_path_factory):
 
 
 def test_deck_phases_at_the_duty(deck_text):
-    widths = re.findall(r"^Vck\d+ \S+ vss PULSE\(\S+ \S+ \S+ \S+ \S+ (\S+) (\S+)\)", deck_text, re.M)
+    source = r"^Vck\d+ \S+ vss PULSE\(\S+ \S+ \S+ \S+ \S+ (\S+) (\S+)\)"
+    widths = re.findall(source, deck_text, re.M)
     assert len(widths) == 4
     for width, period in widths:
         assert float(width) + jitter.ser84.SOURCE_EDGE == pytest.approx(0.53 * float(period))

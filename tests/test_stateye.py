@@ -319,4 +319,5 @@ def test_figures_name_both_rates(plateau):
         assert math.isfinite(found[name])
     assert found["stat_eye_height_1e15_mv"] < found["stat_eye_height_1e12_mv"]
     assert found["stat_eye_width_1e15_ui"] < found["stat_eye_width_1e12_ui"]
-    assert found["stat_rj_ps"] == pytest.approx(0.3) and found["stat_noise_mv"] == pytest.approx(1.0)
+    assert found["stat_rj_ps"] == pytest.approx(0.3)
+    assert found["stat_noise_mv"] == pytest.approx(1.0)
