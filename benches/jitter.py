@@ -36,13 +36,14 @@ DECK_TIMEOUT = 900
 # The source's duty error is 3% either way (architecture, section 3).
 DUTIES = (0.47, 0.53)
 
-# One period lets the supply ramp and the first lane edges settle. The five
-# periods of PRBS7 from bit 37 that follow rise and fall in every window, 11
-# edges in all. Nine periods give two edges of each kind but cost 49 CPU s at
-# ss with doubled wire load, against 25 s for these five.
-SETTLE_PERIODS = 1
-PERIODS = 6
-PRBS_START = 33
+# The phases start at their steady levels, so only the first window after
+# the supply ramp is left out. The four periods of PRBS7 from bit 41 rise and
+# fall in every window after it, 9 edges in all. Nine periods give two edges
+# of each kind but cost 49 CPU s at ss with doubled wire load, and a whole
+# period of settling cost 11 s more at ff.
+PERIODS = 4
+PRBS_START = 41
+SETTLED = FIRST_EDGE + UI
 
 # The measured high time of every phase at the IP input must lie this close
 # to the duty asked for, or the source is not what the figure claims.
@@ -80,10 +81,15 @@ def deck(values, duty, folder):
               "Vss vss 0 0",
               ""]
 
-    # phases, duty set at the IP input
+    # phases, duty set at the IP input; ck180 and ck270 start high
     for k, name in enumerate(PHASES):
-        lines.append(ser84.clock_source(f"V{name}", f"{name}_src", FIRST_EDGE + k * UI, vdd,
-                                        invert=True, duty=duty))
+        if k < 2:
+            lines.append(ser84.clock_source(f"V{name}", f"{name}_src", FIRST_EDGE + k * UI, vdd,
+                                            invert=True, duty=duty))
+        else:
+            first_fall = FIRST_EDGE + (k - 2) * UI + (duty - 0.5) * PERIOD
+            lines.append(ser84.clock_source(f"V{name}", f"{name}_src", first_fall, vdd,
+                                            invert=False, duty=duty))
         lines.append(f"R{name} {name}_src {name}_in {CLOCK_SOURCE_OHM}")
         lines.append(kitcells.instance(name, CLOCK_DRIVER, {"A": f"{name}_in", "Y": name,
                                                              "VDD": "vdd", "VSS": "0"}))
@@ -224,18 +230,17 @@ def analyse(t, waves, vdd, duty):
     paths match, is given beside them.
     """
     half = vdd / 2
-    settled = FIRST_EDGE + SETTLE_PERIODS * PERIOD
     try:
-        duties = [ser84.phase_duty(t, waves[name], half, settled) for name in PHASES]
-        buffered = [ser84.phase_duty(t, waves[name], half, settled) for name in BUFFERED]
+        duties = [ser84.phase_duty(t, waves[name], half, SETTLED) for name in PHASES]
+        buffered = [ser84.phase_duty(t, waves[name], half, SETTLED) for name in BUFFERED]
     except ser84.BenchError as error:
         raise JitterError(f"duty {duty:g}: {error}") from None
     if max(abs(value - duty) for value in duties) > DUTY_TOLERANCE:
         raise JitterError(f"phases run at {min(duties):.3f} to {max(duties):.3f} duty, "
                           f"not {duty:g}")
 
-    single = [output_terms(t, waves[net], half, settled) for net in ("main", "mainb")]
-    difference = output_terms(t, waves["main"] - waves["mainb"], 0.0, settled)
+    single = [output_terms(t, waves[net], half, SETTLED) for net in ("main", "mainb")]
+    difference = output_terms(t, waves["main"] - waves["mainb"], 0.0, SETTLED)
     figures = {"mux_phase_duty": float(np.mean(buffered))}
     figures.update(worse_terms(single))
     figures["diff_dcd_s"] = difference["dcd_s"]

@@ -209,11 +209,15 @@ def deck_text(tmp_path_factory):
 
 
 def test_deck_phases_at_the_duty(deck_text):
-    source = r"^Vck\d+ \S+ vss PULSE\(\S+ \S+ \S+ \S+ \S+ (\S+) (\S+)\)"
-    widths = re.findall(source, deck_text, re.M)
-    assert len(widths) == 4
-    for width, period in widths:
-        assert float(width) + jitter.ser84.SOURCE_EDGE == pytest.approx(0.53 * float(period))
+    # a source low for width + edge drives its kit inverter high as long
+    source = r"^Vck\d+ \S+ vss PULSE\((\S+) (\S+) \S+ \S+ \S+ (\S+) (\S+)\)"
+    found = re.findall(source, deck_text, re.M)
+    assert len(found) == 4
+    for first, second, width, period in found:
+        high = float(width) + jitter.ser84.SOURCE_EDGE
+        if float(first) < float(second):
+            high = float(period) - high
+        assert high == pytest.approx(0.53 * float(period))
     for name in jitter.PHASES:
         assert re.search(rf"^R{name} {name}_src {name}_in 50$", deck_text, re.M)
 
