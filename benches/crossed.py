@@ -20,6 +20,9 @@ import sys
 import time
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cputime  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OUT = os.path.join(ROOT, "build", "corners")
@@ -112,7 +115,8 @@ def cells_of(name):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CrossedError(f"cannot read {path}: {error}") from None
     for bench in configured:
-        if bench.get("command") == BENCHES[name]["command"] and "cell" in bench:
+        command = cputime.bare_command(bench.get("command", ""))
+        if command == BENCHES[name]["command"] and "cell" in bench:
             cells = bench["cell"]
             return [cells] if isinstance(cells, str) else list(cells)
     return list(BENCHES[name]["cells"])
