@@ -9,7 +9,7 @@ MODE    ?= near
 DRIVER  ?= off
 CORNERS := tt ss ff
 
-.PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed \
+.PHONY: help lane loopback model wake zcomp zcal logic reset budget channel ser84 driver ring crossed \
         margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
 
 help:
@@ -19,6 +19,7 @@ help:
 	@echo "make model [CORNER=...]                 bring-up, calibration, FIR search and wake on the model"
 	@echo "make wake [CORNER=...]                  wake from idle on the model, in word clocks"
 	@echo "make zcomp [CORNER=...]                 comparator offset after trim, 16 mismatch seeds"
+	@echo "make zcal [CORNER=...]                  replica on transistors, the logic's calibration on the model"
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
@@ -64,6 +65,9 @@ wake: corner-ok model-binary
 
 zcomp: corner-ok
 	signoff sim $(CONFIG) zcomp --corner $(CORNER)
+
+zcal: corner-ok model-binary
+	signoff sim $(CONFIG) zcal --corner $(CORNER)
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt

@@ -22,7 +22,7 @@ RUN_FOLDER = ROOT / "build" / "wireload2x"
 # Benches
 # ------------------------------------------------------------------------------
 
-SIGNOFF_BENCHES = ["lane", "loopback", "model", "zcomp", "lbstart"]
+SIGNOFF_BENCHES = ["lane", "loopback", "model", "zcomp", "zcal", "lbstart"]
 BLOCK_BENCHES = {
     "ser84":        ["benches/ser84.py"],
     "ser84_duty47": ["benches/ser84.py", "--duty", "0.47"],
