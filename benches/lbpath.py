@@ -3,8 +3,8 @@
 # lbpath.py         loopback return path and loopback start testbench
 # ------------------------------------------------------------------------------
 """PRBS7 from the main mux through the pre-driver tap, tx_lbbuf, four
-tx_lbsamp and tx_lbdes, captured on ck2g, for two lb_en starts one 4 GHz
-cycle apart.
+tx_lbsamp and tx_lbdes, captured on ck2g, for two lb_en starts in one run,
+the second one 4 GHz cycle later against ck2g than the first.
 
 Usage: python3 benches/lbpath.py [--corner tt|ss|ff] [--wl 1|2] [--dir DIR]
 """
@@ -35,7 +35,7 @@ WORD      = 8 * UI
 T0        = 200e-12      # first ck0 source edge
 EDGE      = 15e-12
 RST_OFF   = 390e-12      # rst_n released clear of both ck0 edges
-EN_STARTS = (900e-12, 900e-12 + PERIOD)
+EN_FIRST  = 900e-12      # first lb_en rise
 # The logic's checker ignores its first two 32-bit words at lb after lb_en
 # rises. The bench leaves out only three ck2g words, because the first bit of
 # the third one can enter its mux window 27 ps after lb_en, before the route
@@ -44,11 +44,24 @@ IGNORED   = 3            # ck2g words left out after lb_en
 COMPARED  = 8            # words compared after each start
 CAPTURE   = 150e-12      # ck2g edge to the sampled capture flop output
 
-# ck2g rises about 120 ps after the later start at tt, so both starts compare
-# the words of the same ck2g edges. The run stops after the last of them; a
-# corner whose ck2g comes more than EDGE_WAIT late fails with too few words.
+# ck2g rises about 120 ps after an lb_en rise at EN_FIRST + PERIOD at tt. A
+# start's window closes after its last compared word has been captured; a
+# corner whose ck2g comes more than EDGE_WAIT after that phase fails with too
+# few words.
 EDGE_WAIT = 250e-12
-TSTOP     = EN_STARTS[-1] + EDGE_WAIT + (IGNORED + COMPARED - 1) * WORD + CAPTURE + 50e-12
+WINDOW    = EDGE_WAIT + (IGNORED + COMPARED - 1) * WORD + CAPTURE + 50e-12
+
+# Both starts share one run. lb_en falls when the first start's window closes
+# and stays low for at least OFF_TIME, which stops every sampler clock and
+# leaves tx_lbdes holding its last word, as the end of a loopback test would.
+# It rises again a whole number of ck2g cycles plus one 4 GHz cycle after the
+# first rise, so the second start meets ck2g one 4 GHz cycle later in phase.
+OFF_TIME  = WORD
+EN_CYCLES = int(np.ceil((WINDOW + OFF_TIME) / WORD - 1e-9))
+EN_RISES  = (EN_FIRST, EN_FIRST + PERIOD + EN_CYCLES * WORD)
+EN_FALL   = EN_FIRST + PERIOD + WINDOW
+ENDS      = (EN_FALL, EN_RISES[1] + WINDOW)
+TSTOP     = ENDS[-1]
 MAX_STEP  = 2.5e-12
 TIMEOUT   = 1800
 FIRE      = -1           # the pmos StrongARM fires on the falling ckf
@@ -122,11 +135,16 @@ def pwl_bits(bits, start, vdd, invert):
     return points
 
 
-def step_pwl(at, vdd, rising):
-    """Level change at `at`, written for a source that feeds a kit inverter."""
-    before, after = (vdd, 0.0) if rising else (0.0, vdd)
-    return (f"pwl(0 {before} {(at - EDGE / 2) * 1e12:.3f}p {before} "
-            f"{(at + EDGE / 2) * 1e12:.3f}p {after})")
+def step_pwl(changes, vdd):
+    """Level changes starting at each time of `changes`, the first one a
+    rise, written for a source that feeds a kit inverter (so inverted)."""
+    level = vdd
+    points = [f"0 {level:g}"]
+    for at in changes:
+        points.append(f"{at * 1e12:.3f}p {level:g}")
+        level = vdd - level
+        points.append(f"{(at + EDGE) * 1e12:.3f}p {level:g}")
+    return "pwl(" + " ".join(points) + ")"
 
 
 def source(name, net, line):
@@ -169,9 +187,10 @@ PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLER_PHASES = ("cks0", "cks90", "cks180", "cks270")
 
 
-def deck(corner, en_at, bits, data_file, ckbuf_ports=None):
+def deck(corner, bits, data_file, ckbuf_ports=None):
     vdd = corner["vdd"]
-    text = [f"* lbpath {corner['name']} wl={corner['wl']:g} lb_en at {en_at * 1e12:.0f} ps"]
+    text = [f"* lbpath {corner['name']} wl={corner['wl']:g} lb_en rises at "
+            + " and ".join(f"{at * 1e12:.0f}" for at in EN_RISES) + " ps"]
     text += corner["header"]
     if corner["netlist"] is None:
         blocks = BLOCKS + UPSTREAM + ((CLOCKS,) if ckbuf_ports else ())
@@ -196,8 +215,9 @@ def deck(corner, en_at, bits, data_file, ckbuf_ports=None):
         sampler_phases = list(SAMPLER_PHASES)
 
     text.append("* controls")
-    text.append(source("rst", "rst_n", f"Vrst rst_src 0 {step_pwl(RST_OFF, vdd, True)}"))
-    text.append(source("en", "lb_en", f"Ven en_src 0 {step_pwl(en_at, vdd, True)}"))
+    text.append(source("rst", "rst_n", f"Vrst rst_src 0 {step_pwl([RST_OFF - EDGE / 2], vdd)}"))
+    changes = [EN_RISES[0] - EDGE / 2, EN_FALL, EN_RISES[1] - EDGE / 2]
+    text.append(source("en", "lb_en", f"Ven en_src 0 {step_pwl(changes, vdd)}"))
     text.append("Vvref vref_src 0 {vdd/2}\nRvref vref_src vref 1k\nCvref vref 0 100f")
     for index, level in enumerate(SELECT):
         text.append(f"Vsel{index} sel{index}_src 0 {level * vdd:.4f}\n"
@@ -294,16 +314,19 @@ def edges(t, wave, level, direction=0):
 # Word check
 # ------------------------------------------------------------------------------
 
-def captured_words(waves, vdd, lb_en_at, ignored=IGNORED, least=COMPARED):
+def captured_words(waves, vdd, lb_en_at, ignored=IGNORED, least=COMPARED, until=None):
     """Words taken on ck2g after lb_en rises, the first `ignored` left out.
 
-    Returns (slots, words, unknown): the ck2g slot of each word (edge time
-    over one UI from T0, rounded), an (n, 8) array of lb0..lb7 and the count
-    of capture outputs that sat between 20 and 80% of vdd.
+    Only words whose capture output has settled before `until` (the end of
+    the run when None) are taken. Returns (slots, words, unknown): the ck2g
+    slot of each word (edge time over one UI from T0, rounded), an (n, 8)
+    array of lb0..lb7 and the count of capture outputs that sat between 20
+    and 80% of vdd.
     """
     t = waves["time"]
+    until = t[-1] if until is None else min(until, t[-1])
     clock = edges(t, waves["ck2g"], vdd / 2, +1)
-    clock = clock[(clock > lb_en_at) & (clock + CAPTURE < t[-1])]
+    clock = clock[(clock > lb_en_at) & (clock + CAPTURE < until)]
     clock = clock[ignored:]
     if len(clock) < least:
         raise BenchError(f"only {len(clock)} ck2g edges to compare after lb_en")
@@ -391,18 +414,23 @@ def window(data_edges, clock_edges):
         raise BenchError(str(error)) from None
 
 
-def timing(waves, vdd, settled):
-    """Sampling offset, tx_lbdes re-latch and word margins after settled."""
+def timing(waves, vdd, settled, until=None):
+    """Sampling offset, tx_lbdes re-latch and word margins between settled
+    and until (the end of the run when None)."""
     t = waves["time"]
+    until = t[-1] if until is None else min(until, t[-1])
     half = vdd / 2
     result = {}
 
-    data = edges(t, waves["lbin"], half)
-    data = data[data > settled - UI]
+    def between(wave, start, direction=0):
+        found = edges(t, wave, half, direction)
+        return found[(found > start) & (found < until)]
+
+    data = between(waves["lbin"], settled - UI)
     offsets = []
     for k in range(4):
-        clocks = edges(t, waves[f"xs{k}.ckf"], half, FIRE)
-        clocks = clocks[(clocks > settled) & (clocks < t[-1] - UI)]
+        clocks = between(waves[f"xs{k}.ckf"], settled, FIRE)
+        clocks = clocks[clocks < until - UI]
         if len(clocks) < 8:
             raise BenchError(f"sampler {k} clock has too few edges")
         try:
@@ -415,19 +443,17 @@ def timing(waves, vdd, settled):
 
     setups, holds = [], []
     for k in range(4):
-        found = edges(t, waves[f"q{k}"], half)
-        clocks = edges(t, waves[RELATCH[k]], half, +1)
-        setup, hold = window(found[found > settled], clocks[clocks > settled - PERIOD])
+        setup, hold = window(between(waves[f"q{k}"], settled),
+                             between(waves[RELATCH[k]], settled - PERIOD, +1))
         setups.append(setup)
         holds.append(hold)
     result["lbdes_setup_ps"] = min(setups) * 1e12
     result["lbdes_hold_ps"] = min(holds) * 1e12
 
-    ck2g = edges(t, waves["ck2g"], half, +1)
+    ck2g = between(waves["ck2g"], settled - WORD, +1)
     setups, holds = [], []
     for k in range(8):
-        found = edges(t, waves[f"lb{k}"], half)
-        setup, hold = window(found[found > settled], ck2g[ck2g > settled - WORD])
+        setup, hold = window(between(waves[f"lb{k}"], settled), ck2g)
         setups.append(setup)
         holds.append(hold)
     result["word_setup_ps"] = min(setups) * 1e12
@@ -475,28 +501,31 @@ def run(corner, folder, use_ckbuf):
     with open(os.path.join(folder, "kitcells.sp"), "w") as handle:
         handle.write(kitcells.extract(KIT))
 
-    # one start at a time, each from a cold supply
-    starts, timings, enables, cpu = [], [], [], []
-    for number, en_at in enumerate(EN_STARTS, 1):
-        data = f"wave_{number}.txt"
-        if os.path.exists(os.path.join(folder, data)):
-            os.remove(os.path.join(folder, data))
-        with open(os.path.join(folder, f"lbpath_{number}.sp"), "w") as handle:
-            handle.write(deck(corner, en_at, bits, data, ckbuf_ports))
-        try:
-            cpu.append(spicerun.run(folder, f"lbpath_{number}.sp", TIMEOUT))
-        except spicerun.SpiceError as error:
-            raise BenchError(f"start {number}: {error}") from None
+    if os.path.exists(os.path.join(folder, "wave.txt")):
+        os.remove(os.path.join(folder, "wave.txt"))
+    with open(os.path.join(folder, "lbpath.sp"), "w") as handle:
+        handle.write(deck(corner, bits, "wave.txt", ckbuf_ports))
+    try:
+        cpu = spicerun.run(folder, "lbpath.sp", TIMEOUT)
+    except spicerun.SpiceError as error:
+        raise BenchError(str(error)) from None
 
-        waves = load(os.path.join(folder, data))
-        lb_en = edges(waves["time"], waves["lb_en"], corner["vdd"] / 2, +1)
-        if len(lb_en) != 1:
-            raise BenchError(f"start {number}: lb_en rises {len(lb_en)} times")
-        slots, words, unknown = captured_words(waves, corner["vdd"], lb_en[0])
-        starts.append((slots, words, unknown))
-        every = captured_words(waves, corner["vdd"], lb_en[0], ignored=0)
-        enables.append((lb_en[0], every[0], every[1]))
-        timings.append(timing(waves, corner["vdd"], lb_en[0] + (IGNORED + 1) * WORD))
+    waves = load(os.path.join(folder, "wave.txt"))
+    t, vdd = waves["time"], corner["vdd"]
+    rises = edges(t, waves["lb_en"], vdd / 2, +1)
+    falls = edges(t, waves["lb_en"], vdd / 2, -1)
+    if len(rises) != len(EN_RISES) or len(falls) != 1:
+        raise BenchError(f"lb_en rises {len(rises)} times and falls {len(falls)} times, "
+                         f"expected {len(EN_RISES)} and 1")
+
+    # each start is judged up to the end of its own window, which for the
+    # first is where the lb_en source begins to fall
+    starts, timings, enables = [], [], []
+    for lb_en_at, until in zip(rises, ENDS):
+        starts.append(captured_words(waves, vdd, lb_en_at, until=until))
+        every = captured_words(waves, vdd, lb_en_at, ignored=0, until=until)
+        enables.append((lb_en_at, every[0], every[1]))
+        timings.append(timing(waves, vdd, lb_en_at + (IGNORED + 1) * WORD, until))
 
     figures = check_starts(bits, starts)
 
@@ -508,9 +537,9 @@ def run(corner, folder, use_ckbuf):
     figures.update(worst_timing(timings))
     figures.update({f"instances_{block}": count
                     for block, count in count_instances().items()})
-    for number, seconds in enumerate(cpu, 1):
-        figures[f"cpu_s_{number}"] = seconds
-    figures["cpu_s"] = sum(cpu)
+    figures["lb_en_off_ps"] = (rises[1] - falls[0]) * 1e12
+    figures["simulated_ui"] = TSTOP / UI
+    figures["cpu_s"] = cpu
     return figures
 
 

@@ -17,7 +17,7 @@ import txmeas  # noqa: E402
 UI = lbpath.UI
 WORD = lbpath.WORD
 VDD = 0.7
-BITS = txmeas.prbs7(200)
+BITS = txmeas.prbs7(400)
 
 
 # ------------------------------------------------------------------------------
@@ -155,6 +155,137 @@ def test_unknown_outputs_count_as_errors():
     figures = lbpath.check_starts(BITS, [first, second])
     assert figures["lb_errors_1"] >= 1
     assert figures["start_errors"] >= 1
+
+
+# ------------------------------------------------------------------------------
+# Both starts in one run
+# ------------------------------------------------------------------------------
+# A synthetic run in which lb_en rises at word 5, falls after word 18 and rises
+# again one 4 GHz cycle later in phase at word 21.
+
+FIRST_RISE = START
+FIRST_END = lbpath.T0 + 18 * WORD
+SECOND_RISE = lbpath.T0 + 21 * WORD + lbpath.PERIOD
+
+
+def one_run_starts(**kwargs):
+    waves = capture_waves(24, FIRST_RISE, words=36, **kwargs)
+    return [lbpath.captured_words(waves, VDD, FIRST_RISE, until=FIRST_END),
+            lbpath.captured_words(waves, VDD, SECOND_RISE)]
+
+
+def test_schedule_of_the_two_starts():
+    first, second = lbpath.EN_RISES
+    phase = (second - first) % WORD
+    assert phase == pytest.approx(lbpath.PERIOD, abs=1e-15)
+    assert second - lbpath.EN_FALL >= lbpath.OFF_TIME - 1e-15
+    assert lbpath.EN_FALL == pytest.approx(lbpath.ENDS[0])
+    assert lbpath.TSTOP == pytest.approx(lbpath.ENDS[1])
+    # both windows reach equally far past the ck2g phase they start at
+    assert lbpath.ENDS[0] - first - lbpath.PERIOD == pytest.approx(lbpath.ENDS[1] - second)
+
+
+def test_step_pwl_inverts_for_the_kit_inverter():
+    text = lbpath.step_pwl([100e-12, 500e-12], VDD)
+    assert text.startswith("pwl(") and text.endswith(")")
+    numbers = text[4:-1].replace("p", "e-12").split()
+    times = [float(value) for value in numbers[0::2]]
+    levels = [float(value) for value in numbers[1::2]]
+    assert times == pytest.approx([0, 100e-12, 115e-12, 500e-12, 515e-12])
+    # the net rises at the first change, so the source falls there
+    assert levels == pytest.approx([VDD, VDD, 0.0, 0.0, VDD])
+
+
+def test_words_end_at_the_window():
+    first, second = one_run_starts()
+    # ck2g words 5 to 17 are captured before the first window ends
+    assert len(first[1]) == 13 - lbpath.IGNORED
+    assert first[0][-1] == int(round((17 * WORD + CK2G_DELAY) / UI))
+    assert second[0][0] > first[0][-1] + 8
+    assert len(first[1]) >= lbpath.COMPARED and len(second[1]) >= lbpath.COMPARED
+
+
+def test_one_run_without_slip_passes():
+    figures = lbpath.check_starts(BITS, one_run_starts())
+    assert figures["start_slips"] == 0
+    assert figures["start_errors"] == 0
+    assert figures["latency_bits_1"] == figures["latency_bits_2"] == 24
+
+
+def test_one_run_slip_in_the_second_start_fails():
+    # from the first word of the second start on, every word is one bit late
+    figures = lbpath.check_starts(BITS, one_run_starts(shift_after=21))
+    assert figures["start_slips"] == 1
+    assert figures["latency_bits_2"] == 23
+    assert figures["lb_errors_1"] == 0
+    assert figures["lb_errors_2"] > 8
+
+
+def test_too_short_window_fails():
+    waves = capture_waves(24, FIRST_RISE, words=36)
+    with pytest.raises(lbpath.BenchError):
+        lbpath.captured_words(waves, VDD, FIRST_RISE, until=FIRST_RISE + 10 * WORD)
+
+
+# ------------------------------------------------------------------------------
+# Timing window
+# ------------------------------------------------------------------------------
+# Samplers fire 10 ps after each bit centre, the sampler outputs change 30 ps
+# after the first sampler's clock and are re-latched 100 ps later, and the
+# word changes 200 ps before each ck2g rise.
+
+RUN = 8e-9
+STEP = 1e-12
+FIRE_LATE = 10e-12
+RELATCH_SETUP = 100e-12
+WORD_SETUP = 200e-12
+
+
+def square(t, first, period, high, rising=True):
+    """A square wave whose first edge (rising or falling) is at first."""
+    phase = np.mod(t - first, period)
+    wave = np.where(phase < high, VDD, 0.0) if rising else np.where(phase < high, 0.0, VDD)
+    return np.where(t < first, 0.0 if rising else VDD, wave)
+
+
+def timing_waves():
+    t = np.arange(0.0, RUN, STEP)
+    waves = {"time": t}
+    waves["lbin"] = square(t, 5e-12, 2 * UI, UI)
+    for k in range(4):
+        fire = 5e-12 + k * UI + UI / 2 + FIRE_LATE
+        waves[f"xs{k}.ckf"] = square(t, fire, lbpath.PERIOD, lbpath.PERIOD / 2, rising=False)
+        waves[f"q{k}"] = square(t, 5e-12 + UI / 2 + FIRE_LATE + 30e-12, 2 * lbpath.PERIOD,
+                                lbpath.PERIOD)
+    relatch = 5e-12 + UI / 2 + FIRE_LATE + 30e-12 + RELATCH_SETUP
+    waves["xdes.c3"] = square(t, relatch, lbpath.PERIOD, lbpath.PERIOD / 2)
+    waves["xdes.c1"] = square(t, relatch, lbpath.PERIOD, lbpath.PERIOD / 2)
+    waves["ck2g"] = square(t, 100e-12 + WORD_SETUP, WORD, WORD / 2)
+    for k in range(8):
+        waves[f"lb{k}"] = square(t, 100e-12, 2 * WORD, WORD)
+    return waves
+
+
+def test_timing_of_a_known_path():
+    result = lbpath.timing(timing_waves(), VDD, 1e-9)
+    assert result["sample_offset_ui"] == pytest.approx(FIRE_LATE / UI, abs=0.02)
+    assert result["lbdes_setup_ps"] == pytest.approx(RELATCH_SETUP * 1e12, abs=2)
+    assert result["lbdes_hold_ps"] == pytest.approx((lbpath.PERIOD - RELATCH_SETUP) * 1e12, abs=2)
+    assert result["word_setup_ps"] == pytest.approx(WORD_SETUP * 1e12, abs=2)
+    assert result["word_hold_ps"] == pytest.approx((WORD - WORD_SETUP) * 1e12, abs=2)
+
+
+def test_timing_ends_at_the_window():
+    waves = timing_waves()
+    t = waves["time"]
+    # a late q0 glitch 5 ps ahead of a re-latch edge, after the window
+    late = lbpath.edges(t, waves["xdes.c3"], VDD / 2, +1)
+    late = late[late > 6e-9][0]
+    glitch = (t > late - 5e-12) & (t < late + 20e-12)
+    waves["q0"] = np.where(glitch, VDD - waves["q0"], waves["q0"])
+    assert lbpath.timing(waves, VDD, 1e-9)["lbdes_setup_ps"] < 6
+    assert lbpath.timing(waves, VDD, 1e-9, until=6e-9)["lbdes_setup_ps"] == pytest.approx(
+        RELATCH_SETUP * 1e12, abs=2)
 
 
 # ------------------------------------------------------------------------------
