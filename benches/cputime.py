@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# cputime.py        CPU of a whole run and of each bench in it
+# cputime.py        CPU of the whole run and of each bench
 # ------------------------------------------------------------------------------
 """CPU time of the sign-off run, in total and by bench and corner.
 
