@@ -21,7 +21,7 @@ endif
 PYTHON       ?= $(abspath $(VENV))/bin/python3
 SIMRUN        = $(PYTHON) benches/simrun.py
 
-.PHONY: help lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed \
+.PHONY: help lane loopback model wake zcomp zcal logic reset budget channel ser84 driver ring crossed \
         margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
 
 help:
@@ -31,6 +31,7 @@ help:
 	@echo "make model [CORNER=...] [WL=...]        bring-up, calibration, FIR search and wake on the model, driver at its codes"
 	@echo "make wake [CORNER=...] [WL=...]         wake from idle on the model alone, in word clocks"
 	@echo "make zcomp [CORNER=...] [WL=...]        comparator offset after trim, 16 mismatch seeds"
+	@echo "make zcal [CORNER=...] [WL=...]         replica on transistors, the logic's calibration on the model"
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
@@ -83,6 +84,10 @@ wake: corner-ok kit-ok model-binary
 zcomp: corner-ok kit-ok
 	$(SIMRUN) --out $(RUNS)/zcomp-$(CORNER)-wl$(WL) -- \
 	  signoff sim $(CONFIG) zcomp --corner $(CORNER) --at wl=$(WL)
+
+zcal: corner-ok kit-ok model-binary
+	$(SIMRUN) --out $(RUNS)/zcal-$(CORNER)-wl$(WL) -- \
+	  signoff sim $(CONFIG) zcal --corner $(CORNER) --at wl=$(WL)
 
 logic:
 	$(SIMRUN) --out $(RUNS)/logic -- signoff sim $(CONFIG) logic --corner tt
@@ -145,7 +150,7 @@ ifeq ($(MODE),near)
 loopback: kit-ok
 endif
 check: kit-ok venv
-lane loopback model wake zcomp logic reset budget channel ser84 driver ring crossed wireload2x \
+lane loopback model wake zcomp zcal logic reset budget channel ser84 driver ring crossed wireload2x \
 test: venv
 
 venv: $(VENV)/installed
