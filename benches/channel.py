@@ -18,6 +18,10 @@ import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL_FILE = ROOT / "channel" / "channel.sp"
+
+# The lane and model benches take another channel netlist from this variable,
+# for tests and design work. Sign-off never sets it.
+CHANNEL_VARIABLE = "LANE_CHANNEL"
 PLOT_FILE = ROOT / "doc" / "channel_loss.png"
 TIMEOUT_S = 300
 
@@ -260,6 +264,61 @@ def image_impedance(freqs_hz, folder=None, channel_file=CHANNEL_FILE, subckt=SEC
     finally:
         if holder is not None:
             holder.cleanup()
+
+
+def channel_in_use():
+    """The channel netlist of the lane benches, channel/channel.sp unless LANE_CHANNEL is set."""
+    value = os.environ.get(CHANNEL_VARIABLE)
+    if value is None:
+        return CHANNEL_FILE
+    path = Path(value)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.is_file():
+        raise SimulationError(f"{CHANNEL_VARIABLE} names a missing channel file: {value}")
+    return path.resolve()
+
+
+# ------------------------------------------------------------------------------
+# Latency
+# ------------------------------------------------------------------------------
+# The step is run over a span that doubles until it has crossed half its final
+# level and settled over its last quarter, so a channel of any length is
+# measured without a span chosen for it.
+
+LATENCY_FIRST_SPAN = 2e-9
+LATENCY_SPANS = 5                # up to 32 ns
+SETTLED = 0.02                   # of the final level, peak to peak
+LEAST_GAIN = 0.01                # settled level of a 1 V step that counts as a channel
+
+
+def half_crossing(t, v, level):
+    """First time v reaches level, interpolated, or None."""
+    above = np.flatnonzero(v >= level)
+    if not above.size or above[0] == 0:
+        return None
+    index = above[0]
+    fraction = (level - v[index - 1]) / (v[index] - v[index - 1])
+    return t[index - 1] + fraction * (t[index] - t[index - 1])
+
+
+def step_latency(folder, dt_s, pads=True, channel_file=CHANNEL_FILE, subckt="channel"):
+    """Latency of the channel and the step response (t, v) it was taken from.
+
+    The latency runs from the 50% point of the source step (dt_s/2) to the
+    first crossing of half the settled far-end level.
+    """
+    span = LATENCY_FIRST_SPAN
+    for _ in range(LATENCY_SPANS):
+        t, v = step_response(folder, dt_s, span, pads, channel_file, subckt)
+        final = v[-1]
+        if final >= LEAST_GAIN:
+            half = half_crossing(t, v, final / 2)
+            last = v[t >= 0.75 * span]
+            if half is not None and half < 0.75 * span and np.ptp(last) <= SETTLED * final:
+                return half - dt_s / 2, t, v
+        span *= 2
+    raise SimulationError(f"the channel step has not settled within {span / 2e-9:.0f} ns")
 
 
 # ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ Run from the project's root with the SIGNOFF_* variables set, as
 `python3 benches/lane.py model|lane|loopback`.
 """
 
+import math
 import os
 import sys
 
@@ -37,7 +38,7 @@ WORD = 8 * UI                    # one ck2g cycle carries eight bits
 FIRST_EDGE = 100e-12             # first rising edge of ck0 at the source
 RESET_RELEASE = 0.35e-9
 DATA_START = 0.85e-9 + FIRST_EDGE + PERIOD / 2
-PREAMBLE = 24
+PREAMBLE = 16
 COMPARED = 127
 WORDS = -(-(PREAMBLE + COMPARED) // 8)
 ENERGY_WORDS = -(-COMPARED // 8)
@@ -50,12 +51,45 @@ DECK_TIMEOUT = 3600
 
 # The deck stops once the last compared bit has crossed the pipeline and the
 # channel (lane) or come back as a loopback word on ck2g (loopback). The lane
-# slices floor(150.7 + TAIL - phase) bits and needs 151 + latency of them, so
-# 26 UI serves a latency of up to 24 UI (20 to 21 measured). The loopback
-# needs 24 + latency + 127 bits in whole words after the data start, the last
-# ck2g edge left out: 44 UI give at least 23 words at any ck2g phase, 184 bits,
-# enough for a latency of up to 33 bits (27 measured).
-TAIL_UI = {"lane": 26, "loopback": 44}
+# slices floor(141.7 + tail - phase) bits after the data start and needs
+# PREAMBLE + latency + COMPARED of them, so a tail of latency + 3 UI serves
+# any bit phase and also holds the energy window. Its latency is the pipeline
+# to the pad and the channel's, which the model step measures on the channel
+# in use. The pipeline takes at most 12.5 UI: the lane latency was 20 to 21 UI
+# at every corner on the project's channel, whose step crosses half-way
+# 8.76 UI after the source's.
+PIPELINE_UI = 12.5
+SLICE_MARGIN_UI = 3
+
+# The loopback compares whole words read CAPTURE_READ after each ck2g edge
+# from the first edge after the data start, which can come up to a word
+# later. Its latency through the loopback path is 27 bits at every corner
+# (design notes, section 2.8) and needs no channel, so its tail holds the
+# words that carry PREAMBLE + 27 + COMPARED bits at the latest ck2g phase.
+LOOPBACK_LATENCY_BITS = 27
+CAPTURE_READ = 150e-12
+
+
+def longest_lane_latency(channel_latency_s):
+    """Largest lane latency in bits that the lane deck is cut for."""
+    if not 0 < channel_latency_s < 100e-9:
+        raise BenchError(f"channel latency of {channel_latency_s:.4g} s is not a channel's")
+    return math.ceil(PIPELINE_UI + channel_latency_s / UI)
+
+
+def tail_ui(mode, channel_latency_s=None):
+    """UI simulated after the last compared bit leaves the launch flops."""
+    if mode == "loopback":
+        words = -(-(PREAMBLE + LOOPBACK_LATENCY_BITS + COMPARED) // 8)
+        return math.ceil(8 * words + CAPTURE_READ / UI - PREAMBLE - COMPARED)
+    if channel_latency_s is None:
+        raise BenchError("the lane deck needs the latency of the channel in use")
+    return longest_lane_latency(channel_latency_s) + SLICE_MARGIN_UI
+
+
+def deck_stop(mode, channel_latency_s=None):
+    return DATA_START + (PREAMBLE + COMPARED + tail_ui(mode, channel_latency_s)) * UI
+
 
 # The DC operating point of the latch-rich deck does not converge, so the
 # transient starts from zero with the bench supply ramped up before the
@@ -222,14 +256,15 @@ def supply_network():
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(env, mode, bits, codes):
+def deck(env, mode, bits, codes, channel_latency_s=None):
     vdd = env["vdd"]
     run = env["SIGNOFF_DIR"]
+    stop = deck_stop(mode, channel_latency_s)
     lines = [f"kurbel-tx {mode} deck",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {os.path.join(ROOT, 'circuits', 'tx_top.sp')}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             f".include {channel.channel_in_use()}",
              f".include {os.path.join(run, 'kitcells.sp')}",
              ""]
 
@@ -312,7 +347,6 @@ def deck(env, mode, bits, codes):
               "Xterm farp farn far_term",
               ""]
 
-    stop = DATA_START + (WORDS * 8 + TAIL_UI[mode]) * UI
     saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
     saved += SUPPLY_PROBES[1:]
     saved += [f"v(lbq{j})" for j in range(8)]
@@ -454,8 +488,8 @@ def analyse_loopback(env, sent):
         raise BenchError(f"ck2g shows {len(edges)} rising edges after the data start")
     t_lb, flops = txmeas.read_wrdata(os.path.join(run, "lb.txt"), 8)
     received = []
-    for edge in edges[:-1]:
-        levels = [txmeas.sample(t_lb, q, [edge + 150e-12])[0] for q in flops]
+    for edge in [edge for edge in edges if edge + CAPTURE_READ <= t_lb[-1]]:
+        levels = [txmeas.sample(t_lb, q, [edge + CAPTURE_READ])[0] for q in flops]
         received += [0 if level > env["vdd"] / 2 else 1 for level in levels]
     received = np.array(received, dtype=np.uint8)
     errors, first, offset = compare_stream(sent, received)
@@ -610,6 +644,9 @@ def main(argv):
     figures = {}
     try:
         env = environment()
+        if os.environ.get(channel.CHANNEL_VARIABLE) is not None:
+            print(f"lane bench: channel {channel.channel_in_use()} from "
+                  f"{channel.CHANNEL_VARIABLE}", file=sys.stderr)
         cpu = 0.0
         if mode in ("model", "lane"):
             model_figures, model_cpu = model_step(env)
@@ -631,11 +668,13 @@ def main(argv):
         sent = txmeas.prbs7(WORDS * 8)
         with open(os.path.join(env["SIGNOFF_DIR"], "stimulus.txt"), "w") as handle:
             handle.write("".join(str(b) for b in sent) + "\n")
-        text, stop = deck(env, mode, sent, codes)
+        latency = model_figures["channel_latency_ps"] * 1e-12 if mode == "lane" else None
+        text, stop = deck(env, mode, sent, codes, latency)
         deck_cpu = simulate(env, text)
         cpu += deck_cpu
         if mode == "lane":
             figures = analyse_lane(env, sent, stop)
+            figures["channel_latency_ps"] = model_figures["channel_latency_ps"]
             figures["model_far_eye_mv"] = model_figures["far_eye_mv"]
             figures["eye_agree_pct"] = eye_agreement_pct(model_figures["far_eye_mv"],
                                                          figures["far_eye_mv"])

@@ -12,6 +12,7 @@ corner of kitcells.CORNERS (or the SIGNOFF_* values given) when run by hand:
 """
 
 import argparse
+import math
 import os
 import sys
 
@@ -31,7 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = 62.5e-12
 PERIOD = 4 * UI
 DT = 2.5e-12                    # model tick
-STEP_SPAN = 3e-9                # channel step response kept by the model
+STEP_SETTLE = 2.5e-9            # channel step kept past the channel's latency
 CODES = 64
 RREF = 206.25
 SOURCE_OHM = 100.0              # differential source of the channel step
@@ -527,16 +528,26 @@ def window_delays(t, windows, out, half, settled):
 # ------------------------------------------------------------------------------
 
 def channel_step(folder):
-    """Far-end response to a 1 V differential step behind 2 x 50 ohm, on the tick."""
-    t, v = channel.step_response(folder, DT, STEP_SPAN)
+    """Far-end response to a 1 V differential step behind 2 x 50 ohm, on the tick.
+
+    Returns the response and the channel's latency. The span kept is the
+    latency and STEP_SETTLE, which is 3.05 ns on the project's channel.
+    """
+    path = channel.channel_in_use()
+    latency, t, v = channel.step_latency(folder, DT, channel_file=path)
+    span = DT * math.ceil((latency + STEP_SETTLE) / DT)
+    if t[-1] < span - DT / 2:
+        t, v = channel.step_response(folder, DT, span, channel_file=path)
+    keep = t <= span + DT / 2
+    t, v = t[keep], v[keep]
     if not np.allclose(np.diff(t), DT, rtol=1e-6):
         raise ParamsError("channel step is not on the model tick")
     # the last nanosecond must be near its end value, or the span is too short
-    tail = v[t > STEP_SPAN - 1e-9]
+    tail = v[t > span - 1e-9]
     if np.ptp(tail) > 0.02 * abs(v[-1]):
         raise ParamsError(f"channel step still moves by {1e3 * np.ptp(tail):.1f} mV in its "
                           "last nanosecond")
-    return v
+    return v, latency
 
 
 # ------------------------------------------------------------------------------
@@ -595,7 +606,7 @@ def measure(values, folder):
     cpu += spent
     clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
     cpu += spent
-    step = channel_step(os.path.join(folder, "channel"))
+    step, latency = channel_step(os.path.join(folder, "channel"))
     cmp, spent = calibration(values, os.path.join(folder, "calibration"))
     cpu += spent
 
@@ -603,6 +614,7 @@ def measure(values, folder):
     measured.update(clocks)
     measured.update(cmp)
     measured.update({"drv_pu_g": pull_up, "drv_pd_g": pull_down, "chan_step_v": step,
+                     "chan_latency_s": latency,
                      "code_pu_50": code_pu, "code_pd_50": code_pd, "cpu_s": cpu})
     return measured
 
@@ -679,6 +691,7 @@ def write_params(folder, name="tt", wl=1.0, environ=None):
         "cmp_offset_mv": measured["cmp_offset_v"] * 1e3,
         "cmp_trim_step_mv": measured["cmp_trim_step_v"] * 1e3,
         "channel_dc_gain": float(measured["chan_step_v"][-1]),
+        "channel_latency_ps": measured["chan_latency_s"] * 1e12,
     }
     return path, figures
 

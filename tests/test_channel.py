@@ -18,6 +18,7 @@ import channel  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SECTIONS = ROOT / "tests" / "cases" / "channel_sections.sp"
+STRIPLINE = ROOT / "tests" / "cases" / "channel_stripline.sp"
 UI = 62.5e-12
 
 
@@ -83,16 +84,16 @@ ATTENUATOR = "\n".join(f"R1{side} in{side} m{side} {SERIES:.6f}\n"
 # product of two sinc functions. The AC sources are +1 and -1 V, so the
 # transfer to the differential far-end voltage from the 1 V source is S21/2.
 
-def test_pulse_response_matches_ifft_of_s21(tmp_path):
+def pulse_and_ifft(tmp_path, span, period, channel_file=channel.CHANNEL_FILE):
+    """Transient pulse response and the same pulse through the FFT of S21."""
     dt = 0.5e-12
-    span = 4e-9
-    t, v = channel.pulse_response(UI, dt, span, pads=True, folder=tmp_path / "tran")
+    t, v = channel.pulse_response(UI, dt, span, pads=True, folder=tmp_path / "tran",
+                                  channel_file=channel_file)
 
-    period = 16e-9
     df = 1 / period
     freqs = np.arange(1, int(round(100e9 / df)) + 1) * df
-    response = channel.s21(freqs, pads=True, folder=tmp_path / "ac")
-    response_dc = channel.s21([1e3], pads=True, folder=tmp_path / "dc")
+    response = channel.s21(freqs, pads=True, folder=tmp_path / "ac", channel_file=channel_file)
+    response_dc = channel.s21([1e3], pads=True, folder=tmp_path / "dc", channel_file=channel_file)
 
     points = int(round(period / dt))
     grid = np.arange(points // 2 + 1) * df
@@ -101,6 +102,11 @@ def test_pulse_response_matches_ifft_of_s21(tmp_path):
     transfer[1:freqs.size + 1] = response / 2
     pulse = UI * np.sinc(grid * UI) * np.sinc(grid * dt) * np.exp(-1j * np.pi * grid * (UI + dt))
     v_fft = np.fft.irfft(transfer * pulse, points)[:t.size] * points * df
+    return t, v, v_fft
+
+
+def test_pulse_response_matches_ifft_of_s21(tmp_path):
+    t, v, v_fft = pulse_and_ifft(tmp_path, 4e-9, 16e-9)
 
     peak = v.max()
     assert v_fft.max() == pytest.approx(peak, rel=0.03)
@@ -217,6 +223,83 @@ def test_channel_bench_figures(signoff_env):
     assert values["loss_db_pads"] > values["loss_db"]
     assert 47.5 <= values["zimage_min_ohm"] <= values["zimage_max_ohm"] <= 52.5
     assert values["delay_ps"] == pytest.approx(500, abs=25)
+
+
+# ------------------------------------------------------------------------------
+# Held-out stripline
+# ------------------------------------------------------------------------------
+# A 50 ohm stripline of about 2.5 ns with a connector two thirds along, for
+# the benches' channel choice. Its pulse takes about 2.5 ns to arrive and the
+# reflection between connector and far pad 1.7 ns more, so the transient runs
+# 8 ns and the S21 grid is 32 ns long.
+
+def test_stripline_loss_at_8_ghz(tmp_path):
+    response = channel.s21([1e9, 8e9], folder=tmp_path, channel_file=STRIPLINE)
+    loss = -20 * np.log10(np.abs(response))
+    assert loss[1] == pytest.approx(14.0, abs=0.2)
+    assert loss[0] < loss[1] / 4
+
+
+def test_stripline_image_impedance(tmp_path):
+    image = np.abs(channel.image_impedance(np.linspace(1e9, 8e9, 15), tmp_path, STRIPLINE))
+    assert image.min() >= 47.5
+    assert image.max() <= 52.5
+
+
+def test_stripline_pulse_matches_ifft_of_s21(tmp_path):
+    t, v, v_fft = pulse_and_ifft(tmp_path, 8e-9, 32e-9, STRIPLINE)
+    peak = v.max()
+    assert 2.4e-9 < t[v.argmax()] < 2.7e-9
+    assert v_fft.max() == pytest.approx(peak, rel=0.03)
+    assert abs(t[v.argmax()] - t[v_fft.argmax()]) <= 2e-12
+    assert np.abs(v - v_fft).max() <= 0.01 * peak
+    assert 0.05 < peak < 0.5
+
+
+def test_stripline_bench_figures(signoff_env):
+    values = figures(run_bench(signoff_env, "--channel", str(STRIPLINE)))
+    assert values["loss_db"] == pytest.approx(14.0, abs=0.2)
+    assert values["delay_ps"] == pytest.approx(2500, abs=50)
+    assert 47.5 <= values["zimage_min_ohm"] <= values["zimage_max_ohm"] <= 52.5
+
+
+# ------------------------------------------------------------------------------
+# Latency and channel choice
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay", [500e-12, 5e-9])
+def test_latency_of_a_lossless_line(tmp_path, delay):
+    # 5 ns needs two doublings of the first span
+    path = known_channel(tmp_path, "known_line", TLINE.replace("500p", f"{delay * 1e12:.0f}p"))
+    latency, t, step = channel.step_latency(tmp_path / "step", 1e-12, pads=False,
+                                            channel_file=path, subckt="known_line")
+    assert latency == pytest.approx(delay, abs=1e-12)
+    assert t[-1] >= delay
+    assert step[-1] == pytest.approx(0.5, abs=0.002)
+
+
+def test_latency_of_the_stripline_and_the_project_channel(tmp_path):
+    long, _, _ = channel.step_latency(tmp_path / "strip", 2.5e-12, channel_file=STRIPLINE)
+    short, _, _ = channel.step_latency(tmp_path / "project", 2.5e-12)
+    assert 2.45e-9 < long < 2.65e-9
+    assert 0.45e-9 < short < 0.65e-9
+
+
+def test_latency_of_a_blocking_channel_fails(tmp_path):
+    path = known_channel(tmp_path, "blocked", "Cp inp outp 1p\nCn inn outn 1p")
+    with pytest.raises(channel.SimulationError):
+        channel.step_latency(tmp_path / "step", 2.5e-12, pads=False, channel_file=path,
+                             subckt="blocked")
+
+
+def test_channel_in_use(monkeypatch, tmp_path):
+    monkeypatch.delenv(channel.CHANNEL_VARIABLE, raising=False)
+    assert channel.channel_in_use() == channel.CHANNEL_FILE
+    monkeypatch.setenv(channel.CHANNEL_VARIABLE, "tests/cases/channel_stripline.sp")
+    assert channel.channel_in_use() == STRIPLINE
+    monkeypatch.setenv(channel.CHANNEL_VARIABLE, str(tmp_path / "absent.sp"))
+    with pytest.raises(channel.SimulationError):
+        channel.channel_in_use()
 
 
 # ------------------------------------------------------------------------------

@@ -205,7 +205,9 @@ def test_print_figures_repeats_a_list(capsys):
 def deck_text(mode="lane"):
     env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
            "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0}
-    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES))
+    latency = 0.545e-9 if mode == "lane" else None
+    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES),
+                        latency)
     return text
 
 

@@ -59,10 +59,16 @@ MAIN = 0.060
 POST = -0.015
 SUPPLY_A = 5e-3
 
+# Channel latencies of the step's half-way point: the project's channel and
+# the held-out stripline of tests/cases
+PROJECT_CHANNEL_S = 0.545e-9
+STRIPLINE_S = 2.539e-9
 
-def lane_case(folder, latency, sent_at_far_end=SENT, **ramp):
-    stop = lane.DATA_START + (lane.WORDS * 8 + lane.TAIL_UI["lane"]) * UI
-    first_bit_at = lane.DATA_START + (latency + 0.45) * UI
+
+def lane_case(folder, latency, sent_at_far_end=SENT, channel_s=PROJECT_CHANNEL_S, edge_ui=0.45,
+              **ramp):
+    stop = lane.deck_stop("lane", channel_s)
+    first_bit_at = lane.DATA_START + (latency + edge_ui) * UI
     t, v = synthetic.far_end(sent_at_far_end, first_bit_at, UI, MAIN, POST, 20e-12, stop)
     synthetic.write_wrdata(folder / "far.txt", t, [v / 2, -v / 2])
     write_supply(folder, t, np.full(t.size, SUPPLY_A),
@@ -74,8 +80,7 @@ def first_compared_at_far_end(latency):
     return lane.DATA_START + (latency + 0.45 + lane.PREAMBLE) * UI
 
 
-# 24 is the longest latency that the lane deck's tail is written for
-@pytest.mark.parametrize("latency", [10, 13, 24])
+@pytest.mark.parametrize("latency", [10, 13, 21])
 def test_lane_known_latency_and_eye(tmp_path, latency):
     stop = lane_case(tmp_path, latency)
     figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
@@ -88,6 +93,35 @@ def test_lane_known_latency_and_eye(tmp_path, latency):
     assert figures["vdd_bounce_mv"] == pytest.approx(2e3 * VDD_RING, rel=1e-3)
     assert figures["vss_bounce_mv"] == pytest.approx(2e3 * VSS_RING, rel=1e-3)
     assert figures["decap_charge_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# The deck's tail serves the longest latency that the channel's own allows at
+# any bit phase and no more: bit edges 0.79 UI after a UI of the data start put
+# the bit phase at 0.99, the latest that the analysis slices from.
+@pytest.mark.parametrize("channel_s, longest", [(PROJECT_CHANNEL_S, 22), (STRIPLINE_S, 54)])
+def test_lane_tail_holds_the_longest_latency(tmp_path, channel_s, longest):
+    assert lane.longest_lane_latency(channel_s) == longest
+    for edge_ui in (0.45, 0.79):
+        stop = lane_case(tmp_path, longest, channel_s=channel_s, edge_ui=edge_ui)
+        figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+        assert figures["prbs_errors"] == 0
+        assert figures["alignment_bits"] == -longest
+        assert figures["far_eye_mv"] == pytest.approx(2 * (MAIN + POST) * 1e3, abs=0.05)
+
+
+@pytest.mark.parametrize("channel_s, longest", [(PROJECT_CHANNEL_S, 22), (STRIPLINE_S, 54)])
+def test_lane_tail_is_one_bit_short_past_the_longest_latency(tmp_path, channel_s, longest):
+    stop = lane_case(tmp_path, longest + 1, channel_s=channel_s, edge_ui=0.79)
+    with pytest.raises(lane.BenchError, match="leaves no 127 bits"):
+        lane.analyse_lane(environment(tmp_path), SENT, stop)
+
+
+def test_lane_deck_needs_the_channel_latency():
+    with pytest.raises(lane.BenchError):
+        lane.deck_stop("lane")
+    with pytest.raises(lane.BenchError):
+        lane.deck_stop("lane", 0.0)
+    assert lane.deck_stop("lane", STRIPLINE_S) > lane.deck_stop("lane", PROJECT_CHANNEL_S)
 
 
 def test_lane_energy_over_whole_words(tmp_path):
@@ -252,7 +286,8 @@ def loopback_case(folder, firing, output_setup, flips=(), stop=LOOPBACK_STOP,
     assert len(columns) == len(lane.LOOPBACK_PROBES)
     synthetic.write_wrdata(folder / "lbtiming.txt", t, columns)
     synthetic.write_wrdata(folder / "pads.txt", t, [np.full(t.size, PADS[0]), np.full(t.size, PADS[1])])
-    write_supply(folder, t, np.full(t.size, LOOPBACK_SUPPLY_A), lane.DATA_START + 22 * UI)
+    write_supply(folder, t, np.full(t.size, LOOPBACK_SUPPLY_A),
+                 lane.DATA_START + (lane.PREAMBLE - 2) * UI)
 
 
 # Worst sampling offset and worst re-latch margins in both orders: the largest
@@ -290,11 +325,11 @@ def test_loopback_known_figures(tmp_path, case):
 @pytest.mark.parametrize("inside", [True, False])
 def test_loopback_bounce_window_ends_at_the_last_capture(tmp_path, inside):
     # a spike just before or just after the ck2g edge that captures the last
-    # compared bit (latency 16: received bits 40 to 166, the last in word 20)
+    # compared bit (latency 16: received bits 32 to 158, the last in word 19)
     firing, output_setup, _, _, _ = CASES["early"]
     loopback_case(tmp_path, firing, output_setup)
     t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
-    last_capture = CK2G_FIRST + 20 * lane.WORD
+    last_capture = CK2G_FIRST + 19 * lane.WORD
     when = last_capture - 20e-12 if inside else last_capture + 20e-12
     write_supply(tmp_path, t, np.full(t.size, LOOPBACK_SUPPLY_A), when)
     figures = lane.analyse_loopback(environment(tmp_path), SENT)
@@ -305,15 +340,24 @@ def test_loopback_bounce_window_ends_at_the_last_capture(tmp_path, inside):
 
 
 def test_loopback_deck_tail_holds_the_longest_latency(tmp_path):
-    # the deck's own stop, ck2g at the latest phase after the data start and
-    # the 33-bit latency that the loopback tail is written for
-    stop = lane.DATA_START + (lane.WORDS * 8 + lane.TAIL_UI["loopback"]) * UI
+    # the deck's own stop and ck2g at the latest phase after the data start:
+    # the 22 words that hold the measured 27-bit latency serve up to 33 bits
+    stop = lane.deck_stop("loopback")
     firing, output_setup, _, _, _ = CASES["early"]
     loopback_case(tmp_path, firing, output_setup, stop=stop,
                   ck2g_first=lane.DATA_START + lane.WORD - 1e-12, latency=33)
     figures = lane.analyse_loopback(environment(tmp_path), SENT)
     assert figures["prbs_errors"] == 0
     assert figures["alignment_bits"] == -33
+
+
+def test_loopback_deck_tail_is_one_bit_short_past_the_longest_latency(tmp_path):
+    stop = lane.deck_stop("loopback")
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup, stop=stop,
+                  ck2g_first=lane.DATA_START + lane.WORD - 1e-12, latency=34)
+    with pytest.raises(lane.BenchError, match="leaves no 127 bits"):
+        lane.analyse_loopback(environment(tmp_path), SENT)
 
 
 def test_loopback_timing_alone(tmp_path):

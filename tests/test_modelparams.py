@@ -298,3 +298,33 @@ def test_calibration_carries_wire_load(tmp_path, monkeypatch):
     modelparams.calibration(values, str(tmp_path / "calibration"))
     assert given["SIGNOFF_WL"] == "2"
     assert (given["SIGNOFF_RSCALE"], given["SIGNOFF_CSCALE"]) == ("1.2", "1.2")
+
+
+# ------------------------------------------------------------------------------
+# Channel step
+# ------------------------------------------------------------------------------
+# The span follows the channel's latency: about 3.05 ns on the project's
+# channel and 5.04 ns on the held-out 2.5 ns stripline, which stopped the
+# model step when the span was a fixed 3 ns.
+
+@pytest.mark.parametrize("channel_file, latency", [(None, 0.545e-9),
+                                                   ("tests/cases/channel_stripline.sp", 2.539e-9)])
+def test_channel_step_follows_the_latency(tmp_path, monkeypatch, channel_file, latency):
+    if channel_file is None:
+        monkeypatch.delenv("LANE_CHANNEL", raising=False)
+    else:
+        monkeypatch.setenv("LANE_CHANNEL", channel_file)
+    step, found = modelparams.channel_step(str(tmp_path))
+    assert found == pytest.approx(latency, abs=5e-12)
+    span = (step.size - 1) * modelparams.DT
+    assert span == pytest.approx(latency + modelparams.STEP_SETTLE, abs=modelparams.DT)
+    assert step[-1] == pytest.approx(0.49, abs=0.01)
+    half = np.argmax(step > step[-1] / 2) * modelparams.DT
+    assert half == pytest.approx(latency, abs=modelparams.DT)
+
+
+def test_channel_step_too_short_to_settle_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("LANE_CHANNEL", "tests/cases/channel_stripline.sp")
+    monkeypatch.setattr(modelparams, "STEP_SETTLE", 0.5e-9)
+    with pytest.raises(ParamsError, match="still moves"):
+        modelparams.channel_step(str(tmp_path))
