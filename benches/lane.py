@@ -119,6 +119,9 @@ LOOPBACK_CODES = {
     "zcode_pd": 23,
 }
 
+# Design work only: taps that replace the FIR search
+TAPS_VARIABLE = "LANE_TAPS"
+
 # Fixed bench elements, printed by the model bench with its figures
 RREF_OHM = 206.25
 TERMINATION_OHM = 50.0
@@ -580,13 +583,32 @@ def model_step(env):
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
     params, params_figures = modelparams.write_params(folder, environ=os.environ)
     binary, build_cpu = model.build(folder)
-    figures = model.run_model(folder, params, binary)
+    figures = model.run_model(folder, params, binary, forced_taps())
     figures.pop("samples")
     figures.pop("eyes")
     figures.update(params_figures)
     figures["build_cpu_s"] = build_cpu
     cpu = params_figures["params_cpu_s"] + build_cpu + figures["model_cpu_s"]
     return figures, cpu
+
+
+def forced_taps():
+    """Taps from LANE_TAPS ("pre post swing") in place of the FIR search, or None.
+
+    For design work on a setting that the search does not choose. Sign-off
+    never sets it.
+    """
+    value = os.environ.get(TAPS_VARIABLE)
+    if value is None:
+        return None
+    try:
+        taps = tuple(int(word) for word in value.split())
+        codemap.select_bits(*taps)
+    except (TypeError, ValueError):
+        raise BenchError(f"{TAPS_VARIABLE} must name an applied setting as 'pre post swing', "
+                         f"got '{value}'") from None
+    print(f"lane bench: taps {taps} from {TAPS_VARIABLE}, no FIR search", file=sys.stderr)
+    return taps
 
 
 def model_codes(figures):

@@ -279,3 +279,21 @@ def test_environment_needs_cscale(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CSCALE")
     with pytest.raises(lane.BenchError):
         lane.environment()
+
+
+# ------------------------------------------------------------------------------
+# Forced taps for design work
+# ------------------------------------------------------------------------------
+
+def test_forced_taps(monkeypatch):
+    monkeypatch.delenv(lane.TAPS_VARIABLE, raising=False)
+    assert lane.forced_taps() is None
+    monkeypatch.setenv(lane.TAPS_VARIABLE, "3 13 0")
+    assert lane.forced_taps() == (3, 13, 0)
+
+
+@pytest.mark.parametrize("value", ["3 13", "3 x 0", "", "7 30 0", "8 0 0"])
+def test_forced_taps_refused(monkeypatch, value):
+    monkeypatch.setenv(lane.TAPS_VARIABLE, value)
+    with pytest.raises(lane.BenchError):
+        lane.forced_taps()
