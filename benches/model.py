@@ -183,10 +183,11 @@ def parse_results(text):
 
 
 def run(binary, params, folder, task, taps=(0, 0, 0), eye_name=None, log_name=None,
-        zcodes=None):
+        zcodes=None, plusargs=()):
     """Run the model once; return (figures, eye file path, CPU seconds).
 
-    zcodes (pull-up, pull-down) are written with override instead of calibrating."""
+    zcodes (pull-up, pull-down) are written with override instead of calibrating.
+    plusargs are passed on as they are (+stimulus= and +drive_ui= of the drive task)."""
     if not os.path.isfile(binary):
         raise ModelError(f"no model binary {binary}")
     if not os.path.isfile(params):
@@ -202,6 +203,7 @@ def run(binary, params, folder, task, taps=(0, 0, 0), eye_name=None, log_name=No
                f"+eye={eye_name}", f"+pre={pre}", f"+post={post}", f"+swing={swing}"]
     if zcodes is not None:
         command += [f"+zcode_pu={zcodes[0]}", f"+zcode_pd={zcodes[1]}"]
+    command += list(plusargs)
     before = _children_cpu()
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,

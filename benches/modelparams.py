@@ -342,38 +342,8 @@ def analyse_edges(t, waves, vdd):
 
     half = vdd / 2
     settled = DRIVER_START + 2 * UI
-    rise_at = DRIVER_START + DRIVER_RISE * UI
-    fall_at = DRIVER_START + DRIVER_FALL * UI
-    low = float(np.mean(padp[(t > rise_at - 3 * UI) & (t < rise_at - 0.5 * UI)]))
-    high = float(np.mean(padp[(t > fall_at - 3 * UI) & (t < fall_at - 0.5 * UI)]))
-    if high - low < 0.1 * vdd:
-        raise ParamsError(f"padp swings only {1e3 * (high - low):.1f} mV")
-
-    def cross(wave, level, after, direction):
-        found = edges(t, wave, level, after, direction)
-        if not found.size:
-            raise ParamsError("an expected edge is missing from the driver run")
-        return found[0]
-
-    rise = (cross(padp, low + 0.8 * (high - low), rise_at - UI, +1)
-            - cross(padp, low + 0.2 * (high - low), rise_at - UI, +1))
-    fall = (cross(padp, low + 0.2 * (high - low), fall_at - UI, -1)
-            - cross(padp, low + 0.8 * (high - low), fall_at - UI, -1))
-
-    # Whole edges, as the share of the transition done, because a pad edge
-    # settles more slowly than its 20 to 80% time says and an isolated bit
-    # does not reach its level.
-    low_after = float(np.mean(padp[(t > fall_at + 3 * UI) & (t < fall_at + 5.5 * UI)]))
-    middle = (low + high) / 2
-    offsets = np.arange(EDGE_SAMPLES) * DT - EDGE_LEAD
-    rise_50 = cross(padp, middle, rise_at - UI, +1)
-    fall_50 = cross(padp, (high + low_after) / 2, fall_at - UI, -1)
-    edge_rise = (np.interp(rise_50 + offsets, t, padp) - low) / (high - low)
-    edge_fall = (high - np.interp(fall_50 + offsets, t, padp)) / (high - low_after)
-    for name, table in (("rising", edge_rise), ("falling", edge_fall)):
-        if table[0] > 0.1 or table[-1] < 0.9:
-            raise ParamsError(f"the {name} pad edge runs from {table[0]:.2f} to {table[-1]:.2f} "
-                              "of its step over the table")
+    step = pad_edges(t, padp, DRIVER_START + DRIVER_RISE * UI, DRIVER_START + DRIVER_FALL * UI,
+                     0.1 * vdd)
 
     # main rising pulls padp up and padn down
     main_up = edges(t, main, half, settled, +1)
@@ -392,15 +362,266 @@ def analyse_edges(t, waves, vdd):
     weights = np.array([codemap.HALF_UNITS[group] for group in range(12)], dtype=float)
     mean_bus = float(np.sum(bus_delay.mean(axis=2) * weights) / (2 * weights.sum()))
     main_edges = edges(t, main, half, settled)
-    pad_delay = np.mean([paired_delay(main_edges, edges(t, pad, middle, settled), 2 * UI)
+    pad_delay = np.mean([paired_delay(main_edges, edges(t, pad, step["middle"], settled), 2 * UI)
                          for pad in (padp, padn)])
     tap_edges = edges(t, tap, half, settled)
-    return {"drv_rise_s": rise, "drv_fall_s": fall, "drv_edge_rise": edge_rise,
-            "drv_edge_fall": edge_fall, "predrv_delay_s": mean_bus,
-            "bus_delay_s": bus_delay, "drv_delay_s": float(pad_delay - mean_bus),
+    return {"drv_rise_s": step["rise_s"], "drv_fall_s": step["fall_s"],
+            "drv_edge_rise": step["edge_rise"], "drv_edge_fall": step["edge_fall"],
+            "predrv_delay_s": mean_bus, "bus_delay_s": bus_delay,
+            "drv_delay_s": float(pad_delay - mean_bus),
             "lbtap_delay_s": paired_delay(main_edges, tap_edges, 2 * UI),
             "lbbuf_delay_s": paired_delay(tap_edges, edges(t, route, half, settled), 4 * UI),
-            "pad_low_v": low, "pad_high_v": high}
+            "pad_low_v": step["low"], "pad_high_v": step["high"]}
+
+
+def pad_edges(t, pad, rise_at, fall_at, least):
+    """Levels, 20 to 80% times and whole edge tables of a pad step up and back.
+
+    The pad rises near rise_at and falls near fall_at, with at least 3 UI
+    settled before each edge and 5.5 UI after the fall. The tables hold the
+    share of the transition done every DT from EDGE_LEAD before its 50%
+    crossing, because a pad edge settles more slowly than its 20 to 80% time
+    says and an isolated bit does not reach its level.
+    """
+    def level(start, stop):
+        return float(np.mean(pad[(t > start) & (t < stop)]))
+
+    def cross(value, after, direction):
+        found = edges(t, pad, value, after, direction)
+        if not found.size:
+            raise ParamsError("an expected pad edge is missing from the driver run")
+        return found[0]
+
+    low = level(rise_at - 3 * UI, rise_at - 0.5 * UI)
+    high = level(fall_at - 3 * UI, fall_at - 0.5 * UI)
+    low_after = level(fall_at + 3 * UI, fall_at + 5.5 * UI)
+    if high - low < least:
+        raise ParamsError(f"the pad swings only {1e3 * (high - low):.1f} mV")
+
+    rise = (cross(low + 0.8 * (high - low), rise_at - UI, +1)
+            - cross(low + 0.2 * (high - low), rise_at - UI, +1))
+    fall = (cross(low + 0.2 * (high - low), fall_at - UI, -1)
+            - cross(low + 0.8 * (high - low), fall_at - UI, -1))
+    offsets = np.arange(EDGE_SAMPLES) * DT - EDGE_LEAD
+    rise_50 = cross((low + high) / 2, rise_at - UI, +1)
+    fall_50 = cross((high + low_after) / 2, fall_at - UI, -1)
+    edge_rise = (np.interp(rise_50 + offsets, t, pad) - low) / (high - low)
+    edge_fall = (high - np.interp(fall_50 + offsets, t, pad)) / (high - low_after)
+    for name, table in (("rising", edge_rise), ("falling", edge_fall)):
+        if table[0] > 0.1 or table[-1] < 0.9:
+            raise ParamsError(f"the {name} pad edge runs from {table[0]:.2f} to {table[-1]:.2f} "
+                              "of its step over the table")
+    return {"low": low, "high": high, "middle": (low + high) / 2, "rise_s": rise, "fall_s": fall,
+            "edge_rise": edge_rise, "edge_fall": edge_fall}
+
+
+# ------------------------------------------------------------------------------
+# Pre-driver and driver at each select
+# ------------------------------------------------------------------------------
+# Each cursor's input stage drives the pass trees of the groups that select it
+# and the parked side of some others: a main group leaves its post side on
+# post, a post group its main side on main and an idle group its pre side on
+# pre. The fewer units hang on an input stage, the faster its edge, so a group
+# reaches its bus sooner at pre (at most 7 units) than at main. This deck runs
+# a setting with all three cursors and toggles each cursor alone in its own
+# slot, then drv_en. A group's delay at a select is its all-main delay plus a
+# slope in the units fully on its input and one in the units parked there,
+# both fitted here against the all-main run.
+
+SELECT_TAPS = (3, 13, 0)
+SELECT_BITS = 47
+SELECT_SLOTS = {"pre": (5, 10), "post": (16, 21), "idle": (36, 41)}   # UI of the padp rise, fall
+MAIN_TOGGLES = (27, 28, 29, 30)
+SELECT_PROBES = (["v(pre)", "v(main)", "v(post)", "v(drv_en)", "v(padp)", "v(padn)"]
+                 + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)])
+FIT_LIMIT = 3e-12               # largest residual of the load fit
+
+
+def select_streams():
+    """Levels of pre, main, post and drv_en, a UI each.
+
+    Outside its slot every group pulls padp down: main 0, pre and post 1
+    (their groups drive the inverted cursor) and the driver enabled.
+    """
+    pre = [0 if SELECT_SLOTS["pre"][0] <= k < SELECT_SLOTS["pre"][1] else 1 for k in range(SELECT_BITS)]
+    post = [0 if SELECT_SLOTS["post"][0] <= k < SELECT_SLOTS["post"][1] else 1
+            for k in range(SELECT_BITS)]
+    main = [sum(k >= toggle for toggle in MAIN_TOGGLES) % 2 for k in range(SELECT_BITS)]
+    drv_en = [0 if SELECT_SLOTS["idle"][0] <= k < SELECT_SLOTS["idle"][1] else 1
+              for k in range(SELECT_BITS)]
+    return {"pre": pre, "main": main, "post": post, "drv_en": drv_en}
+
+
+def input_loads(select):
+    """Half-units fully on and parked on the pre, main and post input stages."""
+    roles = [select[2 * group] | (select[2 * group + 1] << 1) for group in range(12)]
+    full = {role: sum(codemap.HALF_UNITS[g] for g in range(12) if roles[g] == role)
+            for role in (codemap.IDLE, codemap.MAIN, codemap.PRE, codemap.POST)}
+    parked = {codemap.MAIN: full[codemap.POST], codemap.POST: full[codemap.MAIN],
+              codemap.PRE: full[codemap.IDLE]}
+    return roles, {role: (full[role], parked[role])
+                   for role in (codemap.MAIN, codemap.PRE, codemap.POST)}
+
+
+def driver_selects(values, folder, code_pu, code_pd, main_delay):
+    """Delays and edges of the pre-driver and driver at each select.
+
+    main_delay is the bus delay table of the all-main run at the same codes.
+    The deck runs in mission mode (lb_en low), with lb_tap loaded by tx_lbbuf.
+    """
+    folder = os.path.abspath(folder)
+    vdd = values["vdd"]
+    lines = deck_head(values, "pre-driver and driver at each select")
+    lines += stand_in_inverter()
+    lines += [f".include {os.path.join(folder, 'kitcells.sp')}",
+              f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {vdd:.4f})"]
+
+    streams = select_streams()
+    for name in ("pre", "main", "post"):
+        for net, bits in ((name, streams[name]), (f"{name}b", [1 - b for b in streams[name]])):
+            lines += bit_source(f"s{net}", bits, DRIVER_START, vdd)
+            lines.append(f"X{net} s{net} {net} vdd 0 mp_inv")
+            lines.append(wire(net))
+    lines += bit_source("drv_en", [1 - b for b in streams["drv_en"]], DRIVER_START, vdd)
+    lines.append(wire("drv_en"))
+
+    for index, bit in enumerate(codemap.select_bits(*SELECT_TAPS)):
+        lines += static(f"sel{index}", bit, vdd)
+    for bit in range(6):
+        lines += static(f"zcode_pu{bit}", (code_pu >> bit) & 1, vdd)
+        lines += static(f"zcode_pd{bit}", (code_pd >> bit) & 1, vdd)
+    lines += static("lb_en", 0, vdd)
+
+    sel = " ".join(f"sel{i}" for i in range(24))
+    gp = " ".join(f"gp{g}" for g in range(12))
+    gn = " ".join(f"gn{g}" for g in range(12))
+    zpu = " ".join(f"zcode_pu{i}" for i in range(6))
+    zpd = " ".join(f"zcode_pd{i}" for i in range(6))
+    stop = DRIVER_START + SELECT_BITS * UI
+    lines += [f"Xpre pre preb main mainb post postb {sel} drv_en lb_en lb_tap {gp} {gn} vdd 0 tx_predrv",
+              f"Xsst {gp} {gn} {zpu} {zpd} padp padn vdd 0 tx_sst",
+              "Xlbbuf lb_tap lb_en lb_route vdd 0 tx_lbbuf",
+              f"Vmid mid 0 {vdd / 2:.4f}",
+              "Rtp padp mid 50",
+              "Rtn padn mid 50",
+              ".save " + " ".join(SELECT_PROBES),
+              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
+              ".control", "run", "set numdgt=15",
+              "wrdata selects.txt " + " ".join(SELECT_PROBES),
+              "quit", ".endc", ".end"]
+    cpu = simulate(folder, "selects", lines)
+    try:
+        t, waves = txmeas.read_wrdata(os.path.join(folder, "selects.txt"), len(SELECT_PROBES))
+    except txmeas.MeasureError as error:
+        raise ParamsError(str(error)) from None
+    return analyse_selects(t, waves, vdd, main_delay), cpu
+
+
+def analyse_selects(t, waves, vdd, main_delay):
+    """Load slopes, idle delays, and edges and driver delays of each select.
+
+    Returns bus_select_s (each group's bus delay at its select in this run,
+    [side][group][direction] as in the all-main table), full_slope_s and
+    park_slope_s ([side][direction], s per half-unit), fit_s (the largest
+    residual), idle_delay_s (from drv_en to each bus) and, for pre, post and
+    idle, edge_rise, edge_fall and drv_delay_s.
+    """
+    cursors = {codemap.PRE: waves[0], codemap.MAIN: waves[1], codemap.POST: waves[2]}
+    drv_en, padp, padn = waves[3], waves[4], waves[5]
+    buses = [waves[6:18], waves[18:30]]
+    half = vdd / 2
+    settled = DRIVER_START + 2 * UI
+    weights = np.array(codemap.HALF_UNITS, dtype=float)
+    roles, loads = input_loads(codemap.select_bits(*SELECT_TAPS))
+
+    # bus delays at the select each group serves; a main group pulls padp up
+    # on a rising cursor, a pre or post group on a falling one
+    measured = np.zeros((2, 12, 2))
+    for group in range(12):
+        cursor = cursors[roles[group]]
+        rising = edges(t, cursor, half, settled, +1)
+        falling = edges(t, cursor, half, settled, -1)
+        padp_up = rising if roles[group] == codemap.MAIN else falling
+        padp_down = falling if roles[group] == codemap.MAIN else rising
+        for side in range(2):
+            up, down = (padp_up, padp_down) if side == 0 else (padp_down, padp_up)
+            bus = buses[side][group]
+            measured[side, group, 0] = paired_delay(up, edges(t, bus, half, settled, -1), 2 * UI)
+            measured[side, group, 1] = paired_delay(down, edges(t, bus, half, settled, +1), 2 * UI)
+
+    # slopes in the units fully on and parked on the group's input stage,
+    # against the all-main run (66 half-units fully on main, none parked)
+    rows = np.array([[loads[roles[group]][0] - codemap.TOTAL_HALF, loads[roles[group]][1]]
+                     for group in range(12)], dtype=float)
+    full_slope = np.zeros((2, 2))
+    park_slope = np.zeros((2, 2))
+    fit = 0.0
+    for side in range(2):
+        for direction in range(2):
+            shift = measured[side, :, direction] - np.asarray(main_delay)[side, :, direction]
+            slopes = np.linalg.lstsq(rows, shift, rcond=None)[0]
+            full_slope[side, direction], park_slope[side, direction] = slopes
+            fit = max(fit, float(np.max(np.abs(rows @ slopes - shift))))
+    if fit > FIT_LIMIT:
+        raise ParamsError(f"the pre-driver load fit leaves {fit * 1e12:.2f} ps, more than "
+                          f"{FIT_LIMIT * 1e12:.0f} ps")
+
+    # edges and driver delay of the groups of one select toggling alone
+    figures = {"bus_select_s": measured, "full_slope_s": full_slope, "park_slope_s": park_slope,
+               "fit_s": fit}
+    for name, role in (("pre", codemap.PRE), ("post", codemap.POST)):
+        rise_at, fall_at = (DRIVER_START + k * UI for k in SELECT_SLOTS[name])
+        step = pad_edges(t, padp, rise_at, fall_at, 0.02 * vdd)
+        inside = (t > rise_at - 2 * UI) & (t < fall_at + 2 * UI)
+        cursor_edges = edges(t[inside], cursors[role][inside], half, 0.0)
+        switching = np.array([roles[group] == role for group in range(12)])
+        mean_bus = float(np.sum(measured.mean(axis=(0, 2)) * weights * switching)
+                         / np.sum(weights * switching))
+        figures[name] = {"edge_rise": step["edge_rise"], "edge_fall": step["edge_fall"],
+                         "drv_delay_s": driver_delay(t, inside, cursor_edges, padp, padn)
+                         - mean_bus}
+
+    # drv_en low takes every group to its idle set; with padp pulled down
+    # before, the high groups move padp up and the low groups padn down
+    rise_at, fall_at = (DRIVER_START + k * UI for k in SELECT_SLOTS["idle"])
+    step = pad_edges(t, padp, rise_at, fall_at, 0.02 * vdd)
+    inside = (t > rise_at - 2 * UI) & (t < fall_at + 2 * UI)
+    enable_off = edges(t[inside], drv_en[inside], half, 0.0, -1)
+    enable_on = edges(t[inside], drv_en[inside], half, 0.0, +1)
+    idle = np.zeros((2, 12, 2))
+    for group in range(12):
+        high = codemap.IDLE_HIGH[group]
+        side = 0 if high else 1
+        bus = buses[side][group]
+        into = paired_delay(enable_off, edges(t, bus, half, settled, -1 if high else +1), 2 * UI)
+        out = paired_delay(enable_on, edges(t, bus, half, settled, +1 if high else -1), 2 * UI)
+        # both pads of a group have the same gate and load, so the other
+        # side takes the same delays
+        direction_into = 0 if high else 1
+        idle[:, group, direction_into] = into
+        idle[:, group, 1 - direction_into] = out
+    high_groups = np.array(codemap.IDLE_HIGH, dtype=float)
+    mean_p = float(np.sum(idle[0].mean(axis=1) * weights * high_groups)
+                   / np.sum(weights * high_groups))
+    mean_n = float(np.sum(idle[1].mean(axis=1) * weights * (1 - high_groups))
+                   / np.sum(weights * (1 - high_groups)))
+    enable_edges = np.sort(np.concatenate((enable_off, enable_on)))
+    delay_p = driver_delay(t, inside, enable_edges, padp)
+    delay_n = driver_delay(t, inside, enable_edges, padn)
+    figures["idle_delay_s"] = idle
+    figures["idle"] = {"edge_rise": step["edge_rise"], "edge_fall": step["edge_fall"],
+                       "drv_delay_s": (delay_p - mean_p + delay_n - mean_n) / 2}
+    return figures
+
+
+def driver_delay(t, inside, starts, *pads):
+    """Mean delay from the start edges to the middle crossings of each pad in a slot."""
+    delays = []
+    for pad in pads:
+        levels = pad[inside]
+        middle = (levels.min() + levels.max()) / 2
+        delays.append(paired_delay(starts, edges(t[inside], levels, middle, 0.0), 2 * UI))
+    return float(np.mean(delays))
 
 
 # ------------------------------------------------------------------------------
@@ -604,6 +825,9 @@ def measure(values, folder):
     code_pu, code_pd = nearest_code(pull_up, 50.0), nearest_code(pull_down, 50.0)
     edge, spent = driver_edges(values, os.path.join(folder, "edges"), code_pu, code_pd)
     cpu += spent
+    selects, spent = driver_selects(values, os.path.join(folder, "selects"), code_pu, code_pd,
+                                    edge["bus_delay_s"])
+    cpu += spent
     clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
     cpu += spent
     step, latency = channel_step(os.path.join(folder, "channel"))
@@ -611,6 +835,7 @@ def measure(values, folder):
     cpu += spent
 
     measured.update(edge)
+    measured["selects"] = selects
     measured.update(clocks)
     measured.update(cmp)
     measured.update({"drv_pu_g": pull_up, "drv_pd_g": pull_down, "chan_step_v": step,
@@ -625,6 +850,12 @@ def format_params(values, measured):
     windows = np.asarray(measured["mux_window_s"], dtype=float)
     if buses.shape != (2, 12, 2) or windows.shape != (4, 2):
         raise ParamsError(f"delay tables of shape {buses.shape} and {windows.shape}")
+    selects = measured["selects"]
+    idle = np.asarray(selects["idle_delay_s"], dtype=float)
+    slopes = [np.asarray(selects[name], dtype=float) for name in ("full_slope_s", "park_slope_s")]
+    if idle.shape != (2, 12, 2) or any(slope.shape != (2, 2) for slope in slopes):
+        raise ParamsError(f"select tables of shape {idle.shape}, {slopes[0].shape} and "
+                          f"{slopes[1].shape}")
 
     lines = [
         "# Lane model parameters, written by benches/modelparams.py from block",
@@ -646,11 +877,23 @@ def format_params(values, measured):
         f"ckbuf_delay_s     {measured['ckbuf_delay_s']:.6e}",
         table_line("mux_delay_s", windows.reshape(-1)),
         table_line("predrv_delay_s", buses.reshape(-1)),
+        table_line("predrv_full_slope_s", slopes[0].reshape(-1)),
+        table_line("predrv_park_slope_s", slopes[1].reshape(-1)),
+        table_line("predrv_idle_delay_s", idle.reshape(-1)),
         f"drv_delay_s       {measured['drv_delay_s']:.6e}",
+        f"drv_pre_delay_s   {selects['pre']['drv_delay_s']:.6e}",
+        f"drv_post_delay_s  {selects['post']['drv_delay_s']:.6e}",
+        f"drv_idle_delay_s  {selects['idle']['drv_delay_s']:.6e}",
         f"drv_edge_dt_s     {DT:.6e}",
         f"drv_edge_lead_s   {EDGE_LEAD:.6e}",
         table_line("drv_edge_rise", measured["drv_edge_rise"]),
         table_line("drv_edge_fall", measured["drv_edge_fall"]),
+        table_line("drv_pre_edge_rise", selects["pre"]["edge_rise"]),
+        table_line("drv_pre_edge_fall", selects["pre"]["edge_fall"]),
+        table_line("drv_post_edge_rise", selects["post"]["edge_rise"]),
+        table_line("drv_post_edge_fall", selects["post"]["edge_fall"]),
+        table_line("drv_idle_edge_rise", selects["idle"]["edge_rise"]),
+        table_line("drv_idle_edge_fall", selects["idle"]["edge_fall"]),
         table_line("drv_pu_g", measured["drv_pu_g"]),
         table_line("drv_pd_g", measured["drv_pd_g"]),
         "",
@@ -665,6 +908,15 @@ def format_params(values, measured):
         f"lbsamp_ckd_s      {measured['lbsamp_ckd_s']:.6e}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def select_mean(measured, role):
+    """Unit-weighted mean bus delay of the groups at one select of the select run."""
+    roles, _ = input_loads(codemap.select_bits(*SELECT_TAPS))
+    weights = np.array([codemap.HALF_UNITS[g] if roles[g] == role else 0 for g in range(12)],
+                       dtype=float)
+    delays = np.asarray(measured["selects"]["bus_select_s"]).mean(axis=(0, 2))
+    return float(np.sum(delays * weights) / weights.sum())
 
 
 def write_params(folder, name="tt", wl=1.0, environ=None):
@@ -686,6 +938,9 @@ def write_params(folder, name="tt", wl=1.0, environ=None):
         "driver_fall_ps": measured["drv_fall_s"] * 1e12,
         "predrv_delay_ps": measured["predrv_delay_s"] * 1e12,
         "predrv_spread_ps": float(np.ptp(measured["bus_delay_s"])) * 1e12,
+        "predrv_pre_delay_ps": select_mean(measured, codemap.PRE) * 1e12,
+        "predrv_post_delay_ps": select_mean(measured, codemap.POST) * 1e12,
+        "predrv_fit_ps": measured["selects"]["fit_s"] * 1e12,
         "mux_spread_ps": float(np.ptp(measured["mux_window_s"])) * 1e12,
         "mux_delay_ps": measured["mux_delay_s"] * 1e12,
         "cmp_offset_mv": measured["cmp_offset_v"] * 1e3,

@@ -86,6 +86,7 @@ module tx_lane_tb;
   real        pre_at, main_at, post_at;
   logic [11:0] up_p, up_n;
   real        up_p_at [12], up_n_at [12];
+  logic [1:0] up_p_kind [12], up_n_kind [12];
   logic       lb_tap, lb_route;
   real        lb_tap_at;
   logic [3:0] q, ckd;
@@ -100,21 +101,41 @@ module tx_lane_tb;
   );
 
   // the pre mux window Wk carries lane k+1 and the post mux lane k-1
-  tx_mux41 mux_main (.tick(tick), .q(lane_main), .ckb(ckb), .out(main), .out_at(main_at));
-  tx_mux41 mux_pre  (.tick(tick), .q({lane_pre[0], lane_pre[3:1]}), .ckb(ckb), .out(pre),
-                     .out_at(pre_at));
-  tx_mux41 mux_post (.tick(tick), .q({lane_post[2:0], lane_post[3]}), .ckb(ckb), .out(post),
-                     .out_at(post_at));
+  logic mux_pre, mux_main, mux_post;
+  real  mux_pre_at, mux_main_at, mux_post_at;
+
+  tx_mux41 mux_main_i (.tick(tick), .q(lane_main), .ckb(ckb), .out(mux_main), .out_at(mux_main_at));
+  tx_mux41 mux_pre_i  (.tick(tick), .q({lane_pre[0], lane_pre[3:1]}), .ckb(ckb), .out(mux_pre),
+                       .out_at(mux_pre_at));
+  tx_mux41 mux_post_i (.tick(tick), .q({lane_post[2:0], lane_post[3]}), .ckb(ckb), .out(mux_post),
+                       .out_at(mux_post_at));
+
+  // The drive task replaces the three mux outputs by stand-ins read from a
+  // file of crossings, so the pre-driver, driver and channel can be compared
+  // with a transistor deck that has the same stand-ins.
+  logic       driven = 1'b0;            // asked for by the drive task
+  logic       shown = 1'b0;             // stand-ins in place, from the tick after
+  logic [2:0] stand_in = 3'd0;          // pre, main, post
+  real        stand_in_at [3];
+
+  assign pre     = shown ? stand_in[0] : mux_pre;
+  assign main    = shown ? stand_in[1] : mux_main;
+  assign post    = shown ? stand_in[2] : mux_post;
+  assign pre_at  = shown ? stand_in_at[0] : mux_pre_at;
+  assign main_at = shown ? stand_in_at[1] : mux_main_at;
+  assign post_at = shown ? stand_in_at[2] : mux_post_at;
 
   tx_predrv predriver (
     .tick(tick), .pre(pre), .pre_at(pre_at), .main(main), .main_at(main_at), .post(post),
     .post_at(post_at), .sel(sel), .drv_en(drv_en), .lb_en(lb_en), .up_p(up_p), .up_n(up_n),
-    .up_p_at(up_p_at), .up_n_at(up_n_at), .lb_tap(lb_tap), .lb_tap_at(lb_tap_at)
+    .up_p_at(up_p_at), .up_n_at(up_n_at), .up_p_kind(up_p_kind), .up_n_kind(up_n_kind),
+    .lb_tap(lb_tap), .lb_tap_at(lb_tap_at)
   );
 
   tx_sst driver (
     .tick(tick), .up_p(up_p), .up_n(up_n), .up_p_at(up_p_at), .up_n_at(up_n_at),
-    .zcode_pu(zcode_pu), .zcode_pd(zcode_pd), .voc_p(voc_p), .voc_n(voc_n), .r_p(r_p), .r_n(r_n)
+    .up_p_kind(up_p_kind), .up_n_kind(up_n_kind), .zcode_pu(zcode_pu), .zcode_pd(zcode_pd),
+    .voc_p(voc_p), .voc_n(voc_n), .r_p(r_p), .r_n(r_n)
   );
 
   channel line (
@@ -264,11 +285,11 @@ module tx_lane_tb;
     end_ps = far.found_at;
   endtask
 
-  task automatic record_block(string name);
+  task automatic record_block(string name, int length_ui = RECORD_UI);
     far.begin_block(name);
     @(posedge tick);
     record <= 1'b1;
-    repeat (RECORD_UI * SAMPLES_PER_UI) @(posedge tick);
+    repeat (length_ui * SAMPLES_PER_UI) @(posedge tick);
     record <= 1'b0;
     @(posedge tick);
     far.end_block();
@@ -378,6 +399,85 @@ module tx_lane_tb;
     result("digital_bits", real'(bits));
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Drive task
+  // ---------------------------------------------------------------------------
+  // +stimulus=PATH holds lines "CURSOR TIME_PS LEVEL" (cursor 0 pre, 1 main,
+  // 2 post), time-ordered, the first line of each cursor at time 0 with its
+  // starting level. A change is shown to the pre-driver STAND_IN_LEAD before
+  // its crossing, as a mux shows its output at the window start. The file's
+  // time 0 falls on a UI boundary after bring-up, and +drive_ui=N UI are
+  // recorded from it in the block "drive".
+  localparam real STAND_IN_LEAD_PS = 20.0;
+
+  int   event_cursor [$];
+  real  event_ps [$];
+  logic event_level [$];
+  int   next_event = 0;
+  real  origin_ps = 0.0;
+
+  task automatic read_stimulus(string path);
+    int    fd;
+    int    line_number;
+    int    cursor;
+    int    level;
+    int    count;
+    real   at_ps;
+    string line;
+    bit    started [3];
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tx_lane_tb: cannot open stimulus %s", path);
+    for (int c = 0; c < 3; c++) started[c] = 1'b0;
+    line_number = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) == 0) break;
+      line_number++;
+      if (line.len() <= 1) continue;
+      count = $sscanf(line, "%d %f %d", cursor, at_ps, level);
+      if (count != 3 || cursor < 0 || cursor > 2 || (level != 0 && level != 1) || at_ps < 0.0)
+        $fatal(1, "tx_lane_tb: %s line %0d is not 'CURSOR TIME_PS LEVEL'", path, line_number);
+      if (event_ps.size() > 0 && at_ps < event_ps[event_ps.size() - 1])
+        $fatal(1, "tx_lane_tb: %s line %0d goes back in time", path, line_number);
+      if (!started[cursor] && at_ps != 0.0)
+        $fatal(1, "tx_lane_tb: %s gives cursor %0d no level at time 0", path, cursor);
+      started[cursor] = 1'b1;
+      event_cursor.push_back(cursor);
+      event_ps.push_back(at_ps);
+      event_level.push_back(level[0]);
+    end
+    $fclose(fd);
+    if (!(started[0] && started[1] && started[2]))
+      $fatal(1, "tx_lane_tb: %s does not start every cursor", path);
+  endtask
+
+  // the levels at time 0 and the stand-ins take over on the same tick
+  always @(posedge tick) begin
+    while (driven && next_event < event_ps.size()
+           && origin_ps + event_ps[next_event] - STAND_IN_LEAD_PS <= $realtime) begin
+      stand_in[event_cursor[next_event]]    <= event_level[next_event];
+      stand_in_at[event_cursor[next_event]] <= origin_ps + event_ps[next_event];
+      next_event++;
+    end
+    if (driven) shown <= 1'b1;
+  end
+
+  task automatic drive();
+    string path;
+    int    length_ui;
+    if (!$value$plusargs("stimulus=%s", path))
+      $fatal(1, "tx_lane_tb: +task=drive needs +stimulus=PATH");
+    if (!$value$plusargs("drive_ui=%d", length_ui) || length_ui < 1)
+      $fatal(1, "tx_lane_tb: +task=drive needs +drive_ui=N of at least 1");
+    read_stimulus(path);
+    origin_ps = ($floor($realtime / (UI_S * 1.0e12)) + 2.0) * UI_S * 1.0e12;
+    while ($realtime < origin_ps - STAND_IN_LEAD_PS) @(posedge tick);
+    driven = 1'b1;
+    while ($realtime < origin_ps - DT_PS / 2.0) @(posedge tick);
+    $display("result drive_origin_ps = %.3f", origin_ps);
+    record_block("drive", length_ui);
+  endtask
+
   initial begin
     real end_ps;
     if (!$value$plusargs("task=%s", task_name)) task_name = "final";
@@ -391,8 +491,8 @@ module tx_lane_tb;
                                                    && forced_pd >= 0 && forced_pd < 64))
       else $fatal(1, "tx_lane_tb: +zcode_pu=%0d and +zcode_pd=%0d must both be codes",
                   forced_pu, forced_pd);
-    if (task_name != "search" && task_name != "final" && task_name != "scan")
-      $fatal(1, "tx_lane_tb: +task=%s is not search, scan or final", task_name);
+    if (task_name != "search" && task_name != "final" && task_name != "scan" && task_name != "drive")
+      $fatal(1, "tx_lane_tb: +task=%s is not search, scan, final or drive", task_name);
     assert (pre_units >= 0 && pre_units <= 7 && post_half >= 0 && post_half <= 31
             && swing >= 0 && swing <= 3)
       else $fatal(1, "tx_lane_tb: taps pre %0d post %0d swing %0d out of range", pre_units,
@@ -410,6 +510,7 @@ module tx_lane_tb;
     case (task_name)
       "search": fir_search();
       "scan":   margin_scan();
+      "drive":  drive();
       default:  final_checks();
     endcase
 

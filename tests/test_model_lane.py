@@ -9,6 +9,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +17,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+import txmeas  # noqa: E402
 
 PARAMS = CASES / "model_params_tt.txt"
 
@@ -85,3 +87,82 @@ def test_inverted_channel_step_stops_the_model(lane, tmp_path):
     inverted.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError):
         model.run_model(str(tmp_path), str(inverted), binary, taps=(0, 0, 0))
+
+
+# ------------------------------------------------------------------------------
+# Drive task and the pre-driver's load slopes
+# ------------------------------------------------------------------------------
+# pre toggles alone every 8 UI with main and post held, so each far-end edge
+# comes from the pre groups. With taps pre 3 the pre input carries 6
+# half-units, and swing 1 parks 8 idle half-units on it, so a slope of
+# 0.1 ps a half-unit short of 66 moves the pre groups by -6 ps and a parked
+# slope of 0.2 ps by +1.6 ps more. A pre driver delay 4 ps longer moves them
+# by +4 ps.
+
+DRIVE_UI = 120
+
+
+def write_stimulus(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pre_toggles(path):
+    lines = ["0 0.000 1", "1 0.000 1", "2 0.000 0"]
+    lines += [f"0 {1000.0 + 500.0 * k:.3f} {k % 2 == 1:d}" for k in range(12)]
+    return write_stimulus(path, lines)
+
+
+def variant(tmp_path, name, changes):
+    lines = []
+    for line in PARAMS.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in changes:
+            line = f"{words[0]} {changes[words[0]]}"
+        lines.append(line)
+    path = tmp_path / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drive_edges(binary, params, folder, stimulus, taps):
+    found, eye_path, _ = model.run(binary, str(params), str(folder), "drive", taps,
+                                   zcodes=(26, 24),
+                                   plusargs=[f"+stimulus={stimulus}", f"+drive_ui={DRIVE_UI}"])
+    t, v = model.read_blocks(eye_path)["drive"]
+    t = t - found["drive_origin_ps"] * 1e-12
+    middle = (v[t > 0.9e-9].max() + v[t > 0.9e-9].min()) / 2
+    return np.array([time for time, _ in txmeas.crossings(t, v, middle) if time > 0.9e-9])
+
+
+@pytest.mark.parametrize("taps, changes, shift_ps", [
+    ((3, 0, 0), {"predrv_full_slope_s": "1e-13 1e-13 1e-13 1e-13"}, -6.0),
+    ((3, 0, 1), {"predrv_full_slope_s": "1e-13 1e-13 1e-13 1e-13",
+                 "predrv_park_slope_s": "2e-13 2e-13 2e-13 2e-13"}, -4.4),
+    ((3, 0, 0), {"drv_pre_delay_s": "9e-12"}, 4.0),
+])
+def test_drive_pre_groups_follow_their_load_and_delay(lane, tmp_path, taps, changes, shift_ps):
+    folder, binary = lane
+    stimulus = pre_toggles(tmp_path / "stimulus.txt")
+    plain = drive_edges(binary, PARAMS, tmp_path / "plain", stimulus, taps)
+    moved = drive_edges(binary, variant(tmp_path, "moved", changes), tmp_path / "moved",
+                        stimulus, taps)
+    assert plain.size == moved.size == 12
+    assert np.all(np.abs(plain - (1050e-12 + 500e-12 * np.arange(12))) < 100e-12)
+    assert (moved - plain) * 1e12 == pytest.approx(np.full(12, shift_ps), abs=0.05)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["0 0.000 1", "1 0.000 1"], "does not start every cursor"),
+    (["0 0.000 1", "1 0.000 1", "2 0.000 0", "1 x 0"], "is not 'CURSOR TIME_PS LEVEL'"),
+    (["0 0.000 1", "1 0.000 1", "2 0.000 0", "1 500.0 2"], "is not 'CURSOR TIME_PS LEVEL'"),
+    (["0 0.000 1", "1 0.000 1", "2 0.000 0", "1 500.0 0", "1 400.0 1"], "goes back in time"),
+    (["0 0.000 1", "1 10.000 1", "2 0.000 0"], "no level at time 0"),
+])
+def test_drive_refuses_a_bad_stimulus(lane, tmp_path, lines, message):
+    folder, binary = lane
+    stimulus = write_stimulus(tmp_path / "stimulus.txt", lines)
+    with pytest.raises(model.ModelError):
+        model.run(binary, str(PARAMS), str(tmp_path), "drive", (3, 0, 0), zcodes=(26, 24),
+                  plusargs=[f"+stimulus={stimulus}", f"+drive_ui={DRIVE_UI}"])
+    assert message in (tmp_path / "model_drive.log").read_text()

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import codemap  # noqa: E402
 import modelparams  # noqa: E402
 from modelparams import ParamsError  # noqa: E402
 
@@ -166,7 +167,16 @@ def measured_values(**changes):
               "cmp_offset_v": 3e-3, "cmp_trim_step_v": 2e-3, "cmp_delay_s": 40e-12,
               "drv_pu_g": np.linspace(0.013, 0.031, 64), "drv_pd_g": np.linspace(0.013, 0.032, 64),
               "zrep_pu_g": np.linspace(0.0031, 0.0075, 64), "zrep_pd_g": np.linspace(0.0032, 0.0078, 64),
-              "chan_step_v": np.linspace(0.0, 0.49, 1201)}
+              "chan_step_v": np.linspace(0.0, 0.49, 1201),
+              "selects": {"full_slope_s": 1e-13 * np.arange(4).reshape(2, 2),
+                          "park_slope_s": 5e-14 * np.arange(4).reshape(2, 2),
+                          "idle_delay_s": 20e-12 + 1e-12 * np.arange(48).reshape(2, 12, 2),
+                          "pre": {"drv_delay_s": -2.5e-12, "edge_rise": np.linspace(0.0, 1.0, 64),
+                                  "edge_fall": np.linspace(0.0, 1.0, 64)},
+                          "post": {"drv_delay_s": -2.0e-12, "edge_rise": np.linspace(0.0, 1.0, 64),
+                                   "edge_fall": np.linspace(0.0, 1.0, 64)},
+                          "idle": {"drv_delay_s": 1.5e-12, "edge_rise": np.linspace(0.0, 1.0, 64),
+                                   "edge_fall": np.linspace(0.0, 1.0, 64)}}}
     values.update(changes)
     return values
 
@@ -192,6 +202,27 @@ def test_format_params_delay_layout():
     assert table["mux_delay_s"][2 * 3 + 0] == pytest.approx(17e-12 + 3e-12)
     assert table["drv_delay_s"] == [pytest.approx(-3.5e-12)]
     assert len(table["drv_edge_rise"]) == 64 and table["drv_edge_lead_s"] == [pytest.approx(20e-12)]
+
+
+def test_format_params_select_layout():
+    # predrv_full_slope_s[2 s + d], predrv_idle_delay_s as predrv_delay_s
+    table = parse(modelparams.format_params(CORNER, measured_values()))
+    assert table["predrv_full_slope_s"] == pytest.approx([0.0, 1e-13, 2e-13, 3e-13])
+    assert table["predrv_park_slope_s"][3] == pytest.approx(1.5e-13)
+    assert table["predrv_idle_delay_s"][(12 * 1 + 5) * 2 + 1] == pytest.approx(20e-12 + 35e-12)
+    assert table["drv_pre_delay_s"] == [pytest.approx(-2.5e-12)]
+    assert table["drv_post_delay_s"] == [pytest.approx(-2.0e-12)]
+    assert table["drv_idle_delay_s"] == [pytest.approx(1.5e-12)]
+    for name in ("pre", "post", "idle"):
+        for direction in ("rise", "fall"):
+            assert len(table[f"drv_{name}_edge_{direction}"]) == 64
+
+
+def test_format_params_wrong_select_shape_fails():
+    values = measured_values()
+    values["selects"]["idle_delay_s"] = np.zeros((12, 2))
+    with pytest.raises(ParamsError):
+        modelparams.format_params(CORNER, values)
 
 
 def test_format_params_wrong_table_shape_fails():
@@ -328,3 +359,132 @@ def test_channel_step_too_short_to_settle_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(modelparams, "STEP_SETTLE", 0.5e-9)
     with pytest.raises(ParamsError, match="still moves"):
         modelparams.channel_step(str(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# Pre-driver and driver at each select
+# ------------------------------------------------------------------------------
+# A synthetic select run: every bus follows its group's pull with the delay
+# of the all-main table plus chosen slopes in the units fully on and parked on
+# its input, drv_en moves the groups to their idle sets with chosen delays, and
+# padp and padn follow the unit-weighted pulls with 10 ps ramps placed a
+# chosen driver delay after each bus crossing.
+
+FULL_SLOPE = np.array([[0.15e-12, 0.13e-12], [0.14e-12, 0.16e-12]])
+PARK_SLOPE = np.array([[0.07e-12, 0.05e-12], [0.06e-12, 0.08e-12]])
+MAIN_DELAY = (40e-12 + 0.3e-12 * np.arange(12)[None, :, None]
+              + np.array([0.0, 0.5e-12])[:, None, None] + np.array([0.0, 1.0e-12])[None, None, :])
+IDLE_INTO = 25e-12 + 0.2e-12 * np.arange(12)
+IDLE_OUT = 60e-12 - 0.2e-12 * np.arange(12)
+DRIVER = {"main": 3e-12, "pre": 2e-12, "post": 3.5e-12, "idle": 4e-12}
+
+
+def select_run():
+    names = {codemap.MAIN: "main", codemap.PRE: "pre", codemap.POST: "post"}
+    streams = modelparams.select_streams()
+    roles, loads = modelparams.input_loads(codemap.select_bits(*modelparams.SELECT_TAPS))
+    stop = modelparams.DRIVER_START + modelparams.SELECT_BITS * UI
+    t = np.arange(0.0, stop, 0.25e-12)
+
+    def at(k):
+        return modelparams.DRIVER_START + k * UI
+
+    def pull(group, side, k):
+        """1 when the group pulls its pad up during UI k."""
+        if not streams["drv_en"][k]:
+            return int(codemap.IDLE_HIGH[group])
+        level = streams[names[roles[group]]][k]
+        level = level if roles[group] == codemap.MAIN else 1 - level
+        return level if side == 0 else 1 - level
+
+    def ramp(changes, levels, width):
+        return bits_wave_at(t, changes, levels, width)
+
+    buses = [[None] * 12 for _ in range(2)]
+    pads = [np.zeros_like(t), np.zeros_like(t)]
+    for side in range(2):
+        for group in range(12):
+            changes, levels = [], [pull(group, side, 0)]
+            pad_changes = []
+            for k in range(1, modelparams.SELECT_BITS):
+                before, after = pull(group, side, k - 1), pull(group, side, k)
+                if before == after:
+                    continue
+                direction = 0 if after else 1
+                if streams["drv_en"][k] != streams["drv_en"][k - 1]:
+                    delay = IDLE_INTO[group] if not streams["drv_en"][k] else IDLE_OUT[group]
+                    kind = "idle"
+                else:
+                    full, parked = loads[roles[group]]
+                    delay = (MAIN_DELAY[side, group, direction]
+                             + FULL_SLOPE[side, direction] * (full - codemap.TOTAL_HALF)
+                             + PARK_SLOPE[side, direction] * parked)
+                    kind = names[roles[group]]
+                changes.append(at(k) + delay)
+                pad_changes.append(at(k) + delay + DRIVER[kind])
+                levels.append(after)
+            buses[side][group] = VDD * (1 - ramp(changes, levels, 5e-12))
+            pads[side] += codemap.HALF_UNITS[group] / 66 * ramp(pad_changes, levels, 10e-12)
+    padp, padn = (0.175 + 0.35 * pad for pad in pads)
+    cursors = [VDD * ramp([at(k) for k in range(1, modelparams.SELECT_BITS)
+                           if streams[name][k] != streams[name][k - 1]],
+                          [streams[name][0]] + [streams[name][k]
+                                                for k in range(1, modelparams.SELECT_BITS)
+                                                if streams[name][k] != streams[name][k - 1]],
+                          5e-12)
+               for name in ("pre", "main", "post", "drv_en")]
+    return t, cursors + [padp, padn] + buses[0] + buses[1]
+
+
+def bits_wave_at(t, changes, levels, width):
+    """levels[i] after changes[i - 1], with linear ramps of width centred on each change."""
+    v = np.full_like(t, float(levels[0]))
+    for when, before, after in zip(changes, levels[:-1], levels[1:]):
+        v = np.where(t >= when - width / 2,
+                     before + (after - before) * np.clip((t - when) / width + 0.5, 0.0, 1.0), v)
+    return v
+
+
+def test_input_loads_of_the_select_run():
+    roles, loads = modelparams.input_loads(codemap.select_bits(3, 13, 0))
+    assert [g for g in range(12) if roles[g] == codemap.PRE] == [4, 8]
+    assert [g for g in range(12) if roles[g] == codemap.POST] == [1, 10]
+    assert loads == {codemap.MAIN: (47, 13), codemap.PRE: (6, 0), codemap.POST: (13, 47)}
+    _, idle = modelparams.input_loads(codemap.select_bits(0, 0, 1))
+    assert idle[codemap.PRE] == (0, 8)
+
+
+def test_analyse_selects_known_answer():
+    t, waves = select_run()
+    found = modelparams.analyse_selects(t, waves, VDD, MAIN_DELAY)
+    assert found["full_slope_s"] == pytest.approx(FULL_SLOPE, abs=0.005e-12)
+    assert found["park_slope_s"] == pytest.approx(PARK_SLOPE, abs=0.005e-12)
+    assert found["fit_s"] < 0.1e-12
+    for group in range(12):
+        into = 0 if codemap.IDLE_HIGH[group] else 1
+        for side in range(2):
+            assert found["idle_delay_s"][side, group, into] == pytest.approx(IDLE_INTO[group],
+                                                                             abs=0.1e-12)
+            assert found["idle_delay_s"][side, group, 1 - into] == pytest.approx(IDLE_OUT[group],
+                                                                                 abs=0.1e-12)
+    for name in ("pre", "post", "idle"):
+        assert found[name]["drv_delay_s"] == pytest.approx(DRIVER[name], abs=0.3e-12), name
+        rise = found[name]["edge_rise"]
+        assert rise[8] == pytest.approx(0.5, abs=0.02)
+        assert rise[3] == pytest.approx(0.0, abs=0.01) and rise[13] == pytest.approx(1.0, abs=0.01)
+
+
+def test_analyse_selects_bad_fit_fails():
+    # main delays off by 4 ps in one group leave a residual the slopes cannot take
+    t, waves = select_run()
+    skewed = MAIN_DELAY.copy()
+    skewed[:, 3, :] += 4e-12
+    with pytest.raises(ParamsError, match="load fit"):
+        modelparams.analyse_selects(t, waves, VDD, skewed)
+
+
+def test_analyse_selects_missing_edge_fails():
+    t, waves = select_run()
+    waves[0] = np.full_like(t, VDD)
+    with pytest.raises(ParamsError):
+        modelparams.analyse_selects(t, waves, VDD, MAIN_DELAY)

@@ -45,19 +45,25 @@ The file holds one parameter a line, `name value [value ...]`, with `#` starting
 | cmp_delay_s | 1 | Clock to output (s) | Rising decision after a falling one |
 | ckbuf_delay_s | 1 | Phase to buffered phase (s) | Clock deck |
 | mux_delay_s | 8 | Window start to output, [2k] rising and [2k+1] falling in Wk (s) | Clock deck, PRBS7 lanes |
-| predrv_delay_s | 48 | Mux output to bus, [(12 s + g) 2 + d] for pad s, group g, pulling up (d 0) or down (d 1) | Driver deck |
-| drv_delay_s | 1 | Mean bus crossing to pad crossing (s), may be negative | Driver deck |
+| predrv_delay_s | 48 | Mux output to bus with every group on main, [(12 s + g) 2 + d] for pad s, group g, pulling up (d 0) or down (d 1) | Driver deck |
+| predrv_full_slope_s | 4 | Added to a group's delay for each half-unit fully on its input short of 66, [2 s + d] (s) | Select deck, fitted against the driver deck |
+| predrv_park_slope_s | 4 | Added for each half-unit parked on its input, [2 s + d] (s) | Select deck, fitted against the driver deck |
+| predrv_idle_delay_s | 48 | drv_en to bus, laid out as predrv_delay_s, also taken for a change of sel | Select deck |
+| drv_delay_s, drv_pre_delay_s, drv_post_delay_s, drv_idle_delay_s | 1 | Mean bus crossing to pad crossing of the groups of one select switching alone (s), may be negative | Driver deck (main), select deck |
 | drv_edge_dt_s, drv_edge_lead_s | 1 | Edge table spacing, the tick, and the start of the table before the 50% crossing (s) | 2.5e-12, 20e-12 |
-| drv_edge_rise, drv_edge_fall | 64 | Share of a pad transition done, into 50 ohm without the pad capacitance | Driver deck |
+| drv_edge_rise, drv_edge_fall | 64 | Share of a pad transition done, into 50 ohm without the pad capacitance, main | Driver deck |
+| drv_pre_edge_rise, drv_pre_edge_fall, drv_post_edge_rise, drv_post_edge_fall, drv_idle_edge_rise, drv_idle_edge_fall | 64 | The same for the groups of one select switching alone, idle for drv_en | Select deck |
 | drv_pu_g, drv_pd_g | 64 | Whole pad at VDD/2 (S) a code | DC runs of tx_sst, legs summed |
 | chan_dt_s | 1 | Step sample spacing, the tick (s) | 2.5e-12 |
 | chan_source_ohm | 1 | Differential source of the step (ohm) | 100 |
-| chan_step_v | 1201 | Far-end differential step response (V for 1 V) | benches/channel.py step_response |
+| chan_step_v | latency + 2.5 ns | Far-end differential step response (V for 1 V), about 1,220 values on the project's channel | benches/channel.py step_latency and step_response |
 | lbtap_delay_s, lbbuf_delay_s | 1 | Mux output to lb_tap, lb_tap to lb_route (s) | Driver deck |
 | lbsamp_replica_s | 1 | Buffered sampler phase to sampling instant (s) | Clock deck |
 | lbsamp_clk_q_s, lbsamp_ckd_s | 1 | Sampling instant to q and to the ckd rise (s) | Clock deck |
 
-The driver deck drives tx_predrv and tx_sst with every group on main, loads each pad with 50 ohm to VDD/2 and lb_tap with tx_lbbuf and four samplers. The clock deck drives tx_ckbuf from kit inverters, and tx_ckbuf drives three muxes, copies of the tx_ser84 phase inputs and four samplers behind tx_lbbuf. The pad capacitance sits in the channel's step response and not in the driver edge. `tests/cases/model_params_tt.txt` is a test input written for the tests, with an ideal channel, whose eye is known by hand.
+The driver deck drives tx_predrv and tx_sst with every group on main, loads each pad with 50 ohm to VDD/2 and lb_tap with tx_lbbuf and four samplers. The select deck drives them at pre 3, post 13 (6.5 units), swing 0 in mission mode and toggles pre, post, main and drv_en, each in a slot of its own. The clock deck drives tx_ckbuf from kit inverters, and tx_ckbuf drives three muxes, copies of the tx_ser84 phase inputs and four samplers behind tx_lbbuf. The pad capacitance sits in the channel's step response and not in the driver edge. `tests/cases/model_params_tt.txt` is a test input written for the tests, with an ideal channel, whose eye is known by hand.
+
+Each cursor's input stage in tx_predrv drives the pass trees of the groups that select it and the parked side of some others (a main group leaves its post side on post, a post group its main side on main and an idle group its pre side on pre), so its edge is faster the fewer units hang on it. At tt, at pre 2 and post 18 (9 units), a pre group of 2 units reached its bus 36 ps after the pre crossing and a main group of the same size 43 to 44 ps after the main crossing, with 21 units on main (a driver run by hand, schematic), where every group on main had given 45 ps. The model therefore gives a group at select r the delay of the driver deck plus predrv_full_slope_s for each half-unit fully on r's input short of 66 and predrv_park_slope_s for each half-unit parked there, both fitted on the select deck. The fit left at most 0.9 ps at tt.
 
 ## 3 Testbench
 
@@ -68,6 +74,7 @@ The driver deck drives tx_predrv and tx_sst with every group on main, loads each
 | search | Every applied pre (0 to 7) and post (0 to 31) at swing 0, each written over APB and recorded for 140 UI after three word clocks |
 | scan | Every applied swing and post at the given pre, recorded the same way |
 | final | Eye at the given taps, pulse response of one bit among zeros, idle for 32 word clocks and wake, near loopback with the driver off, digital loopback |
+| drive | The three mux outputs replaced by stand-ins from `+stimulus=PATH` (lines `CURSOR TIME_PS LEVEL`, cursor 0 pre, 1 main, 2 post) from a UI boundary after bring-up on, recorded for `+drive_ui=N` UI in the block `drive` |
 
 The far-end slicer samples at the pulse-response peak behind the mean delays of the model, and its checker counts a bit wrong when it differs from s[n-6] ^ s[n-7] of the bits received, or when seven zeros precede it, so a silent line never passes. A far-end word is 32 bits of the slicer's own framing. Wake time is counted from the clk_word edge that writes idle low to the end of the first error-free far-end word, rounded up to whole word clocks.
 
