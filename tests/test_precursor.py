@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# test_precursor.py pre-cursor bench: stimulus, window, eye and deck
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import codemap  # noqa: E402
+import lane_synthetic as synthetic  # noqa: E402
+import modelparams  # noqa: E402
+import precursor  # noqa: E402
+import txmeas  # noqa: E402
+
+UI = precursor.UI
+VDD = 0.7
+
+
+# ------------------------------------------------------------------------------
+# Streams and stimulus
+# ------------------------------------------------------------------------------
+
+def test_streams_shift_by_one_bit():
+    found = precursor.streams(40)
+    bits = txmeas.prbs7(42)
+    assert found["main"] == list(bits[1:41])
+    assert found["pre"][:-1] == found["main"][1:]
+    assert found["post"][1:] == found["main"][:-1]
+    assert all(len(stream) == 40 for stream in found.values())
+
+
+def test_stimulus_from_crossings():
+    # pre rises at 100 ps, main falls at 150 ps and rises at 300 ps, post holds high
+    t = np.linspace(0.0, 400e-12, 4001)
+    pre = np.where(t < 100e-12, 0.0, VDD)
+    main = np.where((t < 150e-12) | (t >= 300e-12), VDD, 0.0)
+    post = np.full(t.size, VDD)
+    lines = precursor.stimulus(t, [pre, main, post], VDD).splitlines()
+    assert lines[:3] == ["0 0.000 0", "1 0.000 1", "2 0.000 1"]
+    events = [line.split() for line in lines[3:]]
+    assert [(int(c), int(level)) for c, _, level in events] == [(0, 1), (1, 0), (1, 1)]
+    times = [float(time) for _, time, _ in events]
+    assert times == pytest.approx([100.0, 150.0, 300.0], abs=0.1)
+
+
+def test_far_window_follows_the_latency():
+    short = precursor.far_window(0.5e-9)
+    long = precursor.far_window(2.5e-9)
+    assert long[0] - short[0] == pytest.approx(2e-9)
+    assert short[1] - short[0] == pytest.approx(precursor.WINDOW_UI * UI)
+    assert short[0] == pytest.approx(precursor.START + precursor.PREAMBLE * UI + 0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Eye and agreement
+# ------------------------------------------------------------------------------
+
+def test_window_eye_known_height():
+    # +-60 mV with a post cursor of -15 mV: inner eye 90 mV
+    window = precursor.far_window(0.5e-9)
+    t, v = synthetic.far_end(txmeas.prbs7(200), 0.2e-9, UI, 0.060, -0.015, 10e-12,
+                             window[1] + UI)
+    found = precursor.window_eye(t, v, window)
+    assert found["height_v"] == pytest.approx(0.090, abs=1e-4)
+    assert found["errors"] == 0
+
+
+def test_window_eye_short_data_fails():
+    window = precursor.far_window(0.5e-9)
+    t = np.arange(0.0, window[1] - 5 * UI, 0.5e-12)
+    with pytest.raises(precursor.BenchError):
+        precursor.window_eye(t, np.sin(t / UI), window)
+
+
+def test_agreement_known_answer_both_orders():
+    assert precursor.agreement_pct(0.1107, 0.0884) == pytest.approx(25.23, abs=0.01)
+    assert precursor.agreement_pct(0.0884, 0.1107) == pytest.approx(20.14, abs=0.01)
+    with pytest.raises(precursor.BenchError):
+        precursor.agreement_pct(0.05, 0.0)
+    with pytest.raises(precursor.BenchError):
+        precursor.agreement_pct(0.05, -0.002)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck_lines(tmp_path):
+    values = modelparams.corner(tmp_path, "tt", 1.0, {})
+    return precursor.deck(values, str(tmp_path), (25, 24), ROOT / "channel" / "channel.sp",
+                          precursor.START + 40 * UI)
+
+
+def test_deck_setting_codes_and_mission_mode(tmp_path):
+    lines = deck_lines(tmp_path)
+    select = codemap.select_bits(*precursor.SETTING)
+    for index, bit in enumerate(select):
+        assert f"Vsel{index} sel{index} 0 {bit * VDD:.4f}" in lines
+    assert f"Vzcode_pu0 zcode_pu0 0 {VDD:.4f}" in lines          # 25 = 0b011001
+    assert "Vzcode_pu1 zcode_pu1 0 0.0000" in lines
+    assert "Vzcode_pd3 zcode_pd3 0 0.7000" in lines              # 24 = 0b011000
+    assert "Vdrv_en drv_en 0 0.7000" in lines
+    assert "Vlb_en lb_en 0 0.0000" in lines
+    assert precursor.SETTING[0] >= 2
+
+
+def test_deck_stand_ins_carry_wire_load_and_the_lane_loads(tmp_path):
+    lines = deck_lines(tmp_path)
+    for net in ("pre", "preb", "main", "mainb", "post", "postb"):
+        assert f"Cw_{net} {net} 0 {{0.15f*wl*cscale}}" in lines
+        assert f"X{net} s{net} {net} vdd 0 mp_inv" in lines
+    for line in ("Xpadp padp pad_esd", "Xchannel padp padn farp farn channel",
+                 "Xfarn farn pad_esd", "Xterm farp farn far_term",
+                 "Xlbbuf lb_tap lb_en lb_route vdd 0 tx_lbbuf"):
+        assert line in lines
+    assert any(line.startswith(".tran ") and line.endswith(" uic") for line in lines)
