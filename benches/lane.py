@@ -55,9 +55,10 @@ DECK_TIMEOUT = 3600
 # PREAMBLE + latency + COMPARED of them, so a tail of latency + 3 UI serves
 # any bit phase and also holds the energy window. Its latency is the pipeline
 # to the pad and the channel's, which the model step measures on the channel
-# in use. The pipeline takes at most 12.5 UI: the lane latency was 20 to 21 UI
-# at every corner on the project's channel, whose step crosses half-way
-# 8.76 UI after the source's.
+# in use. The pipeline takes at most 12.5 UI, because the lane latency was 20
+# to 21 UI in the sign-off runs on the project's channel, whose step crosses
+# half-way 8.7 UI after the source's, and 53 UI at tt on the 2.5 ns stripline
+# of tests/cases, whose step does so after 40.6 UI.
 PIPELINE_UI = 12.5
 SLICE_MARGIN_UI = 3
 
