@@ -269,7 +269,8 @@ EDGE_LEAD = 20e-12              # edge table starts this long before the 50% cro
 EDGE_SAMPLES = 64
 DRIVER_START = 300e-12
 EDGE_PROBES = (["v(main)", "v(padp)", "v(padn)", "v(lb_tap)", "v(lb_route)"]
-               + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)])
+               + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)]
+               + ["v(mainb)"])
 
 
 def driver_edges(values, folder, code_pu, code_pd):
@@ -332,46 +333,51 @@ def driver_edges(values, folder, code_pu, code_pd):
 def analyse_edges(t, waves, vdd):
     """Edge, bus delays and loopback tap delays from the waves of EDGE_PROBES.
 
-    bus_delay_s[side][group][direction] runs from the main crossing to the bus
-    crossing of each group (side 0 padp, 1 padn; direction 0 when the group
-    pulls its pad up, 1 when down). A bus carries the complement of its pad.
-    drv_delay_s runs from the unit-weighted mean bus crossing to the pad.
+    bus_delay_s[side][group][direction] runs from the crossing of the mux
+    output that feeds the bus to the bus crossing of each group (side 0 padp,
+    fed by mainb, 1 padn, fed by main; direction 0 when the group pulls its
+    pad up, 1 when down). A bus carries the complement of its pad, so a pad is
+    pulled up when its feeding net falls. drv_delay_s runs from the
+    unit-weighted mean bus crossing to the pad.
     """
     main, padp, padn, tap, route = waves[:5]
     buses = [waves[5:17], waves[17:29]]
+    feeds = [waves[29], main]
 
     half = vdd / 2
     settled = DRIVER_START + 2 * UI
     step = pad_edges(t, padp, DRIVER_START + DRIVER_RISE * UI, DRIVER_START + DRIVER_FALL * UI,
                      0.1 * vdd)
 
-    # main rising pulls padp up and padn down
-    main_up = edges(t, main, half, settled, +1)
-    main_down = edges(t, main, half, settled, -1)
     bus_delay = np.zeros((2, 12, 2))
     for side in range(2):
         for group in range(12):
-            bus = buses[side][group]
-            pulls_up = main_up if side == 0 else main_down
-            pulls_down = main_down if side == 0 else main_up
-            bus_delay[side, group, 0] = paired_delay(pulls_up, edges(t, bus, half, settled, -1),
-                                                     2 * UI)
-            bus_delay[side, group, 1] = paired_delay(pulls_down, edges(t, bus, half, settled, +1),
-                                                     2 * UI)
+            bus_delay[side, group] = bus_delays(t, feeds[side], buses[side][group], half, settled)
 
     weights = np.array([codemap.HALF_UNITS[group] for group in range(12)], dtype=float)
     mean_bus = float(np.sum(bus_delay.mean(axis=2) * weights) / (2 * weights.sum()))
+    drive = np.mean([paired_delay(edges(t, feeds[side], half, settled),
+                                  edges(t, pad, step["middle"], settled), 2 * UI)
+                     - np.sum(bus_delay[side].mean(axis=1) * weights) / weights.sum()
+                     for side, pad in enumerate((padp, padn))])
     main_edges = edges(t, main, half, settled)
-    pad_delay = np.mean([paired_delay(main_edges, edges(t, pad, step["middle"], settled), 2 * UI)
-                         for pad in (padp, padn)])
     tap_edges = edges(t, tap, half, settled)
     return {"drv_rise_s": step["rise_s"], "drv_fall_s": step["fall_s"],
             "drv_edge_rise": step["edge_rise"], "drv_edge_fall": step["edge_fall"],
             "predrv_delay_s": mean_bus, "bus_delay_s": bus_delay,
-            "drv_delay_s": float(pad_delay - mean_bus),
+            "drv_delay_s": float(drive),
             "lbtap_delay_s": paired_delay(main_edges, tap_edges, 2 * UI),
             "lbbuf_delay_s": paired_delay(tap_edges, edges(t, route, half, settled), 4 * UI),
             "pad_low_v": step["low"], "pad_high_v": step["high"]}
+
+
+def bus_delays(t, feed, bus, half, settled):
+    """Delays from the feeding net to the bus, [pad pulled up, pad pulled down].
+
+    A falling feed pulls the pad up and takes the bus low.
+    """
+    return (paired_delay(edges(t, feed, half, settled, -1), edges(t, bus, half, settled, -1), 2 * UI),
+            paired_delay(edges(t, feed, half, settled, +1), edges(t, bus, half, settled, +1), 2 * UI))
 
 
 def pad_edges(t, pad, rise_at, fall_at, least):
@@ -433,7 +439,8 @@ SELECT_BITS = 47
 SELECT_SLOTS = {"pre": (5, 10), "post": (16, 21), "idle": (36, 41)}   # UI of the padp rise, fall
 MAIN_TOGGLES = (27, 28, 29, 30)
 SELECT_PROBES = (["v(pre)", "v(main)", "v(post)", "v(drv_en)", "v(padp)", "v(padn)"]
-                 + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)])
+                 + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)]
+                 + ["v(preb)", "v(mainb)", "v(postb)"])
 FIT_LIMIT = 3e-12               # largest residual of the load fit
 
 
@@ -526,7 +533,10 @@ def analyse_selects(t, waves, vdd, main_delay):
     residual), idle_delay_s (from drv_en to each bus) and, for pre, post and
     idle, edge_rise, edge_fall and drv_delay_s.
     """
-    cursors = {codemap.PRE: waves[0], codemap.MAIN: waves[1], codemap.POST: waves[2]}
+    # the net that feeds each pad's bus at each select: padp takes mainb, pre
+    # and post, padn main, preb and postb
+    feeds = [{codemap.PRE: waves[0], codemap.MAIN: waves[31], codemap.POST: waves[2]},
+             {codemap.PRE: waves[30], codemap.MAIN: waves[1], codemap.POST: waves[32]}]
     drv_en, padp, padn = waves[3], waves[4], waves[5]
     buses = [waves[6:18], waves[18:30]]
     half = vdd / 2
@@ -534,20 +544,12 @@ def analyse_selects(t, waves, vdd, main_delay):
     weights = np.array(codemap.HALF_UNITS, dtype=float)
     roles, loads = input_loads(codemap.select_bits(*SELECT_TAPS))
 
-    # bus delays at the select each group serves; a main group pulls padp up
-    # on a rising cursor, a pre or post group on a falling one
+    # bus delays at the select each group serves
     measured = np.zeros((2, 12, 2))
     for group in range(12):
-        cursor = cursors[roles[group]]
-        rising = edges(t, cursor, half, settled, +1)
-        falling = edges(t, cursor, half, settled, -1)
-        padp_up = rising if roles[group] == codemap.MAIN else falling
-        padp_down = falling if roles[group] == codemap.MAIN else rising
         for side in range(2):
-            up, down = (padp_up, padp_down) if side == 0 else (padp_down, padp_up)
-            bus = buses[side][group]
-            measured[side, group, 0] = paired_delay(up, edges(t, bus, half, settled, -1), 2 * UI)
-            measured[side, group, 1] = paired_delay(down, edges(t, bus, half, settled, +1), 2 * UI)
+            measured[side, group] = bus_delays(t, feeds[side][roles[group]], buses[side][group],
+                                               half, settled)
 
     # slopes in the units fully on and parked on the group's input stage,
     # against the all-main run (66 half-units fully on main, none parked)
@@ -573,13 +575,15 @@ def analyse_selects(t, waves, vdd, main_delay):
         rise_at, fall_at = (DRIVER_START + k * UI for k in SELECT_SLOTS[name])
         step = pad_edges(t, padp, rise_at, fall_at, 0.02 * vdd)
         inside = (t > rise_at - 2 * UI) & (t < fall_at + 2 * UI)
-        cursor_edges = edges(t[inside], cursors[role][inside], half, 0.0)
-        switching = np.array([roles[group] == role for group in range(12)])
-        mean_bus = float(np.sum(measured.mean(axis=(0, 2)) * weights * switching)
-                         / np.sum(weights * switching))
+        switching = np.array([roles[group] == role for group in range(12)], dtype=float)
+        delays = []
+        for side, pad in enumerate((padp, padn)):
+            feed = edges(t[inside], feeds[side][role][inside], half, 0.0)
+            mean_bus = np.sum(measured[side].mean(axis=1) * weights * switching)
+            delays.append(driver_delay(t, inside, feed, pad)
+                          - mean_bus / np.sum(weights * switching))
         figures[name] = {"edge_rise": step["edge_rise"], "edge_fall": step["edge_fall"],
-                         "drv_delay_s": driver_delay(t, inside, cursor_edges, padp, padn)
-                         - mean_bus}
+                         "drv_delay_s": float(np.mean(delays))}
 
     # drv_en low takes every group to its idle set; with padp pulled down
     # before, the high groups move padp up and the low groups padn down

@@ -31,8 +31,7 @@ WINDOW_UI = COMPARED + 3        # far_eye needs 128 whole bits after the first b
 START = modelparams.DRIVER_START
 MAX_STEP = 5e-12
 DECK_TIMEOUT = 1800
-CURSORS = ("pre", "main", "post")
-PROBES = ["v(farp)", "v(farn)", "v(pre)", "v(main)", "v(post)"]
+PROBES = ["v(farp)", "v(farn)", "v(pre)", "v(main)", "v(post)", "v(preb)", "v(mainb)", "v(postb)"]
 
 
 class BenchError(Exception):
@@ -58,8 +57,9 @@ def far_window(latency_s):
 def stimulus(t, waves, vdd):
     """Crossings of the transistor deck's mux stand-ins as lines for the drive task.
 
-    Each cursor starts at its level at time 0 and changes at every crossing
-    of VDD/2, its level after the crossing given.
+    waves holds pre, main, post, preb, mainb and postb. Each starts at its
+    level at time 0 and changes at every crossing of VDD/2, its level after
+    the crossing given.
     """
     lines = []
     events = []
@@ -169,7 +169,7 @@ def compare(values, folder, params, binary, codes, latency_s):
 
     stimulus_path = os.path.join(folder, "stimulus.txt")
     with open(stimulus_path, "w") as handle:
-        handle.write(stimulus(t, waves[2:5], vdd))
+        handle.write(stimulus(t, waves[2:8], vdd))
     drive_ui = int(np.ceil(stop / UI)) + 1
     found, eye_path, model_cpu = model.run(
         binary, params, os.path.join(folder, "drive"), "drive", SETTING, zcodes=codes,

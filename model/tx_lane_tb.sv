@@ -103,31 +103,37 @@ module tx_lane_tb;
   // the pre mux window Wk carries lane k+1 and the post mux lane k-1
   logic mux_pre, mux_main, mux_post;
   real  mux_pre_at, mux_main_at, mux_post_at;
+  real  mux_preb_at, mux_mainb_at, mux_postb_at;
+  real  preb_at, mainb_at, postb_at;
 
-  tx_mux41 mux_main_i (.tick(tick), .q(lane_main), .ckb(ckb), .out(mux_main), .out_at(mux_main_at));
+  tx_mux41 mux_main_i (.tick(tick), .q(lane_main), .ckb(ckb), .out(mux_main), .out_at(mux_main_at),
+                       .outb_at(mux_mainb_at));
   tx_mux41 mux_pre_i  (.tick(tick), .q({lane_pre[0], lane_pre[3:1]}), .ckb(ckb), .out(mux_pre),
-                       .out_at(mux_pre_at));
+                       .out_at(mux_pre_at), .outb_at(mux_preb_at));
   tx_mux41 mux_post_i (.tick(tick), .q({lane_post[2:0], lane_post[3]}), .ckb(ckb), .out(mux_post),
-                       .out_at(mux_post_at));
+                       .out_at(mux_post_at), .outb_at(mux_postb_at));
 
   // The drive task replaces the three mux outputs by stand-ins read from a
   // file of crossings, so the pre-driver, driver and channel can be compared
   // with a transistor deck that has the same stand-ins.
   logic       driven = 1'b0;            // asked for by the drive task
   logic       shown = 1'b0;             // stand-ins in place, from the tick after
-  logic [2:0] stand_in = 3'd0;          // pre, main, post
-  real        stand_in_at [3];
+  logic [5:0] stand_in = 6'd0;          // pre, main, post, preb, mainb, postb
+  real        stand_in_at [6];
 
-  assign pre     = shown ? stand_in[0] : mux_pre;
-  assign main    = shown ? stand_in[1] : mux_main;
-  assign post    = shown ? stand_in[2] : mux_post;
-  assign pre_at  = shown ? stand_in_at[0] : mux_pre_at;
-  assign main_at = shown ? stand_in_at[1] : mux_main_at;
-  assign post_at = shown ? stand_in_at[2] : mux_post_at;
+  assign pre      = shown ? stand_in[0] : mux_pre;
+  assign main     = shown ? stand_in[1] : mux_main;
+  assign post     = shown ? stand_in[2] : mux_post;
+  assign pre_at   = shown ? stand_in_at[0] : mux_pre_at;
+  assign main_at  = shown ? stand_in_at[1] : mux_main_at;
+  assign post_at  = shown ? stand_in_at[2] : mux_post_at;
+  assign preb_at  = shown ? stand_in_at[3] : mux_preb_at;
+  assign mainb_at = shown ? stand_in_at[4] : mux_mainb_at;
+  assign postb_at = shown ? stand_in_at[5] : mux_postb_at;
 
   tx_predrv predriver (
-    .tick(tick), .pre(pre), .pre_at(pre_at), .main(main), .main_at(main_at), .post(post),
-    .post_at(post_at), .sel(sel), .drv_en(drv_en), .lb_en(lb_en), .up_p(up_p), .up_n(up_n),
+    .tick(tick), .pre(pre), .pre_at(pre_at), .preb_at(preb_at), .main(main), .main_at(main_at),
+    .mainb_at(mainb_at), .post(post), .post_at(post_at), .postb_at(postb_at), .sel(sel), .drv_en(drv_en), .lb_en(lb_en), .up_p(up_p), .up_n(up_n),
     .up_p_at(up_p_at), .up_n_at(up_n_at), .up_p_kind(up_p_kind), .up_n_kind(up_n_kind),
     .lb_tap(lb_tap), .lb_tap_at(lb_tap_at)
   );
@@ -403,8 +409,11 @@ module tx_lane_tb;
   // Drive task
   // ---------------------------------------------------------------------------
   // +stimulus=PATH holds lines "CURSOR TIME_PS LEVEL" (cursor 0 pre, 1 main,
-  // 2 post), time-ordered, the first line of each cursor at time 0 with its
-  // starting level. A change is shown to the pre-driver STAND_IN_LEAD before
+  // 2 post, 3 preb, 4 mainb, 5 postb), time-ordered, the first line of each
+  // cursor at time 0 with its starting level. The complements give only their
+  // crossings, because the pre-driver takes its levels from the true nets, and
+  // they are shown half a UI earlier, so that both crossings of a change are
+  // known on the tick its level changes. A change is shown to the pre-driver STAND_IN_LEAD before
   // its crossing, as a mux shows its output at the window start. The file's
   // time 0 falls on a UI boundary after bring-up, and +drive_ui=N UI are
   // recorded from it in the block "drive".
@@ -413,7 +422,8 @@ module tx_lane_tb;
   int   event_cursor [$];
   real  event_ps [$];
   logic event_level [$];
-  int   next_event = 0;
+  int   next_true = 0;
+  int   next_complement = 0;
   real  origin_ps = 0.0;
 
   task automatic read_stimulus(string path);
@@ -424,10 +434,10 @@ module tx_lane_tb;
     int    count;
     real   at_ps;
     string line;
-    bit    started [3];
+    bit    started [6];
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "tx_lane_tb: cannot open stimulus %s", path);
-    for (int c = 0; c < 3; c++) started[c] = 1'b0;
+    for (int c = 0; c < 6; c++) started[c] = 1'b0;
     line_number = 0;
     while (!$feof(fd)) begin
       line = "";
@@ -435,7 +445,7 @@ module tx_lane_tb;
       line_number++;
       if (line.len() <= 1) continue;
       count = $sscanf(line, "%d %f %d", cursor, at_ps, level);
-      if (count != 3 || cursor < 0 || cursor > 2 || (level != 0 && level != 1) || at_ps < 0.0)
+      if (count != 3 || cursor < 0 || cursor > 5 || (level != 0 && level != 1) || at_ps < 0.0)
         $fatal(1, "tx_lane_tb: %s line %0d is not 'CURSOR TIME_PS LEVEL'", path, line_number);
       if (event_ps.size() > 0 && at_ps < event_ps[event_ps.size() - 1])
         $fatal(1, "tx_lane_tb: %s line %0d goes back in time", path, line_number);
@@ -447,17 +457,29 @@ module tx_lane_tb;
       event_level.push_back(level[0]);
     end
     $fclose(fd);
-    if (!(started[0] && started[1] && started[2]))
+    if (!(started[0] && started[1] && started[2] && started[3] && started[4] && started[5]))
       $fatal(1, "tx_lane_tb: %s does not start every cursor", path);
   endtask
 
   // the levels at time 0 and the stand-ins take over on the same tick
   always @(posedge tick) begin
-    while (driven && next_event < event_ps.size()
-           && origin_ps + event_ps[next_event] - STAND_IN_LEAD_PS <= $realtime) begin
-      stand_in[event_cursor[next_event]]    <= event_level[next_event];
-      stand_in_at[event_cursor[next_event]] <= origin_ps + event_ps[next_event];
-      next_event++;
+    while (next_true < event_ps.size() && event_cursor[next_true] > 2) next_true++;
+    while (driven && next_true < event_ps.size()
+           && origin_ps + event_ps[next_true] - STAND_IN_LEAD_PS <= $realtime) begin
+      stand_in[event_cursor[next_true]]    <= event_level[next_true];
+      stand_in_at[event_cursor[next_true]] <= origin_ps + event_ps[next_true];
+      next_true++;
+      while (next_true < event_ps.size() && event_cursor[next_true] > 2) next_true++;
+    end
+    while (next_complement < event_ps.size() && event_cursor[next_complement] < 3) next_complement++;
+    while (driven && next_complement < event_ps.size()
+           && origin_ps + event_ps[next_complement] - STAND_IN_LEAD_PS - UI_S * 0.5e12
+              <= $realtime) begin
+      stand_in[event_cursor[next_complement]]    <= event_level[next_complement];
+      stand_in_at[event_cursor[next_complement]] <= origin_ps + event_ps[next_complement];
+      next_complement++;
+      while (next_complement < event_ps.size() && event_cursor[next_complement] < 3)
+        next_complement++;
     end
     if (driven) shown <= 1'b1;
   end

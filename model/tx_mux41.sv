@@ -8,7 +8,8 @@ module tx_mux41 (
   input  logic [3:0] q,        // q[k] passes in window Wk
   input  logic [3:0] ckb,      // buffered ck0 to ck270
   output logic       out,
-  output real        out_at    // ps, 50% crossing of the last change of out
+  output real        out_at,   // ps, 50% crossing of the last change of out
+  output real        outb_at   // ps, the same of outb
 );
 
   // ---------------------------------------------------------------------------
@@ -16,7 +17,9 @@ module tx_mux41 (
   // ---------------------------------------------------------------------------
   // mux_delay_s[2k] and [2k+1] run from the start of window k to a rising and
   // a falling output. out changes on the tick the window opens and out_at
-  // carries the crossing, so a delay keeps its fraction of a tick.
+  // carries the crossing, so a delay keeps its fraction of a tick. The outb
+  // path is a copy of the out path, so outb takes the delay of its own
+  // direction, the opposite of out's (the two came within 1.2 ps at tt).
   real delay [4][2];
 
   initial begin
@@ -27,8 +30,9 @@ module tx_mux41 (
           else $fatal(1, "tx_mux41: mux_delay_s[%0d] %g ps outside 0 to 1 UI", 2 * k + d,
                       delay[k][d]);
       end
-    out    = 1'b0;
-    out_at = 0.0;
+    out     = 1'b0;
+    out_at  = 0.0;
+    outb_at = 0.0;
   end
 
   // ---------------------------------------------------------------------------
@@ -45,8 +49,9 @@ module tx_mux41 (
       logic open;
       open = ckb[k] && ckb[(k + 3) % 4] && !ckb[(k + 1) % 4] && !ckb[(k + 2) % 4];
       if (open && !open_last[k] && q[k] != out) begin
-        out    <= q[k];
-        out_at <= $realtime - tx_lane_pkg::DT_PS + delay[k][q[k] ? 0 : 1];
+        out     <= q[k];
+        out_at  <= $realtime - tx_lane_pkg::DT_PS + delay[k][q[k] ? 0 : 1];
+        outb_at <= $realtime - tx_lane_pkg::DT_PS + delay[k][q[k] ? 1 : 0];
       end
       if (open && open_last[k])
         assert (q[k] == out)

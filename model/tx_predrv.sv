@@ -6,11 +6,14 @@
 module tx_predrv (
   input  logic        tick,
   input  logic        pre,
-  input  real         pre_at,
+  input  real         pre_at,       // ps, crossing of pre
+  input  real         preb_at,      // ps, crossing of preb
   input  logic        main,
   input  real         main_at,
+  input  real         mainb_at,
   input  logic        post,
   input  real         post_at,
+  input  real         postb_at,
   input  logic [23:0] sel,          // sel[2g+1:2g] of group g: 0 idle, 1 main, 2 pre, 3 post
   input  logic        drv_en,
   input  logic        lb_en,
@@ -27,9 +30,10 @@ module tx_predrv (
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  // predrv_delay_s[(12 s + g) * 2 + d] runs from the mux output to the bus of
-  // group g on pad s (0 padp, 1 padn) for a group pulling up (d 0) or down
-  // (d 1), with every group on main. A cursor's input stage is slower the more
+  // predrv_delay_s[(12 s + g) * 2 + d] runs from the mux output that feeds
+  // the bus of group g on pad s (0 padp, 1 padn) for a group pulling up (d 0)
+  // or down (d 1), with every group on main. padp's buses take mainb, pre and
+  // post, padn's main, preb and postb. A cursor's input stage is slower the more
   // units hang on it, so a group at select r adds predrv_full_slope_s[2 s + d]
   // for each half-unit fully on r's input short of all 66 and
   // predrv_park_slope_s[2 s + d] for each half-unit parked there: a main
@@ -132,29 +136,33 @@ module tx_predrv (
       logic       level_p;
       logic       level_n;
       logic       control;
-      real        source_at;
+      real        source_p_at;
+      real        source_n_at;
       role = drv_en ? sel[2 * g +: 2] : 2'd0;
       case (role)
-        2'd1:    begin level_p = main;  source_at = main_at; end
-        2'd2:    begin level_p = !pre;  source_at = pre_at;  end
-        2'd3:    begin level_p = !post; source_at = post_at; end
-        default: begin level_p = tx_lane_pkg::IDLE_HIGH[g]; source_at = 0.0; end
+        2'd1:    begin level_p = main;  source_p_at = mainb_at; source_n_at = main_at;  end
+        2'd2:    begin level_p = !pre;  source_p_at = pre_at;   source_n_at = preb_at;  end
+        2'd3:    begin level_p = !post; source_p_at = post_at;  source_n_at = postb_at; end
+        default: begin level_p = tx_lane_pkg::IDLE_HIGH[g]; source_p_at = 0.0; source_n_at = 0.0; end
       endcase
       level_n = (role == 2'd0) ? tx_lane_pkg::IDLE_HIGH[g] : !level_p;
 
       // a data edge keeps the mux crossing, a select change starts now
       control = role != role_last[g] || role == 2'd0;
-      if (control) source_at = $realtime;
+      if (control) begin
+        source_p_at = $realtime;
+        source_n_at = $realtime;
+      end
       if (level_p != up_p[g]) begin
         up_p[g]      <= level_p;
-        up_p_at[g]   <= source_at + (control ? idle_delay[0][g][level_p ? 0 : 1]
-                                             : data_delay(0, g, level_p ? 0 : 1, role));
+        up_p_at[g]   <= source_p_at + (control ? idle_delay[0][g][level_p ? 0 : 1]
+                                               : data_delay(0, g, level_p ? 0 : 1, role));
         up_p_kind[g] <= control ? 2'd0 : role;
       end
       if (level_n != up_n[g]) begin
         up_n[g]      <= level_n;
-        up_n_at[g]   <= source_at + (control ? idle_delay[1][g][level_n ? 0 : 1]
-                                             : data_delay(1, g, level_n ? 0 : 1, role));
+        up_n_at[g]   <= source_n_at + (control ? idle_delay[1][g][level_n ? 0 : 1]
+                                               : data_delay(1, g, level_n ? 0 : 1, role));
         up_n_kind[g] <= control ? 2'd0 : role;
       end
       role_last[g] = role;

@@ -107,9 +107,11 @@ def write_stimulus(path, lines):
     return path
 
 
-def pre_toggles(path):
-    lines = ["0 0.000 1", "1 0.000 1", "2 0.000 0"]
-    lines += [f"0 {1000.0 + 500.0 * k:.3f} {k % 2 == 1:d}" for k in range(12)]
+def pre_toggles(path, preb_late_ps=0.0):
+    lines = ["0 0.000 1", "1 0.000 1", "2 0.000 0", "3 0.000 0", "4 0.000 0", "5 0.000 1"]
+    for k in range(12):
+        lines.append(f"0 {1000.0 + 500.0 * k:.3f} {k % 2 == 1:d}")
+        lines.append(f"3 {1000.0 + preb_late_ps + 500.0 * k:.3f} {k % 2 == 0:d}")
     return write_stimulus(path, lines)
 
 
@@ -152,12 +154,27 @@ def test_drive_pre_groups_follow_their_load_and_delay(lane, tmp_path, taps, chan
     assert (moved - plain) * 1e12 == pytest.approx(np.full(12, shift_ps), abs=0.05)
 
 
+def test_drive_padn_of_a_pre_group_follows_preb(lane, tmp_path):
+    # preb 4 ps late moves padn's pre groups by 4 ps and padp's not at all,
+    # so the differential edge, straight on both pads, moves by 2 ps
+    folder, binary = lane
+    plain = drive_edges(binary, PARAMS, tmp_path / "plain", pre_toggles(tmp_path / "a.txt"),
+                        (3, 0, 0))
+    late = drive_edges(binary, PARAMS, tmp_path / "late",
+                       pre_toggles(tmp_path / "b.txt", preb_late_ps=4.0), (3, 0, 0))
+    assert (late - plain) * 1e12 == pytest.approx(np.full(12, 2.0), abs=0.05)
+
+
+START = ["0 0.000 1", "1 0.000 1", "2 0.000 0", "3 0.000 0", "4 0.000 0", "5 0.000 1"]
+
+
 @pytest.mark.parametrize("lines, message", [
-    (["0 0.000 1", "1 0.000 1"], "does not start every cursor"),
-    (["0 0.000 1", "1 0.000 1", "2 0.000 0", "1 x 0"], "is not 'CURSOR TIME_PS LEVEL'"),
-    (["0 0.000 1", "1 0.000 1", "2 0.000 0", "1 500.0 2"], "is not 'CURSOR TIME_PS LEVEL'"),
-    (["0 0.000 1", "1 0.000 1", "2 0.000 0", "1 500.0 0", "1 400.0 1"], "goes back in time"),
-    (["0 0.000 1", "1 10.000 1", "2 0.000 0"], "no level at time 0"),
+    (START[:5], "does not start every cursor"),
+    (START + ["1 x 0"], "is not 'CURSOR TIME_PS LEVEL'"),
+    (START + ["1 500.0 2"], "is not 'CURSOR TIME_PS LEVEL'"),
+    (START + ["6 500.0 1"], "is not 'CURSOR TIME_PS LEVEL'"),
+    (START + ["1 500.0 0", "1 400.0 1"], "goes back in time"),
+    (["0 0.000 1", "1 10.000 1"] + START[2:], "no level at time 0"),
 ])
 def test_drive_refuses_a_bad_stimulus(lane, tmp_path, lines, message):
     folder, binary = lane

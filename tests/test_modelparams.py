@@ -68,7 +68,8 @@ def synthetic_edges(width=20e-12, bus=40e-12, skew=3e-12, drive=12e-12, tap=20e-
     # a bus carries the complement of its pad
     buses_p = [bits_wave(t, inverse, start, bus, 0.0, VDD, 10e-12) for _ in range(12)]
     buses_n = [bits_wave(t, bits, start, bus + skew, 0.0, VDD, 10e-12) for _ in range(12)]
-    return t, [main, padp, padn, lb_tap, lb_route] + buses_p + buses_n
+    mainb = VDD - main
+    return t, [main, padp, padn, lb_tap, lb_route] + buses_p + buses_n + [mainb]
 
 
 def test_analyse_edges_known_answer():
@@ -83,6 +84,18 @@ def test_analyse_edges_known_answer():
     assert found["drv_delay_s"] == pytest.approx(12e-12, abs=0.3e-12)
     assert found["lbtap_delay_s"] == pytest.approx(20e-12, abs=0.3e-12)
     assert found["lbbuf_delay_s"] == pytest.approx(55e-12, abs=0.3e-12)
+
+
+def test_analyse_edges_padp_bus_from_mainb():
+    # mainb crosses 3 ps after main, so the padp buses come 37 ps after it,
+    # and the pads still come the same time after their buses
+    t, waves = synthetic_edges()
+    inverse = [1 - b for b in modelparams.DRIVER_BITS]
+    waves[29] = bits_wave(t, inverse, modelparams.DRIVER_START, 3e-12, 0.0, VDD, 10e-12)
+    found = modelparams.analyse_edges(t, waves, VDD)
+    assert found["bus_delay_s"][0] == pytest.approx(np.full((12, 2), 37e-12), abs=0.3e-12)
+    assert found["bus_delay_s"][1] == pytest.approx(np.full((12, 2), 43e-12), abs=0.3e-12)
+    assert found["drv_delay_s"] == pytest.approx(12e-12, abs=0.3e-12)
 
 
 def test_analyse_edges_tables_follow_the_pad():
@@ -433,7 +446,8 @@ def select_run():
                                                 if streams[name][k] != streams[name][k - 1]],
                           5e-12)
                for name in ("pre", "main", "post", "drv_en")]
-    return t, cursors + [padp, padn] + buses[0] + buses[1]
+    complements = [VDD - cursor for cursor in cursors[:3]]
+    return t, cursors + [padp, padn] + buses[0] + buses[1] + complements
 
 
 def bits_wave_at(t, changes, levels, width):

@@ -36,17 +36,21 @@ def test_streams_shift_by_one_bit():
 
 
 def test_stimulus_from_crossings():
-    # pre rises at 100 ps, main falls at 150 ps and rises at 300 ps, post holds high
+    # pre rises at 100 ps, main falls at 150 ps and rises at 300 ps, post
+    # holds high, and each complement crosses 2 ps after its true net
     t = np.linspace(0.0, 400e-12, 4001)
     pre = np.where(t < 100e-12, 0.0, VDD)
     main = np.where((t < 150e-12) | (t >= 300e-12), VDD, 0.0)
     post = np.full(t.size, VDD)
-    lines = precursor.stimulus(t, [pre, main, post], VDD).splitlines()
-    assert lines[:3] == ["0 0.000 0", "1 0.000 1", "2 0.000 1"]
-    events = [line.split() for line in lines[3:]]
-    assert [(int(c), int(level)) for c, _, level in events] == [(0, 1), (1, 0), (1, 1)]
+    late = [np.interp(t - 2e-12, t, VDD - wave) for wave in (pre, main, post)]
+    lines = precursor.stimulus(t, [pre, main, post] + late, VDD).splitlines()
+    assert lines[:6] == ["0 0.000 0", "1 0.000 1", "2 0.000 1", "3 0.000 1", "4 0.000 0",
+                         "5 0.000 0"]
+    events = [line.split() for line in lines[6:]]
+    assert [(int(c), int(level)) for c, _, level in events] == [(0, 1), (3, 0), (1, 0), (4, 1),
+                                                                (1, 1), (4, 0)]
     times = [float(time) for _, time, _ in events]
-    assert times == pytest.approx([100.0, 150.0, 300.0], abs=0.1)
+    assert times == pytest.approx([100.0, 102.0, 150.0, 152.0, 300.0, 302.0], abs=0.1)
 
 
 def test_far_window_follows_the_latency():
@@ -112,8 +116,10 @@ def test_deck_setting_codes_and_mission_mode(tmp_path):
 
 def test_deck_stand_ins_carry_wire_load_and_the_lane_loads(tmp_path):
     lines = deck_lines(tmp_path)
+    saved = [line for line in lines if line.startswith(".save ")][0].split()
     for net in ("pre", "preb", "main", "mainb", "post", "postb"):
         assert f"Cw_{net} {net} 0 {{0.15f*wl*cscale}}" in lines
+        assert f"v({net})" in saved
         assert f"X{net} s{net} {net} vdd 0 mp_inv" in lines
     for line in ("Xpadp padp pad_esd", "Xchannel padp padn farp farn channel",
                  "Xfarn farn pad_esd", "Xterm farp farn far_term",
