@@ -12,8 +12,8 @@ The blocks are listed below, one module a file.
 |---|---|---|
 | tx_ckbuf | tx_ckbuf | Delay line of the eight phases; the sampler phases are gated by lb_en at the input |
 | tx_ser84 | tx_ser84 | Divide-by-2 with reset released on ck0, capture on the ck2g fall, 2:1 muxes, alignment rank on ck270, pre, main and post flops of each lane on ck(j+1), ck(j+2), ck(j+3) |
-| tx_mux41 | tx_mux41 | Window Wk passes lane k; delay per window, rising and falling |
-| tx_predrv | tx_predrv | Group selects, inverted pre and post, idle sets of 16.5 and 16.5 units, drv_en; delay per group, pad and direction; loopback tap |
+| tx_mux41 | tx_mux41 | Window Wk passes lane k; delay per window, rising and falling, for out and outb |
+| tx_predrv | tx_predrv | Group selects, inverted pre and post, idle sets of 16.5 and 16.5 units, drv_en; delay per group, pad, direction and load of the cursor's input stage, from the crossing of the mux output that feeds the bus; loopback tap |
 | tx_sst | tx_sst | Thevenin source per pad from the unit weights and the conductance of the calibrated codes, group edges shaped as the transistor pad's |
 | channel | channel | Source differentiated and convolved with the far-end step response of pads, channel and terminations |
 | tx_lbbuf | tx_lbbuf | Route delay with enable |
@@ -45,7 +45,7 @@ The file holds one parameter a line, `name value [value ...]`, with `#` starting
 | cmp_delay_s | 1 | Clock to output (s) | Rising decision after a falling one |
 | ckbuf_delay_s | 1 | Phase to buffered phase (s) | Clock deck |
 | mux_delay_s | 8 | Window start to output, [2k] rising and [2k+1] falling in Wk (s) | Clock deck, PRBS7 lanes |
-| predrv_delay_s | 48 | Mux output to bus with every group on main, [(12 s + g) 2 + d] for pad s, group g, pulling up (d 0) or down (d 1) | Driver deck |
+| predrv_delay_s | 48 | Feeding mux output to bus with every group on main, [(12 s + g) 2 + d] for pad s, group g, pulling up (d 0) or down (d 1); padp is fed by mainb, pre and post, padn by main, preb and postb | Driver deck |
 | predrv_full_slope_s | 4 | Added to a group's delay for each half-unit fully on its input short of 66, [2 s + d] (s) | Select deck, fitted against the driver deck |
 | predrv_park_slope_s | 4 | Added for each half-unit parked on its input, [2 s + d] (s) | Select deck, fitted against the driver deck |
 | predrv_idle_delay_s | 48 | drv_en to bus, laid out as predrv_delay_s, also taken for a change of sel | Select deck |
@@ -74,7 +74,7 @@ Each cursor's input stage in tx_predrv drives the pass trees of the groups that 
 | search | Every applied pre (0 to 7) and post (0 to 31) at swing 0, each written over APB and recorded for 140 UI after three word clocks |
 | scan | Every applied swing and post at the given pre, recorded the same way |
 | final | Eye at the given taps, pulse response of one bit among zeros, idle for 32 word clocks and wake, near loopback with the driver off, digital loopback |
-| drive | The three mux outputs replaced by stand-ins from `+stimulus=PATH` (lines `CURSOR TIME_PS LEVEL`, cursor 0 pre, 1 main, 2 post) from a UI boundary after bring-up on, recorded for `+drive_ui=N` UI in the block `drive` |
+| drive | The three mux outputs replaced by stand-ins from `+stimulus=PATH` (lines `CURSOR TIME_PS LEVEL`, cursor 0 pre, 1 main, 2 post, 3 to 5 their complements) from a UI boundary after bring-up on, recorded for `+drive_ui=N` UI in the block `drive` |
 
 The far-end slicer samples at the pulse-response peak behind the mean delays of the model, and its checker counts a bit wrong when it differs from s[n-6] ^ s[n-7] of the bits received, or when seven zeros precede it, so a silent line never passes. A far-end word is 32 bits of the slicer's own framing. Wake time is counted from the clk_word edge that writes idle low to the end of the first error-free far-end word, rounded up to whole word clocks.
 
