@@ -64,9 +64,10 @@ SLICE_MARGIN_UI = 3
 
 # The loopback compares whole words read CAPTURE_READ after each ck2g edge
 # from the first edge after the data start, which can come up to a word
-# later. Its latency through the loopback path is 27 bits at every corner
-# (design notes, section 2.8) and needs no channel, so its tail holds the
-# words that carry PREAMBLE + 27 + COMPARED bits at the latest ck2g phase.
+# later. Its latency through the loopback path, which holds no channel, is
+# 27 bits (design notes, section 2.8), so its tail holds the 22 words that
+# carry PREAMBLE + 27 + COMPARED bits at the latest ck2g phase, and these
+# serve a latency of up to 33 bits.
 LOOPBACK_LATENCY_BITS = 27
 CAPTURE_READ = 150e-12
 
