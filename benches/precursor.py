@@ -215,6 +215,9 @@ def main(argv=None):
     folder = os.path.abspath(args.dir)
     environ = os.environ if args.corner is None else {}
     try:
+        if os.environ.get(channel.CHANNEL_VARIABLE) is not None:
+            print(f"precursor bench: channel {channel.channel_in_use()} from "
+                  f"{channel.CHANNEL_VARIABLE}", file=sys.stderr)
         model_folder = os.path.join(folder, "model")
         values = modelparams.corner(model_folder, args.corner or "tt", args.wl, environ)
         params, params_figures = modelparams.write_params(model_folder, args.corner or "tt",
