@@ -126,3 +126,19 @@ def test_deck_stand_ins_carry_wire_load_and_the_lane_loads(tmp_path):
                  "Xlbbuf lb_tap lb_en lb_route vdd 0 tx_lbbuf"):
         assert line in lines
     assert any(line.startswith(".tran ") and line.endswith(" uic") for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Failure
+# ------------------------------------------------------------------------------
+
+def test_bench_without_its_files_fails(tmp_path, monkeypatch, capsys):
+    for key, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7",
+                       "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1", "SIGNOFF_CSCALE": "1",
+                       "SIGNOFF_WL": "1", "SIGNOFF_HEADER": str(tmp_path / "absent.sp"),
+                       "SIGNOFF_NETLIST": str(tmp_path / "absent.sp")}.items():
+        monkeypatch.setenv(key, value)
+    assert precursor.main([]) == 1
+    captured = capsys.readouterr()
+    assert "precursor bench failed" in captured.err
+    assert " = " not in captured.out
