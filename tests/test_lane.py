@@ -237,7 +237,9 @@ def test_print_figures_repeats_a_list(capsys):
 def deck_text(mode="lane"):
     env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
            "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0}
-    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES))
+    latency = 0.545e-9 if mode == "lane" else None
+    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES),
+                        latency)
     return text
 
 
@@ -361,3 +363,21 @@ def test_environment_needs_cscale(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CSCALE")
     with pytest.raises(lane.BenchError):
         lane.environment()
+
+
+# ------------------------------------------------------------------------------
+# Forced taps for design work
+# ------------------------------------------------------------------------------
+
+def test_forced_taps(monkeypatch):
+    monkeypatch.delenv(lane.TAPS_VARIABLE, raising=False)
+    assert lane.forced_taps() is None
+    monkeypatch.setenv(lane.TAPS_VARIABLE, "3 13 0")
+    assert lane.forced_taps() == (3, 13, 0)
+
+
+@pytest.mark.parametrize("value", ["3 13", "3 x 0", "", "7 30 0", "8 0 0"])
+def test_forced_taps_refused(monkeypatch, value):
+    monkeypatch.setenv(lane.TAPS_VARIABLE, value)
+    with pytest.raises(lane.BenchError):
+        lane.forced_taps()
