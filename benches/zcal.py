@@ -77,6 +77,15 @@ def lane_standins():
         "lbsamp_replica_s": 100e-12,
         "lbsamp_clk_q_s":   30e-12,
         "lbsamp_ckd_s":     45e-12,
+        "selects": {
+            "bus_select_s":  np.full((2, 12, 2), 45e-12),
+            "full_slope_s":  np.zeros((2, 2)),
+            "park_slope_s":  np.zeros((2, 2)),
+            "fit_s":         0.0,
+            "idle_delay_s":  np.full((2, 12, 2), 45e-12),
+            **{name: {"edge_rise": edge, "edge_fall": edge, "drv_delay_s": 5e-12}
+               for name in ("pre", "post", "idle")},
+        },
     }
 
 
