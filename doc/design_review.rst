@@ -266,7 +266,7 @@ beside it.
      - Both steps put the replica node on inp. Zout is the large-signal
        resistance at VDD/2, with the slope beside it.
      - The zcomp bench, which calibrates again with the worst trimmed offset added both ways (own rows output_impedance_at_offset_min and _max), and the output_impedance row with four values at VDD/2 and their slopes.
-   * - R24
+   * - C3
      - The lane decks fed the IP from an ideal source, so they showed no
        supply bounce and could not show what driver-off loopback saves. A
        package inductance of 40 pH a rail against a 200 pF decap resonates
@@ -278,3 +278,120 @@ beside it.
        the bench supply is ramped.
      - The supply bounce that the lane and loopback benches print at every
        corner, with the driver on and off in loopback (design notes, sections 2.10 and 2.11).
+
+4 Review of the logic, model, corners and doubled wire load
+===========================================================
+
+The landed design was reviewed by reading its netlists, logic, model and
+benches, by one clean-clone sign-off run, by a threshold bench of tx_sacmp at
+ss with doubled wire load, by folding the far-end waveforms into eyes, by a
+lane run on a held-out channel and by a trial of the README's commands on a
+fresh clone. The table below gives each finding with its fix. R26, R27 and
+R28 are mended by the work that follows the logic's flow and the datasheet,
+and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The sequencer never drove zsel 3, so both replica copies drew 1.7 mA
+       each in every mode (0.149 pJ/bit), and tx_top held neither tx_zrep nor
+       tx_sacmp, so the lane energy left them out.
+     - Misstates energy
+     - The logic parks the replica (zsel 3) outside the trim, pull-up and
+       pull-down steps, and a time-out aborts a decision in flight. The model
+       takes zsel 3 as parked. tx_top holds both blocks on their own supply
+       pin, and every lane and loopback deck carries them parked with Rref at
+       the zq pin.
+     - The logic bench cases replica_park, step_timeout and pulldown_end and
+       the park checks in every failure case; the lane energy row at tt with
+       the replica current (replica_ua) printed beside it, and the loopback
+       supply current (design notes, section 14).
+   * - R25
+     - The error rate was taken about 100 sigma out on one pulse with 0.3 ps
+       of jitter and 0.5 mV of noise, with none of the transmitter's own
+       jitter (log10 of -2765 at tt).
+     - Makes a figure untrue
+     - A statistical eye of the model's far end with the ISI of the chosen
+       taps, the duty-cycle distortion at the worse of 47% and 53% phase duty
+       and the window skew measured on transistors at the same corner as
+       dual-Dirac terms, 0.3 ps rms random jitter and 1 mV rms of noise. It
+       prints height and width at 1e-12 and 1e-15.
+     - ``tests/test_stateye.py`` on pulses with a closed-form answer,
+       ``tests/test_jitter.py``, and the own rows stat_eye_height and
+       stat_eye_width at every corner and at ss with doubled wire load
+       (design notes, section 15).
+   * - R26
+     - The comparator trim was treated as linear, so documents, the pending
+       list and the model gave ranges that the transistors do not have, and
+       no row held trim failures.
+     - Makes figures untrue
+     - To be mended with the windows of R27: zcomp measures the threshold at
+       every trim code, the model takes that table, and a row holds trim
+       failures at zero with seeds at 4 sigma.
+     - Not yet covered. The pending list gives the measured range (-50.3 to
+       +69.2 mV at ss with doubled wire load).
+   * - R27
+     - The mux's pull-up and pull-down paths were framed by different clock
+       edges, so a 3% phase duty error became up to 22.4 ps of duty-cycle
+       distortion at ss with doubled wire load.
+     - Costs margin
+     - To be mended: both paths of each window framed by the rising edges of
+       ck(k) and ck(k+1).
+     - Not yet covered. The budget stays in the pending list, and the
+       statistical eye rows carry the distortion measured today.
+   * - R28
+     - The calibration loop was never closed on transistors, so the kickback
+       of the real calibration steps never reached the offset or Zout figures.
+     - Leaves a figure unproven
+     - To be mended: one clocked transistor run of tx_zrep and tx_sacmp with
+       the worst seed's mismatch, stepped as the logic steps it.
+     - Not yet covered.
+   * - R29
+     - The whole run printed 164.8 to 223.0 CPU minutes, which a two-core CI
+       machine with 120 minutes cannot hold with the flow and faults added.
+     - Blocks landing
+     - A 16-bit preamble, deck tails from the measured latency, both loopback
+       starts in one run, bench sources on a common grid of corners, shorter
+       block decks, and a CPU figure for every bench and corner printed by
+       ``make check``.
+     - The CPU table that ``make check`` prints, tested by
+       ``tests/test_cputime.py``, and one clean-clone run pinned to two cores
+       (README, section 2). What is still over budget is in the pending list.
+   * - R30
+     - A 2.5 ns stripline stopped the model step and then the lane analysis,
+       because the step span and deck tails were fixed for the project's
+       channel.
+     - Costs use
+     - The channel latency is measured from its step response in every run,
+       and the model's step span and the deck tails follow it.
+     - ``tests/test_channel.py``, ``tests/test_modelparams.py`` and
+       ``tests/test_lane_analysis.py`` with the held-out stripline of
+       ``tests/cases``, and lane and model runs on it at tt (design notes,
+       section 18).
+   * - R31
+     - A new user's first hour: no set-up, a race on the model build, a
+       silent lane for 17 minutes, a slow wake and an unclear missing kit.
+     - Costs use
+     - Make creates the Python environment, builds take turns on a lock in
+       private folders, decks print progress, ``make wake`` runs the model
+       alone, and a missing kit is named in one line.
+     - ``tests/test_setup.py``, ``tests/test_kit.py`` (the made-up kit root
+       nokit at every entry point), ``tests/test_simrun.py``, the progress
+       tests of ``tests/test_spicerun.py`` and the concurrent builds of
+       ``tests/test_model.py`` (design notes, section 16).
+   * - R32
+     - Model and transistors were only compared at pre 0. At pre 3 on a
+       held-out stripline they differed by 25.3%.
+     - Blocks the agreement row on other channels
+     - Each group's bus delay follows the units on its input stage, each
+       select has its own edges and driver delay, and each pad bus is timed
+       from the mux output that feeds it.
+     - The own rows eye_agreement_precursor and precursor_prbs7_bits at tt
+       (design notes, section 17).

@@ -311,7 +311,7 @@ Device evaluation is 92% of the CPU, at about 9 µs a device and Newton iteratio
 
 ### 12.5 One model binary
 
-Every model and lane bench compiled the Verilator model for itself, 40 to 47 CPU s each, nine times in a sign-off run and once more in the unit tests. `make model-binary`, which the unit tests and the sign-off run depend on, builds it once under `build/model` and records the SHA-256 of the build command and of every source. A bench uses that binary only when the digest matches the sources it sees, and otherwise builds its own, as it does in a copy of the project.
+Every model and lane bench compiled the Verilator model for itself, 40 to 47 CPU s each, nine times in a sign-off run and once more in the unit tests. `make model-binary`, which the unit tests and the sign-off run depend on, builds it once and records the SHA-256 of the build command and of every source. A bench uses that binary only when the digest matches the sources it sees, and otherwise builds its own, as it does in a copy of the project. Two targets started together in one clone once raced on the same build folder (section 16.2), so a build now runs in a private folder under the lock `build/model.lock` and is renamed to `build/model/` plus the first 16 characters of the digest only when it passes. A second build of the same sources reuses it.
 
 A clean-clone `.ci/run` with these changes passed in 34 minutes on 8 cores with SIGNOFF OPEN, 49 of 55 specification items passed and only the six flow rows open, all pending, and printed 197.6 CPU minutes. The lane benches took 63.6 CPU minutes, the loopback 63.2, the loopback start 32.4, the model bench 16.0 at four corners and zcomp 18.8 at four corners. The rows at ss with doubled wire load added a model and a zcomp run (3.5 and 4.5 CPU minutes), the supply network added about 8% to the loopback decks against the run before, and the shared binary saved about 6 CPU minutes. The next clean-clone run, after the benches' instance counters and time averages were merged, gave the same figures and the same verdict in 29 minutes and printed 164.8 CPU minutes (lane 53.0, loopback 52.4, loopback start 26.7, model 13.9, zcomp 15.8), so CPU figures on this machine spread by about a fifth from run to run, and the budget is judged by the higher one.
 
@@ -330,3 +330,73 @@ The block decks behind the model's parameters gave the nets that a bench stand-i
 ### 13.3 Comparator trim step at ss with doubled wire load
 
 The comparator trim step is 2.67 mV at tt, 2.02 mV at ss and 2.68 mV at ff, but 1.00 mV at ss with doubled wire load, where the zcomp bench and the model's parameter run agree. At that step the six-bit trim covers about ±32 mV against the ±60 mV of the plan. Every one of the 16 seeds still trimmed to 2.1 mV or less within codes 17 to 42 (zcomp, schematic), and the step stays in the pending list.
+
+## 14 Calibration blocks in the slice
+
+### 14.1 Replica never parked
+
+The sequencer left zsel at 2 after reset, after every step, in idle and after a failure, so both replica copies drew current in every mode (1.70 and 1.71 mA at the typical codes, 0.149 pJ/bit), and the model asserted that zsel 3 never occurs. The replica is now parked with zsel 3 in every state outside the trim, pull-up and pull-down steps, the model takes zsel 3 as the parked state with no current, and tx_top holds tx_zrep and tx_sacmp on their own supply pin, which the lane and loopback decks tie to the inner IP rail through a 0 V sense source. In the typical lane (schematic, 127 PRBS7 bits, 0 errors) the parked blocks drew 1.11 µA on average and the energy was 0.3415 pJ/bit against 0.341 without them. The deck holds 4,312 instances against 3,988.
+
+### 14.2 Comparator clocked on parked inputs after a time-out
+
+A step time-out with a comparator decision in flight would have raised cmp_clk after the sequencer had parked the replica, so the comparator decided on inputs held at 0 V. The logic bench case for a step time-out failed this way. A time-out now aborts the decision in flight, as a start already did.
+
+## 15 Error-rate estimate
+
+### 15.1 Single-pulse estimate
+
+The error rate was taken at the best phase of one far-end pulse with 0.3 ps rms random jitter and 0.5 mV rms of noise, about 100 sigma into the Gaussian tails (log10 of -2765 at tt), and it carried none of the transmitter's own jitter. It is now a statistical eye of the model's far end (`benches/stateye.py`). Every ISI pattern of the pulse response is summed at each phase and threshold, the sampling instant is moved by the measured duty-cycle distortion and window skew as dual-Dirac terms convolved with 0.3 ps rms of random jitter, and 1 mV rms of receiver-referred noise is added. The jitter comes from a transistor deck of tx_ckbuf and the three tx_mux41 at 47% and 53% phase duty (`benches/jitter.py`), which only the model bench runs, at 19 to 27 CPU s a corner.
+
+### 15.2 Distortion in each mux output alone
+
+The main output rises late where mainb falls on time, and the other way round, so their difference shows only 0.72 ps of duty-cycle distortion at tt and 1.04 ps at ss with doubled wire load, against 11.5 and 13.6 ps on each output. The statistical eye takes the worse single output, which is pessimistic but matches the model, whose pads are both timed from one mux output. On the difference the eye at ss with doubled wire load would be 119.8 mV and 0.759 UI at 1e-12 against 101.0 mV and 0.564 UI.
+
+### 15.3 Two measures of duty-cycle distortion
+
+The serializer bench's `dcd_ps` is the spread of single-bit widths, which counts an offset between rising and falling edges twice (22.98 ps of width spread against 11.2 ps of edge offset at tt and 53% duty on the jitter deck). The statistical eye takes the edge offset as its dual-Dirac term. With the 22.4 ps width spread of the serializer bench entered as the edge offset instead, the eye at ss with doubled wire load is still 79.6 mV and 0.413 UI at 1e-12.
+
+### 15.4 Depth of the random-jitter tail
+
+Far below 1e-12 the estimate is set by random jitter 20 to 40 sigma out, and cutting the jitter distribution at 3, 6 or 12 ps gave log10 rates of -550.6, -475.2 and -446.9 on one pulse. The distribution is followed to one UI, and the printed rate is an estimate under the assumed jitter and noise only.
+
+### 15.5 Jitter deck
+
+The tx_predrv input stage alone loads the mux outputs like the whole pre-driver, within 0.003 ps on every jitter term at ss with doubled wire load, for 33 CPU s against 76. A 5 ps step stopped the fast deck on a singular matrix, so the deck keeps 2.5 ps, and the phases start at their steady levels, which saved 11 CPU s at ff with the distortion within 0.05 ps. Four periods of PRBS7 give most edge kinds once, so the window skew moves by up to about 0.6 ps with the pattern.
+
+## 16 Use
+
+### 16.1 First hour on a fresh clone
+
+A fresh clone with an empty HOME showed that `make lane` set up nothing, that two targets in one clone raced on the model build and one of them failed with a pointer to a log the other had overwritten, that the lane printed nothing for 17 minutes, that `make wake` ran the transistor driver benches for 4.7 minutes, and that an empty PDK_ROOT ended in "ngspice exited with 1". Make now creates `build/venv` from `requirements.txt` under a lock, every signoff run of a target has its own folder, long transients print the simulated time every 5% (lines that start with `#` and hold no `=`, so sign-off reads no figure from them), `make wake` runs `benches/wake.py` with the block runs and the logic on the model alone (150 CPU s at tt), and `benches/kitcells.py` names a missing or wrong kit in one line at every bench's entry point.
+
+### 16.2 Model build race
+
+Two builds of the model binary into one folder at the same time left one of them failing on files the other was writing. Builds now take turns on a lock and rename a private folder into place (section 12.5).
+
+## 17 Model at a pre-cursor setting
+
+### 17.1 Pre-driver delay depends on the select
+
+The model took every group's bus delay from a run with all 33 units on main (45 ps at tt). Each cursor's input stage in tx_predrv drives the pass trees of every group that selects it and the parked side of some others, so a group's delay grows with the units on its input stage. On transistors at tt a pre group of 2 units took 36 ps, a main group of the same size 43 to 44 ps and a post group 41 ps. A select deck at pre 3 and post 13 units (`driver_selects` in `benches/modelparams.py`) now toggles pre, post, main and drv_en each alone. Two load slopes for each pad side and direction are fitted against the all-main run (0.12 to 0.16 ps a half-unit fully on an input stage, 0.05 to 0.08 ps parked, at most 0.9 ps of residual at tt), and each select has its own pad edge tables and driver delay.
+
+### 17.2 Complement-fed pad buses
+
+padp's buses are fed by mainb, pre and post, and padn's by main, preb and postb, while the model timed every bus from the true mux output. The complement-fed buses were off by the mux's rise and fall difference (2 to 3 ps at tt). The mux model now gives an outb crossing with its own delay, and the block decks time each bus from the net that feeds it.
+
+### 17.3 Agreement at pre 3 on the held-out stripline
+
+On a held-out 2.5 ns stripline of 13.98 dB at 8 GHz (`tests/cases/channel_stripline.sp`, a connector 1.67 ns along, mostly dielectric loss) the transistor lane at tt with pre 3 and post 13 gave 53.8 mV (schematic, 127 PRBS7 bits, 0 errors). The old model gave 68.8 mV (27.9%) and the mended one 64.1 mV (19.1%). About half of what is left comes from the 16-bit preamble: on this channel the first compared bits still carry the state before the data through the long tail and the connector's reflection, and a short deck that reaches steady state gave 61.7 mV on transistors against 61.2 mV on the model. The project's own channel is not affected. The rest, 2 to 3 mV rms at bit centres, matches the mux window delays of the clock deck, which differ from the tx_ser84 slice by up to 2 ps.
+
+### 17.4 Pre-cursor bench
+
+The FIR search chooses pre 0 on the project's channel, so model and transistors are compared at pre 3 and post 18 (9 units) on a short deck (`benches/precursor.py`) of tx_predrv, tx_sst, pads, channel and termination, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt (schematic and model, 127 PRBS7 bits) the far eyes were 95.68 and 94.30 mV, 1.44% apart, against 2.5% with the model before sections 17.1 and 17.2.
+
+## 18 Channel length
+
+### 18.1 Fixed step span and tails
+
+The model kept 3 ns of the channel's step response and the lane deck a 26 UI tail, both fixed for the project's channel, so a 2.5 ns stripline stopped the model step ("channel step still moves by 478.6 mV in its last nanosecond") and then the lane analysis ("alignment -54 leaves no 127 bits after the preamble"). `benches/channel.py` now measures the latency from the step response, doubling the span until the step settles (544.8 ps on the project's channel, 2538.9 ps on the stripline). The model keeps the latency plus 2.5 ns of step and the lane deck a tail of the latency in UI plus 15.5 UI, rounded up. The loopback path has no channel, and its tail serves a latency of up to 33 bits (27 measured). `LANE_CHANNEL` runs the benches on another channel file, which sign-off never does.
+
+### 18.2 Energy window on a long channel
+
+The energy window is placed in far-end time, so on a long channel it covers launches past the sent bits. The project's channel is not affected.
