@@ -410,12 +410,20 @@ REPLICA_AVERAGE = 50e-12
 # decode, so each sweep first holds its first code for REPLICA_LEAD holds.
 REPLICA_LEAD  = 3
 
+# With zq held, every trim leg carries its own current, so the current sweep
+# takes code 0 and the six single-bit codes, and code 63 checks their sum.
+# Its codes flip up to five bits at once, so they are held longer.
+LEG_CODES     = [0, 1, 2, 4, 8, 16, 32, 63]
+LEG_HOLD      = 0.6e-9
+LEG_SUM_LIMIT = 1e-3             # code 63 against the sum of the legs
+
 
 def replica_halves(mode, code_pu=None):
     """(label, zsel, pull-up codes, pull-down codes) of each sweep in a deck."""
     codes, zeros = list(range(CODES)), [0] * CODES
-    if mode == "currents":
-        return [("pu", 0, codes, zeros), ("pd", 3, zeros, codes)]
+    if mode == "legs":
+        return [("pu", 0, LEG_CODES, [0] * len(LEG_CODES)),
+                ("pd", 3, [0] * len(LEG_CODES), LEG_CODES)]
     if mode == "pullup":
         return [("0", 0, codes, zeros)]
     if mode == "pulldown":
@@ -428,35 +436,38 @@ def replica_halves(mode, code_pu=None):
 def replica_deck(env, mode, code_pu=None, max_step=REPLICA_STEPS[0]):
     """Code sweep of tx_zrep with tx_sacmp on its inputs.
 
-    In mode currents the zq pin is forced to VDD/2. Copy one pulls up at
-    zsel 0 and, with its switch gates high in park (zsel 3), pulls down
-    through the same legs as the pull-down half, so the measures give both
-    replica currents i(vzq). In modes pullup and pulldown the zq pin carries
+    In mode legs the zq pin is forced to VDD/2. Copy one pulls up at zsel 0
+    and, with its switch gates high in park (zsel 3), pulls down through the
+    same legs as the pull-down half, so the measures give both replica
+    currents i(vzq) at LEG_CODES. In modes pullup and pulldown the zq pin carries
     Rref and the measures give v(zq), v(mid), v(inp) and v(inn) of the
     logic's pull-up search (zsel 0) or pull-down search (zsel 1, the
     pull-up half at code_pu)."""
     vdd = env["vdd"]
+    currents = mode == "legs"
+    hold = LEG_HOLD if currents else REPLICA_HOLD
     halves = replica_halves(mode, code_pu)
+    count = len(halves[0][2])
     held = lambda values: [values[0]] * REPLICA_LEAD + list(values)
     pu_codes = [code for half in halves for code in held(half[2])]
     pd_codes = [code for half in halves for code in held(half[3])]
-    selects = [half[1] for half in halves for _ in range(REPLICA_LEAD + CODES)]
-    stop = REPLICA_START + len(selects) * REPLICA_HOLD
+    selects = [half[1] for half in halves for _ in range(REPLICA_LEAD + count)]
+    stop = REPLICA_START + len(selects) * hold
     lines = preamble(env, "* tx_zrep code sweep")
     lines += [f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", "Vss vss 0 0",
               f"Vref vref_src 0 {vdd / 2:.6f}", "Rref_src vref_src vref 1k", "Cvref vref 0 100f"]
-    if mode == "currents":
+    if currents:
         lines.append(f"Vzq zq 0 {vdd / 2:.6f}")
     else:
         lines.append(f"Rref zq 0 {RREF}")
     for bit in range(TRIM_BITS):
-        lines.append(f"Vpu{bit} zpu_src{bit} 0 PWL({code_pwl(pu_codes, bit, vdd, REPLICA_START, REPLICA_HOLD)})")
+        lines.append(f"Vpu{bit} zpu_src{bit} 0 PWL({code_pwl(pu_codes, bit, vdd, REPLICA_START, hold)})")
         lines.append(f"Rpu{bit} zpu_src{bit} zcode_pu{bit} {STATIC_R:g}")
-        lines.append(f"Vpd{bit} zpd_src{bit} 0 PWL({code_pwl(pd_codes, bit, vdd, REPLICA_START, REPLICA_HOLD)})")
+        lines.append(f"Vpd{bit} zpd_src{bit} 0 PWL({code_pwl(pd_codes, bit, vdd, REPLICA_START, hold)})")
         lines.append(f"Rpd{bit} zpd_src{bit} zcode_pd{bit} {STATIC_R:g}")
         lines.append(f"Vtr{bit} trim{bit} 0 {vdd * ((TRIM_START >> bit) & 1):.4f}")
     for bit, name in ((0, "zsel0"), (1, "zsel1")):
-        lines.append(f"V{name} {name}_src 0 PWL({code_pwl(selects, bit, vdd, REPLICA_START, REPLICA_HOLD)})")
+        lines.append(f"V{name} {name}_src 0 PWL({code_pwl(selects, bit, vdd, REPLICA_START, hold)})")
         lines.append(f"R{name} {name}_src {name} {STATIC_R:g}")
     lines.append("Vclk clk 0 0")
     zpu = " ".join(f"zcode_pu{bit}" for bit in range(TRIM_BITS))
@@ -468,10 +479,10 @@ def replica_deck(env, mode, code_pu=None, max_step=REPLICA_STEPS[0]):
               f".tran 1p {stop:.4e} 0 {max_step:.2e} uic",
               ".control", "run"]
     for index, (label, _, _, _) in enumerate(halves):
-        for code in range(CODES):
-            end = REPLICA_START + (index * (REPLICA_LEAD + CODES) + REPLICA_LEAD + code + 1) * REPLICA_HOLD
+        for code in range(count):
+            end = REPLICA_START + (index * (REPLICA_LEAD + count) + REPLICA_LEAD + code + 1) * hold
             window = f"from={end - REPLICA_AVERAGE:.4e} to={end:.4e}"
-            if mode == "currents":
+            if currents:
                 lines.append(f"meas tran r_{label}_{code} avg i(vzq) {window}")
             else:
                 for probe in ("zq", "xrep.mid", "inp", "inn"):
@@ -484,15 +495,17 @@ def run_replica(env, folder, mode, code_pu=None):
     """Replica sweep of one mode; see replica_deck and parse_replica."""
     name = mode if code_pu is None else f"{mode}{int(code_pu)}"
     log = simulate(folder, name, lambda step: replica_deck(env, mode, code_pu, step), REPLICA_STEPS)
-    return parse_replica(log, [half[0] for half in replica_halves(mode, code_pu)], mode == "currents")
+    halves = replica_halves(mode, code_pu)
+    return parse_replica(log, [half[0] for half in halves], mode == "legs", len(halves[0][2]))
 
 
 REPLICA_VALUE = re.compile(r"^\s*([rn])_(\w+?)_(\d+)(?:_(\w+))?\s*=\s*(\S+)", re.MULTILINE)
 NODE_PROBES = ("zq", "mid", "inp", "inn")
 
 
-def parse_replica(text, sides, currents):
-    """Tables of a replica sweep log; every code of every side must be there.
+def parse_replica(text, sides, currents, count=CODES):
+    """Tables of a replica sweep log; each of the count steps of every side
+    must be there.
 
     Currents give {'pu': [i], 'pd': [i]}; nodes give {'0': [[v(zq), v(mid),
     v(inp), v(inn)] per code], '1': [...]}."""
@@ -510,7 +523,7 @@ def parse_replica(text, sides, currents):
     table = {}
     for side in sides:
         rows = []
-        for code in range(CODES):
+        for code in range(count):
             row = []
             for probe in probes:
                 if (side, code, probe) not in found:
@@ -567,6 +580,21 @@ def parse_delays(text, count):
     return float(np.mean(delays))
 
 
+def leg_table(measured):
+    """Conductance of every code from those at LEG_CODES, each leg on its own."""
+    if len(measured) != len(LEG_CODES):
+        raise CalibError(f"{len(measured)} replica conductances for {len(LEG_CODES)} codes")
+    base = measured[0]
+    legs = [measured[LEG_CODES.index(1 << bit)] - base for bit in range(TRIM_BITS)]
+    table = [base + sum(legs[bit] for bit in range(TRIM_BITS) if (code >> bit) & 1)
+             for code in range(CODES)]
+    full = measured[LEG_CODES.index(CODES - 1)]
+    if abs(table[-1] - full) > LEG_SUM_LIMIT * abs(full):
+        raise CalibError(f"replica code {CODES - 1} gives {full:.5g} S, its legs add to "
+                         f"{table[-1]:.5g} S")
+    return table
+
+
 def model_parameters(folder, settings=None):
     """Replica tables and comparator figures of one corner for the model.
 
@@ -577,9 +605,9 @@ def model_parameters(folder, settings=None):
     threshold at code 32 without mismatch), cmp_delay_s, rref_ohm and vdd."""
     env = environment(settings)
     vdd = env["vdd"]
-    currents = run_replica(env, folder, "currents")
-    pull_up = [current / (vdd / 2) for current in currents["pu"]]
-    pull_down = [-current / (vdd / 2) for current in currents["pd"]]
+    currents = run_replica(env, folder, "legs")
+    pull_up = leg_table([current / (vdd / 2) for current in currents["pu"]])
+    pull_down = leg_table([-current / (vdd / 2) for current in currents["pd"]])
     step, offset = run_step(env, folder)
     if min(pull_up) <= 0 or min(pull_down) <= 0:
         raise CalibError("a replica conductance is not positive")

@@ -217,6 +217,44 @@ def test_parse_replica_currents():
         calib.parse_replica(replica_log(current).replace("REPLICA DONE", ""), ["pu", "pd"], True)
 
 
+def test_leg_table_known_answer():
+    legs = [0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3, 1.6e-3, 3.2e-3]
+    measured = [3e-3] + [3e-3 + leg for leg in legs] + [3e-3 + sum(legs)]
+    table = calib.leg_table(measured)
+    assert len(table) == calib.CODES
+    assert table[0] == pytest.approx(3e-3)
+    assert table[5] == pytest.approx(3e-3 + 0.1e-3 + 0.4e-3)
+    assert table[40] == pytest.approx(3e-3 + 0.8e-3 + 3.2e-3)
+    assert table[63] == pytest.approx(measured[-1])
+
+
+def test_leg_table_sum_or_count_wrong_fails():
+    legs = [0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3, 1.6e-3, 3.2e-3]
+    measured = [3e-3] + [3e-3 + leg for leg in legs] + [3e-3 + sum(legs)]
+    with pytest.raises(CalibError, match="legs add"):
+        calib.leg_table(measured[:-1] + [1.003 * measured[-1]])
+    with pytest.raises(CalibError):
+        calib.leg_table(measured[:-1])
+
+
+def test_replica_deck_of_the_legs(tmp_path):
+    env = calib.environment(settings(tmp_path))
+    deck = calib.replica_deck(env, "legs")
+    holds = 2 * (calib.REPLICA_LEAD + len(calib.LEG_CODES))
+    stop = calib.REPLICA_START + holds * calib.LEG_HOLD
+    assert f".tran 1p {stop:.4e} 0 " in deck
+    assert "Vzq zq 0 0.332500" in deck and "Rref zq" not in deck
+    measures = [line for line in deck.splitlines() if line.startswith("meas tran r_")]
+    assert len(measures) == 2 * len(calib.LEG_CODES)
+    # the pull-down half reads its code 63 at the end of the last hold
+    assert measures[-1].startswith("meas tran r_pd_7 avg i(vzq) ")
+    assert measures[-1].endswith(f"to={stop:.4e}")
+    log = "\n".join(f"r_{side}_{index} = {1e-3 * (index + 1):.6e}" for side in ("pu", "pd")
+                    for index in range(len(calib.LEG_CODES))) + "\nREPLICA DONE\n"
+    table = calib.parse_replica(log, ["pu", "pd"], True, len(calib.LEG_CODES))
+    assert table["pd"] == pytest.approx([1e-3 * (index + 1) for index in range(8)])
+
+
 def test_parse_replica_nodes():
     lines = []
     for code in range(calib.CODES):
