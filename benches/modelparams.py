@@ -265,12 +265,12 @@ def nearest_code(table, target):
 # Pre-driver and driver edge
 # ------------------------------------------------------------------------------
 
-DRIVER_BITS = [0] * 6 + [1] * 6 + [0] * 6 + [1, 0, 0, 1, 1, 0]
-DRIVER_RISE = 6
-DRIVER_FALL = 12
+DRIVER_BITS = [0] * 4 + [1] * 4 + [0] * 5 + [1, 0, 0]
+DRIVER_RISE = 4
+DRIVER_FALL = 8
 EDGE_LEAD = 20e-12              # edge table starts this long before the 50% crossing
 EDGE_SAMPLES = 64
-DRIVER_START = 300e-12
+DRIVER_START = 150e-12
 EDGE_PROBES = (["v(main)", "v(padp)", "v(padn)", "v(lb_tap)", "v(lb_route)"]
                + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)]
                + ["v(mainb)"])
@@ -386,8 +386,8 @@ def bus_delays(t, feed, bus, half, settled):
 def pad_edges(t, pad, rise_at, fall_at, least):
     """Levels, 20 to 80% times and whole edge tables of a pad step up and back.
 
-    The pad rises near rise_at and falls near fall_at, with at least 3 UI
-    settled before each edge and 5.5 UI after the fall. The tables hold the
+    The pad rises near rise_at and falls near fall_at, with at least 2 UI
+    settled before each edge and 4 UI after the fall. The tables hold the
     share of the transition done every DT from EDGE_LEAD before its 50%
     crossing, because a pad edge settles more slowly than its 20 to 80% time
     says and an isolated bit does not reach its level.
@@ -401,9 +401,9 @@ def pad_edges(t, pad, rise_at, fall_at, least):
             raise ParamsError("an expected pad edge is missing from the driver run")
         return found[0]
 
-    low = level(rise_at - 3 * UI, rise_at - 0.5 * UI)
-    high = level(fall_at - 3 * UI, fall_at - 0.5 * UI)
-    low_after = level(fall_at + 3 * UI, fall_at + 5.5 * UI)
+    low = level(rise_at - 2 * UI, rise_at - 0.5 * UI)
+    high = level(fall_at - 2 * UI, fall_at - 0.5 * UI)
+    low_after = level(fall_at + 2.5 * UI, fall_at + 4 * UI)
     if high - low < least:
         raise ParamsError(f"the pad swings only {1e3 * (high - low):.1f} mV")
 
@@ -438,9 +438,9 @@ def pad_edges(t, pad, rise_at, fall_at, least):
 # both fitted here against the all-main run.
 
 SELECT_TAPS = (3, 13, 0)
-SELECT_BITS = 47
-SELECT_SLOTS = {"pre": (5, 10), "post": (16, 21), "idle": (36, 41)}   # UI of the padp rise, fall
-MAIN_TOGGLES = (27, 28, 29, 30)
+SELECT_BITS = 38
+SELECT_SLOTS = {"pre": (4, 8), "post": (13, 17), "idle": (30, 34)}    # UI of the padp rise, fall
+MAIN_TOGGLES = (22, 23, 24, 25)
 SELECT_PROBES = (["v(pre)", "v(main)", "v(post)", "v(drv_en)", "v(padp)", "v(padn)"]
                  + [f"v(gp{group})" for group in range(12)] + [f"v(gn{group})" for group in range(12)]
                  + ["v(preb)", "v(mainb)", "v(postb)"])
