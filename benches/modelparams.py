@@ -822,37 +822,39 @@ def table_line(name, numbers):
     return f"{name} " + " ".join(f"{value:.6e}" for value in numbers)
 
 
-def measure(values, folder):
-    """Run every block deck at the corner; return the measured values."""
-    measured = {}
-    cpu = 0.0
-
-    pull_up, pull_down, spent = driver_tables(values, os.path.join(folder, "zout"))
-    cpu += spent
+def measure_driver(values, folder):
+    """Driver tables, pre-driver and driver runs, and channel step at the corner."""
+    pull_up, pull_down, cpu = driver_tables(values, os.path.join(folder, "zout"))
     code_pu, code_pd = nearest_code(pull_up, 50.0), nearest_code(pull_down, 50.0)
     edge, spent = driver_edges(values, os.path.join(folder, "edges"), code_pu, code_pd)
     cpu += spent
     selects, spent = driver_selects(values, os.path.join(folder, "selects"), code_pu, code_pd,
                                     edge["bus_delay_s"])
     cpu += spent
-    clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
-    cpu += spent
     step, latency = channel_step(os.path.join(folder, "channel"))
-    cmp, spent = calibration(values, os.path.join(folder, "calibration"))
-    cpu += spent
 
-    measured.update(edge)
-    measured["selects"] = selects
-    measured.update(clocks)
-    measured.update(cmp)
-    measured.update({"drv_pu_g": pull_up, "drv_pd_g": pull_down, "chan_step_v": step,
-                     "chan_latency_s": latency,
+    measured = dict(edge)
+    measured.update({"selects": selects, "drv_pu_g": pull_up, "drv_pd_g": pull_down,
+                     "chan_step_v": step, "chan_latency_s": latency,
                      "code_pu_50": code_pu, "code_pd_50": code_pd, "cpu_s": cpu})
     return measured
 
 
-def format_params(values, measured):
-    """Text of the parameter file."""
+def measure(values, folder):
+    """Run every block deck at the corner; return the measured values."""
+    measured = measure_driver(values, folder)
+    clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
+    measured["cpu_s"] += spent
+    cmp, spent = calibration(values, os.path.join(folder, "calibration"))
+    measured["cpu_s"] += spent
+    measured.update(clocks)
+    measured.update(cmp)
+    return measured
+
+
+def format_params(values, measured, note=None):
+    """Text of the parameter file; note replaces the lines on the replica and
+    comparator in its header."""
     buses = np.asarray(measured["bus_delay_s"], dtype=float)
     windows = np.asarray(measured["mux_window_s"], dtype=float)
     if buses.shape != (2, 12, 2) or windows.shape != (4, 2):
@@ -869,8 +871,8 @@ def format_params(values, measured):
         f"# simulations at {values['name']} ({values['process']}, {values['vdd']:g} V, "
         f"{values['temp']:g} C, rscale {values['rscale']:g}, cscale {values['cscale']:g}, "
         f"wl {values['wl']:g}).",
-        "# The replica tables are tx_zrep's own, and the comparator is tx_sacmp",
-        "# without mismatch.",
+        *(f"# {line}" for line in (note or ["The replica tables are tx_zrep's own, and the "
+                                            "comparator is tx_sacmp", "without mismatch."])),
         "",
         f"vdd               {values['vdd']:g}",
         f"rref_ohm          {RREF:g}",
@@ -937,7 +939,39 @@ def write_params(folder, name="tt", wl=1.0, environ=None):
     path = os.path.join(os.path.abspath(folder), "model_params.txt")
     with open(path, "w") as handle:
         handle.write(format_params(values, measured))
-    figures = {
+    figures = driver_figures(measured)
+    figures.update({
+        "mux_spread_ps": float(np.ptp(measured["mux_window_s"])) * 1e12,
+        "mux_delay_ps": measured["mux_delay_s"] * 1e12,
+        "cmp_offset_mv": measured["cmp_offset_v"] * 1e3,
+        "cmp_trim_step_mv": measured["cmp_trim_step_v"] * 1e3,
+        "channel_dc_gain": float(measured["chan_step_v"][-1]),
+        "channel_latency_ps": measured["chan_latency_s"] * 1e12,
+    })
+    return path, figures
+
+
+def write_driver_params(folder, stand_ins, note, name="tt", wl=1.0, environ=None):
+    """Measure the driver path only and write model_params.txt with stand-ins.
+
+    stand_ins holds every value of the parameter file that the driver decks
+    do not measure, and note says in the file's header what they are.
+    Returns (path, figures) with the driver figures of write_params.
+    """
+    values = corner(folder, name, wl, environ)
+    measured = measure_driver(values, folder)
+    measured.update({key: value for key, value in stand_ins.items() if key not in measured})
+    path = os.path.join(os.path.abspath(folder), "model_params.txt")
+    with open(path, "w") as handle:
+        handle.write(format_params(values, measured, note))
+    figures = driver_figures(measured)
+    figures["channel_dc_gain"] = float(measured["chan_step_v"][-1])
+    figures["channel_latency_ps"] = measured["chan_latency_s"] * 1e12
+    return path, figures
+
+
+def driver_figures(measured):
+    return {
         "params_cpu_s": measured["cpu_s"],
         "driver_code_pu_50": measured["code_pu_50"],
         "driver_code_pd_50": measured["code_pd_50"],
@@ -948,14 +982,7 @@ def write_params(folder, name="tt", wl=1.0, environ=None):
         "predrv_pre_delay_ps": select_mean(measured, codemap.PRE) * 1e12,
         "predrv_post_delay_ps": select_mean(measured, codemap.POST) * 1e12,
         "predrv_fit_ps": measured["selects"]["fit_s"] * 1e12,
-        "mux_spread_ps": float(np.ptp(measured["mux_window_s"])) * 1e12,
-        "mux_delay_ps": measured["mux_delay_s"] * 1e12,
-        "cmp_offset_mv": measured["cmp_offset_v"] * 1e3,
-        "cmp_trim_step_mv": measured["cmp_trim_step_v"] * 1e3,
-        "channel_dc_gain": float(measured["chan_step_v"][-1]),
-        "channel_latency_ps": measured["chan_latency_s"] * 1e12,
     }
-    return path, figures
 
 
 def main(argv=None):

@@ -22,6 +22,7 @@ import model  # noqa: E402
 import modelparams  # noqa: E402
 import spicerun  # noqa: E402
 import txmeas  # noqa: E402
+import zcal  # noqa: E402
 
 UI = 62.5e-12
 SETTING = (3, 18, 0)            # pre 3 units, post 9 units, swing 0
@@ -36,6 +37,32 @@ PROBES = ["v(farp)", "v(farn)", "v(pre)", "v(main)", "v(post)", "v(preb)", "v(ma
 
 class BenchError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Model stand-ins
+# ------------------------------------------------------------------------------
+# The drive task feeds the model's pre-driver from the deck's own mux
+# stand-ins, so the far end depends only on the pre-driver, driver and
+# channel parts of the parameter file, which are measured here at the corner.
+# The clock buffer, mux, sampler, replica and comparator parts are fixed
+# stand-ins, the same at every corner, that only let the logic's bring-up
+# reach data before the drive task takes over. No figure is printed from them.
+
+REPLICA_BASE_S = 3.1e-3         # replica conductance at code 0
+REPLICA_STEP_S = 7.1e-5         # and per code
+STAND_IN_NOTE = ["Driver path measured here. Clock buffer, mux, sampler, replica and",
+                 "comparator values are fixed stand-ins of benches/precursor.py."]
+
+
+def model_standins():
+    lane = zcal.lane_standins()
+    replica = REPLICA_BASE_S + REPLICA_STEP_S * np.arange(modelparams.CODES)
+    standins = {name: lane[name] for name in ("ckbuf_delay_s", "mux_window_s", "lbsamp_replica_s",
+                                              "lbsamp_clk_q_s", "lbsamp_ckd_s")}
+    standins.update({"zrep_pu_g": replica, "zrep_pd_g": replica.copy(),
+                     "cmp_offset_v": 0.0, "cmp_trim_step_v": -2.5e-3, "cmp_delay_s": 140e-12})
+    return standins
 
 
 # ------------------------------------------------------------------------------
@@ -220,8 +247,8 @@ def main(argv=None):
                   f"{channel.CHANNEL_VARIABLE}", file=sys.stderr)
         model_folder = os.path.join(folder, "model")
         values = modelparams.corner(model_folder, args.corner or "tt", args.wl, environ)
-        params, params_figures = modelparams.write_params(model_folder, args.corner or "tt",
-                                                          args.wl, environ)
+        params, params_figures = modelparams.write_driver_params(
+            model_folder, model_standins(), STAND_IN_NOTE, args.corner or "tt", args.wl, environ)
         binary, build_cpu = model.build(model_folder)
         codes = (int(params_figures["driver_code_pu_50"]), int(params_figures["driver_code_pd_50"]))
         figures, cpu = compare(values, folder, params, binary, codes,

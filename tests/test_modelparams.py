@@ -502,3 +502,52 @@ def test_analyse_selects_missing_edge_fails():
     waves[0] = np.full_like(t, VDD)
     with pytest.raises(ParamsError):
         modelparams.analyse_selects(t, waves, VDD, MAIN_DELAY)
+
+
+# ------------------------------------------------------------------------------
+# Decks of each measure
+# ------------------------------------------------------------------------------
+
+def fake_decks(monkeypatch):
+    """Every deck replaced by a stand-in that records its name and spends 1 CPU s."""
+    called = []
+
+    def deck(name, result):
+        def run(*args):
+            called.append(name)
+            return result
+        return run
+
+    table = np.linspace(0.013, 0.032, 64)
+    monkeypatch.setattr(modelparams, "driver_tables", deck("zout", (table, table, 1.0)))
+    monkeypatch.setattr(modelparams, "driver_edges", deck("edges", ({"bus_delay_s": 1}, 1.0)))
+    monkeypatch.setattr(modelparams, "driver_selects", deck("selects", ({"fit_s": 0.0}, 1.0)))
+    monkeypatch.setattr(modelparams, "channel_step", deck("channel", (np.zeros(4), 545e-12)))
+    monkeypatch.setattr(modelparams, "clock_timing", deck("clocks", ({"ckbuf_delay_s": 1}, 1.0)))
+    monkeypatch.setattr(modelparams, "calibration", deck("calibration", ({"cmp_delay_s": 1}, 1.0)))
+    return called
+
+
+def test_measure_driver_runs_the_driver_path_only(tmp_path, monkeypatch):
+    called = fake_decks(monkeypatch)
+    measured = modelparams.measure_driver(CORNER, str(tmp_path))
+    assert called == ["zout", "edges", "selects", "channel"]
+    assert measured["cpu_s"] == pytest.approx(3.0)
+    assert measured["code_pu_50"] == modelparams.nearest_code(np.linspace(0.013, 0.032, 64), 50.0)
+    assert "ckbuf_delay_s" not in measured and "cmp_delay_s" not in measured
+
+
+def test_measure_runs_every_deck(tmp_path, monkeypatch):
+    called = fake_decks(monkeypatch)
+    measured = modelparams.measure(CORNER, str(tmp_path))
+    assert called == ["zout", "edges", "selects", "channel", "clocks", "calibration"]
+    assert measured["cpu_s"] == pytest.approx(5.0)
+    assert measured["ckbuf_delay_s"] == 1 and measured["cmp_delay_s"] == 1
+
+
+def test_format_params_note_replaces_the_replica_line():
+    text = modelparams.format_params(CORNER, measured_values(), ["Stand-ins for the clocks."])
+    assert "# Stand-ins for the clocks.\n" in text
+    assert "tx_zrep's own" not in text
+    assert "# The replica tables are tx_zrep's own" in modelparams.format_params(CORNER,
+                                                                                measured_values())

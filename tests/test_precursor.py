@@ -142,3 +142,64 @@ def test_bench_without_its_files_fails(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "precursor bench failed" in captured.err
     assert " = " not in captured.out
+
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+
+def driver_measured():
+    """What modelparams.measure_driver returns, with made-up values."""
+    edge = np.linspace(0.0, 1.0, 64)
+    per_select = {"drv_delay_s": 2e-12, "edge_rise": edge, "edge_fall": edge}
+    return {"drv_rise_s": 5e-12, "drv_fall_s": 4.5e-12, "drv_edge_rise": edge, "drv_edge_fall": edge,
+            "predrv_delay_s": 44e-12, "bus_delay_s": np.full((2, 12, 2), 44e-12),
+            "drv_delay_s": 3.1e-12, "lbtap_delay_s": 20.6e-12, "lbbuf_delay_s": 66e-12,
+            "pad_low_v": 0.175, "pad_high_v": 0.525,
+            "selects": {"bus_select_s": np.full((2, 12, 2), 40e-12),
+                        "full_slope_s": np.full((2, 2), 1.4e-13),
+                        "park_slope_s": np.full((2, 2), 7e-14), "fit_s": 0.8e-12,
+                        "idle_delay_s": np.full((2, 12, 2), 30e-12),
+                        "pre": per_select, "post": per_select, "idle": per_select},
+            "drv_pu_g": np.linspace(0.0134, 0.0328, 64), "drv_pd_g": np.linspace(0.0136, 0.0335, 64),
+            "chan_step_v": np.linspace(0.0, 0.49, 1200), "chan_latency_s": 545e-12,
+            "code_pu_50": 25, "code_pd_50": 23, "cpu_s": 80.0}
+
+
+def test_driver_parameters_with_stand_ins(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelparams, "measure_driver", lambda values, folder: driver_measured())
+    standins = precursor.model_standins()
+    standins["drv_delay_s"] = 9e-12
+    path, figures = modelparams.write_driver_params(str(tmp_path), standins,
+                                                    precursor.STAND_IN_NOTE, "tt", 1.0, {})
+    text = open(path).read()
+    for line in precursor.STAND_IN_NOTE:
+        assert f"# {line}\n" in text
+    assert "tx_zrep's own" not in text
+    table = {}
+    for line in text.splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            table[words[0]] = [float(word) for word in words[1:]]
+    # measured values win over a stand-in of the same name
+    assert table["drv_delay_s"] == [pytest.approx(3.1e-12)]
+    assert table["lbtap_delay_s"] == [pytest.approx(20.6e-12)]
+    assert table["zrep_pu_g"][0] == pytest.approx(precursor.REPLICA_BASE_S)
+    assert table["zrep_pd_g"][63] == pytest.approx(precursor.REPLICA_BASE_S
+                                                   + 63 * precursor.REPLICA_STEP_S)
+    assert table["cmp_delay_s"] == [pytest.approx(140e-12)]
+    assert len(table["mux_delay_s"]) == 8
+    # no figure comes from a stand-in
+    assert (figures["driver_code_pu_50"], figures["driver_code_pd_50"]) == (25, 23)
+    assert figures["channel_latency_ps"] == pytest.approx(545.0)
+    assert not any(name.startswith(("mux_", "cmp_")) for name in figures)
+
+
+def test_stand_ins_leave_the_driver_path_to_the_decks():
+    standins = precursor.model_standins()
+    measured = driver_measured()
+    assert not set(standins) & set(measured)
+    for name in ("ckbuf_delay_s", "mux_window_s", "lbsamp_replica_s", "lbsamp_clk_q_s",
+                 "lbsamp_ckd_s", "zrep_pu_g", "zrep_pd_g", "cmp_offset_v", "cmp_trim_step_v",
+                 "cmp_delay_s"):
+        assert name in standins
