@@ -32,10 +32,13 @@ import txmeas  # noqa: E402
 UI        = 62.5e-12
 PERIOD    = 4 * UI
 WORD      = 8 * UI
-T0        = 200e-12      # first ck0 source edge
+T0        = 100e-12      # first ck0 source edge, 50 ps after the supply ramp
 EDGE      = 15e-12
-RST_OFF   = 390e-12      # rst_n released clear of both ck0 edges
-EN_FIRST  = 900e-12      # first lb_en rise
+RST_OFF   = T0 + 190e-12 # rst_n released clear of both ck0 edges
+# The first lb_en rise comes just after rst_n, which keeps the relation to
+# ck2g that the second start is offset from. The first ck2g rise after it is
+# the divider's first, 16 ps late at tt, and falls in an ignored word.
+EN_FIRST  = T0 + 200e-12
 # The logic's checker ignores its first two 32-bit words at lb after lb_en
 # rises. The bench leaves out only three ck2g words, because the first bit of
 # the third one can enter its mux window 27 ps after lb_en, before the route
@@ -44,10 +47,9 @@ IGNORED   = 3            # ck2g words left out after lb_en
 COMPARED  = 8            # words compared after each start
 CAPTURE   = 150e-12      # ck2g edge to the sampled capture flop output
 
-# ck2g rises about 120 ps after an lb_en rise at EN_FIRST + PERIOD at tt. A
-# start's window closes after its last compared word has been captured; a
-# corner whose ck2g comes more than EDGE_WAIT after that phase fails with too
-# few words.
+# ck2g rises about 120 ps after EN_FIRST + PERIOD at tt. A start's window
+# closes after its last compared word has been captured; a corner whose ck2g
+# comes more than EDGE_WAIT after that phase fails with too few words.
 EDGE_WAIT = 250e-12
 WINDOW    = EDGE_WAIT + (IGNORED + COMPARED - 1) * WORD + CAPTURE + 50e-12
 
@@ -367,14 +369,21 @@ def best_latency(bits, slots, words):
 
 
 def first_good_bit(bits, slots, words, latency):
-    """Stream index of the first bit after which every captured bit is right."""
-    first = slots[0] - latency
-    good = first
+    """Stream index of the first bit after which every captured bit is right.
+
+    The first word after the first lb_en rise can reach back before the
+    stream's first bit, where the lanes hold that bit's level, so only
+    stream bits are judged.
+    """
+    good = max(slots[0] - latency, 0)
     for slot, word in zip(slots, words):
         start = slot - latency
-        wrong = np.flatnonzero(np.asarray(bits[start:start + 8]) != word)
+        skip = max(-start, 0)
+        if skip >= 8:
+            continue
+        wrong = np.flatnonzero(np.asarray(bits[start + skip:start + 8]) != word[skip:])
         if wrong.size:
-            good = start + int(wrong[-1]) + 1
+            good = start + skip + int(wrong[-1]) + 1
     return good
 
 

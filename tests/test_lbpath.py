@@ -185,6 +185,15 @@ def test_schedule_of_the_two_starts():
     assert lbpath.ENDS[0] - first - lbpath.PERIOD == pytest.approx(lbpath.ENDS[1] - second)
 
 
+def test_first_start_follows_the_reset_at_the_old_ck2g_relation():
+    # rst_n is released between a fall and a rise of ck0, lb_en rises after
+    # it, and the first rise stays in the phase of ck2g that it had a ck2g
+    # cycle later (T0 + 700 ps), which the second start is offset from
+    assert lbpath.RST_OFF - lbpath.T0 == pytest.approx(190e-12)
+    assert lbpath.EN_FIRST > lbpath.RST_OFF
+    assert (lbpath.EN_FIRST - lbpath.T0) % WORD == pytest.approx(700e-12 % WORD)
+
+
 def test_step_pwl_inverts_for_the_kit_inverter():
     text = lbpath.step_pwl([100e-12, 500e-12], VDD)
     assert text.startswith("pwl(") and text.endswith(")")
@@ -428,3 +437,17 @@ def test_first_good_bit_after_the_last_error():
 def test_first_good_bit_without_errors_is_the_first_bit():
     slots, words, _ = capture(24, START)
     assert lbpath.first_good_bit(BITS, slots, words, 24) == slots[0] - 24
+
+
+def test_first_good_bit_judges_only_stream_bits():
+    # the first word reaches 8 and then 3 bits back before the stream's
+    # first bit; what it holds there is no data and is not judged
+    slots = np.array([9, 17, 25])
+    words = np.array([1 - BITS[0:8], BITS[0:8], BITS[8:16]])
+    words[2, 2] ^= 1
+    assert lbpath.first_good_bit(BITS, slots, words, 17) == 11
+    words = np.array([np.concatenate(([1, 1, 1], BITS[0:5])), BITS[5:13], BITS[13:21]])
+    words[0] = words[0] ^ np.array([1, 0, 1, 0, 1, 0, 0, 0], dtype=words.dtype)
+    assert lbpath.first_good_bit(BITS, slots, words, 12) == 2
+    words[0, 4] ^= 1
+    assert lbpath.first_good_bit(BITS, slots, words, 12) == 0
