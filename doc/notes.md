@@ -315,6 +315,33 @@ Every model and lane bench compiled the Verilator model for itself, 40 to 47 CPU
 
 A clean-clone `.ci/run` with these changes passed in 34 minutes on 8 cores with SIGNOFF OPEN, 49 of 55 specification items passed and only the six flow rows open, all pending, and printed 197.6 CPU minutes. The lane benches took 63.6 CPU minutes, the loopback 63.2, the loopback start 32.4, the model bench 16.0 at four corners and zcomp 18.8 at four corners. The rows at ss with doubled wire load added a model and a zcomp run (3.5 and 4.5 CPU minutes), the supply network added about 8% to the loopback decks against the run before, and the shared binary saved about 6 CPU minutes. The next clean-clone run, after the benches' instance counters and time averages were merged, gave the same figures and the same verdict in 29 minutes and printed 164.8 CPU minutes (lane 53.0, loopback 52.4, loopback start 26.7, model 13.9, zcomp 15.8), so CPU figures on this machine spread by about a fifth from run to run, and the budget is judged by the higher one.
 
+### 12.6 Where the lane deck's CPU goes
+
+ngspice's statistics (`rusage all`) on the typical lane deck, after the calibration blocks joined tx_top (section 14.1), gave 24.7 accepted time points a UI over 195.2 UI with 4 rejected, 4.2 Newton iterations a point and 90.0% of the analysis time in the device load (5.1% factoring, 1.1% solving, 2.4% truncation error). The loopback deck gave 24.6 points a UI and 4.4 iterations a point. The deck holds 3,060 BSIM-CMG instances, and every instance is evaluated at every iteration, so the shares of device evaluations are the shares of the instances, given in the table below (about 10.5 µs of CPU an evaluation).
+
+| Part of the lane deck | Transistors | Share |
+|---|---|---|
+| tx_sst | 636 | 20.8% |
+| tx_ser84 | 504 | 16.5% |
+| tx_predrv | 486 | 15.9% |
+| tx_lbdes | 390 | 12.7% |
+| Kit flops, 8 launch and 8 loopback capture | 384 | 12.5% |
+| tx_lbsamp, four | 256 | 8.4% |
+| tx_mux41, three | 228 | 7.5% |
+| tx_ckbuf | 128 | 4.2% |
+| Kit inverters of the phases, data and reset | 34 | 1.1% |
+| tx_lbbuf | 14 | 0.5% |
+
+The loopback blocks stand idle in the lane deck and take 21.6% of its evaluations, and tx_sst stands idle in the loopback deck and takes 20.8%. Both stay, because each deck holds the whole slice. The same decks took up to 50% more CPU with other jobs on the machine (the loopback start deck 422 against 631 CPU s), so CPU figures are only compared between runs side by side.
+
+### 12.7 Both loopback starts in one run
+
+The loopback start bench ran one deck for each lb_en start. It now runs both in one deck: lb_en rises, the first start's words are compared, lb_en falls for at least one ck2g cycle and rises again one 4 GHz cycle later against ck2g, and both starts are compared at the first start's latency, so a change of alignment is a slip. This saved only 4.7% of the time points, because each start still needs its own eleven words and the gap costs 0.55 ns. The first rise was then moved one ck2g cycle earlier, just after rst_n, with the phases starting at 100 ps, and the deck runs 192 UI. At tt the bench took 416.8 CPU s against 451.2 s side by side, with latency 17 for both starts, 0 errors and 0 slips, and 506.7 and 596.2 CPU s at ss and ff (schematic, single runs). Its first run crashed in the settle figure, because the first word after the earlier rise reached 8 bits before the stream's first bit. The settle figure now judges only bits of the stream.
+
+### 12.8 Shorter block decks behind the model
+
+The driver edge and select decks start 150 ps after time zero and hold each level 2 UI before its edge (16 bits and 38 UI against 24 and 47), the replica current sweep measures codes 0, 1, 2, 4, 8, 16, 32 and 63 and builds the 64-code table leg by leg (code 63 must match the sum of the legs within 0.1%), and the driver conductance deck goes straight to gmin stepping at each code, because Newton from zero fails at every code. The model step took 105.8 against 138.3 CPU s at tt and 115.1 against 162.1 s at ff, side by side. Bus delays moved by at most 0.11 ps, edge tables by 0.25% of swing and the replica tables by 0.05%, and the model's codes, taps, wake, Zout and de-emphasis stayed the same (far eye 107.005 against 106.953 mV at tt, model). One deck for the all-main and the select runs was tried and took 110.0 CPU s against 101.0 s for the two, because the four samplers that load the loopback buffer in the all-main part stay in the circuit for the select part, and the select switch moved the pre and post edge tables by up to 2.4% of swing, so it was not taken. The clock deck keeps its eight periods, because seven moved the mux window delays by 0.35 ps and fewer left a window with no rising edge on the PRBS stretch.
+
 ## 13 Slow corner with doubled wire load
 
 ### 13.1 Rows and margin table
@@ -340,6 +367,10 @@ The sequencer left zsel at 2 after reset, after every step, in idle and after a 
 ### 14.2 Comparator clocked on parked inputs after a time-out
 
 A step time-out with a comparator decision in flight would have raised cmp_clk after the sequencer had parked the replica, so the comparator decided on inputs held at 0 V. The logic bench case for a step time-out failed this way. A time-out now aborts the decision in flight, as a start already did.
+
+### 14.3 Short calibration bench
+
+The circuit fault that must move a model row needs a bench of at most one CPU minute a corner. `benches/zcal.py` (bench `zcal`) measures tx_zrep and tx_sacmp on transistors at the corner, and the driver's conductance tables, and runs the logic's calibration on the model, which prints the model driver's Zout of each pad both ways at the codes found. The model's lane parameters that calibration does not read are fixed stand-ins written into its parameter file. At tt it found codes 25 and 24 and 49.46 to 49.81 Ω in 24 to 41 CPU s (schematic replica, model calibration), and 49.13 to 49.71 Ω at the other corners. A trial on a scratch copy with one trim leg of the zq replica at twice its resistance moved the codes to 32 and 32 and Zout to 44.42 to 45.08 Ω at tt.
 
 ## 15 Error-rate estimate
 
