@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import lane  # noqa: E402
+import spicerun  # noqa: E402
 import txmeas  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -268,6 +269,37 @@ def test_network_between_source_and_ip(mode):
     assert top[-3:] == ["vdd_ip_inner", "vss_ip_inner", "tx_top"]
     assert element(text, "Xck0")[1:4] == ["ck0_in", "vdd_bench", "0"]
     assert element(text, "Cref")[1:3] == ["vref", "0"]
+
+
+# ------------------------------------------------------------------------------
+# Phase sources
+# ------------------------------------------------------------------------------
+
+PICOSECOND = 1e-12
+
+
+def pulse(text, name):
+    """Values of a PULSE element: v1, v2, delay, rise, fall, width, period."""
+    values = " ".join(element(text, name)[3:]).replace("PULSE(", "").rstrip(")").split()
+    return [spicerun.spice_number(value) for value in values]
+
+
+@pytest.mark.parametrize("mode", ["lane", "loopback"])
+def test_phase_sources_keep_their_crossings(mode):
+    text = deck_text(mode)
+    for k, name in enumerate(lane.PHASES + lane.SAMPLER_PHASES):
+        high, low, delay, rise, fall, width, period = pulse(text, f"V{name}")
+        assert (high, low) == (pytest.approx(0.7), 0.0)
+        assert period == pytest.approx(250 * PICOSECOND)
+        # down through 50% at 105 ps plus 62.5 ps a phase, cks half a UI later
+        falling = delay + rise / 2
+        assert falling == pytest.approx((105 + 62.5 * (k % 4) + 31.25 * (k >= 4)) * PICOSECOND)
+        assert delay + rise + width + fall / 2 - falling == pytest.approx(125 * PICOSECOND)
+
+
+def test_pulse_reads_every_value():
+    text = "Vck0 ck0_src 0 PULSE(0.7 0 1.0000e-10 10p 10p 1.1500e-10 2.5000e-10)\n"
+    assert pulse(text, "Vck0") == pytest.approx([0.7, 0.0, 1e-10, 1e-11, 1e-11, 1.15e-10, 2.5e-10])
 
 
 # ------------------------------------------------------------------------------
