@@ -5,12 +5,15 @@
 import os
 import sys
 import time
+import tomllib
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import cputime  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 BURN = "import time\nend = time.process_time() + {0}\nwhile time.process_time() < end: pass\n"
 
@@ -153,3 +156,13 @@ def test_fault_folder_goes_before_the_bench(tmp_path):
 def test_bare_command():
     assert cputime.bare_command(cputime.WRAPPER + "python3 benches/zcomp.py") == "python3 benches/zcomp.py"
     assert cputime.bare_command("python3 benches/zcomp.py") == "python3 benches/zcomp.py"
+
+
+def test_every_configured_bench_records_its_cpu():
+    with open(os.path.join(ROOT, "signoff", "kurbel_tx.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    benches = config.get("bench", [])
+    assert len(benches) >= 10
+    unwrapped = [bench["name"] for bench in benches
+                 if not bench["command"].startswith(cputime.WRAPPER)]
+    assert unwrapped == []
