@@ -171,13 +171,36 @@ def edges(t, v, level, after, direction=0):
                      if time > after and (direction == 0 or sign == direction)])
 
 
-def paired_delay(starts, ends, limit):
-    """Mean delay from each start edge to the first end edge within limit."""
+def edge_pairs(starts, ends, limit):
+    """Delay from each start edge to the first end edge within limit."""
     delays = []
     for start in starts:
         later = ends[(ends > start) & (ends < start + limit)]
         if later.size:
             delays.append(later[0] - start)
+    return delays
+
+
+def paired_delay(starts, ends, limit):
+    """Mean delay from each start edge to the first end edge within limit."""
+    delays = edge_pairs(starts, ends, limit)
+    if not delays:
+        raise ParamsError("no edge pairs to take a delay from")
+    return float(np.mean(delays))
+
+
+def matched_delay(t, source, source_level, target, target_level, after, limit, inverting):
+    """Mean delay from each edge of source to the edge of target that it causes.
+
+    Each source edge is paired only with a target edge of its own direction,
+    or of the other when inverting. Once the delay passes a UI, the first
+    target edge of any direction after a single-UI bit is the previous bit's.
+    """
+    delays = []
+    for direction in (+1, -1):
+        delays += edge_pairs(edges(t, source, source_level, after, direction),
+                             edges(t, target, target_level, after,
+                                   -direction if inverting else direction), limit)
     if not delays:
         raise ParamsError("no edge pairs to take a delay from")
     return float(np.mean(delays))
@@ -359,18 +382,20 @@ def analyse_edges(t, waves, vdd):
 
     weights = np.array([codemap.HALF_UNITS[group] for group in range(12)], dtype=float)
     mean_bus = float(np.sum(bus_delay.mean(axis=2) * weights) / (2 * weights.sum()))
-    drive = np.mean([paired_delay(edges(t, feeds[side], half, settled),
-                                  edges(t, pad, step["middle"], settled), 2 * UI)
+    # four inversions from the feeding net to the bus, and the pad follows the
+    # bus inverted
+    drive = np.mean([matched_delay(t, feeds[side], half, pad, step["middle"], settled, 2 * UI,
+                                   inverting=True)
                      - np.sum(bus_delay[side].mean(axis=1) * weights) / weights.sum()
                      for side, pad in enumerate((padp, padn))])
-    main_edges = edges(t, main, half, settled)
-    tap_edges = edges(t, tap, half, settled)
     return {"drv_rise_s": step["rise_s"], "drv_fall_s": step["fall_s"],
             "drv_edge_rise": step["edge_rise"], "drv_edge_fall": step["edge_fall"],
             "predrv_delay_s": mean_bus, "bus_delay_s": bus_delay,
             "drv_delay_s": float(drive),
-            "lbtap_delay_s": paired_delay(main_edges, tap_edges, 2 * UI),
-            "lbbuf_delay_s": paired_delay(tap_edges, edges(t, route, half, settled), 4 * UI),
+            "lbtap_delay_s": matched_delay(t, main, half, tap, half, settled, 2 * UI,
+                                           inverting=False),
+            "lbbuf_delay_s": matched_delay(t, tap, half, route, half, settled, 4 * UI,
+                                           inverting=False),
             "pad_low_v": step["low"], "pad_high_v": step["high"]}
 
 

@@ -64,7 +64,7 @@ def synthetic_edges(width=20e-12, bus=40e-12, skew=3e-12, drive=12e-12, tap=20e-
     padp = bits_wave(t, bits, start, bus + drive, 0.175, 0.525, width)
     padn = bits_wave(t, inverse, start, bus + skew + drive, 0.175, 0.525, width)
     lb_tap = bits_wave(t, bits, start, tap, 0.0, VDD, 10e-12)
-    lb_route = bits_wave(t, inverse, start, tap + route, 0.0, VDD, 10e-12)
+    lb_route = bits_wave(t, bits, start, tap + route, 0.0, VDD, 10e-12)
     # a bus carries the complement of its pad
     buses_p = [bits_wave(t, inverse, start, bus, 0.0, VDD, 10e-12) for _ in range(12)]
     buses_n = [bits_wave(t, bits, start, bus + skew, 0.0, VDD, 10e-12) for _ in range(12)]
@@ -150,6 +150,32 @@ def test_analyse_edges_unequal_edges_not_swapped():
     found = modelparams.analyse_edges(t, waves, VDD)
     assert found["drv_rise_s"] == pytest.approx(12e-12, abs=0.3e-12)
     assert found["drv_fall_s"] == pytest.approx(24e-12, abs=0.3e-12)
+
+
+def test_analyse_edges_delays_past_a_ui():
+    # 70 ps from mainb to padp and 100 ps through tx_lbbuf, so the previous
+    # bit's edge comes first after each edge of the single-UI bit
+    t, waves = synthetic_edges(bus=40e-12, drive=30e-12, route=100e-12)
+    found = modelparams.analyse_edges(t, waves, VDD)
+    assert found["drv_delay_s"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert found["lbbuf_delay_s"] == pytest.approx(100e-12, abs=0.3e-12)
+
+
+def test_matched_delay_both_directions():
+    # three rising edges 30 ps late and two falling edges 10 ps late, so
+    # edges paired the wrong way round give 18 ps
+    t = np.arange(0.0, 1e-9, 0.25e-12)
+    bits = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 1]
+    source = bits_wave(t, bits, 0.0, 100e-12, 0.0, VDD, 10e-12)
+    late = bits_wave(t, bits, 0.0, 130e-12, 0.0, VDD, 10e-12)
+    early = bits_wave(t, bits, 0.0, 110e-12, 0.0, VDD, 10e-12)
+    target = np.minimum(early, late)
+    found = modelparams.matched_delay(t, source, VDD / 2, target, VDD / 2, 0.0, UI,
+                                      inverting=False)
+    assert found == pytest.approx(22e-12, abs=0.3e-12)
+    found = modelparams.matched_delay(t, source, VDD / 2, VDD - target, VDD / 2, 0.0, UI,
+                                      inverting=True)
+    assert found == pytest.approx(22e-12, abs=0.3e-12)
 
 
 def test_analyse_edges_inverted_pad_fails():
