@@ -284,7 +284,7 @@ The whole `.ci/run` used 209.3 CPU minutes against the 200 of the architecture, 
 
 ### 12.2 Breakpoint-free lane decks failed at ff
 
-The same sources in the lane and loopback decks (schematic, single runs at one corner each, against the last sign-off run) took the typical lane from 1016 to 748 CPU s (far eye 103.7 against 104.9 mV, 0 errors) and the typical loopback from 979 to 611 CPU s, and at ss with doubled wire load the lane ran with 0 errors and a 99.7 mV eye. At ff the first sign-off run with them stopped both decks: ngspice warned of a singular matrix at an internal node of a device in tx_ckbuf and gave up at 87.5 ps with a time step of 6e-24 s. Phases held until their first edge moved the stop to 482 ps. Eighteen trial runs of 0.7 to 3 ns of the fast lane deck followed (a smaller gmin, rshunt, integration by gear, the default sparse solver instead of KLU, an RC of 5 and 10 ps at the source nodes, no source resistor, tanh edges of 22 and 35 ps, and pulse phases with `pwl()` data): fifteen stopped the same way, with the singular matrix at a different node each time, and the three that ran through (0.7, 2.5 and 3 ns) were too short to show that they would not. The deck with PULSE and PWL sources ran the same 3 ns through. Without breakpoints the trapezoidal rule rang at the phase input node, ±0.1 mV from one step to the next, because no breakpoint restarted it with a backward-Euler step; what makes the fast deck fail was not found. The lane and loopback decks keep PULSE and PWL sources. Phases with 31 ps edges on a common grid of corners ran the 3 ns at ff for 15% less CPU than the old sources, too little for a change of the stimulus.
+The same sources in the lane and loopback decks (schematic, single runs at one corner each, against the last sign-off run) took the typical lane from 1016 to 748 CPU s (far eye 103.7 against 104.9 mV, 0 errors) and the typical loopback from 979 to 611 CPU s, and at ss with doubled wire load the lane ran with 0 errors and a 99.7 mV eye. At ff the first sign-off run with them stopped both decks: ngspice warned of a singular matrix at an internal node of a device in tx_ckbuf and gave up at 87.5 ps with a time step of 6e-24 s. Phases held until their first edge moved the stop to 482 ps. Eighteen trial runs of 0.7 to 3 ns of the fast lane deck followed (a smaller gmin, rshunt, integration by gear, the default sparse solver instead of KLU, an RC of 5 and 10 ps at the source nodes, no source resistor, tanh edges of 22 and 35 ps, and pulse phases with `pwl()` data): fifteen stopped the same way, with the singular matrix at a different node each time, and the three that ran through (0.7, 2.5 and 3 ns) were too short to show that they would not. The deck with PULSE and PWL sources ran the same 3 ns through. Without breakpoints the trapezoidal rule rang at the phase input node, ±0.1 mV from one step to the next, because no breakpoint restarted it with a backward-Euler step; what makes the fast deck fail was not found. The lane and loopback decks keep PULSE and PWL sources. Phases with 31 ps edges on a common grid of corners ran the 3 ns at ff for 15% less CPU than the old sources, too little for a change of the stimulus. When the CPU budget needed it, two grid forms were run through whole lane decks: phase edges of exactly 31.25 ps with every source corner on a 31.25 ps grid, and each phase edge as two 31.25 ps segments with a corner at its 50% crossing. Both ran at tt and ss with 0 errors, the far eye within 1.5 mV and 18.1 against 24.7 accepted time points a UI (510 against 635 CPU s at tt, 476 against 632 s at ss, side by side), and both stopped the fast lane deck on "timestep too small" with a singular matrix at vdd_ip_inner, at 3.92 and 7.60 ns. On a 31.25 ps grid the 5 ps steps cross the phase ramps and the switching of the kit inverters, which the old 10 ps edges kept between two corners, and at ff such a step left the deck at a point where every retry was singular (also with 50 Newton iterations a step). The decks keep the old sources.
 
 ### 12.3 Shorter tails and a smaller model build
 
@@ -421,6 +421,10 @@ On a held-out 2.5 ns stripline of 13.98 dB at 8 GHz (`tests/cases/channel_stripl
 ### 17.4 Pre-cursor bench
 
 The FIR search chooses pre 0 on the project's channel, so model and transistors are compared at pre 3 and post 18 (9 units) on a short deck (`benches/precursor.py`) of tx_predrv, tx_sst, pads, channel and termination, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt (schematic and model, 127 PRBS7 bits) the far eyes were 95.68 and 94.30 mV, 1.44% apart, against 2.5% with the model before sections 17.1 and 17.2.
+
+### 17.5 Driver delay paired with the previous bit at ss
+
+After the select mend the FIR search on the model chose pre 1 and post 18 at ss, where the transistor lane then gave 80.2 mV against the model's 101.8 mV (26.9%, schematic, 127 PRBS7 bits, 0 errors), while pre 0 and post 22 gave 98.7 mV on transistors. The mux outputs of the ss lane crossed within 1.3 ps of the clock deck's window delays in every window, and the lane data reached each mux 79 to 84 ps before its window, so the mux timing was not the cause. The driver edge deck ends with a single-UI bit, and at ss the delay from the mux output to the pad (about 62 ps) and through tx_lbbuf (102 ps) passes a UI, so pairing each edge with the first later edge of either direction took the previous bit's edge. This gave a driver delay of -11.4 ps against 3.6 ps and a tx_lbbuf delay of 84.7 against 102.0 ps at ss. Since each select has its own driver delay, the main groups then switched 15 ps early against the pre and post groups. Each edge is now paired only with the edge it causes. The search chooses pre 0 and post 22 at ss again, with 98.7 mV on transistors against 101.5 mV on the model (2.88%), and 99.1 against 100.2 mV at ss with doubled wire load (1.09%). tt and ff, whose delays stay under a UI, are unchanged. The pre-cursor bench at ss moved from 2.42% to 0.95% at pre 3 and post 18 (88.1 and 87.2 mV).
 
 ## 18 Channel length
 
