@@ -45,6 +45,7 @@ The pins of the slice are listed below. tx_top holds the transistor blocks, and 
 | Pin | Width | Direction | Function |
 |---|---|---|---|
 | vdd, vss | 1 each | supply | IP supply and ground, 0.7 V ±5% |
+| vdd_cal | 1 | supply | Supply of tx_zrep and tx_sacmp, tied to vdd outside tx_top so that their current can be measured apart |
 | ck0, ck90, ck180, ck270 | 4 | in | 4 GHz phases, 62.5 ps apart, into tx_ckbuf |
 | cks0, cks90, cks180, cks270 | 4 | in | Sampler phases, half a UI after ck0 to ck270, buffered only while lb_en is high |
 | rst_n | 1 | in | Reset of tx_top and tx_logic, asserted low asynchronously, released in each clock domain through two flops |
