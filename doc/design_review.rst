@@ -357,10 +357,13 @@ and their rows say so.
      - The whole run printed 164.8 to 223.0 CPU minutes, which a two-core CI
        machine with 120 minutes cannot hold with the flow and faults added.
      - Blocks landing
-     - A 16-bit preamble, deck tails from the measured latency, both loopback
-       starts in one run, bench sources on a common grid of corners, shorter
-       block decks, and a CPU figure for every bench and corner printed by
-       ``make check``.
+     - The CPU was first traced by block and by time point (design notes,
+       section 12.6). Then a 16-bit preamble, deck tails from the measured
+       latency, both loopback starts in one run with an earlier first start,
+       shorter block decks behind the model, the short ``zcal`` bench for the
+       model-row fault, and a CPU figure for every bench and corner printed by
+       ``make check``. Bench sources on a common grid of corners were tried
+       and not kept, because they stopped the fast lane deck (design notes, section 12.2).
      - The CPU table that ``make check`` prints, tested by
        ``tests/test_cputime.py``, and one clean-clone run pinned to two cores
        (README, section 2). What is still over budget is in the pending list.
