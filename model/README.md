@@ -80,7 +80,7 @@ The far-end slicer samples at the pulse-response peak behind the mean delays of 
 
 ## 4 Figures
 
-`benches/model.py` builds the binary, runs the search and the final task, and measures every eye with `txmeas.eye_height`, the function of the transistor lane, on the 127 PRBS7 bits of a block. The FIR search keeps the largest eye, with ties to the lowest pre and then post. The error-rate estimate takes the pulse response of the final run and, at each phase of the UI, convolves the two-point distributions of every other cursor for random data. It adds 0.5 mV rms of Gaussian noise at the far end, an assumed receiver input noise above the 0.12 mV of the termination over 8 GHz, and 0.3 ps rms of random jitter through the rms slope of the cursors, and reports the best phase. A model run proves no error rate, and the estimate holds only for the noise and jitter it assumes.
+`benches/model.py` builds the binary, runs the search and the final task, and measures every eye with `txmeas.eye_height`, the function of the transistor lane, on the 127 PRBS7 bits of a block. The FIR search keeps the largest eye, with ties to the lowest pre and then post. The error-rate estimate is a statistical eye of the pulse response of the final run (`benches/stateye.py`, called by the model bench). It sums the intersymbol interference of the chosen taps for random data at each phase and threshold, and adds the transmitter's deterministic jitter as dual-Dirac terms measured on transistors at the same corner by a short deck of tx_ckbuf and tx_mux41 (`benches/jitter.py`): the window skew, and the duty-cycle distortion at the worse of 47% and 53% phase duty. On top come 0.3 ps rms of random jitter and 1 mV rms of receiver-referred noise, both assumed (architecture, section 5). It prints eye height and width at 1e-12 and 1e-15 and the lowest rate in the eye. A model run proves no error rate, and the estimate holds only for the noise and jitter it assumes.
 
 ## 5 Results
 
