@@ -366,7 +366,10 @@ and their rows say so.
        and not kept, because they stopped the fast lane deck (design notes, section 12.2).
      - The CPU table that ``make check`` prints, tested by
        ``tests/test_cputime.py``, and one clean-clone run pinned to two cores
-       (README, section 2). What is still over budget is in the pending list.
+       (README, section 2): 84.6 minutes and 161.9 CPU minutes, against about
+       180 with the flow and the four faults, which are not built yet. What
+       is still over budget, and the room left for the flow and the faults,
+       is in the pending list.
    * - R30
      - A 2.5 ns stripline stopped the model step and then the lane analysis,
        because the step span and deck tails were fixed for the project's

@@ -72,23 +72,26 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 ## 2 Results
 
-Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each table says. Unless a table names another run, the figures come from one whole sign-off run (`.ci/run`, which runs `make check`) on a clean clone, in which every bench ran at its corners in its own folder. A lane run compares 127 PRBS7 bits after a 24-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate.
+Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each row says. Unless a table names another run, the figures come from one whole sign-off run: `.ci/run` (which runs `make check`) on a clean clone of commit 87caddc on 2026-12-21, with a copy of the shared documents beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`. In it every bench ran at its corners in its own folder. A transistor lane compares 127 PRBS7 bits after a 16-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate under the jitter and noise it assumes.
 
-Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (195 UI at a maximum step of 5 ps) with the codes the logic found. The lane figures are given below.
+Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (185.2 UI at a maximum step of 5 ps) with the codes the logic found. tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 21, 0 | |
 | Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 46, 41 | 10, 10 | |
-| Lane PRBS7 errors, 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI, schematic (mV) | 104.8 | 98.3 | 98.9 | 112.8 | at least 40 at ss |
-| Far-end eye over 0.40 UI, model (mV) | 106.4 | 101.4 | 99.5 | 112.7 | at least 40 |
-| Model against schematic, far eye (%) | 1.6 | 3.1 | 0.5 | 0.1 | at most 20 |
-| Energy, IP supply with tx_ckbuf (pJ/bit, schematic) | 0.341 | 0.318 | 0.324 | 0.385 | at most 0.6 at tt |
-| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.46 | 3.40 | 3.30 | 5.18 | |
-| Deck cost (CPU s a UI) | 3.45 | 3.29 | 2.76 | 3.96 | 3.5 (budget) |
+| Lane PRBS7 errors in 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye over 0.40 UI, schematic (mV) | 105.2 | 98.7 | 99.1 | 113.2 | at least 40 at ss |
+| Far-end eye over 0.40 UI, model (mV) | 107.0 | 101.5 | 100.2 | 113.1 | at least 40 |
+| Model against schematic, far eye (%) | 1.7 | 2.9 | 1.1 | 0.03 | at most 20 |
+| Energy, IP supply with tx_ckbuf and the parked calibration blocks (pJ/bit, schematic) | 0.337 | 0.315 | 0.320 | 0.380 | at most 0.6 at tt |
+| Supply current of tx_zrep and tx_sacmp, replica parked (µA, schematic) | 1.11 | 23.6 | 23.2 | -0.02 | |
+| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.53 | 3.50 | 3.30 | 5.19 | |
+| Deck cost (CPU s a simulated UI, deck alone) | 2.42 | 2.34 | 3.45 | 3.24 | 3.5 (budget) |
 
-The model bench gave the figures below, the driver figures from the transistor driver at the codes the logic chose and the rest from the model.
+The parked blocks draw leakage only: 1.11 µA at tt and 23.6 µA at ss and 125 °C. At ff and -40 °C the printed mean is -0.02 µA, a leakage below what this average over the energy window resolves; its sign was not examined.
+
+The model bench gave the figures below. Zout, de-emphasis, idle and return loss come from the transistor driver at the codes the logic chose, the error-rate figures from a statistical eye of the model's far end, and the rest from the model.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
@@ -98,36 +101,72 @@ The model bench gave the figures below, the driver figures from the transistor d
 | Return loss at 8 GHz, driver and pad (dB, schematic, stretch) | -9.49 | -10.55 | -10.34 | -8.52 | at most -8 |
 | Wake from idle to the first error-free far-end word (word clocks, model) | 2 | 2 | 2 | 2 | at most 32 |
 | Cold bring-up (µs, model, stretch) | 1.89 | 2.90 | 2.88 | 1.14 | at most 10 |
-| BER estimate (log10, model, stretch) | -2765 | -2718 | -2623 | -2809 | at most -12 |
+| Duty-cycle distortion, edge offset at the worse of 47% and 53% phase duty (ps, schematic jitter deck) | 11.5 | 13.4 | 13.6 | 10.3 | |
+| Window skew at that duty (ps, schematic jitter deck) | 0.45 | 0.81 | 0.87 | 0.28 | |
+| Statistical eye height at 1e-12 and 1e-15 (mV, model with measured jitter) | 115.0, 112.3 | 104.9, 102.0 | 103.0, 100.2 | 123.4, 120.9 | at least 40 at 1e-12 |
+| Statistical eye width at 1e-12 and 1e-15 (UI, model with measured jitter) | 0.598, 0.583 | 0.568, 0.552 | 0.567, 0.551 | 0.620, 0.606 | at least 0.40 at 1e-12 |
+| BER estimate at the eye centre (log10, model, stretch) | -549 | -478 | -467 | -621 | at most -12 |
 
-The BER estimate assumes 0.3 ps rms random jitter and 0.5 mV rms of receiver noise on the model's pulse response, and is an estimate only.
+The statistical eye sums the intersymbol interference of the chosen taps on the model's pulse response, takes the duty-cycle distortion and window skew above as dual-Dirac terms, and adds 0.3 ps rms of random jitter and 1 mV rms of receiver-referred noise, both assumed (architecture, section 5). The jitter deck of tx_ckbuf and the three tx_mux41 takes the edge offset of the worse single mux output, which counts an offset between rising and falling edges once; the serializer bench's width spread counts it twice (design notes, sections 15.2 and 15.3). The BER estimate holds only for the jitter and noise it assumes.
 
-The near-end loopback runs with the driver off (213 UI at 5 ps). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge.
+The short calibration bench `zcal` measures tx_zrep and tx_sacmp on transistors at the corner and runs the logic's calibration on the model (replica schematic, calibration on the model).
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
-| Loopback PRBS7 errors, 127 bits | 0 | 0 | 0 | 0 | 0 |
+| Codes pull-up, pull-down, trim | 25, 24, 32 | 47, 41, 31 | 46, 41, 30 | 10, 10, 32 | |
+| Model's calibrated Zout, every pad both ways (Ω) | 49.45 to 49.81 | 49.13 to 49.61 | 49.61 to 49.71 | 49.28 to 49.60 | 45 to 55 |
+| Bench CPU (s) | 29 | 31 | 25 | 30 | at most 60 (budget) |
+
+Model and transistors are compared at a pre-cursor setting by the `precursor` bench, because the FIR search chooses pre 0 on the project's channel: tx_predrv, tx_sst, pads, channel and termination on transistors, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt with pre 3, post 18 and swing 0 the far eyes were 95.68 mV on transistors and 94.45 mV on the model, 1.28% apart (limit 20%), with 0 errors in 127 PRBS7 bits on both and a deck of 160 UI.
+
+The near-end loopback runs with the driver off (196.2 UI at 5 ps). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge. All figures are schematic.
+
+| Figure | tt | ss | ss, wire load 2x | ff | Limit |
+|---|---|---|---|---|---|
+| Loopback PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | 0 |
 | Sampling offset, aperture included (UI) | 0.029 | 0.009 | 0.088 | 0.051 | within 0.2 |
 | Aperture (ps) | 11.7 | 15.4 | 18.6 | 8.7 | |
 | tx_lbdes re-latch setup / hold (ps) | 91 / 86 | 74 / 99 | 57 / 111 | 102 / 76 | at least 10 |
-| tx_lbdes word to ck2g setup / hold (ps) | 323 / 173 | 286 / 210 | 270 / 222 | 345 / 152 | at least 50 / 10 |
-| Supply bounce across the IP rails, driver off (mV) | 1.38 | 0.95 | 0.85 | 1.62 | |
-| Both pads, driver off (V) | 0.343 | 0.315 | 0.315 | 0.367 | VDD/2 |
+| tx_lbdes word to ck2g setup / hold (ps) | 323 / 174 | 286 / 210 | 270 / 222 | 345 / 152 | at least 50 / 10 |
+| IP supply current, driver off (mA) | 9.21 | 7.48 | 7.63 | 11.82 | |
+| Supply current of tx_zrep and tx_sacmp, replica parked (µA) | 1.03 | 20.8 | 20.9 | 0.06 | |
+| Supply bounce across the IP rails, driver off (mV) | 1.36 | 0.95 | 0.85 | 1.62 | |
+| Both pads, driver off (V) | 0.342 | 0.314 | 0.314 | 0.367 | VDD/2 |
+| Deck cost (CPU s a simulated UI) | 2.86 | 3.17 | 3.44 | 3.95 | 3.5 (budget) |
 
 The calibration and loopback start benches gave the figures below (schematic).
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.1 | 2.1 | 2.7 | at most 10 |
+| Trim codes of the 16 samples, trim failures | 24 to 36, 0 | 21 to 38, 0 | 17 to 42, 0 | 24 to 36, 0 | |
 | Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.2 | 49.1 to 50.3 | 48.7 to 50.5 | 45 to 55 |
 | Comparator trim step (mV) | 2.67 | 2.02 | 1.00 | 2.68 | 2 (design) |
-| Loopback starts one 4 GHz cycle apart, errors and slips in 64 bits each | 0, 0 | 0, 0 | | 0, 0 | 0 |
+| Loopback starts one 4 GHz cycle apart in one run (192 UI), errors and slips in 64 bits each | 0, 0 | 0, 0 | | 0, 0 | 0 |
+| Loopback latency of both starts (bits) | 17, 17 | 17, 17 | | 17, 17 | |
 
-The logic bench (Verilator, 24 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz. The whole `.ci/run` took 29 minutes on 8 cores and printed a CPU total of 164.8 CPU minutes, against the 200 of the architecture, section 6; the run before it, with the same benches and the same figures, printed 197.6, so the CPU figures of this machine spread by about a fifth between runs. The flow and the four faults, to which that budget gives 55 CPU minutes, are not built yet. The lane benches took 53.0 CPU minutes with their model steps, the loopback decks 52.4, the loopback start bench 26.7, the model bench 13.9 and zcomp 15.8 (both at four corners), each over its own budget in that section, and these stand in `signoff/pending`. The totals were measured with eight benches side by side. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
+The comparator trim is not linear in its code; its measured range and steps stand in `signoff/pending` under budget_trim_step. The logic bench (Verilator, 27 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz.
 
-The driver bench (`python3 benches/driver.py --corner X`) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff. The large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3% (driver bench, schematic). In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.38 mV with the driver off. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`. The lane deck holds 3,988 instances of the IP (an instance with m counted once, wire-load capacitors included).
+The run ended in 84.6 minutes (5,076 s) on the two cores, against 90, and `make check` printed a CPU total of 161.9 CPU minutes (user and system), against about 180 for the whole run with the logic's flow (12) and the four faults (24), which are not built yet. The CPU of each bench, as `make check` printed it, is given below in CPU seconds, with the budgets of the architecture, section 6.
 
-`make wireload2x` ran every bench at ss with doubled wire load once, on the circuits and benches of these sign-off runs before the benches' instance counters and time averages were merged into one each (which changed no figure), and printed its margin table (schematic, and model for the model's rows). Every specification row there was met (lane far eye 98.9 mV, model far eye 99.5 mV, agreement 0.5%, Zout 49.6 Ω, comparator offset 2.1 mV, loopback sampling offset 0.088 UI, loopback starts without error or slip). The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13).
+| Bench | tt | ss | ss, wire load 2x | ff | CPU minutes | Budget |
+|---|---|---|---|---|---|---|
+| lane, model step and deck | 540 | 527 | 797 | 714 | 43.0 | 48 |
+| loopback, deck only | 595 | 657 | 715 | 816 | 46.4 | 42 |
+| lbstart, both starts in one run | 558 | 567 | | 726 | 30.8 | 18 |
+| model | 201 | 220 | 276 | 252 | 15.8 | 12 |
+| zcomp | 233 | 241 | 269 | 282 | 17.1 | 12 |
+| zcal | 29 | 31 | 25 | 30 | 1.9 | |
+| precursor | 253 | | | | 4.2 | |
+| channel, logic and reset | 0, 33, 0 | | | | 0.6 | 6 with the unit tests |
+| unit tests, model build and signoff | | | | | 2.1 | |
+| Total | | | | | 161.9 | 180 with flow and faults |
+
+The lane bench is within its budget; the loopback, loopback start, model and zcomp benches are over theirs, and with the flow and the faults added the run would need about 198 CPU minutes. These stand in `signoff/pending`. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 here, so CPU figures on this machine can spread by a factor of two between runs. The lane deck holds 4,312 instances of the IP (an instance with m counted once, wire-load capacitors and the parked calibration blocks included). The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
+
+Figures from other runs, each named: the driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off before this run, schematic) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff, and its large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.36 mV with the driver off here. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
+
+`make wireload2x` ran every bench at ss with doubled wire load once, on an earlier state of the design, before the calibration blocks joined tx_top and before the model's select-dependent edges (schematic, and model for the model's rows). Every specification row there was met. The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty as the serializer bench's width spread (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13); the sign-off run above repeats every row at ss with doubled wire load.
 
 What is not met or not built yet is listed in `signoff/pending`, and `make check` prints that list.
 
