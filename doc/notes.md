@@ -342,6 +342,10 @@ The loopback start bench ran one deck for each lb_en start. It now runs both in 
 
 The driver edge and select decks start 150 ps after time zero and hold each level 2 UI before its edge (16 bits and 38 UI against 24 and 47), the replica current sweep measures codes 0, 1, 2, 4, 8, 16, 32 and 63 and builds the 64-code table leg by leg (code 63 must match the sum of the legs within 0.1%), and the driver conductance deck goes straight to gmin stepping at each code, because Newton from zero fails at every code. The model step took 105.8 against 138.3 CPU s at tt and 115.1 against 162.1 s at ff, side by side. Bus delays moved by at most 0.11 ps, edge tables by 0.25% of swing and the replica tables by 0.05%, and the model's codes, taps, wake, Zout and de-emphasis stayed the same (far eye 107.005 against 106.953 mV at tt, model). One deck for the all-main and the select runs was tried and took 110.0 CPU s against 101.0 s for the two, because the four samplers that load the loopback buffer in the all-main part stay in the circuit for the select part, and the select switch moved the pre and post edge tables by up to 2.4% of swing, so it was not taken. The clock deck keeps its eight periods, because seven moved the mux window delays by 0.35 ps and fewer left a window with no rising edge on the PRBS stretch.
 
+### 12.9 Sign-off run pinned to two cores
+
+A clean-clone `.ci/run` pinned to two cores with `taskset -c 0,1` and an empty HOME, after the cuts of sections 12.6 to 12.8 and the precursor and zcal benches, ended in 84.6 minutes and printed 161.9 CPU minutes (commit 87caddc). The lane bench took 43.0 CPU minutes against its 48, and the loopback (46.4 against 42), loopback start (30.8 against 18), model (15.8 against 12) and zcomp (17.1 against 12) benches stayed over theirs. With the flow (12) and the four faults (24) the run would need about 198 CPU minutes against 180, so the pending list keeps the room that is missing. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 in the finished run, with the same figures, so CPU figures on this machine spread by up to a factor of two between runs, and a slow CI machine would need up to twice the wall time.
+
 ## 13 Slow corner with doubled wire load
 
 ### 13.1 Rows and margin table
