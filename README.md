@@ -68,7 +68,7 @@ The pins of the slice are listed below. tx_top holds the transistor blocks, and 
 | drv_en | 1 | tx_logic to tx_top | Driver enable, electrical idle while low |
 | lb_en | 1 | tx_logic to tx_top | Near loopback enable |
 
-The channel (`channel/channel.sp`) is the project's own differential RLGC ladder with skin and dielectric branches and one connector, 13.97 dB at 8 GHz between 50 Ω ports with pads excluded, with an image impedance of 48.2 to 51.5 Ω from 1 to 8 GHz. Its loss is plotted in `doc/channel_loss.png`, written by `benches/channel.py --plot`. No compliance with a standard is claimed.
+The channel (`channel/channel.sp`) is the project's own differential RLGC ladder with skin and dielectric branches and one connector, 13.97 dB at 8 GHz between 50 Ω ports with pads excluded, with an image impedance of 48.2 to 51.5 Ω from 1 to 8 GHz (channel bench in the sign-off run of section 2, schematic of the ladder). Its loss is plotted in `doc/channel_loss.png`, written by `benches/channel.py --plot`. No compliance with a standard is claimed.
 
 ## 2 Results
 
@@ -164,7 +164,7 @@ The run ended in 84.6 minutes (5,076 s) on the two cores, against 90, and `make 
 
 The lane bench is within its budget; the loopback, loopback start, model and zcomp benches are over theirs, and with the flow and the faults added the run would need about 198 CPU minutes. These stand in `signoff/pending`. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 here, so CPU figures on this machine can spread by a factor of two between runs. The lane deck holds 4,312 instances of the IP (an instance with m counted once, wire-load capacitors and the parked calibration blocks included). The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
 
-Figures from other runs, each named: the driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off before this run, schematic) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff, and its large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.36 mV with the driver off here. The ring oscillator of `benches/ring.py` runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
+Figures from other runs, each named: the driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off before this run, schematic) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff, and its large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.36 mV with the driver off here. The ring oscillator of `benches/ring.py` (single runs outside sign-off, schematic) runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
 
 `make wireload2x` ran every bench at ss with doubled wire load once, on an earlier state of the design, before the calibration blocks joined tx_top and before the model's select-dependent edges (schematic, and model for the model's rows). Every specification row there was met. The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty as the serializer bench's width spread (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13); the sign-off run above repeats every row at ss with doubled wire load.
 
