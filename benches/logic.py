@@ -12,6 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import codemap  # noqa: E402
+
 CASES_DIR = ROOT / "tests" / "cases"
 TOP = "tb_logic"
 SOURCES = (
@@ -59,7 +62,8 @@ CASES = [
     ("codemap",          "tt", {},                            []),
     ("serial_order",     "tt", {},                            []),
 ]
-GENERATED_CASE = "codemap_generated"
+EQUIVALENCE_CASE = "codemap_equivalence"
+SETTINGS = 4 * 8 * 32
 SYNTHESIS_CASE = "synthesis"
 
 
@@ -75,6 +79,7 @@ class VerdictError(Exception):
 # Output and parameter glue
 # ------------------------------------------------------------------------------
 VERDICT = re.compile(r"^(PASS|FAIL) ([A-Za-z0-9_]+): (.*)$")
+MAP_LINE = re.compile(r"^MAP (\d+) (\d+) (\d+) ([01]) ([0-9a-f]{6})$")
 
 
 def parse_verdict(name, text):
@@ -217,15 +222,78 @@ def run_case(binary, folder, name, corner, overrides, switches):
     return passed, detail, False
 
 
-def generated_case(folder):
-    """The committed code map table must match a fresh one from codemap.py."""
-    fresh = folder / "tx_codemap.sv"
-    run_tool([sys.executable, str(ROOT / "rtl" / "gen_codemap.py"), str(fresh)], folder, 120, "codemap.log")
-    committed = ROOT / "rtl" / "tx_codemap.sv"
-    if fresh.read_text() != committed.read_text():
-        return False, "rtl/tx_codemap.sv differs from rtl/gen_codemap.py run on benches/codemap.py"
-    rows = fresh.read_text().count("valid = 1'b1")
-    return True, f"rtl/tx_codemap.sv matches benches/codemap.py, {rows} valid settings"
+# ------------------------------------------------------------------------------
+# Code map against benches/codemap.py
+# ------------------------------------------------------------------------------
+def expected_map(swing, pre, post):
+    """Return (valid, sel) of one setting as benches/codemap.py builds it."""
+    try:
+        bits = codemap.select_bits(pre, post, swing)
+    except ValueError:
+        return False, None
+    return True, sum(bit << index for index, bit in enumerate(bits))
+
+
+def read_map(text):
+    """Return {(swing, pre, post): (valid, sel)} from the MAP lines of a run."""
+    table, ended = {}, False
+    for line in text.splitlines():
+        if not line.startswith("MAP"):
+            continue
+        if line.strip() == "MAP END":
+            if ended:
+                raise VerdictError("MAP END printed twice")
+            ended = True
+            continue
+        if ended:
+            raise VerdictError(f"map line after MAP END: {line.strip()!r}")
+        match = MAP_LINE.match(line.strip())
+        if not match:
+            raise VerdictError(f"garbled map line: {line.strip()!r}")
+        swing, pre, post = (int(match.group(index)) for index in (1, 2, 3))
+        if swing > 3 or pre > 7 or post > 31:
+            raise VerdictError(f"setting out of range: {line.strip()!r}")
+        if (swing, pre, post) in table:
+            raise VerdictError(f"swing {swing} pre {pre} post {post} printed twice")
+        table[(swing, pre, post)] = (match.group(4) == "1", int(match.group(5), 16))
+    if not ended:
+        raise VerdictError("no MAP END, the run stopped early")
+    if len(table) != SETTINGS:
+        raise VerdictError(f"{len(table)} of {SETTINGS} settings printed")
+    return table
+
+
+def compare_map(text):
+    """Return (passed, detail) for the printed map against benches/codemap.py."""
+    table = read_map(text)
+    differences, valid = [], 0
+    for (swing, pre, post), (got_valid, got_sel) in sorted(table.items()):
+        want_valid, want_sel = expected_map(swing, pre, post)
+        valid += want_valid
+        if got_valid != want_valid:
+            differences.append(f"swing {swing} pre {pre} post {post} valid {int(got_valid)}, "
+                               f"expected {int(want_valid)}")
+        elif want_valid and got_sel != want_sel:
+            differences.append(f"swing {swing} pre {pre} post {post} sel 0x{got_sel:06x}, "
+                               f"expected 0x{want_sel:06x}")
+    if differences:
+        return False, f"{len(differences)} of {SETTINGS} settings differ, first {differences[0]}"
+    return True, f"{SETTINGS} settings equal to benches/codemap.py, {valid} valid"
+
+
+def equivalence_case(binary, folder):
+    """Every tap setting through tx_codemap against benches/codemap.py."""
+    params = write_params(folder, EQUIVALENCE_CASE, "tt", {})
+    command = [str(binary), f"+case={EQUIVALENCE_CASE}", f"+params={params}"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=CASE_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"no map within {CASE_TIMEOUT} s") from error
+    output = result.stdout + result.stderr
+    (folder / f"case_{EQUIVALENCE_CASE}.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"the map run exited {result.returncode}")
+    return compare_map(output)
 
 
 def strip_comments(text):
@@ -302,7 +370,7 @@ def main():
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    known = [case[0] for case in CASES] + [GENERATED_CASE, SYNTHESIS_CASE]
+    known = [case[0] for case in CASES] + [EQUIVALENCE_CASE, SYNTHESIS_CASE]
     chosen = args.case or known
     unknown = [name for name in chosen if name not in known]
     if unknown:
@@ -310,7 +378,7 @@ def main():
         return 2
 
     build_cpu, binary = 0.0, None
-    if any(case[0] in chosen for case in CASES):
+    if any(case[0] in chosen for case in CASES) or EQUIVALENCE_CASE in chosen:
         try:
             start = cpu_seconds()
             binary = build(folder)
@@ -331,13 +399,13 @@ def main():
         results.append((name, passed, detail))
         if crash:
             crashed.append(name)
-    if GENERATED_CASE in chosen:
+    if EQUIVALENCE_CASE in chosen:
         try:
-            passed, detail = generated_case(folder)
-        except BenchError as error:
+            passed, detail = equivalence_case(binary, folder)
+        except (BenchError, VerdictError) as error:
             passed, detail = False, str(error)
-            crashed.append(GENERATED_CASE)
-        results.append((GENERATED_CASE, passed, detail))
+            crashed.append(EQUIVALENCE_CASE)
+        results.append((EQUIVALENCE_CASE, passed, detail))
     if SYNTHESIS_CASE in chosen:
         try:
             passed, detail = synthesis_case(folder)

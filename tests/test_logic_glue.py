@@ -181,3 +181,76 @@ def test_codemap_table_rows():
     assert (3 << 8) | (7 << 5) | 31 not in rows        # main weight negative
     assert (2 << 8) | (0 << 5) | 31 not in rows        # main weight not above post
     assert len(rows) == 719
+
+
+# ------------------------------------------------------------------------------
+# Code map against benches/codemap.py
+# ------------------------------------------------------------------------------
+def replace_line(text, start, new):
+    lines = text.splitlines()
+    hits = [index for index, line in enumerate(lines) if line.startswith(start)]
+    assert len(hits) == 1
+    lines[hits[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def test_expected_map_known():
+    # all main is 0x555555, post 1 puts group 10 on post (sel[21:20] = 3)
+    assert logic.expected_map(0, 0, 0) == (True, 0x555555)
+    assert logic.expected_map(0, 0, 1) == (True, 0x755555)
+    assert logic.expected_map(3, 7, 31) == (False, None)   # main weight negative
+    assert logic.expected_map(2, 0, 31) == (False, None)   # main not above post
+
+
+def test_map_pass():
+    assert logic.compare_map(read("logic_codemap_map.log")) == \
+        (True, "1024 settings equal to benches/codemap.py, 719 valid")
+
+
+def test_map_planted_sel():
+    text = replace_line(read("logic_codemap_map.log"), "MAP 1 3 9 1 ", "MAP 1 3 9 1 7d7d4e")
+    passed, detail = logic.compare_map(text)
+    assert not passed
+    assert detail.startswith("1 of 1024 settings differ, first swing 1 pre 3 post 9 sel 0x7d7d4e")
+
+
+@pytest.mark.parametrize("start, new, expected", [
+    ("MAP 3 7 31 ", "MAP 3 7 31 1 000000", "valid 1, expected 0"),
+    ("MAP 0 5 12 ", "MAP 0 5 12 0 000000", "valid 0, expected 1"),
+])
+def test_map_planted_valid(start, new, expected):
+    passed, detail = logic.compare_map(replace_line(read("logic_codemap_map.log"), start, new))
+    assert not passed
+    assert detail.endswith(expected)
+
+
+def test_map_invalid_sel_not_compared():
+    text = replace_line(read("logic_codemap_map.log"), "MAP 3 7 31 ", "MAP 3 7 31 0 123456")
+    assert logic.compare_map(text)[0]
+
+
+def test_map_truncated():
+    lines = read("logic_codemap_map.log").splitlines()
+    with pytest.raises(logic.VerdictError):
+        logic.compare_map("\n".join(lines[:500]) + "\n")
+    with pytest.raises(logic.VerdictError):
+        logic.compare_map("\n".join(line for line in lines if line != "MAP END") + "\n")
+    with pytest.raises(logic.VerdictError):
+        logic.compare_map("\n".join(line for line in lines if not line.startswith("MAP 2 4 7 ")) + "\n")
+
+
+@pytest.mark.parametrize("start, new", [
+    ("MAP 0 2 5 ", "MAP 0 2 5 1 57x755"),
+    ("MAP 0 2 5 ", "MAP 0 2 5 1 5755"),
+    ("MAP 0 2 5 ", "MAP 0 2 5 x 575755"),
+    ("MAP 0 2 5 ", "MAP 0 2 6 1 575755"),
+    ("MAP 0 2 5 ", "MAP 4 2 5 1 575755"),
+])
+def test_map_garbled(start, new):
+    with pytest.raises(logic.VerdictError):
+        logic.compare_map(replace_line(read("logic_codemap_map.log"), start, new))
+
+
+def test_map_empty():
+    with pytest.raises(logic.VerdictError):
+        logic.compare_map("")

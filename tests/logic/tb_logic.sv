@@ -77,6 +77,17 @@ module tb_logic;
 
   tx_sacmp sacmp (.inp(inp), .inn(inn), .clk(cmp_clk), .trim(trim), .out(cmp));
 
+  // code map on its own, read out setting by setting
+  logic [2:0]  map_pre = 3'd0;
+  logic [4:0]  map_post = 5'd0;
+  logic [1:0]  map_swing = 2'd0;
+  logic [23:0] map_sel;
+  logic        map_valid;
+
+  tx_codemap codemap (
+    .pre(map_pre), .post(map_post), .swing(map_swing), .sel(map_sel), .valid(map_valid)
+  );
+
   // ===========================================================================
   // Verdict
   // ===========================================================================
@@ -886,6 +897,21 @@ module tb_logic;
     verdict($sformatf("%0d settings applied, %0d flagged", applied, flagged));
   endtask
 
+  // every setting of the map, compared by the bench with benches/codemap.py
+  task automatic case_codemap_equivalence();
+    for (int swing = 0; swing < 4; swing++)
+      for (int pre = 0; pre < 8; pre++)
+        for (int post = 0; post < 32; post++) begin
+          map_swing = 2'(swing);
+          map_pre   = 3'(pre);
+          map_post  = 5'(post);
+          #1;
+          $display("MAP %0d %0d %0d %b %06h", swing, pre, post, map_valid, map_sel);
+        end
+    $display("MAP END");
+    $finish;
+  endtask
+
   // ===========================================================================
   // Case select
   // ===========================================================================
@@ -896,31 +922,32 @@ module tb_logic;
     end
     read_params();
     case (case_name)
-      "cold_bringup":       case_cold_bringup();
+      "cold_bringup":        case_cold_bringup();
       "calibration_tt",
       "calibration_ss",
-      "calibration_ff":     case_calibration();
-      "rref_open":          case_failure(PULLUP, 3, CAL_LIMIT);
-      "rref_short":         case_failure(PULLUP, 3, CAL_LIMIT);
-      "pulldown_end":       case_failure(PULLDOWN, 4, CAL_LIMIT);
+      "calibration_ff":      case_calibration();
+      "rref_open":           case_failure(PULLUP, 3, CAL_LIMIT);
+      "rref_short":          case_failure(PULLUP, 3, CAL_LIMIT);
+      "pulldown_end":        case_failure(PULLDOWN, 4, CAL_LIMIT);
       "cmp_stuck_low",
-      "cmp_stuck_high":     case_failure(TRIM_STEP, 2, TRIM_LIMIT);
-      "step_timeout":       case_step_timeout();
-      "replica_park":       case_replica_park();
+      "cmp_stuck_high":      case_failure(TRIM_STEP, 2, TRIM_LIMIT);
+      "step_timeout":        case_step_timeout();
+      "replica_park":        case_replica_park();
       "trim_positive",
       "trim_negative",
-      "trim_reversed":      case_trim(1'b0);
-      "trim_end":           case_trim(1'b1);
-      "prbs7_errors":       case_prbs_errors(1);
-      "prbs15_errors":      case_prbs_errors(2);
-      "prbs31_errors":      case_prbs_errors(3);
-      "digital_loopback":   case_digital_loopback();
-      "registers":          case_registers();
-      "wake":               case_wake();
-      "invalid_taps":       case_invalid_taps();
-      "codemap":            case_codemap();
-      "serial_order":       case_serial_order();
-      "lock_loss":          case_lock_loss();
+      "trim_reversed":       case_trim(1'b0);
+      "trim_end":            case_trim(1'b1);
+      "prbs7_errors":        case_prbs_errors(1);
+      "prbs15_errors":       case_prbs_errors(2);
+      "prbs31_errors":       case_prbs_errors(3);
+      "digital_loopback":    case_digital_loopback();
+      "registers":           case_registers();
+      "wake":                case_wake();
+      "invalid_taps":        case_invalid_taps();
+      "codemap":             case_codemap();
+      "codemap_equivalence": case_codemap_equivalence();
+      "serial_order":        case_serial_order();
+      "lock_loss":           case_lock_loss();
       default: begin
         $display("FAIL %s: unknown case", case_name);
         $finish;
