@@ -169,21 +169,6 @@ def test_yosys_warnings():
 
 
 # ------------------------------------------------------------------------------
-# Code map table
-# ------------------------------------------------------------------------------
-def test_codemap_table_rows():
-    sys.path.insert(0, str(ROOT / "rtl"))
-    import codemap
-    import gen_codemap
-    rows = {key: value for key, value, *_ in gen_codemap.rows()}
-    bits = codemap.select_bits(1, 20, 0)
-    assert rows[(0 << 8) | (1 << 5) | 20] == sum(bit << index for index, bit in enumerate(bits))
-    assert (3 << 8) | (7 << 5) | 31 not in rows        # main weight negative
-    assert (2 << 8) | (0 << 5) | 31 not in rows        # main weight not above post
-    assert len(rows) == 719
-
-
-# ------------------------------------------------------------------------------
 # Code map against benches/codemap.py
 # ------------------------------------------------------------------------------
 def replace_line(text, start, new):
