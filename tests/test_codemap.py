@@ -70,6 +70,39 @@ def test_nonnegative_main_all_buildable():
     assert count == 988
 
 
+def one_pass(targets):
+    """Each group in turn to its idle set, pre, post or main, never backing up."""
+    left = dict(targets)
+    roles = []
+    for group, weight in enumerate(codemap.HALF_UNITS):
+        for role, key in ((codemap.IDLE, "high" if codemap.IDLE_HIGH[group] else "low"),
+                          (codemap.PRE, "pre"), (codemap.POST, "post"), (codemap.MAIN, None)):
+            if key is None or left[key] >= weight:
+                if key is not None:
+                    left[key] -= weight
+                roles.append(role)
+                break
+    return roles if all(value == 0 for value in left.values()) else None
+
+
+# tx_codemap makes this single pass, so the search must never back up
+def test_search_never_backs_up():
+    count = 0
+    for pre, post, swing in settings():
+        idle_half = codemap.SWING_IDLE[swing]
+        if 66 - 2 * pre - post - 2 * idle_half < 0:
+            continue
+        targets = {"pre": 2 * pre, "post": post, "high": idle_half, "low": idle_half}
+        assert one_pass(targets) == codemap._assign(targets), (pre, post, swing)
+        count += 1
+    assert count == 988
+
+
+def test_one_pass_refuses_unbuildable():
+    assert one_pass({"pre": 0, "post": 3, "high": 0, "low": 0}) is not None
+    assert one_pass({"pre": 0, "post": 70, "high": 0, "low": 0}) is None
+
+
 def test_weights_roundtrip_known():
     bits = codemap.select_bits(0, 0, 0)
     assert codemap.weights(bits) == (0, 33, 0, 0, 0)

@@ -256,6 +256,19 @@ A raised-cosine edge built from the 20 to 80% time made the model's eye 18% tall
 
 The first sign-off run stopped the lane bench at ss with doubled wire load in its model step, because the parameter run looked for the sampler's q within one UI of its firing edge and q came 75.8 ps after it. The search window and the model's range check are now two UI, and the model step at that corner then ran through (model far eye 99.3 mV, loopback on the model without error).
 
+### 9.7 Computed code map
+
+tx_codemap was a case table of the 719 valid settings, written by a generator from `benches/codemap.py`. Synthesised alone it made 1,295 generic cells in Yosys, against 4,167 for the whole of tx_logic, and the flow's detailed routing costs about a quarter of a CPU second an instance (design review, R36). The table is now replaced by the rule it was built from. The search in `benches/codemap.py` never backs up on any of the 988 settings that can be built (`tests/test_codemap.py` enumerates them), so the map is one pass over the groups. Groups 0 to 7 take the idle sets, pre[2:1] and post[4:2] in steps of 4 half-units, and pre[0] and post[1:0] go to groups 8 to 10.
+
+The counts below come from Yosys 0.69 on the RTL, one run each before and after the change, with `read_slang` on every file in `rtl/` and `synth -top tx_logic; stat` (and the same on tx_codemap alone with `--top tx_codemap`).
+
+| Module | Before (generic cells) | After (generic cells) |
+|---|---|---|
+| tx_codemap alone | 1,295 | 108 |
+| tx_logic | 4,167 | 2,905 |
+
+The codemap_equivalence case of the logic bench compares all 1,024 settings with `benches/codemap.py` and found them equal (719 valid), so the selects of every valid setting are unchanged. The flow has not been rerun on the smaller logic, so its instance count and CPU time are not yet known.
+
 ## 10 Channel
 
 ### 10.1 Channel sections were a 42 Ω line

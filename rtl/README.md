@@ -154,7 +154,7 @@ The generator restarts from all ones when prbs changes. The checker works on the
 
 ## 7 Verification
 
-The logic is checked by two command benches, which need no ngspice. The case list of the logic bench is given below with the results of `python3 benches/logic.py --dir build/logic/final`, run on the real-number models in `model/` (tx_ser84, tx_zrep and tx_sacmp) with the test parameter files `tests/cases/logic_params_tt.txt`, `_ss` and `_ff`.
+The logic is checked by two command benches, which need no ngspice. The case list of the logic bench is given below with the results of `signoff sim signoff/kurbel_tx.toml logic --corner tt`, run on the real-number models in `model/` (tx_ser84, tx_zrep and tx_sacmp) with the test parameter files `tests/cases/logic_params_tt.txt`, `_ss` and `_ff`.
 
 | Case | Check | Result |
 |---|---|---|
@@ -174,11 +174,11 @@ The logic is checked by two command benches, which need no ngspice. The case lis
 | registers | Reset values, write and read of every register, pslverr | pass |
 | wake | First error-free word on d8 with the driver on after the idle bit clears, codes kept, no comparator clock | pass, 1 word clock |
 | invalid_taps | Invalid settings flagged and not applied | pass |
-| codemap | Every setting against an independent sum of group weights | pass |
+| codemap | Every setting through the registers against an independent sum of group weights | pass, 719 applied, 305 flagged |
 | serial_order | 48 words of tx_word found in order on d8, bit 0 first, through SERIAL_ORDER | pass |
-| codemap_generated | tx_codemap.sv equal to a fresh run of the generator | pass |
-| synthesis | Yosys synthesis of every file with no latch and no initial block | pass |
+| codemap_equivalence | All 1,024 settings through tx_codemap alone, valid and then sel bit for bit against `benches/codemap.py` | pass, 719 valid |
+| synthesis | Yosys synthesis of every file with no latch and no initial block | pass, 2,905 generic cells, 461 flip-flops |
 
 The reset test, `python3 benches/reset.py`, runs tx_logic in Icarus with rst_n asserted from an unknown level, reads every register once and then drives random inputs from a fixed seed for 64 word clocks. It samples all 90 output bits on both clk2g edges from reset onwards and found no unknown bit.
 
-The logic bench took 38 CPU seconds in that run (24 to build the Verilator binary and 14 for the cases and the Yosys synthesis), and the reset test 0.4 CPU seconds.
+The logic bench took 19.0 CPU seconds in that run (14.3 to build the Verilator binary and 4.7 for the cases and the Yosys synthesis), and the reset test, run the same way, 0.2 CPU seconds. Other jobs ran on the machine beside both.
