@@ -17,9 +17,9 @@ module tx_codemap (
   // ===========================================================================
   // Valid setting
   // ===========================================================================
-  // Main must lie above post, 66 - 2 pre - post - 2 idle > post half-units.
-  // Every setting with a non-negative main can be built from the groups, so
-  // this is the whole test.
+  // Main must lie above post (66 - 2 pre - post - 2 idle > post half-units),
+  // which is pre + post + idle <= 32 with pre in units. Every setting with a
+  // non-negative main can be built from the groups, so this is the whole test.
   logic [5:0] idle_half;
 
   assign idle_half = swing == 2'd3 ? 6'd16 : {2'd0, swing, 2'd0};
@@ -33,7 +33,7 @@ module tx_codemap (
   // can be built, so one pass gives its answer. These groups are whole quads,
   // so the pass runs on quads and leaves pre[0] and post[1:0] to groups 8 to
   // 11. On every valid setting it uses up all of post[4:2].
-  logic [2:0] high_left, low_left, pre_left, post_left, weight;
+  logic [2:0]  high_left, low_left, pre_left, post_left, weight;
   logic [1:0]  pre_quads;
   logic [2:0]  post_quads;
   logic [15:0] sel_quads;
