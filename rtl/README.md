@@ -181,4 +181,4 @@ The logic is checked by two command benches, which need no ngspice. The case lis
 
 The reset test, `python3 benches/reset.py`, runs tx_logic in Icarus with rst_n asserted from an unknown level, reads every register once and then drives random inputs from a fixed seed for 64 word clocks. It samples all 90 output bits on both clk2g edges from reset onwards and found no unknown bit.
 
-The logic bench took 19.0 CPU seconds in that run (14.3 to build the Verilator binary and 4.7 for the cases and the Yosys synthesis), and the reset test, run the same way, 0.2 CPU seconds. Other jobs ran on the machine beside both.
+The logic bench took 22.3 CPU seconds in that run (17.3 to build the Verilator binary and 5.0 for the cases and the Yosys synthesis), and the reset test, run the same way, 0.2 CPU seconds. Other jobs ran on the machine beside both.
