@@ -564,9 +564,9 @@ def transistor_eye(folder):
     count = int((t[-1] - first_centre - UI) / UI)
     try:
         received = txmeas.slice_bits(t, v, first_centre, UI, count)
-        _, first, offset = lane.compare_stream(sent, received)
+        _, first, offset, compared = lane.compare_stream(sent, received)
         start = first_centre - UI / 2 + (first - offset) * UI
-        height, centre = txmeas.eye_height(t, v, start, UI, sent[first:first + lane.COMPARED])
+        height, centre = txmeas.eye_height(t, v, start, UI, sent[first:first + compared])
     except (lane.BenchError, txmeas.MeasureError) as error:
         raise PlotError(f"{folder}: {error}") from None
     return t, v, start, height, centre, first

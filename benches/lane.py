@@ -40,7 +40,9 @@ PERIOD = 4 * UI                  # 4 GHz phases
 WORD = 8 * UI                    # one ck2g cycle carries eight bits
 FIRST_EDGE = 100e-12             # first rising edge of ck0 at the source
 RESET_RELEASE = 0.35e-9
-DATA_START = 0.85e-9 + FIRST_EDGE + PERIOD / 2
+# The first ck2g edge comes 0.59 ns after the first phase edge, and the first
+# word of the stream is launched on it.
+DATA_START = 0.35e-9 + FIRST_EDGE + PERIOD / 2
 PREAMBLE = 16
 COMPARED = 127
 WORDS = -(-(PREAMBLE + COMPARED) // 8)
@@ -107,6 +109,67 @@ SUPPLY_RAMP = 80e-12
 # Serial position p of a word leaves from d[SERIAL_ORDER[p]]: lane 3 goes
 # first because its main flop is clocked on ck90, ahead of W0.
 SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
+
+# ------------------------------------------------------------------------------
+# Blocks of each deck
+# ------------------------------------------------------------------------------
+# A deck holds the blocks of the path that its mode uses, each loaded by its
+# next stage. tx_top stays the one parent of the leaf blocks: each deck
+# includes a copy of it without the instances named here, written by
+# netlist.derived. An idle block that a figure needs is served by an
+# operating point at the corner instead.
+
+LEFT_OUT = {
+    "lane": {
+        "Xsamp0": "loopback sampler; its clock and the route stand still while lb_en is low",
+        "Xsamp1": "loopback sampler; its clock and the route stand still while lb_en is low",
+        "Xsamp2": "loopback sampler; its clock and the route stand still while lb_en is low",
+        "Xsamp3": "loopback sampler; its clock and the route stand still while lb_en is low",
+        "Xlbdes": "loopback deserializer; its re-latch clocks stand still while lb_en is low",
+    },
+    "loopback": {
+        "Xsst": "driver in electrical idle while drv_en is low; its gate buses stand still",
+    },
+    "loopback_driver_on": {},
+}
+
+# Bench elements left out beside them
+BENCH_LEFT_OUT = {
+    "lane": {
+        "capture": "kit flops that capture lb; lb stands still while lb_en is low",
+    },
+    "loopback": {
+        "far_end": "pads, channel and far-end termination hold DC while the driver idles",
+    },
+    "loopback_driver_on": {},
+}
+BENCH_PARTS = ("capture", "far_end")
+
+# Nets that feed the left-out blocks and must stand still in the deck that
+# leaves them out, and the operating points that stand in for them.
+LANE_IDLE_NETS = ["xtop.lb_route", "xtop.cksb0", "xtop.cksb90", "xtop.cksb180", "xtop.cksb270"]
+IDLE_BUSES = [f"xtop.gp{g}" for g in range(12)] + [f"xtop.gn{g}" for g in range(12)]
+STILL_FRACTION = 0.05            # of vdd, peak to peak over the compared bits
+DERIVED_TOP = "tx_top_deck.sp"
+OP_TIMEOUT = 300
+
+
+def deck_kind(mode, driver_on=0):
+    if mode == "lane":
+        return "lane"
+    if mode == "loopback":
+        return "loopback_driver_on" if driver_on else "loopback"
+    raise BenchError(f"no deck for mode '{mode}'")
+
+
+def derived_top(kind):
+    """Text of tx_top without the instances that the deck kind leaves out."""
+    try:
+        return netlist.derived(os.path.join(ROOT, "circuits", "tx_top.sp"), "tx_top",
+                               LEFT_OUT[kind], f"kurbel-tx {kind} deck")
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+
 
 # ------------------------------------------------------------------------------
 # Loopback codes
@@ -280,14 +343,17 @@ def supply_network():
 def deck(env, mode, bits, codes, channel_latency_s=None):
     vdd = env["vdd"]
     run = env["SIGNOFF_DIR"]
+    kind = deck_kind(mode, env.get("driver_on", 0))
+    bench_left_out = BENCH_LEFT_OUT[kind]
+    far_end = "far_end" not in bench_left_out
     stop = deck_stop(mode, channel_latency_s)
-    lines = [f"kurbel-tx {mode} deck",
+    lines = [f"kurbel-tx {kind} deck",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
-             f".include {os.path.join(ROOT, 'circuits', 'tx_top.sp')}",
-             f".include {channel.channel_in_use()}",
-             f".include {os.path.join(run, 'kitcells.sp')}",
-             ""]
+             f".include {os.path.join(run, DERIVED_TOP)}"]
+    if far_end:
+        lines.append(f".include {channel.channel_in_use()}")
+    lines += [f".include {os.path.join(run, 'kitcells.sp')}", ""]
 
     # supplies
     lines += ["Vip vdd_ip 0 {vdd}",
@@ -328,11 +394,8 @@ def deck(env, mode, bits, codes, channel_latency_s=None):
     lines.append("")
 
     # loopback capture flops on ck2g, standing in for the logic's input registers
-    for j in range(8):
-        lines.append(kitcells.instance(f"lbff{j}", FLOP, {"CLK": "ck2g", "D": f"lb{j}",
-                                                          "QN": f"lbq{j}", "VDD": "vdd_bench",
-                                                          "VSS": "0"}))
-    lines.append("")
+    if "capture" not in bench_left_out:
+        lines += capture_flops() + [""]
 
     # static controls
     drv_en, lb_en = (1, 0) if mode == "lane" else (int(env.get("driver_on", 0)), 1)
@@ -344,9 +407,7 @@ def deck(env, mode, bits, codes, channel_latency_s=None):
         lines.append(static_level(f"zcode_pd{bit}", (codes["zcode_pd"] >> bit) & 1, vdd).rstrip())
     lines.append(static_level("drv_en", drv_en, vdd).rstrip())
     lines.append(static_level("lb_en", lb_en, vdd).rstrip())
-    lines.append(f"Vref vref_src 0 {vdd / 2:.4f}")
-    lines.append("Rvref vref_src vref 1k")
-    lines.append("Cref vref 0 100f")
+    lines += reference_lines(vdd)
     lines.append("")
 
     # parked replica and idle comparator, as the logic leaves them after bring-up
@@ -377,51 +438,207 @@ def deck(env, mode, bits, codes, channel_latency_s=None):
     lines.append("")
 
     # pads, channel and far-end termination
-    lines += ["Xpadp padp pad_esd",
-              "Xpadn padn pad_esd",
-              "Xchannel padp padn farp farn channel",
-              "Xfarp farp pad_esd",
-              "Xfarn farn pad_esd",
-              "Xterm farp farn far_term",
-              ""]
+    if far_end:
+        lines += far_end_lines() + [""]
 
-    saved = ["v(farp)", "v(farn)", "v(ck2g)", "vip#branch", "v(padp)", "v(padn)"]
-    saved += SUPPLY_PROBES[1:] + ["vcal#branch"]
-    saved += [f"v(lbq{j})" for j in range(8)]
+    saved = ["v(ck2g)", "vip#branch"] + SUPPLY_PROBES[1:] + ["vcal#branch"]
+    writes = ["wrdata supply.txt " + " ".join(SUPPLY_PROBES),
+              f"wrdata replica.txt {REPLICA_PROBE}",
+              "wrdata ck2g.txt v(ck2g)"]
+    if far_end:
+        saved += ["v(farp)", "v(farn)", "v(padp)", "v(padn)"]
+        writes += ["wrdata far.txt v(farp) v(farn)"]
+    if "capture" not in bench_left_out:
+        saved += [f"v(lbq{j})" for j in range(8)]
+        writes += ["wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8))]
     if mode == "loopback":
         saved += LOOPBACK_PROBES
+        writes += ["wrdata lbtiming.txt " + " ".join(LOOPBACK_PROBES)]
+        if far_end:
+            writes += ["wrdata pads.txt v(padp) v(padn)"]
+        else:
+            saved += [f"v({net})" for net in IDLE_BUSES]
+            writes += ["wrdata buses.txt " + " ".join(f"v({net})" for net in IDLE_BUSES)]
+    if "Xlbdes" in LEFT_OUT[kind]:
+        saved += [f"v({net})" for net in LANE_IDLE_NETS]
+        writes += ["wrdata lbidle.txt " + " ".join(f"v({net})" for net in LANE_IDLE_NETS)]
     lines.append(".save " + " ".join(saved))
     lines.append(".options klu")
     lines.append(f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic")
     lines.append(".control")
     lines.append("run")
     lines.append("set numdgt=15")
-    lines.append("wrdata far.txt v(farp) v(farn)")
-    lines.append("wrdata supply.txt " + " ".join(SUPPLY_PROBES))
-    lines.append(f"wrdata replica.txt {REPLICA_PROBE}")
-    lines.append("wrdata ck2g.txt v(ck2g)")
-    lines.append("wrdata lb.txt " + " ".join(f"v(lbq{j})" for j in range(8)))
-    if mode == "loopback":
-        lines.append("wrdata lbtiming.txt " + " ".join(LOOPBACK_PROBES))
-        lines.append("wrdata pads.txt v(padp) v(padn)")
+    lines += writes
     lines.append("quit")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n", stop
 
 
+def capture_flops():
+    return [kitcells.instance(f"lbff{j}", FLOP, {"CLK": "ck2g", "D": f"lb{j}", "QN": f"lbq{j}",
+                                                 "VDD": "vdd_bench", "VSS": "0"})
+            for j in range(8)]
+
+
+def reference_lines(vdd):
+    return [f"Vref vref_src 0 {vdd / 2:.4f}",
+            "Rvref vref_src vref 1k",
+            "Cref vref 0 100f"]
+
+
+def far_end_lines():
+    return ["Xpadp padp pad_esd",
+            "Xpadn padn pad_esd",
+            "Xchannel padp padn farp farn channel",
+            "Xfarp farp pad_esd",
+            "Xfarn farn pad_esd",
+            "Xterm farp farn far_term"]
+
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
-def simulate(env, text):
+def simulate(env, text, kind):
     run = env["SIGNOFF_DIR"]
     spicerun.write_spiceinit(run)
     with open(os.path.join(run, "kitcells.sp"), "w") as handle:
         handle.write(kitcells.extract(KIT_CELLS))
+    with open(os.path.join(run, DERIVED_TOP), "w") as handle:
+        handle.write(derived_top(kind))
     with open(os.path.join(run, "lane.sp"), "w") as handle:
         handle.write(text)
     return spicerun.run(run, "lane.sp", DECK_TIMEOUT, log_name="ngspice.log")
+
+
+# ------------------------------------------------------------------------------
+# Operating points of the blocks left out
+# ------------------------------------------------------------------------------
+
+def still_levels(run, data, nets, vdd, t0, t1):
+    """Mean level of each net over [t0, t1], which must not move."""
+    t, waves = txmeas.read_wrdata(os.path.join(run, data), len(nets))
+    levels = {}
+    for net, wave in zip(nets, waves):
+        swing = txmeas.peak_to_peak(t, wave, t0, t1)
+        if swing > STILL_FRACTION * vdd:
+            raise BenchError(f"{net} moves by {swing * 1e3:.1f} mV in the deck that leaves out "
+                             "the blocks it feeds")
+        levels[net.split(".")[-1]] = txmeas.time_average(t, wave, t0, t1)
+    return levels
+
+
+def operating_point(folder, name, lines):
+    """Write and run an operating-point deck; returns its CPU seconds."""
+    os.makedirs(folder, exist_ok=True)
+    spicerun.write_spiceinit(folder)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return spicerun.run(folder, f"{name}.sp", OP_TIMEOUT)
+
+
+def op_values(folder, data, count):
+    """Values of one operating point written by wrdata."""
+    _, values = txmeas.read_wrdata(os.path.join(folder, data), count)
+    if len(values[0]) != 1:
+        raise BenchError(f"{data} holds {len(values[0])} points, not one operating point")
+    return [float(value[0]) for value in values]
+
+
+def lane_leakage(env, levels):
+    """Supply current of the loopback blocks that the lane deck leaves out.
+
+    They sit in the lane's state: lb_en low, the route and the sampler clocks
+    at the levels that the lane deck held, rst_n released and tx_lbdes still
+    cleared, as it stays after a reset while its clocks stand. ck2g runs in
+    the lane, so the mean of the two ck2g levels is taken. Returns the current
+    in A and the CPU seconds.
+    """
+    vdd = env["vdd"]
+    folder = os.path.join(env["SIGNOFF_DIR"], "leakage")
+    top = os.path.join(ROOT, "circuits", "tx_top.sp")
+    try:
+        blocks = netlist.placed(top, "tx_top", list(LEFT_OUT["lane"]))
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    lines = ["kurbel-tx loopback blocks in the lane's state, operating point",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(env['SIGNOFF_DIR'], 'kitcells.sp')}",
+             "",
+             "Vip vdd 0 {vdd}",
+             "Vss vss 0 0",
+             "Vbench vdd_bench 0 {vdd}",
+             f"Vrst rst_n 0 {vdd:.4f}",
+             "Vlb_en lb_en 0 0",
+             "Vck2g ck2g 0 0"]
+    lines += [f"V{net} {net} 0 {level:.6f}" for net, level in levels.items()]
+    lines += reference_lines(vdd) + [""] + blocks + [""] + capture_flops() + [""]
+
+    # The synchroniser holds tx_lbdes cleared until its clock runs. Newton
+    # from zero meets a singular matrix in the idle samplers, so the operating
+    # point goes straight to gmin stepping.
+    lines += [".nodeset v(xlbdes.sync1)=0 v(xlbdes.sync2)=0",
+              ".options klu noopiter",
+              ".control",
+              "set numdgt=15",
+              "op",
+              "wrdata low.txt i(vip) v(xlbdes.rst)",
+              f"alter vck2g dc = {vdd:.4f}",
+              "op",
+              "wrdata high.txt i(vip) v(xlbdes.rst)",
+              "quit",
+              ".endc",
+              ".end"]
+    cpu = operating_point(folder, "leakage", lines)
+    currents = []
+    for data in ("low.txt", "high.txt"):
+        current, cleared = op_values(folder, data, 2)
+        if cleared < vdd / 2:
+            raise BenchError(f"tx_lbdes left its cleared state in the operating point ({data})")
+        currents.append(-current)
+    return sum(currents) / 2, cpu
+
+
+def idle_driver(env, buses, codes):
+    """Pad levels and supply current of tx_sst in electrical idle.
+
+    The gate buses sit at the levels that the loopback deck's pre-driver held,
+    and the pads carry the pads, channel and termination of the lane deck.
+    Returns the figures and the CPU seconds.
+    """
+    vdd = env["vdd"]
+    folder = os.path.join(env["SIGNOFF_DIR"], "idle")
+    top = os.path.join(ROOT, "circuits", "tx_top.sp")
+    try:
+        driver_line = netlist.placed(top, "tx_top", ["Xsst"])
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    lines = ["kurbel-tx driver in electrical idle, operating point",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {channel.channel_in_use()}",
+             "",
+             "Vip vdd 0 {vdd}",
+             "Vss vss 0 0"]
+    lines += [f"V{net} {net} 0 {level:.6f}" for net, level in buses.items()]
+    for bit in range(6):
+        lines.append(f"Vzcode_pu{bit} zcode_pu{bit} 0 {vdd * ((codes['zcode_pu'] >> bit) & 1):.4f}")
+        lines.append(f"Vzcode_pd{bit} zcode_pd{bit} 0 {vdd * ((codes['zcode_pd'] >> bit) & 1):.4f}")
+    lines += [""] + driver_line + [""] + far_end_lines() + [""]
+    lines += [".options klu",
+              ".control",
+              "set numdgt=15",
+              "op",
+              "wrdata idle.txt i(vip) v(padp) v(padn)",
+              "quit",
+              ".endc",
+              ".end"]
+    cpu = operating_point(folder, "idle", lines)
+    current, padp, padn = op_values(folder, "idle.txt", 3)
+    return {"pad_p_v": padp, "pad_n_v": padn, "pad_diff_mv": (padp - padn) * 1e3,
+            "idle_current_ma": -current * 1e3}, cpu
 
 
 def instance_count(paths):
@@ -432,12 +649,32 @@ def instance_count(paths):
         raise BenchError(str(error)) from None
 
 
+def transistor_count(top, kit_path, text):
+    """BSIM-CMG devices that the deck evaluates: its tx_top and its kit cells."""
+    try:
+        total = netlist.device_count(top, "tx_top")
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x") and words[0].lower() != "xtop":
+                cell = [word for word in words[1:] if "=" not in word][-1]
+                if cell in KIT_CELLS:
+                    total += netlist.device_count([kit_path], cell)
+    except (netlist.NetlistError, IndexError) as error:
+        raise BenchError(f"cannot count the deck's transistors: {error}") from None
+    return total
+
+
 # ------------------------------------------------------------------------------
 # Analysis
 # ------------------------------------------------------------------------------
 
 def compare_stream(sent, received):
-    """Errors over the compared bits, after the preamble, at the found alignment."""
+    """Errors over the compared bits, after the preamble, at the found alignment.
+
+    Returns the errors, the first compared bit of sent, the alignment and the
+    count of bits compared, which falls below COMPARED when either stream ends
+    early.
+    """
     if len(received) < 64 + 8:
         raise BenchError(f"only {len(received)} bits received")
     middle = len(received) // 2 - 32
@@ -446,11 +683,12 @@ def compare_stream(sent, received):
         raise BenchError("the received stream is inverted against the sent one")
     offset = shift - middle          # received[i] carries sent[i + offset]
     first = max(PREAMBLE, offset)
-    if first + COMPARED > len(sent) or first - offset + COMPARED > len(received):
-        raise BenchError(f"alignment {offset} leaves no {COMPARED} bits after the preamble")
-    reference = sent[first:first + COMPARED]
-    got = received[first - offset:first - offset + COMPARED]
-    return txmeas.count_errors(reference, got), first, offset
+    count = min(COMPARED, len(sent) - first, len(received) - (first - offset))
+    if count < 1:
+        raise BenchError(f"alignment {offset} leaves no bits to compare after the preamble")
+    reference = sent[first:first + count]
+    got = received[first - offset:first - offset + count]
+    return txmeas.count_errors(reference, got), first, offset, count
 
 
 def analyse_lane(env, sent, stop):
@@ -467,23 +705,25 @@ def analyse_lane(env, sent, stop):
     first_centre = (np.floor(DATA_START / UI) + phase % 1.0 + 0.5) * UI
     count = int((stop - first_centre - UI) / UI)
     received = txmeas.slice_bits(t, v, first_centre, UI, count)
-    errors, first, offset = compare_stream(sent, received)
+    errors, first, offset, compared = compare_stream(sent, received)
 
     start = first_centre - UI / 2 + (first - offset) * UI
-    reference = sent[first:first + COMPARED]
+    reference = sent[first:first + compared]
     height, _ = txmeas.eye_height(t, v, start, UI, reference)
 
-    figures = {"prbs_bits": COMPARED, "prbs_errors": errors, "far_eye_mv": height * 1e3,
+    figures = {"prbs_bits": compared, "prbs_errors": errors, "far_eye_mv": height * 1e3,
                "alignment_bits": offset}
-    figures.update(lane_supply(env, start, DATA_START + first * UI, start + COMPARED * UI))
+    launch = DATA_START + first * UI
+    figures.update(lane_supply(env, launch, launch, start + compared * UI))
     return figures
 
 
 def lane_supply(env, start, bounce_from, bounce_to):
     """Energy over whole words from start, and the supply bounce.
 
-    The energy window holds ENERGY_WORDS ck2g cycles, so the clock ripple of
-    the source current averages out, and the decap's charge gained over it is
+    The energy window starts at the launch of the first compared bit and
+    holds ENERGY_WORDS ck2g cycles of sent bits, so the clock ripple of the
+    source current averages out, and the decap's charge gained over it is
     printed beside the energy as a check that the network has settled.
     """
     t, drawn, v_vdd, v_vss, v_decap = read_supply(env["SIGNOFF_DIR"])
@@ -494,6 +734,19 @@ def lane_supply(env, start, bounce_from, bounce_to):
                "decap_charge_pct": decap_charge_pct(t, drawn, v_decap,
                                                     DECAP_FARAD * env["cscale"], start, end)}
     figures.update(bounce_figures(t, v_vdd, v_vss, bounce_from, bounce_to))
+    return figures
+
+
+def with_leakage(figures, current_a, vdd):
+    """Energy with the leakage of the blocks that the deck leaves out added."""
+    if not current_a > 0:
+        raise BenchError(f"the blocks left out draw {current_a * 1e6:.4g} uA, not a leakage")
+    figures = dict(figures)
+    leakage = vdd * current_a * UI * 1e12
+    figures["deck_energy_pj_bit"] = figures["energy_pj_bit"]
+    figures["lb_leak_ua"] = current_a * 1e6
+    figures["lb_leak_pj_bit"] = leakage
+    figures["energy_pj_bit"] = figures["deck_energy_pj_bit"] + leakage
     return figures
 
 
@@ -542,30 +795,55 @@ def analyse_loopback(env, sent):
         levels = [txmeas.sample(t_lb, q, [edge + CAPTURE_READ])[0] for q in flops]
         received += [0 if level > env["vdd"] / 2 else 1 for level in levels]
     received = np.array(received, dtype=np.uint8)
-    errors, first, offset = compare_stream(sent, received)
-    figures = {"prbs_bits": COMPARED, "prbs_errors": errors, "alignment_bits": offset,
+    errors, first, offset, compared = compare_stream(sent, received)
+    figures = {"prbs_bits": compared, "prbs_errors": errors, "alignment_bits": offset,
                "driver_on": env["driver_on"]}
     figures.update(loopback_timing(env))
-    figures.update(loopback_levels(env, edges[0], edges[-1]))
+    if env["driver_on"]:
+        figures.update(loopback_levels(env, edges[0], edges[-1]))
+    else:
+        figures.update(loopback_current(env, edges[0], edges[-1]))
 
     # from the launch of the first compared bit to the capture of the last
-    last = edges[(first - offset + COMPARED - 1) // 8]
+    last = edges[(first - offset + compared - 1) // 8]
     t_sup, _, v_vdd, v_vss, _ = read_supply(env["SIGNOFF_DIR"])
     figures.update(bounce_figures(t_sup, v_vdd, v_vss, DATA_START + first * UI, last))
     return figures
 
 
 def with_aperture(figures, aperture_s):
-    """Sampling offset from the clock offset and the sampler's aperture.
+    """Sampling offset of each sampler and the worst, the aperture included.
 
     The loopback timing takes the sampler's falling ckf as the sampling
     instant, while the StrongARM decides one aperture later, which its own
-    block bench measures at the same corner.
+    block bench measures at the same corner. The aperture is added to every
+    sampler before the worst is picked, because it moves all four alike.
     """
     figures = dict(figures)
-    figures["clock_offset_ui"] = figures.pop("sample_offset_ui")
+    clock = [figures.pop(f"clock_offset_ui_{k}") for k in range(4)]
     figures["aperture_ps"] = aperture_s * 1e12
-    figures["sample_offset_ui"] = figures["clock_offset_ui"] + aperture_s / UI
+    sampling = [offset + aperture_s / UI for offset in clock]
+    for k in range(4):
+        figures[f"clock_offset_ui_{k}"] = clock[k]
+    for k in range(4):
+        figures[f"sample_offset_ui_{k}"] = sampling[k]
+    figures["sample_offset_ui"] = max(sampling, key=abs)
+    return figures
+
+
+def loopback_current(env, t0, t1):
+    """IP supply current over [t0, t1] with the driver off, its idle driver left out."""
+    run = env["SIGNOFF_DIR"]
+    t_sup, drawn, _, _, _ = read_supply(run)
+    return {"deck_supply_ma": txmeas.time_average(t_sup, drawn, t0, t1) * 1e3,
+            "replica_ua": replica_ua(run, t0, t1)}
+
+
+def with_idle_driver(figures, idle):
+    """Loopback figures with the pads and current of the idle driver's operating point."""
+    figures = dict(figures)
+    figures.update(idle)
+    figures["supply_ma"] = figures["deck_supply_ma"] + idle["idle_current_ma"]
     return figures
 
 
@@ -582,7 +860,7 @@ def loopback_levels(env, t0, t1):
 
 
 def loopback_timing(env):
-    """Sampling offset, tx_lbdes re-latch margins and word margins."""
+    """Clock offset of each sampler, tx_lbdes re-latch margins and word margins."""
     half = env["vdd"] / 2
     t, waves = txmeas.read_wrdata(os.path.join(env["SIGNOFF_DIR"], "lbtiming.txt"),
                                   len(LOOPBACK_PROBES))
@@ -598,7 +876,6 @@ def loopback_timing(env):
 
     data = edges(route)
     offsets = [txmeas.sample_offset(data, edges(firing[k], FIRE), UI) for k in range(4)]
-    worst = max(offsets, key=abs)
 
     setups, holds = [], []
     for k in range(4):
@@ -613,7 +890,8 @@ def loopback_timing(env):
         word_setups.append(setup)
         word_holds.append(hold)
 
-    return {"sample_offset_ui": worst,
+    figures = {f"clock_offset_ui_{k}": offsets[k] for k in range(4)}
+    return {**figures,
             "lbdes_setup_ps": min(setups) * 1e12, "lbdes_hold_ps": min(holds) * 1e12,
             "word_setup_ps": min(word_setups) * 1e12, "word_hold_ps": min(word_holds) * 1e12}
 
@@ -758,26 +1036,42 @@ def main(argv):
         with open(os.path.join(env["SIGNOFF_DIR"], "stimulus.txt"), "w") as handle:
             handle.write("".join(str(b) for b in sent) + "\n")
         latency = model_figures["channel_latency_ps"] * 1e-12 if mode == "lane" else None
+        kind = deck_kind(mode, env["driver_on"])
         text, stop = deck(env, mode, sent, codes, latency)
-        deck_cpu = simulate(env, text)
+        deck_cpu = simulate(env, text, kind)
         cpu += deck_cpu
+        still_from = DATA_START + PREAMBLE * UI
         if mode == "lane":
             figures = analyse_lane(env, sent, stop)
+            levels = still_levels(env["SIGNOFF_DIR"], "lbidle.txt", LANE_IDLE_NETS, env["vdd"],
+                                  still_from, stop)
+            leakage, op_cpu = lane_leakage(env, levels)
+            figures = with_leakage(figures, leakage, env["vdd"])
             figures["channel_latency_ps"] = model_figures["channel_latency_ps"]
             figures["model_far_eye_mv"] = model_figures["far_eye_mv"]
             figures["eye_agree_pct"] = eye_agreement_pct(model_figures["far_eye_mv"],
                                                          figures["far_eye_mv"])
         else:
             figures = analyse_loopback(env, sent)
+            op_cpu = 0.0
+            if kind == "loopback":
+                buses = still_levels(env["SIGNOFF_DIR"], "buses.txt", IDLE_BUSES, env["vdd"],
+                                     still_from, stop)
+                idle, op_cpu = idle_driver(env, buses, codes)
+                figures = with_idle_driver(figures, idle)
             mean, _, _, aperture_cpu = aperture.aperture_offset_s(
                 env, os.path.join(env["SIGNOFF_DIR"], "aperture"))
             figures = with_aperture(figures, mean)
             cpu += aperture_cpu
+        cpu += op_cpu
         for name in ("pre", "post", "swing", "zcode_pu", "zcode_pd"):
             figures[name] = codes[name]
-        figures["instances"] = instance_count([env["SIGNOFF_NETLIST"],
-                                               os.path.join(ROOT, "circuits", "tx_top.sp")])
+        top = [env["SIGNOFF_NETLIST"], os.path.join(env["SIGNOFF_DIR"], DERIVED_TOP)]
+        figures["instances"] = instance_count(top)
+        figures["transistors"] = transistor_count(top, os.path.join(env["SIGNOFF_DIR"], "kitcells.sp"),
+                                                  text)
         figures["simulated_ui"] = stop / UI
+        figures["op_cpu_s"] = op_cpu
         figures["cpu_s"] = cpu
         figures["cpu_s_per_bit"] = deck_cpu / (stop / UI)
     except (BenchError, aperture.BenchError, spicerun.SpiceError, txmeas.MeasureError,

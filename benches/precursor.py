@@ -168,11 +168,25 @@ def simulate(folder, lines):
 # ------------------------------------------------------------------------------
 
 def window_eye(t, v, window):
-    """far_eye of the model bench on the far-end samples inside window."""
+    """far_eye of the model bench on the far-end samples inside window.
+
+    far_eye compares the whole bits after the first bit boundary, found as it
+    finds it, up to COMPARED, so a far end that ends early compares fewer and
+    the bit count shows it.
+    """
     inside = (t >= window[0]) & (t <= window[1])
-    if np.count_nonzero(inside) < 2 or t[inside][-1] < window[1] - UI:
-        raise BenchError(f"the far end holds no samples up to {window[1]:.4g} s")
-    return model.far_eye(t[inside], v[inside])
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"the far end holds no samples between {window[0]:.4g} and "
+                         f"{window[1]:.4g} s")
+    t, v = t[inside], v[inside]
+    boundary = model.bit_phase(t, v, UI)
+    first = t[0] + ((boundary - t[0]) % UI)
+    if first - t[0] < UI / 4:
+        first += UI
+    whole = int((t[-1] - first) / UI) - 1
+    if whole < 1:
+        raise BenchError(f"the far end holds no whole bit up to {window[1]:.4g} s")
+    return model.far_eye(t, v, compared=min(COMPARED, whole))
 
 
 def agreement_pct(model_v, transistor_v):
@@ -212,7 +226,7 @@ def compare(values, folder, params, binary, codes, latency_s):
     figures = {
         "pre": SETTING[0], "post": SETTING[1], "swing": SETTING[2],
         "zcode_pu": codes[0], "zcode_pd": codes[1],
-        "prbs_bits": COMPARED,
+        "prbs_bits": min(len(transistor["bits"]), len(modelled["bits"])),
         "far_eye_errors": transistor["errors"],
         "model_far_eye_errors": modelled["errors"],
         "far_eye_mv": transistor["height_v"] * 1e3,

@@ -56,25 +56,27 @@ SENT = txmeas.prbs7(160)
 
 def test_compare_known_delay():
     received = np.concatenate([np.zeros(5, dtype=np.uint8), SENT[:155]])
-    errors, first, offset = lane.compare_stream(SENT, received)
+    errors, first, offset, count = lane.compare_stream(SENT, received)
     assert offset == -5
     assert errors == 0
     assert first == lane.PREAMBLE
+    assert count == lane.COMPARED
 
 
 def test_compare_counts_flipped_bits():
     received = SENT[3:155].copy()
     for index in (30, 60, 90):
         received[index] ^= 1
-    errors, first, offset = lane.compare_stream(SENT, received)
+    errors, first, offset, count = lane.compare_stream(SENT, received)
     assert offset == 3
     assert errors == 3
+    assert count == lane.COMPARED
 
 
 def test_compare_ignores_errors_in_preamble():
     received = SENT[:155].copy()
     received[2] ^= 1
-    errors, _, _ = lane.compare_stream(SENT, received)
+    errors, _, _, _ = lane.compare_stream(SENT, received)
     assert errors == 0
 
 
@@ -85,7 +87,22 @@ def test_compare_rejects_inverted_stream():
 
 def test_compare_rejects_short_stream():
     with pytest.raises(lane.BenchError):
-        lane.compare_stream(SENT, SENT[:100])
+        lane.compare_stream(SENT, SENT[:60])
+
+
+@pytest.mark.parametrize("received_bits, compared", [(155, 127), (143, 127), (142, 126),
+                                                     (120, 104), (100, 84)])
+def test_compare_counts_the_bits_it_compared(received_bits, compared):
+    # the received stream starts with sent bit 0, so it ends after
+    # received_bits - PREAMBLE compared bits
+    errors, first, offset, count = lane.compare_stream(SENT, SENT[:received_bits].copy())
+    assert (errors, first, offset) == (0, lane.PREAMBLE, 0)
+    assert count == compared
+
+
+def test_compare_counts_a_short_sent_stream():
+    errors, _, _, count = lane.compare_stream(SENT[:130], SENT[:155].copy())
+    assert (errors, count) == (0, 130 - lane.PREAMBLE)
 
 
 # ------------------------------------------------------------------------------
@@ -182,17 +199,48 @@ def test_loopback_levels_missing_file_fails(tmp_path):
         lane.loopback_levels({"SIGNOFF_DIR": str(tmp_path)}, 2e-9, 8e-9)
 
 
-def test_aperture_moves_the_sampling_instant_late():
-    figures = lane.with_aperture({"sample_offset_ui": -0.1645, "prbs_errors": 0}, 11.73e-12)
-    assert figures["clock_offset_ui"] == pytest.approx(-0.1645)
-    assert figures["sample_offset_ui"] == pytest.approx(-0.1645 + 0.18768, abs=1e-4)
+def clock_offsets(*picoseconds):
+    return {f"clock_offset_ui_{k}": value * 1e-12 / lane.UI for k, value in enumerate(picoseconds)}
+
+
+def test_aperture_moves_every_sampler_late():
+    figures = lane.with_aperture({**clock_offsets(-10.28, -4.0, 1.0, -6.0), "prbs_errors": 0},
+                                 11.73e-12)
+    assert figures["sample_offset_ui_0"] == pytest.approx(1.45 / 62.5)
+    assert figures["sample_offset_ui_1"] == pytest.approx(7.73 / 62.5)
+    assert figures["sample_offset_ui_2"] == pytest.approx(12.73 / 62.5)
+    assert figures["sample_offset_ui_3"] == pytest.approx(5.73 / 62.5)
+    assert figures["clock_offset_ui_0"] == pytest.approx(-10.28 / 62.5)
     assert figures["aperture_ps"] == pytest.approx(11.73)
     assert figures["prbs_errors"] == 0
 
 
-def test_aperture_needs_the_clock_offset():
+# The worst is taken after the aperture: the clock offset of largest
+# magnitude (-7 ps) is the sampler that the aperture brings nearest the
+# centre, and picking it first printed 4.73 ps, 0.076 UI.
+@pytest.mark.parametrize("offsets, aperture_ps, worst_ps", [
+    ((3, -7, 5, -2), 11.73, 16.73),
+    ((-3, 7, -5, 2), -11.73, -16.73),
+])
+def test_aperture_added_before_the_worst_is_picked(offsets, aperture_ps, worst_ps):
+    figures = lane.with_aperture(clock_offsets(*offsets), aperture_ps * 1e-12)
+    assert figures["sample_offset_ui"] == pytest.approx(worst_ps / 62.5)
+    assert figures["sample_offset_ui"] == pytest.approx(0.268 * np.sign(worst_ps), abs=5e-4)
+    assert abs(figures["sample_offset_ui"]) > 0.2
+
+
+def test_aperture_worst_keeps_its_sign():
+    early = lane.with_aperture(clock_offsets(-20, -3, -2, -1), 5e-12)
+    late = lane.with_aperture(clock_offsets(20, 3, 2, 1), -5e-12)
+    assert early["sample_offset_ui"] == pytest.approx(-15 / 62.5)
+    assert late["sample_offset_ui"] == pytest.approx(15 / 62.5)
+
+
+def test_aperture_needs_every_clock_offset():
     with pytest.raises(KeyError):
         lane.with_aperture({"prbs_errors": 0}, 11.73e-12)
+    with pytest.raises(KeyError):
+        lane.with_aperture(clock_offsets(3, -7, 5), 11.73e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -413,3 +461,196 @@ def test_forced_taps_refused(monkeypatch, value):
     monkeypatch.setenv(lane.TAPS_VARIABLE, value)
     with pytest.raises(lane.BenchError):
         lane.forced_taps()
+
+
+# ------------------------------------------------------------------------------
+# Blocks of each deck
+# ------------------------------------------------------------------------------
+
+TOP = os.path.join(os.path.dirname(__file__), "..", "circuits", "tx_top.sp")
+
+
+def top_elements(text):
+    joined = text.replace("\n+", " ")
+    inside, names = False, []
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            names.append(words[0])
+    return names
+
+
+@pytest.mark.parametrize("kind", sorted(lane.LEFT_OUT))
+def test_left_out_names_real_instances(kind):
+    with open(TOP) as handle:
+        whole = top_elements(handle.read())
+    for name in lane.LEFT_OUT[kind]:
+        assert name in whole
+        assert name.startswith("X")
+    derived = top_elements(lane.derived_top(kind))
+    assert sorted(derived) == sorted(name for name in whole if name not in lane.LEFT_OUT[kind])
+    assert set(lane.BENCH_LEFT_OUT[kind]) <= set(lane.BENCH_PARTS)
+
+
+def test_lane_deck_keeps_the_mission_path_and_the_tap_load():
+    derived = top_elements(lane.derived_top("lane"))
+    for name in ("Xckbuf", "Xser", "Xmain", "Xpre", "Xpost", "Xpredrv", "Xsst", "Xlbbuf",
+                 "Xzrep", "Xzcmp"):
+        assert name in derived
+    for name in ("Xsamp0", "Xsamp1", "Xsamp2", "Xsamp3", "Xlbdes"):
+        assert name not in derived
+    assert "Xsst" not in top_elements(lane.derived_top("loopback"))
+    assert len(top_elements(lane.derived_top("loopback_driver_on"))) == len(
+        top_elements(open(TOP).read()))
+
+
+def test_misspelt_instance_fails(monkeypatch):
+    monkeypatch.setitem(lane.LEFT_OUT, "lane", {**lane.LEFT_OUT["lane"], "Xsmap0": "misspelt"})
+    with pytest.raises(lane.BenchError, match="Xsmap0"):
+        lane.derived_top("lane")
+
+
+def test_derived_top_keeps_the_ports():
+    with open(TOP) as handle:
+        original = handle.read().replace("\n+", " ")
+    derived = lane.derived_top("lane").replace("\n+", " ")
+    header = [line for line in original.splitlines() if line.lower().startswith(".subckt tx_top")]
+    assert len(header) == 1
+    assert header[0] in derived.splitlines()
+    assert "left out Xlbdes" in derived
+
+
+def test_deck_kinds():
+    assert lane.deck_kind("lane") == "lane"
+    assert lane.deck_kind("loopback", 0) == "loopback"
+    assert lane.deck_kind("loopback", 1) == "loopback_driver_on"
+    with pytest.raises(lane.BenchError):
+        lane.deck_kind("model")
+
+
+def deck_of(mode, driver_on=0):
+    env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
+           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": driver_on, "cscale": 1.0}
+    latency = 0.545e-9 if mode == "lane" else None
+    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES), latency)
+    return text
+
+
+def element_names(text):
+    return {line.split()[0] for line in text.splitlines() if line.split()}
+
+
+def test_lane_deck_leaves_out_the_capture_flops():
+    lane_deck = element_names(deck_of("lane"))
+    assert not {f"Xlbff{j}" for j in range(8)} & lane_deck
+    assert {f"Xdff{j}" for j in range(8)} <= lane_deck
+    assert {"Xpadp", "Xchannel", "Xterm"} <= lane_deck
+    text = deck_of("lane")
+    assert "wrdata lbidle.txt " + " ".join(f"v({net})" for net in lane.LANE_IDLE_NETS) in text
+    assert "lb.txt" not in text
+
+
+def test_loopback_deck_leaves_out_the_far_end_with_the_driver_off():
+    off = deck_of("loopback", 0)
+    assert not {"Xpadp", "Xpadn", "Xchannel", "Xfarp", "Xfarn", "Xterm"} & element_names(off)
+    assert "pads.txt" not in off and "far.txt" not in off
+    assert "wrdata buses.txt " + " ".join(f"v({net})" for net in lane.IDLE_BUSES) in off
+    assert {f"Xlbff{j}" for j in range(8)} <= element_names(off)
+    on = deck_of("loopback", 1)
+    assert {"Xpadp", "Xpadn", "Xchannel", "Xfarp", "Xfarn", "Xterm"} <= element_names(on)
+    assert "wrdata pads.txt v(padp) v(padn)" in on
+    assert "buses.txt" not in on
+
+
+@pytest.mark.parametrize("mode, driver_on", [("lane", 0), ("loopback", 0), ("loopback", 1)])
+def test_deck_includes_its_own_tx_top(mode, driver_on):
+    text = deck_of(mode, driver_on)
+    assert f".include {os.path.join('run', lane.DERIVED_TOP)}" in text
+    assert "circuits/tx_top.sp" not in text
+
+
+# ------------------------------------------------------------------------------
+# Figures of the blocks left out
+# ------------------------------------------------------------------------------
+
+def test_leakage_added_to_the_energy():
+    # 50 uA at 0.7 V over 62.5 ps a bit is 2.1875 fJ a bit
+    figures = lane.with_leakage({"energy_pj_bit": 0.3, "prbs_errors": 0}, 50e-6, 0.7)
+    assert figures["lb_leak_pj_bit"] == pytest.approx(0.0021875)
+    assert figures["lb_leak_ua"] == pytest.approx(50.0)
+    assert figures["deck_energy_pj_bit"] == pytest.approx(0.3)
+    assert figures["energy_pj_bit"] == pytest.approx(0.3021875)
+    assert figures["prbs_errors"] == 0
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6, float("nan")])
+def test_leakage_that_is_none_fails(current):
+    with pytest.raises(lane.BenchError):
+        lane.with_leakage({"energy_pj_bit": 0.3}, current, 0.7)
+
+
+def test_idle_driver_completes_the_loopback_current():
+    idle = {"pad_p_v": 0.352, "pad_n_v": 0.351, "pad_diff_mv": 1.0, "idle_current_ma": 7.0}
+    figures = lane.with_idle_driver({"deck_supply_ma": 2.25, "prbs_errors": 0}, idle)
+    assert figures["supply_ma"] == pytest.approx(9.25)
+    assert figures["deck_supply_ma"] == pytest.approx(2.25)
+    assert figures["pad_p_v"] == pytest.approx(0.352)
+    assert figures["idle_current_ma"] == pytest.approx(7.0)
+    with pytest.raises(KeyError):
+        lane.with_idle_driver({"prbs_errors": 0}, idle)
+
+
+def write_columns(path, t, columns):
+    with open(path, "w") as handle:
+        for index, time in enumerate(t):
+            handle.write("".join(f" {time:.15e} {column[index]:.15e}" for column in columns) + "\n")
+
+
+def test_still_levels_known_answer(tmp_path):
+    t = np.linspace(0, 10e-9, 1001)
+    # a start-up edge before the window, then 0.7 V and 10 mV of ripple
+    route = np.where(t < 1e-9, 0.0, 0.7) + 0.005 * np.sin(2 * np.pi * 2e9 * t)
+    clock = np.full(t.size, 0.02)
+    write_columns(tmp_path / "idle.txt", t, [route, clock])
+    levels = lane.still_levels(str(tmp_path), "idle.txt", ["xtop.lb_route", "xtop.cksb0"], 0.7,
+                               2e-9, 9e-9)
+    assert levels["lb_route"] == pytest.approx(0.7, abs=1e-3)
+    assert levels["cksb0"] == pytest.approx(0.02)
+    assert list(levels) == ["lb_route", "cksb0"]
+
+
+def test_still_levels_moving_net_fails(tmp_path):
+    t = np.linspace(0, 10e-9, 1001)
+    toggling = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 4e9 * t))
+    write_columns(tmp_path / "idle.txt", t, [np.full(t.size, 0.7), toggling])
+    with pytest.raises(lane.BenchError, match="cksb0 moves"):
+        lane.still_levels(str(tmp_path), "idle.txt", ["xtop.lb_route", "xtop.cksb0"], 0.7,
+                          2e-9, 9e-9)
+
+
+def test_still_levels_missing_or_short_file_fails(tmp_path):
+    with pytest.raises(txmeas.MeasureError):
+        lane.still_levels(str(tmp_path), "idle.txt", ["xtop.lb_route"], 0.7, 2e-9, 9e-9)
+    t = np.linspace(0, 10e-9, 11)
+    write_columns(tmp_path / "idle.txt", t, [np.full(t.size, 0.7)])
+    with pytest.raises(txmeas.MeasureError):
+        lane.still_levels(str(tmp_path), "idle.txt", ["xtop.lb_route", "xtop.cksb0"], 0.7,
+                          2e-9, 9e-9)
+
+
+def test_op_values_reads_one_point(tmp_path):
+    # wrdata after op writes the sweep value in each x column
+    (tmp_path / "op.txt").write_text(" 7.0e-01 -2.75e-06  7.0e-01  6.9e-01\n")
+    assert lane.op_values(str(tmp_path), "op.txt", 2) == pytest.approx([-2.75e-6, 0.69])
+    (tmp_path / "two.txt").write_text(" 0 1 0 2\n 1 1 1 2\n")
+    with pytest.raises(lane.BenchError):
+        lane.op_values(str(tmp_path), "two.txt", 2)
+    (tmp_path / "bad.txt").write_text(" 7.0e-01 -2.75e-06  7.0e-01\n")
+    with pytest.raises(txmeas.MeasureError):
+        lane.op_values(str(tmp_path), "bad.txt", 2)

@@ -37,8 +37,8 @@ def environment(folder, cscale=1.0):
 VDD_RING = 6e-3
 VSS_RING = 3e-3
 
-# The calibration blocks draw 3.4 mA for their first nanosecond, before the
-# data start, and 2 uA of leakage after it.
+# The calibration blocks draw 3.4 mA until 0.1 ns before the data start, and
+# 2 uA of leakage after it.
 REPLICA_RUN_A = 3.4e-3
 REPLICA_PARKED_A = 2e-6
 
@@ -50,7 +50,7 @@ def write_supply(folder, t, current, spike_at, ramp_v=0.0, ramp_from=0.0, ramp_t
     v_vss = 0.004 - VSS_RING * ring + spike
     v_decap = 0.69 + ramp_v * np.clip((t - ramp_from) / (ramp_to - ramp_from), 0.0, 1.0)
     synthetic.write_wrdata(folder / "supply.txt", t, [-current, v_vdd, v_vss, v_vdd - v_decap])
-    replica = np.where(t < 1e-9, REPLICA_RUN_A, REPLICA_PARKED_A)
+    replica = np.where(t < lane.DATA_START - 0.1e-9, REPLICA_RUN_A, REPLICA_PARKED_A)
     synthetic.write_wrdata(folder / "replica.txt", t, [replica])
 
 
@@ -127,8 +127,19 @@ def test_lane_tail_holds_the_longest_latency(tmp_path, channel_s, longest):
 @pytest.mark.parametrize("channel_s, longest", [(PROJECT_CHANNEL_S, 22), (STRIPLINE_S, 54)])
 def test_lane_tail_is_one_bit_short_past_the_longest_latency(tmp_path, channel_s, longest):
     stop = lane_case(tmp_path, longest + 1, channel_s=channel_s, edge_ui=0.79)
-    with pytest.raises(lane.BenchError, match="leaves no 127 bits"):
-        lane.analyse_lane(environment(tmp_path), SENT, stop)
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+    assert figures["prbs_bits"] == 126
+    assert figures["prbs_errors"] == 0
+
+
+def test_lane_short_stream_lowers_the_bit_count(tmp_path):
+    # The deck slices floor(141.7 + 25 - 0.45) = 166 bits and latency 12
+    # needs 16 + 12 + 127 of them. A far end that stops 20 UI early leaves
+    # 146 bits, of which 118 can be compared.
+    stop = lane_case(tmp_path, 12)
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop - 20 * UI)
+    assert figures["prbs_bits"] == 118
+    assert figures["prbs_errors"] == 0
 
 
 def test_lane_deck_needs_the_channel_latency():
@@ -139,14 +150,19 @@ def test_lane_deck_needs_the_channel_latency():
     assert lane.deck_stop("lane", STRIPLINE_S) > lane.deck_stop("lane", PROJECT_CHANNEL_S)
 
 
+def first_compared_launched():
+    return lane.DATA_START + lane.PREAMBLE * UI
+
+
 def test_lane_energy_over_whole_words(tmp_path):
     # 5 mA plus a triangle of 40 mA and 2 UI at the middle of every word from
-    # the first compared bit on, each pulse 2.5 pC, so a window of 127 UI would
-    # read 16 pulses over 127 bits and the whole-word window 16 over 128
+    # the launch of the first compared bit on, each pulse 2.5 pC, so a window
+    # of 127 UI would read 16 pulses over 127 bits and the whole-word window
+    # 16 over 128
     latency = 12
     stop = lane_case(tmp_path, latency)
     t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
-    start = first_compared_at_far_end(latency)
+    start = first_compared_launched()
     into_word = np.mod(t - start, lane.WORD)
     triangle = np.clip(1.0 - np.abs(into_word - 4 * UI) / UI, 0.0, 1.0)
     current = SUPPLY_A + 40e-3 * triangle * (t >= start)
@@ -156,12 +172,30 @@ def test_lane_energy_over_whole_words(tmp_path):
     assert figures["energy_pj_bit"] == pytest.approx(expected, rel=2e-3)
 
 
+# The serializer launches the sent bits from DATA_START on and then repeats
+# its last word. 5 mA flows while the compared bits and the rest of the sent
+# words are launched, and 20 mA before and after, so only a window placed in
+# launch time over the sent bits reads 5 mA. At latency 20 a window from the
+# far-end arrival of the first compared bit would take 20.45 UI of 20 mA.
+@pytest.mark.parametrize("latency", [12, 20])
+def test_lane_energy_window_in_launch_time(tmp_path, latency):
+    stop = lane_case(tmp_path, latency)
+    t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
+    start = first_compared_launched()
+    end = lane.DATA_START + lane.WORDS * lane.WORD
+    assert end == pytest.approx(start + lane.ENERGY_WORDS * lane.WORD)
+    current = np.where((t >= start) & (t < end), SUPPLY_A, 20e-3)
+    write_supply(tmp_path, t, current, lane.DATA_START)
+    figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
+    assert figures["energy_pj_bit"] == pytest.approx(VDD * SUPPLY_A * UI * 1e12, rel=2e-3)
+
+
 @pytest.mark.parametrize("cscale", [1.0, 0.8])
 def test_lane_decap_charge_known_answer(tmp_path, cscale):
     # the decap gains 10 mV over the energy window of 16 words, 2 pC at 200 pF,
     # against 5 mA for 8 ns, 40 pC
     latency = 12
-    start = first_compared_at_far_end(latency)
+    start = first_compared_launched()
     stop = lane_case(tmp_path, latency, ramp_v=10e-3, ramp_from=start,
                      ramp_to=start + lane.ENERGY_WORDS * lane.WORD)
     figures = lane.analyse_lane(environment(tmp_path, cscale), SENT, stop)
@@ -323,15 +357,17 @@ def test_loopback_known_figures(tmp_path, case):
     figures = lane.analyse_loopback(environment(tmp_path), SENT)
     assert figures["prbs_errors"] == 0
     assert figures["alignment_bits"] == -LATENCY
-    assert figures["sample_offset_ui"] == pytest.approx(offset, abs=2e-4)
+    for k in range(4):
+        assert figures[f"clock_offset_ui_{k}"] == pytest.approx(firing[k] / UI, abs=2e-4)
+    assert max((figures[f"clock_offset_ui_{k}"] for k in range(4)), key=abs) == pytest.approx(
+        offset, abs=2e-4)
     assert figures["lbdes_setup_ps"] == pytest.approx(setup_ps, abs=0.01)
     assert figures["lbdes_hold_ps"] == pytest.approx(hold_ps, abs=0.01)
     assert figures["word_setup_ps"] == pytest.approx(70.0, abs=0.01)
     assert figures["word_hold_ps"] == pytest.approx(50.0, abs=0.01)
-    assert figures["pad_p_v"] == pytest.approx(PADS[0])
-    assert figures["pad_n_v"] == pytest.approx(PADS[1])
-    assert figures["pad_diff_mv"] == pytest.approx(20.0)
-    assert figures["supply_ma"] == pytest.approx(7.0)
+    assert figures["prbs_bits"] == 127
+    assert figures["deck_supply_ma"] == pytest.approx(7.0)
+    assert "pad_p_v" not in figures
     assert figures["replica_ua"] == pytest.approx(REPLICA_PARKED_A * 1e6, rel=1e-6)
     assert figures["supply_bounce_mv"] == pytest.approx(2e3 * (VDD_RING + VSS_RING), rel=1e-3)
     assert figures["vdd_bounce_mv"] == pytest.approx(2e3 * VDD_RING, rel=1e-3)
@@ -372,15 +408,54 @@ def test_loopback_deck_tail_is_one_bit_short_past_the_longest_latency(tmp_path):
     firing, output_setup, _, _, _ = CASES["early"]
     loopback_case(tmp_path, firing, output_setup, stop=stop,
                   ck2g_first=lane.DATA_START + lane.WORD - 1e-12, latency=34)
-    with pytest.raises(lane.BenchError, match="leaves no 127 bits"):
-        lane.analyse_loopback(environment(tmp_path), SENT)
+    figures = lane.analyse_loopback(environment(tmp_path), SENT)
+    assert figures["prbs_bits"] == 126
+    assert figures["prbs_errors"] == 0
+
+
+def test_loopback_short_stream_lowers_the_bit_count(tmp_path):
+    # three words fewer captured than the compared bits need
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup, stop=CK2G_FIRST + 17 * lane.WORD)
+    figures = lane.analyse_loopback(environment(tmp_path), SENT)
+    assert figures["prbs_bits"] < 127
+    assert figures["prbs_bits"] == 17 * 8 - lane.PREAMBLE - LATENCY
+
+
+def test_loopback_pads_and_current_with_the_driver_on(tmp_path):
+    firing, output_setup, _, _, _ = CASES["early"]
+    loopback_case(tmp_path, firing, output_setup)
+    env = environment(tmp_path)
+    env["driver_on"] = 1
+    figures = lane.analyse_loopback(env, SENT)
+    assert figures["pad_p_v"] == pytest.approx(PADS[0])
+    assert figures["pad_n_v"] == pytest.approx(PADS[1])
+    assert figures["pad_diff_mv"] == pytest.approx(20.0)
+    assert figures["supply_ma"] == pytest.approx(7.0)
+
+
+# R39: with clock offsets of +3, -7, +5 and -2 ps and an 11.73 ps aperture the
+# sampling instants are 14.73, 4.73, 16.73 and 9.73 ps, the worst 0.268 UI,
+# where the pick before the aperture printed 0.076 UI. The mirror case must
+# give -0.268 UI.
+@pytest.mark.parametrize("firing, aperture_s, worst", [
+    ((3e-12, -7e-12, 5e-12, -2e-12), 11.73e-12, 0.2677),
+    ((-3e-12, 7e-12, -5e-12, 2e-12), -11.73e-12, -0.2677),
+])
+def test_loopback_worst_sampler_after_the_aperture(tmp_path, firing, aperture_s, worst):
+    loopback_case(tmp_path, firing, CASES["early"][1])
+    figures = lane.with_aperture(lane.analyse_loopback(environment(tmp_path), SENT), aperture_s)
+    assert figures["sample_offset_ui"] == pytest.approx(worst, abs=5e-4)
+    instants = [(firing[k] + aperture_s) / UI for k in range(4)]
+    for k in range(4):
+        assert figures[f"sample_offset_ui_{k}"] == pytest.approx(instants[k], abs=2e-4)
 
 
 def test_loopback_timing_alone(tmp_path):
     firing, output_setup, offset, setup_ps, hold_ps = CASES["early"]
     loopback_case(tmp_path, firing, output_setup)
     figures = lane.loopback_timing(environment(tmp_path))
-    assert figures["sample_offset_ui"] == pytest.approx(offset, abs=2e-4)
+    assert figures["clock_offset_ui_1"] == pytest.approx(offset, abs=2e-4)
     assert (figures["lbdes_setup_ps"], figures["lbdes_hold_ps"]) == (
         pytest.approx(setup_ps, abs=0.01), pytest.approx(hold_ps, abs=0.01))
 

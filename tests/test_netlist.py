@@ -90,3 +90,54 @@ def test_slice_inputs_carry_wire_load():
               ["tx_top"] if words[0].startswith("Cw_") and words[3] == "{0.15f*wl*cscale}"}
     assert ports - LOADED_IN_LEAF - SUPPLIES == loaded
     assert {"zsel0", "zsel1", "cmp_clk", "cmp"} | {f"trim{bit}" for bit in range(6)} <= loaded
+
+
+# ------------------------------------------------------------------------------
+# Derived decks
+# ------------------------------------------------------------------------------
+
+def test_device_count_takes_transistors_only(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    assert netlist.device_count(str(path), "top") == 2
+    assert netlist.device_count([str(path)], "leaf") == 1
+
+
+def test_derived_leaves_out_the_named_instance(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    text = netlist.derived(str(path), "top", {"x2": "stands still"}, "test deck")
+    (tmp_path / "derived.sp").write_text(CELLS.split(".SUBCKT")[0] + text)
+    assert netlist.instance_count(str(tmp_path / "derived.sp"), "top") == 3
+    assert "+ LEAF" not in text
+    assert "X1 a m vdd vss leaf" in text
+    assert "* left out x2: stands still" in text
+    assert text.count(".SUBCKT top a b vdd vss") == 1
+
+
+def test_derived_misspelt_name_fails(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    with pytest.raises(netlist.NetlistError, match="X3"):
+        netlist.derived(str(path), "top", {"X3": "misspelt"}, "test deck")
+    with pytest.raises(netlist.NetlistError):
+        netlist.derived(str(path), "nowhere", {"X1": "no cell"}, "test deck")
+
+
+def test_derived_slice_keeps_its_ports_and_wire_load():
+    text = netlist.derived(str(ROOT / "circuits" / "tx_top.sp"), "tx_top",
+                           {"Xsst": "idle driver"}, "test deck")
+    original = (ROOT / "circuits" / "tx_top.sp").read_text()
+    head = original[original.index(".subckt tx_top"):original.index("* ---", original.index(".subckt"))]
+    assert head.strip() in text
+    assert text.count("Cw_") == original.count("\nCw_")
+    assert "tx_sst" not in text.split("left out Xsst")[1]
+
+
+def test_placed_lines_as_the_parent_places_them():
+    lines = netlist.placed(str(ROOT / "circuits" / "tx_top.sp"), "tx_top", ["Xsamp1", "Xlbdes"])
+    assert lines[0].split()[:2] == ["Xsamp1", "lb_route"]
+    assert lines[-1].split()[-1] == "tx_lbdes"
+    assert lines[-1].startswith("+")
+    with pytest.raises(netlist.NetlistError, match="Xsamp4"):
+        netlist.placed(str(ROOT / "circuits" / "tx_top.sp"), "tx_top", ["Xsamp4"])

@@ -75,9 +75,30 @@ def test_window_eye_known_height():
     assert found["errors"] == 0
 
 
-def test_window_eye_short_data_fails():
+def test_window_eye_counts_the_bits_it_compared():
     window = precursor.far_window(0.5e-9)
-    t = np.arange(0.0, window[1] - 5 * UI, 0.5e-12)
+    t, v = synthetic.far_end(txmeas.prbs7(200), 0.2e-9, UI, 0.060, -0.015, 10e-12,
+                             window[1] + UI)
+    assert len(precursor.window_eye(t, v, window)["bits"]) == precursor.COMPARED
+
+
+@pytest.mark.parametrize("short_ui", [5, 40])
+def test_window_eye_short_data_lowers_the_count(short_ui):
+    # bits start at 0.2 ns, so the window's first boundary lies 0.4 UI in, and
+    # far_eye leaves out the last whole bit before the data end
+    window = precursor.far_window(0.5e-9)
+    t, v = synthetic.far_end(txmeas.prbs7(200), 0.2e-9, UI, 0.060, -0.015, 10e-12,
+                             window[1] - short_ui * UI)
+    found = precursor.window_eye(t, v, window)
+    assert len(found["bits"]) == precursor.WINDOW_UI - short_ui - 2
+    assert len(found["bits"]) < precursor.COMPARED
+    assert found["errors"] == 0
+    assert found["height_v"] == pytest.approx(0.090, abs=1e-4)
+
+
+def test_window_eye_without_data_fails():
+    window = precursor.far_window(0.5e-9)
+    t = np.arange(0.0, window[0] - 5 * UI, 0.5e-12)
     with pytest.raises(precursor.BenchError):
         precursor.window_eye(t, np.sin(t / UI), window)
 
