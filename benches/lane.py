@@ -45,9 +45,16 @@ RESET_RELEASE = 0.35e-9
 DATA_START = 0.35e-9 + FIRST_EDGE + PERIOD / 2
 PREAMBLE = 16
 COMPARED = 127
-WORDS = -(-(PREAMBLE + COMPARED) // 8)
-ENERGY_WORDS = -(-COMPARED // 8)
 EDGE = 15e-12
+
+# The energy window is placed in launch time over sent bits. It starts three
+# words into the stream, because the common-mode charge of the channel and
+# the far-end centre tap, which start at zero, raised the supply current by
+# up to a third in the first words (0.5 to 1.8 ns after the data start at tt).
+# The stream runs on for the window, and the deck for the pipeline behind it.
+ENERGY_WORDS = -(-COMPARED // 8)
+ENERGY_FROM_WORD = 3
+WORDS = max(-(-(PREAMBLE + COMPARED) // 8), ENERGY_FROM_WORD + ENERGY_WORDS)
 # A 5 ps limit gave the far eyes of a 2.5 ps limit within 1.7%, the energies
 # within 0.6%, the same errors and sampling offsets within 0.01 UI, for 17 to
 # 23% less CPU (design notes, section 2.7).
@@ -91,7 +98,8 @@ def tail_ui(mode, channel_latency_s=None):
         return math.ceil(8 * words + CAPTURE_READ / UI - PREAMBLE - COMPARED)
     if channel_latency_s is None:
         raise BenchError("the lane deck needs the latency of the channel in use")
-    return longest_lane_latency(channel_latency_s) + SLICE_MARGIN_UI
+    energy_end = 8 * (ENERGY_FROM_WORD + ENERGY_WORDS) + PIPELINE_UI - PREAMBLE - COMPARED
+    return max(longest_lane_latency(channel_latency_s) + SLICE_MARGIN_UI, math.ceil(energy_end))
 
 
 def deck_stop(mode, channel_latency_s=None):
@@ -576,11 +584,13 @@ def lane_leakage(env, levels):
     lines += [f"V{net} {net} 0 {level:.6f}" for net, level in levels.items()]
     lines += reference_lines(vdd) + [""] + blocks + [""] + capture_flops() + [""]
 
-    # The synchroniser holds tx_lbdes cleared until its clock runs. Newton
-    # from zero meets a singular matrix in the idle samplers, so the operating
+    # The synchroniser holds tx_lbdes cleared until its clock runs. Nodes that
+    # the idle blocks leave without a DC path made the matrix singular and
+    # stopped the second operating point at tt, so every node carries 1 Tohm
+    # to ground, 0.5 nA in all at tt (0.04% of the leakage), and the operating
     # point goes straight to gmin stepping.
     lines += [".nodeset v(xlbdes.sync1)=0 v(xlbdes.sync2)=0",
-              ".options klu noopiter",
+              ".options klu noopiter rshunt=1e12",
               ".control",
               "set numdgt=15",
               "op",
@@ -713,20 +723,20 @@ def analyse_lane(env, sent, stop):
 
     figures = {"prbs_bits": compared, "prbs_errors": errors, "far_eye_mv": height * 1e3,
                "alignment_bits": offset}
-    launch = DATA_START + first * UI
-    figures.update(lane_supply(env, launch, launch, start + compared * UI))
+    figures.update(lane_supply(env, DATA_START + first * UI, start + compared * UI))
     return figures
 
 
-def lane_supply(env, start, bounce_from, bounce_to):
-    """Energy over whole words from start, and the supply bounce.
+def lane_supply(env, bounce_from, bounce_to):
+    """Energy over whole words of sent bits, and the supply bounce.
 
-    The energy window starts at the launch of the first compared bit and
-    holds ENERGY_WORDS ck2g cycles of sent bits, so the clock ripple of the
-    source current averages out, and the decap's charge gained over it is
-    printed beside the energy as a check that the network has settled.
+    The energy window holds ENERGY_WORDS ck2g cycles in launch time from
+    ENERGY_FROM_WORD on, so the clock ripple of the source current averages
+    out, and the decap's charge gained over it is printed beside the energy
+    as a check that the network has settled.
     """
     t, drawn, v_vdd, v_vss, v_decap = read_supply(env["SIGNOFF_DIR"])
+    start = DATA_START + ENERGY_FROM_WORD * WORD
     end = start + ENERGY_WORDS * WORD
     energy = txmeas.energy_per_bit(t, drawn, env["vdd"], start, end, ENERGY_WORDS * 8)
     figures = {"energy_pj_bit": energy * 1e12,
@@ -1040,11 +1050,11 @@ def main(argv):
         text, stop = deck(env, mode, sent, codes, latency)
         deck_cpu = simulate(env, text, kind)
         cpu += deck_cpu
-        still_from = DATA_START + PREAMBLE * UI
+        still_from, still_to = DATA_START + PREAMBLE * UI, stop - UI
         if mode == "lane":
             figures = analyse_lane(env, sent, stop)
             levels = still_levels(env["SIGNOFF_DIR"], "lbidle.txt", LANE_IDLE_NETS, env["vdd"],
-                                  still_from, stop)
+                                  still_from, still_to)
             leakage, op_cpu = lane_leakage(env, levels)
             figures = with_leakage(figures, leakage, env["vdd"])
             figures["channel_latency_ps"] = model_figures["channel_latency_ps"]
@@ -1056,7 +1066,7 @@ def main(argv):
             op_cpu = 0.0
             if kind == "loopback":
                 buses = still_levels(env["SIGNOFF_DIR"], "buses.txt", IDLE_BUSES, env["vdd"],
-                                     still_from, stop)
+                                     still_from, still_to)
                 idle, op_cpu = idle_driver(env, buses, codes)
                 figures = with_idle_driver(figures, idle)
             mean, _, _, aperture_cpu = aperture.aperture_offset_s(

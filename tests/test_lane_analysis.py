@@ -150,8 +150,16 @@ def test_lane_deck_needs_the_channel_latency():
     assert lane.deck_stop("lane", STRIPLINE_S) > lane.deck_stop("lane", PROJECT_CHANNEL_S)
 
 
-def first_compared_launched():
-    return lane.DATA_START + lane.PREAMBLE * UI
+def energy_window_start():
+    return lane.DATA_START + lane.ENERGY_FROM_WORD * lane.WORD
+
+
+def test_lane_tail_also_holds_the_energy_window():
+    # 19 words of stream and 12.5 UI of pipeline after the last, 152 + 12.5 -
+    # 143 = 21.5 UI, on a channel too short to need more for the latency
+    assert lane.tail_ui("lane", 0.05e-9) == 22
+    assert lane.tail_ui("lane", PROJECT_CHANNEL_S) == 25
+    assert lane.deck_stop("lane", PROJECT_CHANNEL_S) == pytest.approx(lane.DATA_START + 168 * UI)
 
 
 def test_lane_energy_over_whole_words(tmp_path):
@@ -162,7 +170,7 @@ def test_lane_energy_over_whole_words(tmp_path):
     latency = 12
     stop = lane_case(tmp_path, latency)
     t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
-    start = first_compared_launched()
+    start = energy_window_start()
     into_word = np.mod(t - start, lane.WORD)
     triangle = np.clip(1.0 - np.abs(into_word - 4 * UI) / UI, 0.0, 1.0)
     current = SUPPLY_A + 40e-3 * triangle * (t >= start)
@@ -173,17 +181,19 @@ def test_lane_energy_over_whole_words(tmp_path):
 
 
 # The serializer launches the sent bits from DATA_START on and then repeats
-# its last word. 5 mA flows while the compared bits and the rest of the sent
-# words are launched, and 20 mA before and after, so only a window placed in
-# launch time over the sent bits reads 5 mA. At latency 20 a window from the
-# far-end arrival of the first compared bit would take 20.45 UI of 20 mA.
+# its last word. 5 mA flows while the last 16 sent words are launched, and
+# 20 mA before and after, so only a window placed in launch time over them
+# reads 5 mA. At latency 20 a window from the far-end arrival of the first
+# compared bit would take 12.45 UI of 20 mA.
 @pytest.mark.parametrize("latency", [12, 20])
 def test_lane_energy_window_in_launch_time(tmp_path, latency):
     stop = lane_case(tmp_path, latency)
     t, _ = txmeas.read_wrdata(tmp_path / "supply.txt", 4)
-    start = first_compared_launched()
+    start = energy_window_start()
     end = lane.DATA_START + lane.WORDS * lane.WORD
     assert end == pytest.approx(start + lane.ENERGY_WORDS * lane.WORD)
+    assert start > lane.DATA_START + lane.PIPELINE_UI * UI
+    assert end + lane.PIPELINE_UI * UI <= stop
     current = np.where((t >= start) & (t < end), SUPPLY_A, 20e-3)
     write_supply(tmp_path, t, current, lane.DATA_START)
     figures = lane.analyse_lane(environment(tmp_path), SENT, stop)
@@ -195,7 +205,7 @@ def test_lane_decap_charge_known_answer(tmp_path, cscale):
     # the decap gains 10 mV over the energy window of 16 words, 2 pC at 200 pF,
     # against 5 mA for 8 ns, 40 pC
     latency = 12
-    start = first_compared_launched()
+    start = energy_window_start()
     stop = lane_case(tmp_path, latency, ramp_v=10e-3, ramp_from=start,
                      ramp_to=start + lane.ENERGY_WORDS * lane.WORD)
     figures = lane.analyse_lane(environment(tmp_path, cscale), SENT, stop)
