@@ -161,6 +161,17 @@ STILL_FRACTION = 0.05            # of vdd, peak to peak over the compared bits
 DERIVED_TOP = "tx_top_deck.sp"
 OP_TIMEOUT = 300
 
+# The operating point of the loopback blocks did not converge at ff and
+# -40 C (the kit flop alone failed every stepping method), so their current
+# in the lane's state comes from a short transient from zero.
+# The last two ck2g cycles must agree within 5% or 0.1 uA, which is 4.6e-6
+# pJ/bit at ff.
+LEAKAGE_FIRST_CK2G = 0.6e-9
+LEAKAGE_SETTLE = 3                # ck2g cycles before the mean is taken
+LEAKAGE_CYCLES = 2
+LEAKAGE_SETTLED = 0.05
+LEAKAGE_FLOOR_A = 2e-6
+
 
 def deck_kind(mode, driver_on=0):
     if mode == "lane":
@@ -557,11 +568,11 @@ def op_values(folder, data, count):
 def lane_leakage(env, levels):
     """Supply current of the loopback blocks that the lane deck leaves out.
 
-    They sit in the lane's state: lb_en low, the route and the sampler clocks
-    at the levels that the lane deck held, rst_n released and tx_lbdes still
-    cleared, as it stays after a reset while its clocks stand. ck2g runs in
-    the lane, so the mean of the two ck2g levels is taken. Returns the current
-    in A and the CPU seconds.
+    They run in the lane's state: lb_en low, the route and the sampler clocks
+    at the levels that the lane deck held, rst_n released after the lane's
+    reset and ck2g running, so tx_lbdes stays cleared while its clocks stand.
+    The current is the mean over the last LEAKAGE_CYCLES ck2g cycles of a
+    short transient from zero. Returns the current in A and the CPU seconds.
     """
     vdd = env["vdd"]
     folder = os.path.join(env["SIGNOFF_DIR"], "leakage")
@@ -570,7 +581,8 @@ def lane_leakage(env, levels):
         blocks = netlist.placed(top, "tx_top", list(LEFT_OUT["lane"]))
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
-    lines = ["kurbel-tx loopback blocks in the lane's state, operating point",
+    stop = LEAKAGE_FIRST_CK2G + (LEAKAGE_SETTLE + LEAKAGE_CYCLES) * WORD
+    lines = ["kurbel-tx loopback blocks in the lane's state",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {os.path.join(env['SIGNOFF_DIR'], 'kitcells.sp')}",
@@ -578,37 +590,47 @@ def lane_leakage(env, levels):
              "Vip vdd 0 {vdd}",
              "Vss vss 0 0",
              "Vbench vdd_bench 0 {vdd}",
-             f"Vrst rst_n 0 {vdd:.4f}",
+             f"Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {vdd:.4f})",
              "Vlb_en lb_en 0 0",
-             "Vck2g ck2g 0 0"]
+             f"Vck2g ck2g 0 PULSE(0 {vdd:.4f} {LEAKAGE_FIRST_CK2G:.4e} {EDGE:.3e} {EDGE:.3e} "
+             f"{WORD / 2 - EDGE:.4e} {WORD:.4e})"]
     lines += [f"V{net} {net} 0 {level:.6f}" for net, level in levels.items()]
     lines += reference_lines(vdd) + [""] + blocks + [""] + capture_flops() + [""]
-
-    # The synchroniser holds tx_lbdes cleared until its clock runs. Nodes that
-    # the idle blocks leave without a DC path made the matrix singular and
-    # stopped the second operating point at tt, so every node carries 1 Tohm
-    # to ground, 0.5 nA in all at tt (0.04% of the leakage), and the operating
-    # point goes straight to gmin stepping.
-    lines += [".nodeset v(xlbdes.sync1)=0 v(xlbdes.sync2)=0",
-              ".options klu noopiter rshunt=1e12",
+    lines += [".options klu",
+              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
               ".control",
+              "run",
               "set numdgt=15",
-              "op",
-              "wrdata low.txt i(vip) v(xlbdes.rst)",
-              f"alter vck2g dc = {vdd:.4f}",
-              "op",
-              "wrdata high.txt i(vip) v(xlbdes.rst)",
+              "wrdata leakage.txt i(vip) v(xlbdes.rst)",
               "quit",
               ".endc",
               ".end"]
-    cpu = operating_point(folder, "leakage", lines)
-    currents = []
-    for data in ("low.txt", "high.txt"):
-        current, cleared = op_values(folder, data, 2)
-        if cleared < vdd / 2:
-            raise BenchError(f"tx_lbdes left its cleared state in the operating point ({data})")
-        currents.append(-current)
-    return sum(currents) / 2, cpu
+    os.makedirs(folder, exist_ok=True)
+    spicerun.write_spiceinit(folder)
+    with open(os.path.join(folder, "leakage.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    cpu = spicerun.run(folder, "leakage.sp", OP_TIMEOUT)
+
+    t, (current, cleared) = txmeas.read_wrdata(os.path.join(folder, "leakage.txt"), 2)
+    return leakage_current(t, -current, cleared, vdd, stop), cpu
+
+
+def leakage_current(t, drawn, cleared, vdd, stop):
+    """Mean current over the last LEAKAGE_CYCLES ck2g cycles before stop.
+
+    tx_lbdes must still be cleared, and the mean over the last cycle must
+    agree with that over the one before it, so that no node is still settling.
+    """
+    cycle = WORD
+    start = stop - LEAKAGE_CYCLES * cycle
+    if txmeas.time_average(t, cleared, start, stop) < vdd / 2:
+        raise BenchError("tx_lbdes left its cleared state in the lane's state")
+    halves = [txmeas.time_average(t, drawn, stop - (k + 1) * cycle, stop - k * cycle)
+              for k in (1, 0)]
+    if abs(halves[1] - halves[0]) > LEAKAGE_SETTLED * max(abs(halves[1]), LEAKAGE_FLOOR_A):
+        raise BenchError(f"the current of the blocks left out still moves from "
+                         f"{halves[0] * 1e6:.4g} to {halves[1] * 1e6:.4g} uA a ck2g cycle")
+    return txmeas.time_average(t, drawn, start, stop)
 
 
 def idle_driver(env, buses, codes):

@@ -654,3 +654,38 @@ def test_op_values_reads_one_point(tmp_path):
     (tmp_path / "bad.txt").write_text(" 7.0e-01 -2.75e-06  7.0e-01\n")
     with pytest.raises(txmeas.MeasureError):
         lane.op_values(str(tmp_path), "bad.txt", 2)
+
+
+def leakage_run(current, cleared=0.7, stop=3.1e-9):
+    t = np.linspace(0.0, stop, 3101)
+    return t, current(t), np.full(t.size, cleared), stop
+
+
+def test_leakage_current_over_the_last_cycles():
+    # 1.2 uA of leakage plus a spike at every ck2g edge that averages out over
+    # whole cycles, after a start-up current of 1 mA
+    def current(t):
+        into = np.mod(t - lane.LEAKAGE_FIRST_CK2G, lane.WORD)
+        return 1.2e-6 + 1e-3 * (t < 1e-9) + 40e-6 * (np.abs(into - 0.1e-9) < 10e-12)
+    t, drawn, cleared, stop = leakage_run(current)
+    expected = 1.2e-6 + 40e-6 * 20e-12 / lane.WORD
+    assert lane.leakage_current(t, drawn, cleared, 0.7, stop) == pytest.approx(expected, rel=2e-2)
+
+
+def test_leakage_current_still_settling_fails():
+    t, drawn, cleared, stop = leakage_run(lambda t: 5e-6 * (1 + t / 1e-9))
+    with pytest.raises(lane.BenchError, match="still moves"):
+        lane.leakage_current(t, drawn, cleared, 0.7, stop)
+
+
+def test_leakage_current_small_drift_at_the_floor_passes():
+    # 0.11 uA falling by 6 nA a cycle, as at ff and -40 C
+    t, drawn, cleared, stop = leakage_run(lambda t: 0.11e-6 - 12e-9 * t / 1e-9)
+    assert lane.leakage_current(t, drawn, cleared, 0.7, stop) == pytest.approx(
+        0.11e-6 - 12e-9 * 2.6, rel=1e-2)
+
+
+def test_leakage_current_needs_tx_lbdes_cleared():
+    t, drawn, cleared, stop = leakage_run(lambda t: np.full(t.size, 1.2e-6), cleared=0.0)
+    with pytest.raises(lane.BenchError, match="cleared"):
+        lane.leakage_current(t, drawn, cleared, 0.7, stop)
