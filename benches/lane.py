@@ -136,7 +136,8 @@ LEFT_OUT = {
         "Xlbdes": "loopback deserializer; its re-latch clocks stand still while lb_en is low",
     },
     "loopback": {
-        "Xsst": "driver in electrical idle while drv_en is low; its gate buses stand still",
+        "Xsst": "driver in electrical idle while drv_en is low; its gate buses stand still, "
+                "and a resistor from its operating point carries its static current",
     },
     "loopback_driver_on": {},
 }
@@ -160,6 +161,7 @@ IDLE_BUSES = [f"xtop.gp{g}" for g in range(12)] + [f"xtop.gn{g}" for g in range(
 STILL_FRACTION = 0.05            # of vdd, peak to peak over the compared bits
 DERIVED_TOP = "tx_top_deck.sp"
 OP_TIMEOUT = 300
+START_AID_PS = 30
 
 # The operating point of the loopback blocks did not converge at ff and
 # -40 C (the kit flop alone failed every stepping method), so their current
@@ -359,12 +361,14 @@ def supply_network():
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(env, mode, bits, codes, channel_latency_s=None):
+def deck(env, mode, bits, codes, channel_latency_s=None, idle_ohm=None):
     vdd = env["vdd"]
     run = env["SIGNOFF_DIR"]
     kind = deck_kind(mode, env.get("driver_on", 0))
     bench_left_out = BENCH_LEFT_OUT[kind]
     far_end = "far_end" not in bench_left_out
+    if "Xsst" in LEFT_OUT[kind] and not (idle_ohm and idle_ohm > 0):
+        raise BenchError("a deck without tx_sst needs the idle driver's resistance")
     stop = deck_stop(mode, channel_latency_s)
     lines = [f"kurbel-tx {kind} deck",
              f".include {env['SIGNOFF_HEADER']}",
@@ -380,7 +384,22 @@ def deck(env, mode, bits, codes, channel_latency_s=None):
               ""]
 
     # bumps, package and decap of the IP supply
-    lines += supply_network() + [""]
+    lines += supply_network()
+
+    # the idle driver's static path from rail to pads to rail, from its operating point
+    if "Xsst" in LEFT_OUT[kind]:
+        lines.append(f"Ridle         vdd_ip_inner  vss_ip_inner  {idle_ohm:.6g}   $ tx_sst in electrical idle")
+    lines.append("")
+
+    # Every node of the slice charges at once in the first picoseconds from
+    # zero. Without tx_sst the fast loopback deck stopped at 7 ps on a
+    # singular matrix at vdd_ip_inner, after the step had grown from 1 to
+    # 4.4 ps, so a source with a corner every picosecond, which drives its own
+    # resistor only, holds the steps of the first START_AID_PS to 1 ps.
+    corners = " ".join(f"{k}p 0" for k in range(1, START_AID_PS + 1))
+    lines += [f"Vstart_aid start_aid 0 PWL(0 0 {corners})",
+              "Rstart_aid start_aid 0 1k",
+              ""]
 
     # clock phases through kit inverters
     for k, name in enumerate(PHASES + SAMPLER_PHASES):
@@ -633,44 +652,72 @@ def leakage_current(t, drawn, cleared, vdd, stop):
     return txmeas.time_average(t, drawn, start, stop)
 
 
-def idle_driver(env, buses, codes):
-    """Pad levels and supply current of tx_sst in electrical idle.
+def idle_driver(env, codes):
+    """Operating point of the driver in electrical idle with its pre-driver.
 
-    The gate buses sit at the levels that the loopback deck's pre-driver held,
-    and the pads carry the pads, channel and termination of the lane deck.
-    Returns the figures and the CPU seconds.
+    tx_predrv and tx_sst are placed as tx_top places them, with drv_en low,
+    lb_en high, the selects and codes of the loopback deck and the cursors at
+    rest, and the pads carry the pads, channel and termination of the lane
+    deck. tx_sst has a supply of its own, so its current is the static current
+    of electrical idle. Returns the figures, the gate-bus levels and the CPU
+    seconds.
     """
     vdd = env["vdd"]
     folder = os.path.join(env["SIGNOFF_DIR"], "idle")
     top = os.path.join(ROOT, "circuits", "tx_top.sp")
     try:
-        driver_line = netlist.placed(top, "tx_top", ["Xsst"])
+        blocks = netlist.placed(top, "tx_top", ["Xpredrv", "Xsst"])
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
+    words = blocks[-1].split()
+    if words[-3:] != ["vdd", "vss", "tx_sst"]:
+        raise BenchError(f"tx_top places tx_sst on other supplies: '{blocks[-1]}'")
+    blocks[-1] = " ".join(words[:-3] + ["vdd_sst", "vss", "tx_sst"])
+
     lines = ["kurbel-tx driver in electrical idle, operating point",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {channel.channel_in_use()}",
              "",
              "Vip vdd 0 {vdd}",
-             "Vss vss 0 0"]
-    lines += [f"V{net} {net} 0 {level:.6f}" for net, level in buses.items()]
+             "Vsst vdd_sst 0 {vdd}",
+             "Vss vss 0 0",
+             "Vdrv_en drv_en 0 0",
+             f"Vlb_en lb_en 0 {vdd:.4f}"]
+    for cursor in ("pre", "main", "post"):
+        lines.append(f"V{cursor} {cursor} 0 0")
+        lines.append(f"V{cursor}b {cursor}b 0 {vdd:.4f}")
+    select = codemap.select_bits(codes["pre"], codes["post"], codes["swing"])
+    lines += [f"Vsel{index} sel{index} 0 {vdd * level:.4f}" for index, level in enumerate(select)]
     for bit in range(6):
         lines.append(f"Vzcode_pu{bit} zcode_pu{bit} 0 {vdd * ((codes['zcode_pu'] >> bit) & 1):.4f}")
         lines.append(f"Vzcode_pd{bit} zcode_pd{bit} 0 {vdd * ((codes['zcode_pd'] >> bit) & 1):.4f}")
-    lines += [""] + driver_line + [""] + far_end_lines() + [""]
+    lines += [""] + blocks + [""] + far_end_lines() + [""]
+    buses = [net.split(".")[-1] for net in IDLE_BUSES]
     lines += [".options klu",
               ".control",
               "set numdgt=15",
               "op",
-              "wrdata idle.txt i(vip) v(padp) v(padn)",
+              "wrdata idle.txt i(vsst) v(padp) v(padn) " + " ".join(f"v({net})" for net in buses),
               "quit",
               ".endc",
               ".end"]
     cpu = operating_point(folder, "idle", lines)
-    current, padp, padn = op_values(folder, "idle.txt", 3)
-    return {"pad_p_v": padp, "pad_n_v": padn, "pad_diff_mv": (padp - padn) * 1e3,
-            "idle_current_ma": -current * 1e3}, cpu
+    values = op_values(folder, "idle.txt", 3 + len(buses))
+    current, padp, padn = values[:3]
+    if not -current > 0:
+        raise BenchError(f"the idle driver draws {-current * 1e3:.4g} mA")
+    figures = {"pad_p_v": padp, "pad_n_v": padn, "pad_diff_mv": (padp - padn) * 1e3,
+               "idle_current_ma": -current * 1e3, "idle_ohm": vdd / -current}
+    return figures, dict(zip(buses, values[3:])), cpu
+
+
+def check_idle_buses(held, idle, vdd):
+    """The deck's pre-driver must hold the gate buses of the operating point."""
+    for net, level in idle.items():
+        if abs(held[net] - level) > STILL_FRACTION * vdd:
+            raise BenchError(f"{net} sits at {held[net]:.3f} V in the loopback deck and at "
+                             f"{level:.3f} V in the idle driver's operating point")
 
 
 def instance_count(paths):
@@ -864,19 +911,11 @@ def with_aperture(figures, aperture_s):
 
 
 def loopback_current(env, t0, t1):
-    """IP supply current over [t0, t1] with the driver off, its idle driver left out."""
+    """IP supply current over [t0, t1] with the driver off, the idle driver a resistor."""
     run = env["SIGNOFF_DIR"]
     t_sup, drawn, _, _, _ = read_supply(run)
-    return {"deck_supply_ma": txmeas.time_average(t_sup, drawn, t0, t1) * 1e3,
+    return {"supply_ma": txmeas.time_average(t_sup, drawn, t0, t1) * 1e3,
             "replica_ua": replica_ua(run, t0, t1)}
-
-
-def with_idle_driver(figures, idle):
-    """Loopback figures with the pads and current of the idle driver's operating point."""
-    figures = dict(figures)
-    figures.update(idle)
-    figures["supply_ma"] = figures["deck_supply_ma"] + idle["idle_current_ma"]
-    return figures
 
 
 def loopback_levels(env, t0, t1):
@@ -1069,7 +1108,10 @@ def main(argv):
             handle.write("".join(str(b) for b in sent) + "\n")
         latency = model_figures["channel_latency_ps"] * 1e-12 if mode == "lane" else None
         kind = deck_kind(mode, env["driver_on"])
-        text, stop = deck(env, mode, sent, codes, latency)
+        idle, idle_buses, op_cpu = {}, {}, 0.0
+        if "Xsst" in LEFT_OUT[kind]:
+            idle, idle_buses, op_cpu = idle_driver(env, codes)
+        text, stop = deck(env, mode, sent, codes, latency, idle.get("idle_ohm"))
         deck_cpu = simulate(env, text, kind)
         cpu += deck_cpu
         still_from, still_to = DATA_START + PREAMBLE * UI, stop - UI
@@ -1077,7 +1119,8 @@ def main(argv):
             figures = analyse_lane(env, sent, stop)
             levels = still_levels(env["SIGNOFF_DIR"], "lbidle.txt", LANE_IDLE_NETS, env["vdd"],
                                   still_from, still_to)
-            leakage, op_cpu = lane_leakage(env, levels)
+            leakage, leakage_cpu = lane_leakage(env, levels)
+            op_cpu += leakage_cpu
             figures = with_leakage(figures, leakage, env["vdd"])
             figures["channel_latency_ps"] = model_figures["channel_latency_ps"]
             figures["model_far_eye_mv"] = model_figures["far_eye_mv"]
@@ -1085,12 +1128,11 @@ def main(argv):
                                                          figures["far_eye_mv"])
         else:
             figures = analyse_loopback(env, sent)
-            op_cpu = 0.0
             if kind == "loopback":
-                buses = still_levels(env["SIGNOFF_DIR"], "buses.txt", IDLE_BUSES, env["vdd"],
-                                     still_from, still_to)
-                idle, op_cpu = idle_driver(env, buses, codes)
-                figures = with_idle_driver(figures, idle)
+                held = still_levels(env["SIGNOFF_DIR"], "buses.txt", IDLE_BUSES, env["vdd"],
+                                    still_from, still_to)
+                check_idle_buses(held, idle_buses, env["vdd"])
+                figures.update(idle)
             mean, _, _, aperture_cpu = aperture.aperture_offset_s(
                 env, os.path.join(env["SIGNOFF_DIR"], "aperture"))
             figures = with_aperture(figures, mean)

@@ -288,7 +288,7 @@ def deck_text(mode="lane"):
            "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0}
     latency = 0.545e-9 if mode == "lane" else None
     text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES),
-                        latency)
+                        latency, 100.0)
     return text
 
 
@@ -534,11 +534,12 @@ def test_deck_kinds():
         lane.deck_kind("model")
 
 
-def deck_of(mode, driver_on=0):
+def deck_of(mode, driver_on=0, idle_ohm=100.0):
     env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
            "SIGNOFF_NETLIST": "netlist.sp", "driver_on": driver_on, "cscale": 1.0}
     latency = 0.545e-9 if mode == "lane" else None
-    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES), latency)
+    text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES), latency,
+                        idle_ohm)
     return text
 
 
@@ -554,6 +555,16 @@ def test_lane_deck_leaves_out_the_capture_flops():
     text = deck_of("lane")
     assert "wrdata lbidle.txt " + " ".join(f"v({net})" for net in lane.LANE_IDLE_NETS) in text
     assert "lb.txt" not in text
+
+
+def test_loopback_deck_carries_the_idle_driver_as_a_resistor():
+    off = deck_of("loopback", 0, 98.5)
+    assert element(off, "Ridle")[1:4] == ["vdd_ip_inner", "vss_ip_inner", "98.5"]
+    for mode, driver_on in (("lane", 0), ("loopback", 1)):
+        assert "Ridle" not in element_names(deck_of(mode, driver_on))
+    for ohm in (None, 0.0):
+        with pytest.raises(lane.BenchError):
+            deck_of("loopback", 0, ohm)
 
 
 def test_loopback_deck_leaves_out_the_far_end_with_the_driver_off():
@@ -595,15 +606,13 @@ def test_leakage_that_is_none_fails(current):
         lane.with_leakage({"energy_pj_bit": 0.3}, current, 0.7)
 
 
-def test_idle_driver_completes_the_loopback_current():
-    idle = {"pad_p_v": 0.352, "pad_n_v": 0.351, "pad_diff_mv": 1.0, "idle_current_ma": 7.0}
-    figures = lane.with_idle_driver({"deck_supply_ma": 2.25, "prbs_errors": 0}, idle)
-    assert figures["supply_ma"] == pytest.approx(9.25)
-    assert figures["deck_supply_ma"] == pytest.approx(2.25)
-    assert figures["pad_p_v"] == pytest.approx(0.352)
-    assert figures["idle_current_ma"] == pytest.approx(7.0)
+def test_idle_buses_held_by_the_deck():
+    idle = {"gp0": 0.0, "gn0": 0.0, "gp1": 0.7, "gn1": 0.7}
+    lane.check_idle_buses({"gp0": 0.001, "gn0": 0.0, "gp1": 0.69, "gn1": 0.7}, idle, 0.7)
+    with pytest.raises(lane.BenchError, match="gn1"):
+        lane.check_idle_buses({"gp0": 0.0, "gn0": 0.0, "gp1": 0.7, "gn1": 0.0}, idle, 0.7)
     with pytest.raises(KeyError):
-        lane.with_idle_driver({"prbs_errors": 0}, idle)
+        lane.check_idle_buses({"gp0": 0.0}, idle, 0.7)
 
 
 def write_columns(path, t, columns):
@@ -689,3 +698,15 @@ def test_leakage_current_needs_tx_lbdes_cleared():
     t, drawn, cleared, stop = leakage_run(lambda t: np.full(t.size, 1.2e-6), cleared=0.0)
     with pytest.raises(lane.BenchError, match="cleared"):
         lane.leakage_current(t, drawn, cleared, 0.7, stop)
+
+
+@pytest.mark.parametrize("mode, driver_on", [("lane", 0), ("loopback", 0), ("loopback", 1)])
+def test_start_aid_holds_the_first_steps_and_drives_nothing(mode, driver_on):
+    text = deck_of(mode, driver_on)
+    source = " ".join(element(text, "Vstart_aid")[3:]).replace("PWL(", "").rstrip(")").split()
+    times = [spicerun.spice_number(value) for value in source[0::2]]
+    assert all(float(value) == 0.0 for value in source[1::2])
+    assert times[-1] == pytest.approx(lane.START_AID_PS * PICOSECOND)
+    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(PICOSECOND)
+    users = [line.split()[0] for line in text.splitlines() if "start_aid" in line.split()[1:3]]
+    assert users == ["Vstart_aid", "Rstart_aid"]

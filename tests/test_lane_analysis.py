@@ -376,7 +376,7 @@ def test_loopback_known_figures(tmp_path, case):
     assert figures["word_setup_ps"] == pytest.approx(70.0, abs=0.01)
     assert figures["word_hold_ps"] == pytest.approx(50.0, abs=0.01)
     assert figures["prbs_bits"] == 127
-    assert figures["deck_supply_ma"] == pytest.approx(7.0)
+    assert figures["supply_ma"] == pytest.approx(7.0)
     assert "pad_p_v" not in figures
     assert figures["replica_ua"] == pytest.approx(REPLICA_PARKED_A * 1e6, rel=1e-6)
     assert figures["supply_bounce_mv"] == pytest.approx(2e3 * (VDD_RING + VSS_RING), rel=1e-3)

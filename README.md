@@ -113,7 +113,7 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each row says. Unless a table names another run, the figures come from one whole sign-off run: `.ci/run` (which runs `make check`) on a clean clone of commit 87caddc on 2026-12-21, with a copy of the shared documents beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`. In it every bench ran at its corners in its own folder. A transistor lane compares 127 PRBS7 bits after a 16-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate under the jitter and noise it assumes.
 
-Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the whole transistor deck (185.2 UI at a maximum step of 5 ps) with the codes the logic found. tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
+Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the lane's transistor deck at a maximum step of 5 ps with the codes the logic found. In this run the deck held the whole slice and ran 185.2 UI. The lane deck now leaves out the loopback samplers and tx_lbdes, which stand still while lb_en is low, keeps tx_lbbuf as the tap's load, adds their current in the lane's state to the energy, and runs 177.2 UI (design notes, section 22). tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
@@ -158,7 +158,7 @@ The short calibration bench `zcal` measures tx_zrep and tx_sacmp on transistors 
 
 Model and transistors are compared at a pre-cursor setting by the `precursor` bench, because the FIR search chooses pre 0 on the project's channel: tx_predrv, tx_sst, pads, channel and termination on transistors, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt with pre 3, post 18 and swing 0 the far eyes were 95.68 mV on transistors and 94.45 mV on the model, 1.28% apart (limit 20%), with 0 errors in 127 PRBS7 bits on both and a deck of 160 UI.
 
-The near-end loopback runs with the driver off (196.2 UI at 5 ps). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of the replica-timed clock edge. All figures are schematic.
+The near-end loopback runs with the driver off (196.2 UI at 5 ps in this run). The loopback deck now leaves out tx_sst, the pads and the channel, which stand still with the driver off, takes the pad levels and the static current of electrical idle from an operating point of the idle driver, and runs 188.2 UI (design notes, section 22). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of each sampler's replica-timed clock edge and takes the worst. This run took the worst clock offset before adding the aperture (design review R39), so its offsets below are the old analysis; section 22 of the design notes gives them per sampler. All figures are schematic.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
@@ -201,7 +201,7 @@ The run ended in 84.6 minutes (5,076 s) on the two cores, against 90, and `make 
 | unit tests, model build and signoff | | | | | 2.1 | |
 | Total | | | | | 161.9 | 180 with flow and faults |
 
-The lane bench is within its budget; the loopback, loopback start, model and zcomp benches are over theirs, and with the flow and the faults added the run would need about 198 CPU minutes. These stand in `signoff/pending`. The later clean-clone run of 06ef785 added the driver bench's skew rows (177 CPU s at four corners) and three of the four faults (zcal at three corners 96 CPU s, the driver bench at three corners 133 CPU s and the logic bench 41 CPU s). It ran on six cores beside the flow's trial runs, ended in 43 minutes and printed 222.7 CPU minutes, with the loopback bench at 65.7 and zcomp at 19.7 CPU minutes against 46.4 and 17.1 pinned, so its bench figures are not compared with the budgets. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 here, so CPU figures on this machine can spread by a factor of two between runs. The lane deck holds 4,312 instances of the IP (an instance with m counted once, wire-load capacitors and the parked calibration blocks included). The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
+The lane bench is within its budget; the loopback, loopback start, model and zcomp benches are over theirs, and with the flow and the faults added the run would need about 198 CPU minutes. These stand in `signoff/pending`. The later clean-clone run of 06ef785 added the driver bench's skew rows (177 CPU s at four corners) and three of the four faults (zcal at three corners 96 CPU s, the driver bench at three corners 133 CPU s and the logic bench 41 CPU s). It ran on six cores beside the flow's trial runs, ended in 43 minutes and printed 222.7 CPU minutes, with the loopback bench at 65.7 and zcomp at 19.7 CPU minutes against 46.4 and 17.1 pinned, so its bench figures are not compared with the budgets. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 here, so CPU figures on this machine can spread by a factor of two between runs. In this run the lane deck held 4,312 instances of the IP (an instance with m counted once, wire-load capacitors and the parked calibration blocks included); the lane deck now holds 3,422 and the loopback deck 3,044. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
 
 Figures from other runs, each named: the driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off before this run, schematic) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff, and its large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.36 mV with the driver off here. The ring oscillator of `benches/ring.py` (single runs outside sign-off, schematic) runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
 
