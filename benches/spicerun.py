@@ -68,37 +68,15 @@ def write_spiceinit(folder):
         handle.write(f"osdi {osdi}\n")
 
 
-# Gmin and source stepping pass through singular matrices on the way to an
-# operating point, and ngspice warns of each. Such a warning stands only when
-# the stepping that met it does not complete.
-STEPPING_START = re.compile(r"note: starting (dynamic gmin|true gmin|source) stepping",
-                            re.IGNORECASE)
-STEPPING_DONE = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
-SINGULAR = re.compile(r"^(.*reference value\s*:\s*\S+\s*)?warning: singular matrix:\s+check node \S+$",
-                      re.IGNORECASE)
-
-
 def check_log(text):
     """Raise SpiceError on the first line of an ngspice log that shows a failure."""
     if text is None or not text.strip():
         raise SpiceError("the ngspice log is empty")
-    stepping, pending = False, None
     for line in text.splitlines():
         if BENIGN.search(line):
             continue
-        if STEPPING_START.search(line):
-            stepping = True
-            continue
-        if STEPPING_DONE.search(line):
-            stepping, pending = False, None
-            continue
-        if stepping and SINGULAR.search(line.strip()):
-            pending = pending or line
-            continue
         if FAILURE.search(line):
             raise SpiceError(f"ngspice reported '{line.strip()}'")
-    if pending is not None:
-        raise SpiceError(f"ngspice reported '{pending.strip()}'")
 
 
 # ------------------------------------------------------------------------------

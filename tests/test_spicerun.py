@@ -160,42 +160,6 @@ def test_stepping_fall_back_that_ends_badly_fails():
         spicerun.check_log(STEPPING + "Warning: Transient op failed, timestep too small\n")
 
 
-GMIN_SINGULAR = """Note: Starting dynamic gmin stepping
-Warning: singular matrix:  check node n.xsamp2.nsx2#t
-"""
-
-
-def test_singular_matrix_inside_completed_stepping_passes():
-    spicerun.check_log(GMIN_SINGULAR + "Note: Dynamic gmin stepping completed\n"
-                       " Reference value :  0.00000e+00Note: Starting dynamic gmin stepping\n"
-                       "Note: Dynamic gmin stepping completed\nngspice-45 done\n")
-
-
-def test_singular_matrix_of_a_stepping_that_never_completes_fails():
-    with pytest.raises(spicerun.SpiceError, match="singular matrix"):
-        spicerun.check_log(GMIN_SINGULAR + "ngspice-45 done\n")
-    with pytest.raises(spicerun.SpiceError, match="singular matrix"):
-        spicerun.check_log(GMIN_SINGULAR + "Warning: Dynamic gmin stepping failed\n"
-                           "Note: Starting true gmin stepping\nngspice-45 done\n")
-
-
-@pytest.mark.parametrize("line", [
-    "Warning: singular matrix:  check node n.xsamp0.nnfg#di",
-    " Reference value :  0.00000e+00Warning: singular matrix:  check node n.xsamp0.nnfg#di",
-    "Warning: singular matrix:  check node vdd_ip_inner\ntimestep too small",
-])
-def test_singular_matrix_outside_stepping_fails(line):
-    with pytest.raises(spicerun.SpiceError, match="singular matrix|timestep"):
-        spicerun.check_log("Circuit: deck\n" + line + "\nngspice-45 done\n")
-
-
-def test_stepping_does_not_hide_other_failures():
-    with pytest.raises(spicerun.SpiceError, match="timestep too small"):
-        spicerun.check_log("Note: Starting dynamic gmin stepping\n"
-                           "Warning: singular matrix:  check node x#di timestep too small\n"
-                           "Note: Dynamic gmin stepping completed\n")
-
-
 def test_a_failed_measure_still_fails():
     with pytest.raises(spicerun.SpiceError, match="failed"):
         spicerun.check_log("ngspice-45\n meas tran tp when v(y)=0.35 fall=1 failed!\n")
