@@ -511,3 +511,122 @@ The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 with th
 The first runs used 40% core utilisation and a placement density of 0.60. Detailed routing then left 886 violations after its first pass, which took 9.5 minutes, and was stopped. At 35% utilisation, a density of 0.45 and routing layers M2 to M5, the first pass left 1,093 to 1,152 violations and later passes reached 0. One whole run of the flow bench (4,724 instances, one thread) took 1,797 CPU s, of which detailed routing took 1,188 s, against the 12 CPU minutes of the flow's budget in the architecture, section 6. A stock run of the kit's small reference design on this machine routed 417 instances in 104 CPU s, so the router's cost per instance is the same. Reusing the pin access that global routing stored, a power grid without M2 rails and routing only up to M5 together took about a quarter off detailed routing, and a lower placement density did not help, so no setting tried so far brings the flow within budget.
 
 That run met all six flow rows (layout): 0 route violations, setup and hold slack of +0.0115 and +0.0126 ns at the slow corner and +0.0297 and +0.0089 ns at the fast corner, and a derate of 5%. The layout fault, a derate set on cells alone, gave 0% on the derate row in a patched copy with the other rows met. The loopback word leaves the logic a 60 ps capture window at the slow corner, which standard-Vt registers behind the clock tree could not meet, so the flow makes the eight capture registers and the eight d8 launch registers SLVT after the tree is built and clocks the capture registers from the clk2g pin ahead of the tree. That step needs its own review before the flow joins the run. The layout fault reruns the flow, so the flow and its fault would add about 60 CPU minutes to a run that is already over its budget. Both stay out of the sign-off run until a whole clean-clone run with them has passed, and the flow rows and the layout fault stand in `signoff/pending`.
+
+## 22 Lean decks
+
+The lane and loopback decks each hold the blocks of the path that their mode uses, each loaded by its next stage, and an idle block only where one of their figures needs it. `circuits/tx_top.sp` stays the one parent of the leaf blocks. `netlist.derived` writes a copy of it into the run folder without the instances that the deck's list in `benches/lane.py` (LEFT_OUT) names, with the reason for each as a comment, and a name that tx_top does not place fails. The bench elements that a deck leaves out are listed beside them (BENCH_LEFT_OUT). A figure of a block left out comes from a short deck of that block alone, with the block's lines taken from tx_top as it places them. The decks are listed in the table below.
+
+| Deck | Left out | Why | Figures of the blocks left out |
+|---|---|---|---|
+| lane | tx_lbsamp x4, tx_lbdes, the eight kit flops that capture lb | they stand still while lb_en is low | their current in the lane's state, added to the energy (lb_leak_ua, lb_leak_pj_bit) |
+| loopback, driver off | tx_sst, pads, channel, far-end termination | they hold DC while drv_en is low | pad levels and the static current of electrical idle from an operating point; that current flows through a resistor across the inner rails in the deck |
+| loopback, driver on (`make loopback DRIVER=on`) | nothing | the driver switches | |
+
+tx_lbbuf stays in the lane deck as the load of the tap. The counts below come from the decks of the runs in section 22.8 (transistors are the BSIM-CMG instances of tx_top and the kit cells, which every time point evaluates; instances count an element with m once, as the budget does).
+
+| Deck | Transistors | tx_top instances | Simulated UI | Transistors x UI |
+|---|---|---|---|---|
+| lane, whole slice | 3,245 | 4,312 | 185.2 | 601,000 |
+| lane, lean | 2,407 | 3,422 | 177.2 | 427,000 |
+| loopback, whole slice | 3,245 | 4,312 | 196.2 | 637,000 |
+| loopback, driver off, lean | 2,609 | 3,044 | 188.2 | 491,000 |
+
+The two decks are not merged into one. A deck that carried the mission and then the loopback with the driver off would hold every block for both parts, about 25 UI of start and preamble, 152 UI of mission with its tail, 16 UI after drv_en falls and 163 UI of loopback with its tail, some 3,245 x 356 = 1,155,000 transistor UI against 918,000 for the two lean decks, and the loopback bench has no model step to share.
+
+### 22.1 Blocks left out of the lane deck
+
+The lane deck saves the route (lb_route) and the four sampler clocks at the output of tx_ckbuf, and the bench fails when one of them moves by more than 5% of VDD over the compared bits. In every run they stood within 2 mV of ground. ck2g loses the clock pins of the eight capture flops and the ck2g input of tx_lbdes, and the launch flops still load it. The lane's energy over the same window came out at 0.342995 pJ/bit in the lean deck and at 0.34298 pJ/bit in the whole-slice deck at tt (the first runs of section 22.7), so the blocks left out drew nothing that the energy resolves besides their leakage.
+
+Their current in the lane's state was first taken from two operating points (ck2g low and high) of exactly those blocks, with the route and the sampler clocks at the levels the lane deck held, rst_n released and a nodeset that keeps tx_lbdes cleared. Newton from zero met a singular matrix in the idle samplers, and at tt the second operating point failed every stepping method after the first had converged. A shunt of 1 TΩ at every node made both converge at tt (1.1704 µA), but at ff and -40 °C every stepping method failed, for the samplers, for tx_lbdes and for one kit flop alone. The current now comes from a 3.1 ns transient from zero of the same blocks with the lane's reset and a running ck2g, as the mean over the last two ck2g cycles, which must agree within 5% or 0.1 µA (4.6e-6 pJ/bit), and tx_lbdes must still be cleared. The transient gave 1.179 µA at tt against 1.170 µA from the operating point, and 15.909 µA against 15.912 µA at ss with doubled wire load. It costs about 10 CPU s.
+
+### 22.2 Idle driver of the loopback deck
+
+Before the loopback deck runs, one operating point of tx_predrv and tx_sst, placed as tx_top places them, with drv_en low, lb_en high, the selects and codes of the loopback deck, the cursors at rest, and the pads, channel and termination of the lane deck, gives the pad levels, the gate-bus levels and the static current of electrical idle from a supply of tx_sst's own. The deck carries a resistor of VDD over that current across the inner rails, so the supply network sees the same static load, and the bench fails when a gate bus in the deck sits more than 5% of VDD from its operating point. The printed supply current is the deck's mean, the resistor's share included.
+
+The whole-slice deck printed the pads at 0.342 V at tt as the mean from the first ck2g edge. In that deck the pads and the centre tap charged from zero, through 0.176 V at 1 ns and 0.304 V at 2 ns to 0.3516 V from 8 ns on, so the mean was low. The operating point gives 0.3516 V, the level the transient settles to, and the supply current falls from 9.21 to 9.11 mA for the same reason.
+
+The first fast loopback deck without tx_sst stopped at 7.3 ps on a singular matrix at vdd_ip_inner, where the step had grown from 1 ps to 4.4 ps while every node of the slice charged from zero. Runs of the first 0.3 ns showed the cause to be numerical. A resistor of 105 Ω across the inner rails ran through the 0.3 ns, one of 78.3 Ω (the idle driver's at ff) stopped at 7.5 ps, 0.1 pF across the rails and integration by gear stopped as well, and a source with a corner every picosecond for the first 30 ps, which drives only its own resistor, ran through with no singular matrix at all. Every deck of the lane bench now has that source, and all eight corner runs of section 22.8 ran through with it.
+
+### 22.3 Deck length
+
+The first ck2g edge comes at 0.688 ns, 0.59 ns after the first phase edge, so the stream now starts one ck2g cycle earlier, 0.575 ns after time zero in place of 1.075 ns, with its first word on that edge. The decks run 177.2 UI (lane) and 188.2 UI (loopback) in place of 185.2 and 196.2: 9.2 UI of start-up, the 16-bit preamble, the 127 compared bits and the tails. The lane tail is the longest lane latency that the channel in use allows (22 UI on the project's channel) and 3 UI for the bit phase. The loopback tail holds 22 words for its 27-bit latency at the latest ck2g phase. A shorter preamble would put the first compared bits and the energy window into the common-mode settling of section 22.4, and an earlier reset release was not tried, because the fast decks have stopped on changes of the stimulus before (section 12.2).
+
+### 22.4 Energy window in launch time
+
+The energy window started at the far-end arrival of the first compared bit, so it ran about 21 UI past the launch of the last sent word (9 UI past its departure from the pads), while the serializer repeated its last word at half the PRBS toggle rate. It is now placed in launch time over sent bits: 16 whole words from the third word of the stream, and the stream runs on for the window (19 words in place of 18). In the whole-slice deck at tt the old window gave 0.3372 pJ/bit and the new one 0.3430 pJ/bit.
+
+With the earlier data start the window was first placed at the launch of the first compared bit and read 0.3473 pJ/bit at tt. The per-word supply current showed why: the common-mode charge of the channel and the far-end centre tap, which start at zero, raised it by up to a third in the first words, as in the table below (mA, mean over each ck2g word of launch time, tt, schematic).
+
+| Word of the stream | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 to 17 |
+|---|---|---|---|---|---|---|---|---|
+| Data start at 0.575 ns | 10.38 | 9.80 | 9.09 | 8.48 | 8.07 | 7.97 | 7.82 | 7.03 to 8.24 |
+| Data start at 1.075 ns | 9.79 | 8.59 | 8.22 | 8.06 | 7.87 | 7.89 | 7.79 | 7.03 to 8.25 |
+
+The window therefore starts at the third word, 2.075 ns after time zero as the old launch-time window of the whole-slice deck did, and the deck runs on for 12.5 UI of pipeline after it. The decap's charge over the window is -0.09% of the charge drawn at tt.
+
+### 22.5 Sampling offset after the aperture
+
+The loopback bench picked the sampler with the largest clock offset and added the aperture afterwards. It now prints each sampler's clock offset and sampling offset (clock offset plus aperture, clock_offset_ui_0 to 3 and sample_offset_ui_0 to 3) and takes the sampling offset of largest magnitude, with its sign, as sample_offset_ui. The table below gives them from the runs of section 22.8 (UI, schematic), with the figure that the old pick prints from the same clock offsets.
+
+| Corner | Clock offsets, samplers 0 to 3 | Aperture | Sampling offsets, samplers 0 to 3 | sample_offset_ui | Old pick |
+|---|---|---|---|---|---|
+| tt | -0.1586, -0.1587, -0.1581, -0.1584 | 11.73 ps | 0.0291, 0.0289, 0.0296, 0.0292 | 0.0296 | 0.0289 |
+| ss | -0.2371, -0.2256, -0.2249, -0.2278 | 15.36 ps | 0.0086, 0.0201, 0.0208, 0.0179 | 0.0208 | 0.0086 |
+| ss, wl 2 | -0.2099, -0.1885, -0.1873, -0.1903 | 18.61 ps | 0.0879, 0.1093, 0.1105, 0.1075 | 0.1105 | 0.0879 |
+| ff | -0.0842, -0.0846, -0.0886, -0.0843 | 8.71 ps | 0.0552, 0.0548, 0.0508, 0.0551 | 0.0552 | 0.0507 |
+
+The old pick took the sampler whose clock offset is furthest from the centre, which at every corner is the one that the aperture brings nearest to it, so it printed the best sampler. Every sampler still samples within 0.2 UI of the bit centre, and the worst is 0.1105 UI at ss with doubled wire load, against 0.088 UI printed before.
+
+### 22.6 Bits compared
+
+lane.prbs_bits, loopback.prbs_bits and precursor.prbs_bits printed the constant 127, so their rows could fail only by a crash. Each is now the count of bits compared: the lane and loopback benches compare up to 127 bits after the preamble and count fewer when either stream ends early, and the pre-cursor bench compares up to 127 whole bits of its far-end window on both eyes and prints the smaller count. A far end one bit short of the longest latency that the tail serves now prints 126 in the unit tests, where the bench stopped on an error before.
+
+### 22.7 CPU
+
+Both pairs below ran side by side on this machine on 2026-12-21, the whole-slice decks from a copy of bc17a99, the state before this section, and the lean decks from this state, each pair beside other jobs, and are compared only with each other (schematic, tt). CPU is the bench's own, as `make check` prints it.
+
+| Bench at tt | Whole slice | Lean | Change |
+|---|---|---|---|
+| lane, bench CPU s | 713.5 | 544.9 | -23.6% |
+| lane, deck CPU s a UI | 3.22 | 2.38 | -26.2% |
+| lane, deck CPU s | 596.5 | 421.0 | -29.4% |
+| loopback, bench CPU s | 602.2 | 472.7 | -21.5% |
+| loopback, deck CPU s a UI | 2.89 | 2.26 | -21.8% |
+| loopback, deck CPU s | 566.6 | 424.8 | -25.0% |
+
+The deck's CPU fell as its transistors times its UI did (-29% and -23%). The model step, which the lane bench runs before its deck, is unchanged. Scaled by these shares, the pinned 43.0 and 46.4 CPU minutes of 87caddc would become about 32.9 and 36.4 against the 32 and 36 of the architecture, section 6, which only a pinned run can confirm. The operating point of the idle driver and the transient of the blocks left out of the lane cost 10 to 32 CPU s a corner.
+
+### 22.8 Runs
+
+Each run below is a `signoff sim` of one bench at one corner in its own folder, with two other of these runs and other jobs beside it, so its CPU is not a budget figure. The figures before are those of the pinned run of 87caddc (README, section 2), whose sampling offsets are the old pick. Every figure is schematic, and the model's far eye comes from the model at the same corner. Every row that these runs printed was met.
+
+| Lane | tt | ss | ss, wl 2 | ff |
+|---|---|---|---|---|
+| Errors in 127 bits, before and after | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Far eye, before and after (mV) | 105.2, 105.19 | 98.7, 98.65 | 99.1, 99.14 | 113.2, 113.01 |
+| Model against schematic, before and after (%) | 1.7, 1.73 | 2.9, 2.90 | 1.1, 1.06 | 0.03, 0.10 |
+| Energy, before (far-end window) and after (launch window) (pJ/bit) | 0.337, 0.3430 | 0.315, 0.3200 | 0.320, 0.3253 | 0.380, 0.3863 |
+| Current of the blocks left out (µA) and its energy (pJ/bit) | 1.18, 5.2e-5 | 15.91, 6.6e-4 | 15.91, 6.6e-4 | 0.113, 5.2e-6 |
+| tx_zrep and tx_sacmp, before and after (µA) | 1.11, 1.10 | 23.6, 23.62 | 23.2, 23.23 | -0.02, -0.018 |
+| Supply bounce, before and after (mV) | 4.53, 4.60 | 3.50, 3.57 | 3.30, 3.32 | 5.19, 5.26 |
+| Simulated UI, before and after | 185.2, 177.2 | 185.2, 177.2 | 185.2, 177.2 | 185.2, 177.2 |
+| Bench CPU s | 493 | 582 | 546 | 597 |
+| Deck CPU s a UI | 1.99 | 2.45 | 2.31 | 2.55 |
+
+| Loopback, driver off | tt | ss | ss, wl 2 | ff |
+|---|---|---|---|---|
+| Errors in 127 bits, before and after | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Sampling offset, old pick before, worst after the aperture (UI) | 0.029, 0.0296 | 0.009, 0.0208 | 0.088, 0.1105 | 0.051, 0.0552 |
+| Aperture, before and after (ps) | 11.7, 11.73 | 15.4, 15.36 | 18.6, 18.61 | 8.7, 8.71 |
+| tx_lbdes re-latch setup / hold, after (ps) | 91.5 / 86.0 | 74.0 / 98.8 | 56.9 / 111.2 | 101.5 / 76.4 |
+| Word to ck2g setup / hold, after (ps) | 322.8 / 173.5 | 286.0 / 209.8 | 270.5 / 222.0 | 345.0 / 152.0 |
+| IP supply current, before and after (mA) | 9.21, 9.11 | 7.48, 7.35 | 7.63, 7.50 | 11.82, 11.75 |
+| Static current of electrical idle, operating point (mA) | 7.00 | 5.26 | 5.26 | 9.38 |
+| tx_zrep and tx_sacmp, before and after (µA) | 1.03, 1.04 | 20.8, 20.76 | 20.9, 20.88 | 0.06, 0.065 |
+| Supply bounce, before and after (mV) | 1.36, 1.38 | 0.95, 0.95 | 0.85, 0.85 | 1.62, 1.63 |
+| Both pads, before (deck mean) and after (operating point) (V) | 0.342, 0.3516 | 0.314, 0.3279 | 0.314, 0.3279 | 0.367, 0.3731 |
+| Simulated UI, before and after | 196.2, 188.2 | 196.2, 188.2 | 196.2, 188.2 | 196.2, 188.2 |
+| Bench CPU s | 484 | 508 | 521 | 562 |
+| Deck CPU s a UI | 2.31 | 2.41 | 2.54 | 2.63 |
+
+The re-latch and word margins are those of the pinned run to its 1 ps rounding, and at tt within 0.01 ps of the whole-slice deck of section 22.7. The lane's bounce window starts at the launch of the first compared bit, now 0.5 ns nearer time zero, which raised the bounce by 0.02 to 0.07 mV: at tt the lean deck gives 4.47 mV from 2.075 ns on, where the old window started. With the driver on (`make loopback DRIVER=on`, whole slice, tt) the loopback ran 188.2 UI with 0 errors, a sampling offset of 0.0303 UI and 5.97 mV of supply bounce, against 5.91 mV in the single run of section 2.10, in 630 CPU s. The pre-cursor bench at tt printed 127 bits compared, far eyes of 95.68 mV on transistors and 94.45 mV on the model and 1.28% agreement, as before.
