@@ -65,12 +65,13 @@ DECK_TIMEOUT = 3600
 # channel (lane) or come back as a loopback word on ck2g (loopback). The lane
 # slices floor(141.7 + tail - phase) bits after the data start and needs
 # PREAMBLE + latency + COMPARED of them, so a tail of latency + 3 UI serves
-# any bit phase and also holds the energy window. Its latency is the pipeline
-# to the pad and the channel's, which the model step measures on the channel
-# in use. The pipeline takes at most 12.5 UI, because the lane latency was 20
-# to 21 UI in the sign-off runs on the project's channel, whose step crosses
-# half-way 8.7 UI after the source's, and 53 UI at tt on the 2.5 ns stripline
-# of tests/cases, whose step does so after 40.6 UI.
+# any bit phase. The tail also holds the energy window and the pipeline behind
+# it, which matters only on a channel shorter than 5.5 UI. Its latency is the
+# pipeline to the pad and the channel's, which the model step measures on the
+# channel in use. The pipeline takes at most 12.5 UI, because the lane latency
+# was 20 to 21 UI in the sign-off runs on the project's channel, whose step
+# crosses half-way 8.7 UI after the source's, and 53 UI at tt on the 2.5 ns
+# stripline of tests/cases, whose step does so after 40.6 UI.
 PIPELINE_UI = 12.5
 SLICE_MARGIN_UI = 3
 
@@ -122,22 +123,22 @@ SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 # Blocks of each deck
 # ------------------------------------------------------------------------------
 # A deck holds the blocks of the path that its mode uses, each loaded by its
-# next stage. tx_top stays the one parent of the leaf blocks: each deck
+# next stage. tx_top stays the one parent of the leaf blocks, and each deck
 # includes a copy of it without the instances named here, written by
-# netlist.derived. An idle block that a figure needs is served by an
-# operating point at the corner instead.
+# netlist.derived. A figure of a block left out comes from a short deck of
+# that block at the corner.
 
 LEFT_OUT = {
     "lane": {
-        "Xsamp0": "loopback sampler; its clock and the route stand still while lb_en is low",
-        "Xsamp1": "loopback sampler; its clock and the route stand still while lb_en is low",
-        "Xsamp2": "loopback sampler; its clock and the route stand still while lb_en is low",
-        "Xsamp3": "loopback sampler; its clock and the route stand still while lb_en is low",
-        "Xlbdes": "loopback deserializer; its re-latch clocks stand still while lb_en is low",
+        "Xsamp0": "loopback sampler, whose clock and route stand still while lb_en is low",
+        "Xsamp1": "loopback sampler, whose clock and route stand still while lb_en is low",
+        "Xsamp2": "loopback sampler, whose clock and route stand still while lb_en is low",
+        "Xsamp3": "loopback sampler, whose clock and route stand still while lb_en is low",
+        "Xlbdes": "loopback deserializer, whose re-latch clocks stand still while lb_en is low",
     },
     "loopback": {
-        "Xsst": "driver in electrical idle while drv_en is low; its gate buses stand still, "
-                "and a resistor from its operating point carries its static current",
+        "Xsst": "driver in electrical idle while drv_en is low, with its gate buses still and "
+                "its static current in a resistor from its operating point",
     },
     "loopback_driver_on": {},
 }
@@ -145,7 +146,7 @@ LEFT_OUT = {
 # Bench elements left out beside them
 BENCH_LEFT_OUT = {
     "lane": {
-        "capture": "kit flops that capture lb; lb stands still while lb_en is low",
+        "capture": "kit flops that capture lb, which stands still while lb_en is low",
     },
     "loopback": {
         "far_end": "pads, channel and far-end termination hold DC while the driver idles",
@@ -154,8 +155,7 @@ BENCH_LEFT_OUT = {
 }
 BENCH_PARTS = ("capture", "far_end")
 
-# Nets that feed the left-out blocks and must stand still in the deck that
-# leaves them out, and the operating points that stand in for them.
+# Nets that feed the blocks left out, which must stand still in the deck
 LANE_IDLE_NETS = ["xtop.lb_route", "xtop.cksb0", "xtop.cksb90", "xtop.cksb180", "xtop.cksb270"]
 IDLE_BUSES = [f"xtop.gp{g}" for g in range(12)] + [f"xtop.gn{g}" for g in range(12)]
 STILL_FRACTION = 0.05            # of vdd, peak to peak over the compared bits
@@ -165,9 +165,8 @@ START_AID_PS = 30
 
 # The operating point of the loopback blocks did not converge at ff and
 # -40 C (the kit flop alone failed every stepping method), so their current
-# in the lane's state comes from a short transient from zero.
-# The last two ck2g cycles must agree within 5% or 0.1 uA, which is 4.6e-6
-# pJ/bit at ff.
+# in the lane's state comes from a short transient from zero. Its last two
+# ck2g cycles must agree within 5% or 0.1 uA, which is 4.6e-6 pJ/bit.
 LEAKAGE_FIRST_CK2G = 0.6e-9
 LEAKAGE_SETTLE = 3                # ck2g cycles before the mean is taken
 LEAKAGE_CYCLES = 2
@@ -551,7 +550,7 @@ def simulate(env, text, kind):
 
 
 # ------------------------------------------------------------------------------
-# Operating points of the blocks left out
+# Figures of the blocks left out
 # ------------------------------------------------------------------------------
 
 def still_levels(run, data, nets, vdd, t0, t1):
