@@ -128,7 +128,7 @@ Each lane run first measures the blocks at its corner, runs the logic on the mod
 | Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.53 | 3.50 | 3.30 | 5.19 | |
 | Deck cost (CPU s a simulated UI, deck alone) | 2.42 | 2.34 | 3.45 | 3.24 | 3.5 (budget) |
 
-The parked blocks draw leakage only: 1.11 µA at tt and 23.6 µA at ss and 125 °C. At ff and -40 °C the printed mean is -0.02 µA, a leakage below what this average over the energy window resolves; its sign was not examined.
+This run took the energy over a window that started at the far-end arrival of the first compared bit and ran past the last sent word. The bench now takes it in launch time over sent words, which gives 0.343 pJ/bit at tt on the lean deck (design notes, section 22.4). The parked blocks draw leakage only: 1.11 µA at tt and 23.6 µA at ss and 125 °C. At ff and -40 °C the printed mean is -0.02 µA, a leakage below what this average over the energy window resolves; its sign was not examined.
 
 The model bench gave the figures below. Zout, de-emphasis, idle and return loss come from the transistor driver at the codes the logic chose, the error-rate figures from a statistical eye of the model's far end, and the rest from the model.
 
