@@ -35,6 +35,9 @@ export ADDITIONAL_GDS         = $(PLATFORM_DIR)/gds/asap7sc7p5t_28_SL_220121a.gd
 # SLVT out of synthesis and every repair.
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* *_ASAP7_75t_SL
 
+# The filler placer needs SLVT fillers beside the SLVT registers.
+export FILL_CELLS             = $(addsuffix R,$(FILL_CELLS_T)) $(addsuffix SL,$(FILL_CELLS_T))
+
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------

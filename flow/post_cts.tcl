@@ -10,9 +10,10 @@ source $flow_dir/readback.tcl
 # ------------------------------------------------------------------------------
 # The loopback word leaves a 60 ps window at the pin, and d8 must leave within
 # 200 ps of the ck2g edge there. Both sets of registers are made SLVT and take
-# clk2g from one buffer at the pin beside the tree's root, whose sharp edge
-# keeps their setup and hold times short. SLVT is kept out of every repair, so
-# none of them swaps back.
+# clk2g ahead of the tree: the capture registers straight from the pin, and
+# the launch registers through one buffer at the pin, which keeps the pin's
+# edge sharp enough for the capture window. SLVT is kept out of every repair,
+# so none of them swaps back.
 proc serial_registers { pattern } {
   set found {}
   foreach inst [[ord::get_db_block] getInsts] {
@@ -37,27 +38,31 @@ proc make_slvt { inst } {
 set block      [ord::get_db_block]
 set capture    [serial_registers {^ser\.lb_q\\?\[[0-7]\\?\]\$}]
 set launch     [serial_registers {^ser\.d8\\?\[[0-7]\\?\]\$}]
-set serial     [concat $capture $launch]
 
 set pin_net    [[$block findBTerm clk2g] getNet]
-set buffer     [odb::dbInst_create $block [[ord::get_db] findMaster BUFx12f_ASAP7_75t_R] serial_clock_buffer]
-set serial_net [odb::dbNet_create $block serial_clock]
-$serial_net setSigType CLOCK
+set launch_net [odb::dbNet_create $block d8_clock]
+set buffer     [odb::dbInst_create $block [[ord::get_db] findMaster BUFx4f_ASAP7_75t_R] d8_clock_buffer]
+$launch_net setSigType CLOCK
 [$buffer findITerm A] connect $pin_net
-[$buffer findITerm Y] connect $serial_net
+[$buffer findITerm Y] connect $launch_net
 
-set x 0
-set y 0
-foreach inst $serial {
-  make_slvt $inst
-  set clock_pin [$inst findITerm CLK]
-  $clock_pin disconnect
-  $clock_pin connect $serial_net
-  lassign [$inst getLocation] inst_x inst_y
-  incr x $inst_x
-  incr y $inst_y
+proc clock_from { registers net } {
+  set x 0
+  set y 0
+  foreach inst $registers {
+    make_slvt $inst
+    set clock_pin [$inst findITerm CLK]
+    $clock_pin disconnect
+    $clock_pin connect $net
+    lassign [$inst getLocation] inst_x inst_y
+    incr x $inst_x
+    incr y $inst_y
+  }
+  return [list [expr { $x / [llength $registers] }] [expr { $y / [llength $registers] }]]
 }
-$buffer setLocation [expr { $x / [llength $serial] }] [expr { $y / [llength $serial] }]
+
+clock_from $capture $pin_net
+$buffer setLocation {*}[clock_from $launch $launch_net]
 $buffer setPlacementStatus PLACED
 global_connect
 

@@ -22,9 +22,9 @@ set_propagated_clock [all_clocks]
 # Readback
 lassign [readback $::env(OBJECTS_DIR)/7_slack_$corner.sdc] figures missing
 
-# Slack
-set setup [sta::worst_slack_cmd max]
-set hold  [sta::worst_slack_cmd min]
+# Slack, which the timer gives in seconds
+set setup [expr { [sta::worst_slack_cmd max] * 1e12 }]
+set hold  [expr { [sta::worst_slack_cmd min] * 1e12 }]
 
 set handle [open $::env(REPORTS_DIR)/7_slack_$corner.txt w]
 puts $handle "corner = $corner"

@@ -42,8 +42,18 @@ create_generated_clock -name clk_word_out -source $word_root -divide_by 1 [get_p
 # ------------------------------------------------------------------------------
 # Drive, load and derate
 # ------------------------------------------------------------------------------
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set driven {}
+foreach port [all_inputs -no_clocks] {
+  if { ![string match {lb\[*} [get_name $port]] } {
+    lappend driven $port
+  }
+}
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $driven
 set_load 2 [all_outputs]
+
+# ck2g leaves tx_ser84 through a 20-fin LVT inverter sized for the 16 serial
+# registers of the logic, which BUFx6f underrates.
+set_driving_cell -lib_cell BUFx6f_ASAP7_75t_R -pin Y [get_ports clk2g]
 
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -late  1.05 -cell_delay
@@ -68,8 +78,13 @@ set lb_hold         10
 set_input_delay -clock clk2g -max [expr {$clk_period - $lb_setup}] [get_ports {lb[*]}]
 set_input_delay -clock clk2g -min $lb_hold [get_ports {lb[*]}]
 
+# The window holds at the pin, so lb gets an edge there and no driving cell,
+# whose delay would count against the window.
+set_input_transition 20 [get_ports {lb[*]}]
+
 # The lb capture registers and the d8 launch registers are made SLVT after the
-# clock tree is built and take clk2g from the pin ahead of the tree
+# clock tree is built and take clk2g ahead of the tree, the capture registers
+# straight from the pin and the launch registers through one buffer there
 # (post_cts.tcl). The loopback word leaves a window of 60 ps at the pin, and d8
 # must leave within 200 ps of the ck2g edge there, which standard-Vt registers
 # behind the 120 ps tree miss at the slow corner.
@@ -86,8 +101,7 @@ set word_outputs    [get_ports {prdata[*] pready pslverr cmp_clk trim[*] zsel[*]
 
 # Once the tree is built, clk_word leaves from one of its leaves (post_cts.tcl)
 # and the outside registers run on it, so the delays count from a register on
-# that leaf. This also keeps each corner's own latency of the generated clock,
-# which a session with both corners otherwise mixes.
+# that leaf.
 set word_reference  {}
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set leaf [port_net clk_word]
