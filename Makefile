@@ -21,8 +21,8 @@ endif
 PYTHON       ?= $(abspath $(VENV))/bin/python3
 SIMRUN        = $(PYTHON) benches/simrun.py
 
-.PHONY: help lane loopback model wake zcomp zcal logic reset budget channel ser84 driver ring crossed \
-        margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
+.PHONY: help lane loopback model wake zcomp zcal logic reset flow layout-png budget channel ser84 driver ring \
+        crossed margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff] [WL=1|2]    PRBS7 lane through the channel with the logic's codes (transistors)"
@@ -33,6 +33,8 @@ help:
 	@echo "make zcomp [CORNER=...] [WL=...]        comparator offset after trim, 16 mismatch seeds"
 	@echo "make zcal [CORNER=...] [WL=...]         replica on transistors, the logic's calibration on the model"
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
+	@echo "make flow                               tx_logic through the stock OpenROAD flow (about 30 CPU minutes)"
+	@echo "make layout-png                         doc/layout.png from the routed layout of make flow"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"
 	@echo "make margin-scan [CORNER=...] [WL=...] [PRE=0..7]  pass/fail map of swing and post and the bathtub (model)"
@@ -96,6 +98,18 @@ logic:
 
 reset:
 	$(SIMRUN) --out $(RUNS)/reset -- signoff sim $(CONFIG) reset --corner tt
+
+# The flow runs in build/flow and ends on one line of its figures.
+FLOW_RUN := build/flow
+FLOW_GDS := $(FLOW_RUN)/orfs/results/asap7/tx_logic/base/6_final.gds
+
+flow:
+	$(PYTHON) benches/flow.py --dir $(FLOW_RUN)
+
+layout-png:
+	@test -f $(FLOW_GDS) || { echo "no routed layout $(FLOW_GDS): run make flow first"; exit 2; }
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no Python with the klayout module"; exit 2; }
+	$(PYTHON_EXE) benches/layoutpng.py --gds $(FLOW_GDS) --out doc/layout.png
 
 budget:
 	$(PYTHON) benches/budget.py
@@ -162,7 +176,7 @@ ifeq ($(MODE),near)
 loopback: kit-ok
 endif
 check: kit-ok venv
-lane loopback model wake zcomp zcal logic reset budget channel ser84 driver ring crossed wireload2x \
+lane loopback model wake zcomp zcal logic reset flow budget channel ser84 driver ring crossed wireload2x \
 margin-scan test: venv
 
 venv: $(VENV)/installed

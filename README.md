@@ -232,6 +232,8 @@ The further targets are listed below.
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
 | `make zcomp CORNER=... WL=...` | Comparator offset after trim over 16 mismatch samples |
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
+| `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 30 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
+| `make layout-png` | `doc/layout.png`, the routed tx_logic drawn by KLayout from the GDS that `make flow` left |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
 | `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
 | `make margin-scan CORNER=... WL=... PRE=...` | Block runs, model parameters and the FIR search on the model, then a pass/fail map of every swing and post at one pre (the search's unless `PRE` is given) against 40 mV over 0.40 UI, written to `doc/margin_map.png`, and the bathtub of the statistical eye at the chosen taps with the measured jitter, written to `doc/bathtub.png` |
@@ -242,7 +244,7 @@ The further targets are listed below.
 
 `make datasheet` writes `doc/datasheet.md` and its plots from a sign-off run folder (`RUN=`, by default `build/signoff/kurbel_tx`, with `RUN_NOTE=` saying how the run was made).
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with its venv module (the Debian package python3-venv), and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the system packages it uses and runs `make check`, which installs the Python packages.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with its venv module (the Debian package python3-venv), OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad`, `yosys` and `klayout` on the path and a Python with the klayout module as `$PYTHON_EXE` for the logic's flow, and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the system packages it uses and runs `make check`, which installs the Python packages.
 
 ## 4 Documents
 
