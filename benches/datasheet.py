@@ -838,7 +838,9 @@ REFERENCED = {
                          "ladder)"),
     "bathtub.png":      ("Bathtub", "`make margin-scan` (model estimate)"),
     "margin_map.png":   ("Margin map", "`make margin-scan` (model)"),
-    "layout.png":       ("Layout of the logic", "the logic's OpenROAD flow (layout)"),
+    "layout.png":       ("Layout of the logic", "`make layout-png` from the GDS of the routed "
+                         "tx_logic that `make flow` left, the flow run of the design notes, "
+                         "section 21 (layout)"),
 }
 
 

@@ -128,6 +128,17 @@ def test_calibration_plot_drawn_and_missing_plots_said(sheet):
     assert not (folder / "far_eye.png").exists()
 
 
+def test_layout_plot_shown_with_its_run(tmp_path):
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    shutil.copy(ROOT / "doc" / "layout.png", doc / "layout.png")
+    status, out = generate(tmp_path)
+    section = out.read_text().split("Layout of the logic", 1)[1]
+    assert status == 0
+    assert "![Layout of the logic](layout.png)" in section
+    assert "design notes, section 21 (layout)" in section
+
+
 def test_trace_codes_known_values():
     trace = datasheet.read_trace(CASES / "run" / "spec" / "lane" / "ss" / "model"
                                  / "calibration_trace.txt")

@@ -234,4 +234,6 @@ Supply across the IP's inner rails, behind the package and decap network, from t
 
 ### 4.8 Layout of the logic
 
-`doc/layout.png` is missing, so this section has no plot. It is drawn by the logic's OpenROAD flow (layout).
+`doc/layout.png` is drawn by `make layout-png` from the GDS of the routed tx_logic that `make flow` left, the flow run of the design notes, section 21 (layout), not from this run.
+
+![Layout of the logic](layout.png)
