@@ -517,10 +517,64 @@ The patch of fault_logic drops the park from the branch of tx_seq that ends the 
 
 ## 21 The logic's flow
 
-The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 with the slow and fast Liberty corners, a 5% derate in every timing step and 10 ps of hold margin. The flow script, its constraints and the flow bench are built, but they are not yet part of the sign-off run, because of their CPU time.
+The logic is placed and routed by the kit's stock OpenROAD-flow-scripts flow on ASAP7, which `flow/flow.sh` runs with the design configuration `flow/config.mk` into a folder that its caller names. The constraints are `flow/tx_logic.sdc`, and the hooks `flow/pre_cts.tcl` and `flow/post_cts.tcl` prepare the clock tree and finish it, reading the constraints back from the timer before any routing (`flow/readback.tcl`). The bench `benches/flow.py` runs the flow, judges the routed design at each corner with `flow/slack.tcl`, and is the bench `flow` of the sign-off configuration, with the layout fault `fault_layout`. `make flow` runs it into `build/flow` and `make layout-png` draws `doc/layout.png` from its GDS. The constraints, the exceptions and their reasons are listed in the logic's README, section 8.
 
-### 21.1 Detailed routing cost
+### 21.1 Settings
 
-The first runs used 40% core utilisation and a placement density of 0.60. Detailed routing then left 886 violations after its first pass, which took 9.5 minutes, and was stopped. At 35% utilisation, a density of 0.45 and routing layers M2 to M5, the first pass left 1,093 to 1,152 violations and later passes reached 0. One whole run of the flow bench (4,724 instances, one thread) took 1,797 CPU s, of which detailed routing took 1,188 s, against the 12 CPU minutes of the flow's budget in the architecture, section 6. A stock run of the kit's small reference design on this machine routed 417 instances in 104 CPU s, so the router's cost per instance is the same. Reusing the pin access that global routing stored, a power grid without M2 rails and routing only up to M5 together took about a quarter off detailed routing, and a lower placement density did not help, so no setting tried so far brings the flow within budget.
+The settings that differ from the platform's are listed below.
 
-That run met all six flow rows (layout): 0 route violations, setup and hold slack of +0.0115 and +0.0126 ns at the slow corner and +0.0297 and +0.0089 ns at the fast corner, and a derate of 5%. The layout fault, a derate set on cells alone, gave 0% on the derate row in a patched copy with the other rows met. The loopback word leaves the logic a 60 ps capture window at the slow corner, which standard-Vt registers behind the clock tree could not meet, so the flow makes the eight capture registers and the eight d8 launch registers SLVT after the tree is built and clocks the capture registers from the clk2g pin ahead of the tree. That step needs its own review before the flow joins the run. The layout fault reruns the flow, so the flow and its fault would add about 60 CPU minutes to a run that is already over its budget. Both stay out of the sign-off run until a whole clean-clone run with them has passed, and the flow rows and the layout fault stand in `signoff/pending`.
+| Setting | Value | Reason |
+|---|---|---|
+| CORNER | WC | synthesis maps at the slow corner, because the platform's default is the fast one |
+| CORNERS | slow, fast (WC and BC NLDM Liberty, with the SLVT register views) | every step after synthesis times and repairs both corners |
+| Derate | 0.95 early, 1.05 late, on cells and on nets | in the SDC, so every step and the bench read it |
+| HOLD_SLACK_MARGIN | 10 ps | hold is repaired with margin at both corners |
+| ADDER_MAP_FILE | none | see 21.2 |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.45 | at 40% and 0.60 the first detailed-routing pass of the earlier flow left 886 violations |
+| Routing layers | M2 to M5, clocks M4 and M5 | M6 carries only the power grid |
+| Power grid (`flow/pdn.tcl`) | M1 rails, M5 and M6 stripes, no M2 rails | the stock grid doubles the rails on M2, which takes a routing track in every row |
+| DONT_USE_CELLS | the platform's list and every SLVT cell | SLVT stays on the 16 serial registers, set by an override because the platform sets the list after the design |
+| FILL_CELLS | RVT and SLVT fillers | the filler placer needs SLVT fillers beside SLVT cells |
+| SKIP_CTS_REPAIR_TIMING | 1 | `post_cts.tcl` repairs after its own changes |
+| Detailed routing | the flow's defaults | reusing the pin access of global routing (`-no_pin_access`) took 554.9 CPU s against 556.1 s without it, so it was not kept |
+
+### 21.2 Design failures
+
+Each failure below was met in a run of `flow/flow.sh` on this machine, and the fix is in the committed flow.
+
+The kit's full-adder map builds ripple-carry adders, so the checker's error counter (a 32-bit saturating sum of the mismatch count) took about 2.9 ns at the slow corner against the 2 ns word clock, with a worst slack of -877 ps after floorplanning. Without the map, Yosys's own lookahead adders left the worst register-to-register path of clk_word 360 ps inside the period at the same step.
+
+With half the word period given to the outside at each end of the APB, the read path from paddr to prdata, which is combinational, missed by 393 ps at the slow corner. A quarter of the word period at each end leaves it half the period.
+
+The tree builder crashed (signal 11 in its buffer characterisation) on the generated clock clk_word, which sits on the gate behind the divider register. `pre_cts.tcl` now deletes the generated clocks, builds the trees on the two root nets by name, and `post_cts.tcl` reads the constraints again once the tree is built. The port buffer that placement puts on clk_word made the tree builder skip the whole word net as already buffered (CTS-0105), so the port is put back onto the root net before the tree is built.
+
+Timed on the nearest edges, the word crossings missed by 246 ps of setup (clk_word into the serializer registers) and 321 ps of hold (rx_word into rx_word_q) at the slow corner, because the word tree comes about 440 ps after the clk2g tree. The word crosses at the clk2g edge after phase 3, half a word clock from every clk_word edge, so both get a multicycle exception (the logic's README, section 8).
+
+In a session with both corners the flow's repair mixes the corners' latencies of a generated clock. With the word port delays counted from clk_word at the divider, it saw hold misses of up to 287 ps at the word ports, which one corner alone does not show, inserted 958 hold buffers and stopped at its buffer limit (RSZ-0060). clk_word now leaves the logic from a leaf of its tree, and the word port delays count from a register on that leaf. The flow's repair still reports some such misses (141 ps at pslverr before the repair after the tree in the final run) and inserts 203 hold buffers there, while each corner alone meets hold.
+
+Behind the clk2g tree (162 ps at the slow corner), d8 left the logic 273 ps after the ck2g edge against 200 ps. The d8 launch registers are made SLVT after the tree and take clk2g through one buffer at the pin.
+
+Marking the swapped registers as not to be touched stopped hold buffering in front of them (RSZ-3009). The mark is gone, and the SLVT cells stay on these registers because every other step may not use SLVT.
+
+The loopback window failed while ck2g was modelled by a BUFx2 at the pin: with 16 registers on the pin the clock edge took 130 ps and hold missed by 22 ps at the slow corner, and with the 16 registers behind one BUFx12f the routed design missed by 1.3 ps of setup and 9.9 ps of hold at the slow corner, because the repair could only add whole buffers of about 25 ps into a window of about 20 ps. ck2g is driven by the 20-fin LVT inverter of tx_ser84, which is sized for these 16 registers, so the pin now has a BUFx6f as its driving cell. The capture registers take clk2g straight from the pin and the launch registers through one BUFx4f there, which keeps the pin's edge sharp: with all 16 registers on the pin the slow corner's lb hold after the tree was -0.9 ps, and with the launch registers on their buffer +6.5 ps. lb is timed from an edge at the pin and no driving cell, because the window is stated at the pin.
+
+The filler placer stopped on the SLVT registers (DPL-0050, no fillers for SLVT), so the SLVT fillers are listed beside the RVT ones.
+
+The flow's own `make lvs` stops as installed, because the ASAP7 platform sets no CDL_FILE. The layout is not compared with its netlist, and no check depends on that comparison.
+
+### 21.3 Results
+
+The figures below come from the routed layout of `make flow` on this tree (with the computed code map), one thread, each corner timed alone on the parasitics that the flow extracted. A second flow run went on beside it for most of its time, so its CPU may be up to a third higher than alone.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Route violations, detailed router's report | 0 | at most 0 |
+| Setup and hold slack, slow corner | +0.0132 and +0.0098 ns | at least 0 |
+| Setup and hold slack, fast corner | +0.0288 and +0.0093 ns | at least 0 |
+| Derate read from the routed design | 5% | at least 5% |
+| Instances, fillers excluded | 4,380 | |
+| CPU of the flow, and of detailed routing | 1,046 and 756 s | 30 CPU minutes for the flow |
+
+The clean copy of the fault run below gave the same six figures in 992 CPU s of flow, 709 of them in detailed routing, also beside another flow run. Detailed routing took about 0.17 CPU s an instance. The first pass left 816 violations and later passes reached 0. The earlier version of this flow, on the table code map, had 4,724 instances and took 1,797 CPU s, 1,188 of them in detailed routing.
+
+The layout fault `fault_layout` leaves the net derates out of the SDC. A scratch copy of the project, whose configuration held only the flow bench and this fault, was run with `signoff run --only faults`. In the patched copy the read-back after the clock tree found no derate on nets and stopped the flow, and the bench printed the read-back with a derate of 0% and exited 0, in 147 CPU s (131 s of flow). signoff then ran the clean copy's row, a whole flow, and judged the fault caught by flow_derate (0% against at least 5%). A bench that exits non-zero gives no value at all, which signoff counted as no catch in an earlier trial with a stand-in bench. The bench therefore exits 0 when the read-back stops the flow, and the rows of routing and slack are left without a figure, so they fail.
