@@ -19,7 +19,7 @@ The slice is shown below at block level, with the logic as synthesised RTL besid
    logic (RTL)                              tx_top (transistors)
 ```
 
-The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six cores beside other jobs, ended SIGNOFF OPEN. It met 62 of the 68 rows of the specification, the three stretch rows and the pre-driver skew rows among them, passed 3 of 3 planted faults, and left the six rows of the logic's OpenROAD flow not measured, because the flow is not yet part of the product. Those rows and the layout fault stand in `signoff/pending`. Only SIGNOFF PASS as the last line of `signoff run` is signed off, so the design is not signed off. Every figure that the run before it, on commit 87caddc pinned to two cores (section 2), also measured came out the same, and the main rows are summarised below with their worst corner. `doc/datasheet.md` (`make datasheet`, from the run of 06ef785) gives every row at every corner with its margin, and section 2 the figures and CPU of the pinned run.
+The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six cores beside other jobs, ended SIGNOFF OPEN. It met 62 of the 68 rows of the specification, the three stretch rows and the pre-driver skew rows among them, passed 3 of 3 planted faults, and left the six rows of the logic's OpenROAD flow not measured, because the flow was not yet part of the product. The flow and its layout fault have been built since (design notes, section 21). Run outside the sign-off run with `make flow`, the flow routed tx_logic with no violation and met setup and hold at the slow and fast corners with a 5% derate (layout), and the fault was caught in a scratch sign-off run, but no whole sign-off run has included them yet. Only SIGNOFF PASS as the last line of `signoff run` is signed off, so the design is not signed off. Every figure that the run before it, on commit 87caddc pinned to two cores (section 2), also measured came out the same, and the main rows are summarised below with their worst corner. `doc/datasheet.md` (`make datasheet`, from the run of 06ef785) gives every row at every corner with its margin, and section 2 the figures and CPU of the pinned run.
 
 | Figure | Worst (corner) | Limit | Source |
 |---|---|---|---|
@@ -37,7 +37,7 @@ The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six
 | Statistical eye at 1e-12, height and width | 103.0 mV, 0.567 UI (ss, wire load 2x) | at least 40 mV, 0.40 UI | model estimate |
 | BER estimate at the eye centre | 10^-478 (ss) | at most 10^-12 (stretch) | model estimate |
 | Planted faults caught | 3 of 3 (circuit with a model row, circuit, logic) | every fault | schematic, model and RTL |
-| Route violations and slack of the logic | not measured | 0, at least 0 ns | layout (flow not in the product yet) |
+| Route violations and slack of the logic | not measured | 0, at least 0 ns | layout (flow not in that run) |
 
 A transistor lane compares 127 bits, which shows the path working and proves no low error rate. The statistical eye and the BER estimate hold only for the jitter and noise they assume: 0.3 ps rms of random jitter and 1 mV rms of noise, with the duty-cycle distortion and window skew measured on transistors.
 
