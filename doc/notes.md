@@ -575,6 +575,6 @@ The figures below come from the routed layout of `make flow` on this tree (with 
 | Instances, fillers excluded | 4,380 | |
 | CPU of the flow, and of detailed routing | 1,046 and 756 s | 30 CPU minutes for the flow |
 
-The clean copy of the fault run below gave the same six figures in 992 CPU s of flow, 709 of them in detailed routing, also beside another flow run. Detailed routing took about 0.17 CPU s an instance. The first pass left 816 violations and later passes reached 0. The earlier version of this flow, on the table code map, had 4,724 instances and took 1,797 CPU s, 1,188 of them in detailed routing.
+`signoff sim signoff/kurbel_tx.toml flow --corner tt` gave the same six figures and judged the six rows met, in 985 CPU s of flow (727 in detailed routing), and the clean copy of the fault run below gave them in 992 CPU s (709), each beside another flow run for part of its time. Detailed routing took about 0.17 CPU s an instance. The first pass left 816 violations and later passes reached 0. The earlier version of this flow, on the table code map, had 4,724 instances and took 1,797 CPU s, 1,188 of them in detailed routing.
 
 The layout fault `fault_layout` leaves the net derates out of the SDC. A scratch copy of the project, whose configuration held only the flow bench and this fault, was run with `signoff run --only faults`. In the patched copy the read-back after the clock tree found no derate on nets and stopped the flow, and the bench printed the read-back with a derate of 0% and exited 0, in 147 CPU s (131 s of flow). signoff then ran the clean copy's row, a whole flow, and judged the fault caught by flow_derate (0% against at least 5%). A bench that exits non-zero gives no value at all, which signoff counted as no catch in an earlier trial with a stand-in bench. The bench therefore exits 0 when the read-back stops the flow, and the rows of routing and slack are left without a figure, so they fail.
