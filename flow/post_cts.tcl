@@ -75,25 +75,23 @@ set word_port [$block findBTerm clk_word]
 set root_net  [$word_port getNet]
 set leaf_net  {}
 set most      0
-foreach pin [$root_net getITerms] {
-  if { ![$pin isInputSignal] } { continue }
-  set stack [list [[[$pin getInst] findITerm Y] getNet]]
-  while { [llength $stack] > 0 } {
-    set stack [lassign $stack net]
-    if { $net eq "NULL" } { continue }
-    set registers 0
-    foreach load [$net getITerms] {
-      set master [[$load getInst] getMaster]
-      if { [string match DFF* [$master getName]] && [$load isInputSignal] } {
-        incr registers
-      } elseif { [string match clkbuf* [[$load getInst] getName]] && [$load isInputSignal] } {
-        lappend stack [[[$load getInst] findITerm Y] getNet]
-      }
+set stack     [list $root_net]
+while { [llength $stack] > 0 } {
+  set stack [lassign $stack net]
+  set registers 0
+  foreach load [$net getITerms] {
+    if { ![$load isInputSignal] } {
+      continue
     }
-    if { $registers > $most } {
-      set most $registers
-      set leaf_net $net
+    if { [[$load getMTerm] getName] eq "CLK" } {
+      incr registers
+    } elseif { [string match clkbuf* [[$load getInst] getName]] } {
+      lappend stack [[[$load getInst] findITerm Y] getNet]
     }
+  }
+  if { $registers > $most } {
+    set most $registers
+    set leaf_net $net
   }
 }
 if { $leaf_net eq {} } {
@@ -116,8 +114,8 @@ estimate_parasitics -placement
 # ------------------------------------------------------------------------------
 # Read-back
 # ------------------------------------------------------------------------------
-# Routing is skipped when the timer lacks a constraint, because a route costs
-# about two thirds of the flow.
+# Routing is skipped when the timer lacks a constraint, because routing takes
+# most of the flow's time.
 lassign [readback $::env(OBJECTS_DIR)/4_readback.sdc] figures missing
 readback_report $figures $missing $::env(REPORTS_DIR)/4_readback.txt
 if { [llength $missing] > 0 } {
