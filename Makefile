@@ -33,7 +33,7 @@ help:
 	@echo "make zcomp [CORNER=...] [WL=...]        comparator offset after trim, 16 mismatch seeds"
 	@echo "make zcal [CORNER=...] [WL=...]         replica on transistors, the logic's calibration on the model"
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
-	@echo "make flow                               tx_logic through the stock OpenROAD flow (about 30 CPU minutes)"
+	@echo "make flow                               tx_logic through the stock OpenROAD flow (about 18 CPU minutes)"
 	@echo "make layout-png                         doc/layout.png from the routed layout of make flow"
 	@echo "make budget                             energy and signal budget (numpy)"
 	@echo "make ser84 | driver | channel [CORNER=...]  block benches"

@@ -232,7 +232,7 @@ The further targets are listed below.
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
 | `make zcomp CORNER=... WL=...` | Comparator offset after trim over 16 mismatch samples |
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
-| `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 30 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
+| `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 18 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
 | `make layout-png` | `doc/layout.png`, the routed tx_logic drawn by KLayout from the GDS that `make flow` left |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
 | `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
