@@ -19,7 +19,7 @@ The slice is shown below at block level, with the logic as synthesised RTL besid
    logic (RTL)                              tx_top (transistors)
 ```
 
-The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six cores beside other jobs, ended SIGNOFF OPEN. It met 62 of the 68 rows of the specification, the three stretch rows and the pre-driver skew rows among them, passed 3 of 3 planted faults, and left the six rows of the logic's OpenROAD flow not measured, because the flow is not yet part of the product. Those rows and the layout fault stand in `signoff/pending`. Only SIGNOFF PASS as the last line of `signoff run` is signed off, so the design is not signed off. Every figure that the run before it, on commit 87caddc pinned to two cores (section 2), also measured came out the same, and the main rows are summarised below with their worst corner. `doc/datasheet.md` (`make datasheet`, from the run of 06ef785) gives every row at every corner with its margin, and section 2 the figures and CPU of the pinned run.
+The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six cores beside other jobs, ended SIGNOFF OPEN. It met 62 of the 68 rows of the specification, the three stretch rows and the pre-driver skew rows among them, passed 3 of 3 planted faults, and left the six rows of the logic's OpenROAD flow not measured, because the flow was not yet part of the product. The flow and its layout fault have been built since (design notes, section 21). Run outside the sign-off run with `make flow`, the flow routed tx_logic with no violation and met setup and hold at the slow and fast corners with a 5% derate (layout), and the fault was caught in a scratch sign-off run, but no whole sign-off run has included them yet. Only SIGNOFF PASS as the last line of `signoff run` is signed off, so the design is not signed off. Every figure that the run before it, on commit 87caddc pinned to two cores (section 2), also measured came out the same, and the main rows are summarised below with their worst corner. `doc/datasheet.md` (`make datasheet`, from the run of 06ef785) gives every row at every corner with its margin, and section 2 the figures and CPU of the pinned run.
 
 | Figure | Worst (corner) | Limit | Source |
 |---|---|---|---|
@@ -37,7 +37,7 @@ The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six
 | Statistical eye at 1e-12, height and width | 103.0 mV, 0.567 UI (ss, wire load 2x) | at least 40 mV, 0.40 UI | model estimate |
 | BER estimate at the eye centre | 10^-478 (ss) | at most 10^-12 (stretch) | model estimate |
 | Planted faults caught | 3 of 3 (circuit with a model row, circuit, logic) | every fault | schematic, model and RTL |
-| Route violations and slack of the logic | not measured | 0, at least 0 ns | layout (flow not in the product yet) |
+| Route violations and slack of the logic | not measured | 0, at least 0 ns | layout (flow not in that run) |
 
 A transistor lane compares 127 bits, which shows the path working and proves no low error rate. The statistical eye and the BER estimate hold only for the jitter and noise they assume: 0.3 ps rms of random jitter and 1 mV rms of noise, with the duty-cycle distortion and window skew measured on transistors.
 
@@ -232,6 +232,8 @@ The further targets are listed below.
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
 | `make zcomp CORNER=... WL=...` | Comparator offset after trim over 16 mismatch samples |
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
+| `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 18 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
+| `make layout-png` | `doc/layout.png`, the routed tx_logic drawn by KLayout from the GDS that `make flow` left |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
 | `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
 | `make margin-scan CORNER=... WL=... PRE=...` | Block runs, model parameters and the FIR search on the model, then a pass/fail map of every swing and post at one pre (the search's unless `PRE` is given) against 40 mV over 0.40 UI, written to `doc/margin_map.png`, and the bathtub of the statistical eye at the chosen taps with the measured jitter, written to `doc/bathtub.png` |
@@ -242,7 +244,7 @@ The further targets are listed below.
 
 `make datasheet` writes `doc/datasheet.md` and its plots from a sign-off run folder (`RUN=`, by default `build/signoff/kurbel_tx`, with `RUN_NOTE=` saying how the run was made).
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with its venv module (the Debian package python3-venv), and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the system packages it uses and runs `make check`, which installs the Python packages.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and Yosys with read_slang, Python 3 with its venv module (the Debian package python3-venv), OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad`, `yosys` and `klayout` on the path and a Python with the klayout module as `$PYTHON_EXE` for the logic's flow, and the sign-off tool `signoff`, which judges the benches against the locked limits in `signoff/kurbel_tx.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the system packages it uses and runs `make check`, which installs the Python packages.
 
 ## 4 Documents
 
