@@ -343,28 +343,36 @@ def captured_words(waves, vdd, lb_en_at, ignored=IGNORED, least=COMPARED, until=
 
 
 def word_errors(bits, slots, words, latency):
-    """Bit errors of the words against the stream at one latency in bits.
+    """Bit errors of the words against the stream at one latency in bits,
+    and the count of bits compared.
 
     The word taken in ck2g slot s holds stream bits s - latency to
-    s - latency + 7, lb0 first.
+    s - latency + 7, lb0 first. Bits that fall before the stream's first bit
+    or after its last are not compared.
     """
     bits = np.asarray(bits)
-    errors = 0
+    errors = compared = 0
     for slot, word in zip(slots, words):
         first = slot - latency
-        if first < 0 or first + 8 > bits.size:
-            return None
-        errors += int(np.count_nonzero(bits[first:first + 8] != word))
-    return errors
+        low, high = max(first, 0), min(first + 8, bits.size)
+        if high <= low:
+            continue
+        errors += int(np.count_nonzero(bits[low:high] != word[low - first:high - first]))
+        compared += high - low
+    return errors, compared
 
 
 def best_latency(bits, slots, words):
-    """Latency with the fewest errors, and those errors; ties go to the smallest."""
-    found = [(word_errors(bits, slots, words, latency), latency) for latency in LATENCY]
-    found = [(errors, latency) for errors, latency in found if errors is not None]
+    """Latency with the most matching bits, and its errors; ties go to the
+    smallest. A latency that pushes words out of the stream matches fewer."""
+    found = []
+    for latency in LATENCY:
+        errors, compared = word_errors(bits, slots, words, latency)
+        if compared:
+            found.append((errors - compared, latency, errors))
     if not found:
         raise BenchError("no latency fits the captured words into the stream")
-    errors, latency = min(found)
+    _, latency, errors = min(found)
     return latency, errors
 
 
@@ -392,22 +400,23 @@ def check_starts(bits, starts):
 
     starts holds (slots, words, unknown) for each start. A start whose own best
     latency differs from the first start's has slipped, and its errors are
-    counted at the first start's latency all the same.
+    counted at the first start's latency all the same. start_bits is the
+    smaller count of stream bits compared in one start.
     """
     reference, _ = best_latency(bits, starts[0][0], starts[0][1])
     figures = {"start_slips": 0, "start_errors": 0}
     compared = []
     for number, (slots, words, unknown) in enumerate(starts, 1):
         latency, _ = best_latency(bits, slots, words)
-        errors = word_errors(bits, slots, words, reference)
-        if errors is None:
-            raise BenchError(f"start {number} has words outside the stream")
+        errors, count = word_errors(bits, slots, words, reference)
+        if not count:
+            raise BenchError(f"start {number} compares no bit of the stream")
         figures[f"latency_bits_{number}"] = latency
-        figures[f"lb_bits_{number}"] = 8 * len(words)
+        figures[f"lb_bits_{number}"] = count
         figures[f"lb_errors_{number}"] = errors + unknown
         figures["start_slips"] += int(latency != reference)
         figures["start_errors"] += errors + unknown
-        compared.append(8 * len(words))
+        compared.append(count)
     figures["start_bits"] = min(compared)
     return figures
 

@@ -105,14 +105,33 @@ def test_best_latency_known(latency):
 
 def test_word_errors_counts_flipped_bits():
     slots, words, _ = capture(24, START, flips=[(8, 0), (12, 7), (12, 6)])
-    assert lbpath.word_errors(BITS, slots, words, 24) == 3
+    assert lbpath.word_errors(BITS, slots, words, 24) == (3, 8 * len(words))
     assert lbpath.best_latency(BITS, slots, words) == (24, 3)
 
 
-def test_word_errors_outside_the_stream():
+def test_word_errors_compare_only_stream_bits():
     slots, words, _ = capture(24, START)
-    assert lbpath.word_errors(BITS, slots, words, 200) is None
-    assert lbpath.word_errors(BITS[:100], slots, words, 24) is None
+    assert lbpath.word_errors(BITS, slots, words, 200) == (0, 0)
+    # the stream ends 3 bits into the third word
+    end = slots[2] - 24 + 3
+    assert lbpath.word_errors(BITS[:end], slots, words, 24) == (0, 19)
+    # the stream starts 3 bits into the first word, so 5 of its bits count
+    _, compared = lbpath.word_errors(BITS, slots, words, slots[0] + 3)
+    assert compared == 5 + 8 * (len(words) - 1)
+
+
+def test_best_latency_prefers_matches_over_fewer_compared_bits():
+    # near the end of a short stream a wrong latency compares fewer bits and
+    # may make fewer errors, but the right one matches more
+    slots, words, _ = capture(24, START)
+    end = slots[-1] - 24 + 8
+    assert lbpath.best_latency(BITS[:end], slots, words) == (24, 0)
+
+
+def test_best_latency_with_nothing_compared_fails():
+    slots, words, _ = capture(24, START)
+    with pytest.raises(lbpath.BenchError):
+        lbpath.best_latency(BITS[:0], slots, words)
 
 
 def test_clean_starts_pass():
@@ -168,8 +187,8 @@ FIRST_END = lbpath.T0 + 18 * WORD
 SECOND_RISE = lbpath.T0 + 21 * WORD + lbpath.PERIOD
 
 
-def one_run_starts(**kwargs):
-    waves = capture_waves(24, FIRST_RISE, words=36, **kwargs)
+def one_run_starts(latency=24, **kwargs):
+    waves = capture_waves(latency, FIRST_RISE, words=36, **kwargs)
     return [lbpath.captured_words(waves, VDD, FIRST_RISE, until=FIRST_END),
             lbpath.captured_words(waves, VDD, SECOND_RISE)]
 
@@ -228,6 +247,45 @@ def test_one_run_slip_in_the_second_start_fails():
     assert figures["latency_bits_2"] == 23
     assert figures["lb_errors_1"] == 0
     assert figures["lb_errors_2"] > 8
+
+
+def test_start_bits_count_the_compared_bits():
+    first, second = one_run_starts()
+    figures = lbpath.check_starts(BITS, [first, second])
+    assert figures["lb_bits_1"] == 8 * len(first[1])
+    assert figures["lb_bits_2"] == 8 * len(second[1])
+    assert figures["start_bits"] == 8 * min(len(first[1]), len(second[1]))
+
+
+def test_short_stream_lowers_the_second_start_bits():
+    first, second = one_run_starts()
+    # the stream ends 3 bits into the sixth word of the second start
+    end = second[0][5] - 24 + 3
+    figures = lbpath.check_starts(BITS[:end], [first, second])
+    assert figures["lb_bits_1"] == 8 * len(first[1])
+    assert figures["lb_bits_2"] == 5 * 8 + 3
+    assert figures["start_bits"] == 43
+    assert figures["start_errors"] == 0
+
+
+def test_late_stream_lowers_the_first_start_bits():
+    # at this latency the first compared word reaches 3 bits before the stream
+    slots = one_run_starts()[0][0]
+    latency = slots[0] + 3
+    first, second = one_run_starts(latency=latency)
+    figures = lbpath.check_starts(BITS, [first, second])
+    assert figures["latency_bits_1"] == figures["latency_bits_2"] == latency
+    assert figures["lb_bits_1"] == 5 + 8 * (len(first[1]) - 1)
+    assert figures["lb_bits_2"] == 8 * len(second[1])
+    assert figures["start_bits"] == figures["lb_bits_1"]
+    assert figures["start_errors"] == 0
+
+
+def test_start_with_no_stream_bit_fails():
+    first, second = one_run_starts()
+    end = second[0][0] - 24
+    with pytest.raises(lbpath.BenchError, match="start 2"):
+        lbpath.check_starts(BITS[:end], [first, second])
 
 
 def test_too_short_window_fails():
