@@ -64,8 +64,20 @@ EN_RISES  = (EN_FIRST, EN_FIRST + PERIOD + EN_CYCLES * WORD)
 EN_FALL   = EN_FIRST + PERIOD + WINDOW
 ENDS      = (EN_FALL, EN_RISES[1] + WINDOW)
 TSTOP     = ENDS[-1]
-MAX_STEP  = 2.5e-12
 TIMEOUT   = 1800
+
+# Maximum time step by process card. At ff the fastest nodes and latch loops
+# of the deck resolve within 2.4 to 4.7 ps, and with 5 ps steps and these
+# breakpoint-free sources the fast deck stopped at a different place in every
+# trial (design notes, section 23), so ff keeps 2.5 ps.
+MAX_STEP  = {"tt": 5e-12, "ss": 5e-12, "ff": 2.5e-12}
+
+# The steps sum to a time a few ulp short of TSTOP, and ngspice then tries a
+# last step of about 1e-22 s, on which no Newton iteration converges. A
+# source corner END_STEP before the end forces a breakpoint there, so the
+# last steps are fractions of END_STEP; its other corner lies past the end.
+END_STEP  = 2e-12
+
 FIRE      = -1           # the pmos StrongARM fires on the falling ckf
 LATENCY   = range(0, 96) # bits from the mux input lanes to the captured word
 
@@ -189,6 +201,14 @@ PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLER_PHASES = ("cks0", "cks90", "cks180", "cks270")
 
 
+def max_step(corner):
+    """Maximum time step of the deck at this corner's process card."""
+    try:
+        return MAX_STEP[corner["process"]]
+    except KeyError:
+        raise BenchError(f"no time step for process {corner['process']!r}") from None
+
+
 def deck(corner, bits, data_file, ckbuf_ports=None):
     vdd = corner["vdd"]
     text = [f"* lbpath {corner['name']} wl={corner['wl']:g} lb_en rises at "
@@ -200,7 +220,10 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
     text.append(".include kitcells.sp")
 
     # the supply ramps from zero because the latch loops give no DC solution
-    text.append("Vdd vdd 0 pwl(0 0 50p {vdd})\nVss vss 0 0\n")
+    text.append("Vdd vdd 0 pwl(0 0 50p {vdd})\nVss vss 0 0")
+    text.append(f"Vend end 0 pwl(0 0 {(TSTOP - END_STEP) * 1e12:.3f}p 0 "
+                f"{(TSTOP + END_STEP) * 1e12:.3f}p 0)\n"
+                "Rend end 0 1k\n")
 
     text.append("* clock phases")
     for k, name in enumerate(PHASES):
@@ -275,7 +298,7 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
 .options klu
 .control
 set numdgt=15
-tran 0.5p {TSTOP * 1e9:.4f}n 0 {MAX_STEP * 1e12:.1f}p
+tran 0.5p {TSTOP * 1e9:.4f}n 0 {max_step(corner) * 1e12:.1f}p
 wrdata {data_file} {vectors}
 quit
 .endc
@@ -557,6 +580,7 @@ def run(corner, folder, use_ckbuf):
                     for block, count in count_instances().items()})
     figures["lb_en_off_ps"] = (rises[1] - falls[0]) * 1e12
     figures["simulated_ui"] = TSTOP / UI
+    figures["max_step_ps"] = max_step(corner) * 1e12
     figures["cpu_s"] = cpu
     return figures
 

@@ -386,6 +386,53 @@ def test_pwl_bits_edges():
     assert all(b > a for a, b in zip(times, times[1:]))
 
 
+def fake_corner(process):
+    return {"name": process, "process": process, "wl": 1.0, "vdd": VDD,
+            "header": ["* corner header"], "netlist": "cells.spice"}
+
+
+def deck_lines(process):
+    ports = ["ck0", "ck90", "ck180", "ck270", "cks0", "cks90", "cks180", "cks270", "lb_en",
+             "ckb0", "ckb90", "ckb180", "ckb270", "cksb0", "cksb90", "cksb180", "cksb270",
+             "vdd", "vss"]
+    text = lbpath.deck(fake_corner(process), BITS, "wave.txt", ports)
+    return text.replace("\n+", " ").splitlines()
+
+
+def spice_seconds(word):
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+@pytest.mark.parametrize("process, step", [("tt", 5e-12), ("ss", 5e-12), ("ff", 2.5e-12)])
+def test_deck_step_by_process(process, step):
+    tran = [line.split() for line in deck_lines(process) if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert spice_seconds(tran[0][2]) == pytest.approx(lbpath.TSTOP)
+    assert spice_seconds(tran[0][4]) == pytest.approx(step)
+
+
+def test_deck_unknown_process_fails():
+    with pytest.raises(lbpath.BenchError, match="nokit"):
+        deck_lines("nokit")
+
+
+def test_deck_breaks_before_the_end():
+    # one source corner END_STEP before the stop time and none closer to it
+    lines = deck_lines("tt")
+    corners = []
+    for line in lines:
+        if " pwl(" in line.lower() and not line.startswith("B"):
+            inside = line[line.lower().index("pwl(") + 4:line.rindex(")")].split()
+            corners += [spice_seconds(word) for word in inside[0::2]]
+    end = [line for line in lines if line.startswith("Vend ")]
+    assert len(end) == 1
+    assert lbpath.END_STEP >= 1e-12
+    before = [t for t in corners if t < lbpath.TSTOP - 1e-15]
+    assert max(before) == pytest.approx(lbpath.TSTOP - lbpath.END_STEP)
+    assert not [t for t in corners if abs(t - lbpath.TSTOP) < 1e-15]
+
+
 def test_lane_bits_hold_one_cycle():
     assert lbpath.lane_bits([1, 0, 0, 1, 0, 1, 1, 0], 0) == [1, 1, 1, 1, 0, 0, 0, 0]
     assert lbpath.lane_bits([1, 0, 0, 1, 0, 1, 1, 0], 3) == [1, 1, 1, 1, 0, 0, 0, 0]
