@@ -305,9 +305,9 @@ The first lane cost 4.9 to 5.6 CPU seconds a simulated UI at a 2.5 ps step (9.9 
 | shorter start and tails, 218 to 195 UI | 11% less | yes | 2.8, 12.3 |
 | phase and bit sources without breakpoints | 26% less at tt, stopped at ff | no | 12.2 |
 | phase edges on a common grid | 15% less at ff | no | 12.2 |
-| 5 ps step in the loopback start deck | stopped at tt and ff | no | this section |
+| 5 ps step in the loopback start deck | 38 and 43% less at tt and ss, stopped at ff | tt and ss | 23 |
 
-Device evaluation is 92% of the CPU, at about 9 µs a device and Newton iteration, so one CPU second a bit would need a quarter of the devices or of the iterations. The driver and pre-driver hold 1,937 of the lane's 3,988 instances and no element of them merges without changing the circuit (section 4.15), so the lane cost stays in the pending list. The loopback start bench was run at tt and ff with a 5 ps step in place of 2.5 ps: the typical run stopped at 6.6 ns on a time step too small and the fast one on a singular matrix in tx_lbdes, so it keeps 2.5 ps.
+Device evaluation is 92% of the CPU, at about 9 µs a device and Newton iteration, so one CPU second a bit would need a quarter of the devices or of the iterations. The driver and pre-driver hold 1,937 of the lane's 3,988 instances and no element of them merges without changing the circuit (section 4.15), so the lane cost stays in the pending list. The loopback start bench first stopped at a 5 ps step at tt and ff. It now runs at 5 ps at tt and ss and keeps 2.5 ps at ff (section 23).
 
 ### 12.5 One model binary
 
@@ -511,3 +511,76 @@ The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 with th
 The first runs used 40% core utilisation and a placement density of 0.60. Detailed routing then left 886 violations after its first pass, which took 9.5 minutes, and was stopped. At 35% utilisation, a density of 0.45 and routing layers M2 to M5, the first pass left 1,093 to 1,152 violations and later passes reached 0. One whole run of the flow bench (4,724 instances, one thread) took 1,797 CPU s, of which detailed routing took 1,188 s, against the 12 CPU minutes of the flow's budget in the architecture, section 6. A stock run of the kit's small reference design on this machine routed 417 instances in 104 CPU s, so the router's cost per instance is the same. Reusing the pin access that global routing stored, a power grid without M2 rails and routing only up to M5 together took about a quarter off detailed routing, and a lower placement density did not help, so no setting tried so far brings the flow within budget.
 
 That run met all six flow rows (layout): 0 route violations, setup and hold slack of +0.0115 and +0.0126 ns at the slow corner and +0.0297 and +0.0089 ns at the fast corner, and a derate of 5%. The layout fault, a derate set on cells alone, gave 0% on the derate row in a patched copy with the other rows met. The loopback word leaves the logic a 60 ps capture window at the slow corner, which standard-Vt registers behind the clock tree could not meet, so the flow makes the eight capture registers and the eight d8 launch registers SLVT after the tree is built and clocks the capture registers from the clk2g pin ahead of the tree. That step needs its own review before the flow joins the run. The layout fault reruns the flow, so the flow and its fault would add about 60 CPU minutes to a run that is already over its budget. Both stay out of the sign-off run until a whole clean-clone run with them has passed, and the flow rows and the layout fault stand in `signoff/pending`.
+
+## 23 Loopback start at a 5 ps step
+
+The loopback start bench (`benches/lbpath.py`) ran at a 2.5 ps maximum step because a 5 ps step stopped it at tt and ff (section 12.4). Two causes were found. The typical stop was a last step of about 1e-22 s at the end of the run, which a breakpoint before the stop time now prevents. The fast stop comes from nets and latch loops that resolve within one 5 ps step at ff, and no change of the deck made the fast deck run through reliably at 5 ps. The bench therefore runs at 5 ps at tt and ss and keeps 2.5 ps at ff.
+
+### 23.1 Last step of a run
+
+The typical stop at 6.6 ns was reproduced at 5 ps with the bench of commit 68205a7, whose first deck ended at 6.6 ns. The last accepted time point lay 9.8e-23 s short of the stop time, because ngspice sums the steps with rounding, and ngspice then tried a step of that length. No Newton iteration converged on that step, and the run ended on "timestep too small" at vdd#branch. A 1 ps trial of the present deck at ff ended the same way, 5.2e-23 s short of 3.2 ns, at vss#branch. The deck now holds a source corner 2 ps before the stop time (`Vend`), so ngspice lands on a breakpoint there and ends with steps of 0.2 to 0.8 ps. The first deck of 68205a7 with that corner added ran to its end at tt.
+
+### 23.2 Fast corner
+
+At ff the present deck stopped at 2.618 ns at a 5 ps step. The stop falls in the first start, with lb_en high, while ck0 rose and the SR latch of sampler 2 switched, and not in the lb_en-low gap between the starts. ngspice cut the step from 5 ps to 6e-24 s and ended on "timestep too small" at node ck90, which is only the first unknown in its node order to fail the test. At the last retry every node voltage and device value was NaN (`show all`), the first NaN appeared at this step (`set ngdebug`), and 40 Newton iterations a step gave the same stop at the same time.
+
+A 1 ps run of the fast deck to 3.2 ns with every node saved gives the edges below, from 10 to 90% of the supply. A 5 ps step spans each of these edges, and the deck's sources have no corners at which ngspice would shorten the step.
+
+| Nets at ff | Edge |
+|---|---|
+| ckd0 and ckd2, sampler clock outputs that tx_lbdes does not use | 2.4 ps |
+| ckd3, lbin, clkb of the kit capture flops | 3.2 to 4.2 ps |
+| sampler clocks ckf, bench phases ck0 to cks270 | 3.9 to 4.7 ps |
+| qn0 to qn7, SR latch outputs opb and omb | 4.5 to 4.7 ps |
+
+The trials below were single runs of the whole deck at ff and a 5 ps step (schematic). Each stopped at another place. Where ngspice reported a singular matrix, it named the internal drain node of a gate-load device (drain, source and bulk on one rail) in tx_ckbuf or tx_lbsamp, or a flop of tx_lbdes, which is where the factorization first met the failed values and not where they arose.
+
+| Trial at ff | Result |
+|---|---|
+| deck as it was | stopped at 2.618 ns |
+| 40 Newton iterations a step (itl4) | stopped at 2.618 ns |
+| damped trapezoidal integration (xmu 0.45) | stopped at 2.03 ns |
+| Gear integration | stopped at 0.35 ns in tx_ckbuf |
+| pulse and PWL sources, with breakpoints | stopped at 1.41 ns in tx_lbsamp |
+| no 100 Ω resistor behind the bench sources | ran through at -40 °C, stopped at 1.95 ns at -39 °C |
+| 1 fF on each bench phase net | stopped at 6.04 ns in tx_lbdes at -40 °C, at 0.56 ns at -39 °C |
+| tt at 25 and 26 °C, ss at 125 and 126 °C | ran through |
+
+tx_ckbuf with the eight bench phase stages alone stops in the same way at ff. It was run for 100 ns with the timing of every source shifted in eight steps from 0 to 2.59 ps, with the results below.
+
+| Reduced deck at ff, 100 ns | Stopped | Time points of a whole run |
+|---|---|---|
+| 5 ps, as in the deck | 4 of 8 | 20,000 |
+| 4 ps | 1 of 8 | 25,000 |
+| 2.5 ps | 0 of 1 | 40,000 |
+| 5 ps, trtol 1 | 8 of 8 | |
+| 5 ps, Gear of order 2 | 7 of 8 | |
+| 5 ps, cshunt 1e-18 F | 6 of 8 | |
+| 5 ps, no 100 Ω resistor | 3 of 8 | |
+| 5 ps, gate-load devices of tx_ckbuf as capacitors | 2 of 8 | |
+| 5 ps, INVx1 bench drivers | 1 of 8 | |
+| 5 ps, 1 fF on each bench phase net | 0 of 8 | 20,000 |
+| 5 ps, pulse sources with 10 or 15 ps edges | 0 of 16 | 38,400 |
+
+The step, not one node, sets the failure. The bench phases are the fastest nets of the reduced deck, and loading them made it run through, but the whole deck holds faster nets than the bench phases and still stopped with that load. Pulse sources put a corner every 7.8 ps, and ngspice restarts at a tenth of the step after each, as in the lane and loopback decks, but they need as many time points as 2.5 ps does. A 4 ps step still stopped one reduced run in eight. At ff the bench therefore keeps 2.5 ps, which ran through in every sign-off run.
+
+### 23.3 Runs
+
+Each corner below was run twice side by side, as the bench of bc17a99 at 2.5 ps and as the present bench through `signoff sim`, with other jobs on the machine (schematic, single runs). CPU is that of ngspice.
+
+| Corner | Step | Errors | Slips | Latency of both starts | Sampler clock offset | Re-latch setup and hold | Word setup and hold | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.5 ps | 0 | 0 | 17 bits | -0.182 UI | 91.9 and 85.6 ps | 323.7 and 173.2 ps | 385.3 s |
+| tt | 5 ps | 0 | 0 | 17 bits | -0.177 UI | 92.1 and 85.0 ps | 321.3 and 175.3 ps | 238.2 s |
+| ss | 2.5 ps | 0 | 0 | 17 bits | -0.296 UI | 74.5 and 98.3 ps | 285.9 and 210.2 ps | 418.4 s |
+| ss | 5 ps | 0 | 0 | 17 bits | -0.297 UI | 74.6 and 98.2 ps | 284.7 and 211.2 ps | 237.8 s |
+| ss, wire load 2x | 2.5 ps | 0 | 0 | 18 bits | -0.287 UI | 57.0 and 110.5 ps | 272.0 and 222.4 ps | 392.6 s |
+| ss, wire load 2x | 5 ps | 0 | 0 | 18 bits | -0.285 UI | 57.2 and 110.1 ps | 271.0 and 223.5 ps | 244.8 s |
+| ff | 2.5 ps, bc17a99 | 0 | 0 | 17 bits | -0.102 UI | 101.6 and 77.0 ps | 346.5 and 151.0 ps | 479.9 s |
+| ff | 2.5 ps | 0 | 0 | 17 bits | -0.102 UI | 101.6 and 77.0 ps | 346.5 and 151.0 ps | 491.1 s |
+
+Every run compared 64 bits in each start. The 5 ps runs halve the time points (2,435 against 4,837 at tt) and take 38 to 43% less CPU, because each point costs about a fifth more. At tt, ss and ff the bench took 967 CPU s (16.1 CPU minutes) against 1,284 s beside it at 2.5 ps, still over the 14 CPU minutes of the architecture, section 6, and ff is half of it. The deck's length is set by its two starts of eleven words and the gap between them, and it holds no block that stands still in this mode without loading the path. The second start inside the loopback deck would cost about 96 UI more there, about 310 CPU s a corner at the 3.3 CPU s a UI of the last pinned loopback runs, or about 940 CPU s at the three corners against 967 here. That is no clear gain, so the second start stays in this deck.
+
+### 23.4 Compared bits
+
+`start_bits` was eight times the number of captured words, so a word outside the stream stopped the bench instead of lowering the count. Each start now compares only the bits of its words that lie in the sent stream, `lb_bits_1` and `lb_bits_2` are those counts, and `start_bits` is the smaller. The latency search takes the latency with the most matching bits, so a latency that pushes words out of the stream is not chosen for its fewer errors. A start that compares no bit stops the bench.
