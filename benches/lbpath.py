@@ -64,8 +64,20 @@ EN_RISES  = (EN_FIRST, EN_FIRST + PERIOD + EN_CYCLES * WORD)
 EN_FALL   = EN_FIRST + PERIOD + WINDOW
 ENDS      = (EN_FALL, EN_RISES[1] + WINDOW)
 TSTOP     = ENDS[-1]
-MAX_STEP  = 2.5e-12
 TIMEOUT   = 1800
+
+# Maximum time step by process card. At ff the fastest nodes and latch loops
+# of the deck resolve within 2.4 to 4.7 ps, and with 5 ps steps and these
+# breakpoint-free sources the fast deck stopped at a different place in every
+# trial (design notes, section 23), so ff keeps 2.5 ps.
+MAX_STEP  = {"tt": 5e-12, "ss": 5e-12, "ff": 2.5e-12}
+
+# The steps sum to a time a few ulp short of TSTOP, and ngspice then tries a
+# last step of about 1e-22 s, on which no Newton iteration converges. A
+# source corner END_STEP before the end forces a breakpoint there, so the
+# last steps are fractions of END_STEP; its other corner lies past the end.
+END_STEP  = 2e-12
+
 FIRE      = -1           # the pmos StrongARM fires on the falling ckf
 LATENCY   = range(0, 96) # bits from the mux input lanes to the captured word
 
@@ -189,6 +201,14 @@ PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLER_PHASES = ("cks0", "cks90", "cks180", "cks270")
 
 
+def max_step(corner):
+    """Maximum time step of the deck at this corner's process card."""
+    try:
+        return MAX_STEP[corner["process"]]
+    except KeyError:
+        raise BenchError(f"no time step for process {corner['process']!r}") from None
+
+
 def deck(corner, bits, data_file, ckbuf_ports=None):
     vdd = corner["vdd"]
     text = [f"* lbpath {corner['name']} wl={corner['wl']:g} lb_en rises at "
@@ -200,7 +220,10 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
     text.append(".include kitcells.sp")
 
     # the supply ramps from zero because the latch loops give no DC solution
-    text.append("Vdd vdd 0 pwl(0 0 50p {vdd})\nVss vss 0 0\n")
+    text.append("Vdd vdd 0 pwl(0 0 50p {vdd})\nVss vss 0 0")
+    text.append(f"Vend end 0 pwl(0 0 {(TSTOP - END_STEP) * 1e12:.3f}p 0 "
+                f"{(TSTOP + END_STEP) * 1e12:.3f}p 0)\n"
+                "Rend end 0 1k\n")
 
     text.append("* clock phases")
     for k, name in enumerate(PHASES):
@@ -275,7 +298,7 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
 .options klu
 .control
 set numdgt=15
-tran 0.5p {TSTOP * 1e9:.4f}n 0 {MAX_STEP * 1e12:.1f}p
+tran 0.5p {TSTOP * 1e9:.4f}n 0 {max_step(corner) * 1e12:.1f}p
 wrdata {data_file} {vectors}
 quit
 .endc
@@ -343,28 +366,36 @@ def captured_words(waves, vdd, lb_en_at, ignored=IGNORED, least=COMPARED, until=
 
 
 def word_errors(bits, slots, words, latency):
-    """Bit errors of the words against the stream at one latency in bits.
+    """Bit errors of the words against the stream at one latency in bits,
+    and the count of bits compared.
 
     The word taken in ck2g slot s holds stream bits s - latency to
-    s - latency + 7, lb0 first.
+    s - latency + 7, lb0 first. Bits that fall before the stream's first bit
+    or after its last are not compared.
     """
     bits = np.asarray(bits)
-    errors = 0
+    errors = compared = 0
     for slot, word in zip(slots, words):
         first = slot - latency
-        if first < 0 or first + 8 > bits.size:
-            return None
-        errors += int(np.count_nonzero(bits[first:first + 8] != word))
-    return errors
+        low, high = max(first, 0), min(first + 8, bits.size)
+        if high <= low:
+            continue
+        errors += int(np.count_nonzero(bits[low:high] != word[low - first:high - first]))
+        compared += high - low
+    return errors, compared
 
 
 def best_latency(bits, slots, words):
-    """Latency with the fewest errors, and those errors; ties go to the smallest."""
-    found = [(word_errors(bits, slots, words, latency), latency) for latency in LATENCY]
-    found = [(errors, latency) for errors, latency in found if errors is not None]
+    """Latency with the most matching bits, and its errors; ties go to the
+    smallest. A latency that pushes words out of the stream matches fewer."""
+    found = []
+    for latency in LATENCY:
+        errors, compared = word_errors(bits, slots, words, latency)
+        if compared:
+            found.append((errors - compared, latency, errors))
     if not found:
         raise BenchError("no latency fits the captured words into the stream")
-    errors, latency = min(found)
+    _, latency, errors = min(found)
     return latency, errors
 
 
@@ -392,22 +423,23 @@ def check_starts(bits, starts):
 
     starts holds (slots, words, unknown) for each start. A start whose own best
     latency differs from the first start's has slipped, and its errors are
-    counted at the first start's latency all the same.
+    counted at the first start's latency all the same. start_bits is the
+    smaller count of stream bits compared in one start.
     """
     reference, _ = best_latency(bits, starts[0][0], starts[0][1])
     figures = {"start_slips": 0, "start_errors": 0}
     compared = []
     for number, (slots, words, unknown) in enumerate(starts, 1):
         latency, _ = best_latency(bits, slots, words)
-        errors = word_errors(bits, slots, words, reference)
-        if errors is None:
-            raise BenchError(f"start {number} has words outside the stream")
+        errors, count = word_errors(bits, slots, words, reference)
+        if not count:
+            raise BenchError(f"start {number} compares no bit of the stream")
         figures[f"latency_bits_{number}"] = latency
-        figures[f"lb_bits_{number}"] = 8 * len(words)
+        figures[f"lb_bits_{number}"] = count
         figures[f"lb_errors_{number}"] = errors + unknown
         figures["start_slips"] += int(latency != reference)
         figures["start_errors"] += errors + unknown
-        compared.append(8 * len(words))
+        compared.append(count)
     figures["start_bits"] = min(compared)
     return figures
 
@@ -548,6 +580,7 @@ def run(corner, folder, use_ckbuf):
                     for block, count in count_instances().items()})
     figures["lb_en_off_ps"] = (rises[1] - falls[0]) * 1e12
     figures["simulated_ui"] = TSTOP / UI
+    figures["max_step_ps"] = max_step(corner) * 1e12
     figures["cpu_s"] = cpu
     return figures
 
