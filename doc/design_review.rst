@@ -407,3 +407,60 @@ and their rows say so.
        from the mux output that feeds it.
      - The own rows eye_agreement_precursor and precursor_prbs7_bits at tt
        (design notes, section 17).
+
+5 Review of the flow, margin map, faults and datasheet work
+===========================================================
+
+The work on the logic's flow, the margin map, the faults and the datasheet
+was reviewed by reading the flow's runs and the benches' analysis code, by a
+pinned two-core clean-clone run and by a trial of the README's commands on a
+fresh clone. The table below gives the findings mended so far. R33, R34,
+R35, R37 and R38 of the same review are mended by later work and are added
+here with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The flow met its six rows outside the sign-off run but took 1,797 CPU
+       s, and with its fault it would have taken a two-core run that already
+       needed 92.1 minutes close to CI's 120-minute stop. The lane deck
+       evaluated the loopback samplers and tx_lbdes, which stand still while
+       lb_en is low, the loopback deck evaluated the idle driver, and the
+       loopback start deck ran at a 2.5 ps step.
+     - Blocks a binding row
+     - Each deck holds the blocks that its mode uses, and the figures of the
+       blocks left out come from operating points or short runs in the
+       deck's state (design notes, section 22). The loopback start deck runs
+       at a 5 ps step at tt and ss, with a breakpoint before its stop time,
+       and keeps 2.5 ps at ff (section 23). The code map of the logic is
+       computed instead of looked up (section 9.7), and the flow reads its
+       constraints back after the clock tree and stops there when one is
+       missing, so the layout fault costs the flow up to the clock tree
+       (section 21).
+     - The six flow rows and fault_layout in the sign-off run, the test of
+       the derived decks in ``tests/test_netlist.py``, and one clean-clone
+       run pinned to two cores with its CPU by bench against the budget table
+       (README, section 2). What stays over budget is in the pending list.
+   * - R39
+     - The loopback bench took the sampler with the largest clock offset and
+       only then added the aperture, so offsets of +3, -7, +5 and -2 ps with
+       an 11.73 ps aperture printed 0.076 UI where the worst sampler sits at
+       0.268 UI. The mission energy window ran about 9 UI past the sent bits,
+       and the compared-bit figures were the constant 127.
+     - Makes a figure untrue
+     - Each sampler's offset is its clock offset plus the aperture, and the
+       worst is taken after that. The energy window lies in launch time over
+       the sent bits, and every bit count is the count of bits compared.
+     - ``tests/test_lane.py`` and ``tests/test_lane_analysis.py`` with the
+       offsets above (0.268 UI) and their mirror, a synthetic supply current
+       in launch time, and short streams that lower the counts of the lane
+       and loopback benches, with the same for the pre-cursor and loopback
+       start benches in ``tests/test_precursor.py`` and
+       ``tests/test_lbpath.py``.
