@@ -456,8 +456,9 @@ def window(data_edges, clock_edges):
 
 
 def timing(waves, vdd, settled, until=None):
-    """Sampling offset, tx_lbdes re-latch and word margins between settled
-    and until (the end of the run when None)."""
+    """Clock offset of each sampler, the aperture not added, and the tx_lbdes
+    re-latch and word margins between settled and until (the end of the run
+    when None)."""
     t = waves["time"]
     until = t[-1] if until is None else min(until, t[-1])
     half = vdd / 2
@@ -478,9 +479,9 @@ def timing(waves, vdd, settled, until=None):
             offset = txmeas.sample_offset(data, clocks, UI)
         except txmeas.MeasureError as error:
             raise BenchError(f"sampler {k}: {error}") from None
-        result[f"sample_offset_ui_{k}"] = offset
+        result[f"clock_offset_ui_{k}"] = offset
         offsets.append(offset)
-    result["sample_offset_ui"] = max(offsets, key=abs)
+    result["clock_offset_ui"] = max(offsets, key=abs)
 
     setups, holds = [], []
     for k in range(4):
@@ -507,7 +508,7 @@ def worst_timing(results):
     worst = {}
     for key in results[0]:
         values = [result[key] for result in results]
-        if key.startswith("sample_offset"):
+        if key.startswith("clock_offset"):
             worst[key] = max(values, key=abs)
         else:
             worst[key] = min(values)

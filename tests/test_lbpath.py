@@ -335,7 +335,7 @@ def timing_waves():
 
 def test_timing_of_a_known_path():
     result = lbpath.timing(timing_waves(), VDD, 1e-9)
-    assert result["sample_offset_ui"] == pytest.approx(FIRE_LATE / UI, abs=0.02)
+    assert result["clock_offset_ui"] == pytest.approx(FIRE_LATE / UI, abs=0.02)
     assert result["lbdes_setup_ps"] == pytest.approx(RELATCH_SETUP * 1e12, abs=2)
     assert result["lbdes_hold_ps"] == pytest.approx((lbpath.PERIOD - RELATCH_SETUP) * 1e12, abs=2)
     assert result["word_setup_ps"] == pytest.approx(WORD_SETUP * 1e12, abs=2)
@@ -361,12 +361,12 @@ def test_timing_ends_at_the_window():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_timing_in_both_orders(order):
-    results = [{"sample_offset_ui": -0.12, "lbdes_setup_ps": 30.0, "lbdes_hold_ps": 80.0},
-               {"sample_offset_ui": 0.08, "lbdes_setup_ps": 45.0, "lbdes_hold_ps": 20.0}]
+    results = [{"clock_offset_ui": -0.12, "lbdes_setup_ps": 30.0, "lbdes_hold_ps": 80.0},
+               {"clock_offset_ui": 0.08, "lbdes_setup_ps": 45.0, "lbdes_hold_ps": 20.0}]
     if order:
         results.reverse()
     worst = lbpath.worst_timing(results)
-    assert worst == {"sample_offset_ui": -0.12, "lbdes_setup_ps": 30.0, "lbdes_hold_ps": 20.0}
+    assert worst == {"clock_offset_ui": -0.12, "lbdes_setup_ps": 30.0, "lbdes_hold_ps": 20.0}
 
 
 # ------------------------------------------------------------------------------
