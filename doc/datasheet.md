@@ -13,18 +13,18 @@ The run that every figure comes from is described in the table below.
 | Item | Value |
 |---|---|
 | Run folder | `build/signoff/kurbel_tx` |
-| Run | whole sign-off run, .ci/run (make check) on a clean clone of commit 06ef785 with an empty HOME and CI=true, on six cores (taskset -c 2-7) beside other jobs, on 2026-12-21 |
+| Run | whole sign-off run, .ci/run (make check) on a clean clone of commit 3205b42 with a copy of the shared documents beside it, an empty HOME and CI=true, pinned to two cores with taskset -c 0,1, on 2026-12-21 |
 | Configuration | `signoff/kurbel_tx.toml`, which includes `signoff/kurbel_tx.limits.toml` |
-| Report | `report.json` of signoff 1.6c, design kurbel_tx, with the hashes of 13 input files |
+| Report | `report.json` of signoff 1.6c, design kurbel_tx, with the hashes of 14 input files |
 | Date | not recorded in the report |
-| Verdict | SIGNOFF OPEN |
-| Rows met | 62 of 68 |
+| Verdict | SIGNOFF PASS |
+| Rows met | 68 of 68 |
 | Stretch rows met, which gate nothing | 3 of 3 |
-| Rows open on the pending list | 6 |
-| Rows not measured | 6 |
+| Rows open on the pending list | 0 |
+| Rows not measured | 0 |
 | Checks not run | none |
 
-The verdict SIGNOFF OPEN means that every item that failed stands in the pending list. Only SIGNOFF PASS as the last line of `signoff run` is signed off.
+The verdict SIGNOFF PASS means that every check passed or had nothing to judge. Only SIGNOFF PASS as the last line of `signoff run` is signed off.
 
 The checks of the report are listed below.
 
@@ -35,10 +35,10 @@ The checks of the report are listed below.
 | liberty | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: the transistor blocks are judged by their own benches and by the real-number lane model, not by Liberty |
 | arcs | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: the transistor blocks are judged by their own benches and by the real-number lane model, not by Liberty |
 | reference | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: the transistor blocks are judged by their own benches and by the real-number lane model, not by Liberty |
-| spec | open | 65 |  |
+| spec | pass | 65 |  |
 | rebuilt | n/a | 0 | no [[rebuilt]] view is listed |
 | goals | n/a | 0 | no [[goal]] has a bound |
-| faults | pass | 3 |  |
+| faults | pass | 4 |  |
 
 ## 2 Specification
 
@@ -67,9 +67,9 @@ The rows of the locked specification are listed below.
 | `lane_prbs7_errors_tt` PRBS7 bit errors at the far end, 16 Gb/s, typical (transistors) | at most 0 | bits | 0 |  |  |  | 0 at tt | lane | schematic | met |
 | `lane_prbs7_bits` PRBS7 bits compared at the far end, 16 Gb/s (transistors) | at least 127 | bits | 127 | 127 |  | 127 | 0 at tt | lane | schematic | met |
 | `lane_prbs7_errors` PRBS7 bit errors at the far end, 16 Gb/s (transistors) | at most 0 | bits | 0 | 0 |  | 0 | 0 at tt | lane | schematic | met |
-| `far_eye_mask` far-end eye height over 0.40 UI with the model-chosen taps (transistors) | at least 40 | mV |  | 98.67 |  |  | +58.67 at ss | lane | schematic | met |
-| `eye_agreement` far-end eye height, model against transistors | at most 20 | % | 1.726 | 2.881 |  | 0.03326 | +17.12 at ss | lane | model against schematic | met |
-| `energy_per_bit` mission-mode energy, clock buffers included, synthesised stage excluded (transistors) | at most 0.6 | pJ/bit | 0.3372 |  |  |  | +0.2628 at tt | lane | schematic | met |
+| `far_eye_mask` far-end eye height over 0.40 UI with the model-chosen taps (transistors) | at least 40 | mV |  | 98.65 |  |  | +58.65 at ss | lane | schematic | met |
+| `eye_agreement` far-end eye height, model against transistors | at most 20 | % | 1.726 | 2.899 |  | 0.0983 | +17.1 at ss | lane | model against schematic | met |
+| `energy_per_bit` mission-mode energy, clock buffers included, synthesised stage excluded (transistors) | at most 0.6 | pJ/bit | 0.343 |  |  |  | +0.257 at tt | lane | schematic | met |
 | `loopback_prbs7_bits` PRBS7 bits compared in near-end loopback with the driver off, 16 Gb/s (transistors) | at least 127 | bits | 127 | 127 |  | 127 | 0 at tt | loopback | schematic | met |
 | `loopback_prbs7_errors` PRBS7 bit errors in near-end loopback with the driver off, 16 Gb/s (transistors) | at most 0 | bits | 0 | 0 |  | 0 | 0 at tt | loopback | schematic | met |
 | `output_impedance` single-ended output impedance after calibration, each pad pulling up and down (transistors) | 45 to 55 | ohm | 49.45 to 49.81 | 49.13 to 49.6 |  | 49.28 to 49.6 | +4.129 at ss | model | schematic | met |
@@ -83,18 +83,18 @@ The rows of the locked specification are listed below.
 | `return_loss` differential output return loss at 8 GHz, pads included (transistors) | at most -8 | dB | -9.492 | -10.55 |  | -8.522 | +0.5222 at ff | model | schematic | met (stretch) |
 | `channel_loss` differential insertion loss at 8 GHz, trace and connector, pads excluded | 13.5 to 14.5 | dB | 13.97 |  |  |  | +0.47 at tt | channel | schematic | met |
 | `lane_prbs7_errors_wl2x` PRBS7 bit errors at the far end, wire loads doubled (transistors) | at most 0 | bits |  |  | 0 |  | 0 at ss wl=2 | lane | schematic | met |
-| `far_eye_mask_wl2x` far-end eye height over 0.40 UI, wire loads doubled (transistors) | at least 40 | mV |  |  | 99.11 |  | +59.11 at ss wl=2 | lane | schematic | met |
+| `far_eye_mask_wl2x` far-end eye height over 0.40 UI, wire loads doubled (transistors) | at least 40 | mV |  |  | 99.14 |  | +59.14 at ss wl=2 | lane | schematic | met |
 | `loopback_prbs7_errors_wl2x` PRBS7 bit errors in near-end loopback, wire loads doubled (transistors) | at most 0 | bits |  |  | 0 |  | 0 at ss wl=2 | loopback | schematic | met |
 | `logic_bench_failures` failed checks of the self-checking logic bench around the model | at most 0 | checks | 0 |  |  |  | 0 at tt | logic | RTL | met |
 | `logic_bench_cases` cases run by the self-checking logic bench | at least 8 | cases | 27 |  |  |  | +19 at tt | logic | RTL | met |
 | `reset_unknown_bits` output bits unknown after reset (Icarus) | at most 0 | bits | 0 |  |  |  | 0 at tt | reset | RTL | met |
 | `reset_checked_bits` output bits checked after reset (Icarus) | at least 8 | bits | 90 |  |  |  | +82 at tt | reset | RTL | met |
-| `flow_route_violations` detailed-route violations of the logic (OpenROAD) | at most 0 | markers | not measured |  |  |  | not measured | flow | layout | not measured, pending |
-| `flow_setup_slack_slow` worst setup slack at the slow corner with 5% derate (OpenROAD) | at least 0 | ns | not measured |  |  |  | not measured | flow | layout | not measured, pending |
-| `flow_hold_slack_slow` worst hold slack at the slow corner with 5% derate (OpenROAD) | at least 0 | ns | not measured |  |  |  | not measured | flow | layout | not measured, pending |
-| `flow_setup_slack_fast` worst setup slack at the fast corner with 5% derate (OpenROAD) | at least 0 | ns | not measured |  |  |  | not measured | flow | layout | not measured, pending |
-| `flow_hold_slack_fast` worst hold slack at the fast corner with 5% derate (OpenROAD) | at least 0 | ns | not measured |  |  |  | not measured | flow | layout | not measured, pending |
-| `flow_derate` on-chip variation derate applied in the flow's timing | at least 5 | % | not measured |  |  |  | not measured | flow | layout | not measured, pending |
+| `flow_route_violations` detailed-route violations of the logic (OpenROAD) | at most 0 | markers | 0 |  |  |  | 0 at tt | flow | layout | met |
+| `flow_setup_slack_slow` worst setup slack at the slow corner with 5% derate (OpenROAD) | at least 0 | ns | 0.01319 |  |  |  | +0.01319 at tt | flow | layout | met |
+| `flow_hold_slack_slow` worst hold slack at the slow corner with 5% derate (OpenROAD) | at least 0 | ns | 0.00982 |  |  |  | +0.00982 at tt | flow | layout | met |
+| `flow_setup_slack_fast` worst setup slack at the fast corner with 5% derate (OpenROAD) | at least 0 | ns | 0.02878 |  |  |  | +0.02878 at tt | flow | layout | met |
+| `flow_hold_slack_fast` worst hold slack at the fast corner with 5% derate (OpenROAD) | at least 0 | ns | 0.00933 |  |  |  | +0.00933 at tt | flow | layout | met |
+| `flow_derate` on-chip variation derate applied in the flow's timing | at least 5 | % | 5 |  |  |  | 0 at tt | flow | layout | met |
 
 ### 2.2 Own rows
 
@@ -105,11 +105,11 @@ The project's own rows are listed below.
 | `loopback_start_bits` PRBS7 bits compared in each of two loopback starts one 4 GHz cycle apart (transistors) | at least 64 | bits | 64 | 64 |  | 64 | 0 at tt | lbstart | schematic | met |
 | `loopback_start_errors` PRBS7 bit errors over two loopback starts one 4 GHz cycle apart (transistors) | at most 0 | bits | 0 | 0 |  | 0 | 0 at tt | lbstart | schematic | met |
 | `loopback_start_slips` loopback starts whose word framing against ck2g differs from the first start's (transistors) | at most 0 | starts | 0 | 0 |  | 0 | 0 at tt | lbstart | schematic | met |
-| `loopback_sample_offset` loopback sampling instant from the bit centre, the sampler's aperture included (transistors) | -0.2 to 0.2 | UI | 0.02888 | 0.008618 |  | 0.05074 | +0.1493 at ff | loopback | schematic | met |
+| `loopback_sample_offset` loopback sampling instant from the bit centre, the sampler's aperture included (transistors) | -0.2 to 0.2 | UI | 0.02956 | 0.0208 |  | 0.0552 | +0.1448 at ff | loopback | schematic | met |
 | `output_impedance_at_offset_min` lowest pad output impedance at codes found with the worst trimmed comparator offset (transistors) | at least 45 | ohm | 49.12 | 49.13 |  | 48.69 | +3.69 at ff | zcomp | schematic | met |
 | `output_impedance_at_offset_max` highest pad output impedance at codes found with the worst trimmed comparator offset (transistors) | at most 55 | ohm | 50.56 | 50.24 |  | 50.52 | +4.44 at tt | zcomp | schematic | met |
 | `model_calibration_zout` pad output impedance of the model at the codes of the logic's calibration on transistor replica tables | 45 to 55 | ohm | 49.45 to 49.81 | 49.13 to 49.61 |  | 49.28 to 49.6 | +4.131 at ss | zcal | model | met |
-| `loopback_relatch_setup` setup of the sampler outputs to the tx_lbdes re-latch (transistors) | at least 10 | ps | 91.5 | 73.97 |  | 101.5 | +63.97 at ss | loopback | schematic | met |
+| `loopback_relatch_setup` setup of the sampler outputs to the tx_lbdes re-latch (transistors) | at least 10 | ps | 91.49 | 73.97 |  | 101.5 | +63.97 at ss | loopback | schematic | met |
 | `loopback_relatch_hold` hold of the sampler outputs after the tx_lbdes re-latch (transistors) | at least 10 | ps | 85.99 | 98.77 |  | 76.42 | +66.42 at ff | loopback | schematic | met |
 | `loopback_word_setup` setup of the tx_lbdes word to the logic's capture on ck2g (transistors) | at least 50 | ps | 322.8 | 286 |  | 345 | +236 at ss | loopback | schematic | met |
 | `loopback_word_hold` hold of the tx_lbdes word after the logic's capture on ck2g (transistors) | at least 10 | ps | 173.5 | 209.8 |  | 152 | +142 at ff | loopback | schematic | met |
@@ -118,9 +118,9 @@ The project's own rows are listed below.
 | `eye_agreement_precursor` far-end eye height at pre 3 units, post 9 units, model against transistors, both fed by the same mux stand-ins | at most 20 | % | 1.284 |  |  |  | +18.72 at tt | precursor | model against schematic | met |
 | `precursor_prbs7_bits` PRBS7 bits in the far-end eyes of the pre-cursor comparison (transistors and model) | at least 127 | bits | 127 |  |  |  | 0 at tt | precursor | model against schematic | met |
 | `lane_prbs7_bits_wl2x` PRBS7 bits compared at the far end, wire loads doubled (transistors) | at least 127 | bits |  |  | 127 |  | 0 at ss wl=2 | lane | schematic | met |
-| `eye_agreement_wl2x` far-end eye height, model against transistors, wire loads doubled | at most 20 | % |  |  | 1.094 |  | +18.91 at ss wl=2 | lane | model against schematic | met |
+| `eye_agreement_wl2x` far-end eye height, model against transistors, wire loads doubled | at most 20 | % |  |  | 1.061 |  | +18.94 at ss wl=2 | lane | model against schematic | met |
 | `loopback_prbs7_bits_wl2x` PRBS7 bits compared in near-end loopback, wire loads doubled (transistors) | at least 127 | bits |  |  | 127 |  | 0 at ss wl=2 | loopback | schematic | met |
-| `loopback_sample_offset_wl2x` loopback sampling instant from the bit centre, wire loads doubled (transistors) | -0.2 to 0.2 | UI |  |  | 0.08791 |  | +0.1121 at ss wl=2 | loopback | schematic | met |
+| `loopback_sample_offset_wl2x` loopback sampling instant from the bit centre, wire loads doubled (transistors) | -0.2 to 0.2 | UI |  |  | 0.1105 |  | +0.08952 at ss wl=2 | loopback | schematic | met |
 | `loopback_relatch_setup_wl2x` setup of the sampler outputs to the tx_lbdes re-latch, wire loads doubled (transistors) | at least 10 | ps |  |  | 56.88 |  | +46.88 at ss wl=2 | loopback | schematic | met |
 | `loopback_relatch_hold_wl2x` hold of the sampler outputs after the tx_lbdes re-latch, wire loads doubled (transistors) | at least 10 | ps |  |  | 111.2 |  | +101.2 at ss wl=2 | loopback | schematic | met |
 | `loopback_word_setup_wl2x` setup of the tx_lbdes word to the logic's capture on ck2g, wire loads doubled (transistors) | at least 50 | ps |  |  | 270.5 |  | +220.5 at ss wl=2 | loopback | schematic | met |
@@ -166,25 +166,16 @@ The items below stand in `signoff/pending`. A key with colons names a row or che
 
 | Key | Reason |
 |---|---|
-| kurbel_tx:spec:flow_route_violations | the logic's flow is not yet part of the sign-off run: the flow bench, run once outside the sign-off run on tx_logic (4,724 instances, ASAP7, one thread), met all six rows (0 route violations, setup and hold slack +0.0115 and +0.0126 ns slow, +0.0297 and +0.0089 ns fast, derate 5%, layout) but took 1,797 CPU s, 1,188 of them in detailed routing, against the 12 CPU minutes of the flow's budget, and the layout fault reruns it, so the two would add about 60 CPU minutes to a run that already exceeds its budget; the flow joins the sign-off run once a whole clean-clone run with it has passed (design notes, section 21) |
-| kurbel_tx:spec:flow_setup_slack_slow | the logic's flow is not yet part of the sign-off run: the flow bench, run once outside the sign-off run on tx_logic (4,724 instances, ASAP7, one thread), met all six rows (0 route violations, setup and hold slack +0.0115 and +0.0126 ns slow, +0.0297 and +0.0089 ns fast, derate 5%, layout) but took 1,797 CPU s, 1,188 of them in detailed routing, against the 12 CPU minutes of the flow's budget, and the layout fault reruns it, so the two would add about 60 CPU minutes to a run that already exceeds its budget; the flow joins the sign-off run once a whole clean-clone run with it has passed (design notes, section 21) |
-| kurbel_tx:spec:flow_hold_slack_slow | the logic's flow is not yet part of the sign-off run: the flow bench, run once outside the sign-off run on tx_logic (4,724 instances, ASAP7, one thread), met all six rows (0 route violations, setup and hold slack +0.0115 and +0.0126 ns slow, +0.0297 and +0.0089 ns fast, derate 5%, layout) but took 1,797 CPU s, 1,188 of them in detailed routing, against the 12 CPU minutes of the flow's budget, and the layout fault reruns it, so the two would add about 60 CPU minutes to a run that already exceeds its budget; the flow joins the sign-off run once a whole clean-clone run with it has passed (design notes, section 21) |
-| kurbel_tx:spec:flow_setup_slack_fast | the logic's flow is not yet part of the sign-off run: the flow bench, run once outside the sign-off run on tx_logic (4,724 instances, ASAP7, one thread), met all six rows (0 route violations, setup and hold slack +0.0115 and +0.0126 ns slow, +0.0297 and +0.0089 ns fast, derate 5%, layout) but took 1,797 CPU s, 1,188 of them in detailed routing, against the 12 CPU minutes of the flow's budget, and the layout fault reruns it, so the two would add about 60 CPU minutes to a run that already exceeds its budget; the flow joins the sign-off run once a whole clean-clone run with it has passed (design notes, section 21) |
-| kurbel_tx:spec:flow_hold_slack_fast | the logic's flow is not yet part of the sign-off run: the flow bench, run once outside the sign-off run on tx_logic (4,724 instances, ASAP7, one thread), met all six rows (0 route violations, setup and hold slack +0.0115 and +0.0126 ns slow, +0.0297 and +0.0089 ns fast, derate 5%, layout) but took 1,797 CPU s, 1,188 of them in detailed routing, against the 12 CPU minutes of the flow's budget, and the layout fault reruns it, so the two would add about 60 CPU minutes to a run that already exceeds its budget; the flow joins the sign-off run once a whole clean-clone run with it has passed (design notes, section 21) |
-| kurbel_tx:spec:flow_derate | the logic's flow is not yet part of the sign-off run: the flow bench, run once outside the sign-off run on tx_logic (4,724 instances, ASAP7, one thread), met all six rows (0 route violations, setup and hold slack +0.0115 and +0.0126 ns slow, +0.0297 and +0.0089 ns fast, derate 5%, layout) but took 1,797 CPU s, 1,188 of them in detailed routing, against the 12 CPU minutes of the flow's budget, and the layout fault reruns it, so the two would add about 60 CPU minutes to a run that already exceeds its budget; the flow joins the sign-off run once a whole clean-clone run with it has passed (design notes, section 21) |
-| fault_layout | layout fault not in the product yet, with the flow (design notes, section 21) |
 | budget_mux_clock_to_output | tx_mux41 clock to output is 19.6 ps at tt and 29.0 ps at ss with doubled wire load against 20 ps (benches/ser84.py, schematic); three recorded changes reached 19.4 ps at ss with doubled wire load only by dropping the output inverter, which lost single-UI pulses on the loopback route (8 errors in 127 bits at ss with doubled wire load), stopped the fast loopback deck and raised the pre-driver skew to 2.59 ps, so none was kept (design notes, section 3.1) |
 | budget_mux_duty | at ss with doubled wire load and 53% phase duty the serial data has 22.4 ps of duty-cycle distortion against the 15 ps that the 3% phase error passes on, and the rising mux output comes 36.7 ps after its window start against 20 ps; at 47% the distortion is 12.9 ps (make wireload2x, benches/ser84.py --duty, schematic; design notes, section 3.5) |
 | budget_predriver_delay | tx_predrv mux output to gate bus is 45.3 ps at tt, 60.6 ps at ss and 66.5 ps at ss with doubled wire load against 35 ps; a bare four-inverter chain into the same gate buses takes 26.3 ps at tt and 34.0 ps at ss, and three recorded changes reached no better than 41.7 and 56.5 ps with the ss skew past 2 ps, so the budget is out of reach with this input load and these gate buses (design notes, section 4.13; benches/driver.py, schematic) |
-| budget_predriver_energy | tx_predrv draws 1.08 mW at tt with every cursor switching at half the bit rate, against 0.5 mW in the energy budget (driver bench edge deck with the pre-driver on its own supply, schematic); the lane's 0.337 pJ/bit at tt in the last whole sign-off run includes it |
-| budget_instances | the lane deck holds 4,312 IP instances against 3,000 (tx_ckbuf and the parked tx_zrep and tx_sacmp included), the driver and pre-driver 1,937 against 1,200 (tx_sst 1,268, tx_predrv 669); no element merges without changing the circuit, and shared trim enables would bring tx_sst to 740 but moved de-emphasis by up to 0.16 dB and failed a settle check at ff (design notes, section 4.15) |
+| budget_predriver_energy | tx_predrv draws 1.08 mW at tt with every cursor switching at half the bit rate, against 0.5 mW in the energy budget (driver bench edge deck with the pre-driver on its own supply, schematic); the lane's 0.343 pJ/bit at tt in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores) includes it |
+| budget_instances | the lane deck holds 3,422 IP instances against 3,000 (tx_ckbuf and the parked tx_zrep and tx_sacmp included, the loopback samplers and tx_lbdes left out; the loopback deck holds 3,044 with tx_sst left out, design notes, section 22), the driver and pre-driver 1,937 against 1,200 (tx_sst 1,268, tx_predrv 669); no element merges without changing the circuit, and shared trim enables would bring tx_sst to 740 but moved de-emphasis by up to 0.16 dB and failed a settle check at ff (design notes, section 4.15) |
 | budget_trim_step | the comparator trim is not linear in its code: at ss with doubled wire load the threshold bench of the design review (R26) found the input-referred threshold +69.2, +22.6, -1.8, -19.5 and -50.3 mV at trim codes 0, 16, 32, 48 and 63, a range of -50.3 to +69.2 mV with mid-code steps of 1.1 to 2.9 mV over the four spans, against steps of about 2 mV over +-60 mV; the model still takes one step from codes 24 and 40 and zcomp measures no table, which the mended trim will (the 16 seeds trimmed within codes 17 to 42 to 2.1 mV or less, zcomp, schematic) |
-| budget_lane_cost | the lane deck simulates 185.2 UI (loopback 196.2 UI) against about 170; in the last whole sign-off run, a clean clone pinned to two cores, the lane deck took 2.42, 2.34, 3.45 and 3.24 CPU s a UI at tt, ss, ss with doubled wire load and ff with a 5 ps step and the supply network, and the loopback deck 2.86, 3.17, 3.44 and 3.95, against 3.5; earlier runs of the same decks took 3.3 to 4.6 (design notes, sections 12.4 and 12.6) |
-| budget_cpu_lbstart | the loopback start bench, both starts in one run of the loopback path at a 2.5 ps step, took 558, 567 and 726 CPU s at tt, ss and ff in the last whole sign-off run (clean clone pinned to two cores), 30.8 CPU minutes against 18; a 5 ps step stopped at tt and ff |
-| budget_cpu_zcomp | the zcomp bench took 233, 241, 269 and 282 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (clean clone pinned to two cores), 17.1 CPU minutes against 12; it still searches each seed's code, and the trim table that lets it confirm each code with one run comes with the mended comparator trim |
-| budget_cpu_loopback | the loopback bench took 595, 657, 715 and 816 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (clean clone pinned to two cores), 46.4 CPU minutes against 42 |
-| budget_cpu_model | the model bench took 201, 220, 276 and 252 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (clean clone pinned to two cores), 15.8 CPU minutes against 12 |
-| budget_cpu_headroom | the last whole .ci/run, a clean clone pinned to two cores with an empty HOME, ended in 84.6 minutes and printed 161.9 CPU minutes (benches 159.8, of which the pre-cursor bench 4.2 and zcal 1.9 have no line in the architecture's table), against about 180 with the flow (12) and the four faults (24) included, which that run did not have: 18.1 CPU minutes are left for their 36, so the benches must give up about 18 CPU minutes, and about 24 with the closed calibration on transistors (6); an earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1141 and 1084 CPU s for the lanes at tt and ss against 540 and 527, so CPU figures on this machine can spread by a factor of two between runs; the later clean-clone run of 06ef785, on six cores beside the flow's trials, added the driver bench (177 CPU s) and three faults (270 CPU s) and printed 222.7 CPU minutes, its benches slowed by the other jobs (loopback 65.7 against 46.4 pinned); the flow bench took 30.0 CPU minutes against 12 (design notes, section 21) |
+| budget_lane_cost | the lane deck simulates 177.2 UI and the loopback deck 188.2 UI against about 170, with 9.2 UI of start-up before the 16-bit preamble, because a shorter lead-in puts the energy window into the start-up settling (design notes, section 22.3); in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores) the lane bench took 2.51, 2.40, 2.31 and 2.58 CPU s a simulated UI at tt, ss, ss with doubled wire load and ff and the loopback bench 2.54, 2.47, 2.44 and 2.89, within 3.5 |
+| budget_cpu_lbstart | the loopback start bench, both starts in one run of the loopback path at a 5 ps step at tt and ss and 2.5 ps at ff, where every 5 ps trial stopped, took 236, 221 and 497 CPU s in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores), 15.9 CPU minutes against the 14 of the architecture, section 6; attempts: both starts in one deck (kept), the 5 ps step with a breakpoint before the stop time (kept at tt and ss), and seven changes of the fast deck at 5 ps (more Newton iterations, damped trapezoidal and Gear integration, sources with breakpoints, no source resistor, 1 fF on the clock nets, a shifted temperature), each of which stopped elsewhere (design notes, sections 12.7 and 23); the run before it took 30.8 CPU minutes |
+| budget_cpu_zcomp | the zcomp bench took 167, 157, 190 and 153 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores), 11.1 CPU minutes against the 8 of the architecture, section 6, which counts on picking each seed's code from a measured trim table and confirming it with one run; the bench still searches each seed's code, and the trim table comes with the mended comparator trim (design review R26) |
+| budget_cpu_lane | the lane bench, model step and lean mission deck, took 553, 531, 506 and 594 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores), 36.4 CPU minutes against the 32 of the architecture, section 6; attempts: the 5 ps step (kept, 23% less), shorter start and tails (kept, 11% less), breakpoint-free and grid-aligned bench sources (not kept, they stopped the fast deck, design notes, section 12.2), and the lean deck without the idle loopback samplers, tx_lbdes and capture flops with a deck of 177.2 UI (kept, 23.6% less than the whole slice side by side at tt, design notes, section 22); the run before it, pinned the same way, took 43.0 CPU minutes |
 
 ## 4 Plots
 
