@@ -19,25 +19,25 @@ The slice is shown below at block level, with the logic as synthesised RTL besid
    logic (RTL)                              tx_top (transistors)
 ```
 
-The last whole sign-off run, `.ci/run` on a clean clone of commit 06ef785 on six cores beside other jobs, ended SIGNOFF OPEN. It met 62 of the 68 rows of the specification, the three stretch rows and the pre-driver skew rows among them, passed 3 of 3 planted faults, and left the six rows of the logic's OpenROAD flow not measured, because the flow was not yet part of the product. The flow and its layout fault have been built since (design notes, section 21). Run outside the sign-off run with `make flow`, the flow routed tx_logic with no violation and met setup and hold at the slow and fast corners with a 5% derate (layout), and the fault was caught in a scratch sign-off run, but no whole sign-off run has included them yet. Only SIGNOFF PASS as the last line of `signoff run` is signed off, so the design is not signed off. Every figure that the run before it, on commit 87caddc pinned to two cores (section 2), also measured came out the same, and the main rows are summarised below with their worst corner. `doc/datasheet.md` (`make datasheet`, from the run of 06ef785) gives every row at every corner with its margin, and section 2 the figures and CPU of the pinned run.
+The last whole sign-off run, `.ci/run` on a clean clone of commit 3205b42 pinned to two cores (section 2), ended SIGNOFF PASS in 71.9 minutes. It met all 68 rows of the specification, the three stretch rows, the six rows of the logic's OpenROAD flow and the pre-driver skew rows among them, and caught 4 of 4 planted faults. What still stands beside it are the project's own budget items in `signoff/pending` (section 2), which gate no row. Only SIGNOFF PASS as the last line of `signoff run` is signed off. The main rows are summarised below with their worst corner, and `doc/datasheet.md` (`make datasheet`, from the same run) gives every row at every corner with its margin.
 
 | Figure | Worst (corner) | Limit | Source |
 |---|---|---|---|
 | Far-end PRBS7 errors in 127 bits | 0 (every corner) | 0 | schematic |
 | Far-end eye over 0.40 UI | 98.7 mV (ss) | at least 40 mV at ss | schematic |
 | Far-end eye, model against schematic | 2.9% (ss) | at most 20% | model and schematic |
-| Energy | 0.337 pJ/bit (tt) | at most 0.6 pJ/bit at tt | schematic |
+| Energy | 0.343 pJ/bit (tt) | at most 0.6 pJ/bit at tt | schematic |
 | Output impedance after calibration | 49.13 Ω (ss) | 45 to 55 Ω | schematic |
 | De-emphasis range, largest step | 14.68 dB (ss), 1.335 dB (ff) | at least 8 dB, at most 1.5 dB | schematic |
 | Near-end loopback errors in 127 bits | 0 (every corner) | 0 | schematic |
-| Loopback sampling offset | 0.088 UI (ss, wire load 2x) | within 0.2 UI | schematic |
+| Loopback sampling offset, worst sampler | 0.110 UI (ss, wire load 2x) | within 0.2 UI | schematic |
 | Comparator offset after trim | 2.7 mV (tt) | at most 10 mV | schematic |
 | Pre-driver skew, padp against padn gate bus | 1.92 ps (ss, wire load 2x) | at most 2 ps | schematic |
 | Wake from idle | 2 word clocks (every corner) | at most 32 | model |
 | Statistical eye at 1e-12, height and width | 103.0 mV, 0.567 UI (ss, wire load 2x) | at least 40 mV, 0.40 UI | model estimate |
-| BER estimate at the eye centre | 10^-478 (ss) | at most 10^-12 (stretch) | model estimate |
-| Planted faults caught | 3 of 3 (circuit with a model row, circuit, logic) | every fault | schematic, model and RTL |
-| Route violations and slack of the logic | not measured | 0, at least 0 ns | layout (flow not in that run) |
+| BER estimate, lowest rate in the eye | 10^-478 (ss) | at most 10^-12 (stretch) | model estimate |
+| Planted faults caught | 4 of 4 (circuit with a model row, circuit, logic, layout constraints) | every fault | schematic, model, RTL and layout |
+| Route violations and worst slack of the logic, 5% derate | 0, +0.0093 ns (hold, fast corner) | 0, at least 0 ns | layout |
 
 A transistor lane compares 127 bits, which shows the path working and proves no low error rate. The statistical eye and the BER estimate hold only for the jitter and noise they assume: 0.3 ps rms of random jitter and 1 mV rms of noise, with the duty-cycle distortion and window skew measured on transistors.
 
@@ -111,24 +111,25 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 ## 2 Results
 
-Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each row says. Unless a table names another run, the figures come from one whole sign-off run: `.ci/run` (which runs `make check`) on a clean clone of commit 87caddc on 2026-12-21, with a copy of the shared documents beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`. In it every bench ran at its corners in its own folder. A transistor lane compares 127 PRBS7 bits after a 16-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate under the jitter and noise it assumes.
+Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each row says. Unless a table names another run, the figures come from one whole sign-off run: `.ci/run` (which runs `make check`) on a clean clone of commit 3205b42 on 2026-12-21, with a copy of the shared documents beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`. In it every bench ran at its corners in its own folder. A transistor lane compares 127 PRBS7 bits after a 16-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate under the jitter and noise it assumes.
 
-Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the lane's transistor deck at a maximum step of 5 ps with the codes the logic found. In this run the deck held the whole slice and ran 185.2 UI. The lane deck now leaves out the loopback samplers and tx_lbdes, which stand still while lb_en is low, keeps tx_lbbuf as the tap's load, adds their current in the lane's state to the energy, and runs 177.2 UI (design notes, section 22). tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
+Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the lane's transistor deck at a maximum step of 5 ps with the codes the logic found. The deck leaves out the loopback samplers, tx_lbdes and the logic's loopback capture flops, which stand still while lb_en is low, keeps tx_lbbuf as the tap's load, adds the current of the blocks left out, taken from a short run in the lane's state, to the energy, and runs 177.2 UI with 3,422 instances of the IP (design notes, section 22). tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 21, 0 | |
 | Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 46, 41 | 10, 10 | |
 | Lane PRBS7 errors in 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI, schematic (mV) | 105.2 | 98.7 | 99.1 | 113.2 | at least 40 at ss |
+| Far-end eye over 0.40 UI, schematic (mV) | 105.2 | 98.7 | 99.1 | 113.0 | at least 40 at ss |
 | Far-end eye over 0.40 UI, model (mV) | 107.0 | 101.5 | 100.2 | 113.1 | at least 40 |
-| Model against schematic, far eye (%) | 1.7 | 2.9 | 1.1 | 0.03 | at most 20 |
-| Energy, IP supply with tx_ckbuf and the parked calibration blocks (pJ/bit, schematic) | 0.337 | 0.315 | 0.320 | 0.380 | at most 0.6 at tt |
-| Supply current of tx_zrep and tx_sacmp, replica parked (µA, schematic) | 1.11 | 23.6 | 23.2 | -0.02 | |
-| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.53 | 3.50 | 3.30 | 5.19 | |
-| Deck cost (CPU s a simulated UI, deck alone) | 2.42 | 2.34 | 3.45 | 3.24 | 3.5 (budget) |
+| Model against schematic, far eye (%) | 1.7 | 2.9 | 1.1 | 0.10 | at most 20 |
+| Energy, IP supply with tx_ckbuf and the parked calibration blocks (pJ/bit, schematic) | 0.343 | 0.320 | 0.325 | 0.386 | at most 0.6 at tt |
+| Current of the loopback blocks left out of the deck, in the lane's state (µA, schematic) | 1.18 | 15.9 | 15.9 | 0.11 | |
+| Supply current of tx_zrep and tx_sacmp, replica parked (µA, schematic) | 1.10 | 23.6 | 23.2 | -0.02 | |
+| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.60 | 3.57 | 3.32 | 5.26 | |
+| Deck cost (CPU s a simulated UI, deck alone) | 2.51 | 2.40 | 2.31 | 2.58 | 3.5 (budget) |
 
-This run took the energy over a window that started at the far-end arrival of the first compared bit and ran past the last sent word. The bench now takes it in launch time over sent words, which gives 0.343 pJ/bit at tt on the lean deck (design notes, section 22.4). The parked blocks draw leakage only: 1.11 µA at tt and 23.6 µA at ss and 125 °C. At ff and -40 °C the printed mean is -0.02 µA, a leakage below what this average over the energy window resolves; its sign was not examined.
+The energy is taken in launch time over whole sent words, from the third word of the stream on (design notes, section 22.4); the run of 87caddc took it from the far-end arrival of the first compared bit, past the sent words, and gave 0.337 pJ/bit at tt. The parked blocks draw leakage only: 1.10 µA at tt and 23.6 µA at ss and 125 °C. At ff and -40 °C the printed mean is -0.02 µA, a leakage below what this average over the energy window resolves; its sign was not examined.
 
 The model bench gave the figures below. Zout, de-emphasis, idle and return loss come from the transistor driver at the codes the logic chose, the error-rate figures from a statistical eye of the model's far end, and the rest from the model.
 
@@ -154,24 +155,24 @@ The short calibration bench `zcal` measures tx_zrep and tx_sacmp on transistors 
 |---|---|---|---|---|---|
 | Codes pull-up, pull-down, trim | 25, 24, 32 | 47, 41, 31 | 46, 41, 30 | 10, 10, 32 | |
 | Model's calibrated Zout, every pad both ways (Ω) | 49.45 to 49.81 | 49.13 to 49.61 | 49.61 to 49.71 | 49.28 to 49.60 | 45 to 55 |
-| Bench CPU (s) | 29 | 31 | 25 | 30 | at most 60 (budget) |
+| Bench CPU (s) | 14 | 13 | 20 | 16 | at most 60 (budget) |
 
 Model and transistors are compared at a pre-cursor setting by the `precursor` bench, because the FIR search chooses pre 0 on the project's channel: tx_predrv, tx_sst, pads, channel and termination on transistors, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt with pre 3, post 18 and swing 0 the far eyes were 95.68 mV on transistors and 94.45 mV on the model, 1.28% apart (limit 20%), with 0 errors in 127 PRBS7 bits on both and a deck of 160 UI.
 
-The near-end loopback runs with the driver off (196.2 UI at 5 ps in this run). The loopback deck now leaves out tx_sst, the pads and the channel, which stand still with the driver off, takes the pad levels and the static current of electrical idle from an operating point of the idle driver, and runs 188.2 UI (design notes, section 22). Its sampling offset adds the sampler's aperture, measured by `benches/aperture.py` at the same corner, to the offset of each sampler's replica-timed clock edge and takes the worst. This run took the worst clock offset before adding the aperture (design review R39), so its offsets below are the old analysis; section 22 of the design notes gives them per sampler. All figures are schematic.
+The near-end loopback runs with the driver off, 188.2 UI at a 5 ps step. The deck leaves out tx_sst, the pads and the channel, which stand still with the driver off, and takes the pad levels and the static current of electrical idle from an operating point of the idle driver, whose current flows through a resistor across the inner rails in the deck (design notes, section 22). The sampling offset of each sampler is the offset of its replica-timed clock edge plus the sampler's aperture, measured by `benches/aperture.py` at the same corner, and the row takes the worst sampler. All figures are schematic.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Loopback PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Sampling offset, aperture included (UI) | 0.029 | 0.009 | 0.088 | 0.051 | within 0.2 |
+| Sampling offset of the worst sampler, aperture included (UI) | 0.030 | 0.021 | 0.110 | 0.055 | within 0.2 |
 | Aperture (ps) | 11.7 | 15.4 | 18.6 | 8.7 | |
 | tx_lbdes re-latch setup / hold (ps) | 91 / 86 | 74 / 99 | 57 / 111 | 102 / 76 | at least 10 |
 | tx_lbdes word to ck2g setup / hold (ps) | 323 / 174 | 286 / 210 | 270 / 222 | 345 / 152 | at least 50 / 10 |
-| IP supply current, driver off (mA) | 9.21 | 7.48 | 7.63 | 11.82 | |
-| Supply current of tx_zrep and tx_sacmp, replica parked (µA) | 1.03 | 20.8 | 20.9 | 0.06 | |
-| Supply bounce across the IP rails, driver off (mV) | 1.36 | 0.95 | 0.85 | 1.62 | |
-| Both pads, driver off (V) | 0.342 | 0.314 | 0.314 | 0.367 | VDD/2 |
-| Deck cost (CPU s a simulated UI) | 2.86 | 3.17 | 3.44 | 3.95 | 3.5 (budget) |
+| IP supply current, driver off (mA) | 9.11 | 7.35 | 7.50 | 11.75 | |
+| Supply current of tx_zrep and tx_sacmp, replica parked (µA) | 1.04 | 20.8 | 20.9 | 0.06 | |
+| Supply bounce across the IP rails, driver off (mV) | 1.38 | 0.95 | 0.85 | 1.63 | |
+| Both pads, driver off, operating point (V) | 0.352 | 0.328 | 0.328 | 0.373 | VDD/2 |
+| Deck cost (CPU s a simulated UI) | 2.54 | 2.47 | 2.44 | 2.89 | 3.5 (budget) |
 
 The calibration and loopback start benches gave the figures below (schematic).
 
@@ -182,28 +183,42 @@ The calibration and loopback start benches gave the figures below (schematic).
 | Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.2 | 49.1 to 50.3 | 48.7 to 50.5 | 45 to 55 |
 | Comparator trim step (mV) | 2.67 | 2.02 | 1.00 | 2.68 | 2 (design) |
 | Loopback starts one 4 GHz cycle apart in one run (192 UI), errors and slips in 64 bits each | 0, 0 | 0, 0 | | 0, 0 | 0 |
+| Maximum time step of the loopback start deck (ps) | 5 | 5 | | 2.5 | |
 | Loopback latency of both starts (bits) | 17, 17 | 17, 17 | | 17, 17 | |
 
 The comparator trim is not linear in its code; its measured range and steps stand in `signoff/pending` under budget_trim_step. The logic bench (Verilator, 27 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz.
 
-The run ended in 84.6 minutes (5,076 s) on the two cores, against 90, and `make check` printed a CPU total of 161.9 CPU minutes (user and system), against about 180 for the whole run with the logic's flow (12) and the four faults (24), which that run did not have yet. The CPU of each bench, as `make check` printed it, is given below in CPU seconds, with the budgets of the architecture, section 6.
+The logic's flow (`benches/flow.py`, one thread) routed tx_logic in the same run, with the figures below (layout). Each corner is timed alone on the parasitics that the flow extracted, with a derate of 5% on cells and nets. Before routing, the flow read its constraints back from the timer (two clocks and a generated output clock, the I/O delays of every port group, and the early and late derates on cells and on nets, every one present).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Instances of tx_logic, fillers excluded | 4,380 | |
+| Route violations, detailed router's report | 0 | 0 |
+| Setup and hold slack, slow corner (ns) | +0.0132, +0.0098 | at least 0 |
+| Setup and hold slack, fast corner (ns) | +0.0288, +0.0093 | at least 0 |
+| Derate read from the routed design | 5% | at least 5% |
+| CPU of the flow and of its detailed routing (s) | 986, 726 | |
+
+The run ended in 71.9 minutes (4,311 s) on the two cores, against 90, and `make check` printed a CPU total of 138.4 CPU minutes (user and system), against the 172 that 90 minutes hold at 1.9 busy cores. The CPU of each bench, as `make check` printed it, is given below in CPU seconds, with the budgets of the architecture, section 6.
 
 | Bench | tt | ss | ss, wire load 2x | ff | CPU minutes | Budget |
 |---|---|---|---|---|---|---|
-| lane, model step and deck | 540 | 527 | 797 | 714 | 43.0 | 48 |
-| loopback, deck only | 595 | 657 | 715 | 816 | 46.4 | 42 |
-| lbstart, both starts in one run | 558 | 567 | | 726 | 30.8 | 18 |
-| model | 201 | 220 | 276 | 252 | 15.8 | 12 |
-| zcomp | 233 | 241 | 269 | 282 | 17.1 | 12 |
-| zcal | 29 | 31 | 25 | 30 | 1.9 | |
-| precursor | 253 | | | | 4.2 | |
-| channel, logic and reset | 0, 33, 0 | | | | 0.6 | 6 with the unit tests |
-| unit tests, model build and signoff | | | | | 2.1 | |
-| Total | | | | | 161.9 | 180 with flow and faults |
+| lane, model step and deck | 553 | 531 | 506 | 594 | 36.4 | 32 |
+| loopback, deck only | 523 | 504 | 503 | 600 | 35.5 | 36 |
+| lbstart, both starts in one run | 236 | 221 | | 497 | 15.9 | 14 |
+| model | 158 | 160 | 134 | 178 | 10.5 | 16 |
+| zcomp | 167 | 157 | 190 | 153 | 11.1 | 8 |
+| closed calibration on transistors | | | | | not built | 6 |
+| precursor, zcal, driver edges | 138, 14, 31 | 13, 31 | 20, 30 | 16, 32 | 5.4 | 12 |
+| channel, logic and reset | 0, 19, 0 | | | | 0.3 | 4 with the unit tests |
+| unit tests, model build and signoff | | | | | 2.0 | |
+| flow | 1,019 | | | | 17.0 | 30 |
+| faults: zcal, driver edges, logic bench, flow to its read-back | 15, 23, 18, 119 | 13, 30 | | 19, 24 | 4.4 | 14 |
+| Total | | | | | 138.4 | 172 |
 
-The lane bench is within its budget; the loopback, loopback start, model and zcomp benches are over theirs, and with the flow and the faults added the run would need about 198 CPU minutes. These stand in `signoff/pending`. The later clean-clone run of 06ef785 added the driver bench's skew rows (177 CPU s at four corners) and three of the four faults (zcal at three corners 96 CPU s, the driver bench at three corners 133 CPU s and the logic bench 41 CPU s). It ran on six cores beside the flow's trial runs, ended in 43 minutes and printed 222.7 CPU minutes, with the loopback bench at 65.7 and zcomp at 19.7 CPU minutes against 46.4 and 17.1 pinned, so its bench figures are not compared with the budgets. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 here, so CPU figures on this machine can spread by a factor of two between runs. In this run the lane deck held 4,312 instances of the IP (an instance with m counted once, wire-load capacitors and the parked calibration blocks included); the lane deck now holds 3,422 and the loopback deck 3,044. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
+The loopback, model, flow and fault benches are within their budgets, and the run as a whole is within its 90 minutes. The lane (36.4 against 32), loopback start (15.9 against 14) and zcomp (11.1 against 8) benches are over theirs, and stand in `signoff/pending` with the attempts made. The pinned run of 87caddc, before the lean decks, the 5 ps loopback start deck, the flow and the faults, took 84.6 minutes and 161.9 CPU minutes (lane 43.0, loopback 46.4, loopback start 30.8). CPU figures on this machine spread by up to a factor of two between runs (design notes, section 12.9), so a slow CI machine can need more wall time than this run. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
 
-Figures from other runs, each named: the driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off before this run, schematic) gave 50 Ω codes of 25 / 23, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72 and 1.08 ps at tt, ss and ff, and its large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.91 mV at tt (single run of the loopback bench, schematic), against 1.36 mV with the driver off here. The ring oscillator of `benches/ring.py` (single runs outside sign-off, schematic) runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
+The driver edge bench of the same run (`benches/driver.py --edges`, schematic) gave 50 Ω codes of 25 / 23, 45 / 40, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6, 66.5 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72, 1.92 and 1.08 ps at tt, ss, ss with doubled wire load and ff. Figures from other runs, each named: the whole driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off, schematic) found that the large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.97 mV at tt (single run of `make loopback DRIVER=on` on the whole slice, schematic, design notes, section 22), against 1.38 mV with the driver off here. The ring oscillator of `benches/ring.py` (single runs outside sign-off, schematic) runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
 
 `make wireload2x` ran every bench at ss with doubled wire load once, on an earlier state of the design, before the calibration blocks joined tx_top and before the model's select-dependent edges (schematic, and model for the model's rows). Every specification row there was met. The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty as the serializer bench's width spread (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13); the sign-off run above repeats every row at ss with doubled wire load.
 

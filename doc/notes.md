@@ -345,7 +345,7 @@ ngspice's statistics (`rusage all`) on the typical lane deck, after the calibrat
 | Kit inverters of the phases, data and reset | 34 | 1.1% |
 | tx_lbbuf | 14 | 0.5% |
 
-The loopback blocks stand idle in the lane deck and take 21.6% of its evaluations, and tx_sst stands idle in the loopback deck and takes 20.8%. Both stay, because each deck holds the whole slice. The same decks took up to 50% more CPU with other jobs on the machine (the loopback start deck 422 against 631 CPU s), so CPU figures are only compared between runs side by side.
+The loopback blocks stand idle in the lane deck and take 21.6% of its evaluations, and tx_sst stands idle in the loopback deck and takes 20.8%. Both decks held the whole slice when this was measured, and both blocks have since been left out of the deck that does not use them (section 22). The same decks took up to 50% more CPU with other jobs on the machine (the loopback start deck 422 against 631 CPU s), so CPU figures are only compared between runs side by side.
 
 ### 12.7 Both loopback starts in one run
 
@@ -358,6 +358,10 @@ The driver edge and select decks start 150 ps after time zero and hold each leve
 ### 12.9 Sign-off run pinned to two cores
 
 A clean-clone `.ci/run` pinned to two cores with `taskset -c 0,1` and an empty HOME, after the cuts of sections 12.6 to 12.8 and the precursor and zcal benches, ended in 84.6 minutes and printed 161.9 CPU minutes (commit 87caddc). The lane bench took 43.0 CPU minutes against its 48, and the loopback (46.4 against 42), loopback start (30.8 against 18), model (15.8 against 12) and zcomp (17.1 against 12) benches stayed over theirs. With the flow (12) and the four faults (24) the run would need about 198 CPU minutes against 180, so the pending list keeps the room that is missing. An earlier pinned run of the same benches, stopped by a restart of the machine after its first lanes, took 1,141 and 1,084 CPU s for the lanes at tt and ss against 540 and 527 in the finished run, with the same figures, so CPU figures on this machine spread by up to a factor of two between runs, and a slow CI machine would need up to twice the wall time.
+
+### 12.10 Sign-off run pinned to two cores with the flow and the faults
+
+A clean-clone `.ci/run` of commit 3205b42, pinned to two cores with `taskset -c 0,1`, with a copy of the shared documents beside it, an empty HOME and CI=true, ended SIGNOFF PASS in 71.9 minutes (4,311 s) and printed 138.4 CPU minutes. It was the first whole run with the lean decks (section 22), the loopback start deck at a 5 ps step at tt and ss (section 23), the logic's flow and all four faults (sections 20 and 21). The lane bench took 36.4 CPU minutes (553, 531, 506 and 594 s at tt, ss, ss with doubled wire load and ff), the loopback 35.5 (523, 504, 503 and 600 s), the loopback start 15.9 (236, 221 and 497 s), the model 10.5, zcomp 11.1, the flow 17.0 and the four faults 4.4, of which the flow's run to its read-back took 119 s. The lane, loopback start and zcomp benches stay over their budgets in the architecture, section 6, and stand in `signoff/pending`. Against the pinned run of 87caddc the model and zcomp benches took about a third less CPU with unchanged circuits and figures, which is the spread of this machine between runs rather than a saving.
 
 ## 13 Slow corner with doubled wire load
 
