@@ -361,7 +361,7 @@ A clean-clone `.ci/run` pinned to two cores with `taskset -c 0,1` and an empty H
 
 ### 12.10 Sign-off run pinned to two cores with the flow and the faults
 
-A clean-clone `.ci/run` of commit 3205b42, pinned to two cores with `taskset -c 0,1`, with a copy of the shared documents beside it, an empty HOME and CI=true, ended SIGNOFF PASS in 71.9 minutes (4,311 s) and printed 138.4 CPU minutes. It was the first whole run with the lean decks (section 22), the loopback start deck at a 5 ps step at tt and ss (section 23), the logic's flow and all four faults (sections 20 and 21). The lane bench took 36.4 CPU minutes (553, 531, 506 and 594 s at tt, ss, ss with doubled wire load and ff), the loopback 35.5 (523, 504, 503 and 600 s), the loopback start 15.9 (236, 221 and 497 s), the model 10.5, zcomp 11.1, the flow 17.0 and the four faults 4.4, of which the flow's run to its read-back took 119 s. The lane, loopback start and zcomp benches stay over their budgets in the architecture, section 6, and stand in `signoff/pending`. Against the pinned run of 87caddc the model and zcomp benches took about a third less CPU with unchanged circuits and figures, which is the spread of this machine between runs rather than a saving.
+A clean-clone `.ci/run` of commit 3205b42, pinned to two cores with `taskset -c 0,1`, with a copy of the shared documents beside it, an empty HOME and CI=true, ended SIGNOFF PASS in 71.9 minutes (4,311 s) and printed 138.4 CPU minutes. It was the first whole run with the lean decks (section 22), the loopback start deck at a 5 ps step at tt and ss (section 23), the logic's flow and all four faults (sections 20 and 21). The lane bench took 36.4 CPU minutes (553, 531, 506 and 594 s at tt, ss, ss with doubled wire load and ff), the loopback 35.5 (523, 504, 503 and 600 s), the loopback start 15.9 (236, 221 and 497 s), the model 10.5, zcomp 11.1, the flow 17.0 and the four faults 4.4, of which the flow's run to its read-back took 119 s. The lane, loopback start and zcomp benches stay over their budgets in the architecture, section 6, and stand in `signoff/pending`. Against the pinned run of 87caddc the zcomp bench, whose deck and code did not change, took 35% less CPU with the same figures, which is the spread of this machine between runs rather than a saving, so part of the lane's and loopback's drop may be that spread too.
 
 ## 13 Slow corner with doubled wire load
 
