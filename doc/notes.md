@@ -774,3 +774,7 @@ Every run compared 64 bits in each start. The 5 ps runs halve the time points (2
 ### 23.4 Compared bits
 
 `start_bits` was eight times the number of captured words, so a word outside the stream stopped the bench instead of lowering the count. Each start now compares only the bits of its words that lie in the sent stream, `lb_bits_1` and `lb_bits_2` are those counts, and `start_bits` is the smaller. The latency search takes the latency with the most matching bits, so a latency that pushes words out of the stream is not chosen for its fewer errors. A start that compares no bit stops the bench.
+
+### 23.5 Clock offsets printed as sampling offsets
+
+The bench printed each sampler's replica-timed clock offset as `sample_offset_ui`, without the sampler's aperture, so the pinned run of 3205b42 showed -0.297 UI at ss for a figure that no row reads, beside the loopback bench's sampling offset of 0.021 UI with the aperture added. The figures are now named `clock_offset_ui` and `clock_offset_ui_0` to `clock_offset_ui_3`, and the sampling offset with the aperture stays the loopback bench's.
