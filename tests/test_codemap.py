@@ -58,15 +58,19 @@ def test_every_setting():
     assert applied == 719
 
 
-def test_nonnegative_main_all_buildable():
-    count = 0
+def nonnegative_main():
+    """Settings with a non-negative main weight and their half-unit targets."""
     for pre, post, swing in settings():
         idle_half = codemap.SWING_IDLE[swing]
-        if 66 - 2 * pre - post - 2 * idle_half < 0:
-            continue
+        if 66 - 2 * pre - post - 2 * idle_half >= 0:
+            yield (pre, post, swing), {"pre": 2 * pre, "post": post, "high": idle_half, "low": idle_half}
+
+
+def test_nonnegative_main_all_buildable():
+    count = 0
+    for setting, targets in nonnegative_main():
+        assert codemap._assign(targets) is not None, setting
         count += 1
-        targets = {"pre": 2 * pre, "post": post, "high": idle_half, "low": idle_half}
-        assert codemap._assign(targets) is not None, (pre, post, swing)
     assert count == 988
 
 
@@ -88,12 +92,8 @@ def one_pass(targets):
 # tx_codemap makes this single pass, so the search must never back up
 def test_search_never_backs_up():
     count = 0
-    for pre, post, swing in settings():
-        idle_half = codemap.SWING_IDLE[swing]
-        if 66 - 2 * pre - post - 2 * idle_half < 0:
-            continue
-        targets = {"pre": 2 * pre, "post": post, "high": idle_half, "low": idle_half}
-        assert one_pass(targets) == codemap._assign(targets), (pre, post, swing)
+    for setting, targets in nonnegative_main():
+        assert one_pass(targets) == codemap._assign(targets), setting
         count += 1
     assert count == 988
 
