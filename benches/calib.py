@@ -59,6 +59,12 @@ SIGMA_PAIR  = 10e-3
 PAIRS       = [("nin1", "nin2"), ("nlt1", "nlt2"), ("nlp1", "nlp2"),
                ("npx1", "npx2"), ("npd1", "npd2")]
 
+# A die at 4 sigma of the combined threshold offset (10.2 mV, the input pair
+# moving the threshold 1.0 mV a mV and every other pair 0.16 or less) is put
+# on the input pair alone, which is where most of the spread comes from.
+TAIL_SIGMAS  = 4
+OFFSET_SIGMA = 10.2e-3
+
 
 class CalibError(Exception):
     pass
@@ -128,6 +134,15 @@ def pair_offsets(seed, index, pairs=len(PAIRS), sigma=SIGMA_PAIR):
     """Threshold offset of each matched pair for mismatch sample index of a run seed."""
     generator = np.random.default_rng([int(seed), int(index)])
     return sigma * generator.standard_normal(pairs)
+
+
+def tail_offsets(sign):
+    """Pair offsets of a die at TAIL_SIGMAS of the combined offset, sign +1 or -1."""
+    if sign not in (1, -1):
+        raise ValueError(f"tail sign must be +1 or -1, not {sign}")
+    offsets = np.zeros(len(PAIRS))
+    offsets[0] = sign * TAIL_SIGMAS * OFFSET_SIGMA
+    return offsets
 
 
 def mismatch_lines(instance, offsets):

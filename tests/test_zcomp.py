@@ -279,6 +279,17 @@ def test_pair_offsets_repeat_and_scale():
     assert np.std(many) == pytest.approx(calib.SIGMA_PAIR, rel=0.1)
 
 
+def test_tail_offsets_on_input_pair():
+    high = calib.tail_offsets(1)
+    assert high[0] == pytest.approx(40.8e-3)
+    assert np.all(high[1:] == 0)
+    assert calib.tail_offsets(-1)[0] == pytest.approx(-40.8e-3)
+    with pytest.raises(ValueError):
+        calib.tail_offsets(0)
+    with pytest.raises(ValueError):
+        calib.tail_offsets(2)
+
+
 def test_mismatch_lines_split_each_pair():
     lines = calib.mismatch_lines("xc3", [4e-3, -2e-3, 0, 0, 0])
     assert lines[0] == "alter @n.xc3.nin1[delvtrand] = 2.000000e-03"
