@@ -21,7 +21,7 @@ endif
 PYTHON       ?= $(abspath $(VENV))/bin/python3
 SIMRUN        = $(PYTHON) benches/simrun.py
 
-.PHONY: help lane loopback model wake zcomp zcal logic reset flow layout-png budget channel ser84 driver ring \
+.PHONY: help lane loopback model wake zcomp zcal zloop logic reset flow layout-png budget channel ser84 driver ring \
         crossed margin-scan wireload2x datasheet model-binary test check signoff-run pending corner-ok mode-ok
 
 help:
@@ -32,6 +32,7 @@ help:
 	@echo "make wake [CORNER=...] [WL=...]         wake from idle on the model alone, in word clocks"
 	@echo "make zcomp [CORNER=...] [WL=...]        comparator offset after trim, 16 mismatch seeds"
 	@echo "make zcal [CORNER=...] [WL=...]         replica on transistors, the logic's calibration on the model"
+	@echo "make zloop [CORNER=...] [WL=...]        the logic's calibration closed on the transistor replica (d_cosim)"
 	@echo "make logic | reset                      logic bench (Verilator) and reset test (Icarus)"
 	@echo "make flow                               tx_logic through the stock OpenROAD flow (about 18 CPU minutes)"
 	@echo "make layout-png                         doc/layout.png from the routed layout of make flow"
@@ -92,6 +93,10 @@ zcomp: corner-ok kit-ok
 zcal: corner-ok kit-ok model-binary
 	$(SIMRUN) --out $(RUNS)/zcal-$(CORNER)-wl$(WL) -- \
 	  signoff sim $(CONFIG) zcal --corner $(CORNER) --at wl=$(WL)
+
+zloop: corner-ok kit-ok
+	$(SIMRUN) --out $(RUNS)/zloop-$(CORNER)-wl$(WL) -- \
+	  signoff sim $(CONFIG) zloop --corner $(CORNER) --at wl=$(WL)
 
 logic:
 	$(SIMRUN) --out $(RUNS)/logic -- signoff sim $(CONFIG) logic --corner tt
@@ -176,7 +181,7 @@ ifeq ($(MODE),near)
 loopback: kit-ok
 endif
 check: kit-ok venv
-lane loopback model wake zcomp zcal logic reset flow budget channel ser84 driver ring crossed wireload2x \
+lane loopback model wake zcomp zcal zloop logic reset flow budget channel ser84 driver ring crossed wireload2x \
 margin-scan test: venv
 
 venv: $(VENV)/installed

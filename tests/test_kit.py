@@ -92,6 +92,7 @@ ENTRY_POINTS = {
     "loopback":    ["benches/lane.py", "loopback"],
     "lbstart":     ["benches/lbpath.py"],
     "zcomp":       ["benches/zcomp.py"],
+    "zloop":       ["benches/zloop.py"],
     "channel":     ["benches/channel.py"],
     "driver":      ["benches/driver.py"],
     "driver_edge": ["benches/driver.py", "--edges"],

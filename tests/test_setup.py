@@ -17,7 +17,7 @@ import runlock  # noqa: E402
 
 # Targets that need the pinned packages. make -n runs the recipe of check,
 # which calls make, so check is read from make's database instead.
-PYTHON_TARGETS = ["lane", "model", "wake", "zcomp", "loopback", "channel", "driver", "budget",
+PYTHON_TARGETS = ["lane", "model", "wake", "zcomp", "zloop", "loopback", "channel", "driver", "budget",
                   "test", "model-binary"]
 
 
