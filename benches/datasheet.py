@@ -86,6 +86,7 @@ SOURCES = {
     "zcomp.zout_offset_min_ohm":     SCHEMATIC,
     "zcomp.zout_offset_max_ohm":     SCHEMATIC,
     "zcal.zout_ohm":                 MODEL,
+    "zloop.zout_ohm":                SCHEMATIC,
     "driver.predrv_skew_ps":         SCHEMATIC,
     "channel.loss_db":               SCHEMATIC,
     "precursor.eye_agree_pct":       BOTH,

@@ -350,3 +350,23 @@ def test_deck_wires_tx_top_and_puts_the_die_on_the_comparator():
     corners = " ".join(line.lstrip("+") for line in lines[start + 1:lines.index("+ )", start)]).split()
     expected = zloop.breakpoints(events, zloop.LEVELS[1e-9]) + [70e-9 - 2e-12, 70e-9]
     assert [float(value) for value in corners[0::2]] == pytest.approx(expected, abs=1e-16)
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+def test_rows_of_the_closed_loop_are_configured_with_their_source():
+    import tomllib
+
+    import datasheet
+
+    config = tomllib.loads((ROOT / "signoff" / "kurbel_tx.toml").read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "zloop")
+    assert {"tx_zrep", "tx_sacmp", "tx_predrv", "tx_sst"} <= set(bench["cell"])
+    rows = {row["name"]: row for row in config["spec"] if row["figure"] == "zloop.zout_ohm"}
+    assert sorted(rows) == ["closed_calibration_zout", "closed_calibration_zout_wl2x"]
+    assert rows["closed_calibration_zout"]["corners"] == ["tt"]
+    assert rows["closed_calibration_zout_wl2x"]["corners"] == ["ss"]
+    assert rows["closed_calibration_zout_wl2x"]["at"] == {"wl": 2}
+    assert all(row["min"] == 45 and row["max"] == 55 and row["reason"] for row in rows.values())
+    assert datasheet.SOURCES["zloop.zout_ohm"] == datasheet.SCHEMATIC
