@@ -157,6 +157,8 @@ The short calibration bench `zcal` measures tx_zrep and tx_sacmp on transistors 
 | Model's calibrated Zout, every pad both ways (Ω) | 49.45 to 49.81 | 49.13 to 49.61 | 49.61 to 49.71 | 49.28 to 49.60 | 45 to 55 |
 | Bench CPU (s) | 14 | 13 | 20 | 16 | at most 60 (budget) |
 
+The closed calibration bench `zloop`, in which tx_logic decides trim, pull-up and pull-down on tx_zrep and tx_sacmp on transistors, was not in that run. Its single runs at tt and at ss with doubled wire load ended on codes 26 and 24 and 47 and 42 with Zout of 48.98 to 49.45 Ω (schematic, the logic in Icarus, design notes, section 26).
+
 Model and transistors are compared at a pre-cursor setting by the `precursor` bench, because the FIR search chooses pre 0 on the project's channel: tx_predrv, tx_sst, pads, channel and termination on transistors, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt with pre 3, post 18 and swing 0 the far eyes were 95.68 mV on transistors and 94.45 mV on the model, 1.28% apart (limit 20%), with 0 errors in 127 PRBS7 bits on both and a deck of 160 UI.
 
 The near-end loopback runs with the driver off, 188.2 UI at a 5 ps step. The deck leaves out tx_sst, the pads and the channel, which stand still with the driver off, and takes the pad levels and the static current of electrical idle from an operating point of the idle driver, whose current flows through a resistor across the inner rails in the deck (design notes, section 22). The sampling offset of each sampler is the offset of its replica-timed clock edge plus the sampler's aperture, measured by `benches/aperture.py` at the same corner, and the row takes the worst sampler. All figures are schematic.
@@ -208,7 +210,7 @@ The run ended in 71.9 minutes (4,311 s) on the two cores, against 90, and `make 
 | lbstart, both starts in one run | 236 | 221 | | 497 | 15.9 | 14 |
 | model | 158 | 160 | 134 | 178 | 10.5 | 16 |
 | zcomp | 167 | 157 | 190 | 153 | 11.1 | 8 |
-| closed calibration on transistors | | | | | not built | 6 |
+| closed calibration on transistors (zloop) | | | | | not in that run | 6 |
 | precursor, zcal, driver edges | 138, 14, 31 | 13, 31 | 20, 30 | 16, 32 | 5.4 | 12 |
 | channel, logic and reset | 0, 19, 0 | | | | 0.3 | 4 with the unit tests |
 | unit tests, model build and signoff | | | | | 2.0 | |
@@ -246,6 +248,7 @@ The further targets are listed below.
 | `make loopback MODE=near DRIVER=off` | Near-end loopback on transistors with the driver off (`DRIVER=on` keeps it on) |
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
 | `make zcomp CORNER=... WL=...` | Comparator offset after trim over 16 mismatch samples |
+| `make zloop CORNER=... WL=...` | The logic's trim and impedance calibration closed on tx_zrep and tx_sacmp on transistors, the logic in the transient through d_cosim and Icarus, then Zout of both pads at the codes it ends on |
 | `make logic`, `make reset` | Self-checking logic bench (Verilator) and reset test (Icarus) |
 | `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 18 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
 | `make layout-png` | `doc/layout.png`, the routed tx_logic drawn by KLayout from the GDS that `make flow` left |

@@ -778,3 +778,64 @@ Every run compared 64 bits in each start. The 5 ps runs halve the time points (2
 ### 23.5 Clock offsets printed as sampling offsets
 
 The bench printed each sampler's replica-timed clock offset as `sample_offset_ui`, without the sampler's aperture, so the pinned run of 3205b42 showed -0.297 UI at ss for a figure that no row reads, beside the loopback bench's sampling offset of 0.021 UI with the aperture added. The figures are now named `clock_offset_ui` and `clock_offset_ui_0` to `clock_offset_ui_3`, and the sampling offset with the aperture stays the loopback bench's.
+
+## 26 Calibration closed on transistors
+
+The bench `zloop` (`benches/zloop.py`, `make zloop`) runs the logic's comparator trim, pull-up and pull-down calibration once on transistors. One transient holds tx_zrep and tx_sacmp with the instance lines and wire loads that tx_top places, Rref of 206.25 Ω at zq, and vref from VDD/2 through 1 kΩ with 100 fF as in the lane decks. tx_logic runs inside the transient through ngspice's d_cosim and its Icarus build, so every decision is the logic's own, at its own clocking: 13 word clocks a decision, cmp_clk 18 ns after a code change and high for 4 ns, and the answer taken from the synchroniser one word clock after cmp_clk rises. The comparator carries the 4-sigma die of the tail cases on its input pair in the worse direction. The driver bench then measures both pads both ways at the codes the logic ends on (`driver.zout_at_codes`, schematic). The own rows closed_calibration_zout (tt) and closed_calibration_zout_wl2x (ss with doubled wire load) hold that Zout to 45 to 55 Ω.
+
+### 26.1 Logic in the transient
+
+d_cosim was chosen over replaying decisions from a paused run, because the sequencer then decides every step itself, with its own settle time, cmp_clk width, synchroniser and time-outs, and no copy of its algorithm or second run is needed to confirm it. `tests/logic/zloop_cosim.sv` wraps tx_logic with its 2 GHz clock, the reset and one APB write of the start bit, with cmp as its one input and one output vector of cmp_clk, trim, both codes, zsel and a done bit. Each output leaves through a dac bridge with 20 ps edges and 1 kΩ, and cmp_clk through a 4-fin inverter as in the comparator decks. cmp reaches the logic through a kit-size gate load and an adc bridge at VDD/2. The done bit stops the transient when the sequencer enters code load or the failed state. A failed state or a status other than 0 fails the bench. The bench also checks every logged answer against the comparator's output where the logic sampled it (answers_confirmed), and that the number of decisions in each step fits the codes.
+
+No comparator clock or settle time faster than the logic's is used. The settle figure is the longest time from the last code change or cmp_clk fall before a decision until inp - inn stays within 0.1 mV of its value at the cmp_clk rise, and the residual is its change over the last 2 ns before the rise. Both are in section 26.4.
+
+The samplers' vref inputs, which stand still while lb_en is low during calibration, and the package network of the lane decks are not in the deck, and vdd_cal comes from its own source.
+
+### 26.2 Time steps
+
+The first decks of the loop stopped on "timestep too small" or a singular matrix. XSPICE elements set trtol to 1 unless xtrtol is set, and at 1 the supply ramp stopped at 0.13 ns, so the deck sets xtrtol to 7. The trials below ran a prototype of the deck at tt (tx_seq alone in d_cosim, without tx_top's wire loads and without mismatch, schematic, single runs with other jobs beside them).
+
+| Trial | Result |
+|---|---|
+| trapezoidal, 25 ps maximum step | stopped at 35.0 ns, the first cmp_clk rise |
+| trapezoidal, 10 ps | ran 60 ns with 6,036 time points in 9.9 CPU s |
+| Gear, 25 ps | stopped at 61.1 ns in the second decision, singular matrix at a trim cell node (xzcmp.c0) |
+| Gear, 50 to 250 ps | stopped at 0.17 ns in the supply ramp |
+| Gear, 100 ps, with a 3 ns supply ramp or with reltol 1e-4 | stopped at 35.0 and 35.1 ns, the first cmp_clk rise |
+| Gear, 500 ps, breakpoint windows at 25 ps | stopped 0.15 ns after the fifth cmp_clk rise, singular matrix at xzcmp.xm |
+| Gear, 1 ns, windows at 20 ps | ran 250 ns with 2,848 time points in 6.1 CPU s |
+| Gear, 1 ns, rise windows at 10 ps, code and fall windows at 25 ps (kept) | ran 250 ns with 3,303 time points in 7.1 CPU s |
+
+A long step into a moving node sends Newton off, while steps of 1 ns are safe where nothing moves. The deck therefore uses Gear integration with a 1 ns maximum step and a dummy source whose breakpoints fill a window after every output change of the logic: 1.5 ns of power-up at 10 ps, 300 ps after a code change at 25 ps, 300 ps after a cmp_clk rise at 10 ps and 150 ps after a fall at 25 ps. ngspice restarts at a tenth of the spacing after each breakpoint. The window times come from a plan run of the same wrapper in Icarus alone (`tests/logic/zloop_plan.sv`), whose ideal comparator lets both impedance steps count to code 63 (148 decisions, 3.87 µs), because every decision takes the same number of word clocks whatever its answer. The bench fails if an output of the transistor run changes at a time the plan does not hold. A run that still stops is repeated with 5 ps rise windows, 10 ps code and fall windows and a 250 ps maximum step. That level ran the whole typical run once with the same 72 decisions, in 56,106 time points and 120 CPU s, against 21,052 time points at the first level.
+
+### 26.3 Direction of the tail die
+
+The bench takes the input-referred threshold of the comparator alone (the comparator decks of `benches/calib.py`, 1 kΩ sources) with the die either way at trim codes 0 and 63, bisected to 0.5 mV, and puts the die in the direction with the smaller margin from zero to the nearer end of the trim range. The thresholds of the runs in section 26.4 are given below.
+
+| Corner | Die +1, code 0 and 63 | Die -1, code 0 and 63 | Margin +1 | Margin -1 | Direction taken |
+|---|---|---|---|---|---|
+| tt | +61.9, -109.6 mV | +163.1, -40.0 mV | 61.9 mV | 40.0 mV | -1 |
+| ss, wire load 2x | +22.5, -86.9 mV | +116.2, -13.9 mV | 22.5 mV | 13.9 mV | -1 |
+
+The die of sign -1 raises the threshold, so its trim lies near code 63. At ss with doubled wire load the means of the two dies, +69.3 mV at code 0 and -50.4 mV at code 63, agree with the thresholds of design review R26.
+
+### 26.4 Results
+
+The runs below are `make zloop CORNER=tt WL=1` and `make zloop CORNER=ss WL=2` on commit 63b60f9, side by side with each other and with other jobs on the machine (tx_zrep and tx_sacmp schematic, tx_logic in Icarus, Zout from the schematic driver bench).
+
+| Figure | tt | ss, wire load 2x |
+|---|---|---|
+| Trim, pull-up and pull-down codes | 46, 26, 24 | 43, 47, 42 |
+| Decisions: trim, pull-up, pull-down, total | 20, 27, 25, 72 | 20, 48, 43, 111 |
+| Answers confirmed against cmp | 72 | 111 |
+| Calibration from the first step to code load | 1.872 µs | 2.886 µs |
+| Simulated time | 1.895 µs | 2.909 µs |
+| Zout padp and padn pulling up | 49.12, 49.12 Ω | 49.13, 49.13 Ω |
+| Zout padp and padn pulling down | 49.45, 49.45 Ω | 48.99, 48.98 Ω |
+| Small-signal slope at VDD/2, up and down | 50.57 to 50.98 Ω | 50.75 to 51.80 Ω |
+| Longest input settling to 0.1 mV | 0.31 ns | 0.67 ns |
+| Input change over the last 2 ns before a decision | 0.03 µV | 0.005 µV |
+| Time points of the loop | 21,052 | 32,107 |
+| CPU: threshold check, loop, Zout, bench | 12.1, 46.2, 8.2, 66.8 s | 7.2, 72.2, 8.2, 88.1 s |
+
+Both runs are within the 45 to 55 Ω of the rows. The short calibration bench on the model found codes 25 and 24 at tt and 46 and 41 at ss with doubled wire load in the pinned run of 3205b42 (README, section 2), one pull-up code below these at both corners and one pull-down code below at ss. The two runs took 154.9 CPU s together, within the 6 CPU minutes of the architecture, section 6, and `make check` lists the bench as zloop at each of its corners with their sum. The loop was not run at ff or at ss with wire load 1, and no random seed of the zcomp bench was run in it.
