@@ -291,7 +291,6 @@ def test_comparator_between_the_rails_fails():
 
 def test_failed_calibration_fails_with_its_status():
     text, t, waves = synthetic(pu=2, pd=1)
-    text = text.replace("end ", "end_old ").replace("end_old", "end", 1)
     lines = [line for line in text.splitlines() if not line.startswith("end")]
     lines.append(f"end {round(t[-1] * 1e12) - 1000} 8 3 40 63 0")
     with pytest.raises(zloop.ZloopError, match="state failed with status pull-up end"):
@@ -307,7 +306,6 @@ def test_run_without_an_end_fails():
 
 def test_decision_count_that_does_not_fit_the_codes_fails():
     text, t, waves = synthetic(pu=2, pd=1)
-    text = text.replace("end ", "end ", 1)
     end_line = next(line for line in text.splitlines() if line.startswith("end"))
     words = end_line.split()
     words[5] = "3"
