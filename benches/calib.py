@@ -22,8 +22,11 @@ VOTES       = 3
 CODES       = 64
 
 # Decisions come faster than the logic's cmp_clk, to save CPU time, with
-# 450 ps to decide and 250 ps to precharge.
-PERIOD      = 700e-12
+# 450 ps to decide and 950 ps to precharge. At ss with doubled wire load a
+# 250 ps precharge left dp and dn short of the supply and read the threshold
+# at trim 0 as +69 mV against +162 mV, and 950 ps agrees with 1650 ps to
+# 0.2 mV at every code.
+PERIOD      = 1400e-12
 EVALUATE    = 450e-12
 FIRST_RISE  = 0.2e-9
 EDGE        = 20e-12
@@ -162,6 +165,21 @@ def decision_time(index):
     return FIRST_RISE + (index + WARMUP) * PERIOD
 
 
+def bench_cells():
+    """Stand-ins for the logic's clock driver and the flop that reads out."""
+    return [
+        ".subckt calib_inv a y vdd vss",
+        f"Np y a vdd vdd pmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Nn y a vss vss nmos_slvt l=20n nfin=4 {junction(4)}",
+        ".ends calib_inv",
+        ".subckt calib_load a vdd vss",
+        f"Np y a vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
+        f"Nn y a vss vss nmos_rvt l=20n nfin=2 {junction(2)}",
+        ".ends calib_load",
+        "",
+    ]
+
+
 def comparator_deck(env, comparators, decisions, max_step=MAX_STEPS[0]):
     """Deck of independent tx_sacmp instances clocked together.
 
@@ -172,17 +190,8 @@ def comparator_deck(env, comparators, decisions, max_step=MAX_STEPS[0]):
     vref = vdd / 2
     slots = decisions + WARMUP
     stop = FIRST_RISE + slots * PERIOD
-    lines = preamble(env, "* tx_sacmp decisions")
+    lines = preamble(env, "* tx_sacmp decisions") + bench_cells()
     lines += [
-        ".subckt calib_inv a y vdd vss",
-        f"Np y a vdd vdd pmos_slvt l=20n nfin=4 {junction(4)}",
-        f"Nn y a vss vss nmos_slvt l=20n nfin=4 {junction(4)}",
-        ".ends calib_inv",
-        ".subckt calib_load a vdd vss",
-        f"Np y a vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
-        f"Nn y a vss vss nmos_rvt l=20n nfin=2 {junction(2)}",
-        ".ends calib_load",
-        "",
         f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
         "Vss vss 0 0",
         f"Vref vref_src 0 {vref:.6f}",
@@ -554,8 +563,6 @@ def parse_replica(text, sides, currents, count=CODES):
 # ------------------------------------------------------------------------------
 DELAY_INPUT = 10e-3
 DELAY_STEPS = (2.5e-12, 1e-12)
-STEP_CODES  = (24, 32, 40)
-STEP_SPAN   = 48e-3
 
 
 DELAY_VALUE = re.compile(r"^\s*delay(\d+)\s*=\s*(\S+)", re.MULTILINE)
@@ -616,182 +623,130 @@ def model_parameters(folder, settings=None):
     settings maps the SIGNOFF_* names (os.environ when None); folder is where
     the decks run. Returns zrep_pu_g and zrep_pd_g (64 conductances in S of
     the 8-unit pull-up and pull-down replica at a node voltage of VDD/2,
-    index = code), cmp_trim_step_v (signed, see run_step), cmp_offset_v (the
-    threshold at code 32 without mismatch), cmp_delay_s, rref_ohm and vdd."""
+    index = code), cmp_threshold_v (the trim table, see trim_table),
+    cmp_delay_s, rref_ohm and vdd."""
     env = environment(settings)
     vdd = env["vdd"]
     currents = run_replica(env, folder, "legs")
     pull_up = leg_table([current / (vdd / 2) for current in currents["pu"]])
     pull_down = leg_table([-current / (vdd / 2) for current in currents["pd"]])
-    step, offset = run_step(env, folder)
     if min(pull_up) <= 0 or min(pull_down) <= 0:
         raise CalibError("a replica conductance is not positive")
     return {"zrep_pu_g": pull_up, "zrep_pd_g": pull_down,
-            "cmp_trim_step_v": step, "cmp_offset_v": offset,
+            "cmp_threshold_v": list(trim_table(env, folder)),
             "cmp_delay_s": comparator_delay(env, folder),
             "rref_ohm": RREF, "vdd": vdd}
 
 
 # ------------------------------------------------------------------------------
-# Trim run
+# Threshold run
 # ------------------------------------------------------------------------------
-# One transient takes every sample through the logic's sequence with the
-# decisions back to back, as the logic clocks them, and ngspice stops after
-# each decision so that its control script can set the next codes and inputs.
-# Slots: a warm-up, the threshold at code 32 (UNTRIMMED_STEPS), the two ends,
-# the search (6 bits of VOTES), and the residual threshold at the final code
-# (RESIDUAL_STEPS). A step run takes three comparators without mismatch at
-# STEP_CODES through STEP_STEPS slots of search after its warm-up.
-UNTRIMMED_SPAN  = 64e-3
-UNTRIMMED_STEPS = 6
-RESIDUAL_SPAN   = 6.4e-3
-RESIDUAL_STEPS  = 6
-STEP_STEPS      = 9
+# One transient takes every comparator through its own bisection with the
+# decisions back to back, and ngspice stops after each decision so that its
+# control script can set the next input levels. Slot 0 is the warm-up, at
+# the first level of the search.
 READ_DELAY      = 20e-12         # after the clock falls
 
-# A Newton failure late in a 24 ns trim run wastes most of it, and at 10 ps
-# two of the three corners failed once, so the run starts at 5 ps.
-TRIM_STEPS      = (5e-12, 2.5e-12)
+# At a 10 ps limit the threshold runs stopped on a singular matrix in the
+# trim cells at tt, so they start at 5 ps, which reads every threshold within
+# 0.2 mV of a 2.5 ps run.
+SEARCH_STEPS    = (5e-12, 2.5e-12)
 
-
-def trim_schedule():
-    """Slot numbers of each phase of the trim run."""
-    untrimmed = list(range(1, 1 + UNTRIMMED_STEPS))
-    ends = [untrimmed[-1] + 1, untrimmed[-1] + 2]
-    search = list(range(ends[-1] + 1, ends[-1] + 1 + TRIM_BITS * VOTES))
-    residual = list(range(search[-1] + 1, search[-1] + 1 + RESIDUAL_STEPS))
-    return {"untrimmed": untrimmed, "ends": ends, "search": search, "residual": residual,
-            "slots": residual[-1] + 1}
+# The table's anchors are searched over TABLE_SPAN, and every other code
+# over GUESS_SPAN around a cubic through the anchors of its half, to the same
+# resolution. The halves meet where every bit flips, because the step from
+# code 31 to 32 was 1.9 mV at ff against 2.6 to 2.9 mV around it, and one
+# polynomial over all codes missed codes 29 to 31 there by up to 0.8 mV. A
+# code whose threshold the guess missed is searched again over TABLE_SPAN. Decks hold at most DECK_UNITS comparators, because a comparator
+# costs more CPU time in a larger deck: 0.17 s a decision in a deck of 6 and
+# 0.23 s in a deck of 18 at tt.
+TABLE_ANCHORS   = (0, 10, 21, 31, 32, 42, 53, 63)
+TABLE_SPAN      = 192e-3
+TABLE_STEPS     = 11
+GUESS_SPAN      = 0.75e-3
+GUESS_STEPS     = 3
+DECK_UNITS      = 6
 
 
 def read_time(slot):
     return FIRST_RISE + slot * PERIOD + EVALUATE + READ_DELAY
 
 
-def trim_deck(env, offsets, max_step):
-    """Deck and control script of the trim run; see trim_schedule."""
+def search_deck(env, units, steps, max_step):
+    """Deck and control script of a threshold run.
+
+    units is a list of dicts with 'trim' (0..63), 'low' and 'high' (the
+    bracket of inp - inn, V) and optional 'offsets' (V per pair). Each level
+    is split evenly about vref, as the logic's trim sees both inputs on
+    vref."""
     vdd, vref = env["vdd"], env["vdd"] / 2
-    plan = trim_schedule()
-    samples = len(offsets)
-    units = samples if samples else len(STEP_CODES)
-    slots = plan["slots"] if samples else 1 + STEP_STEPS
+    slots = steps + WARMUP
     stop = read_time(slots - 1) + 10e-12
-    lines = preamble(env, "* tx_sacmp trim run")
+    lines = preamble(env, "* tx_sacmp threshold run") + bench_cells()
     lines += [
-        ".subckt calib_inv a y vdd vss",
-        f"Np y a vdd vdd pmos_slvt l=20n nfin=4 {junction(4)}",
-        f"Nn y a vss vss nmos_slvt l=20n nfin=4 {junction(4)}",
-        ".ends calib_inv",
-        ".subckt calib_load a vdd vss",
-        f"Np y a vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
-        f"Nn y a vss vss nmos_rvt l=20n nfin=2 {junction(2)}",
-        ".ends calib_load",
-        "",
         f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
         "Vss vss 0 0",
-        f"Vref vref_src 0 {vref:.6f}",
         f"Vclk clk_src 0 PULSE({vdd:.4f} 0 {FIRST_RISE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
         f"{EVALUATE - EDGE:.4e} {PERIOD:.4e})",
         "Rclk clk_src clk_in 50",
     ]
-    first = [TRIM_START] * samples if samples else list(STEP_CODES)
-    for k in range(units):
-        lines.append(f"Vp{k} inp_src{k} 0 DC {vref:.6f}")
+    for k, unit in enumerate(units):
+        code = unit["trim"]
+        if code != int(code) or not 0 <= code < CODES:
+            raise CalibError(f"trim code {code} is not a code")
+        if not unit["high"] > unit["low"]:
+            raise CalibError(f"the bracket {unit['low']} to {unit['high']} V is empty")
+        middle = (unit["low"] + unit["high"]) / 2
+        lines.append(f"Vp{k} inp_src{k} 0 DC {vref + middle / 2:.7f}")
         lines.append(f"Rp{k} inp_src{k} inp{k} {INPUT_R:g}")
         lines.append(f"Cp{k} inp{k} 0 {INPUT_C:g}")
-        lines.append(f"Rn{k} vref_src inn{k} {INPUT_R:g}")
+        lines.append(f"Vn{k} inn_src{k} 0 DC {vref - middle / 2:.7f}")
+        lines.append(f"Rn{k} inn_src{k} inn{k} {INPUT_R:g}")
         lines.append(f"Cn{k} inn{k} 0 {INPUT_C:g}")
         for bit in range(TRIM_BITS):
-            lines.append(f"Vt{k}_{bit} trim_src{k}_{bit} 0 DC {vdd * ((first[k] >> bit) & 1):.4f}")
+            lines.append(f"Vt{k}_{bit} trim_src{k}_{bit} 0 DC {vdd * ((int(code) >> bit) & 1):.4f}")
             lines.append(f"Rt{k}_{bit} trim_src{k}_{bit} trim{k}_{bit} {STATIC_R:g}")
         trims = " ".join(f"trim{k}_{bit}" for bit in range(TRIM_BITS))
         lines.append(f"Xck{k} clk_in clk{k} vdd vss calib_inv")
         lines.append(f"Xc{k} inp{k} inn{k} clk{k} {trims} out{k} vdd vss tx_sacmp")
         lines.append(f"Xl{k} out{k} vdd vss calib_load")
-    lines += ["", ".save " + " ".join(f"v(out{k})" for k in range(units)), ".control"]
-    for k in range(samples):
-        lines += mismatch_lines(f"xc{k}", offsets[k])
+    lines += ["", ".save " + " ".join(f"v(out{k})" for k in range(len(units))), ".control"]
+    for k, unit in enumerate(units):
+        if unit.get("offsets") is not None:
+            lines += mismatch_lines(f"xc{k}", unit["offsets"])
 
-    # state of each comparator
-    for k in range(units):
-        span = UNTRIMMED_SPAN if k < samples else STEP_SPAN
-        lines += [f"let lo{k} = {-span:.6e}", f"let hi{k} = {span:.6e}", f"let lev{k} = 0",
-                  f"let code{k} = {first[k]}", f"let low{k} = 0", f"let high{k} = 0", f"let ones{k} = 0"]
+    # bracket of each comparator
+    for k, unit in enumerate(units):
+        lines += [f"let lo{k} = {unit['low']:.9e}", f"let hi{k} = {unit['high']:.9e}",
+                  f"let lev{k} = (lo{k} + hi{k})/2"]
     lines += ["let rail = 0", f"stop when time > {read_time(0):.6e}",
               f"tran 1p {stop:.6e} 0 {max_step:.2e} uic"]
 
-    def set_code(k):
-        out = []
-        for bit in range(TRIM_BITS):
-            out.append(f"let tb = {vdd:.4f}*(floor(code{k}/{2 ** bit}) - 2*floor(code{k}/{2 ** (bit + 1)}))")
-            out.append(f"alter vt{k}_{bit} dc = $&tb")
-        return out
-
-    def set_level(k):
-        return [f"let lv = {vref:.6f} + lev{k}", f"alter vp{k} dc = $&lv"]
-
-    def halve(k):
-        return [f"if b{k} eq 1", f"  let hi{k} = lev{k}", "else", f"  let lo{k} = lev{k}", "end"]
-
     for slot in range(slots):
         lines += [f"* slot {slot}", "let n = length(time)"]
-        for k in range(units):
+        for k in range(len(units)):
             lines += [f"let v{k} = v(out{k})[n-1]", f"let b{k} = v{k} gt {vref:.4f}",
                       f"let rail = rail + (v{k} gt {0.2 * vdd:.4f})*(v{k} lt {0.8 * vdd:.4f})",
                       f"echo SLOT {slot} {k} $&b{k}"]
-        for k in range(units):
-            if k >= samples:
-                if 1 <= slot <= STEP_STEPS:
-                    lines += halve(k)
-                    lines += [f"let lev{k} = (lo{k} + hi{k})/2"] + set_level(k)
-                continue
-            if slot in plan["untrimmed"]:
-                lines += halve(k)
-                if slot != plan["untrimmed"][-1]:
-                    lines += [f"let lev{k} = (lo{k} + hi{k})/2"] + set_level(k)
-                else:
-                    lines += [f"let ulo{k} = lo{k}", f"let uhi{k} = hi{k}", f"let lev{k} = 0",
-                              f"let code{k} = 0"] + set_level(k) + set_code(k)
-            elif slot == plan["ends"][0]:
-                lines += [f"let low{k} = b{k}", f"let code{k} = {CODES - 1}"] + set_code(k)
-            elif slot == plan["ends"][1]:
-                lines += [f"let high{k} = b{k}", f"let code{k} = {TRIM_START}", f"let ones{k} = 0"]
-                lines += set_code(k)
-            elif slot in plan["search"]:
-                index = plan["search"].index(slot)
-                bit, vote = TRIM_BITS - 1 - index // VOTES, index % VOTES
-                lines.append(f"let ones{k} = ones{k} + b{k}")
-                if vote == VOTES - 1:
-                    lines += [f"let major = ones{k} gt {VOTES // 2}",
-                              f"if major ne low{k}",
-                              f"  let code{k} = code{k} - {2 ** bit}",
-                              "end", f"let ones{k} = 0"]
-                    if bit > 0:
-                        lines.append(f"let code{k} = code{k} + {2 ** (bit - 1)}")
-                    else:
-                        lines += [f"if low{k} eq high{k}", f"  let code{k} = {CODES - 1}", "end",
-                                  f"let lo{k} = {-RESIDUAL_SPAN:.6e}", f"let hi{k} = {RESIDUAL_SPAN:.6e}",
-                                  f"let lev{k} = 0"] + set_level(k)
-                    lines += set_code(k)
-            elif slot in plan["residual"]:
-                lines += halve(k)
-                lines += [f"let lev{k} = (lo{k} + hi{k})/2"] + set_level(k)
+        if slot >= WARMUP:
+            for k in range(len(units)):
+                lines += [f"if b{k} eq 1", f"  let hi{k} = lev{k}", "else", f"  let lo{k} = lev{k}", "end",
+                          f"let lev{k} = (lo{k} + hi{k})/2", f"let lv = {vref:.6f} + lev{k}/2",
+                          f"alter vp{k} dc = $&lv", f"let lv = {vref:.6f} - lev{k}/2",
+                          f"alter vn{k} dc = $&lv"]
         if slot != slots - 1:
             lines += ["delete all", f"stop when time > {read_time(slot + 1):.6e}", "resume"]
 
-    for k in range(units):
-        if k < samples:
-            lines.append(f"echo RESULT {k} $&code{k} $&low{k} $&high{k} $&ulo{k} $&uhi{k} $&lo{k} $&hi{k}")
-        else:
-            lines.append(f"echo RESULT {k} {STEP_CODES[k - samples]} 0 0 $&lo{k} $&hi{k} 0 0")
-    lines += ["echo RAIL $&rail", "echo TRIM RUN DONE", "quit", ".endc", ".end"]
+    for k in range(len(units)):
+        lines.append(f"echo RESULT {k} $&lo{k} $&hi{k}")
+    lines += ["echo RAIL $&rail", "echo THRESHOLD RUN DONE", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_trim_run(text, units, slots):
-    """Logged decisions [slot][comparator], RESULT rows and the mid-rail count."""
-    if "TRIM RUN DONE" not in text:
-        raise CalibError("the trim run stopped early")
+def parse_search_run(text, units, slots):
+    """Logged decisions [slot][comparator], final brackets and the mid-rail count."""
+    if "THRESHOLD RUN DONE" not in text:
+        raise CalibError("the threshold run stopped early")
     bits = np.full((slots, units), -1)
     results = {}
     rail = None
@@ -805,60 +760,37 @@ def parse_trim_run(text, units, slots):
                 if not (0 <= slot < slots and 0 <= k < units) or bit not in (0.0, 1.0):
                     raise CalibError(f"unexpected decision line: {line.strip()}")
                 bits[slot, k] = bit
-            elif words[0] == "RESULT" and len(words) == 9:
-                results[int(words[1])] = [float(word) for word in words[2:]]
+            elif words[0] == "RESULT" and len(words) == 4:
+                k = int(words[1])
+                if not 0 <= k < units:
+                    raise CalibError(f"unexpected result line: {line.strip()}")
+                results[k] = (float(words[2]), float(words[3]))
             elif words[0] == "RAIL" and len(words) == 2:
                 rail = int(float(words[1]))
         except ValueError:
-            raise CalibError(f"unreadable trim run line: {line.strip()}")
+            raise CalibError(f"unreadable threshold run line: {line.strip()}")
     if (bits < 0).any():
-        raise CalibError("a decision is missing from the trim run")
+        raise CalibError("a decision is missing from the threshold run")
     if sorted(results) != list(range(units)):
-        raise CalibError("a result is missing from the trim run")
+        raise CalibError("a result is missing from the threshold run")
     if rail is None:
-        raise CalibError("the trim run did not count mid-rail outputs")
+        raise CalibError("the threshold run did not count mid-rail outputs")
     return bits, results, rail
 
 
-def replay_trim(bits, samples):
-    """The logic's sequence and the searches replayed on logged decisions of
-    a trim run, or the nominal searches of a step run (samples 0)."""
-    plan = trim_schedule()
-
-    def logged(slots, count):
-        queue = list(slots)
-        return lambda levels: [int(bit) for bit in bits[queue.pop(0), :count]]
-
-    def resolution(span, steps):
-        return 2 * span / 2 ** steps * 1.0001
-
-    if not samples:
-        count = bits.shape[1]
-        nominal, outside = threshold_search(logged(range(1, 1 + STEP_STEPS), count), count, -STEP_SPAN,
-                                            STEP_SPAN, resolution(STEP_SPAN, STEP_STEPS))
-        if outside.any():
-            raise CalibError("a nominal threshold lies outside its search")
-        return {"nominal": nominal}
-
-    untrimmed, _ = threshold_search(logged(plan["untrimmed"], samples), samples, -UNTRIMMED_SPAN,
-                                    UNTRIMMED_SPAN, resolution(UNTRIMMED_SPAN, UNTRIMMED_STEPS))
-    groups = iter([plan["search"][i * VOTES:(i + 1) * VOTES] for i in range(TRIM_BITS)])
-
-    def decide_votes(codes):
-        slots = next(groups)
-        return [[int(bits[slot, k]) for slot in slots] for k in range(samples)]
-
-    def decide_ends():
-        return [[int(bits[slot, k]) for slot in plan["ends"]] for k in range(samples)]
-
-    codes, status = logic_trim(decide_ends, decide_votes, samples)
-    residual, outside = threshold_search(logged(plan["residual"], samples), samples, -RESIDUAL_SPAN,
-                                         RESIDUAL_SPAN, resolution(RESIDUAL_SPAN, RESIDUAL_STEPS))
-    return {"untrimmed": untrimmed, "codes": codes, "status": status, "residual": residual,
-            "outside": outside}
+def replay_search(bits, low, high, steps):
+    """Thresholds and end flags of threshold_search on the logged decisions
+    of a threshold run."""
+    count = bits.shape[1]
+    queue = list(range(WARMUP, WARMUP + steps))
+    if bits.shape[0] != WARMUP + steps:
+        raise CalibError(f"{bits.shape[0]} slots logged for {steps} steps")
+    width = np.min(np.asarray(high, dtype=float) - np.asarray(low, dtype=float))
+    return threshold_search(lambda levels: [int(bit) for bit in bits[queue.pop(0)]], count,
+                            low, high, width / 2 ** steps * 1.0001)
 
 
-# ngspice reports each stop of the trim run with these two lines, and the
+# ngspice reports each stop of a threshold run with these two lines, and the
 # project's log check reads the first as a failure. Only these exact lines
 # are dropped before the log is checked again.
 PAUSE_LINES = re.compile(r"^(doAnalyses: pause requested|(tran )?simulation interrupted)$")
@@ -880,43 +812,117 @@ def without_pauses(text):
     return "\n".join(line for line in text.splitlines() if not PAUSE_LINES.match(line.strip()))
 
 
-def simulate_trim(env, folder, name, offsets):
-    return simulate(folder, name, lambda step: trim_deck(env, offsets, step), TRIM_STEPS, paused=True)
+def run_thresholds(env, folder, name, units, steps):
+    """Input-referred threshold of each unit of search_deck in V, and a flag
+    per unit set when its search ended at an end of its bracket. The units
+    are split into decks of at most DECK_UNITS. Each deck's own brackets must
+    agree with the search replayed on its decisions, and mid-rail reads fail."""
+    if not units:
+        raise CalibError("a threshold run needs a comparator")
+    found, outside = np.zeros(len(units)), np.zeros(len(units), dtype=bool)
+    decks = -(-len(units) // DECK_UNITS)
+    for index, part in enumerate(np.array_split(np.arange(len(units)), decks)):
+        group = [units[k] for k in part]
+        deck_name = f"{name}_{index}" if decks > 1 else name
+        log = simulate(folder, deck_name, lambda step: search_deck(env, group, steps, step), SEARCH_STEPS,
+                       paused=True)
+        bits, results, rail = parse_search_run(log, len(group), steps + WARMUP)
+        if rail:
+            raise CalibError(f"{rail} comparator outputs sat between the rails when read")
+        low = [unit["low"] for unit in group]
+        high = [unit["high"] for unit in group]
+        found[part], outside[part] = replay_search(bits, low, high, steps)
+        for k, (lo, hi) in results.items():
+            if abs((lo + hi) / 2 - found[part[k]]) > 1e-6:
+                raise CalibError(f"comparator {part[k]}: the deck's search disagrees with its decisions")
+    return found, outside
 
 
-def run_trim(env, folder, offsets):
-    """Trim run of the samples; the results are replayed and checked against
-    the deck's own, and mid-rail reads fail."""
-    samples = len(offsets)
-    bits, results, rail = parse_trim_run(simulate_trim(env, folder, "trimrun", offsets),
-                                         samples, trim_schedule()["slots"])
-    if rail:
-        raise CalibError(f"{rail} comparator outputs sat between the rails when read")
-    found = replay_trim(bits, samples)
-    for k in range(samples):
-        code, _, _, ulo, uhi, lo, hi = results[k]
-        if int(code) != found["codes"][k]:
-            raise CalibError(f"sample {k}: the deck trimmed to {int(code)}, the logic's sequence to {found['codes'][k]}")
-        for logged, replayed in (((ulo + uhi) / 2, found["untrimmed"][k]), ((lo + hi) / 2, found["residual"][k])):
-            if abs(logged - replayed) > 1e-7:
-                raise CalibError(f"sample {k}: the deck's search disagrees with its decisions")
-    return found
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+def trim_table(env, folder):
+    """Input-referred threshold of tx_sacmp without mismatch at every trim
+    code, in V, index = code."""
+    anchors = list(TABLE_ANCHORS)
+    wide = lambda codes: [{"trim": code, "low": -TABLE_SPAN, "high": TABLE_SPAN} for code in codes]
+    found, outside = run_thresholds(env, folder, "table_anchors", wide(anchors), TABLE_STEPS)
+    if outside.any():
+        raise CalibError(f"the threshold at trim {anchors[int(np.argmax(outside))]} lies beyond "
+                         f"{TABLE_SPAN * 1e3:.0f} mV")
+    table = np.full(CODES, np.nan)
+    table[anchors] = found
+    guess = table_guess(anchors, found)
+
+    # every other code near its guess
+    rest = [code for code in range(CODES) if code not in anchors]
+    units = [{"trim": code, "low": guess[code] - GUESS_SPAN, "high": guess[code] + GUESS_SPAN}
+             for code in rest]
+    table[rest], outside = run_thresholds(env, folder, "table", units, GUESS_STEPS)
+    missed = [code for code, flag in zip(rest, outside) if flag]
+    if missed:
+        table[missed], outside = run_thresholds(env, folder, "table_missed", wide(missed), TABLE_STEPS)
+        if outside.any():
+            raise CalibError(f"the threshold at trim {missed[int(np.argmax(outside))]} lies beyond "
+                             f"{TABLE_SPAN * 1e3:.0f} mV")
+    trim_table.missed = len(missed)
+    return table
 
 
-def run_step(env, folder):
-    """Threshold change per trim code (from codes 24 and 40) and threshold at
-    code 32 of a comparator without mismatch, in V. The step is negative,
-    because a higher code lowers the threshold, and the model takes it with
-    its sign."""
-    count = len(STEP_CODES)
-    bits, results, rail = parse_trim_run(simulate_trim(env, folder, "steprun", []), count, 1 + STEP_STEPS)
-    if rail:
-        raise CalibError(f"{rail} comparator outputs sat between the rails when read")
-    nominal = replay_trim(bits, 0)["nominal"]
-    for k in range(count):
-        if abs((results[k][3] + results[k][4]) / 2 - nominal[k]) > 1e-7:
-            raise CalibError("the nominal search disagrees with its decisions")
-    step = float((nominal[-1] - nominal[0]) / (STEP_CODES[-1] - STEP_CODES[0]))
-    if abs(step) < 0.5e-3:
-        raise CalibError(f"the trim step of {step * 1e3:.3f} mV is too small to trim")
-    return step, float(nominal[STEP_CODES.index(TRIM_START)])
+trim_table.missed = 0
+
+
+def table_guess(anchors, thresholds):
+    """Threshold at every code from a cubic through the anchors of its half."""
+    anchors, thresholds = np.asarray(anchors), np.asarray(thresholds, dtype=float)
+    codes = np.arange(CODES)
+    guess = np.zeros(CODES)
+    for half in (codes < CODES // 2, codes >= CODES // 2):
+        chosen = half[anchors]
+        if chosen.sum() < 4:
+            raise CalibError("each half of the trim table needs four anchors")
+        guess[half] = np.polyval(np.polyfit(anchors[chosen], thresholds[chosen], 3), codes[half])
+    return guess
+
+
+def table_figures(table):
+    """Range ends and the largest and smallest step between adjacent codes,
+    in V. Steps are taken in the trim's own direction (code 0 to code 63), so
+    a step against it comes out negative as the smallest."""
+    table = checked_table(table)
+    steps = np.diff(table) * np.sign(table[-1] - table[0])
+    return {"low": float(table.min()), "high": float(table.max()),
+            "step_max": float(steps.max()), "step_min": float(steps.min())}
+
+
+def checked_table(table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (CODES,):
+        raise CalibError(f"a trim table needs {CODES} thresholds, got shape {table.shape}")
+    if not np.isfinite(table).all():
+        raise CalibError("a trim table threshold is not a number")
+    if table[-1] == table[0]:
+        raise CalibError("the trim table has the same threshold at both ends")
+    return table
+
+
+def pick_codes(table, untrimmed):
+    """The logic's trim of each die on the table shifted by the die's offset.
+
+    untrimmed holds each die's threshold at TRIM_START, so its threshold at
+    code c is taken as table[c] plus its difference from table[TRIM_START].
+    Returns the codes, the status of each trim and the residual thresholds
+    that the shifted table predicts at those codes."""
+    table = checked_table(table)
+    shifts = np.asarray(untrimmed, dtype=float) - table[TRIM_START]
+    count = len(shifts)
+
+    # both inputs at vref, so out is 1 where the threshold lies below zero
+    def decide(k, code):
+        return int(table[code] + shifts[k] < 0.0)
+
+    codes, status = logic_trim(lambda: [[decide(k, 0), decide(k, CODES - 1)] for k in range(count)],
+                               lambda trial: [[decide(k, code)] * VOTES for k, code in enumerate(trial)],
+                               count)
+    predicted = [float(table[code] + shifts[k]) for k, code in enumerate(codes)]
+    return codes, status, predicted

@@ -33,6 +33,12 @@ CASE_TIMEOUT = 60
 # pull-down step runs past code 63.
 WEAK_PULLDOWN = " ".join(["1.0e-04"] * 64)
 
+
+def trim_table(offset, step):
+    """Comparator thresholds of a linear trim, offset at code 32 and step a code."""
+    return " ".join(f"{offset + step * (code - 32):.6e}" for code in range(64))
+
+
 # name, corner parameter file, parameter overrides, bench switches
 CASES = [
     ("cold_bringup",     "tt", {},                            []),
@@ -44,11 +50,10 @@ CASES = [
     ("pulldown_end",     "tt", {"zrep_pd_g": WEAK_PULLDOWN},  []),
     ("cmp_stuck_low",    "tt", {},                            ["+cmp_stuck=0"]),
     ("cmp_stuck_high",   "tt", {},                            ["+cmp_stuck=1"]),
-    ("trim_positive",    "tt", {"cmp_offset_v": "23.4e-3"},   []),
-    ("trim_negative",    "tt", {"cmp_offset_v": "-37.1e-3"},  []),
-    ("trim_reversed",    "tt", {"cmp_offset_v": "23.4e-3",
-                               "cmp_trim_step_v": "-2.0e-3"}, []),
-    ("trim_end",         "tt", {"cmp_offset_v": "63.0e-3"},   []),
+    ("trim_positive",    "tt", {"cmp_threshold_v": trim_table(23.4e-3, 2.0e-3)},   []),
+    ("trim_negative",    "tt", {"cmp_threshold_v": trim_table(-37.1e-3, 2.0e-3)},  []),
+    ("trim_reversed",    "tt", {"cmp_threshold_v": trim_table(23.4e-3, -2.0e-3)},  []),
+    ("trim_end",         "tt", {"cmp_threshold_v": trim_table(63.0e-3, 2.0e-3)},   []),
     ("step_timeout",     "tt", {},                            []),
     ("replica_park",     "tt", {},                            []),
     ("prbs7_errors",     "tt", {},                            []),

@@ -811,8 +811,8 @@ def calibration(values, folder):
     """Replica tables and comparator figures from the decks of benches/calib.py.
 
     The replica conductances are measured on tx_zrep itself at VDD/2, and the
-    comparator's offset, trim step and clock to output on tx_sacmp without
-    mismatch.
+    comparator's threshold at every trim code and its clock to output on
+    tx_sacmp without mismatch.
     """
     settings = {
         "SIGNOFF_DIR": os.path.abspath(folder),
@@ -834,8 +834,7 @@ def calibration(values, folder):
         raise ParamsError(f"calibration blocks: {error}") from None
     return {"zrep_pu_g": np.asarray(measured["zrep_pu_g"], dtype=float),
             "zrep_pd_g": np.asarray(measured["zrep_pd_g"], dtype=float),
-            "cmp_offset_v": measured["cmp_offset_v"],
-            "cmp_trim_step_v": measured["cmp_trim_step_v"],
+            "cmp_threshold_v": np.asarray(measured["cmp_threshold_v"], dtype=float),
             "cmp_delay_s": measured["cmp_delay_s"]}, calib.cpu_seconds() - before
 
 
@@ -890,6 +889,9 @@ def format_params(values, measured, note=None):
     if idle.shape != (2, 12, 2) or any(slope.shape != (2, 2) for slope in slopes):
         raise ParamsError(f"select tables of shape {idle.shape}, {slopes[0].shape} and "
                           f"{slopes[1].shape}")
+    thresholds = np.asarray(measured["cmp_threshold_v"], dtype=float)
+    if thresholds.shape != (CODES,):
+        raise ParamsError(f"a comparator trim table of shape {thresholds.shape}")
 
     lines = [
         "# Lane model parameters, written by benches/modelparams.py from block",
@@ -904,8 +906,7 @@ def format_params(values, measured, note=None):
         "",
         table_line("zrep_pu_g", measured["zrep_pu_g"]),
         table_line("zrep_pd_g", measured["zrep_pd_g"]),
-        f"cmp_offset_v      {measured['cmp_offset_v']:.6e}",
-        f"cmp_trim_step_v   {measured['cmp_trim_step_v']:.6e}",
+        table_line("cmp_threshold_v", thresholds),
         f"cmp_delay_s       {measured['cmp_delay_s']:.6e}",
         "",
         f"ckbuf_delay_s     {measured['ckbuf_delay_s']:.6e}",
@@ -968,8 +969,7 @@ def write_params(folder, name="tt", wl=1.0, environ=None):
     figures.update({
         "mux_spread_ps": float(np.ptp(measured["mux_window_s"])) * 1e12,
         "mux_delay_ps": measured["mux_delay_s"] * 1e12,
-        "cmp_offset_mv": measured["cmp_offset_v"] * 1e3,
-        "cmp_trim_step_mv": measured["cmp_trim_step_v"] * 1e3,
+        **trim_figures(measured["cmp_threshold_v"]),
         "channel_dc_gain": float(measured["chan_step_v"][-1]),
         "channel_latency_ps": measured["chan_latency_s"] * 1e12,
     })
@@ -993,6 +993,16 @@ def write_driver_params(folder, stand_ins, note, name="tt", wl=1.0, environ=None
     figures["channel_dc_gain"] = float(measured["chan_step_v"][-1])
     figures["channel_latency_ps"] = measured["chan_latency_s"] * 1e12
     return path, figures
+
+
+def trim_figures(thresholds):
+    """Range ends and largest step of the comparator trim table, in mV."""
+    try:
+        span = calib.table_figures(thresholds)
+    except calib.CalibError as error:
+        raise ParamsError(f"comparator trim table: {error}") from None
+    return {"trim_range_low_mv": span["low"] * 1e3, "trim_range_high_mv": span["high"] * 1e3,
+            "trim_step_max_mv": span["step_max"] * 1e3}
 
 
 def driver_figures(measured):

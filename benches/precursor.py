@@ -51,6 +51,7 @@ class BenchError(Exception):
 
 REPLICA_BASE_S = 3.1e-3         # replica conductance at code 0
 REPLICA_STEP_S = 7.1e-5         # and per code
+TRIM_STEP_V    = -2.5e-3        # comparator threshold per trim code from 32
 STAND_IN_NOTE = ["Driver path measured here. Clock buffer, mux, sampler, replica and",
                  "comparator values are fixed stand-ins of benches/precursor.py."]
 
@@ -61,7 +62,8 @@ def model_standins():
     standins = {name: lane[name] for name in ("ckbuf_delay_s", "mux_window_s", "lbsamp_replica_s",
                                               "lbsamp_clk_q_s", "lbsamp_ckd_s")}
     standins.update({"zrep_pu_g": replica, "zrep_pd_g": replica.copy(),
-                     "cmp_offset_v": 0.0, "cmp_trim_step_v": -2.5e-3, "cmp_delay_s": 140e-12})
+                     "cmp_threshold_v": TRIM_STEP_V * (np.arange(modelparams.CODES) - 32),
+                     "cmp_delay_s": 140e-12})
     return standins
 
 

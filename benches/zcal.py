@@ -155,8 +155,7 @@ def run(folder, environ=None):
     figures.update(model_zout(measured["drv_pu_g"], measured["drv_pd_g"],
                               codes["zcode_pu"], codes["zcode_pd"]))
     figures["zout_ohm"] = [figures[f"zout_{pad}_{side}_ohm"] for pad, side in PADS]
-    figures["cmp_offset_mv"] = measured["cmp_offset_v"] * 1e3
-    figures["cmp_trim_step_mv"] = measured["cmp_trim_step_v"] * 1e3
+    figures.update(modelparams.trim_figures(measured["cmp_threshold_v"]))
     figures["replica_pu_ohm"] = 1.0 / measured["zrep_pu_g"][codes["zcode_pu"]]
     figures.update(cpu)
     figures["cpu_s"] = sum(cpu.values())

@@ -18,10 +18,15 @@ import spicerun  # noqa: E402
 # Mismatch run
 # ------------------------------------------------------------------------------
 # Sixteen samples, each drawn from SIGNOFF_SEED and its index with numpy's
-# default_rng, with 10 mV sigma between the devices of every matched pair.
-SAMPLES       = 16
-RESOLUTION    = 0.2e-3
-WIDE_SPAN     = 150e-3           # a residual beyond the trim run's search
+# default_rng, with 10 mV sigma between the devices of every matched pair,
+# and a die at 4 sigma on the input pair in each direction.
+SAMPLES         = 16
+TAILS           = (1, -1)
+UNTRIMMED_SPAN  = 64e-3
+UNTRIMMED_STEPS = 9
+CONFIRM_SPAN    = 0.75e-3        # around the residual that the table predicts
+CONFIRM_STEPS   = 3
+SHOWN_CODES     = (0, 16, 32, 48, 63)
 
 
 def fail(reason):
@@ -29,19 +34,47 @@ def fail(reason):
     sys.exit(1)
 
 
-def thresholds(env, folder, settings, span):
-    """Input-referred threshold of each (trim, offsets) setting, to RESOLUTION,
-    searched with one decision a deck after the warm-up."""
-    def decide(levels):
-        comparators = [{"trim": code, "dv": level, "offsets": offset}
-                       for (code, offset), level in zip(settings, levels)]
-        bits, _ = calib.run_decisions(env, folder, "search", comparators, 1)
-        return [row[0] for row in bits]
-
-    found, outside = calib.threshold_search(decide, len(settings), -span, span, RESOLUTION)
+def untrimmed(env, folder, dies):
+    """Threshold of each die at the trim's start code."""
+    units = [{"trim": calib.TRIM_START, "offsets": offsets, "low": -UNTRIMMED_SPAN,
+              "high": UNTRIMMED_SPAN} for offsets in dies]
+    found, outside = calib.run_thresholds(env, folder, "untrimmed", units, UNTRIMMED_STEPS)
     if outside.any():
-        raise calib.CalibError(f"a trimmed threshold lies beyond {span * 1e3:.0f} mV")
+        raise calib.CalibError(f"die {int(np.argmax(outside))} has an untrimmed threshold beyond "
+                               f"{UNTRIMMED_SPAN * 1e3:.0f} mV")
     return found
+
+
+def confirm(env, folder, dies, codes, predicted):
+    """Threshold of each die at its code, searched around the predicted one.
+    A die whose threshold the prediction missed is searched again over the
+    table's span. Returns the residuals and the number searched again."""
+    units = [{"trim": code, "offsets": offsets, "low": guess - CONFIRM_SPAN, "high": guess + CONFIRM_SPAN}
+             for offsets, code, guess in zip(dies, codes, predicted)]
+    residual, outside = calib.run_thresholds(env, folder, "confirm", units, CONFIRM_STEPS)
+    again = [k for k in range(len(dies)) if outside[k]]
+    if again:
+        units = [{"trim": codes[k], "offsets": dies[k], "low": -calib.TABLE_SPAN, "high": calib.TABLE_SPAN}
+                 for k in again]
+        found, outside = calib.run_thresholds(env, folder, "confirm_wide", units, calib.TABLE_STEPS)
+        if outside.any():
+            raise calib.CalibError(f"die {again[int(np.argmax(outside))]} has a trimmed threshold beyond "
+                                   f"{calib.TABLE_SPAN * 1e3:.0f} mV")
+        residual[again] = found
+    return residual, len(again)
+
+
+def trim_failures(status, residual, reach):
+    """Dies whose trim ended in a failed state, at a code end, or with a
+    residual beyond reach."""
+    return sum(state != calib.TRIM_OK or abs(value) > reach for state, value in zip(status, residual))
+
+
+def tail_margin(table, shift):
+    """Distance from the threshold that a die with this shift needs (-shift)
+    to the nearer end of the table; negative beyond the range."""
+    needed = -shift
+    return min(needed - np.min(table), np.max(table) - needed)
 
 
 def calibrate(nodes_up, pull_down_nodes, threshold):
@@ -96,39 +129,67 @@ def main():
     try:
         env = calib.environment()
         folder = os.path.join(env["SIGNOFF_DIR"], "zcomp")
-        offsets = [calib.pair_offsets(env["seed"], index) for index in range(SAMPLES)]
+        table = calib.trim_table(env, folder)
+        table_cpu = calib.cpu_seconds() - start
+        with open(os.path.join(folder, "trim_table.txt"), "w") as handle:
+            handle.write("# trim code, input-referred threshold (mV), tx_sacmp without mismatch\n")
+            handle.writelines(f"{code:2d} {1e3 * value:9.3f}\n" for code, value in enumerate(table))
+        span = calib.table_figures(table)
 
-        found = calib.run_trim(env, folder, offsets)
-        trimmed = np.array(found["residual"])
-        again = [k for k in range(SAMPLES) if found["outside"][k]]
-        if again:
-            settings = [(found["codes"][k], offsets[k]) for k in again]
-            trimmed[again] = thresholds(env, folder, settings, WIDE_SPAN)
-        step, _ = calib.run_step(env, folder)
+        dies = [calib.pair_offsets(env["seed"], index) for index in range(SAMPLES)]
+        dies += [calib.tail_offsets(sign) for sign in TAILS]
+        found = untrimmed(env, folder, dies)
+        codes, status, predicted = calib.pick_codes(table, found)
+        residual, missed = confirm(env, folder, dies, codes, predicted)
         trim_cpu = calib.cpu_seconds() - start
 
-        worst = int(np.argmax(np.abs(trimmed)))
-        impedance = impedance_at_offset(env, folder, trimmed[worst])
-    except (calib.CalibError, spicerun.SpiceError, driver.DriverError) as error:
+        worst = int(np.argmax(np.abs(residual[:SAMPLES])))
+        impedance = impedance_at_offset(env, folder, residual[worst])
+    except (calib.CalibError, spicerun.SpiceError, driver.DriverError, OSError) as error:
         fail(str(error))
 
-    untrimmed = np.array(found["untrimmed"])
+    # The trim leaves a residual within one step of the table, and the
+    # search resolution of both runs is allowed on top of it.
+    resolution = 2 * CONFIRM_SPAN / 2 ** CONFIRM_STEPS
+    reach = span["step_max"] + resolution
+
+    shifts = np.asarray(found) - table[calib.TRIM_START]
     figures = {
-        "offset_mv":             1e3 * abs(trimmed[worst]),
-        "offset_signed_mv":      1e3 * trimmed[worst],
-        "offset_untrimmed_mv":   1e3 * np.max(np.abs(untrimmed)),
-        "trim_step_mv":          1e3 * abs(step),
-        "trim_direction":        int(np.sign(step)),
-        "trim_code_min":         min(found["codes"]),
-        "trim_code_max":         max(found["codes"]),
-        "trim_failures":         sum(state != calib.TRIM_OK for state in found["status"]),
-        **impedance,
-        "samples":               SAMPLES,
-        "sigma_pair_mv":         1e3 * calib.SIGMA_PAIR,
-        "retries":               calib.simulate.retries,
-        "cpu_trim_s":            trim_cpu,
-        "cpu_s":                 calib.cpu_seconds() - start,
+        "offset_mv":                1e3 * abs(residual[worst]),
+        "offset_signed_mv":         1e3 * residual[worst],
+        "offset_untrimmed_mv":      1e3 * np.max(np.abs(found[:SAMPLES])),
+        "trim_range_low_mv":        1e3 * span["low"],
+        "trim_range_high_mv":       1e3 * span["high"],
+        "trim_step_max_mv":         1e3 * span["step_max"],
+        "trim_step_min_mv":         1e3 * span["step_min"],
+        **{f"trim_at_{code}_mv": 1e3 * table[code] for code in SHOWN_CODES},
+        "trim_direction":           int(np.sign(table[-1] - table[0])),
+        "trim_code_min":            min(codes),
+        "trim_code_max":            max(codes),
+        "trim_failures":            trim_failures(status, residual, reach),
+        "trim_prediction_error_mv": 1e3 * np.max(np.abs(np.asarray(residual) - predicted)),
     }
+    margins = {}
+    for index, sign in enumerate(TAILS):
+        k = SAMPLES + index
+        name = "tail_pos" if sign > 0 else "tail_neg"
+        margins[sign] = tail_margin(table, shifts[k])
+        figures[f"{name}_code"] = codes[k]
+        figures[f"{name}_offset_mv"] = 1e3 * residual[k]
+        figures[f"{name}_margin_mv"] = 1e3 * margins[sign]
+        figures[f"{name}_failures"] = trim_failures(status[k:k + 1], residual[k:k + 1], reach)
+    figures["tail_worst_direction"] = min(margins, key=margins.get)
+    figures.update({
+        **impedance,
+        "samples":                  SAMPLES,
+        "sigma_pair_mv":            1e3 * calib.SIGMA_PAIR,
+        "retries":                  calib.simulate.retries,
+        "table_searched_again":     calib.trim_table.missed,
+        "confirm_searched_again":   missed,
+        "cpu_table_s":              table_cpu,
+        "cpu_trim_s":               trim_cpu,
+        "cpu_s":                    calib.cpu_seconds() - start,
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, (float, np.floating)) else f"{name} = {value}")
 

@@ -14,12 +14,12 @@ module tx_sacmp (
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  // Trim code t moves the input-referred threshold by (t - 32) steps, so a
-  // higher code pulls out toward 0. A negative cmp_trim_step_v describes a
-  // trim that turns the other way. The bench switch +cmp_stuck=0 or 1 holds
-  // out at that level, as a comparator that never answers.
+  // Trim code t puts the input-referred threshold at cmp_threshold_v[t], the
+  // table measured on tx_sacmp at the corner. The bench switch +cmp_stuck=0
+  // or 1 holds out at that level, as a comparator that never answers.
   real vdd;
-  real offset;
+  real thresholds [64];
+  int  entries;
   real step;
   real delay_ps;
   int  stuck_level;
@@ -27,15 +27,25 @@ module tx_sacmp (
 
   initial begin
     vdd      = tx_params::get("vdd");
-    offset   = tx_params::get("cmp_offset_v");
-    step     = tx_params::get("cmp_trim_step_v");
     delay_ps = tx_params::get("cmp_delay_s") * 1.0e12;
     stuck    = $value$plusargs("cmp_stuck=%d", stuck_level);
 
-    assert ((step > 0.5e-3 && step < 10e-3) || (step < -0.5e-3 && step > -10e-3))
-      else $fatal(1, "tx_sacmp: cmp_trim_step_v %g V out of range", step);
-    assert (offset > -0.2 && offset < 0.2)
-      else $fatal(1, "tx_sacmp: cmp_offset_v %g V out of range", offset);
+    entries  = tx_params::size("cmp_threshold_v");
+    assert (entries == 64)
+      else $fatal(1, "tx_sacmp: cmp_threshold_v holds %0d values, not 64", entries);
+    for (int code = 0; code < 64; code++) begin
+      thresholds[code] = tx_params::get_at("cmp_threshold_v", code);
+      assert (thresholds[code] > -0.3 && thresholds[code] < 0.3)
+        else $fatal(1, "tx_sacmp: cmp_threshold_v[%0d] = %g V out of range", code, thresholds[code]);
+    end
+
+    // The logic's search needs a threshold that moves one way with the code.
+    for (int code = 1; code < 64; code++) begin
+      step = thresholds[code] - thresholds[code - 1];
+      assert (step * (thresholds[63] - thresholds[0]) > 0.0 && step > -20e-3 && step < 20e-3)
+        else $fatal(1, "tx_sacmp: cmp_threshold_v steps by %g V from code %0d to %0d", step, code - 1, code);
+    end
+
     assert (delay_ps > 0.0 && delay_ps < 1000.0)
       else $fatal(1, "tx_sacmp: cmp_delay_s %g ps out of range", delay_ps);
     assert (!stuck || stuck_level == 0 || stuck_level == 1)
@@ -50,7 +60,7 @@ module tx_sacmp (
   initial out = 1'b0;
 
   always @(posedge clk) begin
-    threshold = offset + (real'(trim) - 32.0) * step;
+    threshold = thresholds[trim];
     if (stuck)
       out <= (stuck_level == 1);
     else

@@ -54,14 +54,22 @@ def test_verdict_empty():
 # ------------------------------------------------------------------------------
 def test_params_variant_replaces_one_line():
     text = read("logic_params_tt.txt")
-    variant = logic.params_variant(text, {"rref_ohm": "1e9", "cmp_offset_v": "-37.1e-3"})
+    variant = logic.params_variant(text, {"rref_ohm": "1e9", "cmp_delay_s": "6e-11"})
     lines = variant.splitlines()
     assert "rref_ohm 1e9" in lines
-    assert "cmp_offset_v -37.1e-3" in lines
+    assert "cmp_delay_s 6e-11" in lines
     assert sum(line.split()[:1] == ["rref_ohm"] for line in lines) == 1
     assert len(lines) == len(text.splitlines())
     assert [line for line in lines if line.startswith("zrep_pu_g")] == \
         [line for line in text.splitlines() if line.startswith("zrep_pu_g")]
+
+
+def test_trim_table_is_linear_about_code_32():
+    values = [float(word) for word in logic.trim_table(23.4e-3, -2.0e-3).split()]
+    assert len(values) == 64
+    assert values[32] == pytest.approx(23.4e-3)
+    assert values[0] == pytest.approx(23.4e-3 + 64e-3)
+    assert values[63] == pytest.approx(23.4e-3 - 62e-3)
 
 
 def test_params_variant_ignores_comments_and_prefixes():
@@ -83,9 +91,9 @@ def test_corner_files_hold_every_model_name():
             words = line.split("#")[0].split()
             if words:
                 names[words[0]] = [float(value) for value in words[1:]]
-        for name in ("vdd", "rref_ohm", "cmp_offset_v", "cmp_trim_step_v", "cmp_delay_s"):
+        for name in ("vdd", "rref_ohm", "cmp_delay_s"):
             assert len(names[name]) == 1
-        for name in ("zrep_pu_g", "zrep_pd_g"):
+        for name in ("zrep_pu_g", "zrep_pd_g", "cmp_threshold_v"):
             assert len(names[name]) == 64
             assert names[name] == sorted(names[name])
 

@@ -203,7 +203,7 @@ def measured_values(**changes):
               "ckbuf_delay_s": 16e-12, "mux_delay_s": 17.5e-12,
               "mux_window_s": 17e-12 + 0.5e-12 * np.arange(8).reshape(4, 2),
               "lbsamp_replica_s": 108e-12, "lbsamp_clk_q_s": 42e-12, "lbsamp_ckd_s": 3.4e-12,
-              "cmp_offset_v": 3e-3, "cmp_trim_step_v": 2e-3, "cmp_delay_s": 40e-12,
+              "cmp_threshold_v": 3e-3 - 2e-3 * (np.arange(64) - 32), "cmp_delay_s": 40e-12,
               "drv_pu_g": np.linspace(0.013, 0.031, 64), "drv_pd_g": np.linspace(0.013, 0.032, 64),
               "zrep_pu_g": np.linspace(0.0031, 0.0075, 64), "zrep_pd_g": np.linspace(0.0032, 0.0078, 64),
               "chan_step_v": np.linspace(0.0, 0.49, 1201),
@@ -277,6 +277,27 @@ def test_format_params_tables():
     assert table["zrep_pu_g"][0] == pytest.approx(0.0031, rel=1e-5)
     assert len(table["chan_step_v"]) == 1201
     assert table["rref_ohm"] == [206.25]
+
+
+def test_format_params_comparator_table():
+    table = parse(modelparams.format_params(CORNER, measured_values()))
+    assert len(table["cmp_threshold_v"]) == 64
+    assert table["cmp_threshold_v"][0] == pytest.approx(67e-3)
+    assert table["cmp_threshold_v"][63] == pytest.approx(-59e-3)
+    assert "cmp_trim_step_v" not in table and "cmp_offset_v" not in table
+    with pytest.raises(ParamsError):
+        modelparams.format_params(CORNER, measured_values(cmp_threshold_v=np.zeros(63)))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_figures(sign):
+    thresholds = sign * (3e-3 - 2e-3 * (np.arange(64) - 32))
+    thresholds[sign * 10 % 64:] += sign * -1.5e-3
+    figures = modelparams.trim_figures(thresholds)
+    assert figures["trim_step_max_mv"] == pytest.approx(3.5)
+    assert figures["trim_range_high_mv"] - figures["trim_range_low_mv"] == pytest.approx(127.5)
+    with pytest.raises(ParamsError):
+        modelparams.trim_figures(thresholds[:10])
 
 
 def test_format_params_missing_value_fails():
@@ -361,8 +382,8 @@ def test_calibration_carries_wire_load(tmp_path, monkeypatch):
 
     def fake(folder, settings):
         given.update(settings)
-        return {"zrep_pu_g": [1.0], "zrep_pd_g": [1.0], "cmp_offset_v": 0.0,
-                "cmp_trim_step_v": 2e-3, "cmp_delay_s": 30e-12}
+        return {"zrep_pu_g": [1.0], "zrep_pd_g": [1.0], "cmp_threshold_v": [0.0] * 64,
+                "cmp_delay_s": 30e-12}
 
     monkeypatch.setattr(modelparams.calib, "model_parameters", fake)
     modelparams.calibration(values, str(tmp_path / "calibration"))

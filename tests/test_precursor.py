@@ -221,6 +221,5 @@ def test_stand_ins_leave_the_driver_path_to_the_decks():
     measured = driver_measured()
     assert not set(standins) & set(measured)
     for name in ("ckbuf_delay_s", "mux_window_s", "lbsamp_replica_s", "lbsamp_clk_q_s",
-                 "lbsamp_ckd_s", "zrep_pu_g", "zrep_pd_g", "cmp_offset_v", "cmp_trim_step_v",
-                 "cmp_delay_s"):
+                 "lbsamp_ckd_s", "zrep_pu_g", "zrep_pd_g", "cmp_threshold_v", "cmp_delay_s"):
         assert name in standins

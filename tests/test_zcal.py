@@ -111,7 +111,7 @@ def pad_table(k, legs=(1, 2, 4, 8, 16, 32)):
 def calibrate(folder, binary, replica_pu):
     measured = zcal.lane_standins()
     measured.update({"zrep_pu_g": replica_pu, "zrep_pd_g": pad_table(0.995) * 8 / 33,
-                     "cmp_offset_v": 0.004, "cmp_trim_step_v": 0.002, "cmp_delay_s": 30e-12,
+                     "cmp_threshold_v": 0.004 + 0.002 * (np.arange(64) - 32), "cmp_delay_s": 30e-12,
                      "drv_pu_g": pad_table(1.03), "drv_pd_g": pad_table(0.995)})
     folder.mkdir()
     params = folder / "model_params.txt"
@@ -142,3 +142,28 @@ def test_replica_leg_of_wrong_weight_moves_zout(tmp_path, binary):
     # the replica's pull-up leg of trim bit 3 at half its weight
     codes, wrong = calibrate(tmp_path / "wrong", binary, pad_table(1.03, (1, 2, 4, 4, 16, 32)) * 8 / 33)
     assert abs(wrong["zout_padp_up_ohm"] - good["zout_padp_up_ohm"]) > 1.0
+
+
+@pytest.mark.parametrize("change, message", [("turned", "steps by"), ("short", "holds 63 values"),
+                                             ("wide", "out of range")])
+def test_model_refuses_a_bad_trim_table(tmp_path, binary, change, message):
+    measured = zcal.lane_standins()
+    measured.update({"zrep_pu_g": pad_table(1.03) * 8 / 33, "zrep_pd_g": pad_table(0.995) * 8 / 33,
+                     "cmp_threshold_v": 0.004 + 0.002 * (np.arange(64) - 32), "cmp_delay_s": 30e-12,
+                     "drv_pu_g": pad_table(1.03), "drv_pd_g": pad_table(0.995)})
+    table = list(measured["cmp_threshold_v"])
+    if change == "turned":
+        table[40] = table[38]
+    if change == "short":
+        table = table[:63]
+    if change == "wide":
+        table[0] = -0.4
+    lines = modelparams.format_params(CORNER, measured).splitlines()
+    lines = [" ".join(["cmp_threshold_v"] + [f"{value:.6e}" for value in table])
+             if line.startswith("cmp_threshold_v") else line for line in lines]
+    params = tmp_path / "model_params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.run(binary, str(params), str(tmp_path), "final")
+    assert message in (tmp_path / "model_final.log").read_text()
+

@@ -338,108 +338,309 @@ def test_environment_rejects_missing_or_wrong_inputs(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Trim run
+# Threshold run
 # ------------------------------------------------------------------------------
-def trim_run_log(offsets, step=-STEP, drop=None, bad=None):
-    """Log of a trim run (offsets) or a step run (no offsets) by ideal
-    comparators, following the run's slots."""
-    plan = calib.trim_schedule()
-    threshold = lambda offset, code: offset + (code - 32) * step
+def search_log(units, truths, steps, drop=None, bad=None):
+    """Log of a threshold run by ideal comparators with the given thresholds,
+    following the run's slots."""
+    state = [{"lo": unit["low"], "hi": unit["high"]} for unit in units]
     lines = []
-    if offsets:
-        state = [{"offset": offset, "code": 32, "lo": -calib.UNTRIMMED_SPAN, "hi": calib.UNTRIMMED_SPAN,
-                  "low": 0, "high": 0, "ones": 0} for offset in offsets]
-        slots = plan["slots"]
-    else:
-        state = [{"offset": 0.0, "code": code, "lo": -calib.STEP_SPAN, "hi": calib.STEP_SPAN}
-                 for code in calib.STEP_CODES]
-        slots = 1 + calib.STEP_STEPS
-    for slot in range(slots):
-        for k, unit in enumerate(state):
+    for slot in range(steps + calib.WARMUP):
+        for k, (unit, truth) in enumerate(zip(state, truths)):
             level = (unit["lo"] + unit["hi"]) / 2
-            if offsets and slot in plan["ends"] + plan["search"]:
-                level = 0.0
-            bit = int(level > threshold(unit["offset"], unit["code"]))
+            bit = int(level > truth)
             if (slot, k) == bad:
                 lines.append(f"SLOT {slot} {k} 0.5")
             elif (slot, k) != drop:
                 lines.append(f"SLOT {slot} {k} {bit}")
-            if not offsets:
-                if slot >= 1:
-                    unit["hi" if bit else "lo"] = level
-                continue
-            if slot in plan["untrimmed"]:
+            if slot >= calib.WARMUP:
                 unit["hi" if bit else "lo"] = level
-                if slot == plan["untrimmed"][-1]:
-                    unit["untrimmed"] = (unit["lo"] + unit["hi"]) / 2
-                    unit["code"] = 0
-            elif slot == plan["ends"][0]:
-                unit["low"], unit["code"] = bit, 63
-            elif slot == plan["ends"][1]:
-                unit["high"], unit["code"] = bit, 32
-            elif slot in plan["search"]:
-                index = plan["search"].index(slot)
-                bit_index, vote = 5 - index // 3, index % 3
-                unit["ones"] += bit
-                if vote == 2:
-                    if int(unit["ones"] >= 2) != unit["low"]:
-                        unit["code"] -= 2 ** bit_index
-                    unit["ones"] = 0
-                    if bit_index:
-                        unit["code"] += 2 ** (bit_index - 1)
-                    else:
-                        unit["lo"], unit["hi"] = -calib.RESIDUAL_SPAN, calib.RESIDUAL_SPAN
-            elif slot in plan["residual"]:
-                unit["hi" if bit else "lo"] = level
-    for k, unit in enumerate(state):
-        if offsets:
-            ulo = uhi = unit["untrimmed"]
-            lines.append(f"RESULT {k} {unit['code']} {unit['low']} {unit['high']} {ulo} {uhi} {unit['lo']} {unit['hi']}")
-        else:
-            lines.append(f"RESULT {k} {unit['code']} 0 0 {unit['lo']} {unit['hi']} 0 0")
-    return "\n".join(lines + ["RAIL 0", "TRIM RUN DONE"]) + "\n"
+    lines += [f"RESULT {k} {unit['lo']:.9e} {unit['hi']:.9e}" for k, unit in enumerate(state)]
+    return "\n".join(lines + ["RAIL 0", "THRESHOLD RUN DONE"]) + "\n"
 
 
-def test_trim_run_replay_known_comparators():
-    offsets = [9e-3, -9e-3, 20.5e-3]
-    text = trim_run_log(offsets)
-    bits, results, rail = calib.parse_trim_run(text, len(offsets), calib.trim_schedule()["slots"])
-    found = calib.replay_trim(bits, len(offsets))
-    assert found["codes"] == [36, 27, 42]
-    assert [int(results[k][0]) for k in range(3)] == found["codes"]
-    assert found["residual"] == pytest.approx([1e-3, 1e-3, 0.5e-3], abs=0.2e-3)
-    assert found["untrimmed"] == pytest.approx(offsets, abs=2e-3)
+def units_at(codes, low, high, offsets=None):
+    return [{"trim": code, "low": low, "high": high, "offsets": offsets} for code in codes]
+
+
+@pytest.mark.parametrize("truths", [[3.3e-3, -7.1e-3, 20.05e-3], [20.05e-3, -7.1e-3, 3.3e-3]])
+def test_search_run_replay_known_thresholds(truths):
+    units = units_at([10, 20, 30], -32e-3, 32e-3)
+    bits, results, rail = calib.parse_search_run(search_log(units, truths, 8), 3, 9)
+    found, outside = calib.replay_search(bits, [-32e-3] * 3, [32e-3] * 3, 8)
+    assert found == pytest.approx(truths, abs=0.125e-3)
+    assert not outside.any()
+    assert [sum(results[k]) / 2 for k in range(3)] == pytest.approx(list(found), abs=1e-9)
     assert rail == 0
 
 
-def test_trim_run_replay_with_the_trim_turned_round():
-    bits = calib.parse_trim_run(trim_run_log([9e-3], step=STEP), 1, calib.trim_schedule()["slots"])[0]
-    assert calib.replay_trim(bits, 1)["codes"] == [27]
+def test_search_run_flags_a_threshold_beyond_its_bracket():
+    units = units_at([10, 20], -4e-3, 4e-3)
+    bits, _, _ = calib.parse_search_run(search_log(units, [9e-3, -1e-3], 5), 2, 6)
+    _, outside = calib.replay_search(bits, [-4e-3] * 2, [4e-3] * 2, 5)
+    assert list(outside) == [True, False]
 
 
-@pytest.mark.parametrize("step", [-STEP, 1.5e-3])
-def test_step_run_replay(step):
-    count = len(calib.STEP_CODES)
-    bits, results, _ = calib.parse_trim_run(trim_run_log([], step=step), count, 1 + calib.STEP_STEPS)
-    nominal = calib.replay_trim(bits, 0)["nominal"]
-    found = (nominal[-1] - nominal[0]) / (calib.STEP_CODES[-1] - calib.STEP_CODES[0])
-    assert found == pytest.approx(step, rel=0.02)
-    assert nominal[calib.STEP_CODES.index(32)] == pytest.approx(0.0, abs=0.2e-3)
+def test_search_run_needs_its_slots():
+    units = units_at([10], -4e-3, 4e-3)
+    bits, _, _ = calib.parse_search_run(search_log(units, [1e-3], 5), 1, 6)
+    with pytest.raises(CalibError):
+        calib.replay_search(bits, [-4e-3], [4e-3], 6)
 
 
-@pytest.mark.parametrize("change", ["drop", "bad", "done", "result", "rail"])
-def test_trim_run_rejects_a_bad_log(change):
-    offsets = [9e-3]
-    text = trim_run_log(offsets, drop=(12, 0) if change == "drop" else None,
-                        bad=(12, 0) if change == "bad" else None)
+@pytest.mark.parametrize("change", ["drop", "bad", "done", "result", "rail", "garbled"])
+def test_search_run_rejects_a_bad_log(change):
+    units = units_at([10, 20], -8e-3, 8e-3)
+    text = search_log(units, [1e-3, -2e-3], 5, drop=(3, 1) if change == "drop" else None,
+                      bad=(3, 1) if change == "bad" else None)
     if change == "done":
-        text = text.replace("TRIM RUN DONE", "")
+        text = text.replace("THRESHOLD RUN DONE", "")
     if change == "result":
-        text = text.replace("RESULT 0 ", "RESULT 7 ")
+        text = text.replace("RESULT 1 ", "RESULT 7 ")
     if change == "rail":
         text = text.replace("RAIL 0\n", "")
+    if change == "garbled":
+        text = text.replace("RESULT 0 ", "RESULT 0 1.2.3e-3 ")
     with pytest.raises(CalibError):
-        calib.parse_trim_run(text, 1, calib.trim_schedule()["slots"])
+        calib.parse_search_run(text, 2, 6)
+
+
+def test_search_deck(tmp_path):
+    env = calib.environment(settings(tmp_path))
+    units = units_at([5, 40], -6e-3, 2e-3) + units_at([63], 1e-3, 3e-3, [4e-3, 0, 0, 0, 0])
+    deck = calib.search_deck(env, units, 4, 5e-12)
+    assert deck.count(" tx_sacmp\n") == 3
+    # the first level is the middle of the bracket, split about vref
+    assert "Vp0 inp_src0 0 DC 0.3315000" in deck and "Vn0 inn_src0 0 DC 0.3335000" in deck
+    assert "Vp2 inp_src2 0 DC 0.3335000" in deck and "Vn2 inn_src2 0 DC 0.3315000" in deck
+    # code 40 is bits 3 and 5, held for the whole run
+    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vt1_")]
+    assert levels == ["0.0000", "0.0000", "0.0000", "0.6650", "0.0000", "0.6650"]
+    assert "alter @n.xc2.nin1[delvtrand] = 2.000000e-03" in deck
+    assert "@n.xc0." not in deck
+    assert deck.count("resume") == 4
+    assert f"stop when time > {calib.read_time(4):.6e}" in deck
+    with pytest.raises(CalibError):
+        calib.search_deck(env, units_at([64], -1e-3, 1e-3), 4, 5e-12)
+    with pytest.raises(CalibError):
+        calib.search_deck(env, units_at([3], 1e-3, 1e-3), 4, 5e-12)
+
+
+def ideal_runs(monkeypatch, truth, record=None):
+    """run_thresholds by ideal comparators whose threshold is truth(unit)."""
+    def run(env, folder, name, units, steps):
+        if record is not None:
+            record.append((name, [unit["trim"] for unit in units]))
+        bits, _, _ = calib.parse_search_run(search_log(units, [truth(unit) for unit in units], steps),
+                                            len(units), steps + calib.WARMUP)
+        return calib.replay_search(bits, [unit["low"] for unit in units],
+                                   [unit["high"] for unit in units], steps)
+    monkeypatch.setattr(calib, "run_thresholds", run)
+
+
+def test_run_thresholds_reads_its_own_log(tmp_path, monkeypatch):
+    env = calib.environment(settings(tmp_path))
+    units = units_at([10, 20], -8e-3, 8e-3)
+    text = search_log(units, [2.3e-3, -5.1e-3], 6)
+    monkeypatch.setattr(calib, "simulate", lambda *args, **kwargs: text)
+    found, outside = calib.run_thresholds(env, str(tmp_path), "t", units, 6)
+    assert found == pytest.approx([2.3e-3, -5.1e-3], abs=0.25e-3)
+    monkeypatch.setattr(calib, "simulate", lambda *args, **kwargs: text.replace("RAIL 0", "RAIL 1"))
+    with pytest.raises(CalibError, match="between the rails"):
+        calib.run_thresholds(env, str(tmp_path), "t", units, 6)
+    lines = [line for line in text.splitlines() if not line.startswith("RESULT 1 ")]
+    lines.insert(-2, "RESULT 1 1.0e-3 1.1e-3")
+    monkeypatch.setattr(calib, "simulate", lambda *args, **kwargs: "\n".join(lines) + "\n")
+    with pytest.raises(CalibError, match="disagrees"):
+        calib.run_thresholds(env, str(tmp_path), "t", units, 6)
+    with pytest.raises(CalibError):
+        calib.run_thresholds(env, str(tmp_path), "t", [], 6)
+
+
+def test_run_thresholds_splits_its_decks(tmp_path, monkeypatch):
+    env = calib.environment(settings(tmp_path))
+    count = calib.DECK_UNITS + 2
+    truths = [1e-3 * k - 4e-3 for k in range(count)]
+    units = units_at(range(count), -8e-3, 8e-3)
+    decks = []
+
+    def simulate(folder, name, deck_for, steps, paused=False):
+        lines = deck_for(steps[0]).splitlines()
+        size = sum(line.startswith("Xc") and not line.startswith("Xck") for line in lines)
+        start = sum(size for _, size in decks)
+        decks.append((name, size))
+        return search_log(units[start:start + size], truths[start:start + size], 6)
+
+    monkeypatch.setattr(calib, "simulate", simulate)
+    found, outside = calib.run_thresholds(env, str(tmp_path), "t", units, 6)
+    assert [size for _, size in decks] == [count // 2, count - count // 2]
+    assert [name for name, _ in decks] == ["t_0", "t_1"]
+    assert found == pytest.approx(truths, abs=0.25e-3)
+    assert not outside.any()
+
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+RESOLUTION = 2 * calib.TABLE_SPAN / 2 ** calib.TABLE_STEPS
+
+
+def curved(code):
+    """A falling trim with steps from 7.7 mV at code 0 to 3.1 mV, as at ss."""
+    return 0.162 - 7.7e-3 * code + 0.0365e-3 * code ** 2
+
+
+def test_trim_table_known_answer(tmp_path, monkeypatch):
+    record = []
+    ideal_runs(monkeypatch, lambda unit: curved(unit["trim"]), record)
+    table = calib.trim_table(calib.environment(settings(tmp_path)), str(tmp_path))
+    assert table == pytest.approx([curved(code) for code in range(64)], abs=RESOLUTION / 2 + 1e-9)
+    assert calib.trim_table.missed == 0
+    assert record == [("table_anchors", list(calib.TABLE_ANCHORS)),
+                      ("table", [code for code in range(64) if code not in calib.TABLE_ANCHORS])]
+
+
+def test_trim_table_searches_a_missed_guess_again(tmp_path, monkeypatch):
+    # a jump of 4 mV at the carry into bit 3 of code 40, which no cubic follows
+    truth = lambda code: curved(code) - (4e-3 if code >= 40 else 0.0)
+    record = []
+    ideal_runs(monkeypatch, lambda unit: truth(unit["trim"]), record)
+    table = calib.trim_table(calib.environment(settings(tmp_path)), str(tmp_path))
+    assert table == pytest.approx([truth(code) for code in range(64)], abs=RESOLUTION / 2 + 1e-9)
+    assert calib.trim_table.missed > 0
+    assert record[-1][0].startswith("table_missed")
+
+
+def test_trim_table_follows_a_step_between_its_halves(tmp_path, monkeypatch):
+    truth = lambda code: curved(code) - (0.8e-3 if code >= 32 else 0.0)
+    ideal_runs(monkeypatch, lambda unit: truth(unit["trim"]))
+    table = calib.trim_table(calib.environment(settings(tmp_path)), str(tmp_path))
+    assert table == pytest.approx([truth(code) for code in range(64)], abs=RESOLUTION / 2 + 1e-9)
+    assert calib.trim_table.missed == 0
+
+
+def test_table_guess_needs_four_anchors_a_half():
+    with pytest.raises(CalibError):
+        calib.table_guess([0, 10, 21, 32, 42, 53, 63], np.zeros(7))
+
+
+@pytest.mark.parametrize("code", [0, 5, 31])
+def test_trim_table_beyond_its_span_fails(tmp_path, monkeypatch, code):
+    truth = lambda trim: 0.25 if trim == code else curved(trim)
+    ideal_runs(monkeypatch, lambda unit: truth(unit["trim"]))
+    with pytest.raises(CalibError, match=f"trim {code} "):
+        calib.trim_table(calib.environment(settings(tmp_path)), str(tmp_path))
+
+
+def linear(offset, step):
+    return offset + step * (np.arange(64) - 32)
+
+
+def test_table_figures_known_answer():
+    span = calib.table_figures(linear(1e-3, -2e-3))
+    assert (span["low"], span["high"]) == pytest.approx((-61e-3, 65e-3))
+    assert (span["step_max"], span["step_min"]) == pytest.approx((2e-3, 2e-3))
+
+
+@pytest.mark.parametrize("where", [3, 60])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_table_figures_find_the_largest_step_either_way(where, sign):
+    table = sign * linear(0.0, -2e-3)
+    table[where + 1:] += sign * -3e-3
+    span = calib.table_figures(table)
+    assert span["step_max"] == pytest.approx(5e-3)
+    assert span["step_min"] == pytest.approx(2e-3)
+    assert span["high"] - span["low"] == pytest.approx(63 * 2e-3 + 3e-3)
+
+
+def test_table_figures_show_a_step_against_the_trim():
+    table = linear(0.0, -2e-3)
+    table[20] = table[19] + 0.5e-3
+    assert calib.table_figures(table)["step_min"] == pytest.approx(-0.5e-3)
+
+
+@pytest.mark.parametrize("table", [linear(0.0, -2e-3)[:63], np.append(linear(0.0, -2e-3)[:63], np.nan),
+                                   np.zeros(64), [[0.0] * 64]])
+def test_table_figures_reject_a_bad_table(table):
+    with pytest.raises(CalibError):
+        calib.table_figures(table)
+
+
+# ------------------------------------------------------------------------------
+# Codes from the table
+# ------------------------------------------------------------------------------
+def test_pick_codes_as_the_logic_trims():
+    # the dies of the logic's own tests, 9 mV either way on a 2 mV trim
+    table = linear(0.0, -STEP)
+    codes, status, predicted = calib.pick_codes(table, [9e-3, -9e-3])
+    assert codes == [36, 27]
+    assert status == [calib.TRIM_OK, calib.TRIM_OK]
+    assert predicted == pytest.approx([1e-3, 1e-3])
+    codes, _, _ = calib.pick_codes(-table, [9e-3, -9e-3])
+    assert codes == [27, 36]
+
+
+def test_pick_codes_shift_the_table_by_its_value_at_32():
+    table = linear(5e-3, -STEP)
+    codes, _, predicted = calib.pick_codes(table, [15e-3])
+    assert codes == [39]
+    assert predicted == pytest.approx([1e-3])
+
+
+def test_pick_codes_on_a_curved_table():
+    table = np.array([curved(code) for code in range(64)])
+    shift = 40.8e-3
+    codes, status, predicted = calib.pick_codes(table, [table[32] + shift])
+    last = max(code for code in range(64) if table[code] + shift > 0)
+    assert codes == [last]
+    assert status == [calib.TRIM_OK]
+    assert 0 < predicted[0] <= table[last] - table[last + 1]
+
+
+def test_pick_codes_report_the_range_ends():
+    codes, status, _ = calib.pick_codes(linear(0.0, -STEP), [0.2, -0.2, -63e-3])
+    assert codes == [63, 63, 0]
+    assert status == [calib.NO_ANSWER, calib.NO_ANSWER, calib.TRIM_END]
+
+
+def test_pick_codes_reject_a_short_table():
+    with pytest.raises(CalibError):
+        calib.pick_codes(linear(0.0, -STEP)[:40], [1e-3])
+
+
+def test_trim_failures_count_ends_and_residuals_beyond_reach():
+    ok, end = calib.TRIM_OK, calib.TRIM_END
+    assert zcomp.trim_failures([ok, ok], [1.9e-3, -0.4e-3], 2e-3) == 0
+    assert zcomp.trim_failures([ok, ok], [2.1e-3, -0.4e-3], 2e-3) == 1
+    assert zcomp.trim_failures([ok, ok], [-0.4e-3, -2.1e-3], 2e-3) == 1
+    assert zcomp.trim_failures([end, ok], [0.1e-3, 0.1e-3], 2e-3) == 1
+    assert zcomp.trim_failures([ok, calib.NO_ANSWER], [0.1e-3, 0.1e-3], 2e-3) == 1
+
+
+def test_tail_margin_to_the_nearer_end():
+    table = np.linspace(100e-3, -50e-3, 64)
+    assert zcomp.tail_margin(table, 40.8e-3) == pytest.approx(9.2e-3)
+    assert zcomp.tail_margin(table, -40.8e-3) == pytest.approx(59.2e-3)
+    assert zcomp.tail_margin(-table, 40.8e-3) == pytest.approx(59.2e-3)
+    assert zcomp.tail_margin(table, 60e-3) == pytest.approx(-10e-3)
+
+
+def test_confirm_searches_a_missed_prediction_again(tmp_path, monkeypatch):
+    # the second die's residual lies 4 mV from the one predicted
+    truths = {10: 1.2e-3, 20: 5.2e-3}
+    record = []
+    ideal_runs(monkeypatch, lambda unit: truths[unit["trim"]], record)
+    env = calib.environment(settings(tmp_path))
+    residual, again = zcomp.confirm(env, str(tmp_path), [None, None], [10, 20], [1.0e-3, 1.2e-3])
+    assert residual == pytest.approx([1.2e-3, 5.2e-3], abs=0.1e-3)
+    assert again == 1
+    assert record == [("confirm", [10, 20]), ("confirm_wide", [20])]
+
+
+def test_untrimmed_beyond_the_span_fails(tmp_path, monkeypatch):
+    ideal_runs(monkeypatch, lambda unit: 70e-3)
+    with pytest.raises(CalibError, match="die 0"):
+        zcomp.untrimmed(calib.environment(settings(tmp_path)), str(tmp_path), [None])
 
 
 def test_pauses_are_dropped_and_nothing_else():

@@ -322,16 +322,26 @@ module tb_logic;
   real vdd, rref, offset, step;
   real pu_g [64];
   real pd_g [64];
+  real cmp_v [64];
 
   // Read once, because every call of the package is expanded where it stands.
+  // offset is the threshold at the trim's start code and step the largest
+  // step of the trim table.
   task automatic read_params();
-    vdd    = tx_params::get("vdd");
-    rref   = tx_params::get("rref_ohm");
-    offset = tx_params::get("cmp_offset_v");
-    step   = tx_params::get("cmp_trim_step_v");
+    real change;
+    vdd  = tx_params::get("vdd");
+    rref = tx_params::get("rref_ohm");
     for (int code = 0; code < 64; code++) begin
-      pu_g[code] = tx_params::get_at("zrep_pu_g", code);
-      pd_g[code] = tx_params::get_at("zrep_pd_g", code);
+      pu_g[code]  = tx_params::get_at("zrep_pu_g", code);
+      pd_g[code]  = tx_params::get_at("zrep_pd_g", code);
+      cmp_v[code] = tx_params::get_at("cmp_threshold_v", code);
+    end
+    offset = cmp_v[32];
+    step   = 0.0;
+    for (int code = 1; code < 64; code++) begin
+      change = cmp_v[code] - cmp_v[code - 1];
+      if (change < 0.0) change = -change;
+      if (change > step) step = change;
     end
   endtask
 
@@ -350,11 +360,11 @@ module tb_logic;
   endfunction
 
   function automatic real residual_mv(input int code);
-    return (offset + (real'(code) - 32.0) * step) * 1.0e3;
+    return cmp_v[code] * 1.0e3;
   endfunction
 
   function automatic real step_mv();
-    return (step < 0.0 ? -step : step) * 1.0e3;
+    return step * 1.0e3;
   endfunction
 
   function automatic int abs_int(input int value);

@@ -40,8 +40,7 @@ The file holds one parameter a line, `name value [value ...]`, with `#` starting
 | vdd | 1 | Supply (V) | Corner |
 | rref_ohm | 1 | Reference resistor (ohm) | 206.25 |
 | zrep_pu_g, zrep_pd_g | 64 | Replica of 8 units at VDD/2 (S) a code | 8/33 of the driver tables |
-| cmp_offset_v | 1 | Comparator threshold at trim 32 (V) | Nominal tx_sacmp, bisection |
-| cmp_trim_step_v | 1 | Threshold change a trim code (V), negative when a higher code lowers it | Trim 24 and 40 |
+| cmp_threshold_v | 64 | Comparator input-referred threshold at each trim code (V) | Nominal tx_sacmp at every code, bisection (benches/calib.py trim_table) |
 | cmp_delay_s | 1 | Clock to output (s) | Rising decision after a falling one |
 | ckbuf_delay_s | 1 | Phase to buffered phase (s) | Clock deck |
 | mux_delay_s | 8 | Window start to output, [2k] rising and [2k+1] falling in Wk (s) | Clock deck, PRBS7 lanes |
