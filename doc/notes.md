@@ -778,3 +778,60 @@ Every run compared 64 bits in each start. The 5 ps runs halve the time points (2
 ### 23.5 Clock offsets printed as sampling offsets
 
 The bench printed each sampler's replica-timed clock offset as `sample_offset_ui`, without the sampler's aperture, so the pinned run of 3205b42 showed -0.297 UI at ss for a figure that no row reads, beside the loopback bench's sampling offset of 0.021 UI with the aperture added. The figures are now named `clock_offset_ui` and `clock_offset_ui_0` to `clock_offset_ui_3`, and the sampling offset with the aperture stays the loopback bench's.
+
+## 25 Comparator trim table
+
+The zcomp bench measures the input-referred threshold of tx_sacmp without mismatch at every trim code at its corner, and the logic's trim is replayed on that table, shifted by each die's own threshold at code 32, to pick the code at which the die is then measured once. The model bench and the zcal bench measure the same table through the same function (`calib.trim_table`), and the model's comparator takes it as `cmp_threshold_v`, one threshold a code, in place of one step from codes 24 and 40. The model stops on a table that is not 64 values, leaves ±0.3 V, or does not move one way with the code.
+
+### 25.1 Precharge of the bench clock
+
+The threshold runs clocked the comparator every 700 ps, 450 ps high and 250 ps low, while the logic holds cmp_clk low for at least SETTLE word clocks between decisions. At ss with doubled wire load 250 ps left dp and dn short of the supply, most of all at code 0, where 63 cells hang on dp. With inn on vref the table then read +69.3 mV at code 0 and -53.2 mV at code 63, close to the figures of the design review (R26), against +161.9 and -101.0 mV with a 950 ps precharge. A 1,650 ps precharge agreed with 950 ps to 0.2 mV at every code tried, and 600 ps read code 0 2.2 mV low. Every comparator deck now runs at a 1.4 ns period, which raises the CPU time of a decision by about half.
+
+### 25.2 Inputs split about vref
+
+With inn held on vref and inp moved, each threshold was taken at a common mode that moved with it, half the threshold above vref. The shifted table then missed the trimmed threshold of the two 4-sigma dies by 3.6 and 3.5 mV at tt, and both were confirmed at codes beyond the one the logic would end on, where they read -1.78 and -3.47 mV. The logic trims with both inputs on vref, so every threshold run now splits its level evenly about vref. The typical table moved from +117.3 and -77.0 mV at the ends to +94.4 and -90.8 mV, and the prediction now meets the confirming run within 0.28 mV at every corner.
+
+### 25.3 Guess between the anchors
+
+Eight codes (0, 10, 21, 31, 32, 42, 53 and 63) are searched over ±192 mV in 11 steps, and every other code over ±0.75 mV in 3 steps around a cubic through the four anchors of its half, both to 0.19 mV. One polynomial through codes 0, 16, 32, 48 and 63 missed codes 29 to 31 at ff by up to 0.79 mV, because the step from code 31 to 32, where every bit flips, is 1.88 mV against 2.6 to 2.9 mV around it. The halves now meet there, and at every corner the guess lay within 0.22 mV of the measured table. A code that the guess misses is searched again over ±192 mV, which none of the final runs needed.
+
+### 25.4 Deck size
+
+A comparator costs more CPU time in a larger deck. At tt, ten decisions of comparators with mismatch took 0.168, 0.174, 0.198 and 0.234 CPU s a decision in decks of 2, 6, 12 and 18, with the same 2,820 time points. Threshold runs are split into decks of at most 6. A 10 ps step limit stopped on a singular matrix in the trim cells at tt, also with Gear integration and with rshunt at 1e9, so the runs stay at 5 ps, which agrees with 2.5 ps to 0.2 mV.
+
+### 25.5 Zout at pull-up code 48
+
+At ss with doubled wire load the worst trimmed offset took the pull-up to code 48, and the first hold of the Zout deck failed its settle check (0.0215% in the last 10 ps of 300 ps against 0.02%), because the enables of trim bits 4 and 5 charge slowly from zero. The first hold is now 400 ps, and Zout at codes 48 and 41 read 48.42 to 49.61 Ω.
+
+### 25.6 Tail dies
+
+Beside the 16 random seeds, every zcomp run trims a die with 4 sigma of combined offset (40.8 mV) on its input pair in each direction, and both count in trim_failures. The die with -40.8 mV on the input pair raises its threshold by about 40.8 mV, so its trim must reach -40.8 mV. That lies nearer its end of the table than +40.8 mV does at every corner, because the table reaches less far below zero than above it, so it is the worst direction. At ss with doubled wire load it trimmed at code 43 to +1.42 mV, 80.1 mV inside the -120.8 mV end, and the other die at code 20 to +2.41 mV, 85.2 mV inside the +125.9 mV end. The margin of 9 mV in the design review (R26) came from the bench clock of section 25.1.
+
+### 25.7 Runs
+
+Each run below is a `signoff sim` of zcomp at one corner in its own folder, with the code of commit 1e66816 and one other bench beside it (schematic). Codes are those of the 16 seeds, and the 4-sigma dies are listed apart.
+
+| Figure | tt | ss | ss, wl 2 | ff |
+|---|---|---|---|---|
+| Threshold at codes 0, 16, 32, 48, 63 (mV) | 94.4, 45.0, 0.3, -44.7, -90.8 | 103.2, 48.9, 0.3, -48.6, -99.1 | 125.9, 58.2, 0.1, -58.1, -120.8 | 92.0, 43.9, 0.7, -43.3, -88.2 |
+| Largest and smallest step (mV) | 3.39, 2.44 | 3.80, 2.81 | 4.87, 3.38 | 3.35, 1.88 |
+| Worst trimmed offset of the seeds (mV) | 2.74 | 2.76 | 3.34 | 2.66 |
+| Codes of the seeds | 24 to 36 | 24 to 36 | 25 to 35 | 24 to 36 |
+| 4-sigma dies, +40.8 and -40.8 mV: codes, trimmed offset (mV) | 17, 1.34; 46, 1.84 | 18, 1.81; 45, 1.52 | 20, 2.41; 43, 1.42 | 17, 0.22; 47, 0.16 |
+| Trim failures | 0 | 0 | 0 | 0 |
+| Largest miss of the predicted offset (mV) | 0.28 | 0.09 | 0.28 | 0.09 |
+| Zout at the worst offset, both ways (Ω) | 49.12 to 50.56 | 49.13 to 50.85 | 48.42 to 50.87 | 48.69 to 50.52 |
+| CPU s, bench | 133 | 136 | 140 | 146 |
+
+The largest step lies at an end of the table, between codes 0 and 1 at ss and ff and 62 and 63 at tt, and the smallest between codes 31 and 32 at every corner. The model bench at ss with doubled wire load measured the same table (+125.9 and -120.8 mV, largest step 4.87 mV), its logic trimmed at code 32 and calibrated at codes 46 and 41, and every row it printed was met (model and schematic). The zcal bench at ss measured +103.2 and -99.1 mV with a largest step of 3.79 mV and calibrated at codes 46 and 41 with trim 32, 49.61 to 49.71 Ω (schematic replica and comparator, model calibration).
+
+### 25.8 CPU
+
+The CPU figures below, in CPU seconds, come from runs of the bench made side by side with the bench of e52aa81, with other jobs on the machine, and are compared only with each other (schematic).
+
+| Bench | Before (e52aa81) | After | Change |
+|---|---|---|---|
+| zcomp at tt | 110 | 133 | +21% |
+| model at ss, wl 2 | 125 | 187 | +50% |
+
+The table costs 57 to 64 CPU s a corner in zcomp and about 60 s in the model and zcal benches. The four zcomp runs of section 25.7 add up to 9.3 CPU minutes against the 8 of the architecture (section 6), and scaled by the change at tt, the pinned 11.1 minutes of 3205b42 would become about 13.4. The model bench took 10.5 CPU minutes in that pinned run and would take about 14.5 with the table, within its 16. zcal took 89 CPU s at ss, 63 of them in the replica and comparator decks and 23 in its own model build, against 13 in that pinned run, so it no longer keeps to the one CPU minute a corner of section 14.3, and its fault reruns it at every corner. None of these was judged on a pinned run.

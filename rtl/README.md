@@ -107,7 +107,16 @@ The status codes are listed below.
 
 Each decision sets its codes, waits SETTLE word clocks and raises cmp_clk for two word clocks. cmp enters a two-flop synchroniser one word clock (four clk2g cycles) after cmp_clk rises, and the answer is taken two word clocks later, so a decision takes SETTLE + 5 word clocks. A start aborts a decision in flight.
 
-The trim step holds zsel at 2, so both comparator inputs sit at vref. Trim code t moves the input-referred threshold by (t - 32) x 2 mV, and a higher code pulls cmp toward 0. The step starts with one decision at trim 0 and one at trim 63, which must differ. A stuck comparator gives the same answer twice and ends in status 2 within 2 x (SETTLE + 5) word clocks, as does a comparator whose offset lies beyond the trim range. The answer at trim 0 also gives the direction of the trim, so the search converges whichever way the comparator's trim turns. A successive approximation then runs MSB first from 32. For each bit the bit is set and three decisions are taken, and the bit is kept when the majority equals the answer at trim 0 (1 for the comparator described above) and cleared otherwise. The search ends on the last code on the trim-0 side of the threshold, so the residual offset is within one step. A result of 0 or 63 ends in status 1.
+The trim step holds zsel at 2, so both comparator inputs sit at vref. A higher trim code lowers the input-referred threshold, by a step that is not the same at every code (see the table below), so with both inputs on vref it pulls cmp toward 1. The step starts with one decision at trim 0 and one at trim 63, which must differ. A stuck comparator gives the same answer twice and ends in status 2 within 2 x (SETTLE + 5) word clocks, as does a comparator whose offset lies beyond the trim range. The answer at trim 0 also gives the direction of the trim, so the search converges whichever way the comparator's trim turns. A successive approximation then runs MSB first from 32. For each bit the bit is set and three decisions are taken, and the bit is kept when the majority equals the answer at trim 0 (0 for tx_sacmp, whose threshold at trim 0 lies far above zero) and cleared otherwise. The search ends on the last code on the trim-0 side of the threshold, so the residual offset is within one step. A result of 0 or 63 ends in status 1.
+
+The zcomp bench measures the threshold of tx_sacmp without mismatch at every code, with both inputs split about vref. The table below gives its range and steps from single runs of `signoff sim signoff/kurbel_tx.toml zcomp` at commit 1e66816 (schematic, kurbel-tx design notes, section 25).
+
+| Corner | Threshold at code 0 | Threshold at code 63 | Largest step | Smallest step |
+|---|---|---|---|---|
+| tt | +94.4 mV | -90.8 mV | 3.39 mV | 2.44 mV |
+| ss | +103.2 mV | -99.1 mV | 3.80 mV | 2.81 mV |
+| ss, wire load 2x | +125.9 mV | -120.8 mV | 4.87 mV | 3.38 mV |
+| ff | +92.0 mV | -88.2 mV | 3.35 mV | 1.88 mV |
 
 The pull-up step sets zsel to 0, so inp is the pull-up replica at the zq pin over Rref. zcode_pu counts up from 0 with one decision per code and stops at the first code whose decision is 1 (node above vref). A 1 already at code 0 means the crossing lies below the range (Rref open, for example), and code 63 without a 1 means it lies above (Rref shorted). Both end in status 3. The pull-down step sets zsel to 1, so inp is the inner node of a second pull-up replica at the found zcode_pu over the pull-down replica. zcode_pd counts up from 0 and stops at the first decision 0 (node below vref). A 0 at code 0, or code 63 without a 0, ends in status 4. Both steps put the replica node on inp, so a residual offset moves the pull-up and the pull-down the same way.
 
