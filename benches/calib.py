@@ -25,7 +25,7 @@ CODES       = 64
 # 450 ps to decide and 950 ps to precharge. At ss with doubled wire load a
 # 250 ps precharge left dp and dn short of the supply and read the threshold
 # at trim 0 as +69 mV against +162 mV, and 950 ps agrees with 1650 ps to
-# 0.2 mV at every code.
+# 0.2 mV at every code tried.
 PERIOD      = 1400e-12
 EVALUATE    = 450e-12
 FIRST_RISE  = 0.2e-9
@@ -657,9 +657,10 @@ SEARCH_STEPS    = (5e-12, 2.5e-12)
 # resolution. The halves meet where every bit flips, because the step from
 # code 31 to 32 was 1.9 mV at ff against 2.6 to 2.9 mV around it, and one
 # polynomial over all codes missed codes 29 to 31 there by up to 0.8 mV. A
-# code whose threshold the guess missed is searched again over TABLE_SPAN. Decks hold at most DECK_UNITS comparators, because a comparator
-# costs more CPU time in a larger deck: 0.17 s a decision in a deck of 6 and
-# 0.23 s in a deck of 18 at tt.
+# code whose threshold the guess missed is searched again over TABLE_SPAN.
+# Decks hold at most DECK_UNITS comparators, because a comparator costs more
+# CPU time in a larger deck: 0.17 s a decision in a deck of 6 and 0.23 s in a
+# deck of 18 at tt.
 TABLE_ANCHORS   = (0, 10, 21, 31, 32, 42, 53, 63)
 TABLE_SPAN      = 192e-3
 TABLE_STEPS     = 11
