@@ -823,7 +823,7 @@ Each run below is a `signoff sim` of zcomp at one corner in its own folder, with
 | Zout at the worst offset, both ways (Ω) | 49.12 to 50.56 | 49.13 to 50.85 | 48.42 to 50.87 | 48.69 to 50.52 |
 | CPU s, bench | 133 | 136 | 140 | 146 |
 
-The largest step lies at an end of the table, between codes 0 and 1 at ss and ff and 62 and 63 at tt, and the smallest between codes 31 and 32 at every corner. The model bench at ss with doubled wire load measured the same table (+125.9 and -120.8 mV, largest step 4.87 mV), its logic trimmed at code 32 and calibrated at codes 46 and 41, and every row it printed was met (model and schematic). The zcal bench at ss measured +103.2 and -99.1 mV with a largest step of 3.79 mV and calibrated at codes 46 and 41 with trim 32, 49.61 to 49.71 Ω (schematic replica and comparator, model calibration).
+The largest step lies at an end of the table, between codes 0 and 1 at ss and ff and 62 and 63 at tt, and the smallest between codes 31 and 32 at every corner. The model bench at ss with doubled wire load measured the same table (+125.9 and -120.8 mV, largest step 4.87 mV), its logic trimmed at code 32 and calibrated at codes 46 and 41, and every row it printed was met (model and schematic). The zcal bench at ss measured +103.2 and -99.1 mV with a largest step of 3.79 mV and calibrated at codes 46 and 41 with trim 32, 49.61 to 49.71 Ω (schematic replica and comparator, model calibration). With the planted fault of section 20.1 applied to a copy, the zcal bench at ss calibrated at codes 58 and 54 and printed 43.04 to 43.79 Ω, so model_calibration_zout still fails on it.
 
 ### 25.8 CPU
 
