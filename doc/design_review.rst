@@ -289,8 +289,7 @@ benches, by one clean-clone sign-off run, by a threshold bench of tx_sacmp at
 ss with doubled wire load, by folding the far-end waveforms into eyes, by a
 lane run on a held-out channel and by a trial of the README's commands on a
 fresh clone. The table below gives each finding with its fix. R26, R27 and
-R28 are mended by the work that follows the logic's flow and the datasheet,
-and their rows say so.
+R28 were mended after the logic's flow and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -336,11 +335,19 @@ and their rows say so.
        list and the model gave ranges that the transistors do not have, and
        no row held trim failures.
      - Makes figures untrue
-     - To be mended with the windows of R27: zcomp measures the threshold at
-       every trim code, the model takes that table, and a row holds trim
-       failures at zero with seeds at 4 sigma.
-     - Not yet covered. The pending list gives the measured range (-50.3 to
-       +69.2 mV at ss with doubled wire load).
+     - zcomp measures the threshold at all 64 trim codes at each corner, and
+       the model and zcal benches measure the same table, which the model's
+       comparator takes in place of one step. Each die's code is the one
+       the logic's trim reaches on the table shifted by the die's own
+       threshold, confirmed by one run. Two dies at 4 sigma, one each way,
+       join the 16 seeds. Measuring the table showed that the review's
+       threshold bench precharged for 250 ps and held inn on vref, which
+       halved the range. Every comparator deck now runs at a 1.4 ns period
+       with its inputs split about vref (design notes, section 25).
+     - The own rows comparator_trim_failures at every corner and at ss with
+       doubled wire load, the table figures printed by zcomp, and
+       ``tests/test_zcomp.py``. The steps of 3.4 to 4.9 mV stay in the
+       pending list against about 2 mV.
    * - R27
      - The mux's pull-up and pull-down paths were framed by different clock
        edges, so a 3% phase duty error became up to 22.4 ps of duty-cycle
@@ -354,9 +361,15 @@ and their rows say so.
      - The calibration loop was never closed on transistors, so the kickback
        of the real calibration steps never reached the offset or Zout figures.
      - Leaves a figure unproven
-     - To be mended: one clocked transistor run of tx_zrep and tx_sacmp with
-       the worst seed's mismatch, stepped as the logic steps it.
-     - Not yet covered.
+     - The ``zloop`` bench runs tx_zrep and tx_sacmp on transistors with
+       the 4-sigma die in its worse direction, while tx_logic runs inside
+       the transient through ngspice's d_cosim, so every trim, pull-up and
+       pull-down decision is the logic's own at its own clocking. The pads
+       are then measured both ways at the codes it ends on (design notes,
+       section 26).
+     - The own rows closed_calibration_zout at tt and
+       closed_calibration_zout_wl2x at ss with doubled wire load, and
+       ``tests/test_zloop.py``.
    * - R29
      - The whole run printed 164.8 to 223.0 CPU minutes, which a two-core CI
        machine with 120 minutes cannot hold with the flow and faults added.
