@@ -87,6 +87,8 @@ SOURCES = {
     "zcomp.zout_offset_max_ohm":     SCHEMATIC,
     "zcal.zout_ohm":                 MODEL,
     "driver.predrv_skew_ps":         SCHEMATIC,
+    "ser84duty.dcd_47_ps":           SCHEMATIC,
+    "ser84duty.dcd_53_ps":           SCHEMATIC,
     "channel.loss_db":               SCHEMATIC,
     "precursor.eye_agree_pct":       BOTH,
     "precursor.prbs_bits":           BOTH,

@@ -54,6 +54,7 @@ DATA_DRIVER = "INVx1_ASAP7_75t_R"
 CLOCK_SOURCE_OHM = 50
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 BUFFERED = ["ckb0", "ckb90", "ckb180", "ckb270"]
+COMPLEMENTS = ["ckc0", "ckc90", "ckc180", "ckc270"]
 SAMPLER_PHASES = ["cks0", "cks90", "cks180", "cks270"]
 MUXES = ["main", "pre", "post"]
 PROBES = PHASES + BUFFERED + ["main", "mainb"]
@@ -109,11 +110,11 @@ def deck(values, duty, folder):
 
     # blocks
     lines.append("Xckbuf " + " ".join(PHASES + SAMPLER_PHASES) + " lb_en "
-                 + " ".join(BUFFERED) + " cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf")
+                 + " ".join(BUFFERED + COMPLEMENTS) + " cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf")
     for k, name in enumerate(BUFFERED):
         lines.append(f"Xserin{k} {name} vdd 0 tx_ckbuf_serin")
     for mux in MUXES:
-        lines.append(f"X{mux} lane0 lane1 lane2 lane3 " + " ".join(BUFFERED)
+        lines.append(f"X{mux} lane0 lane1 lane2 lane3 " + " ".join(BUFFERED + COMPLEMENTS)
                      + f" {mux} {mux}b vdd 0 tx_mux41")
         for net in (mux, mux + "b"):
             lines.append(f"Xin_{net} {net} {net}_i {net}_d vdd 0 tx_predrv_input")

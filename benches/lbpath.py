@@ -198,6 +198,7 @@ PROBES = (["lb_en", "ck2g", "lbin", "lb_tap"]
 RELATCH = {0: "xdes.c3", 1: "xdes.c3", 2: "xdes.c1", 3: "xdes.c1"}
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+COMPLEMENTS = ("ckc0", "ckc90", "ckc180", "ckc270")
 SAMPLER_PHASES = ("cks0", "cks90", "cks180", "cks270")
 
 
@@ -236,8 +237,12 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
         mux_phases = " ".join(f"ckb{p}" for p in (0, 90, 180, 270))
         sampler_phases = [f"cksb{p}" for p in (0, 90, 180, 270)]
     else:
+        # the complements come from the bench, half a period after each phase
+        for k, name in enumerate(COMPLEMENTS):
+            text.append(clock(name, name, T0 + k * UI + PERIOD / 2, vdd))
         mux_phases = " ".join(PHASES)
         sampler_phases = list(SAMPLER_PHASES)
+    complements = " ".join(COMPLEMENTS)
 
     text.append("* controls")
     text.append(source("rst", "rst_n", f"Vrst rst_src 0 {step_pwl([RST_OFF - EDGE / 2], vdd)}"))
@@ -251,7 +256,8 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
 
     # the nets that tx_top takes as inputs carry their wire load there
     loaded = (list(PHASES) + list(SAMPLER_PHASES) + ["rst_n", "lb_en", "drv_en", "vref"]
-              + [f"sel{index}" for index in range(len(SELECT))] + [f"lane{k}" for k in range(4)])
+              + [f"sel{index}" for index in range(len(SELECT))] + [f"lane{k}" for k in range(4)]
+              + ([] if ckbuf_ports else list(COMPLEMENTS)))
     text.append("* wire load of the bench-driven nets")
     text += [f"Cw_{net} {net} vss {{0.15f*wl*cscale}}" for net in loaded]
     text.append("")
@@ -268,10 +274,11 @@ def deck(corner, bits, data_file, ckbuf_ports=None):
     text.append(f"Xser vss vss vss vss vss vss vss vss {mux_phases} rst_n\n"
                 "+ lane_pre0 lane_pre1 lane_pre2 lane_pre3 main0 main1 main2 main3\n"
                 "+ lane_post0 lane_post1 lane_post2 lane_post3 ck2g vdd vss tx_ser84")
-    text.append(f"Xmain lane0 lane1 lane2 lane3 {mux_phases} main mainb vdd vss tx_mux41")
-    text.append(f"Xpre  lane_pre1 lane_pre2 lane_pre3 lane_pre0 {mux_phases} pre preb vdd vss tx_mux41")
-    text.append(f"Xpost lane_post3 lane_post0 lane_post1 lane_post2 {mux_phases} post postb vdd vss "
-                "tx_mux41\n")
+    text.append(f"Xmain lane0 lane1 lane2 lane3 {mux_phases} {complements} main mainb vdd vss tx_mux41")
+    text.append(f"Xpre  lane_pre1 lane_pre2 lane_pre3 lane_pre0 {mux_phases} {complements} pre preb vdd vss "
+                "tx_mux41")
+    text.append(f"Xpost lane_post3 lane_post0 lane_post1 lane_post2 {mux_phases} {complements} post postb "
+                "vdd vss tx_mux41\n")
 
     text.append("* pre-driver with the driver off, and the loopback path")
     text.append("Xpredrv pre preb main mainb post postb\n"

@@ -704,13 +704,14 @@ def clock_timing(values, folder):
         lines += lane_source(f"lane{lane}", levels, FIRST_EDGE + (lane - 2) * UI, vdd)
         lines.append(wire(f"lane{lane}"))
     lines.append("Xckbuf ck0 ck90 ck180 ck270 cks0 cks90 cks180 cks270 lb_en "
-                 "ckb0 ckb90 ckb180 ckb270 cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf")
+                 "ckb0 ckb90 ckb180 ckb270 ckc0 ckc90 ckc180 ckc270 cksb0 cksb90 cksb180 cksb270 "
+                 "vdd 0 tx_ckbuf")
     # tx_ser84's phase inputs, as copied by tx_ckbuf onto the cks phases
     for k in range(4):
         lines.append(f"Xserin{k} ckb{90 * k} vdd 0 tx_ckbuf_serin")
     for name in ("main", "pre", "post"):
         lines.append(f"X{name} lane0 lane1 lane2 lane3 ckb0 ckb90 ckb180 ckb270 "
-                     f"{name} {name}b vdd 0 tx_mux41")
+                     f"ckc0 ckc90 ckc180 ckc270 {name} {name}b vdd 0 tx_mux41")
         lines.append(f"X{name}l {name} {name}_load vdd 0 mp_inv")
         lines.append(f"X{name}bl {name}b {name}b_load vdd 0 mp_inv")
 

@@ -19,6 +19,7 @@ import txmeas  # noqa: E402
 
 SER84 = ROOT / "circuits" / "tx_ser84.sp"
 MUX41 = ROOT / "circuits" / "tx_mux41.sp"
+CKBUF = ROOT / "circuits" / "tx_ckbuf.sp"
 
 # ==============================================================================
 # Timing
@@ -36,6 +37,9 @@ TSTOP = 10.1e-9
 SERIAL_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 NGSPICE_TIMEOUT = 5400
 DUTY_RANGE = (0.4, 0.6)
+
+# The source's duty error is 3% either way (architecture, section 3).
+DUTIES = (0.47, 0.53)
 
 # A 2.5 ps limit gave every margin of a 1 ps limit within 0.5 ps at tt for
 # 38% less CPU; ss and ff were not compared.
@@ -107,7 +111,7 @@ def header(title, corner):
     # ramps the supply from zero with uic and starts its clocks after the ramp.
     lines = [title] + corner["header"]
     if corner["netlist"] is None:
-        lines += [f".include {SER84}", f".include {MUX41}"]
+        lines += [f".include {SER84}", f".include {MUX41}", f".include {CKBUF}"]
     lines += [".include kit_cells.sp",
               "Vdd vdd 0 PWL(0 0 30p {vdd})",
               "Vss vss 0 0"]
@@ -117,11 +121,16 @@ def header(title, corner):
 # ==============================================================================
 # Slice deck
 # ==============================================================================
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+BUFFERED = ["ckb0", "ckb90", "ckb180", "ckb270"]
+COMPLEMENTS = ["ckc0", "ckc90", "ckc180", "ckc270"]
+
 SLICE_VECTORS = (
-    ["ck0", "ck90", "ck180", "ck270", "ck2g", "main", "mainb", "pre", "preb", "post", "postb"]
+    PHASES + BUFFERED + ["ck2g", "main", "mainb", "pre", "preb", "post", "postb"]
     + [f"d{i}" for i in range(8)]
     + [f"xser.cb{p}" for p in (0, 90, 180, 270)]
     + [f"xmain.w{k}" for k in range(4)]
+    + [f"xmain.wb{k}" for k in range(4)]
     + ["xser.ck2gn", "xser.align2d"]
     + [f"xser.lane{j}" for j in range(4)]
     + [f"xser.align{j}" for j in range(4)]
@@ -147,6 +156,14 @@ def slice_deck(corner, words, duty=0.5):
         lines.append(clock_source(f"Vs{name}", f"s{name}", first, vdd, invert=k < 2, duty=duty))
         lines.append(f"Rs{name} s{name} i{name} {SOURCE_R}")
         lines.append(kit(f"i{name}", "INVx5_ASAP7_75t_R", A=f"i{name}", Y=name))
+        lines.append(f"Cw_{name} {name} vss {{0.15f*wl*cscale}}")
+
+    lines.append("* phase buffers as tx_top places them, loopback off")
+    lines.append("Vlb_en lb_en vss 0")
+    for name in ("cks0", "cks90", "cks180", "cks270"):
+        lines.append(f"V{name} {name} vss 0")
+    lines.append("Xckbuf " + " ".join(PHASES) + " cks0 cks90 cks180 cks270 lb_en "
+                 + " ".join(BUFFERED + COMPLEMENTS) + " cksb0 cksb90 cksb180 cksb270 vdd vss tx_ckbuf")
 
     lines.append("* reset, released in the low half of ck0")
     lines.append(f"Vsrst srst vss {pwl_levels([1, 0], [RESET_RELEASE], vdd)}")
@@ -169,12 +186,14 @@ def slice_deck(corner, words, duty=0.5):
     lines.append("Clbdes ck2g vss 1f")
 
     lines.append("* serializer and cursor muxes, the muxes on their own supply for the power figure")
-    lines.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n "
+    phases = " ".join(BUFFERED)
+    lines.append(f"Xser d0 d1 d2 d3 d4 d5 d6 d7 {phases} rst_n "
                  "lane_pre0 lane_pre1 lane_pre2 lane_pre3 lane_main0 lane_main1 lane_main2 lane_main3 "
                  "lane_post0 lane_post1 lane_post2 lane_post3 ck2g vdd vss tx_ser84")
-    lines.append("Xmain lane_main0 lane_main1 lane_main2 lane_main3 ck0 ck90 ck180 ck270 main mainb vddm vss tx_mux41")
-    lines.append("Xpre lane_pre1 lane_pre2 lane_pre3 lane_pre0 ck0 ck90 ck180 ck270 pre preb vddm vss tx_mux41")
-    lines.append("Xpost lane_post3 lane_post0 lane_post1 lane_post2 ck0 ck90 ck180 ck270 post postb vddm vss tx_mux41")
+    phases = " ".join(BUFFERED + COMPLEMENTS)
+    lines.append(f"Xmain lane_main0 lane_main1 lane_main2 lane_main3 {phases} main mainb vddm vss tx_mux41")
+    lines.append(f"Xpre lane_pre1 lane_pre2 lane_pre3 lane_pre0 {phases} pre preb vddm vss tx_mux41")
+    lines.append(f"Xpost lane_post3 lane_post0 lane_post1 lane_post2 {phases} post postb vddm vss tx_mux41")
 
     lines.append("* pre-driver input stage on every mux output")
     for net in ("main", "mainb", "pre", "preb", "post", "postb"):
@@ -421,6 +440,35 @@ def single_bit_widths(edges, window_start):
     return widths
 
 
+def window_breaks(t, wins, winbs, level, start):
+    """Least and most time by which each window closes before the next one opens.
+
+    wins and winbs hold the decode outputs of W0 to W3. At the start of Wk the
+    pull-up of Wk-1 (winb rising) must close before the pull-down of Wk (win
+    rising) opens, and the pull-down of Wk-1 (win falling) before the pull-up
+    of Wk (winb falling), or the two lanes drive the shared node against each
+    other. A negative value is an overlap.
+    """
+    count = len(wins)
+    if count < 2 or len(winbs) != count:
+        raise BenchError("window breaks need win and winb of every window")
+    breaks = []
+    for k in range(count):
+        before = (k - 1) % count
+        pairs = ((crossings(t, winbs[before], level, +1), crossings(t, wins[k], level, +1)),
+                 (crossings(t, wins[before], level, -1), crossings(t, winbs[k], level, -1)))
+        for closing, opening in pairs:
+            found = False
+            for close in (c for c in closing if c > start):
+                near = [o - close for o in opening if abs(o - close) < UI / 2]
+                if near:
+                    breaks.append(min(near, key=abs))
+                    found = True
+            if not found:
+                raise BenchError(f"no break found at the start of W{k}")
+    return min(breaks), max(breaks)
+
+
 def duty_distortion(widths):
     """Longest minus shortest mean width of the eight single-bit classes, and the means."""
     missing = [f"W{k} {'high' if level else 'low'}" for k in range(4) for level in (1, 0)
@@ -500,14 +548,18 @@ def analyse_sweep(t, waves, vdd):
     return max(setup_times), max(hold_times), max(ck_to_q.values())
 
 
-def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
-    figures = {}
-    half = vdd / 2
-    ck2g_rise = crossings(t, waves["ck2g"], half, +1)
+def launch_edge(t, waves, vdd, first_rise):
+    ck2g_rise = crossings(t, waves["ck2g"], vdd / 2, +1)
     launch = [e for e in ck2g_rise if abs(e - first_rise) < PERIOD / 2 + CK2G_DELAY]
     if not launch:
         raise BenchError("no ck2g edge near the expected first rise")
-    launch = launch[0]
+    return launch[0]
+
+
+def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
+    figures = {}
+    half = vdd / 2
+    launch = launch_edge(t, waves, vdd, first_rise)
     settled = launch + CK2G_PERIOD
 
     # phase skew, serializer buffers and main mux window decode
@@ -546,26 +598,47 @@ def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
                                                                         setup, hold)
     figures["chain_ck_to_q_ps"] = chain_clock_to_output(t, waves, settled, half)
 
-    # windows and mux delay
-    window_start = []
-    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        window_start += [(e, k) for e in crossings(t, waves[name], half, +1) if e > launch]
-    window_start.sort()
-    delay = mux_delay(t, waves, window_start, half)
-    figures["mux_ck_to_out_ps"] = delay
+    mux, window_start = mux_figures(t, waves, vdd, launch)
+    figures.update(mux)
+    order, first_window = bit_order(t, waves, vdd, words, window_start, figures, launch)
+    return figures, order, first_window
 
-    # duty-cycle distortion of the main output and mux power
-    figures["phase_duty"] = sum(phase_duty(t, waves[name], half, settled)
-                                for name in ("ck0", "ck90", "ck180", "ck270")) / 4
+
+def window_starts(t, waves, half, after):
+    """Sorted (time, k) of the ckb(k) rises at the mux input after a time; window Wk opens on each."""
+    starts = []
+    for k, name in enumerate(BUFFERED):
+        starts += [(e, k) for e in crossings(t, waves[name], half, +1) if e > after]
+    return sorted(starts)
+
+
+def mux_figures(t, waves, vdd, launch):
+    """Mux delays, window breaks, phase duty, duty-cycle distortion and mux power.
+
+    Returns the figures, with the window delays under mux_window_s, and the
+    window starts.
+    """
+    figures = {}
+    half = vdd / 2
+    settled = launch + CK2G_PERIOD
+    window_start = window_starts(t, waves, half, launch)
+    figures["mux_ck_to_out_ps"] = mux_delay(t, waves, window_start, half)
+
+    figures["phase_duty"] = sum(phase_duty(t, waves[name], half, settled) for name in PHASES) / 4
     try:
-        windows = modelparams.window_delays(np.asarray(t), [np.asarray(waves[name]) for name in
-                                                            ("ck0", "ck90", "ck180", "ck270")],
+        windows = modelparams.window_delays(np.asarray(t), [np.asarray(waves[name]) for name in BUFFERED],
                                             np.asarray(waves["main"]), half, settled)
     except modelparams.ParamsError as error:
         raise BenchError(str(error)) from None
     for k in range(4):
         figures[f"mux_w{k}_rise_ps"] = windows[k][0]
         figures[f"mux_w{k}_fall_ps"] = windows[k][1]
+    figures["mux_rise_ps"] = max(windows[k][0] for k in range(4))
+    figures["mux_fall_ps"] = max(windows[k][1] for k in range(4))
+    figures["window_break_min_ps"], figures["window_break_max_ps"] = window_breaks(
+        t, [waves[f"xmain.w{k}"] for k in range(4)], [waves[f"xmain.wb{k}"] for k in range(4)],
+        half, settled)
+
     edges = [(e, +1) for e in crossings(t, waves["main"], half, +1) if e > settled]
     edges += [(e, -1) for e in crossings(t, waves["main"], half, -1) if e > settled]
     figures["dcd_ps"], means = duty_distortion(single_bit_widths(edges, window_start))
@@ -575,8 +648,16 @@ def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
     stop = settled + PERIOD * int((t[-1] - settled) / PERIOD)
     figures["mux_power_uw"] = mean_power(t, waves["i(vddm)"], vdd, settled, stop) * 1e6
     figures["mux_window_s"] = windows
+    return figures, window_start
 
-    # bit order at the window centres
+
+def bit_order(t, waves, vdd, words, window_start, figures, launch):
+    """Bits of the three muxes at the window centres against the words sent.
+
+    Adds the error counts to figures; returns the serial order and the first
+    window, or None for both when no alignment is found.
+    """
+    delay = figures["mux_ck_to_out_ps"]
     centres = [start + UI / 2 + delay for start, _ in window_start if start + UI / 2 + delay < t[-1]]
     main = sample_bits(t, waves["main"], centres, vdd)
     mainb = sample_bits(t, waves["mainb"], centres, vdd)
@@ -588,7 +669,7 @@ def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
         figures["order_errors"] = len(stream)
         figures["pre_errors"] = len(stream)
         figures["post_errors"] = len(stream)
-        return figures, None, None
+        return None, None
     count = min(len(stream), len(main) - offset)
     if count < 127:
         raise BenchError(f"only {count} bits reached the main mux")
@@ -598,7 +679,7 @@ def analyse_slice(t, waves, vdd, words, first_rise, setup, hold):
     figures["post_errors"] = sum(post[offset + n] != stream[n - 1] for n in range(1, count))
     figures["bits_checked"] = count
     figures["latency_ps"] = window_start[offset][0] - launch
-    return figures, order, window_start[offset][1]
+    return order, window_start[offset][1]
 
 
 def path_margins(t, waves, paths, start, half, setup, hold):
@@ -695,6 +776,37 @@ def model_eye_loss(corner, folder, delays):
 # ==============================================================================
 # Main
 # ==============================================================================
+# ==============================================================================
+# Duty runs
+# ==============================================================================
+def duty_runs(corner, folder, words):
+    """Slice at each duty of DUTIES; figures named by duty in percent and the CPU seconds.
+
+    Each run must pass its bits in order, or its distortion is not the serial
+    data's.
+    """
+    figures, cpu = {}, 0.0
+    for duty in DUTIES:
+        percent = round(100 * duty)
+        run = folder / f"duty{percent}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "kit_cells.sp").write_text((folder / "kit_cells.sp").read_text())
+        deck, first_rise = slice_deck(corner, words, duty)
+        t, waves, spent = run_ngspice(run, "slice.cir", deck, "slice.txt")
+        cpu += spent
+        launch = launch_edge(t, waves, corner["vdd"], first_rise)
+        measured, window_start = mux_figures(t, waves, corner["vdd"], launch)
+        bit_order(t, waves, corner["vdd"], words, window_start, measured, launch)
+        wrong = {name: measured.get(name) for name in ("order_errors", "complement_errors")}
+        if any(value != 0 for value in wrong.values()):
+            raise BenchError(f"duty {duty:g}: bits out of order or wrong ({wrong})")
+        for name in ("phase_duty", "dcd_ps", "mux_ck_to_out_ps", "mux_rise_ps", "mux_fall_ps",
+                     "window_break_min_ps", "window_break_max_ps", "bits_checked"):
+            stem, unit = (name[:-3], "_ps") if name.endswith("_ps") else (name, "")
+            figures[f"{stem}_{percent}{unit}"] = measured[name]
+    return figures, cpu
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="tt, ss or ff when run by hand")
@@ -704,7 +816,12 @@ def main():
                         help="high fraction of the four phases, 0.5 if not given; "
                              "when given, the model's far-end eye is also run with the "
                              "measured mux delays")
+    parser.add_argument("--duties", action="store_true",
+                        help="only the slice at 47%% and 53%% phase duty, for the distortion rows")
     args = parser.parse_args()
+    if args.duties and args.duty is not None:
+        print("ser84: --duties runs its own duties and takes no --duty", file=sys.stderr)
+        return 1
     duty = 0.5 if args.duty is None else args.duty
     if not DUTY_RANGE[0] <= duty <= DUTY_RANGE[1]:
         print(f"ser84: duty {duty:g} outside {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g}", file=sys.stderr)
@@ -718,11 +835,24 @@ def main():
                       ROOT / "build" / "ser84" / f"{corner['name']}_wl{corner['wl']:g}")
         folder.mkdir(parents=True, exist_ok=True)
         if corner["netlist"] is None:
-            for path in (SER84, MUX41):
+            for path in (SER84, MUX41, CKBUF):
                 if not path.is_file():
                     raise BenchError(f"missing {path}")
         (folder / "kit_cells.sp").write_text(kitcells.extract(KIT_CELLS))
         words = make_words(WORDS)
+
+        if args.duties:
+            figures, cpu = duty_runs(corner, folder, words)
+            print(f"# corner {corner['name']} ({corner['process']}, {vdd:g} V, {corner['temp']:g} C, "
+                  f"rscale {corner['rscale']:g}, cscale {corner['cscale']:g}), run folder {folder}")
+            print(f"wl = {corner['wl']:g}")
+            for name, value in figures.items():
+                if name.endswith("_ps"):
+                    print(f"{name} = {value * 1e12:.2f}")
+                else:
+                    print(f"{name} = {value:.4g}")
+            print(f"cpu_s = {cpu:.1f}")
+            return 0
 
         t, waves, cpu_sweep = run_ngspice(folder, "sweep.cir", sweep_deck(corner), "sweep.txt")
         setup, hold, ck_to_q = analyse_sweep(t, waves, vdd)

@@ -72,9 +72,6 @@ class Budget:
 
 # The word and capture hold limits take the 10 ps of the re-latch paths,
 # because the timing table gives those paths a setup budget only.
-# A duty error of a phase passes to the serial data one for one. At 3% it
-# moves a UI boundary by 7.5 ps, one bit grows and the next shrinks by that
-# much, so the longest less the shortest bit may reach 15 ps and no more.
 BUDGETS = [
     Budget("ser84",        "align_setup_ps",       10,   None, "ps",     ARCH_TIMING),
     Budget("ser84",        "align_hold_ps",        10,   None, "ps",     ARCH_TIMING),
@@ -86,9 +83,9 @@ BUDGETS = [
     Budget("ser84",        "order_errors",         None, 0,    "bits",   ARCH_TIMING),
     Budget("ser84",        "pre_errors",           None, 0,    "bits",   ARCH_TIMING),
     Budget("ser84",        "post_errors",          None, 0,    "bits",   ARCH_TIMING),
-    Budget("ser84_duty47", "dcd_ps",               None, 15,   "ps",     ARCH_TIMING),
+    Budget("ser84_duty47", "dcd_ps",               None, 10,   "ps",     ARCH_TIMING),
     Budget("ser84_duty47", "far_eye_loss_mv",      None, None, "mV",     "no budget"),
-    Budget("ser84_duty53", "dcd_ps",               None, 15,   "ps",     ARCH_TIMING),
+    Budget("ser84_duty53", "dcd_ps",               None, 10,   "ps",     ARCH_TIMING),
     Budget("ser84_duty53", "far_eye_loss_mv",      None, None, "mV",     "no budget"),
     Budget("driver",       "predrv_delay_ps",      None, 35,   "ps",     ARCH_TIMING),
     Budget("driver",       "predrv_skew_ps",       None, 2,    "ps",     ARCH_TIMING),

@@ -8,13 +8,13 @@
 * Clock replica of the mux window decode and branch
 * ------------------------------------------------------------------------------
 * ck takes the place of ck(k) in the window NAND2, whose falling winb opens the
-* branch pmos and launches a rising x. en takes the place of ck(k+3), so the
+* branch pmos and launches a rising x. en takes the place of ckc(k+1), so the
 * clock stops at the first gate while loopback is off. The branch devices keep
 * their mux sizes, with both stacks switched by winb so that x returns low.
-Nnw1   winb   ck     wn     vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: mux window NAND2
+Nnw1   winb   ck     wn     vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6n/6n/2p/12p: mux window NAND2
 Nnw2   wn     en     vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
-Npw1   winb   ck     vdd    vdd  pmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
-Npw2   winb   en     vdd    vdd  pmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n
+Npw1   winb   ck     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Npw2   winb   en     vdd    vdd  pmos_slvt  l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=648n pdej=648n
 Npwl   vdd    winb   vdd    vdd  pmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n  $ rest of the outb branch gate
 Nnt1   x      winb   tn     vss  nmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n  $ 4n/8p: mux tristate branch
 Nnt2   tn     vdd    vss    vss  nmos_slvt  l=20n nfin=4  asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n

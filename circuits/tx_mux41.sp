@@ -1,25 +1,29 @@
 * ------------------------------------------------------------------------------
-* tx_mux41.sp       quarter-rate 4:1 mux with window decode
+* tx_mux41.sp       quarter-rate 4:1 mux, windows framed by rising phase edges
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
 * Window decode, win high and winb low from the ck(k) rise to the ck(k+1) rise
 * ==============================================================================
-* The decode takes the buffered phases of tx_ckbuf, which copies it as the load
-* of the sampler phases. Its series devices set the window start and its
-* parallel devices end the window, so adjacent windows break before they make.
-.subckt tx_mux41_window ck_k ck_k1 ck_k2 ck_k3 win winb vdd vss
-* win = NOR(ck(k+1), ck(k+2))
-Np1 win ck_k2 p1  vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n $ 8 fins: series pull-up opens the window
+* ckc is the complement of each phase from tx_ckbuf, which falls with the
+* rising phase edge at every corner. Both paths of Wk are therefore framed by
+* the ck(k) rise and the ck(k+1) rise, and a phase duty from 25% to 75% moves
+* no window edge. The end of Wk and the start of Wk+1 come from one edge, so
+* the parallel devices that end a window are faster than the series stack
+* that opens the next one, and adjacent windows break before they make.
+* tx_ckbuf copies this decode as the load of the sampler phases.
+.subckt tx_mux41_window ck_k ck_k1 ckc_k ckc_k1 win winb vdd vss
+* win = NOR(ckc(k), ck(k+1))
+Np1 win ckc_k p1  vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n $ 8 fins: series pull-up opens the window
 Np2 p1  ck_k1 vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n $ 8 fins: series pull-up opens the window
-Nn1 win ck_k1 vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n $ 4 fins: parallel pull-down closes the window first
-Nn2 win ck_k2 vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n $ 4 fins: parallel pull-down closes the window first
+Nn1 win ck_k1 vss vss nmos_slvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=540n pdej=540n $ 10 fins: closes the window ahead of the next window's nmos stack
+Nn2 win ckc_k vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n $ 2 fins: holds win low once ck(k+1) has closed the window
 
-* winb = NAND(ck(k), ck(k+3))
-Nn3 winb ck_k  n3  vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n $ 6 fins: series pull-down opens the window
-Nn4 n3   ck_k3 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n $ 6 fins: series pull-down opens the window
-Np3 winb ck_k  vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n $ 4 fins: parallel pull-up closes the window first
-Np4 winb ck_k3 vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=216n pdej=216n $ 4 fins: parallel pull-up closes the window first
+* winb = NAND(ck(k), ckc(k+1))
+Nn3 winb ck_k   n3  vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n $ 6 fins: series pull-down opens the window
+Nn4 n3   ckc_k1 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n $ 6 fins: series pull-down opens the window
+Np3 winb ck_k   vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n $ 2 fins: holds winb high once ckc(k+1) has closed the window
+Np4 winb ckc_k1 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=648n pdej=648n $ 12 fins: closes the window ahead of the next window's pmos stack
 
 * wire load, p1 and n3 are shared diffusion
 Cwin  win  vss {0.15f*wl*cscale}
@@ -41,13 +45,13 @@ Np2 p1 a    vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=43
 * ==============================================================================
 * tx_mux41
 * ==============================================================================
-.subckt tx_mux41 q0 q1 q2 q3 ck0 ck90 ck180 ck270 out outb vdd vss
+.subckt tx_mux41 q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckc0 ckc90 ckc180 ckc270 out outb vdd vss
 
 * window decode
-Xw0 ck0   ck90  ck180 ck270 w0 wb0 vdd vss tx_mux41_window
-Xw1 ck90  ck180 ck270 ck0   w1 wb1 vdd vss tx_mux41_window
-Xw2 ck180 ck270 ck0   ck90  w2 wb2 vdd vss tx_mux41_window
-Xw3 ck270 ck0   ck90  ck180 w3 wb3 vdd vss tx_mux41_window
+Xw0 ck0   ck90  ckc0   ckc90  w0 wb0 vdd vss tx_mux41_window
+Xw1 ck90  ck180 ckc90  ckc180 w1 wb1 vdd vss tx_mux41_window
+Xw2 ck180 ck270 ckc180 ckc270 w2 wb2 vdd vss tx_mux41_window
+Xw3 ck270 ck0   ckc270 ckc0   w3 wb3 vdd vss tx_mux41_window
 
 * data inverters for the outb path
 Nni0 qb0 q0 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n $ 2 fins: data settles two UI before its window

@@ -21,7 +21,7 @@
 * Phase buffers
 * ------------------------------------------------------------------------------
 Xckbuf ck0 ck90 ck180 ck270 cks0 cks90 cks180 cks270 lb_en
-+ ckb0 ckb90 ckb180 ckb270 cksb0 cksb90 cksb180 cksb270 vdd vss tx_ckbuf
++ ckb0 ckb90 ckb180 ckb270 ckc0 ckc90 ckc180 ckc270 cksb0 cksb90 cksb180 cksb270 vdd vss tx_ckbuf
 
 * ------------------------------------------------------------------------------
 * 8:4 serializer and cursor chains
@@ -35,9 +35,12 @@ Xser d0 d1 d2 d3 d4 d5 d6 d7 ckb0 ckb90 ckb180 ckb270 rst_n
 * ------------------------------------------------------------------------------
 * 4:1 muxes
 * ------------------------------------------------------------------------------
-Xmain lane_main0 lane_main1 lane_main2 lane_main3 ckb0 ckb90 ckb180 ckb270 main mainb vdd vss tx_mux41
-Xpre  lane_pre1  lane_pre2  lane_pre3  lane_pre0  ckb0 ckb90 ckb180 ckb270 pre  preb  vdd vss tx_mux41
-Xpost lane_post3 lane_post0 lane_post1 lane_post2 ckb0 ckb90 ckb180 ckb270 post postb vdd vss tx_mux41
+Xmain lane_main0 lane_main1 lane_main2 lane_main3 ckb0 ckb90 ckb180 ckb270 ckc0 ckc90 ckc180 ckc270
++ main mainb vdd vss tx_mux41
+Xpre  lane_pre1  lane_pre2  lane_pre3  lane_pre0  ckb0 ckb90 ckb180 ckb270 ckc0 ckc90 ckc180 ckc270
++ pre  preb  vdd vss tx_mux41
+Xpost lane_post3 lane_post0 lane_post1 lane_post2 ckb0 ckb90 ckb180 ckb270 ckc0 ckc90 ckc180 ckc270
++ post postb vdd vss tx_mux41
 
 * ------------------------------------------------------------------------------
 * Pre-driver and SST driver

@@ -38,8 +38,9 @@ module tx_mux41 (
   // ---------------------------------------------------------------------------
   // Windows
   // ---------------------------------------------------------------------------
-  // Wk is open while ck(k) and ck(k+3) are high and ck(k+1) and ck(k+2) low,
-  // which is the UI from the ck(k) rise. ckb was set on the tick before.
+  // Wk is open while ck(k) is high and ck(k+1) low, which is the UI from the
+  // ck(k) rise to the ck(k+1) rise at any duty from 25% to 75%. ckb was set on
+  // the tick before.
   logic [3:0] open_last;
 
   initial open_last = 4'd0;
@@ -47,7 +48,7 @@ module tx_mux41 (
   always @(posedge tick)
     for (int k = 0; k < 4; k++) begin
       logic open;
-      open = ckb[k] && ckb[(k + 3) % 4] && !ckb[(k + 1) % 4] && !ckb[(k + 2) % 4];
+      open = ckb[k] && !ckb[(k + 1) % 4];
       if (open && !open_last[k] && q[k] != out) begin
         out     <= q[k];
         out_at  <= $realtime - tx_lane_pkg::DT_PS + delay[k][q[k] ? 0 : 1];

@@ -232,6 +232,14 @@ def test_deck_loads_every_output_and_net(deck_text):
         assert re.search(rf"^Cw_{net} {net} 0 ", deck_text, re.M)
 
 
+def test_deck_muxes_take_the_buffered_phases_and_complements(deck_text):
+    phases = " ".join(jitter.BUFFERED + jitter.COMPLEMENTS)
+    for mux in jitter.MUXES:
+        assert re.search(rf"^X{mux} lane0 lane1 lane2 lane3 {phases} {mux} {mux}b vdd 0 tx_mux41$",
+                         deck_text, re.M)
+    assert re.search(rf"^Xckbuf .* {phases} cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf$", deck_text, re.M)
+
+
 def test_deck_drives_the_ip_through_kit_cells(deck_text):
     # every source but the supplies and the static controls feeds a resistor
     for line in deck_text.splitlines():

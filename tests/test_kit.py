@@ -96,6 +96,7 @@ ENTRY_POINTS = {
     "driver":      ["benches/driver.py"],
     "driver_edge": ["benches/driver.py", "--edges"],
     "ser84":       ["benches/ser84.py"],
+    "ser84duty":   ["benches/ser84.py", "--duties"],
     "aperture":    ["benches/aperture.py"],
     "ring":        ["benches/ring.py"],
     "modelparams": ["benches/modelparams.py", "--dir", "{tmp}/params"],

@@ -393,7 +393,8 @@ def fake_corner(process):
 
 def deck_lines(process):
     ports = ["ck0", "ck90", "ck180", "ck270", "cks0", "cks90", "cks180", "cks270", "lb_en",
-             "ckb0", "ckb90", "ckb180", "ckb270", "cksb0", "cksb90", "cksb180", "cksb270",
+             "ckb0", "ckb90", "ckb180", "ckb270", "ckc0", "ckc90", "ckc180", "ckc270",
+             "cksb0", "cksb90", "cksb180", "cksb270",
              "vdd", "vss"]
     text = lbpath.deck(fake_corner(process), BITS, "wave.txt", ports)
     return text.replace("\n+", " ").splitlines()

@@ -141,3 +141,64 @@ def test_placed_lines_as_the_parent_places_them():
     assert lines[-1].startswith("+")
     with pytest.raises(netlist.NetlistError, match="Xsamp4"):
         netlist.placed(str(ROOT / "circuits" / "tx_top.sp"), "tx_top", ["Xsamp4"])
+
+
+# ------------------------------------------------------------------------------
+# Ports and copies
+# ------------------------------------------------------------------------------
+
+def subcircuit_ports(paths):
+    ports = {}
+    for path in paths:
+        with open(path) as handle:
+            joined = handle.read().replace("\n+", " ")
+        for line in joined.splitlines():
+            words = line.split()
+            if words[:1] and words[0].lower() == ".subckt":
+                ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def test_every_instance_connects_every_port():
+    paths = slice_paths()
+    ports = subcircuit_ports(paths)
+    for cell, body in netlist.subcircuit_bodies(paths).items():
+        for words in body:
+            if words[0][0].lower() != "x":
+                continue
+            words = [word for word in words if "=" not in word]
+            nodes, child = words[1:-1], words[-1].lower()
+            assert child in ports, f"{cell}: {words[0]} places unknown {child}"
+            assert len(nodes) == len(ports[child]), f"{cell}: {words[0]} to {child}"
+
+
+def devices(cell, path):
+    """(name, nodes, model, nfin) of each device of cell, m left out."""
+    body = netlist.subcircuit_bodies([str(ROOT / "circuits" / path)])[cell]
+    found = {}
+    for words in body:
+        if words[0][0] == "N":
+            fins = [word for word in words if word.startswith("nfin=")]
+            found[words[0]] = (tuple(words[1:5]), words[5], fins[0])
+    return found
+
+
+def test_cks_dummy_window_copies_the_mux_window():
+    mux = devices("tx_mux41_window", "tx_mux41.sp")
+    dummy = devices("tx_ckbuf_window", "tx_ckbuf.sp")
+    for name, device in mux.items():
+        assert dummy[name] == device, name
+    body = netlist.subcircuit_bodies([str(ROOT / "circuits" / "tx_ckbuf.sp")])["tx_ckbuf_window"]
+    multipliers = {words[0]: [word for word in words if word.startswith("m=")] for words in body}
+    assert all(multipliers[name] == ["m=3"] for name in mux)
+
+
+def test_ck_dummy_sampler_gate_copies_the_replica_gate():
+    replica = devices("tx_lbsamp", "tx_lbsamp.sp")
+    dummy = devices("tx_ckbuf_sampin", "tx_ckbuf.sp")
+    for name in ("Nnw1", "Nnw2", "Npw1", "Npw2"):
+        assert dummy[name][1:] == replica[name][1:], name
+    # en of the replica stands in for ckc(k+1) of the mux window NAND2
+    mux = devices("tx_mux41_window", "tx_mux41.sp")
+    assert [replica[name][2] for name in ("Nnw1", "Nnw2", "Npw1", "Npw2")] == \
+        [mux[name][2] for name in ("Nn3", "Nn4", "Np3", "Np4")]

@@ -243,6 +243,89 @@ def test_dcd_without_every_class_fails():
 
 
 # ------------------------------------------------------------------------------
+# Window breaks
+# ------------------------------------------------------------------------------
+# win of Wk is high and winb low from k UI to (k + 1) UI, each edge moved by
+# its offset in ps, over three periods; the edges are 2 ps ramps centred on
+# their times.
+
+def pulses(intervals, high, step=0.25e-12, stop=12 * UI, ramp=2e-12):
+    t = [n * step for n in range(int(stop / step) + 1)]
+    v = []
+    for time in t:
+        level = 0.0
+        for start, end in intervals:
+            up = min(max((time - start) / ramp + 0.5, 0.0), 1.0)
+            down = min(max((end - time) / ramp + 0.5, 0.0), 1.0)
+            level = max(level, min(up, down))
+        v.append(level if high else 1.0 - level)
+    return t, v
+
+
+def decode(win_open=0.0, win_close=0.0, winb_open=0.0, winb_close=0.0, late=None):
+    """Decode outputs of W0 to W3; late = (k, ps) moves the opening of both paths of Wk."""
+    wins, winbs = [], []
+    for k in range(4):
+        shift = late[1] * 1e-12 if late and late[0] == k else 0.0
+        spans = [((k + 4 * n) * UI, (k + 4 * n + 1) * UI) for n in range(3)]
+        t, v = pulses([(s + win_open * 1e-12 + shift, e + win_close * 1e-12) for s, e in spans], True)
+        wins.append(v)
+        _, v = pulses([(s + winb_open * 1e-12 + shift, e + winb_close * 1e-12) for s, e in spans], False)
+        winbs.append(v)
+    return t, wins, winbs
+
+
+def test_window_breaks_of_known_offsets():
+    # pull-down of Wk opens 5 ps after the edge, pull-up of Wk-1 closes 3 ps after: 2 ps
+    # pull-up of Wk opens 4 ps after the edge, pull-down of Wk-1 closes 1 ps after: 3 ps
+    t, wins, winbs = decode(win_open=5, win_close=1, winb_open=4, winb_close=3)
+    least, most = ser84.window_breaks(t, wins, winbs, 0.5, UI / 2)
+    assert least == pytest.approx(2e-12, abs=0.05e-12)
+    assert most == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_window_breaks_overlap_is_negative():
+    t, wins, winbs = decode(win_open=3, win_close=6, winb_open=4, winb_close=1)
+    least, most = ser84.window_breaks(t, wins, winbs, 0.5, UI / 2)
+    assert least == pytest.approx(-2e-12, abs=0.05e-12)
+    assert most == pytest.approx(2e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("window", [1, 3])
+def test_window_breaks_take_the_worst_window_anywhere(window):
+    # one window that opens 6 ps early overlaps its predecessor by 3 ps
+    t, wins, winbs = decode(win_open=2, win_close=1, winb_open=2, winb_close=3, late=(window, -6))
+    least, most = ser84.window_breaks(t, wins, winbs, 0.5, UI / 2)
+    assert least == pytest.approx(-7e-12, abs=0.05e-12)
+    assert most == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_window_breaks_without_an_edge_fail():
+    t, wins, winbs = decode(win_open=5, win_close=1, winb_open=4, winb_close=3)
+    wins[2] = [0.0] * len(t)
+    with pytest.raises(ser84.BenchError, match="W"):
+        ser84.window_breaks(t, wins, winbs, 0.5, UI / 2)
+
+
+def test_window_breaks_need_both_outputs_of_every_window():
+    t, wins, winbs = decode()
+    with pytest.raises(ser84.BenchError):
+        ser84.window_breaks(t, wins, winbs[:3], 0.5, UI / 2)
+
+
+def test_window_starts_are_the_buffered_rises():
+    t, v = square(0.5, cycles=3, period=4 * UI, step=0.25e-12)
+    waves = {}
+    for k, name in enumerate(ser84.BUFFERED):
+        shift = int(round(k * UI / 0.25e-12))
+        waves[name] = v[-shift:] + v[:-shift] if shift else list(v)
+    starts = ser84.window_starts(t, waves, 0.5, 1e-12)
+    assert [k for _, k in starts[:5]] == [1, 2, 3, 0, 1]
+    assert starts[0][0] == pytest.approx(UI, abs=0.3e-12)
+    assert all(b[0] - a[0] == pytest.approx(UI, abs=0.3e-12) for a, b in zip(starts, starts[1:]))
+
+
+# ------------------------------------------------------------------------------
 # Mux supply power
 # ------------------------------------------------------------------------------
 
@@ -293,3 +376,44 @@ def test_params_without_one_whole_table_fail(text):
 def test_params_with_bad_delays_fail(delays):
     with pytest.raises(ser84.BenchError):
         ser84.params_with_mux_delays(PARAMS, delays)
+
+
+# ------------------------------------------------------------------------------
+# Duty runs
+# ------------------------------------------------------------------------------
+
+def fake_duty_runs(monkeypatch, tmp_path, errors=0):
+    (tmp_path / "kit_cells.sp").write_text("* kit cells\n")
+    monkeypatch.setattr(ser84, "slice_deck", lambda corner, words, duty: (f"* duty {duty}\n", 0.0))
+    monkeypatch.setattr(ser84, "run_ngspice", lambda folder, name, text, output: (text, {}, 7.0))
+    monkeypatch.setattr(ser84, "launch_edge", lambda t, waves, vdd, first: 0.0)
+
+    def figures(t, waves, vdd, launch):
+        duty = float(t.split()[-1])
+        measured = {"phase_duty": duty, "dcd_ps": (duty - 0.4) * 1e-10, "mux_ck_to_out_ps": 20e-12,
+                    "mux_rise_ps": 19e-12, "mux_fall_ps": 18e-12, "window_break_min_ps": 1e-12,
+                    "window_break_max_ps": 3e-12}
+        return measured, []
+
+    def order(t, waves, vdd, words, starts, measured, launch):
+        measured.update(order_errors=errors, complement_errors=0, bits_checked=136)
+        return [0] * 8, 0
+
+    monkeypatch.setattr(ser84, "mux_figures", figures)
+    monkeypatch.setattr(ser84, "bit_order", order)
+    return ser84.duty_runs({"vdd": 0.7}, tmp_path, [])
+
+
+def test_duty_runs_name_each_figure_by_its_duty(monkeypatch, tmp_path):
+    figures, cpu = fake_duty_runs(monkeypatch, tmp_path)
+    assert figures["dcd_47_ps"] == pytest.approx(7e-12)
+    assert figures["dcd_53_ps"] == pytest.approx(13e-12)
+    assert figures["phase_duty_47"] == pytest.approx(0.47)
+    assert figures["window_break_min_53_ps"] == pytest.approx(1e-12)
+    assert cpu == pytest.approx(14.0)
+    assert (tmp_path / "duty47" / "kit_cells.sp").is_file()
+
+
+def test_duty_runs_with_a_wrong_bit_fail(monkeypatch, tmp_path):
+    with pytest.raises(ser84.BenchError, match="0.47"):
+        fake_duty_runs(monkeypatch, tmp_path, errors=1)
