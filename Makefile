@@ -28,7 +28,7 @@ help:
 	@echo "make lane [CORNER=tt|ss|ff] [WL=1|2]    PRBS7 lane through the channel with the logic's codes (transistors)"
 	@echo "make loopback MODE=near DRIVER=off|on   near-end serial loopback (transistors)"
 	@echo "make loopback MODE=digital              digital loopback inside the logic (Verilator)"
-	@echo "make model [CORNER=...] [WL=...]        bring-up, calibration, FIR search and wake on the model, driver at its codes"
+	@echo "make model [CORNER=...] [WL=...] [SKEW=ps]  bring-up, calibration, FIR search and wake on the model, driver at its codes"
 	@echo "make wake [CORNER=...] [WL=...]         wake from idle on the model alone, in word clocks"
 	@echo "make zcomp [CORNER=...] [WL=...]        comparator offset after trim, 16 mismatch seeds"
 	@echo "make zcal [CORNER=...] [WL=...]         replica on transistors, the logic's calibration on the model"
@@ -78,8 +78,9 @@ else
 	  --answer loopback -- signoff sim $(CONFIG) loopback --corner $(CORNER) --at wl=$(WL)
 endif
 
+# SKEW delays ck90 by that many ps in the decks behind the model, for design work.
 model: corner-ok kit-ok model-binary
-	$(SIMRUN) --out $(RUNS)/model-$(CORNER)-wl$(WL) -- \
+	$(if $(SKEW),LANE_SKEW_PS=$(SKEW)) $(SIMRUN) --out $(RUNS)/model-$(CORNER)-wl$(WL)$(if $(SKEW),-skew$(SKEW)) -- \
 	  signoff sim $(CONFIG) model --corner $(CORNER) --at wl=$(WL)
 
 wake: corner-ok kit-ok model-binary

@@ -67,13 +67,14 @@ class JitterError(Exception):
 # ==============================================================================
 # Deck
 # ==============================================================================
-def deck(values, duty, folder):
+def deck(values, duty, folder, skew=0.0):
     """Phases, tx_ckbuf, three tx_mux41 and the pre-driver input stages.
 
     The lanes change two UI before their window, as the cursor flops do, and
     every mux output drives the tx_predrv input stage that it drives in the
     slice. tx_ser84's phase inputs are the copy that tx_ckbuf itself places
     on the sampler phases. Loopback is off, so the cks chains stand still.
+    skew delays the phase of modelparams.SKEWED_PHASE.
     """
     vdd = values["vdd"]
     lines = modelparams.deck_head(values, f"tx_ckbuf and tx_mux41 jitter, duty {duty:g}")
@@ -84,11 +85,12 @@ def deck(values, duty, folder):
 
     # phases, duty set at the IP input; ck180 and ck270 start high
     for k, name in enumerate(PHASES):
+        late = skew if k == modelparams.SKEWED_PHASE else 0.0
         if k < 2:
-            lines.append(ser84.clock_source(f"V{name}", f"{name}_src", FIRST_EDGE + k * UI, vdd,
-                                            invert=True, duty=duty))
+            lines.append(ser84.clock_source(f"V{name}", f"{name}_src", FIRST_EDGE + k * UI + late,
+                                            vdd, invert=True, duty=duty))
         else:
-            first_fall = FIRST_EDGE + (k - 2) * UI + (duty - 0.5) * PERIOD
+            first_fall = FIRST_EDGE + (k - 2) * UI + (duty - 0.5) * PERIOD + late
             lines.append(ser84.clock_source(f"V{name}", f"{name}_src", first_fall, vdd,
                                             invert=False, duty=duty))
         lines.append(f"R{name} {name}_src {name}_in {CLOCK_SOURCE_OHM}")
@@ -130,13 +132,13 @@ def deck(values, duty, folder):
     return lines
 
 
-def simulate(values, duty, folder):
+def simulate(values, duty, folder, skew=0.0):
     """Run the deck at one duty; return (t, {net: wave}, CPU seconds)."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "kitcells.sp"), "w") as handle:
         handle.write(kitcells.extract([CLOCK_DRIVER, DATA_DRIVER]))
-    text = "\n".join(deck(values, duty, folder)) + "\n"
+    text = "\n".join(deck(values, duty, folder, skew)) + "\n"
     with open(os.path.join(folder, "jitter.sp"), "w") as handle:
         handle.write(text)
     spicerun.write_spiceinit(folder)
@@ -252,18 +254,19 @@ def analyse(t, waves, vdd, duty):
 # ==============================================================================
 # Corner
 # ==============================================================================
-def measure(values, folder):
+def measure(values, folder, skew=0.0):
     """Both duties at one corner; return (figures, worse terms, CPU seconds).
 
     values is a corner of modelparams.corner(), so sign-off's header and
-    netlist are used when the bench runs under sign-off.
+    netlist are used when the bench runs under sign-off. skew delays one
+    phase, as in deck().
     """
     figures = {}
     single, difference = [], []
     cpu = 0.0
     for duty in DUTIES:
         percent = round(100 * duty)
-        t, waves, spent = simulate(values, duty, os.path.join(folder, f"duty{percent}"))
+        t, waves, spent = simulate(values, duty, os.path.join(folder, f"duty{percent}"), skew)
         cpu += spent
         measured = analyse(t, waves, values["vdd"], duty)
         single.append({name: measured[name] for name in ("dcd_s", "skew_s")})

@@ -207,8 +207,10 @@ LOOPBACK_CODES = {
     "zcode_pd": 23,
 }
 
-# Design work only: taps that replace the FIR search
+# Design work only: taps that replace the FIR search, and a delay of one phase
 TAPS_VARIABLE = "LANE_TAPS"
+SKEW_VARIABLE = "LANE_SKEW_PS"
+SKEW_RANGE_PS = (0.0, 20.0)
 
 # Fixed bench elements, printed by the model bench with its figures
 RREF_OHM = 206.25
@@ -970,14 +972,15 @@ def loopback_timing(env):
 # Model step
 # ------------------------------------------------------------------------------
 
-def model_step(env):
+def model_step(env, skew=0.0):
     """Block runs, model parameters, and the logic on the model at this corner.
 
     Returns the model's figures (codes chosen by the logic and the FIR search
-    among them) and the CPU seconds spent.
+    among them) and the CPU seconds spent. skew delays one phase in the clock
+    deck behind the model (modelparams.SKEWED_PHASE).
     """
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
-    params, params_figures = modelparams.write_params(folder, environ=os.environ)
+    params, params_figures = modelparams.write_params(folder, environ=os.environ, skew=skew)
     binary, build_cpu = model.build(folder)
     figures = model.run_model(folder, params, binary, forced_taps())
     figures.pop("samples")
@@ -1005,6 +1008,26 @@ def forced_taps():
                          f"got '{value}'") from None
     print(f"lane bench: taps {taps} from {TAPS_VARIABLE}, no FIR search", file=sys.stderr)
     return taps
+
+
+def forced_skew():
+    """Delay in s of one phase from LANE_SKEW_PS, or 0.
+
+    For design work on the cost of phase skew. Sign-off never sets it.
+    """
+    value = os.environ.get(SKEW_VARIABLE)
+    if value is None:
+        return 0.0
+    try:
+        skew_ps = float(value)
+    except ValueError:
+        raise BenchError(f"{SKEW_VARIABLE} must be a delay in ps, got '{value}'") from None
+    if not SKEW_RANGE_PS[0] <= skew_ps <= SKEW_RANGE_PS[1]:
+        raise BenchError(f"{SKEW_VARIABLE} of {skew_ps:g} ps lies outside {SKEW_RANGE_PS[0]:g} "
+                         f"to {SKEW_RANGE_PS[1]:g} ps")
+    print(f"lane bench: ck{90 * modelparams.SKEWED_PHASE} delayed by {skew_ps:g} ps from "
+          f"{SKEW_VARIABLE}", file=sys.stderr)
+    return skew_ps * 1e-12
 
 
 def model_codes(figures):
@@ -1036,16 +1059,16 @@ def driver_at_codes(env, codes):
     return figures, measured["cpu_s"] + loss["cpu_s"]
 
 
-def eye_with_jitter(env, pulse):
+def eye_with_jitter(env, pulse, skew=0.0):
     """Statistical eye of the model's pulse with the transmitter's jitter.
 
     The jitter deck of tx_ckbuf and tx_mux41 runs at this corner at 47% and
-    53% phase duty. Returns the figures and the CPU seconds of the deck and
-    of the eye.
+    53% phase duty, with one phase delayed by skew. Returns the figures and
+    the CPU seconds of the deck and of the eye.
     """
     folder = os.path.join(env["SIGNOFF_DIR"], "jitter")
     values = modelparams.corner(folder, environ=os.environ)
-    figures, terms, deck_cpu = jitter.measure(values, folder)
+    figures, terms, deck_cpu = jitter.measure(values, folder, skew)
     start = time.process_time()
     figures.update(stateye.figures(*pulse, terms))
     return figures, deck_cpu + time.process_time() - start
@@ -1082,8 +1105,9 @@ def main(argv):
             print(f"lane bench: channel {channel.channel_in_use()} from "
                   f"{channel.CHANNEL_VARIABLE}", file=sys.stderr)
         cpu = 0.0
+        skew = forced_skew() if mode == "model" else 0.0
         if mode in ("model", "lane"):
-            model_figures, model_cpu = model_step(env)
+            model_figures, model_cpu = model_step(env, skew)
             codes = model_codes(model_figures)
             cpu += model_cpu
         else:
@@ -1094,8 +1118,10 @@ def main(argv):
             figures.update(model_figures)
             driver_figures, driver_cpu = driver_at_codes(env, codes)
             figures.update(driver_figures)
-            eye_figures, eye_cpu = eye_with_jitter(env, pulse)
+            eye_figures, eye_cpu = eye_with_jitter(env, pulse, skew)
             figures.update(eye_figures)
+            if skew:
+                figures["added_skew_ps"] = skew * 1e12
             figures["rref_ohm"] = RREF_OHM
             figures["termination_ohm"] = TERMINATION_OHM
             figures["cpu_s"] = cpu + driver_cpu + eye_cpu

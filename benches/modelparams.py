@@ -128,11 +128,14 @@ def simulate(folder, name, lines):
         raise ParamsError(f"{name}: {error}") from None
 
 
-def phases(vdd, names, shift=0.0):
-    """Bench phases through 50 ohm into kit inverters, rising k UI apart."""
+def phases(vdd, names, shift=0.0, skew=0.0):
+    """Bench phases through 50 ohm into kit inverters, rising k UI apart.
+
+    skew delays the phase of SKEWED_PHASE alone.
+    """
     lines = []
     for k, name in enumerate(names):
-        delay = FIRST_EDGE + k * UI + shift
+        delay = FIRST_EDGE + k * UI + shift + (skew if k == SKEWED_PHASE else 0.0)
         low = PERIOD / 2 - 10e-12
         lines.append(f"V{name} {name}_src 0 PULSE({vdd} 0 {delay:.4e} 10p 10p {low:.4e} {PERIOD:.4e})")
         lines.append(f"R{name} {name}_src {name}_in 50")
@@ -662,6 +665,9 @@ def driver_delay(t, inside, starts, *pads):
 
 CLOCK_PERIODS = 8
 
+# Design work only: the phase that a skew run delays, ck90, which opens W1
+SKEWED_PHASE = 1
+
 
 def lane_source(name, levels, first_change, vdd):
     """One lane bit per 4 GHz period from a kit inverter, changing at first_change + p PERIOD."""
@@ -677,7 +683,7 @@ def lane_source(name, levels, first_change, vdd):
                                                    "VDD": "vdd", "VSS": "0"})]
 
 
-def clock_timing(values, folder):
+def clock_timing(values, folder, skew=0.0):
     """tx_ckbuf delay, tx_mux41 clock to output and the sampler's clock path.
 
     The bench phases drive tx_ckbuf, which drives three muxes and tx_ser84's
@@ -685,7 +691,9 @@ def clock_timing(values, folder):
     before their window, as the cursor flops do, so the main mux shows rising
     and falling edges in every window. A stand-in tap drives tx_lbbuf with
     11110000, so that each sampler sees its bit alternate, and the four
-    samplers take it on the buffered sampler phases.
+    samplers take it on the buffered sampler phases. A skew delays one bench
+    phase, and the delays of its window are then taken from the time that
+    phase should have risen.
     """
     folder = os.path.abspath(folder)
     vdd = values["vdd"]
@@ -695,7 +703,7 @@ def clock_timing(values, folder):
     lines += stand_in_inverter()
     lines += [f".include {os.path.join(folder, 'kitcells.sp')}",
               f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {vdd:.4f})"]
-    lines += phases(vdd, ck) + phases(vdd, cks, UI / 2)
+    lines += phases(vdd, ck, skew=skew) + phases(vdd, cks, UI / 2)
     lines += static("lb_en", 1, vdd) + static("vref", 0.5, vdd)
     # this stretch of PRBS7 rises and falls in every window after the first period
     stream = txmeas.prbs7(30 + 4 * CLOCK_PERIODS)[30:]
@@ -737,16 +745,17 @@ def clock_timing(values, folder):
         t, waves = txmeas.read_wrdata(os.path.join(folder, "clocks.txt"), len(probes))
     except txmeas.MeasureError as error:
         raise ParamsError(str(error)) from None
-    return analyse_clocks(t, waves, vdd), cpu
+    return analyse_clocks(t, waves, vdd, skew), cpu
 
 
-def analyse_clocks(t, waves, vdd):
+def analyse_clocks(t, waves, vdd, skew=0.0):
     ck0, ckb0, ckb90, ckb180, ckb270, main, cksb0, ckf, q0, ckd0 = waves
 
     half = vdd / 2
     settled = FIRST_EDGE + PERIOD
     ckbuf = paired_delay(edges(t, ck0, half, settled, +1), edges(t, ckb0, half, settled, +1), UI)
     mux = window_delays(t, (ckb0, ckb90, ckb180, ckb270), main, half, settled)
+    mux[SKEWED_PHASE] += skew
     fires = edges(t, ckf, half, settled, -1)
     replica = paired_delay(edges(t, cksb0, half, settled, +1), fires, 4 * PERIOD)
     # At ss with doubled wire load the decision reaches q 75 ps after ckf.
@@ -866,10 +875,10 @@ def measure_driver(values, folder):
     return measured
 
 
-def measure(values, folder):
+def measure(values, folder, skew=0.0):
     """Run every block deck at the corner; return the measured values."""
     measured = measure_driver(values, folder)
-    clocks, spent = clock_timing(values, os.path.join(folder, "clocks"))
+    clocks, spent = clock_timing(values, os.path.join(folder, "clocks"), skew)
     measured["cpu_s"] += spent
     cmp, spent = calibration(values, os.path.join(folder, "calibration"))
     measured["cpu_s"] += spent
@@ -954,14 +963,15 @@ def select_mean(measured, role):
     return float(np.sum(delays * weights) / weights.sum())
 
 
-def write_params(folder, name="tt", wl=1.0, environ=None):
+def write_params(folder, name="tt", wl=1.0, environ=None, skew=0.0):
     """Measure every block at the corner and write model_params.txt into folder.
 
     Returns (path, figures): figures holds the CPU seconds of the decks and
-    a few measured values for the bench's printout.
+    a few measured values for the bench's printout. skew delays one phase in
+    the clock deck (clock_timing).
     """
     values = corner(folder, name, wl, environ)
-    measured = measure(values, folder)
+    measured = measure(values, folder, skew)
     path = os.path.join(os.path.abspath(folder), "model_params.txt")
     with open(path, "w") as handle:
         handle.write(format_params(values, measured))

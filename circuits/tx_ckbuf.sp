@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* tx_ckbuf.sp       phase buffers for the muxes and the samplers
+* tx_ckbuf.sp       phase buffers and complements for the muxes and samplers
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
@@ -17,7 +17,7 @@ Npa    x      ck     vdd    vdd  pmos_slvt  l=20n nfin=3  asej=2.187e-15 adej=2.
 Npb    x      en     vdd    vdd  pmos_slvt  l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n
 Nng    x      vdd    xt     vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2n/2p: delay of the complement's first inverter
 Npg    x      vss    xt     vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nno    ckb    xt     vss    vss  nmos_slvt  l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=540n pdej=540n  $ 10n/12p: 94 load fins, rise matches fall
+Nno    ckb    xt     vss    vss  nmos_slvt  l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=540n pdej=540n  $ 10n/12p: 92 load fins, rise matches fall
 Npo    ckb    xt     vdd    vdd  pmos_slvt  l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=648n pdej=648n
 Nnc1   xc     x      vss    vss  nmos_slvt  l=20n nfin=5  asej=3.645e-15 adej=3.645e-15 psej=270n pdej=270n  $ 5n/6p: half the complement driver
 Npc1   xc     x      vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n

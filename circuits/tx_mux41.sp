@@ -5,13 +5,12 @@
 * ==============================================================================
 * Window decode, win high and winb low from the ck(k) rise to the ck(k+1) rise
 * ==============================================================================
-* ckc is the complement of each phase from tx_ckbuf, which falls with the
-* rising phase edge at every corner. Both paths of Wk are therefore framed by
-* the ck(k) rise and the ck(k+1) rise, and a phase duty from 25% to 75% moves
-* no window edge. The end of Wk and the start of Wk+1 come from one edge, so
-* the parallel devices that end a window are faster than the series stack
-* that opens the next one, and adjacent windows break before they make.
-* tx_ckbuf copies this decode as the load of the sampler phases.
+* ckc(k) is the complement of ck(k) from tx_ckbuf and falls with its rise, so
+* both paths of Wk open on the ck(k) rise and close on the ck(k+1) rise, and a
+* phase duty from 25% to 75% moves no window edge. One edge closes Wk and opens
+* Wk+1, so the single device that closes a window is sized to beat the series
+* stack that opens the next, and the other parallel device only holds the
+* closed level. tx_ckbuf copies this decode as the load of the sampler phases.
 .subckt tx_mux41_window ck_k ck_k1 ckc_k ckc_k1 win winb vdd vss
 * win = NOR(ckc(k), ck(k+1))
 Np1 win ckc_k p1  vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=432n pdej=432n $ 8 fins: series pull-up opens the window

@@ -247,3 +247,15 @@ def test_deck_drives_the_ip_through_kit_cells(deck_text):
             node = line.split()[1]
             assert (node.endswith("_src") or node in ("vdd", "vss", "lb_en")
                     or node in jitter.SAMPLER_PHASES), line
+
+
+def test_deck_skew_delays_one_phase_only(tmp_path):
+    values = {"vdd": VDD, "include": [".include header.spice", ".include cells.spice"]}
+    plain = jitter.deck(values, 0.47, tmp_path)
+    skewed = jitter.deck(values, 0.47, tmp_path, 4e-12)
+    changed = [(a, b) for a, b in zip(plain, skewed) if a != b]
+    assert len(plain) == len(skewed) and len(changed) == 1
+    name = jitter.PHASES[jitter.modelparams.SKEWED_PHASE]
+    before, after = (float(line.split("PULSE(")[1].split()[2]) for line in changed[0])
+    assert changed[0][0].startswith(f"V{name} ")
+    assert after - before == pytest.approx(4e-12, abs=1e-16)

@@ -710,3 +710,21 @@ def test_start_aid_holds_the_first_steps_and_drives_nothing(mode, driver_on):
     assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(PICOSECOND)
     users = [line.split()[0] for line in text.splitlines() if "start_aid" in line.split()[1:3]]
     assert users == ["Vstart_aid", "Rstart_aid"]
+
+
+# ------------------------------------------------------------------------------
+# Phase skew for design work
+# ------------------------------------------------------------------------------
+
+def test_forced_skew(monkeypatch):
+    monkeypatch.delenv(lane.SKEW_VARIABLE, raising=False)
+    assert lane.forced_skew() == 0.0
+    monkeypatch.setenv(lane.SKEW_VARIABLE, "4")
+    assert lane.forced_skew() == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("value", ["4ps", "", "-1", "25", "nan"])
+def test_forced_skew_refused(monkeypatch, value):
+    monkeypatch.setenv(lane.SKEW_VARIABLE, value)
+    with pytest.raises(lane.BenchError):
+        lane.forced_skew()

@@ -577,3 +577,21 @@ def test_format_params_note_replaces_the_replica_line():
     assert "tx_zrep's own" not in text
     assert "# The replica tables are tx_zrep's own" in modelparams.format_params(CORNER,
                                                                                 measured_values())
+
+
+# ------------------------------------------------------------------------------
+# Phase skew for design work
+# ------------------------------------------------------------------------------
+
+def pulse_delays(lines):
+    return [float(line.split("PULSE(")[1].split()[2]) for line in lines if "PULSE(" in line]
+
+
+def test_phases_skew_delays_one_phase_only():
+    names = ["ck0", "ck90", "ck180", "ck270"]
+    plain = pulse_delays(modelparams.phases(0.7, names))
+    skewed = pulse_delays(modelparams.phases(0.7, names, skew=4e-12))
+    shift = [b - a for a, b in zip(plain, skewed)]
+    expected = [4e-12 if k == modelparams.SKEWED_PHASE else 0.0 for k in range(4)]
+    assert shift == pytest.approx(expected, abs=1e-16)
+    assert plain == pytest.approx([modelparams.FIRST_EDGE + k * modelparams.UI for k in range(4)])

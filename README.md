@@ -67,8 +67,8 @@ The blocks are listed in the table below.
 |---|---|---|
 | tx_logic | rtl/tx_logic.sv | 32:8 serializer at 2 GHz, PRBS7/15/31 generator and checker, bring-up sequencer with time-outs, APB registers, comparator trim and impedance loop, FIR code map (registers in `rtl/README.md`) |
 | tx_ser84 | circuits/tx_ser84.sp | Capture of d8 on the falling edge of ck2g, four 2:1 muxes, alignment rank on ck270, pre, main and post chain per lane, ck0 divided by two with its reset released on ck0 |
-| tx_ckbuf | circuits/tx_ckbuf.sp | A buffer chain on the IP supply for each of the eight phases; the cks chains run only while lb_en is high and carry a copy of the real load |
-| tx_mux41 | circuits/tx_mux41.sp | Quarter-rate 4:1 mux with its window decode, three instances |
+| tx_ckbuf | circuits/tx_ckbuf.sp | A buffer chain on the IP supply for each of the eight phases, with a complement that falls with the buffered rise; the cks chains run only while lb_en is high and carry a copy of the real load |
+| tx_mux41 | circuits/tx_mux41.sp | Quarter-rate 4:1 mux with its window decode, each window framed by two rising phase edges, three instances |
 | tx_predrv | circuits/tx_predrv.sp | Static tap select of twelve groups, complement for padn, driver enable with idle sets of 16.5 and 16.5 units, loopback tap after the first main-cursor stage |
 | tx_sst | circuits/tx_sst.sp | 33 units a pad in groups of 8, 6, 4, 4, 2, 2, 2, 2, 1, 1, ½ and ½, each a base leg and six trim legs with static series enables |
 | tx_zrep | circuits/tx_zrep.sp | Eight-unit replica in two copies and the comparator input select |
