@@ -68,12 +68,39 @@ def write_spiceinit(folder):
         handle.write(f"osdi {osdi}\n")
 
 
+# A stepping method can meet a singular matrix on its way and then give up.
+# Such a line is passed only inside an attempt that the log reports failed.
+STEPPING_START = re.compile(r"^note: starting (dynamic gmin|true gmin|source) stepping$", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"^warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
+STEPPING_SINGULAR = re.compile(r"^warning: singular matrix:\s+check node \S+$", re.IGNORECASE)
+
+
+def failed_stepping_lines(lines):
+    """Indices of the lines inside stepping attempts that ended in failure."""
+    inside, current = set(), None
+    for index, line in enumerate(lines):
+        text = line.strip()
+        start = STEPPING_START.match(text)
+        if start:
+            current = (start.group(1).lower(), index)
+            continue
+        failed = STEPPING_FAILED.match(text)
+        if failed and current and failed.group(1).lower() == current[0]:
+            inside.update(range(current[1] + 1, index))
+            current = None
+    return inside
+
+
 def check_log(text):
     """Raise SpiceError on the first line of an ngspice log that shows a failure."""
     if text is None or not text.strip():
         raise SpiceError("the ngspice log is empty")
-    for line in text.splitlines():
+    lines = text.splitlines()
+    passed = failed_stepping_lines(lines)
+    for index, line in enumerate(lines):
         if BENIGN.search(line):
+            continue
+        if index in passed and STEPPING_SINGULAR.match(line.strip()):
             continue
         if FAILURE.search(line):
             raise SpiceError(f"ngspice reported '{line.strip()}'")

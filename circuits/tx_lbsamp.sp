@@ -41,8 +41,8 @@ Nnfd   fo     vss    vss    vss  nmos_slvt  l=20n nfin=48 asej=3.499e-14 adej=3.
 Npfd   fo     vdd    vdd    vdd  pmos_slvt  l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2592n pdej=2592n
 Nnfg   vss    fo     vss    vss  nmos_slvt  l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5184n pdej=5184n  $ 96 fins: gates behind the trees
 Npfg   vdd    fo     vdd    vdd  pmos_slvt  l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5184n pdej=5184n
-Nnta   tap    pd     tmid   vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: tap NAND2
-Nntb   tmid   en     vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+Nnta   tap    pd     tmid   vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2n/6n/2p/2p: tap NAND2
+Nntb   tmid   en     vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Npta   tap    pd     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Nptb   tap    en     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 

@@ -157,7 +157,7 @@ Xin_postb postb postb_i postb_d vdd vss tx_predrv_input
 Ntap_pa lb_tap  main_i vdd     vdd pmos_slvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej=108n pdej=108n $ 2 fins: light load on main_i
 Ntap_pb lb_tap  lb_en  vdd     vdd pmos_slvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej=108n pdej=108n $ 2 fins: as the data pmos
 Ntap_na lb_tap  main_i tap_mid vss nmos_slvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej=108n pdej=108n $ 2 fins: light load on main_i
-Ntap_nb tap_mid lb_en  vss     vss nmos_slvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej=108n pdej=108n $ 2 fins: as the data nmos
+Ntap_nb tap_mid lb_en  vss     vss nmos_slvt l=20n nfin=6 asej={6*7.29e-16} adej={6*7.29e-16} psej=324n pdej=324n $ 6 fins: the stack falls as fast as the pmos rises, main_i still sees 2 fins
 Cw_tap_mid tap_mid vss {0.15f*wl*cscale}
 Cw_lb_tap  lb_tap  vss {0.15f*wl*cscale}
 

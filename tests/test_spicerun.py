@@ -160,6 +160,29 @@ def test_stepping_fall_back_that_ends_badly_fails():
         spicerun.check_log(STEPPING + "Warning: Transient op failed, timestep too small\n")
 
 
+def test_singular_matrix_inside_a_failed_stepping_passes():
+    # an idle driver operating point at ss with doubled wire load, found by source stepping
+    spicerun.check_log(log("spicerun_op_singular_stepping.log"))
+
+
+SINGULAR = "Warning: singular matrix:  check node n.x1.m1#di\n"
+
+
+@pytest.mark.parametrize("text", [
+    # in the transient, after the operating point
+    "Note: Source stepping completed\n Reference value :  1.0e-12\n" + SINGULAR,
+    # inside an attempt that the log never reports failed
+    "Note: Starting true gmin stepping\n" + SINGULAR + "Note: True gmin stepping completed\n",
+    "Note: Starting true gmin stepping\n" + SINGULAR,
+    # after a failed attempt has ended, or inside one that another attempt's failure does not close
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n" + SINGULAR,
+    "Note: Starting source stepping\n" + SINGULAR + "Warning: True gmin stepping failed\n",
+])
+def test_singular_matrix_elsewhere_fails(text):
+    with pytest.raises(spicerun.SpiceError, match="singular matrix"):
+        spicerun.check_log(text)
+
+
 def test_a_failed_measure_still_fails():
     with pytest.raises(spicerun.SpiceError, match="failed"):
         spicerun.check_log("ngspice-45\n meas tran tp when v(y)=0.35 fall=1 failed!\n")
