@@ -80,12 +80,23 @@ Nnr2   rstn   rst    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.
 Npr2   rstn   rst    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 
 * clocks
-Nnc3a  c3b    ckd3   vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: three flops on ckd3
-Npc3a  c3b    ckd3   vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
+* Both clocks pass two rvt inverters first, so that the buffered ckd3, which
+* samples ck2g, rises clear of a ck2g edge at ff, where it came 9 ps after one.
+* ckd1 is delayed alike, so the load select keeps its 125 ps.
+Nnc3x  c3x    ckd3   vss    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin rvt: delay of both clocks
+Npc3x  c3x    ckd3   vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nnc3y  c3y    c3x    vss    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin rvt: into the 2-fin c3b stage
+Npc3y  c3y    c3x    vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nnc1x  c1x    ckd1   vss    vss  nmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n  $ 1 fin rvt: as on ckd3
+Npc1x  c1x    ckd1   vdd    vdd  pmos_rvt   l=20n nfin=1  asej=7.29e-16 adej=7.29e-16 psej=54n pdej=54n
+Nnc1y  c1y    c1x    vss    vss  nmos_rvt   l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n  $ 3 fins rvt: into the 6-fin c1b stage, the fan-out of c3y
+Npc1y  c1y    c1x    vdd    vdd  pmos_rvt   l=20n nfin=3  asej=2.187e-15 adej=2.187e-15 psej=162n pdej=162n
+Nnc3a  c3b    c3y    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: three flops on ckd3
+Npc3a  c3b    c3y    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Nnc3b  c3     c3b    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
 Npc3b  c3     c3b    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
-Nnc1a  c1b    ckd1   vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: fourteen flops on ckd1
-Npc1a  c1b    ckd1   vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
+Nnc1a  c1b    c1y    vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n  $ 6 fins: fourteen flops on ckd1
+Npc1a  c1b    c1y    vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Nnc1b  c1     c1b    vss    vss  nmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 Npc1b  c1     c1b    vdd    vdd  pmos_slvt  l=20n nfin=6  asej=4.374e-15 adej=4.374e-15 psej=324n pdej=324n
 
@@ -132,6 +143,10 @@ Xw7 d7   c1 c1b rstn rst lb7 vdd vss tx_lbdes_dff
 Cw_rsta     rsta     vss  {0.15f*wl*cscale}
 Cw_rst      rst      vss  {0.15f*wl*cscale}
 Cw_rstn     rstn     vss  {0.15f*wl*cscale}
+Cw_c3x      c3x      vss  {0.15f*wl*cscale}
+Cw_c3y      c3y      vss  {0.15f*wl*cscale}
+Cw_c1x      c1x      vss  {0.15f*wl*cscale}
+Cw_c1y      c1y      vss  {0.15f*wl*cscale}
 Cw_c3b      c3b      vss  {0.15f*wl*cscale}
 Cw_c3       c3       vss  {0.15f*wl*cscale}
 Cw_c1b      c1b      vss  {0.15f*wl*cscale}
