@@ -57,8 +57,10 @@ ENERGY_FROM_WORD = 3
 WORDS = max(-(-(PREAMBLE + COMPARED) // 8), ENERGY_FROM_WORD + ENERGY_WORDS)
 # A 5 ps limit gave the far eyes of a 2.5 ps limit within 1.7%, the energies
 # within 0.6%, the same errors and sampling offsets within 0.01 UI, for 17 to
-# 23% less CPU (design notes, section 2.7).
-MAX_STEP = 5e-12
+# 23% less CPU (design notes, section 2.7). With the complement phases of
+# tx_ckbuf the fast decks stopped on a singular matrix at 5 and 4 ps and ran
+# through at 2.5 ps, as the loopback start deck does (design notes, section 24).
+MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 2.5e-12}
 DECK_TIMEOUT = 3600
 
 # The deck stops once the last compared bit has crossed the pipeline and the
@@ -172,6 +174,14 @@ LEAKAGE_SETTLE = 3                # ck2g cycles before the mean is taken
 LEAKAGE_CYCLES = 2
 LEAKAGE_SETTLED = 0.05
 LEAKAGE_FLOOR_A = 2e-6
+
+
+def max_step(env):
+    """Maximum time step of the decks at this corner's process card."""
+    try:
+        return MAX_STEP[env["process"]]
+    except KeyError:
+        raise BenchError(f"no time step for process {env.get('process')!r}") from None
 
 
 def deck_kind(mode, driver_on=0):
@@ -299,6 +309,10 @@ def environment():
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key} names a missing file: {env[key]}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise BenchError("SIGNOFF_PROCESS is not set")
+    env["process"] = process.lower()
     cscale = os.environ.get("SIGNOFF_CSCALE")
     if not cscale:
         raise BenchError("SIGNOFF_CSCALE is not set")
@@ -503,7 +517,7 @@ def deck(env, mode, bits, codes, channel_latency_s=None, idle_ohm=None):
         writes += ["wrdata lbidle.txt " + " ".join(f"v({net})" for net in LANE_IDLE_NETS)]
     lines.append(".save " + " ".join(saved))
     lines.append(".options klu")
-    lines.append(f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic")
+    lines.append(f".tran 0.5p {stop:.4e} 0 {max_step(env):.1e} uic")
     lines.append(".control")
     lines.append("run")
     lines.append("set numdgt=15")
@@ -617,7 +631,7 @@ def lane_leakage(env, levels):
     lines += [f"V{net} {net} 0 {level:.6f}" for net, level in levels.items()]
     lines += reference_lines(vdd) + [""] + blocks + [""] + capture_flops() + [""]
     lines += [".options klu",
-              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
+              f".tran 0.5p {stop:.4e} 0 {max_step(env):.1e} uic",
               ".control",
               "run",
               "set numdgt=15",

@@ -285,7 +285,7 @@ def test_print_figures_repeats_a_list(capsys):
 
 def deck_text(mode="lane"):
     env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
-           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0}
+           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0, "process": "tt"}
     latency = 0.545e-9 if mode == "lane" else None
     text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES),
                         latency, 100.0)
@@ -434,15 +434,39 @@ def test_environment_needs_cscale(tmp_path, monkeypatch):
     netlist.write_text("* netlist\n")
     for key, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "0.735",
-                       "SIGNOFF_CSCALE": "0.8"}.items():
+                       "SIGNOFF_CSCALE": "0.8", "SIGNOFF_PROCESS": "FF"}.items():
         monkeypatch.setenv(key, value)
     monkeypatch.delenv("LOOPBACK_DRIVER", raising=False)
     env = lane.environment()
     assert env["cscale"] == pytest.approx(0.8)
     assert env["vdd"] == pytest.approx(0.735)
+    assert env["process"] == "ff"
     monkeypatch.delenv("SIGNOFF_CSCALE")
     with pytest.raises(lane.BenchError):
         lane.environment()
+    monkeypatch.setenv("SIGNOFF_CSCALE", "0.8")
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(lane.BenchError, match="SIGNOFF_PROCESS"):
+        lane.environment()
+
+
+@pytest.mark.parametrize("process, step", [("tt", 5e-12), ("ss", 5e-12), ("ff", 2.5e-12)])
+def test_deck_step_by_process(process, step):
+    env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
+           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0, "process": process}
+    for mode, latency in (("lane", 0.545e-9), ("loopback", None)):
+        text, stop = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES),
+                               latency, 100.0)
+        tran = [line.split() for line in text.splitlines() if line.startswith(".tran ")]
+        assert len(tran) == 1
+        assert float(tran[0][4]) == pytest.approx(step)
+
+
+def test_deck_unknown_process_fails():
+    env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
+           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": 0, "cscale": 1.0, "process": "nokit"}
+    with pytest.raises(lane.BenchError, match="nokit"):
+        lane.deck(env, "lane", txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES), 0.545e-9, 100.0)
 
 
 # ------------------------------------------------------------------------------
@@ -536,7 +560,7 @@ def test_deck_kinds():
 
 def deck_of(mode, driver_on=0, idle_ohm=100.0):
     env = {"vdd": 0.7, "SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.sp",
-           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": driver_on, "cscale": 1.0}
+           "SIGNOFF_NETLIST": "netlist.sp", "driver_on": driver_on, "cscale": 1.0, "process": "tt"}
     latency = 0.545e-9 if mode == "lane" else None
     text, _ = lane.deck(env, mode, txmeas.prbs7(lane.WORDS * 8), dict(lane.LOOPBACK_CODES), latency,
                         idle_ohm)
