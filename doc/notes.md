@@ -778,3 +778,107 @@ Every run compared 64 bits in each start. The 5 ps runs halve the time points (2
 ### 23.5 Clock offsets printed as sampling offsets
 
 The bench printed each sampler's replica-timed clock offset as `sample_offset_ui`, without the sampler's aperture, so the pinned run of 3205b42 showed -0.297 UI at ss for a figure that no row reads, beside the loopback bench's sampling offset of 0.021 UI with the aperture added. The figures are now named `clock_offset_ui` and `clock_offset_ui_0` to `clock_offset_ui_3`, and the sampling offset with the aperture stays the loopback bench's.
+
+## 24 Windows framed by rising edges
+
+### 24.1 Window decode and complement phases
+
+Window Wk of tx_mux41 now opens both of its paths on the ck(k) rise and closes them on the ck(k+1) rise. The pull-down path is gated by win = NOR(ckc(k), ck(k+1)) and the pull-up path by winb = NAND(ck(k), ckc(k+1)), where ckc(k) is the complement of the buffered phase, so a phase duty from 25% to 75% moves no window edge. Each tx_ckbuf chain gives the complement from the NAND2 through two inverters (5n/6p, then 10n/12p), and a transmission gate that is always on (2n/2p) stands in for the first of them in the true path before its 10n/12p driver. The cks chains are the same chains, their dummy window load copies the new decode, and the window NAND2 of the tx_lbsamp clock replica and its copy on the ck phases take the new NAND2 sizes.
+
+One ckb(k) rise and one ckc(k) fall close Wk-1 and open Wk, so the single device that closes a window must beat the series stack that opens the next. The closing devices are 10 nmos fins in the NOR2 and 12 pmos fins in the NAND2, and the other parallel device of each gate only holds the closed level at 2 fins. The window break printed by the serializer bench is the time from the closing of one path of Wk-1 to the opening of the opposite path of Wk at VDD/2, because only a pull-up and a pull-down of adjacent windows can drive the shared node against each other.
+
+### 24.2 Complement late, then a slow true edge
+
+The first chain took the complement through two inverters after the NAND2 (3n/3p, then 10n/12p) and drove the true phase with one 5n/6p inverter. On the jitter deck run by hand with the decode nodes probed (`benches/jitter.py`, schematic, 50% duty), ckc fell 3.5 ps after the ckb rise at tt, the rising outputs came 22.6 to 23.3 ps after their window start against 17.4 to 17.8 ps for the falling ones, and the edge offset was 6.8 ps at 47%, 50% and 53% alike. A 4n/4p true driver with a 3n/4p and 12n/14p complement brought ckc to 1.5, 1.4 and 1.3 ps ahead of ckb at tt, ss with doubled wire load and ff, but the ckb rise took 31.2 ps from 10 to 90% at tt against 15.5 ps for the old chain. The transmission gate keeps both drivers at 10n/12p. On the same deck ckc fell 1.5, 0.4 and 1.4 ps ahead of ckb at tt, ss with doubled wire load and ff, and the ckb rise took 18.3 and 26.6 ps at tt and at ss with doubled wire load against 15.5 and 21.9 ps before. The phase now leaves tx_ckbuf 32.1 ps after the bench phase at ss with doubled wire load against 22.1 ps (clock deck of `benches/modelparams.py`, schematic), and the cks chains moved with it.
+
+### 24.3 Windows that made before they broke
+
+With the old 4-fin parallel devices the pull-down of Wk opened 2.9 ps before the pull-up of Wk-1 closed at tt (3.4 ps in the old mux), because a single 4-fin device with 16 gate fins on winb lost to an 8-fin series stack with 8 on win. With the closing devices at 10 and 12 fins the breaks on the jitter deck at ff were 0.6 and 1.5 ps. The serializer bench (`benches/ser84.py`, schematic, 50% duty) gave the window breaks below.
+
+| Corner | Least break | Largest break | Mux clock to output | Distortion |
+|---|---|---|---|---|
+| ss, wire load 2x | 1.72 ps | 3.52 ps | 26.71 ps | 2.10 ps |
+| ff | 0.62 ps | 1.56 ps | 13.61 ps | 1.30 ps |
+
+No window overlaps at ff, and the largest gap at ss with doubled wire load is 3.5 ps, in which the shared node holds its level.
+
+### 24.4 Duty-cycle distortion
+
+The serializer bench now places tx_ckbuf between the bench phases and tx_ser84 and the muxes, as tx_top does, and times the windows from the buffered phases at the mux inputs. Its duty runs (`benches/ser84.py --duties`, bench `ser84duty`) simulate the slice at 47% and 53% phase duty and print the longest less the shortest mean width of the single-UI bits of main, grouped by window and level. At ss with doubled wire load they gave the figures below (schematic, single runs by hand with other jobs beside).
+
+| Phase duty | Distortion | Rising output after window start | Falling output after window start | Window breaks |
+|---|---|---|---|---|
+| 47% | 2.10 ps | 25.72 ps | 25.74 ps | 1.72 to 3.51 ps |
+| 50% | 2.10 ps | 25.76 ps | 25.74 ps | 1.72 to 3.52 ps |
+| 53% | 2.13 ps | 25.79 ps | 25.75 ps | 1.74 to 3.55 ps |
+
+The old mux gave 12.9, 5.0 and 22.4 ps of distortion at these duties (section 3.5). Through `signoff sim` the bench printed the same figures in 303 CPU s with two other benches beside it. On the jitter deck at tt the edge offsets stayed within 0.1 ps of each other from 30% to 70% phase duty. At exactly 25% and 75% a phase edge falls on the next phase's rise, and at 75% the rising outputs came 2.7 ps and the falling ones 1.2 ps later.
+
+### 24.5 Loopback route skew
+
+The first loopback deck with the new mux, at ss with doubled wire load, had 3 errors in 127 bits, a sampling offset of 0.238 UI against 0.110 UI before, and 11.1 ps of re-latch setup against 57.0 ps. The path from main to lb_route took 140.1 ps for a falling edge and 132.4 ps for a rising one (deck cut to 4 ns with the path nodes probed, schematic), mostly in the tap NAND2, whose two 2-fin series nmos pulled lb_tap down in 17.6 ps where its 2-fin pmos pulled it up in 12.9 ps. The old mux's rising outputs came 3.8 ps after its falling ones and hid most of that skew, and the sampler's replica follows the falling path, so with the new mux the eye at the samplers closed from the late side. Three tap NAND2s were tried on the same deck.
+
+| Tap NAND2 nmos, data and enable | Falling less rising path | Load on main_i |
+|---|---|---|
+| 2 and 2 fins | +7.7 ps | 2 fins |
+| 4 and 4 fins | -7.8 ps | 4 fins |
+| 3 and 3 fins | -1.8 ps | 3 fins |
+| 2 and 6 fins | +1.4 ps | 2 fins |
+
+The enable nmos is now 6 fins and the data nmos stays at 2, so main_i, which also feeds the padn gate buses, sees no more load. The tx_lbsamp replica copies the new tap. The loopback deck then ran with 0 errors and a sampling offset of 0.107 UI at ss with doubled wire load.
+
+### 24.6 Operating point of the idle driver
+
+With the 6-fin enable nmos, the operating point of the idle driver in the loopback bench at ss with doubled wire load met singular matrices in true gmin stepping, which gave up, and source stepping then found the point. The log check read the singular-matrix lines as a failure. It now passes a singular-matrix line that lies inside a stepping attempt which ngspice reports failed, as it already passed the failure line itself, and still fails on one anywhere else.
+
+### 24.7 ck2g sampled at ff
+
+The loopback start bench at ff then had 31 errors and a slip between its two starts. The buffered ckd3 of tx_lbdes, which samples ck2g, rose 9.4 ps after a ck2g edge, against 11.5 ps with the old mux and tap in the same bench, because the faster tap also speeds the sampler replica. Two changes were tried (`benches/lbpath.py` by hand, schematic). Four more inverters in the clock of the ck2g sampling flop alone gave 24 ps at ff, but at ss with doubled wire load the load select then reached the word flops 13.3 ps before ckd1 and the words stopped. Two rvt inverters there with 4-fin load select buffers left 27.9 ps and still gave 16 errors at ss with doubled wire load in the loopback start deck and 10 in the loopback deck. Both ckd3 and ckd1 now pass two rvt inverters before their buffers, so the ck2g sample moves and the load select keeps its 125 ps. The buffered ckd3 then rose 19.8 ps after a ck2g edge at ff and 93.7 ps after one at ss with doubled wire load (136.8 ps before the next), the load select came 49.1 ps before ckd1 there, and both decks ran without error at tt, ss, ss with doubled wire load and ff.
+
+### 24.8 Fast decks at a 5 ps step
+
+At ff and a 5 ps step the loopback deck stopped on a time step too small at 7.19 and 5.32 ns in two runs of slightly different designs and ran through in a third, and the lane deck stopped on a singular matrix at a gate-load device of the dummy window in tx_ckbuf. Run by hand, the stopped loopback deck ran through at a 2.5 ps step and stopped at 2.25 ns at 4 ps. The lane and loopback decks now take 2.5 ps at ff and keep 5 ps at tt and ss, as the loopback start deck and the jitter deck already did for the same reason. At 2.5 ps the fast lane and loopback benches took 438 and 444 CPU s, against 304 and 310 s for the lane at tt and the loopback at ss with doubled wire load at 5 ps (`signoff sim`, two other benches beside each).
+
+### 24.9 Lane, loopback and loopback start
+
+The runs below were made through `signoff sim` one bench and corner at a time, with up to two other benches beside them (schematic). The lane runs at tt and at ss with doubled wire load were made before the tap and tx_lbdes changes of sections 24.5 and 24.7, which the lane deck holds only as the static tap with lb_en low. The loopback and loopback start runs are of the final circuits.
+
+| Bench and corner | Errors | Far eye or sampling offset | Agreement | Re-latch setup and hold | CPU |
+|---|---|---|---|---|---|
+| lane, tt | 0 in 127 | 104.76 mV | 0.27% | | 304 s |
+| lane, ss, wire load 2x | 0 in 127 | 98.33 mV | 0.44% | | 287 s |
+| lane, ff, 2.5 ps step | 0 in 127 | 110.81 mV | 0.53% | | 438 s |
+| loopback, ss, wire load 2x | 0 in 127 | 0.107 UI | | 85.2 and 78.3 ps | 310 s |
+| loopback, ff, 2.5 ps step | 0 in 127 | 0.057 UI | | 111.9 and 67.0 ps | 444 s |
+| loopback start, tt | 0 and 0 slips | clock -0.179 UI | | 106.8 and 71.0 ps | 148 s |
+| loopback start, ss | 0 and 0 slips | clock -0.288 UI | | 97.3 and 77.1 ps | 150 s |
+| loopback start, ff | 0 and 0 slips | clock -0.103 UI | | 112.0 and 66.4 ps | 322 s |
+
+The word setup and hold to ck2g were 251.2 and 243.0 ps at ss with doubled wire load and 339.1 and 158.0 ps at ff on the loopback deck. Every start compared 64 bits, at a latency of 17 bits at tt and ff and 18 bits at ss, where it was 17 bits before (section 23.3). No row reads the latency, and both starts agree at every corner. The loopback start deck at ss with doubled wire load, which no row runs, also ran without error.
+
+### 24.10 Statistical eye
+
+The model bench gave the figures below (model, with the distortion and window skew of the jitter deck on transistors). The runs at ss with doubled wire load and at tt were made before and after the changes of sections 24.5 and 24.7, which do not enter the model's eye.
+
+| Corner | Far eye | Eye height at 1e-12 | Eye width at 1e-12 | Distortion, worse of 47% and 53% | Window skew | CPU |
+|---|---|---|---|---|---|---|
+| tt | 105.03 mV | 124.8 mV | 0.751 UI | 1.65 ps | 0.82 ps | 99 s |
+| ss, wire load 2x | 98.76 mV | 118.8 mV | 0.745 UI | 1.67 ps | 1.79 ps | 107 s |
+
+With the old mux the same rows gave 115.0 mV and 0.598 UI at tt and 103.0 mV and 0.567 UI at ss with doubled wire load, from 11.5 and 13.6 ps of distortion.
+
+### 24.11 Cost of phase skew
+
+The model bench delays ck90 by `LANE_SKEW_PS` in its clock deck and its jitter deck (`make model SKEW=4`), and the window delays of W1 are then taken from the time ck90 should have risen, so the model's eye sees the skew. Three model runs at tt through `signoff sim` (model, schematic decks behind it, 88 to 100 CPU s each) gave the figures below.
+
+| Run | Taps pre, post, swing | Far eye | Eye height at 1e-12 | Eye width at 1e-12 | Window skew |
+|---|---|---|---|---|---|
+| no skew | 0, 21, 0 (search) | 105.03 mV | 124.8 mV | 0.751 UI | 0.82 ps |
+| ck90 4 ps late | 1, 21, 0 (search) | 101.77 mV | 127.4 mV | 0.659 UI | 4.70 ps |
+| ck90 4 ps late | 0, 21, 0 (`LANE_TAPS`) | 101.32 mV | 126.7 mV | 0.689 UI | 4.70 ps |
+
+At the same taps the skew cost 3.7 mV of far eye and 0.062 UI (3.9 ps) of statistical eye width, and the FIR search then moved to pre 1. The statistical eye height at its best phase rose by 1.9 mV, which these runs do not explain. The hand estimate of the architecture, section 6, puts the cost of 4 ps of skew at about 20 mV of far eye.
+
+### 24.12 Budgets
+
+The mux clock to output, from the buffered phase at the mux input, is 17.95 ps at tt, 26.71 ps at ss with doubled wire load and 13.61 ps at ff (`benches/ser84.py`, single runs by hand, schematic), against 20 ps and 29.0 ps at ss with doubled wire load before. The pre-driver delay did not move, at 45.31 ps at tt and 66.49 ps at ss with doubled wire load, with 1.22 and 1.92 ps of skew (`benches/driver.py --edges`, schematic). The complement chains add 72 instances to the lane and loopback decks and the delayed clocks of tx_lbdes 12 to the loopback deck, which now hold 3,494 and 3,128.
