@@ -241,7 +241,7 @@ The further targets are listed below.
 
 | Target | Function |
 |---|---|
-| `make model CORNER=... WL=...` | Block runs, model parameters, bring-up, FIR search and wake on the model, then Zout and de-emphasis on the transistor driver at the logic's codes |
+| `make model CORNER=... WL=... SKEW=...` | Block runs, model parameters, bring-up, FIR search and wake on the model, then Zout and de-emphasis on the transistor driver at the logic's codes; `SKEW=` delays ck90 by that many ps in the decks behind the model, for design work |
 | `make wake CORNER=... WL=...` | Block runs for the model's parameters and the logic on the model, printing the wake from idle in word clocks, without the driver runs |
 | `make loopback MODE=near DRIVER=off` | Near-end loopback on transistors with the driver off (`DRIVER=on` keeps it on) |
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
@@ -250,7 +250,7 @@ The further targets are listed below.
 | `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 18 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
 | `make layout-png` | `doc/layout.png`, the routed tx_logic drawn by KLayout from the GDS that `make flow` left |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
-| `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
+| `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`); `python3 benches/ser84.py --duties` runs the serializer slice at 47% and 53% phase duty alone |
 | `make margin-scan CORNER=... WL=... PRE=...` | Block runs, model parameters and the FIR search on the model, then a pass/fail map of every swing and post at one pre (the search's unless `PRE` is given) against 40 mV over 0.40 UI, written to `doc/margin_map.png`, and the bathtub of the statistical eye at the chosen taps with the measured jitter, written to `doc/bathtub.png` |
 | `make wireload2x` | Every bench at ss with doubled wire load, side by side in copies of the project (`JOBS=`, `BENCHES=`), and one margin table in `build/wireload2x/margins.md` |
 | `make ring`, `make crossed` | Ring oscillator of kit inverters at the slow corner hot and cold, and the block benches at crossed corners, outside CI |

@@ -837,16 +837,16 @@ The loopback start bench at ff then had 31 errors and a slip between its two sta
 
 ### 24.8 Fast decks at a 5 ps step
 
-At ff and a 5 ps step the loopback deck stopped on a time step too small at 7.19 and 5.32 ns in two runs of slightly different designs and ran through in a third, and the lane deck stopped on a singular matrix at a gate-load device of the dummy window in tx_ckbuf. Run by hand, the stopped loopback deck ran through at a 2.5 ps step and stopped at 2.25 ns at 4 ps. The lane and loopback decks now take 2.5 ps at ff and keep 5 ps at tt and ss, as the loopback start deck and the jitter deck already did for the same reason. At 2.5 ps the fast lane and loopback benches took 438 and 444 CPU s, against 304 and 310 s for the lane at tt and the loopback at ss with doubled wire load at 5 ps (`signoff sim`, two other benches beside each).
+At ff and a 5 ps step the loopback deck stopped on a time step too small at 7.19 and 5.32 ns in two runs of slightly different designs and ran through in a third, and the lane deck stopped on a singular matrix at a gate-load device of the dummy window in tx_ckbuf. Run by hand, the stopped loopback deck ran through at a 2.5 ps step and stopped at 2.25 ns at 4 ps. The lane and loopback decks now take 2.5 ps at ff and keep 5 ps at tt and ss, as the loopback start deck and the jitter deck already did for the same reason. At 2.5 ps the fast lane and loopback benches took 438 and 444 CPU s, against 318 and 310 s for the lane at tt and the loopback at ss with doubled wire load at 5 ps (`signoff sim`, two other benches beside each).
 
 ### 24.9 Lane, loopback and loopback start
 
-The runs below were made through `signoff sim` one bench and corner at a time, with up to two other benches beside them (schematic). The lane runs at tt and at ss with doubled wire load were made before the tap and tx_lbdes changes of sections 24.5 and 24.7, which the lane deck holds only as the static tap with lb_en low. The loopback and loopback start runs are of the final circuits.
+The runs below were made on the final circuits through `signoff sim`, one bench and corner at a time, with up to two other benches beside them (schematic). Lane runs at tt and at ss with doubled wire load before the changes of sections 24.5 and 24.7 gave the same errors and far eyes within 0.01 mV.
 
 | Bench and corner | Errors | Far eye or sampling offset | Agreement | Re-latch setup and hold | CPU |
 |---|---|---|---|---|---|
-| lane, tt | 0 in 127 | 104.76 mV | 0.27% | | 304 s |
-| lane, ss, wire load 2x | 0 in 127 | 98.33 mV | 0.44% | | 287 s |
+| lane, tt | 0 in 127 | 104.75 mV | 0.27% | | 318 s |
+| lane, ss, wire load 2x | 0 in 127 | 98.33 mV | 0.44% | | 293 s |
 | lane, ff, 2.5 ps step | 0 in 127 | 110.81 mV | 0.53% | | 438 s |
 | loopback, ss, wire load 2x | 0 in 127 | 0.107 UI | | 85.2 and 78.3 ps | 310 s |
 | loopback, ff, 2.5 ps step | 0 in 127 | 0.057 UI | | 111.9 and 67.0 ps | 444 s |
@@ -854,7 +854,7 @@ The runs below were made through `signoff sim` one bench and corner at a time, w
 | loopback start, ss | 0 and 0 slips | clock -0.288 UI | | 97.3 and 77.1 ps | 150 s |
 | loopback start, ff | 0 and 0 slips | clock -0.103 UI | | 112.0 and 66.4 ps | 322 s |
 
-The word setup and hold to ck2g were 251.2 and 243.0 ps at ss with doubled wire load and 339.1 and 158.0 ps at ff on the loopback deck. Every start compared 64 bits, at a latency of 17 bits at tt and ff and 18 bits at ss, where it was 17 bits before (section 23.3). No row reads the latency, and both starts agree at every corner. The loopback start deck at ss with doubled wire load, which no row runs, also ran without error.
+The lane's energy was 0.344 pJ/bit at tt, against 0.343 pJ/bit in the last pinned run. The word setup and hold to ck2g were 251.2 and 243.0 ps at ss with doubled wire load and 339.1 and 158.0 ps at ff on the loopback deck. Every start compared 64 bits, at a latency of 17 bits at tt and ff and 18 bits at ss, where it was 17 bits before (section 23.3). No row reads the latency, and both starts agree at every corner. The loopback start deck at ss with doubled wire load, which no row runs, also ran without error.
 
 ### 24.10 Statistical eye
 
