@@ -818,7 +818,7 @@ The old mux gave 12.9, 5.0 and 22.4 ps of distortion at these duties (section 3.
 
 The first loopback deck with the new mux, at ss with doubled wire load, had 3 errors in 127 bits, a sampling offset of 0.238 UI against 0.110 UI before, and 11.1 ps of re-latch setup against 57.0 ps. The path from main to lb_route took 140.1 ps for a falling edge and 132.4 ps for a rising one (deck cut to 4 ns with the path nodes probed, schematic), mostly in the tap NAND2, whose two 2-fin series nmos pulled lb_tap down in 17.6 ps where its 2-fin pmos pulled it up in 12.9 ps. The old mux's rising outputs came 3.8 ps after its falling ones and hid most of that skew, and the sampler's replica follows the falling path, so with the new mux the eye at the samplers closed from the late side. Three tap NAND2s were tried on the same deck.
 
-| Tap NAND2 nmos, data and enable | Falling less rising path | Load on main_i |
+| Tap NAND2 nmos, data and enable | Falling less rising path | Data nmos on main_i |
 |---|---|---|
 | 2 and 2 fins | +7.7 ps | 2 fins |
 | 4 and 4 fins | -7.8 ps | 4 fins |
@@ -833,7 +833,7 @@ With the 6-fin enable nmos, the operating point of the idle driver in the loopba
 
 ### 24.7 ck2g sampled at ff
 
-The loopback start bench at ff then had 31 errors and a slip between its two starts. The buffered ckd3 of tx_lbdes, which samples ck2g, rose 9.4 ps after a ck2g edge, against 11.5 ps with the old mux and tap in the same bench, because the faster tap also speeds the sampler replica. Two changes were tried (`benches/lbpath.py` by hand, schematic). Four more inverters in the clock of the ck2g sampling flop alone gave 24 ps at ff, but at ss with doubled wire load the load select then reached the word flops 13.3 ps before ckd1 and the words stopped. Two rvt inverters there with 4-fin load select buffers left 27.9 ps and still gave 16 errors at ss with doubled wire load in the loopback start deck and 10 in the loopback deck. Both ckd3 and ckd1 now pass two rvt inverters before their buffers, so the ck2g sample moves and the load select keeps its 125 ps. The buffered ckd3 then rose 19.8 ps after a ck2g edge at ff and 93.7 ps after one at ss with doubled wire load (136.8 ps before the next), the load select came 49.1 ps before ckd1 there, and both decks ran without error at tt, ss, ss with doubled wire load and ff.
+The loopback start bench at ff then had 31 errors and a slip between its two starts. The buffered ckd3 of tx_lbdes, which samples ck2g, rose 9.4 ps after a ck2g edge, against 11.5 ps with the old mux and tap in the same bench, because the faster tap also speeds the sampler replica. Two changes were tried (`benches/lbpath.py` by hand, schematic). Four more inverters in the clock of the ck2g sampling flop alone gave 24 ps at ff, but at ss with doubled wire load the load select then reached the word flops 13.3 ps before ckd1 and the words stopped. Two rvt inverters there with 4-fin load select buffers left the load select 27.9 ps before ckd1 and still gave 16 errors at ss with doubled wire load in the loopback start deck and 10 in the loopback deck. Both ckd3 and ckd1 now pass two rvt inverters before their buffers, so the ck2g sample moves and the load select keeps its 125 ps. The buffered ckd3 then rose 19.8 ps after a ck2g edge at ff and 93.7 ps after one at ss with doubled wire load (136.8 ps before the next), the load select came 49.1 ps before ckd1 there. The loopback start deck then ran without error at tt, ss, ss with doubled wire load and ff, and the loopback deck at ss with doubled wire load and ff.
 
 ### 24.8 Fast decks at a 5 ps step
 
