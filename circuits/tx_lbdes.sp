@@ -106,9 +106,9 @@ Xr1 q1 c3 c3b rstn rst q1r vdd vss tx_lbdes_dff
 
 * ck2g level sampled on ckd3
 * In the lbpath testbench (schematic) the buffered ckd1 came within 38 ps of a
-* ck2g edge at ss with wl 2, while the buffered ckd3 stayed 61 ps clear at tt
-* and 80 ps at ss. ck2g is therefore sampled on ckd3, and the word is loaded
-* on the ckd1 edge that follows a high sample, 125 ps later.
+* ck2g edge at ss with wl 2, while the buffered ckd3 rises 20, 43 and 77 ps
+* after one at ff, tt and ss. ck2g is therefore sampled on ckd3, and the word
+* is loaded on the ckd1 edge that follows a high sample, 125 ps later.
 Xph ck2g c3 c3b rstn rst ph vdd vss tx_lbdes_dff
 Nnl1   ldb    ph     vss    vss  nmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n  $ 2 fins: eight load selects
 Npl1   ldb    ph     vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.458e-15 adej=1.458e-15 psej=108n pdej=108n
