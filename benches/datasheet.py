@@ -88,6 +88,8 @@ SOURCES = {
     "zcal.zout_ohm":                 MODEL,
     "zloop.zout_ohm":                SCHEMATIC,
     "driver.predrv_skew_ps":         SCHEMATIC,
+    "ser84duty.dcd_47_ps":           SCHEMATIC,
+    "ser84duty.dcd_53_ps":           SCHEMATIC,
     "channel.loss_db":               SCHEMATIC,
     "precursor.eye_agree_pct":       BOTH,
     "precursor.prbs_bits":           BOTH,

@@ -57,8 +57,10 @@ ENERGY_FROM_WORD = 3
 WORDS = max(-(-(PREAMBLE + COMPARED) // 8), ENERGY_FROM_WORD + ENERGY_WORDS)
 # A 5 ps limit gave the far eyes of a 2.5 ps limit within 1.7%, the energies
 # within 0.6%, the same errors and sampling offsets within 0.01 UI, for 17 to
-# 23% less CPU (design notes, section 2.7).
-MAX_STEP = 5e-12
+# 23% less CPU (design notes, section 2.7). With the complement phases of
+# tx_ckbuf the fast decks stopped on a singular matrix at 5 and 4 ps and ran
+# through at 2.5 ps, as the loopback start deck does (design notes, section 24).
+MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 2.5e-12}
 DECK_TIMEOUT = 3600
 
 # The deck stops once the last compared bit has crossed the pipeline and the
@@ -174,6 +176,14 @@ LEAKAGE_SETTLED = 0.05
 LEAKAGE_FLOOR_A = 2e-6
 
 
+def max_step(env):
+    """Maximum time step of the decks at this corner's process card."""
+    try:
+        return MAX_STEP[env["process"]]
+    except KeyError:
+        raise BenchError(f"no time step for process {env.get('process')!r}") from None
+
+
 def deck_kind(mode, driver_on=0):
     if mode == "lane":
         return "lane"
@@ -207,8 +217,10 @@ LOOPBACK_CODES = {
     "zcode_pd": 23,
 }
 
-# Design work only: taps that replace the FIR search
+# Design work only: taps that replace the FIR search, and a delay of one phase
 TAPS_VARIABLE = "LANE_TAPS"
+SKEW_VARIABLE = "LANE_SKEW_PS"
+SKEW_RANGE_PS = (0.0, 20.0)
 
 # Fixed bench elements, printed by the model bench with its figures
 RREF_OHM = 206.25
@@ -297,6 +309,10 @@ def environment():
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key} names a missing file: {env[key]}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise BenchError("SIGNOFF_PROCESS is not set")
+    env["process"] = process.lower()
     cscale = os.environ.get("SIGNOFF_CSCALE")
     if not cscale:
         raise BenchError("SIGNOFF_CSCALE is not set")
@@ -501,7 +517,7 @@ def deck(env, mode, bits, codes, channel_latency_s=None, idle_ohm=None):
         writes += ["wrdata lbidle.txt " + " ".join(f"v({net})" for net in LANE_IDLE_NETS)]
     lines.append(".save " + " ".join(saved))
     lines.append(".options klu")
-    lines.append(f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic")
+    lines.append(f".tran 0.5p {stop:.4e} 0 {max_step(env):.1e} uic")
     lines.append(".control")
     lines.append("run")
     lines.append("set numdgt=15")
@@ -615,7 +631,7 @@ def lane_leakage(env, levels):
     lines += [f"V{net} {net} 0 {level:.6f}" for net, level in levels.items()]
     lines += reference_lines(vdd) + [""] + blocks + [""] + capture_flops() + [""]
     lines += [".options klu",
-              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
+              f".tran 0.5p {stop:.4e} 0 {max_step(env):.1e} uic",
               ".control",
               "run",
               "set numdgt=15",
@@ -970,14 +986,15 @@ def loopback_timing(env):
 # Model step
 # ------------------------------------------------------------------------------
 
-def model_step(env):
+def model_step(env, skew=0.0):
     """Block runs, model parameters, and the logic on the model at this corner.
 
     Returns the model's figures (codes chosen by the logic and the FIR search
-    among them) and the CPU seconds spent.
+    among them) and the CPU seconds spent. skew delays one phase in the clock
+    deck behind the model (modelparams.SKEWED_PHASE).
     """
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
-    params, params_figures = modelparams.write_params(folder, environ=os.environ)
+    params, params_figures = modelparams.write_params(folder, environ=os.environ, skew=skew)
     binary, build_cpu = model.build(folder)
     figures = model.run_model(folder, params, binary, forced_taps())
     figures.pop("samples")
@@ -1005,6 +1022,26 @@ def forced_taps():
                          f"got '{value}'") from None
     print(f"lane bench: taps {taps} from {TAPS_VARIABLE}, no FIR search", file=sys.stderr)
     return taps
+
+
+def forced_skew():
+    """Delay in s of one phase from LANE_SKEW_PS, or 0.
+
+    For design work on the cost of phase skew. Sign-off never sets it.
+    """
+    value = os.environ.get(SKEW_VARIABLE)
+    if value is None:
+        return 0.0
+    try:
+        skew_ps = float(value)
+    except ValueError:
+        raise BenchError(f"{SKEW_VARIABLE} must be a delay in ps, got '{value}'") from None
+    if not SKEW_RANGE_PS[0] <= skew_ps <= SKEW_RANGE_PS[1]:
+        raise BenchError(f"{SKEW_VARIABLE} of {skew_ps:g} ps lies outside {SKEW_RANGE_PS[0]:g} "
+                         f"to {SKEW_RANGE_PS[1]:g} ps")
+    print(f"lane bench: ck{90 * modelparams.SKEWED_PHASE} delayed by {skew_ps:g} ps from "
+          f"{SKEW_VARIABLE}", file=sys.stderr)
+    return skew_ps * 1e-12
 
 
 def model_codes(figures):
@@ -1036,16 +1073,16 @@ def driver_at_codes(env, codes):
     return figures, measured["cpu_s"] + loss["cpu_s"]
 
 
-def eye_with_jitter(env, pulse):
+def eye_with_jitter(env, pulse, skew=0.0):
     """Statistical eye of the model's pulse with the transmitter's jitter.
 
     The jitter deck of tx_ckbuf and tx_mux41 runs at this corner at 47% and
-    53% phase duty. Returns the figures and the CPU seconds of the deck and
-    of the eye.
+    53% phase duty, with one phase delayed by skew. Returns the figures and
+    the CPU seconds of the deck and of the eye.
     """
     folder = os.path.join(env["SIGNOFF_DIR"], "jitter")
     values = modelparams.corner(folder, environ=os.environ)
-    figures, terms, deck_cpu = jitter.measure(values, folder)
+    figures, terms, deck_cpu = jitter.measure(values, folder, skew)
     start = time.process_time()
     figures.update(stateye.figures(*pulse, terms))
     return figures, deck_cpu + time.process_time() - start
@@ -1082,8 +1119,9 @@ def main(argv):
             print(f"lane bench: channel {channel.channel_in_use()} from "
                   f"{channel.CHANNEL_VARIABLE}", file=sys.stderr)
         cpu = 0.0
+        skew = forced_skew() if mode == "model" else 0.0
         if mode in ("model", "lane"):
-            model_figures, model_cpu = model_step(env)
+            model_figures, model_cpu = model_step(env, skew)
             codes = model_codes(model_figures)
             cpu += model_cpu
         else:
@@ -1094,8 +1132,10 @@ def main(argv):
             figures.update(model_figures)
             driver_figures, driver_cpu = driver_at_codes(env, codes)
             figures.update(driver_figures)
-            eye_figures, eye_cpu = eye_with_jitter(env, pulse)
+            eye_figures, eye_cpu = eye_with_jitter(env, pulse, skew)
             figures.update(eye_figures)
+            if skew:
+                figures["added_skew_ps"] = skew * 1e12
             figures["rref_ohm"] = RREF_OHM
             figures["termination_ohm"] = TERMINATION_OHM
             figures["cpu_s"] = cpu + driver_cpu + eye_cpu

@@ -232,6 +232,14 @@ def test_deck_loads_every_output_and_net(deck_text):
         assert re.search(rf"^Cw_{net} {net} 0 ", deck_text, re.M)
 
 
+def test_deck_muxes_take_the_buffered_phases_and_complements(deck_text):
+    phases = " ".join(jitter.BUFFERED + jitter.COMPLEMENTS)
+    for mux in jitter.MUXES:
+        assert re.search(rf"^X{mux} lane0 lane1 lane2 lane3 {phases} {mux} {mux}b vdd 0 tx_mux41$",
+                         deck_text, re.M)
+    assert re.search(rf"^Xckbuf .* {phases} cksb0 cksb90 cksb180 cksb270 vdd 0 tx_ckbuf$", deck_text, re.M)
+
+
 def test_deck_drives_the_ip_through_kit_cells(deck_text):
     # every source but the supplies and the static controls feeds a resistor
     for line in deck_text.splitlines():
@@ -239,3 +247,15 @@ def test_deck_drives_the_ip_through_kit_cells(deck_text):
             node = line.split()[1]
             assert (node.endswith("_src") or node in ("vdd", "vss", "lb_en")
                     or node in jitter.SAMPLER_PHASES), line
+
+
+def test_deck_skew_delays_one_phase_only(tmp_path):
+    values = {"vdd": VDD, "include": [".include header.spice", ".include cells.spice"]}
+    plain = jitter.deck(values, 0.47, tmp_path)
+    skewed = jitter.deck(values, 0.47, tmp_path, 4e-12)
+    changed = [(a, b) for a, b in zip(plain, skewed) if a != b]
+    assert len(plain) == len(skewed) and len(changed) == 1
+    name = jitter.PHASES[jitter.modelparams.SKEWED_PHASE]
+    before, after = (float(line.split("PULSE(")[1].split()[2]) for line in changed[0])
+    assert changed[0][0].startswith(f"V{name} ")
+    assert after - before == pytest.approx(4e-12, abs=1e-16)

@@ -67,8 +67,8 @@ The blocks are listed in the table below.
 |---|---|---|
 | tx_logic | rtl/tx_logic.sv | 32:8 serializer at 2 GHz, PRBS7/15/31 generator and checker, bring-up sequencer with time-outs, APB registers, comparator trim and impedance loop, FIR code map (registers in `rtl/README.md`) |
 | tx_ser84 | circuits/tx_ser84.sp | Capture of d8 on the falling edge of ck2g, four 2:1 muxes, alignment rank on ck270, pre, main and post chain per lane, ck0 divided by two with its reset released on ck0 |
-| tx_ckbuf | circuits/tx_ckbuf.sp | A buffer chain on the IP supply for each of the eight phases; the cks chains run only while lb_en is high and carry a copy of the real load |
-| tx_mux41 | circuits/tx_mux41.sp | Quarter-rate 4:1 mux with its window decode, three instances |
+| tx_ckbuf | circuits/tx_ckbuf.sp | A buffer chain on the IP supply for each of the eight phases, with a complement that falls with the buffered rise; the cks chains run only while lb_en is high and carry a copy of the real load |
+| tx_mux41 | circuits/tx_mux41.sp | Quarter-rate 4:1 mux with its window decode, each window framed by two rising phase edges, three instances |
 | tx_predrv | circuits/tx_predrv.sp | Static tap select of twelve groups, complement for padn, driver enable with idle sets of 16.5 and 16.5 units, loopback tap after the first main-cursor stage |
 | tx_sst | circuits/tx_sst.sp | 33 units a pad in groups of 8, 6, 4, 4, 2, 2, 2, 2, 1, 1, ½ and ½, each a base leg and six trim legs with static series enables |
 | tx_zrep | circuits/tx_zrep.sp | Eight-unit replica in two copies and the comparator input select |
@@ -243,7 +243,7 @@ The further targets are listed below.
 
 | Target | Function |
 |---|---|
-| `make model CORNER=... WL=...` | Block runs, model parameters, bring-up, FIR search and wake on the model, then Zout and de-emphasis on the transistor driver at the logic's codes |
+| `make model CORNER=... WL=... SKEW=...` | Block runs, model parameters, bring-up, FIR search and wake on the model, then Zout and de-emphasis on the transistor driver at the logic's codes; `SKEW=` delays ck90 by that many ps in the decks behind the model, for design work |
 | `make wake CORNER=... WL=...` | Block runs for the model's parameters and the logic on the model, printing the wake from idle in word clocks, without the driver runs |
 | `make loopback MODE=near DRIVER=off` | Near-end loopback on transistors with the driver off (`DRIVER=on` keeps it on) |
 | `make loopback MODE=digital` | Digital loopback inside the logic (Verilator) |
@@ -253,7 +253,7 @@ The further targets are listed below.
 | `make flow` | tx_logic through the kit's stock OpenROAD flow into `build/flow` (about 18 CPU minutes), ending on one line of route violations, slack at the slow and fast corners, derate, instances and CPU |
 | `make layout-png` | `doc/layout.png`, the routed tx_logic drawn by KLayout from the GDS that `make flow` left |
 | `make budget` | Energy and signal budget from the channel's pulse response (numpy) |
-| `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`) |
+| `make channel`, `make ser84`, `make driver` | Block benches (`CORNER=`, `WL=`); `python3 benches/ser84.py --duties` runs the serializer slice at 47% and 53% phase duty alone |
 | `make margin-scan CORNER=... WL=... PRE=...` | Block runs, model parameters and the FIR search on the model, then a pass/fail map of every swing and post at one pre (the search's unless `PRE` is given) against 40 mV over 0.40 UI, written to `doc/margin_map.png`, and the bathtub of the statistical eye at the chosen taps with the measured jitter, written to `doc/bathtub.png` |
 | `make wireload2x` | Every bench at ss with doubled wire load, side by side in copies of the project (`JOBS=`, `BENCHES=`), and one margin table in `build/wireload2x/margins.md` |
 | `make ring`, `make crossed` | Ring oscillator of kit inverters at the slow corner hot and cold, and the block benches at crossed corners, outside CI |
