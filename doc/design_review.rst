@@ -353,10 +353,18 @@ R28 were mended after the logic's flow and the datasheet.
        edges, so a 3% phase duty error became up to 22.4 ps of duty-cycle
        distortion at ss with doubled wire load.
      - Costs margin
-     - To be mended: both paths of each window framed by the rising edges of
-       ck(k) and ck(k+1).
-     - Not yet covered. The budget stays in the pending list, and the
-       statistical eye rows carry the distortion measured today.
+     - Both paths of window Wk are framed by the ck(k) and ck(k+1) rises,
+       the pull-down by NOR(ckc(k), ck(k+1)) and the pull-up by NAND(ck(k),
+       ckc(k+1)), where tx_ckbuf gives each phase a delay-matched complement.
+       The device that closes a window is larger than the stack that opens
+       the next, so windows break before they make at ff. The cks chains,
+       their dummy load and the sampler clock replica copy the new circuit.
+       The loopback tap, the tx_lbdes clocks and the fast decks' step were
+       mended where the new windows exposed them (design notes, section 24).
+     - The own rows serial_duty_distortion_47 and serial_duty_distortion_53
+       on the ``ser84duty`` bench at ss with doubled wire load, and the
+       statistical eye rows at every corner, which now take the distortion
+       of the new windows.
    * - R28
      - The calibration loop was never closed on transistors, so the kickback
        of the real calibration steps never reached the offset or Zout figures.
