@@ -22,6 +22,7 @@ sys.path.insert(0, HERE)
 import calib  # noqa: E402
 import driver  # noqa: E402
 import kitcells  # noqa: E402
+import netlist  # noqa: E402
 import spicerun  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -245,25 +246,19 @@ def slice_lines(path):
     """The tx_zrep and tx_sacmp instances of tx_top and the wire loads of the
     nets they touch, as top-level lines with tx_top's net names."""
     try:
-        with open(path) as handle:
-            text = handle.read().replace("\n+", " ")
-    except OSError as error:
-        raise ZloopError(f"cannot read {path}: {error}") from None
-    instances, wires, inside = {}, [], False
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
+        body = netlist.subcircuit_bodies([path]).get("tx_top")
+    except netlist.NetlistError as error:
+        raise ZloopError(str(error)) from None
+    if body is None:
+        raise ZloopError(f"{path} holds no tx_top")
+    instances, wires = {}, []
+    for words in body:
         head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "tx_top"
-        elif head.startswith(".ends"):
-            inside = False
-        elif inside and head in SLICE_INSTANCES:
+        if head in SLICE_INSTANCES:
             if words[-1].lower() != SLICE_INSTANCES[head]:
                 raise ZloopError(f"{words[0]} of tx_top is a {words[-1]}, not a {SLICE_INSTANCES[head]}")
             instances[head] = words
-        elif inside and head.startswith("cw_"):
+        elif head.startswith("cw_"):
             wires.append(words)
     missing = sorted(set(SLICE_INSTANCES) - set(instances))
     if missing:
