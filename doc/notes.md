@@ -92,6 +92,8 @@ The pre flop of lane 2 samples on the same ck270 edge that launches the alignmen
 
 The mux uses both edges of each phase. A window opens on the ck(k) rise for one output edge and on the ck(k+2) fall for the other, and the output inverter makes the rising output the one that follows the falling phase edge. At ss with doubled wire load, bench phases of 47% and 53% (46.4% and 52.4% at the mux input, after the bench's kit inverter and tx_ckbuf) moved the rising outputs from 27.3 to 28.2 ps after the window start to 19.6 to 20.5 ps and to 36.2 to 36.7 ps, while the falling outputs stayed at 25.5 to 26.1 ps. The duty-cycle distortion, the longest minus the shortest mean width of the single-UI bits grouped by window and level, was 12.9 and 22.4 ps against 5.0 ps at 50%. With the eight measured window delays in place of the mux parameters, the model's far-end eye at the lane's codes lost 0.01 mV at 47% and 3.1 mV at 53% against 99.5 mV, with no error (`make wireload2x`, `benches/ser84.py --duty`, schematic delays, model eye). At 53% the distortion passes the 15 ps that a 3% phase error alone would give, because the rising output then also comes 36.7 ps after its window start, past the 20 ps budget.
 
+This was the mux before its windows were framed by rising edges. Section 24 gives the present mux, whose distortion at ss with doubled wire load is 2.10 ps at 47% and 2.13 ps at 53% phase duty.
+
 ## 4 Pre-driver and driver
 
 ### 4.1 Impedance sweep read high
