@@ -69,21 +69,30 @@ def write_spiceinit(folder):
 
 
 # A stepping method can meet a singular matrix on its way and then give up.
-# Such a line is passed only inside an attempt that the log reports failed.
+# Such a line is passed only inside an attempt that the log reports failed,
+# or in the plain Newton iteration of the first operating point, which ngspice
+# leaves for gmin stepping only when it has failed.
 STEPPING_START = re.compile(r"^note: starting (dynamic gmin|true gmin|source) stepping$", re.IGNORECASE)
 STEPPING_FAILED = re.compile(r"^warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
 STEPPING_SINGULAR = re.compile(r"^warning: singular matrix:\s+check node \S+$", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^note: (dynamic gmin|true gmin|source) stepping completed$", re.IGNORECASE)
+ANALYSIS_STARTED = re.compile(r"^reference value\s*:", re.IGNORECASE)
 
 
 def failed_stepping_lines(lines):
     """Indices of the lines inside stepping attempts that ended in failure."""
-    inside, current = set(), None
+    inside, current, newton = set(), None, True
     for index, line in enumerate(lines):
         text = line.strip()
         start = STEPPING_START.match(text)
         if start:
+            if newton:
+                inside.update(range(index))
+            newton = False
             current = (start.group(1).lower(), index)
             continue
+        if STEPPING_DONE.match(text) or ANALYSIS_STARTED.match(text):
+            newton = False
         failed = STEPPING_FAILED.match(text)
         if failed and current and failed.group(1).lower() == current[0]:
             inside.update(range(current[1] + 1, index))

@@ -89,7 +89,7 @@ END_CORNER    = 2e-12
 # The tail die goes in its worse direction, the sign whose thresholds at trim
 # codes 0 and 63 leave the smaller margin to an end of the trim range.
 END_CODES     = (0, calib.CODES - 1)
-END_SPAN      = 200e-3
+END_SPAN      = 300e-3
 END_RESOLUTION = 0.5e-3
 SETTLE_BAND   = 0.1e-3           # input settled within this of its value at the decision
 RESIDUAL_LEAD = 2e-9

@@ -168,6 +168,13 @@ def test_singular_matrix_inside_a_failed_stepping_passes():
 SINGULAR = "Warning: singular matrix:  check node n.x1.m1#di\n"
 
 
+def test_singular_matrix_of_the_first_newton_passes():
+    # an idle driver operating point at tt, found by dynamic gmin stepping
+    spicerun.check_log(log("spicerun_op_singular_newton.log"))
+    spicerun.check_log(SINGULAR + "Note: Starting dynamic gmin stepping\n"
+                       "Note: Dynamic gmin stepping completed\n")
+
+
 @pytest.mark.parametrize("text", [
     # in the transient, after the operating point
     "Note: Source stepping completed\n Reference value :  1.0e-12\n" + SINGULAR,
@@ -177,6 +184,11 @@ SINGULAR = "Warning: singular matrix:  check node n.x1.m1#di\n"
     # after a failed attempt has ended, or inside one that another attempt's failure does not close
     "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n" + SINGULAR,
     "Note: Starting source stepping\n" + SINGULAR + "Warning: True gmin stepping failed\n",
+    # in the transient or after an operating point was found, and a later stepping
+    " Reference value :  1.0e-12\n" + SINGULAR + "Note: Starting dynamic gmin stepping\n",
+    "Note: Source stepping completed\n" + SINGULAR + "Note: Starting dynamic gmin stepping\n",
+    # before a stepping of its own that never ends
+    SINGULAR,
 ])
 def test_singular_matrix_elsewhere_fails(text):
     with pytest.raises(spicerun.SpiceError, match="singular matrix"):
