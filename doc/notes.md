@@ -833,6 +833,8 @@ The enable nmos is now 6 fins and the data nmos stays at 2, so main_i, which als
 
 With the 6-fin enable nmos, the operating point of the idle driver in the loopback bench at ss with doubled wire load met singular matrices in true gmin stepping, which gave up, and source stepping then found the point. The log check read the singular-matrix lines as a failure. It now passes a singular-matrix line that lies inside a stepping attempt which ngspice reports failed, as it already passed the failure line itself, and still fails on one anywhere else.
 
+The first whole sign-off run after these changes stopped the loopback bench at tt on the same operating point, where the first Newton iteration met a singular matrix and dynamic gmin stepping then found the point. The log check now also passes a singular-matrix line of that first Newton iteration, before the first stepping of the log and before any analysis has started, and `tests/test_spicerun.py` holds that log.
+
 ### 24.7 ck2g sampled at ff
 
 The loopback start bench at ff then had 31 errors and a slip between its two starts. The buffered ckd3 of tx_lbdes, which samples ck2g, rose 9.4 ps after a ck2g edge, against 11.5 ps with the old mux and tap in the same bench, because the faster tap also speeds the sampler replica. Two changes were tried (`benches/lbpath.py` by hand, schematic). Four more inverters in the clock of the ck2g sampling flop alone gave 24 ps at ff, but at ss with doubled wire load the load select then reached the word flops 13.3 ps before ckd1 and the words stopped. Two rvt inverters there with 4-fin load select buffers left the load select 27.9 ps before ckd1 and still gave 16 errors at ss with doubled wire load in the loopback start deck and 10 in the loopback deck. Both ckd3 and ckd1 now pass two rvt inverters before their buffers, so the ck2g sample moves and the load select keeps its 125 ps. The buffered ckd3 then rose 19.8 ps after a ck2g edge at ff and 93.7 ps after one at ss with doubled wire load (136.8 ps before the next), the load select came 49.1 ps before ckd1 there. The loopback start deck then ran without error at tt, ss, ss with doubled wire load and ff, and the loopback deck at ss with doubled wire load and ff.
@@ -973,14 +975,14 @@ A long step into a moving node sends Newton off, while steps of 1 ns are safe wh
 
 ### 26.3 Direction of the tail die
 
-The bench takes the input-referred threshold of the comparator alone (the comparator decks of `benches/calib.py`, 1 kΩ sources) with the die either way at trim codes 0 and 63, bisected to 0.5 mV, and puts the die in the direction with the smaller margin from zero to the nearer end of the trim range. The thresholds of the runs in section 26.4 are given below.
+The bench takes the input-referred threshold of the comparator alone (the comparator decks of `benches/calib.py`, 1 kΩ sources, inn on vref) with the die either way at trim codes 0 and 63, bisected to 0.5 mV over ±300 mV, and puts the die in the direction with the smaller margin from zero to the nearer end of the trim range. The thresholds below come from `make zloop` runs after the comparator decks took their full precharge (section 25.1), with other jobs on the machine (schematic).
 
 | Corner | Die +1, code 0 and 63 | Die -1, code 0 and 63 | Margin +1 | Margin -1 | Direction taken |
 |---|---|---|---|---|---|
-| tt | +61.9, -109.6 mV | +163.1, -40.0 mV | 61.9 mV | 40.0 mV | -1 |
-| ss, wire load 2x | +22.5, -86.9 mV | +116.2, -13.9 mV | 22.5 mV | 13.9 mV | -1 |
+| tt | +66.6, -111.9 mV | +168.2, -42.4 mV | 66.6 mV | 42.4 mV | -1 |
+| ss, wire load 2x | +108.6, -135.2 mV | +214.6, -66.7 mV | 108.6 mV | 66.7 mV | -1 |
 
-The die of sign -1 raises the threshold, so its trim lies near code 63. At ss with doubled wire load the means of the two dies, +69.3 mV at code 0 and -50.4 mV at code 63, agree with the thresholds of design review R26.
+The die of sign -1 raises the threshold, so its trim lies near code 63. The first runs of the bench, made with the 250 ps precharge of the earlier comparator decks, searched over ±200 mV and read 13.9 mV of margin at ss with doubled wire load. With the full precharge the die of sign -1 at code 0 reads +214.6 mV there, so the first whole sign-off run after the precharge was mended stopped the bench at that corner with a threshold beyond the search. The search now spans ±300 mV. These thresholds hold inn on vref and are wider than the zcomp table, which splits its level about vref (section 25.2); only their order is used here.
 
 ### 26.4 Results
 
