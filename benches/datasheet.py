@@ -85,6 +85,7 @@ SOURCES = {
     "zcomp.offset_mv":               SCHEMATIC,
     "zcomp.zout_offset_min_ohm":     SCHEMATIC,
     "zcomp.zout_offset_max_ohm":     SCHEMATIC,
+    "zcomp.trim_failures":           SCHEMATIC,
     "zcal.zout_ohm":                 MODEL,
     "zloop.zout_ohm":                SCHEMATIC,
     "driver.predrv_skew_ps":         SCHEMATIC,
