@@ -111,84 +111,92 @@ The channel (`channel/channel.sp`) is the project's own differential RLGC ladder
 
 ## 2 Results
 
-Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each row says. Unless a table names another run, the figures come from one whole sign-off run: `.ci/run` (which runs `make check`) on a clean clone of commit 3205b42 on 2026-12-21, with a copy of the shared documents beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`. In it every bench ran at its corners in its own folder. A transistor lane compares 127 PRBS7 bits after a 16-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate under the jitter and noise it assumes.
+Every figure below comes from the schematic (ngspice 45, ASAP7 BSIM-CMG cards) or from the model, as each row says. Unless a table names another run, the figures come from one whole sign-off run: `.ci/run` (which runs `make check`) on a clean clone of commit fd2c705 on 2026-12-22, with a copy of the shared documents beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`. In it every bench ran at its corners in its own folder. A transistor lane compares 127 PRBS7 bits after a 16-bit preamble, which shows the lane working and proves no low error rate. A rate from the model is an estimate under the jitter and noise it assumes.
 
-Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the lane's transistor deck at a maximum step of 5 ps with the codes the logic found. The deck leaves out the loopback samplers, tx_lbdes and the logic's loopback capture flops, which stand still while lb_en is low, keeps tx_lbbuf as the tap's load, adds the current of the blocks left out, taken from a short run in the lane's state, to the energy, and runs 177.2 UI with 3,422 instances of the IP (design notes, section 22). tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
+Each lane run first measures the blocks at its corner, runs the logic on the model through bring-up, calibration and the FIR search, and then runs the lane's transistor deck at a maximum step of 5 ps (2.5 ps at ff, where 5 ps stopped the deck, design notes, section 24.8) with the codes the logic found. The deck leaves out the loopback samplers, tx_lbdes and the logic's loopback capture flops, which stand still while lb_en is low, keeps tx_lbbuf as the tap's load, adds the current of the blocks left out, taken from a short run in the lane's state, to the energy, and runs 177.2 UI with 3,494 instances of the IP (design notes, section 22). tx_zrep and tx_sacmp sit in tx_top with the replica parked (zsel 3) and Rref at the zq pin, so the energy includes them, and their own supply current is printed beside it.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Codes pre, post, swing (model search) | 0, 21, 0 | 0, 22, 0 | 0, 22, 0 | 0, 21, 0 | |
-| Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 47, 41 | 46, 41 | 10, 10 | |
+| Codes pull-up, pull-down (logic's calibration on the model) | 25, 24 | 46, 41 | 46, 41 | 10, 10 | |
 | Lane PRBS7 errors in 127 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye over 0.40 UI, schematic (mV) | 105.2 | 98.7 | 99.1 | 113.0 | at least 40 at ss |
-| Far-end eye over 0.40 UI, model (mV) | 107.0 | 101.5 | 100.2 | 113.1 | at least 40 |
-| Model against schematic, far eye (%) | 1.7 | 2.9 | 1.1 | 0.10 | at most 20 |
-| Energy, IP supply with tx_ckbuf and the parked calibration blocks (pJ/bit, schematic) | 0.343 | 0.320 | 0.325 | 0.386 | at most 0.6 at tt |
-| Current of the loopback blocks left out of the deck, in the lane's state (µA, schematic) | 1.18 | 15.9 | 15.9 | 0.11 | |
-| Supply current of tx_zrep and tx_sacmp, replica parked (µA, schematic) | 1.10 | 23.6 | 23.2 | -0.02 | |
-| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.60 | 3.57 | 3.32 | 5.26 | |
-| Deck cost (CPU s a simulated UI, deck alone) | 2.51 | 2.40 | 2.31 | 2.58 | 3.5 (budget) |
+| Far-end eye over 0.40 UI, schematic (mV) | 104.8 | 96.3 | 98.3 | 110.8 | at least 40 at ss |
+| Far-end eye over 0.40 UI, model (mV) | 105.0 | 100.0 | 98.8 | 111.4 | at least 40 |
+| Model against schematic, far eye (%) | 0.27 | 3.9 | 0.44 | 0.53 | at most 20 |
+| Energy, IP supply with tx_ckbuf and the parked calibration blocks (pJ/bit, schematic) | 0.344 | 0.319 | 0.327 | 0.386 | at most 0.6 at tt |
+| Current of the loopback blocks left out of the deck, in the lane's state (µA, schematic) | 1.18 | 15.9 | 15.9 | 0.12 | |
+| Supply current of tx_zrep and tx_sacmp, replica parked (µA, schematic) | 0.91 | 23.2 | 23.2 | 0.04 | |
+| Supply bounce across the IP rails, peak to peak (mV, schematic) | 4.57 | 3.35 | 3.32 | 5.14 | |
+| Deck cost (CPU s a simulated UI, deck alone) | 1.44 | 1.35 | 1.41 | 2.19 | 3.5 (budget) |
 
-The energy is taken in launch time over whole sent words, from the third word of the stream on (design notes, section 22.4); the run of 87caddc took it from the far-end arrival of the first compared bit, past the sent words, and gave 0.337 pJ/bit at tt. The parked blocks draw leakage only: 1.10 µA at tt and 23.6 µA at ss and 125 °C. At ff and -40 °C the printed mean is -0.02 µA, a leakage below what this average over the energy window resolves; its sign was not examined.
+The energy is taken in launch time over whole sent words, from the third word of the stream on (design notes, section 22.4); the run of 87caddc took it from the far-end arrival of the first compared bit, past the sent words, and gave 0.337 pJ/bit at tt. The parked blocks draw leakage only: 0.91 µA at tt and 23.2 µA at ss and 125 °C. At ff and -40 °C the printed mean is 0.04 µA, a leakage near what this average over the energy window resolves (the run of 3205b42 printed -0.02 µA there).
 
 The model bench gave the figures below. Zout, de-emphasis, idle and return loss come from the transistor driver at the codes the logic chose, the error-rate figures from a statistical eye of the model's far end, and the rest from the model.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
-| Zout padp up, padp down, padn up, padn down (Ω, schematic) | 49.8, 49.5, 49.8, 49.5 | 49.1, 49.6, 49.1, 49.6 | 49.7, 49.6, 49.7, 49.6 | 49.6, 49.3, 49.6, 49.3 | 45 to 55 |
-| De-emphasis range and largest step (dB, schematic) | 14.72, 1.33 | 14.68, 1.33 | 14.63, 1.32 | 14.73, 1.34 | at least 8, at most 1.5 |
-| Idle differential level and static current, driver off (schematic) | 16 µV, 7.1 mA | 1 µV, 6.8 mA | 135 µV, 6.8 mA | 8 µV, 7.4 mA | |
+| Zout padp up, padp down, padn up, padn down (Ω, schematic) | 49.8, 49.5, 49.8, 49.5 | 49.7, 49.6, 49.7, 49.6 | 49.7, 49.6, 49.7, 49.6 | 49.6, 49.3, 49.6, 49.3 | 45 to 55 |
+| De-emphasis range and largest step (dB, schematic) | 14.72, 1.33 | 14.66, 1.33 | 14.63, 1.32 | 14.73, 1.34 | at least 8, at most 1.5 |
+| Idle differential level and static current, driver off (schematic) | 16 µV, 7.1 mA | 37 µV, 6.8 mA | 135 µV, 6.8 mA | 8 µV, 7.4 mA | |
 | Return loss at 8 GHz, driver and pad (dB, schematic, stretch) | -9.49 | -10.55 | -10.34 | -8.52 | at most -8 |
 | Wake from idle to the first error-free far-end word (word clocks, model) | 2 | 2 | 2 | 2 | at most 32 |
-| Cold bring-up (µs, model, stretch) | 1.89 | 2.90 | 2.88 | 1.14 | at most 10 |
-| Duty-cycle distortion, edge offset at the worse of 47% and 53% phase duty (ps, schematic jitter deck) | 11.5 | 13.4 | 13.6 | 10.3 | |
-| Window skew at that duty (ps, schematic jitter deck) | 0.45 | 0.81 | 0.87 | 0.28 | |
-| Statistical eye height at 1e-12 and 1e-15 (mV, model with measured jitter) | 115.0, 112.3 | 104.9, 102.0 | 103.0, 100.2 | 123.4, 120.9 | at least 40 at 1e-12 |
-| Statistical eye width at 1e-12 and 1e-15 (UI, model with measured jitter) | 0.598, 0.583 | 0.568, 0.552 | 0.567, 0.551 | 0.620, 0.606 | at least 0.40 at 1e-12 |
-| BER estimate at the eye centre (log10, model, stretch) | -549 | -478 | -467 | -621 | at most -12 |
+| Cold bring-up (µs, model, stretch) | 1.89 | 2.88 | 2.88 | 1.14 | at most 10 |
+| Duty-cycle distortion, edge offset at the worse of 47% and 53% phase duty (ps, schematic jitter deck) | 1.65 | 1.66 | 1.67 | 1.16 | |
+| Window skew at that duty (ps, schematic jitter deck) | 0.82 | 1.75 | 1.79 | 0.58 | |
+| Statistical eye height at 1e-12 and 1e-15 (mV, model with measured jitter) | 124.8, 122.4 | 120.7, 118.2 | 118.8, 116.3 | 132.1, 129.7 | at least 40 at 1e-12 |
+| Statistical eye width at 1e-12 and 1e-15 (UI, model with measured jitter) | 0.751, 0.736 | 0.742, 0.727 | 0.745, 0.729 | 0.763, 0.748 | at least 0.40 at 1e-12 |
+| BER estimate at the eye centre (log10, model, stretch) | -816 | -737 | -732 | -885 | at most -12 |
 
-The statistical eye sums the intersymbol interference of the chosen taps on the model's pulse response, takes the duty-cycle distortion and window skew above as dual-Dirac terms, and adds 0.3 ps rms of random jitter and 1 mV rms of receiver-referred noise, both assumed (architecture, section 5). The jitter deck of tx_ckbuf and the three tx_mux41 takes the edge offset of the worse single mux output, which counts an offset between rising and falling edges once; the serializer bench's width spread counts it twice (design notes, sections 15.2 and 15.3). The BER estimate holds only for the jitter and noise it assumes.
+The statistical eye sums the intersymbol interference of the chosen taps on the model's pulse response, takes the duty-cycle distortion and window skew above as dual-Dirac terms, and adds 0.3 ps rms of random jitter and 1 mV rms of receiver-referred noise, both assumed (architecture, section 5). The jitter deck of tx_ckbuf and the three tx_mux41 takes the edge offset of the worse single mux output, which counts an offset between rising and falling edges once; the serializer bench's width spread counts it twice (design notes, sections 15.2 and 15.3). The BER estimate holds only for the jitter and noise it assumes. Both paths of each mux window are framed by rising phase edges (design notes, section 24), so a 3% phase duty error no longer reaches the serial data: the serializer bench `ser84duty` (tx_ckbuf, tx_ser84 and the three muxes, schematic) measured 2.10 ps of duty-cycle distortion at 47% and 2.13 ps at 53% phase duty at ss with doubled wire load, against the 10 ps of the own rows and 12.9 and 22.4 ps with the earlier windows, with window breaks of 1.72 to 3.55 ps.
 
 The short calibration bench `zcal` measures tx_zrep and tx_sacmp on transistors at the corner and runs the logic's calibration on the model (replica schematic, calibration on the model).
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
-| Codes pull-up, pull-down, trim | 25, 24, 32 | 47, 41, 31 | 46, 41, 30 | 10, 10, 32 | |
-| Model's calibrated Zout, every pad both ways (Ω) | 49.45 to 49.81 | 49.13 to 49.61 | 49.61 to 49.71 | 49.28 to 49.60 | 45 to 55 |
-| Bench CPU (s) | 14 | 13 | 20 | 16 | at most 60 (budget) |
+| Codes pull-up, pull-down, trim | 25, 24, 32 | 46, 41, 32 | 46, 41, 32 | 10, 10, 32 | |
+| Model's calibrated Zout, every pad both ways (Ω) | 49.45 to 49.81 | 49.61 to 49.71 | 49.61 to 49.71 | 49.28 to 49.60 | 45 to 55 |
+| Bench CPU (s) | 64 | 68 | 68 | 64 | at most 60 (budget) |
 
-The closed calibration bench `zloop`, in which tx_logic decides trim, pull-up and pull-down on tx_zrep and tx_sacmp on transistors, was not in that run. Its single runs at tt and at ss with doubled wire load ended on codes 26 and 24 and 47 and 42 with Zout of 48.98 to 49.45 Ω (schematic, the logic in Icarus, design notes, section 26).
+The closed calibration bench `zloop` runs tx_zrep and tx_sacmp on transistors with the 4-sigma comparator die of the tail cases (40.8 mV on the input pair, in its worse direction), while tx_logic decides every trim, pull-up and pull-down step inside the transient through ngspice's d_cosim and its Icarus build. The pads are then measured both ways at the codes it ends on (schematic, design notes, section 26).
+
+| Figure | tt | ss, wire load 2x | Limit |
+|---|---|---|---|
+| Codes trim, pull-up, pull-down | 46, 26, 24 | 43, 47, 42 | |
+| Decisions of the logic, answers confirmed against the comparator output | 72, 72 | 111, 111 | |
+| Zout, every pad both ways (Ω) | 49.12 to 49.45 | 48.98 to 49.13 | 45 to 55 |
 
 Model and transistors are compared at a pre-cursor setting by the `precursor` bench, because the FIR search chooses pre 0 on the project's channel: tx_predrv, tx_sst, pads, channel and termination on transistors, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt with pre 3, post 18 and swing 0 the far eyes were 95.68 mV on transistors and 94.45 mV on the model, 1.28% apart (limit 20%), with 0 errors in 127 PRBS7 bits on both and a deck of 160 UI.
 
-The near-end loopback runs with the driver off, 188.2 UI at a 5 ps step. The deck leaves out tx_sst, the pads and the channel, which stand still with the driver off, and takes the pad levels and the static current of electrical idle from an operating point of the idle driver, whose current flows through a resistor across the inner rails in the deck (design notes, section 22). The sampling offset of each sampler is the offset of its replica-timed clock edge plus the sampler's aperture, measured by `benches/aperture.py` at the same corner, and the row takes the worst sampler. All figures are schematic.
+The near-end loopback runs with the driver off, 188.2 UI at a 5 ps step (2.5 ps at ff). The deck leaves out tx_sst, the pads and the channel, which stand still with the driver off, and takes the pad levels and the static current of electrical idle from an operating point of the idle driver, whose current flows through a resistor across the inner rails in the deck (design notes, section 22). The sampling offset of each sampler is the offset of its replica-timed clock edge plus the sampler's aperture, measured by `benches/aperture.py` at the same corner, and the row takes the worst sampler. All figures are schematic.
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
 | Loopback PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Sampling offset of the worst sampler, aperture included (UI) | 0.030 | 0.021 | 0.110 | 0.055 | within 0.2 |
-| Aperture (ps) | 11.7 | 15.4 | 18.6 | 8.7 | |
-| tx_lbdes re-latch setup / hold (ps) | 91 / 86 | 74 / 99 | 57 / 111 | 102 / 76 | at least 10 |
-| tx_lbdes word to ck2g setup / hold (ps) | 323 / 174 | 286 / 210 | 270 / 222 | 345 / 152 | at least 50 / 10 |
-| IP supply current, driver off (mA) | 9.11 | 7.35 | 7.50 | 11.75 | |
-| Supply current of tx_zrep and tx_sacmp, replica parked (µA) | 1.04 | 20.8 | 20.9 | 0.06 | |
-| Supply bounce across the IP rails, driver off (mV) | 1.38 | 0.95 | 0.85 | 1.63 | |
+| Sampling offset of the worst sampler, aperture included (UI) | 0.037 | 0.026 | 0.107 | 0.057 | within 0.2 |
+| Aperture (ps) | 11.7 | 15.2 | 18.6 | 8.8 |  |
+| tx_lbdes re-latch setup / hold (ps) | 106 / 71 | 97 / 78 | 85 / 78 | 112 / 67 | at least 10 |
+| tx_lbdes word to ck2g setup / hold (ps) | 311 / 185 | 270 / 226 | 251 / 243 | 339 / 158 | at least 50 / 10 |
+| IP supply current, driver off (mA) | 9.29 | 7.53 | 7.70 | 11.91 |  |
+| Supply current of tx_zrep and tx_sacmp, replica parked (µA) | 1.00 | 20.8 | 20.9 | 0.03 |  |
+| Supply bounce across the IP rails, driver off (mV) | 1.50 | 0.96 | 0.89 | 1.67 |  |
 | Both pads, driver off, operating point (V) | 0.352 | 0.328 | 0.328 | 0.373 | VDD/2 |
-| Deck cost (CPU s a simulated UI) | 2.54 | 2.47 | 2.44 | 2.89 | 3.5 (budget) |
+| Deck cost (CPU s a simulated UI) | 1.64 | 1.50 | 1.58 | 2.45 | 3.5 (budget) |
 
 The calibration and loopback start benches gave the figures below (schematic).
 
 | Figure | tt | ss | ss, wire load 2x | ff | Limit |
 |---|---|---|---|---|---|
-| Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.1 | 2.1 | 2.7 | at most 10 |
-| Trim codes of the 16 samples, trim failures | 24 to 36, 0 | 21 to 38, 0 | 17 to 42, 0 | 24 to 36, 0 | |
-| Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.2 | 49.1 to 50.3 | 48.7 to 50.5 | 45 to 55 |
-| Comparator trim step (mV) | 2.67 | 2.02 | 1.00 | 2.68 | 2 (design) |
+| Comparator offset after trim, worst of 16 samples at 10 mV sigma a pair (mV) | 2.7 | 2.8 | 3.3 | 2.7 | at most 10 |
+| Trim codes of the 16 samples and the two 4-sigma dies, trim failures | 17 to 46, 0 | 18 to 45, 0 | 20 to 43, 0 | 17 to 47, 0 | 0 failures |
+| 4-sigma dies, +40.8 and -40.8 mV on the input pair: code, trimmed offset (mV) | 17, 1.34; 46, 1.84 | 18, 1.81; 45, 1.52 | 20, 2.41; 43, 1.42 | 17, 0.22; 47, 0.16 | |
+| Zout at codes found with the worst trimmed offset, both ways (Ω) | 49.1 to 50.6 | 49.1 to 50.9 | 48.4 to 50.9 | 48.7 to 50.5 | 45 to 55 |
+| Trim table without mismatch, threshold at codes 0 and 63 (mV) | +94.4, -90.8 | +103.2, -99.1 | +125.9, -120.8 | +92.0, -88.2 | ±60 (design) |
+| Largest step between adjacent trim codes (mV) | 3.39 | 3.79 | 4.87 | 3.35 | about 2 (design) |
 | Loopback starts one 4 GHz cycle apart in one run (192 UI), errors and slips in 64 bits each | 0, 0 | 0, 0 | | 0, 0 | 0 |
 | Maximum time step of the loopback start deck (ps) | 5 | 5 | | 2.5 | |
-| Loopback latency of both starts (bits) | 17, 17 | 17, 17 | | 17, 17 | |
+| Loopback latency of both starts (bits) | 17, 17 | 18, 18 | | 17, 17 | |
 
-The comparator trim is not linear in its code; its measured range and steps stand in `signoff/pending` under budget_trim_step. The logic bench (Verilator, 27 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz.
+zcomp measures the comparator's threshold at every trim code, picks each die's code by replaying the logic's trim on that table shifted by the die's own threshold, and confirms it with one run (design notes, section 25). The table is not linear in its code, and its steps of up to 4.87 mV stand in `signoff/pending` under budget_trim_step. The logic bench (Verilator, 27 cases around the models) ended with 0 failures, the reset test (Icarus) found 0 unknown bits of 90 checked, and the channel bench gave 13.97 dB at 8 GHz.
 
 The logic's flow (`benches/flow.py`, one thread) routed tx_logic in the same run, with the figures below (layout). Each corner is timed alone on the parasitics that the flow extracted, with a derate of 5% on cells and nets. Before routing, the flow read its constraints back from the timer (two clocks and a generated output clock, the I/O delays of every port group, and the early and late derates on cells and on nets, every one present).
 
@@ -199,32 +207,32 @@ The logic's flow (`benches/flow.py`, one thread) routed tx_logic in the same run
 | Setup and hold slack, slow corner (ns) | +0.0132, +0.0098 | at least 0 |
 | Setup and hold slack, fast corner (ns) | +0.0288, +0.0093 | at least 0 |
 | Derate read from the routed design | 5% | at least 5% |
-| CPU of the flow and of its detailed routing (s) | 986, 726 | |
+| CPU of the flow and of its detailed routing (s) | 704, 521 | |
 
-The run ended in 71.9 minutes (4,311 s) on the two cores, against 90, and `make check` printed a CPU total of 138.4 CPU minutes (user and system), against the 172 that 90 minutes hold at 1.9 busy cores. The CPU of each bench, as `make check` printed it, is given below in CPU seconds, with the budgets of the architecture, section 6.
+The run ended in 63.9 minutes (3,832 s) on the two cores, against 90, and `make check` printed a CPU total of 120.3 CPU minutes (user and system), against the 172 that 90 minutes hold at 1.9 busy cores. The CPU of each bench, as `make check` printed it, is given below in CPU seconds, with the budgets of the architecture, section 6.
 
 | Bench | tt | ss | ss, wire load 2x | ff | CPU minutes | Budget |
 |---|---|---|---|---|---|---|
-| lane, model step and deck | 553 | 531 | 506 | 594 | 36.4 | 32 |
-| loopback, deck only | 523 | 504 | 503 | 600 | 35.5 | 36 |
-| lbstart, both starts in one run | 236 | 221 | | 497 | 15.9 | 14 |
-| model | 158 | 160 | 134 | 178 | 10.5 | 16 |
-| zcomp | 167 | 157 | 190 | 153 | 11.1 | 8 |
-| closed calibration on transistors (zloop) | | | | | not in that run | 6 |
-| precursor, zcal, driver edges | 138, 14, 31 | 13, 31 | 20, 30 | 16, 32 | 5.4 | 12 |
-| channel, logic and reset | 0, 19, 0 | | | | 0.3 | 4 with the unit tests |
-| unit tests, model build and signoff | | | | | 2.0 | |
-| flow | 1,019 | | | | 17.0 | 30 |
-| faults: zcal, driver edges, logic bench, flow to its read-back | 15, 23, 18, 119 | 13, 30 | | 19, 24 | 4.4 | 14 |
-| Total | | | | | 138.4 | 172 |
+| lane, model step and deck | 388 | 374 | 389 | 524 | 27.9 | 32 |
+| loopback, deck only | 338 | 313 | 329 | 491 | 24.5 | 36 |
+| lbstart, both starts in one run | 171 | 158 |  | 338 | 11.1 | 14 |
+| model, with the duty cases of the jitter deck | 162 | 183 | 155 | 189 | 11.5 | 16 |
+| zcomp, trim table, 16 seeds and two 4-sigma dies | 138 | 136 | 137 | 138 | 9.2 | 8 |
+| closed calibration on transistors (zloop) | 70 |  | 95 |  | 2.8 | 6 |
+| precursor, zcal, driver edges, ser84duty | 96, 64, 20 | 68, 18 | 68, 21, 346 | 64, 16 | 13.0 | 12 |
+| channel, logic and reset | 0, 15, 0 |  |  |  | 0.2 | 4 with the unit tests |
+| flow | 728 |  |  |  | 12.1 | 30 |
+| faults: zcal, driver edges, logic bench, flow to its read-back | 71, 18, 15, 96 | 65, 17 |  | 69, 18 | 6.2 | 14 |
+| unit tests, model build and signoff | | | | | 1.8 | |
+| Total | | | | | 120.3 | 172 |
 
-The loopback, model, flow and fault benches are within their budgets, and the run as a whole is within its 90 minutes. The lane (36.4 against 32), loopback start (15.9 against 14) and zcomp (11.1 against 8) benches are over theirs, and stand in `signoff/pending` with the attempts made. The pinned run of 87caddc, before the lean decks, the 5 ps loopback start deck, the flow and the faults, took 84.6 minutes and 161.9 CPU minutes (lane 43.0, loopback 46.4, loopback start 30.8). CPU figures on this machine spread by up to a factor of two between runs (design notes, section 12.9), so a slow CI machine can need more wall time than this run. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
+Every bench is within its budget and the run as a whole within its 90 minutes, except zcomp (9.2 CPU minutes against 8) and the line of the pre-cursor deck, zcal, driver edges and ser84 duty runs (13.0 against 12), which stand in `signoff/pending`. The CPU of a bench moves by up to a factor of two between runs on this machine, and this run's lane took 27.9 CPU minutes against 25.5 in the failed run just before it. The pinned run of 3205b42, before the windows framed by rising edges, the trim table, the closed calibration and the duty runs, took 71.9 minutes and 138.4 CPU minutes, with the lane at 36.4 and the loopback start at 15.9 CPU minutes. The pinned run of 87caddc, before the lean decks, the 5 ps loopback start deck, the flow and the faults, took 84.6 minutes and 161.9 CPU minutes (lane 43.0, loopback 46.4, loopback start 30.8). CPU figures on this machine spread by up to a factor of two between runs (design notes, section 12.9), so a slow CI machine can need more wall time than this run. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
 
 The driver edge bench of the same run (`benches/driver.py --edges`, schematic) gave 50 Ω codes of 25 / 23, 45 / 40, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6, 66.5 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72, 1.92 and 1.08 ps at tt, ss, ss with doubled wire load and ff. Figures from other runs, each named: the whole driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off, schematic) found that the large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.97 mV at tt (single run of `make loopback DRIVER=on` on the whole slice, schematic, design notes, section 22), against 1.38 mV with the driver off here. The ring oscillator of `benches/ring.py` (single runs outside sign-off, schematic) runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
 
-`make wireload2x` ran every bench at ss with doubled wire load once, on an earlier state of the design, before the calibration blocks joined tx_top and before the model's select-dependent edges (schematic, and model for the model's rows). Every specification row there was met. The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty as the serializer bench's width spread (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13); the sign-off run above repeats every row at ss with doubled wire load.
+`make wireload2x` ran every bench at ss with doubled wire load once, on an earlier state of the design, before the calibration blocks joined tx_top and before the model's select-dependent edges (schematic, and model for the model's rows). Every specification row there was met. The mux clock to output (29.0 ps), the pre-driver delay (66.5 ps) and the duty-cycle distortion at 53% phase duty as the serializer bench's width spread (22.4 ps) missed their budgets of 20, 35 and 15 ps (design notes, section 13). The sign-off run above repeats every row at ss with doubled wire load, and the mux figures there come from the windows framed by rising edges.
 
-The release run (`signoff run signoff/kurbel_tx.toml --release`, all eight cores, commit 2863d5a) printed PASS for lock, spec (65 of 65 items) and faults (4 of 4), N/A for the Liberty checks, rebuilt views and goals, and SIGNOFF PASS. What is not met or not built yet is listed in `signoff/pending`, and `make check` prints that list. Its items are budgets of the architecture, section 6, that the design misses: the lane, loopback start and zcomp CPU, the deck lengths, the instance counts, the pre-driver delay and energy, the mux clock to output and duty-cycle distortion, and the comparator trim step, each with its figure and the attempts made.
+The release run (`signoff run signoff/kurbel_tx.toml --release`, all eight cores, commit 2863d5a, before the windows framed by rising edges, the trim table and the closed calibration) printed PASS for lock, spec (65 of 65 items) and faults (4 of 4), N/A for the Liberty checks, rebuilt views and goals, and SIGNOFF PASS. What is not met or not built yet is listed in `signoff/pending`, and `make check` prints that list. Its items are budgets of the architecture that the design misses, each with its figure and the attempts made.
 
 ## 3 Use
 

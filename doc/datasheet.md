@@ -13,12 +13,12 @@ The run that every figure comes from is described in the table below.
 | Item | Value |
 |---|---|
 | Run folder | `build/signoff/kurbel_tx` |
-| Run | whole sign-off run, .ci/run (make check) on a clean clone of commit 3205b42 with a copy of the shared documents beside it, an empty HOME and CI=true, pinned to two cores with taskset -c 0,1, on 2026-12-21 |
+| Run | whole sign-off run, .ci/run (make check) on a clean clone of commit fd2c705 with a copy of the shared documents beside it, an empty HOME and CI=true, pinned to two cores with taskset -c 0,1, on 2026-12-22 |
 | Configuration | `signoff/kurbel_tx.toml`, which includes `signoff/kurbel_tx.limits.toml` |
 | Report | `report.json` of signoff 1.6c, design kurbel_tx, with the hashes of 14 input files |
 | Date | not recorded in the report |
 | Verdict | SIGNOFF PASS |
-| Rows met | 68 of 68 |
+| Rows met | 74 of 74 |
 | Stretch rows met, which gate nothing | 3 of 3 |
 | Rows open on the pending list | 0 |
 | Rows not measured | 0 |
@@ -35,7 +35,7 @@ The checks of the report are listed below.
 | liberty | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: the transistor blocks are judged by their own benches and by the real-number lane model, not by Liberty |
 | arcs | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: the transistor blocks are judged by their own benches and by the real-number lane model, not by Liberty |
 | reference | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: the transistor blocks are judged by their own benches and by the real-number lane model, not by Liberty |
-| spec | pass | 65 |  |
+| spec | pass | 71 |  |
 | rebuilt | n/a | 0 | no [[rebuilt]] view is listed |
 | goals | n/a | 0 | no [[goal]] has a bound |
 | faults | pass | 4 |  |
@@ -67,23 +67,23 @@ The rows of the locked specification are listed below.
 | `lane_prbs7_errors_tt` PRBS7 bit errors at the far end, 16 Gb/s, typical (transistors) | at most 0 | bits | 0 |  |  |  | 0 at tt | lane | schematic | met |
 | `lane_prbs7_bits` PRBS7 bits compared at the far end, 16 Gb/s (transistors) | at least 127 | bits | 127 | 127 |  | 127 | 0 at tt | lane | schematic | met |
 | `lane_prbs7_errors` PRBS7 bit errors at the far end, 16 Gb/s (transistors) | at most 0 | bits | 0 | 0 |  | 0 | 0 at tt | lane | schematic | met |
-| `far_eye_mask` far-end eye height over 0.40 UI with the model-chosen taps (transistors) | at least 40 | mV |  | 98.65 |  |  | +58.65 at ss | lane | schematic | met |
-| `eye_agreement` far-end eye height, model against transistors | at most 20 | % | 1.726 | 2.899 |  | 0.0983 | +17.1 at ss | lane | model against schematic | met |
-| `energy_per_bit` mission-mode energy, clock buffers included, synthesised stage excluded (transistors) | at most 0.6 | pJ/bit | 0.343 |  |  |  | +0.257 at tt | lane | schematic | met |
+| `far_eye_mask` far-end eye height over 0.40 UI with the model-chosen taps (transistors) | at least 40 | mV |  | 96.3 |  |  | +56.3 at ss | lane | schematic | met |
+| `eye_agreement` far-end eye height, model against transistors | at most 20 | % | 0.2664 | 3.884 |  | 0.5256 | +16.12 at ss | lane | model against schematic | met |
+| `energy_per_bit` mission-mode energy, clock buffers included, synthesised stage excluded (transistors) | at most 0.6 | pJ/bit | 0.3441 |  |  |  | +0.2559 at tt | lane | schematic | met |
 | `loopback_prbs7_bits` PRBS7 bits compared in near-end loopback with the driver off, 16 Gb/s (transistors) | at least 127 | bits | 127 | 127 |  | 127 | 0 at tt | loopback | schematic | met |
 | `loopback_prbs7_errors` PRBS7 bit errors in near-end loopback with the driver off, 16 Gb/s (transistors) | at most 0 | bits | 0 | 0 |  | 0 | 0 at tt | loopback | schematic | met |
-| `output_impedance` single-ended output impedance after calibration, each pad pulling up and down (transistors) | 45 to 55 | ohm | 49.45 to 49.81 | 49.13 to 49.6 |  | 49.28 to 49.6 | +4.129 at ss | model | schematic | met |
-| `deemphasis_range` post-cursor de-emphasis range (transistor driver bench) | at least 8 | dB | 14.72 | 14.68 |  | 14.73 | +6.675 at ss | model | schematic | met |
-| `deemphasis_step` largest post-cursor de-emphasis step within the range (transistor driver bench) | at most 1.5 | dB | 1.331 | 1.332 |  | 1.335 | +0.165 at ff | model | schematic | met |
-| `comparator_offset` calibration comparator offset after trim, each of the fixed seeds at 10 mV sigma per matched pair (transistors) | at most 10 | mV | 2.7 | 2.1 |  | 2.7 | +7.3 at tt | zcomp | schematic | met |
-| `model_far_eye_mask` far-end eye height over 0.40 UI with the model-chosen taps (model) | at least 40 | mV | 107 | 101.5 |  | 113.1 | +61.51 at ss | model | model | met |
+| `output_impedance` single-ended output impedance after calibration, each pad pulling up and down (transistors) | 45 to 55 | ohm | 49.45 to 49.81 | 49.6 to 49.71 |  | 49.28 to 49.6 | +4.28 at ff | model | schematic | met |
+| `deemphasis_range` post-cursor de-emphasis range (transistor driver bench) | at least 8 | dB | 14.72 | 14.66 |  | 14.73 | +6.659 at ss | model | schematic | met |
+| `deemphasis_step` largest post-cursor de-emphasis step within the range (transistor driver bench) | at most 1.5 | dB | 1.331 | 1.328 |  | 1.335 | +0.165 at ff | model | schematic | met |
+| `comparator_offset` calibration comparator offset after trim, each of the fixed seeds at 10 mV sigma per matched pair (transistors) | at most 10 | mV | 2.735 | 2.758 |  | 2.658 | +7.242 at ss | zcomp | schematic | met |
+| `model_far_eye_mask` far-end eye height over 0.40 UI with the model-chosen taps (model) | at least 40 | mV | 105 | 100 |  | 111.4 | +60.04 at ss | model | model | met |
 | `wake_time` wake from idle, codes kept, to the first error-free word (model) | at most 32 | word clocks | 2 | 2 |  | 2 | +30 at tt | model | model | met |
-| `ber_estimate` estimated bit error rate with 0.3 ps rms random jitter (model) | at most -12 | log10 | -549.1 | -477.6 |  | -620.5 | +465.6 at ss | model | model estimate | met (stretch) |
-| `cold_bringup` cold bring-up to the first error-free word (model) | at most 10 | us | 1.89 | 2.904 |  | 1.136 | +7.096 at ss | model | model | met (stretch) |
-| `return_loss` differential output return loss at 8 GHz, pads included (transistors) | at most -8 | dB | -9.492 | -10.55 |  | -8.522 | +0.5222 at ff | model | schematic | met (stretch) |
+| `ber_estimate` estimated bit error rate with 0.3 ps rms random jitter (model) | at most -12 | log10 | -815.6 | -736.7 |  | -885.2 | +724.7 at ss | model | model estimate | met (stretch) |
+| `cold_bringup` cold bring-up to the first error-free word (model) | at most 10 | us | 1.89 | 2.878 |  | 1.136 | +7.122 at ss | model | model | met (stretch) |
+| `return_loss` differential output return loss at 8 GHz, pads included (transistors) | at most -8 | dB | -9.492 | -10.53 |  | -8.522 | +0.5222 at ff | model | schematic | met (stretch) |
 | `channel_loss` differential insertion loss at 8 GHz, trace and connector, pads excluded | 13.5 to 14.5 | dB | 13.97 |  |  |  | +0.47 at tt | channel | schematic | met |
 | `lane_prbs7_errors_wl2x` PRBS7 bit errors at the far end, wire loads doubled (transistors) | at most 0 | bits |  |  | 0 |  | 0 at ss wl=2 | lane | schematic | met |
-| `far_eye_mask_wl2x` far-end eye height over 0.40 UI, wire loads doubled (transistors) | at least 40 | mV |  |  | 99.14 |  | +59.14 at ss wl=2 | lane | schematic | met |
+| `far_eye_mask_wl2x` far-end eye height over 0.40 UI, wire loads doubled (transistors) | at least 40 | mV |  |  | 98.32 |  | +58.32 at ss wl=2 | lane | schematic | met |
 | `loopback_prbs7_errors_wl2x` PRBS7 bit errors in near-end loopback, wire loads doubled (transistors) | at most 0 | bits |  |  | 0 |  | 0 at ss wl=2 | loopback | schematic | met |
 | `logic_bench_failures` failed checks of the self-checking logic bench around the model | at most 0 | checks | 0 |  |  |  | 0 at tt | logic | RTL | met |
 | `logic_bench_cases` cases run by the self-checking logic bench | at least 8 | cases | 27 |  |  |  | +19 at tt | logic | RTL | met |
@@ -105,39 +105,45 @@ The project's own rows are listed below.
 | `loopback_start_bits` PRBS7 bits compared in each of two loopback starts one 4 GHz cycle apart (transistors) | at least 64 | bits | 64 | 64 |  | 64 | 0 at tt | lbstart | schematic | met |
 | `loopback_start_errors` PRBS7 bit errors over two loopback starts one 4 GHz cycle apart (transistors) | at most 0 | bits | 0 | 0 |  | 0 | 0 at tt | lbstart | schematic | met |
 | `loopback_start_slips` loopback starts whose word framing against ck2g differs from the first start's (transistors) | at most 0 | starts | 0 | 0 |  | 0 | 0 at tt | lbstart | schematic | met |
-| `loopback_sample_offset` loopback sampling instant from the bit centre, the sampler's aperture included (transistors) | -0.2 to 0.2 | UI | 0.02956 | 0.0208 |  | 0.0552 | +0.1448 at ff | loopback | schematic | met |
+| `loopback_sample_offset` loopback sampling instant from the bit centre, the sampler's aperture included (transistors) | -0.2 to 0.2 | UI | 0.0368 | 0.02579 |  | 0.05677 | +0.1432 at ff | loopback | schematic | met |
 | `output_impedance_at_offset_min` lowest pad output impedance at codes found with the worst trimmed comparator offset (transistors) | at least 45 | ohm | 49.12 | 49.13 |  | 48.69 | +3.69 at ff | zcomp | schematic | met |
-| `output_impedance_at_offset_max` highest pad output impedance at codes found with the worst trimmed comparator offset (transistors) | at most 55 | ohm | 50.56 | 50.24 |  | 50.52 | +4.44 at tt | zcomp | schematic | met |
-| `model_calibration_zout` pad output impedance of the model at the codes of the logic's calibration on transistor replica tables | 45 to 55 | ohm | 49.45 to 49.81 | 49.13 to 49.61 |  | 49.28 to 49.6 | +4.131 at ss | zcal | model | met |
-| `loopback_relatch_setup` setup of the sampler outputs to the tx_lbdes re-latch (transistors) | at least 10 | ps | 91.49 | 73.97 |  | 101.5 | +63.97 at ss | loopback | schematic | met |
-| `loopback_relatch_hold` hold of the sampler outputs after the tx_lbdes re-latch (transistors) | at least 10 | ps | 85.99 | 98.77 |  | 76.42 | +66.42 at ff | loopback | schematic | met |
-| `loopback_word_setup` setup of the tx_lbdes word to the logic's capture on ck2g (transistors) | at least 50 | ps | 322.8 | 286 |  | 345 | +236 at ss | loopback | schematic | met |
-| `loopback_word_hold` hold of the tx_lbdes word after the logic's capture on ck2g (transistors) | at least 10 | ps | 173.5 | 209.8 |  | 152 | +142 at ff | loopback | schematic | met |
-| `stat_eye_height` statistical eye height at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise (model) | at least 40 | mV | 115 | 104.9 |  | 123.4 | +64.87 at ss | model | model estimate | met |
-| `stat_eye_width` statistical eye width at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise (model) | at least 0.4 | UI | 0.5984 | 0.5676 |  | 0.6204 | +0.1676 at ss | model | model estimate | met |
-| `eye_agreement_precursor` far-end eye height at pre 3 units, post 9 units, model against transistors, both fed by the same mux stand-ins | at most 20 | % | 1.284 |  |  |  | +18.72 at tt | precursor | model against schematic | met |
+| `output_impedance_at_offset_max` highest pad output impedance at codes found with the worst trimmed comparator offset (transistors) | at most 55 | ohm | 50.56 | 50.85 |  | 50.52 | +4.15 at ss | zcomp | schematic | met |
+| `comparator_trim_failures` mismatch dies, 16 seeds and two at 4 sigma, whose trim ends at a code end or beyond one step of the measured table (transistors) | at most 0 | dies | 0 | 0 |  | 0 | 0 at tt | zcomp | schematic | met |
+| `model_calibration_zout` pad output impedance of the model at the codes of the logic's calibration on transistor replica tables | 45 to 55 | ohm | 49.45 to 49.81 | 49.61 to 49.71 |  | 49.28 to 49.6 | +4.28 at ff | zcal | model | met |
+| `closed_calibration_zout` pad output impedance both ways at the codes of the logic's calibration closed on tx_zrep and tx_sacmp (transistors) | 45 to 55 | ohm | 49.12 to 49.45 |  |  |  | +4.116 at tt | zloop | schematic | met |
+| `loopback_relatch_setup` setup of the sampler outputs to the tx_lbdes re-latch (transistors) | at least 10 | ps | 106.1 | 96.81 |  | 111.9 | +86.81 at ss | loopback | schematic | met |
+| `loopback_relatch_hold` hold of the sampler outputs after the tx_lbdes re-latch (transistors) | at least 10 | ps | 71.33 | 77.58 |  | 66.97 | +56.97 at ff | loopback | schematic | met |
+| `loopback_word_setup` setup of the tx_lbdes word to the logic's capture on ck2g (transistors) | at least 50 | ps | 311.3 | 269.6 |  | 339.1 | +219.6 at ss | loopback | schematic | met |
+| `loopback_word_hold` hold of the tx_lbdes word after the logic's capture on ck2g (transistors) | at least 10 | ps | 184.9 | 226 |  | 158 | +148 at ff | loopback | schematic | met |
+| `stat_eye_height` statistical eye height at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise (model) | at least 40 | mV | 124.8 | 120.7 |  | 132.1 | +80.67 at ss | model | model estimate | met |
+| `stat_eye_width` statistical eye width at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise (model) | at least 0.4 | UI | 0.7514 | 0.7418 |  | 0.7629 | +0.3418 at ss | model | model estimate | met |
+| `eye_agreement_precursor` far-end eye height at pre 3 units, post 9 units, model against transistors, both fed by the same mux stand-ins | at most 20 | % | 1.298 |  |  |  | +18.7 at tt | precursor | model against schematic | met |
 | `precursor_prbs7_bits` PRBS7 bits in the far-end eyes of the pre-cursor comparison (transistors and model) | at least 127 | bits | 127 |  |  |  | 0 at tt | precursor | model against schematic | met |
 | `lane_prbs7_bits_wl2x` PRBS7 bits compared at the far end, wire loads doubled (transistors) | at least 127 | bits |  |  | 127 |  | 0 at ss wl=2 | lane | schematic | met |
-| `eye_agreement_wl2x` far-end eye height, model against transistors, wire loads doubled | at most 20 | % |  |  | 1.061 |  | +18.94 at ss wl=2 | lane | model against schematic | met |
+| `eye_agreement_wl2x` far-end eye height, model against transistors, wire loads doubled | at most 20 | % |  |  | 0.4388 |  | +19.56 at ss wl=2 | lane | model against schematic | met |
 | `loopback_prbs7_bits_wl2x` PRBS7 bits compared in near-end loopback, wire loads doubled (transistors) | at least 127 | bits |  |  | 127 |  | 0 at ss wl=2 | loopback | schematic | met |
-| `loopback_sample_offset_wl2x` loopback sampling instant from the bit centre, wire loads doubled (transistors) | -0.2 to 0.2 | UI |  |  | 0.1105 |  | +0.08952 at ss wl=2 | loopback | schematic | met |
-| `loopback_relatch_setup_wl2x` setup of the sampler outputs to the tx_lbdes re-latch, wire loads doubled (transistors) | at least 10 | ps |  |  | 56.88 |  | +46.88 at ss wl=2 | loopback | schematic | met |
-| `loopback_relatch_hold_wl2x` hold of the sampler outputs after the tx_lbdes re-latch, wire loads doubled (transistors) | at least 10 | ps |  |  | 111.2 |  | +101.2 at ss wl=2 | loopback | schematic | met |
-| `loopback_word_setup_wl2x` setup of the tx_lbdes word to the logic's capture on ck2g, wire loads doubled (transistors) | at least 50 | ps |  |  | 270.5 |  | +220.5 at ss wl=2 | loopback | schematic | met |
-| `loopback_word_hold_wl2x` hold of the tx_lbdes word after the logic's capture on ck2g, wire loads doubled (transistors) | at least 10 | ps |  |  | 222 |  | +212 at ss wl=2 | loopback | schematic | met |
+| `loopback_sample_offset_wl2x` loopback sampling instant from the bit centre, wire loads doubled (transistors) | -0.2 to 0.2 | UI |  |  | 0.1071 |  | +0.09288 at ss wl=2 | loopback | schematic | met |
+| `loopback_relatch_setup_wl2x` setup of the sampler outputs to the tx_lbdes re-latch, wire loads doubled (transistors) | at least 10 | ps |  |  | 85.24 |  | +75.24 at ss wl=2 | loopback | schematic | met |
+| `loopback_relatch_hold_wl2x` hold of the sampler outputs after the tx_lbdes re-latch, wire loads doubled (transistors) | at least 10 | ps |  |  | 78.3 |  | +68.3 at ss wl=2 | loopback | schematic | met |
+| `loopback_word_setup_wl2x` setup of the tx_lbdes word to the logic's capture on ck2g, wire loads doubled (transistors) | at least 50 | ps |  |  | 251.2 |  | +201.2 at ss wl=2 | loopback | schematic | met |
+| `loopback_word_hold_wl2x` hold of the tx_lbdes word after the logic's capture on ck2g, wire loads doubled (transistors) | at least 10 | ps |  |  | 243 |  | +233 at ss wl=2 | loopback | schematic | met |
 | `output_impedance_wl2x` single-ended output impedance after calibration, wire loads doubled (transistors) | 45 to 55 | ohm |  |  | 49.59 to 49.73 |  | +4.594 at ss wl=2 | model | schematic | met |
 | `model_calibration_zout_wl2x` pad output impedance of the model at the codes of the logic's calibration, wire loads doubled | 45 to 55 | ohm |  |  | 49.61 to 49.71 |  | +4.607 at ss wl=2 | zcal | model | met |
-| `model_far_eye_mask_wl2x` far-end eye height over 0.40 UI with the model-chosen taps, wire loads doubled (model) | at least 40 | mV |  |  | 100.2 |  | +60.19 at ss wl=2 | model | model | met |
+| `model_far_eye_mask_wl2x` far-end eye height over 0.40 UI with the model-chosen taps, wire loads doubled (model) | at least 40 | mV |  |  | 98.76 |  | +58.76 at ss wl=2 | model | model | met |
 | `deemphasis_range_wl2x` post-cursor de-emphasis range, wire loads doubled (transistor driver bench) | at least 8 | dB |  |  | 14.63 |  | +6.631 at ss wl=2 | model | schematic | met |
 | `deemphasis_step_wl2x` largest post-cursor de-emphasis step within the range, wire loads doubled (transistor driver bench) | at most 1.5 | dB |  |  | 1.32 |  | +0.1795 at ss wl=2 | model | schematic | met |
-| `stat_eye_height_wl2x` statistical eye height at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise, wire loads doubled (model) | at least 40 | mV |  |  | 103 |  | +63.02 at ss wl=2 | model | model estimate | met |
-| `stat_eye_width_wl2x` statistical eye width at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise, wire loads doubled (model) | at least 0.4 | UI |  |  | 0.5666 |  | +0.1666 at ss wl=2 | model | model estimate | met |
+| `stat_eye_height_wl2x` statistical eye height at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise, wire loads doubled (model) | at least 40 | mV |  |  | 118.8 |  | +78.77 at ss wl=2 | model | model estimate | met |
+| `stat_eye_width_wl2x` statistical eye width at 1e-12, measured jitter, 0.3 ps rms random jitter, 1 mV rms noise, wire loads doubled (model) | at least 0.4 | UI |  |  | 0.745 |  | +0.345 at ss wl=2 | model | model estimate | met |
 | `wake_time_wl2x` wake from idle, codes kept, to the first error-free word, wire loads doubled (model) | at most 32 | word clocks |  |  | 2 |  | +30 at ss wl=2 | model | model | met |
-| `comparator_offset_wl2x` calibration comparator offset after trim over the fixed seeds, wire loads doubled (transistors) | at most 10 | mV |  |  | 2.1 |  | +7.9 at ss wl=2 | zcomp | schematic | met |
-| `output_impedance_at_offset_min_wl2x` lowest pad output impedance at the worst trimmed comparator offset, wire loads doubled (transistors) | at least 45 | ohm |  |  | 49.13 |  | +4.13 at ss wl=2 | zcomp | schematic | met |
-| `output_impedance_at_offset_max_wl2x` highest pad output impedance at the worst trimmed comparator offset, wire loads doubled (transistors) | at most 55 | ohm |  |  | 50.25 |  | +4.75 at ss wl=2 | zcomp | schematic | met |
-| `predriver_skew` largest padp to padn gate-bus skew of any group, either edge (transistors) | at most 2 | ps | 1.22 | 1.723 |  | 1.083 | +0.2774 at ss | driver | schematic | met |
-| `predriver_skew_wl2x` largest padp to padn gate-bus skew of any group, either edge, wire loads doubled (transistors) | at most 2 | ps |  |  | 1.916 |  | +0.08378 at ss wl=2 | driver | schematic | met |
+| `comparator_offset_wl2x` calibration comparator offset after trim over the fixed seeds, wire loads doubled (transistors) | at most 10 | mV |  |  | 3.344 |  | +6.656 at ss wl=2 | zcomp | schematic | met |
+| `output_impedance_at_offset_min_wl2x` lowest pad output impedance at the worst trimmed comparator offset, wire loads doubled (transistors) | at least 45 | ohm |  |  | 48.42 |  | +3.42 at ss wl=2 | zcomp | schematic | met |
+| `output_impedance_at_offset_max_wl2x` highest pad output impedance at the worst trimmed comparator offset, wire loads doubled (transistors) | at most 55 | ohm |  |  | 50.87 |  | +4.13 at ss wl=2 | zcomp | schematic | met |
+| `closed_calibration_zout_wl2x` pad output impedance both ways at the codes of the logic's calibration closed on transistors, wire loads doubled | 45 to 55 | ohm |  |  | 48.98 to 49.13 |  | +3.983 at ss wl=2 | zloop | schematic | met |
+| `comparator_trim_failures_wl2x` mismatch dies, 16 seeds and two at 4 sigma, whose trim ends at a code end or beyond one step of the measured table, wire loads doubled (transistors) | at most 0 | dies |  |  | 0 |  | 0 at ss wl=2 | zcomp | schematic | met |
+| `serial_duty_distortion_47` duty-cycle distortion of the serial data at 47% phase duty, wire loads doubled (transistors) | at most 10 | ps |  |  | 2.1 |  | +7.9 at ss wl=2 | ser84duty | schematic | met |
+| `serial_duty_distortion_53` duty-cycle distortion of the serial data at 53% phase duty, wire loads doubled (transistors) | at most 10 | ps |  |  | 2.13 |  | +7.87 at ss wl=2 | ser84duty | schematic | met |
+| `predriver_skew` largest padp to padn gate-bus skew of any group, either edge (transistors) | at most 2 | ps | 1.222 | 1.725 |  | 1.085 | +0.2748 at ss | driver | schematic | met |
+| `predriver_skew_wl2x` largest padp to padn gate-bus skew of any group, either edge, wire loads doubled (transistors) | at most 2 | ps |  |  | 1.917 |  | +0.08293 at ss wl=2 | driver | schematic | met |
 
 ### 2.3 Bits compared on transistors
 
@@ -151,14 +157,14 @@ The terms and the estimates that the model bench printed are listed below.
 
 | Figure | tt | ss | ss wl=2 | ff |
 |---|---|---|---|---|
-| Duty-cycle distortion (ps, dual-Dirac) | 11.53 | 13.41 | 13.59 | 10.31 |
-| Window skew (ps, dual-Dirac) | 0.4531 | 0.81 | 0.8717 | 0.2843 |
+| Duty-cycle distortion (ps, dual-Dirac) | 1.645 | 1.655 | 1.666 | 1.155 |
+| Window skew (ps, dual-Dirac) | 0.8243 | 1.746 | 1.789 | 0.5812 |
 | Random jitter (ps rms, assumed) | 0.3 | 0.3 | 0.3 | 0.3 |
 | Receiver-referred noise (mV rms, assumed) | 1 | 1 | 1 | 1 |
-| Eye height at 1e-12 (mV) | 115 | 104.9 | 103 | 123.4 |
-| Eye height at 1e-15 (mV) | 112.3 | 102 | 100.2 | 120.9 |
-| Eye width at 1e-12 (UI) | 0.5984 | 0.5676 | 0.5666 | 0.6204 |
-| BER estimate at the eye centre (log10) | -549.1 | -477.6 | -467.2 | -620.5 |
+| Eye height at 1e-12 (mV) | 124.8 | 120.7 | 118.8 | 132.1 |
+| Eye height at 1e-15 (mV) | 122.4 | 118.2 | 116.3 | 129.7 |
+| Eye width at 1e-12 (UI) | 0.7514 | 0.7418 | 0.745 | 0.7629 |
+| BER estimate at the eye centre (log10) | -815.6 | -736.7 | -731.7 | -885.2 |
 
 ## 3 Pending items
 
@@ -166,16 +172,15 @@ The items below stand in `signoff/pending`. A key with colons names a row or che
 
 | Key | Reason |
 |---|---|
-| budget_mux_clock_to_output | tx_mux41 clock to output is 19.6 ps at tt and 29.0 ps at ss with doubled wire load against 20 ps (benches/ser84.py, schematic); three recorded changes reached 19.4 ps at ss with doubled wire load only by dropping the output inverter, which lost single-UI pulses on the loopback route (8 errors in 127 bits at ss with doubled wire load), stopped the fast loopback deck and raised the pre-driver skew to 2.59 ps, so none was kept (design notes, section 3.1) |
-| budget_mux_duty | at ss with doubled wire load and 53% phase duty the serial data has 22.4 ps of duty-cycle distortion against the 15 ps that the 3% phase error passes on, and the rising mux output comes 36.7 ps after its window start against 20 ps; at 47% the distortion is 12.9 ps (make wireload2x, benches/ser84.py --duty, schematic; design notes, section 3.5) |
+| budget_mux_clock_to_output | tx_mux41 clock to output, from the buffered phase at the mux input to the worst mux output, is 17.95 ps at tt, 26.71 ps at ss with doubled wire load and 13.61 ps at ff against 20 ps (benches/ser84.py with tx_ckbuf in front, single runs by hand, schematic; 29.0 ps at ss with doubled wire load before the windows were framed by rising edges); three recorded changes of the earlier mux reached 19.4 ps at ss with doubled wire load only by dropping the output inverter, which lost single-UI pulses on the loopback route (8 errors in 127 bits at ss with doubled wire load), stopped the fast loopback deck and raised the pre-driver skew to 2.59 ps, so none was kept (design notes, sections 3.1 and 24.3) |
+| budget_mux_duty | the serial data's duty-cycle distortion meets its 10 ps at ss with doubled wire load (2.10 ps at 47% and 2.13 ps at 53% phase duty, own rows serial_duty_distortion_47 and _53), but the rising mux output still comes 25.79 ps after its window start at 53% against the 20 ps of the mux clock to output, as the falling one does at 25.75 ps (benches/ser84.py --duties, single run by hand, schematic; design notes, section 24.4); the duty error no longer moves it, and the delay itself stands under budget_mux_clock_to_output |
 | budget_predriver_delay | tx_predrv mux output to gate bus is 45.3 ps at tt, 60.6 ps at ss and 66.5 ps at ss with doubled wire load against 35 ps; a bare four-inverter chain into the same gate buses takes 26.3 ps at tt and 34.0 ps at ss, and three recorded changes reached no better than 41.7 and 56.5 ps with the ss skew past 2 ps, so the budget is out of reach with this input load and these gate buses (design notes, section 4.13; benches/driver.py, schematic) |
-| budget_predriver_energy | tx_predrv draws 1.08 mW at tt with every cursor switching at half the bit rate, against 0.5 mW in the energy budget (driver bench edge deck with the pre-driver on its own supply, schematic); the lane's 0.343 pJ/bit at tt in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores) includes it |
-| budget_instances | the lane deck holds 3,422 IP instances against 3,000 (tx_ckbuf and the parked tx_zrep and tx_sacmp included, the loopback samplers and tx_lbdes left out; the loopback deck holds 3,044 with tx_sst left out, design notes, section 22), the driver and pre-driver 1,937 against 1,200 (tx_sst 1,268, tx_predrv 669); no element merges without changing the circuit, and shared trim enables would bring tx_sst to 740 but moved de-emphasis by up to 0.16 dB and failed a settle check at ff (design notes, section 4.15) |
-| budget_trim_step | the comparator trim is not linear in its code: at ss with doubled wire load the threshold bench of the design review (R26) found the input-referred threshold +69.2, +22.6, -1.8, -19.5 and -50.3 mV at trim codes 0, 16, 32, 48 and 63, a range of -50.3 to +69.2 mV with mid-code steps of 1.1 to 2.9 mV over the four spans, against steps of about 2 mV over +-60 mV; the model still takes one step from codes 24 and 40 and zcomp measures no table, which the mended trim will (the 16 seeds trimmed within codes 17 to 42 to 2.1 mV or less, zcomp, schematic) |
-| budget_lane_cost | the lane deck simulates 177.2 UI and the loopback deck 188.2 UI against about 170, with 9.2 UI of start-up before the 16-bit preamble, because a shorter lead-in puts the energy window into the start-up settling (design notes, section 22.3); in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores) the lane bench took 2.51, 2.40, 2.31 and 2.58 CPU s a simulated UI at tt, ss, ss with doubled wire load and ff and the loopback bench 2.54, 2.47, 2.44 and 2.89, within 3.5 |
-| budget_cpu_lbstart | the loopback start bench, both starts in one run of the loopback path at a 5 ps step at tt and ss and 2.5 ps at ff, where every 5 ps trial stopped, took 236, 221 and 497 CPU s in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores), 15.9 CPU minutes against the 14 of the architecture, section 6; attempts: both starts in one deck (kept), the 5 ps step with a breakpoint before the stop time (kept at tt and ss), and seven changes of the fast deck at 5 ps (more Newton iterations, damped trapezoidal and Gear integration, sources with breakpoints, no source resistor, 1 fF on the clock nets, a shifted temperature), each of which stopped elsewhere (design notes, sections 12.7 and 23); the run before it took 30.8 CPU minutes |
-| budget_cpu_zcomp | the zcomp bench took 167, 157, 190 and 153 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores), 11.1 CPU minutes against the 8 of the architecture, section 6, which counts on picking each seed's code from a measured trim table and confirming it with one run; the bench still searches each seed's code, and the trim table comes with the mended comparator trim (design review R26) |
-| budget_cpu_lane | the lane bench, model step and lean mission deck, took 553, 531, 506 and 594 CPU s at tt, ss, ss with doubled wire load and ff in the last whole sign-off run (.ci/run on a clean clone of 3205b42 pinned to two cores), 36.4 CPU minutes against the 32 of the architecture, section 6; attempts: the 5 ps step (kept, 23% less), shorter start and tails (kept, 11% less), breakpoint-free and grid-aligned bench sources (not kept, they stopped the fast deck, design notes, section 12.2), and the lean deck without the idle loopback samplers, tx_lbdes and capture flops with a deck of 177.2 UI (kept, 23.6% less than the whole slice side by side at tt, design notes, section 22); the run before it, pinned the same way, took 43.0 CPU minutes |
+| budget_predriver_energy | tx_predrv draws 1.08 mW at tt with every cursor switching at half the bit rate, against 0.5 mW in the energy budget (driver bench edge deck with the pre-driver on its own supply, schematic); the lane's 0.344 pJ/bit at tt in the pinned run of fd2c705 (.ci/run on a clean clone, two cores) includes it |
+| budget_instances | the lane deck holds 3,494 IP instances against 3,000 (tx_ckbuf with its complement chains and the parked tx_zrep and tx_sacmp included, the loopback samplers and tx_lbdes left out; the loopback deck holds 3,128 with tx_sst left out; lane and loopback benches at ff through signoff sim; design notes, sections 22 and 24), the driver and pre-driver 1,937 against 1,200 (tx_sst 1,268, tx_predrv 669); the complement chains added 72 instances and the delayed sampler clocks of tx_lbdes 12; no element merges without changing the circuit, and shared trim enables would bring tx_sst to 740 but moved de-emphasis by up to 0.16 dB and failed a settle check at ff (design notes, section 4.15) |
+| budget_trim_step | the comparator trim covers the +-60 mV of the architecture, section 4, but not in steps of about 2 mV: the zcomp bench's table of tx_sacmp without mismatch (commit 1e66816, schematic) runs from +94.4 to -90.8 mV at tt, +103.2 to -99.1 mV at ss, +125.9 to -120.8 mV at ss with doubled wire load and +92.0 to -88.2 mV at ff, with a largest step between adjacent codes of 3.39, 3.80, 4.87 and 3.35 mV (at code 0 or 63) and a smallest of 2.44, 2.81, 3.38 and 1.88 mV (codes 31 to 32), and the worst trimmed offset of the 16 seeds is 3.34 mV at ss with doubled wire load against the 3 mV held by design; every seed and both 4-sigma dies trimmed, with no trim failure (design notes, section 25) |
+| budget_lane_cost | the lane deck simulates 177.2 UI and the loopback deck 188.2 UI against about 170, with 9.2 UI of start-up before the 16-bit preamble, because a shorter lead-in puts the energy window into the start-up settling (design notes, section 22.3); in the pinned run of fd2c705 (.ci/run on a clean clone, two cores) the lane deck took 1.44, 1.35, 1.41, 2.19 CPU s a simulated UI at tt, ss, ss with doubled wire load and ff and the loopback deck 1.64, 1.50, 1.58, 2.45, within 3.5, the ff decks at a 2.5 ps step |
+| budget_cpu_zcomp | the zcomp bench, with the trim table measured at every code and each die's code picked from it and confirmed once, took 138, 136, 137 and 138 CPU s at tt, ss, ss with doubled wire load and ff in the pinned run of fd2c705 (.ci/run on a clean clone, two cores), 9.2 CPU minutes against the 8 of the architecture, section 6, against 11.1 in the pinned run of 3205b42 with a search per seed and no table; a comparator decision now takes a 950 ps precharge, without which the table at ss with doubled wire load read half its range; attempts: decks of at most 6 comparators (0.17 against 0.23 CPU s a decision in decks of 18, kept), codes between eight anchors searched over +-0.75 mV around a cubic guess (kept), a 10 ps step (stopped at tt on a singular matrix, also with Gear integration and rshunt 1e9) and a 600 ps precharge (2.2 mV low at code 0 at ss with doubled wire load) (design notes, section 25) |
+| budget_cpu_block_benches | the pre-cursor deck, zcal, the driver edges and the ser84 duty runs took 13.0 CPU minutes in the pinned run of fd2c705 (.ci/run on a clean clone, two cores) against the 12 of the architecture, section 6: precursor 96 CPU s, zcal 64, 68, 68 and 64 s at tt, ss, ss with doubled wire load and ff, now that it measures the comparator trim table at every code (about 60 s a corner, design notes, section 25.8) against one CPU minute a corner (design notes, section 14.3), driver edges 75 s and ser84duty 346 s at ss with doubled wire load, which simulates tx_ckbuf, tx_ser84 and the three muxes at 47% and 53% phase duty at a 2.5 ps step; no attempt to shorten them has been made yet |
 
 ## 4 Plots
 
@@ -189,7 +194,7 @@ The plots below are drawn by the generator from the files of the run, except whe
 
 ### 4.2 Far-end eyes
 
-Far-end eyes of the lane bench at ss with the taps of the model's search (pre 0, post 22, swing 0), folded over 2 UI. The left panel is the transistor lane on the schematic, whose 127 compared PRBS7 bits give 98.7 mV over 0.40 UI, and the right panel is the model's final run, 101.5 mV over its 127 bits. The red boxes are the limit of 40 mV over 0.40 UI at the centre of each eye.
+Far-end eyes of the lane bench at ss with the taps of the model's search (pre 0, post 22, swing 0), folded over 2 UI. The left panel is the transistor lane on the schematic, whose 127 compared PRBS7 bits give 96.3 mV over 0.40 UI, and the right panel is the model's final run, 100.0 mV over its 127 bits. The red boxes are the limit of 40 mV over 0.40 UI at the centre of each eye.
 
 ![Far-end eyes](far_eye.png)
 
@@ -207,13 +212,13 @@ Far-end eyes of the lane bench at ss with the taps of the model's search (pre 0,
 
 ### 4.5 Calibration trace
 
-Every comparator decision of the logic's calibration on the model at ss, from the lane bench's model step: the offset trim against vref, then the pull-up code against Rref and the pull-down code against the pull-up replica. It ends at trim 31, pull-up 47 and pull-down 41, the codes that the transistor lane ran with.
+Every comparator decision of the logic's calibration on the model at ss, from the lane bench's model step: the offset trim against vref, then the pull-up code against Rref and the pull-down code against the pull-up replica. It ends at trim 32, pull-up 46 and pull-down 41, the codes that the transistor lane ran with.
 
 ![Calibration trace](calibration_trace.png)
 
 ### 4.6 FIR search
 
-The model's far-end eye at each of the 235 settings of the FIR search at ss (swing 0, 127 bits a setting), from the lane bench's model step. The search keeps the largest eye, pre 0 and post 22 at 105.4 mV, and the dashed line is the 40 mV limit.
+The model's far-end eye at each of the 235 settings of the FIR search at ss (swing 0, 127 bits a setting), from the lane bench's model step. The search keeps the largest eye, pre 0 and post 22 at 103.5 mV, and the dashed line is the 40 mV limit.
 
 ![FIR search](fir_search.png)
 
