@@ -173,7 +173,6 @@ The items below stand in `signoff/pending`. A key with colons names a row or che
 | Key | Reason |
 |---|---|
 | budget_mux_clock_to_output | tx_mux41 clock to output, from the buffered phase at the mux input to the worst mux output, is 17.95 ps at tt, 26.71 ps at ss with doubled wire load and 13.61 ps at ff against 20 ps (benches/ser84.py with tx_ckbuf in front, single runs by hand, schematic; 29.0 ps at ss with doubled wire load before the windows were framed by rising edges); three recorded changes of the earlier mux reached 19.4 ps at ss with doubled wire load only by dropping the output inverter, which lost single-UI pulses on the loopback route (8 errors in 127 bits at ss with doubled wire load), stopped the fast loopback deck and raised the pre-driver skew to 2.59 ps, so none was kept (design notes, sections 3.1 and 24.3) |
-| budget_mux_duty | the serial data's duty-cycle distortion meets its 10 ps at ss with doubled wire load (2.10 ps at 47% and 2.13 ps at 53% phase duty, own rows serial_duty_distortion_47 and _53), but the rising mux output still comes 25.79 ps after its window start at 53% against the 20 ps of the mux clock to output, as the falling one does at 25.75 ps (benches/ser84.py --duties, single run by hand, schematic; design notes, section 24.4); the duty error no longer moves it, and the delay itself stands under budget_mux_clock_to_output |
 | budget_predriver_delay | tx_predrv mux output to gate bus is 45.3 ps at tt, 60.6 ps at ss and 66.5 ps at ss with doubled wire load against 35 ps; a bare four-inverter chain into the same gate buses takes 26.3 ps at tt and 34.0 ps at ss, and three recorded changes reached no better than 41.7 and 56.5 ps with the ss skew past 2 ps, so the budget is out of reach with this input load and these gate buses (design notes, section 4.13; benches/driver.py, schematic) |
 | budget_predriver_energy | tx_predrv draws 1.08 mW at tt with every cursor switching at half the bit rate, against 0.5 mW in the energy budget (driver bench edge deck with the pre-driver on its own supply, schematic); the lane's 0.344 pJ/bit at tt in the pinned run of fd2c705 (.ci/run on a clean clone, two cores) includes it |
 | budget_instances | the lane deck holds 3,494 IP instances against 3,000 (tx_ckbuf with its complement chains and the parked tx_zrep and tx_sacmp included, the loopback samplers and tx_lbdes left out; the loopback deck holds 3,128 with tx_sst left out; lane and loopback benches at ff through signoff sim; design notes, sections 22 and 24), the driver and pre-driver 1,937 against 1,200 (tx_sst 1,268, tx_predrv 669); the complement chains added 72 instances and the delayed sampler clocks of tx_lbdes 12; no element merges without changing the circuit, and shared trim enables would bring tx_sst to 740 but moved de-emphasis by up to 0.16 dB and failed a settle check at ff (design notes, section 4.15) |
