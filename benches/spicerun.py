@@ -80,7 +80,8 @@ ANALYSIS_STARTED = re.compile(r"^reference value\s*:", re.IGNORECASE)
 
 
 def failed_stepping_lines(lines):
-    """Indices of the lines inside stepping attempts that ended in failure."""
+    """Indices of the lines inside failed stepping attempts or the first
+    operating point's plain Newton iteration."""
     inside, current, newton = set(), None, True
     for index, line in enumerate(lines):
         text = line.strip()
