@@ -165,6 +165,8 @@ The closed calibration bench `zloop` runs tx_zrep and tx_sacmp on transistors wi
 | Decisions of the logic, answers confirmed against the comparator output | 72, 72 | 111, 111 | |
 | Zout, every pad both ways (Ω) | 49.12 to 49.45 | 48.98 to 49.13 | 45 to 55 |
 
+The impedance codes are found at bring-up and held until the next start, so the output impedance rows hold at the supply and temperature of the last bring-up. Codes found at 125 °C leave the output impedance below 45 Ω at -40 °C at the slow corner, so a start must follow a large change of temperature.
+
 Model and transistors are compared at a pre-cursor setting by the `precursor` bench, because the FIR search chooses pre 0 on the project's channel: tx_predrv, tx_sst, pads, channel and termination on transistors, fed by kit-cell stand-ins for the six mux outputs, against the model fed by the crossings of the same stand-ins. At tt with pre 3, post 18 and swing 0 the far eyes were 95.68 mV on transistors and 94.45 mV on the model, 1.28% apart (limit 20%), with 0 errors in 127 PRBS7 bits on both and a deck of 160 UI.
 
 The near-end loopback runs with the driver off, 188.2 UI at a 5 ps step (2.5 ps at ff). The deck leaves out tx_sst, the pads and the channel, which stand still with the driver off, and takes the pad levels and the static current of electrical idle from an operating point of the idle driver, whose current flows through a resistor across the inner rails in the deck (design notes, section 22). The sampling offset of each sampler is the offset of its replica-timed clock edge plus the sampler's aperture, measured by `benches/aperture.py` at the same corner, and the row takes the worst sampler. All figures are schematic.

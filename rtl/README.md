@@ -120,6 +120,8 @@ The zcomp bench measures the threshold of tx_sacmp without mismatch at every cod
 
 The pull-up step sets zsel to 0, so inp is the pull-up replica at the zq pin over Rref. zcode_pu counts up from 0 with one decision per code and stops at the first code whose decision is 1 (node above vref). A 1 already at code 0 means the crossing lies below the range (Rref open, for example), and code 63 without a 1 means it lies above (Rref shorted). Both end in status 3. The pull-down step sets zsel to 1, so inp is the inner node of a second pull-up replica at the found zcode_pu over the pull-down replica. zcode_pd counts up from 0 and stops at the first decision 0 (node below vref). A 0 at code 0, or code 63 without a 0, ends in status 4. Both steps put the replica node on inp, so a residual offset moves the pull-up and the pull-down the same way.
 
+The codes are found only at bring-up. A start is needed to follow a change of temperature or supply.
+
 The replica draws about 3.4 mA at the typical codes whenever it is not parked, so the sequencer parks it (zsel 3) in every state except the trim, pull-up and pull-down steps: after reset, from code load onwards, in idle, after wake and in every failed state. Parked, both replica copies are off and both comparator inputs are held at vss. Each calibration step sets its own select when it starts, so the first decision of a step settles from the parked state within SETTLE word clocks. cmp_clk stays low while the replica is parked, and a time-out aborts a decision in flight in the same word clock as it parks the replica.
 
 ## 5 Tap setting and idle
