@@ -228,7 +228,7 @@ The run ended in 63.9 minutes (3,832 s) on the two cores, against 90, and `make 
 | unit tests, model build and signoff | | | | | 1.8 | |
 | Total | | | | | 120.3 | 172 |
 
-Every bench is within its budget and the run as a whole within its 90 minutes, except zcomp (9.2 CPU minutes against 8) and the line of the pre-cursor deck, zcal, driver edges and ser84 duty runs (13.0 against 12), which stand in `signoff/pending`. The CPU of a bench moves by up to a factor of two between runs on this machine, and this run's lane took 27.9 CPU minutes against 25.5 in the failed run just before it. The pinned run of 3205b42, before the windows framed by rising edges, the trim table, the closed calibration and the duty runs, took 71.9 minutes and 138.4 CPU minutes, with the lane at 36.4 and the loopback start at 15.9 CPU minutes. The pinned run of 87caddc, before the lean decks, the 5 ps loopback start deck, the flow and the faults, took 84.6 minutes and 161.9 CPU minutes (lane 43.0, loopback 46.4, loopback start 30.8). CPU figures on this machine spread by up to a factor of two between runs (design notes, section 12.9), so a slow CI machine can need more wall time than this run. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
+Every bench is within its budget and the run as a whole within its 90 minutes, except zcomp (9.2 CPU minutes against 8) and the line of the pre-cursor deck, zcal, driver edges and ser84 duty runs (13.0 against 12), which stand in `signoff/pending`. A later pinned run of the same sources, of commit 7d614f7, repeated every figure and ended SIGNOFF PASS, but in 98.5 minutes and 186.2 CPU minutes, with every bench at 1.4 to 1.8 times the CPU above, so the run as a whole held its 90 minutes and about 172 CPU minutes only on the faster day; the total stands in `signoff/pending` under budget_cpu_total (design notes, section 12.11). `doc/datasheet.md` is written from that later run. The CPU of a bench moves by up to a factor of two between runs on this machine, and this run's lane took 27.9 CPU minutes against 25.5 in the failed run just before it. The pinned run of 3205b42, before the windows framed by rising edges, the trim table, the closed calibration and the duty runs, took 71.9 minutes and 138.4 CPU minutes, with the lane at 36.4 and the loopback start at 15.9 CPU minutes. The pinned run of 87caddc, before the lean decks, the 5 ps loopback start deck, the flow and the faults, took 84.6 minutes and 161.9 CPU minutes (lane 43.0, loopback 46.4, loopback start 30.8). CPU figures on this machine spread by up to a factor of two between runs (design notes, section 12.9), so a slow CI machine can need more wall time than this run. The lane and loopback decks feed the IP through a package and decap network (design notes, section 2.10), and one model binary is built before the benches (section 12.5).
 
 The driver edge bench of the same run (`benches/driver.py --edges`, schematic) gave 50 Ω codes of 25 / 23, 45 / 40, 45 / 40 and 10 / 9, a worst pre-driver delay of 45.3, 60.6, 66.5 and 35.9 ps against 35 ps, and a padp to padn skew of 1.22, 1.72, 1.92 and 1.08 ps at tt, ss, ss with doubled wire load and ff. Figures from other runs, each named: the whole driver bench (`python3 benches/driver.py --corner X`, single runs outside sign-off, schematic) found that the large-signal Zout moves by at most 1.80%, 2.83% and 1.60% between VDD/4 and 3VDD/4 at tt, ss and ff, against 3%. In near-end loopback with the driver on, the supply bounce across the IP rails was 5.97 mV at tt (single run of `make loopback DRIVER=on` on the whole slice, schematic, design notes, section 22), against 1.38 mV with the driver off here. The ring oscillator of `benches/ring.py` (single runs outside sign-off, schematic) runs at 3.56 GHz at ss and 125 °C and at 4.11 GHz at ss and -40 °C, so the hot slow corner is the slower one. The block benches at crossed corners are reported in `doc/corners.md`.
 

@@ -13,7 +13,7 @@ The run that every figure comes from is described in the table below.
 | Item | Value |
 |---|---|
 | Run folder | `build/signoff/kurbel_tx` |
-| Run | whole sign-off run, .ci/run (make check) on a clean clone of commit fd2c705 with a copy of the shared documents beside it, an empty HOME and CI=true, pinned to two cores with taskset -c 0,1, on 2026-12-22 |
+| Run | whole sign-off run, .ci/run (make check) on a clean clone of commit 7d614f7 with a copy of the shared documents beside it, an empty HOME and CI=true, pinned to two cores with taskset -c 0,1, on 2026-12-22 |
 | Configuration | `signoff/kurbel_tx.toml`, which includes `signoff/kurbel_tx.limits.toml` |
 | Report | `report.json` of signoff 1.6c, design kurbel_tx, with the hashes of 14 input files |
 | Date | not recorded in the report |
@@ -180,6 +180,7 @@ The items below stand in `signoff/pending`. A key with colons names a row or che
 | budget_lane_cost | the lane deck simulates 177.2 UI and the loopback deck 188.2 UI against about 170, with 9.2 UI of start-up before the 16-bit preamble, because a shorter lead-in puts the energy window into the start-up settling (design notes, section 22.3); in the pinned run of fd2c705 (.ci/run on a clean clone, two cores) the lane deck took 1.44, 1.35, 1.41, 2.19 CPU s a simulated UI at tt, ss, ss with doubled wire load and ff and the loopback deck 1.64, 1.50, 1.58, 2.45, within 3.5, the ff decks at a 2.5 ps step |
 | budget_cpu_zcomp | the zcomp bench, with the trim table measured at every code and each die's code picked from it and confirmed once, took 138, 136, 137 and 138 CPU s at tt, ss, ss with doubled wire load and ff in the pinned run of fd2c705 (.ci/run on a clean clone, two cores), 9.2 CPU minutes against the 8 of the architecture, section 6, against 11.1 in the pinned run of 3205b42 with a search per seed and no table; a comparator decision now takes a 950 ps precharge, without which the table at ss with doubled wire load read half its range; attempts: decks of at most 6 comparators (0.17 against 0.23 CPU s a decision in decks of 18, kept), codes between eight anchors searched over +-0.75 mV around a cubic guess (kept), a 10 ps step (stopped at tt on a singular matrix, also with Gear integration and rshunt 1e9) and a 600 ps precharge (2.2 mV low at code 0 at ss with doubled wire load) (design notes, section 25) |
 | budget_cpu_block_benches | the pre-cursor deck, zcal, the driver edges and the ser84 duty runs took 13.0 CPU minutes in the pinned run of fd2c705 (.ci/run on a clean clone, two cores) against the 12 of the architecture, section 6: precursor 96 CPU s, zcal 64, 68, 68 and 64 s at tt, ss, ss with doubled wire load and ff, now that it measures the comparator trim table at every code (about 60 s a corner, design notes, section 25.8) against one CPU minute a corner (design notes, section 14.3), driver edges 75 s and ser84duty 346 s at ss with doubled wire load, which simulates tx_ckbuf, tx_ser84 and the three muxes at 47% and 53% phase duty at a 2.5 ps step; no attempt to shorten them has been made yet |
+| budget_cpu_total | the whole .ci/run on a clean clone of 7d614f7 pinned to two cores (copy of shared beside it, empty HOME, CI=true) ended SIGNOFF PASS in 98.5 minutes and 186.2 CPU minutes against the 90 minutes and about 172 CPU minutes of the architecture, section 6; its circuits, benches and logic are those of fd2c705, whose pinned run took 63.9 minutes and 120.3 CPU minutes with the same figures, and every bench took 1.4 to 1.8 times that run's CPU, so the machine ran the same work slower (design notes, sections 12.9 and 12.11); over their own budgets in this run: lane 41.4 (32), loopback start 16.2 (14), model 18.3 (16), zcomp 16.2 (8), and the pre-cursor deck, zcal, driver edges and ser84 duty runs 19.4 (12) CPU minutes; no attempt to lower the CPU has been made since |
 
 ## 4 Plots
 

@@ -365,6 +365,10 @@ A clean-clone `.ci/run` pinned to two cores with `taskset -c 0,1` and an empty H
 
 A clean-clone `.ci/run` of commit 3205b42, pinned to two cores with `taskset -c 0,1`, with a copy of the shared documents beside it, an empty HOME and CI=true, ended SIGNOFF PASS in 71.9 minutes (4,311 s) and printed 138.4 CPU minutes. It was the first whole run with the lean decks (section 22), the loopback start deck at a 5 ps step at tt and ss (section 23), the logic's flow and all four faults (sections 20 and 21). The lane bench took 36.4 CPU minutes (553, 531, 506 and 594 s at tt, ss, ss with doubled wire load and ff), the loopback 35.5 (523, 504, 503 and 600 s), the loopback start 15.9 (236, 221 and 497 s), the model 10.5, zcomp 11.1, the flow 17.0 and the four faults 4.4, of which the flow's run to its read-back took 119 s. The lane, loopback start and zcomp benches stay over their budgets in the architecture, section 6, and stand in `signoff/pending`. Against the pinned run of 87caddc the zcomp bench, whose deck and code did not change, took 35% less CPU with the same figures, which is the spread of this machine between runs rather than a saving, so part of the lane's and loopback's drop may be that spread too.
 
+### 12.11 Same sources, over the run budget
+
+A clean-clone `.ci/run` of commit 7d614f7, pinned to two cores with `taskset -c 0,1`, with a copy of the shared documents beside it, an empty HOME and CI=true, ended SIGNOFF PASS, 71 of 71 rows and 4 of 4 faults, in 98.5 minutes and 186.2 CPU minutes, over the 90 minutes and about 172 CPU minutes of the architecture, section 6. Its circuits, benches and logic are those of fd2c705, whose pinned run took 63.9 minutes and 120.3 CPU minutes, and a datasheet written from its run folder with `benches/datasheet.py --no-plots` differs from the one of fd2c705 only in the run folder and run note, so every figure repeated. Every bench took 1.4 to 1.8 times the CPU of that run: the lane 41.4 against 27.9 CPU minutes, the loopback 35.1 against 24.5, zcomp 16.2 against 9.2 and the flow 22.1 against 12.1. The same work took longer throughout, which points to the speed of the machine on the day, the spread of section 12.9, rather than to the design; the machine's load was not logged, so this is not proved. No fix was made; the total stands in `signoff/pending` under budget_cpu_total, because the run holds its 90 minutes only on a machine as fast as that of fd2c705's run.
+
 ## 13 Slow corner with doubled wire load
 
 ### 13.1 Rows and margin table
